@@ -1,0 +1,191 @@
+"""Runs the project's ngspice decks, by hand (make BENCH CORNER=c) or as a command bench of signoff.
+
+Every deck this module writes is a plain ngspice file that includes the corner's header (models,
+temperature, vdd, rscale, cscale, wire) and the cells (the blocks of spice/). Under signoff the two are
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST; by hand they are written here from signoff/mdll.limits.toml with
+the same lines, and ngspice's start-up file (one thread, the kit's BSIM-CMG through OSDI) goes to
+build/spiceinit/. A deck left in its run folder runs again by hand with `ngspice -b NAME.sp` from there
+(with SPICE_USERINIT_DIR set as `make spiceinit` prints).
+
+A failed run is never a result: an ngspice error line, a non-zero exit, a missing end of the transient
+or a figure that the caller asked for and the deck did not print raises SimError.
+"""
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "mdll.limits.toml"
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|"
+                    r"^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit")
+_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+_FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
+
+
+class SimError(RuntimeError):
+    """A simulation that ran wrong or printed less than asked."""
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or "tt"
+
+
+def corners():
+    """The corners of the limits file, by name: {name: dict}."""
+    with open(LIMITS, "rb") as stream:
+        return {c["name"]: c for c in tomllib.load(stream)["corner"]}
+
+
+def header_text(name):
+    """The header signoff writes for a corner, for hand runs."""
+    every = corners()
+    if name not in every:
+        raise SimError(f"no corner {name!r} in {LIMITS.name}; there are {', '.join(every)}")
+    c = every[name]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimError("PDK_ROOT is not set")
+    lines = [f"* {name}", f".include {pdk}/asap7/models/ngspice/7nm_{c['process'].upper()}.pm",
+             ".option seed=1", f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in c.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    """ngspice's start-up file for hand runs; returns its folder."""
+    folder = ROOT / "build" / "spiceinit"
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                       f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    return folder
+
+
+class Bench:
+    """A run folder and the header and cells its decks include."""
+
+    def __init__(self, name):
+        self.name = name
+        self.corner = corner_name()
+        if os.environ.get("SIGNOFF_DIR"):
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.cells = Path(os.environ["SIGNOFF_NETLIST"])
+            self.env = dict(os.environ)
+        else:
+            self.folder = ROOT / "build" / "run" / f"{name}-{self.corner}"
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(header_text(self.corner))
+            self.cells = self.folder / "cells.spice"
+            self.cells.write_text("* every block of spice/\n" + "".join(
+                f'.include "{p}"\n' for p in sorted((ROOT / "spice").glob("*.sp"))))
+            self.env = dict(os.environ, SPICE_USERINIT_DIR=str(spiceinit()))
+        self.params = self._params()
+        self.log = open(self.folder / "bench.log", "a")
+
+    def _params(self):
+        """vdd and the corner parameters, as numbers, read from the header the decks include."""
+        found = {}
+        for line in self.header.read_text().splitlines():
+            m = re.match(r"\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if m:
+                found[m[1]] = float(m[2])
+            m = re.match(r"\s*\.temp\s+([-+0-9.eE]+)", line)
+            if m:
+                found["temp"] = float(m[1])
+        for need in ("vdd", "rscale", "cscale", "wire"):
+            if need not in found:
+                raise SimError(f"the header {self.header} sets no {need}")
+        return found
+
+    def note(self, text):
+        print(text, file=self.log, flush=True)
+
+    def deck(self, name, body, title=None):
+        """Write NAME.sp in its own folder: title, header, cells, body and .end. Returns the deck's path."""
+        sub = self.folder / name
+        sub.mkdir(parents=True, exist_ok=True)
+        path = sub / f"{name}.sp"
+        path.write_text(f"{title or name} ({self.name} bench, corner {self.corner})\n"
+                        f'.include "{self.header}"\n.include "{self.cells}"\n{body.strip()}\n.end\n')
+        return path
+
+    def run(self, path, want=(), stop=None):
+        """Run one deck with ngspice -b in its folder. Returns (values, log text, cpu seconds).
+
+        want: names that must be printed as 'name = number'. stop: the transient's end time in seconds,
+        which must be reached (ngspice can abort a run and still exit 0)."""
+        path = Path(path)
+        logpath = path.with_suffix(".log")
+        t0 = time.time()
+        with open(logpath, "w") as log:
+            proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, env=self.env,
+                                    stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            _, status, usage = os.wait4(proc.pid, 0)
+        cpu = usage.ru_utime + usage.ru_stime
+        text = logpath.read_text(errors="replace")
+        code = os.waitstatus_to_exitcode(status)
+        self.note(f"{path.name}: exit {code}, cpu {cpu:.1f} s, wall {time.time() - t0:.1f} s")
+        errors = [ln.strip() for ln in text.splitlines() if _ERROR.search(ln)]
+        if code != 0 or errors:
+            raise SimError(f"{path}: ngspice exit {code}; {(errors or ['no error line'])[0][:200]}")
+        values = parse_values(text)
+        missing = [w for w in want if w.lower() not in values]
+        if missing:
+            raise SimError(f"{path}: no value for {', '.join(missing)} (see {logpath})")
+        if stop is not None:
+            reached = values.get("sim_end")
+            if reached is None or reached < stop * (1 - 1e-6):
+                raise SimError(f"{path}: the transient ended at {reached}, not {stop} s")
+        return values, text, cpu
+
+    def run_many(self, jobs, workers):
+        """Run [(path, want, stop)] side by side, one ngspice thread each. Returns the results in order."""
+        with ThreadPoolExecutor(max(1, workers)) as pool:
+            futures = [pool.submit(self.run, *job) for job in jobs]
+        return [f.result() for f in futures]
+
+
+END_MARK = 'let sim_end = time[length(time)-1]\necho "sim_end = $&sim_end"'
+"""Control lines that print how far the transient got; Bench.run(stop=...) requires them."""
+
+
+def parse_values(text):
+    """{lower-case name: last value} of the lines 'name = number' in a log; a failed measure is left out."""
+    failed = {(m[1] or m[2]).lower() for m in map(_FAILED.match, text.splitlines()) if m}
+    found = {}
+    for line in text.splitlines():
+        m = _VALUE.match(line)
+        if m:
+            found[m[1].lower()] = float(m[2])
+    return {k: v for k, v in found.items() if k not in failed}
+
+
+def figure(name, value, digits=4):
+    """Print one figure for signoff: 'name = number'."""
+    if value is None or value != value:
+        raise SimError(f"figure {name} has no value")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main(argv):
+    """python3 benches/spicerun.py header CORNER | spiceinit: files for hand runs."""
+    if argv[:1] == ["header"] and len(argv) == 2:
+        sys.stdout.write(header_text(argv[1]))
+    elif argv == ["spiceinit"]:
+        print(spiceinit())
+    else:
+        sys.exit("usage: spicerun.py header CORNER | spiceinit")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
