@@ -17,3 +17,9 @@ $(BENCHES):
 
 spiceinit:
 	@$(PYTHON) benches/spicerun.py spiceinit
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/mdll.toml
