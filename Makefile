@@ -5,7 +5,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 BENCHES := $(basename $(notdir $(wildcard benches/[a-z]*.py)))
-BENCHES := $(filter-out spicerun measure,$(BENCHES))
+BENCHES := $(filter-out spicerun measure loopdeck plots,$(BENCHES))
 
 .PHONY: help test signoff spiceinit $(BENCHES)
 

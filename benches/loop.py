@@ -20,7 +20,8 @@ Figures (name = number): locked (1 only if both N lock by the rule of measure.lo
 locked_n10, power_mw (N = 16, from the core supply over the last 20 cycles), spur_dbc (worst of N = 16
 and 10, from the output's edge times over the last 20 cycles), static_err_nom_ps (the mean injected-edge
 error over the last 20 cycles at trim code 16, worst |.|, no mismatch: not the specification's static
-error), tau_first_ps (worst |injected-edge error| in cycles 2-4, design review R10), band_n16, band_n10,
+error), tau_first_ps (worst |injected-edge error| in cycles 2-4, design review R10), halfper_dev_ps (worst
+deviation of any half-period of x1 but the injected one, last 20 cycles, design review R2), band_n16, band_n10,
 vlock_n16_mv, vlock_n10_mv, and cpu_min_<job> for every ngspice job.
 
 Options (by hand): --behavioural runs every block behavioural (benches/behav), --transistors a,b,... takes
@@ -29,6 +30,8 @@ only those blocks as transistors (swapping one block at a time), --cycles K, --n
 import argparse
 import math
 import sys
+
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -39,10 +42,13 @@ from spicerun import END_MARK, Bench, SimError, figure
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 LAST = 20             # cycles the lock rule reads
+CYCLES = 40           # reference cycles of a lock run: 20 to settle, the last 20 judged
 SECANT_STEPS = 6      # most secant steps for the lock voltage
 SECANT_TOL = 0.02e-3  # V
-SECANT_CYCLES = 7     # reference cycles of a secant run; the charge is averaged over the last 4
 RING_DECK_NS = 6.0    # ring run length; frequency from the rising edges after the first 2 ns
+TMAX = 5e-12          # largest time step: 50 steps a period at 4 GHz (a frequency and timing run, not a
+                      # jitter run); against 1 ps it moved a 353 ps period by 0.2 ps and ran 4x faster
+SECANT_CYCLES = 5     # reference cycles of a secant run; the charge is averaged over the last 3
 
 
 def include_lines(blocks, transistors):
@@ -85,13 +91,15 @@ def ring_deck(vreg, band, n, transistors):
               f"xlvldivo vdd vreg vss divo divov {instance('lvl', transistors)}",
               f"xoutbuf vdd vss x2 ckout {instance('outbuf', transistors)}",
               "Cckout ckout vss 20f", "Cwin win vss 0.5f",
-              ".ic v(x1)=0", ".options method=trap",
-              f".tran 1p {RING_DECK_NS}n 0 1p", ".save v(x1)",
+              ".ic v(x1)=0", ".options method=trap noopiter",
+              f".tran {TMAX:.0e} {RING_DECK_NS}n 0 {TMAX:.0e}", ".save v(x1) i(vvreg)",
               ".control", "set filetype=binary", "run", "write ring.raw", END_MARK, ".endc"]
     return "\n".join(lines), RING_DECK_NS * 1e-9
 
 
-def ring_freq(b, name, vreg, band, n, transistors):
+def ring_freq(b, name, vreg, band, n, transistors, current=False):
+    """The free-running ring's frequency (Hz) from x1's rising edges after 2 ns; with current=True also
+    the mean current drawn from vreg over those edges (A). Returns (f, cpu) or (f, i, cpu)."""
     path = b.deck(name, *ring_deck(vreg, band, n, transistors)[:1])
     _, _, cpu = b.run(path, stop=RING_DECK_NS * 1e-9)
     w = measure.read_raw(path.parent / "ring.raw")
@@ -99,7 +107,11 @@ def ring_freq(b, name, vreg, band, n, transistors):
     rise = rise[rise > 2e-9]
     if rise.size < 4:
         raise SimError(f"{path}: the ring gave {rise.size} rising edges after 2 ns")
-    return (rise.size - 1) / (rise[-1] - rise[0]), cpu
+    f = (rise.size - 1) / (rise[-1] - rise[0])
+    if not current:
+        return f, cpu
+    i = -measure.power_mw(w["time"], w["i(vvreg)"], 1.0, rise[0], rise[-1]) * 1e-3
+    return f, i, cpu
 
 
 def pick_band(freq_at, target):
@@ -124,7 +136,7 @@ def secant_body(n, band, vreg, vpre, cycles, transistors):
     """The whole loop with vreg driven (the regulator idles on a resistor) and the pump's output held at
     vpre in place of the filter."""
     body, stop = loopdeck.deck_body(n=n, band=band, vc0=vpre, phase_ps=0.0, cycles=cycles,
-                                    transistors=transistors)
+                                    transistors=transistors, tmax=TMAX)
     out = []
     for line in body.splitlines():
         if line.startswith(("xlf ", ".ic ")):
@@ -154,11 +166,11 @@ def secant_charge(b, name, n, band, vreg, vpre, transistors):
     ref = measure.edge_times(t, w["ref"], b.params["vdd"] / 2, rising=True)
     if ref.size < 5:
         raise SimError(f"{path}: {ref.size} reference edges")
-    t0, t1 = ref[-5] + T_REF / 2, ref[-1] + T_REF / 2
+    t0, t1 = ref[-4] + T_REF / 2, ref[-1] + T_REF / 2
     if t1 > t[-1]:
         t0, t1 = t0 - T_REF, t1 - T_REF
     # i(V) is the current into the source's + node: the pump's up current flows into vcp and into the source.
-    charge = measure.power_mw(t, w["i(vvcp_hold)"], 1.0, t0, t1, F_REF) * 1e-3 * (t1 - t0) / 4
+    charge = measure.power_mw(t, w["i(vvcp_hold)"], 1.0, t0, t1, F_REF) * 1e-3 * (t1 - t0) / 3
     iring = -measure.power_mw(t, w["i(vvreg_drv)"], 1.0, t0, t1, F_REF) * 1e-3
     return charge, iring, cpu
 
@@ -183,6 +195,27 @@ def lock_voltage(b, n, band, v0, dv, vpre, transistors, cpu):
             return nxt, iring, True
         xs.append(nxt)
     return xs[int(np.argmin(np.abs(qs)))], iring, False
+
+
+def ring_lock_voltage(b, n, band, target, v0, dv, transistors, cpu):
+    """Secant search on vreg for the free-running ring (with its loads) at target Hz, from v0 and v0 + dv,
+    at most SECANT_STEPS runs, to SECANT_TOL. Returns (vreg, ring current, converged)."""
+    xs, es, iring = [v0, v0 + dv], [], None
+    for step in range(SECANT_STEPS):
+        f, iring, cpu[f"vlock_n{n}_{step}"] = ring_freq(b, f"vlock_n{n}_{step}", xs[step], band, n,
+                                                        transistors, current=True)
+        es.append(f / target - 1)
+        b.note(f"N={n} ring secant step {step}: vreg {xs[step] * 1e3:.4f} mV, f/target - 1 = {es[-1]:.3e}")
+        if step == 0:
+            continue
+        if es[-1] == es[-2]:
+            break
+        nxt = xs[step] - es[-1] * (xs[step] - xs[step - 1]) / (es[-1] - es[-2])
+        nxt = min(max(nxt, 0.25), 0.6)
+        if abs(nxt - xs[step]) < SECANT_TOL:
+            return nxt, iring, True
+        xs.append(nxt)
+    return xs[int(np.argmin(np.abs(es)))], iring, False
 
 
 def ldo_deck(vreg_target, iload, transistors):
@@ -210,9 +243,31 @@ def vref_for(b, name, vreg_target, iload, transistors):
 
 def lock_run_body(n, band, vc0, vlock, cycles, transistors):
     body, stop = loopdeck.deck_body(n=n, band=band, vc0=vc0, phase_ps=30.0, cycles=cycles,
-                                    transistors=transistors)
+                                    transistors=transistors, tmax=TMAX)
     body = body.replace(".ic v(vcp)=", f".ic v(vreg)={vlock:.7f} v(vcp)=")
     return body, stop
+
+
+def halfperiod_deviation(rise, fall, ref, last):
+    """Design review R2: over the last `last` reference cycles, the worst deviation of any half-period
+    of x1 but the injected one (the high phase that ends on the injected falling edge) from the mean of
+    the half-periods of its own polarity (s)."""
+    inj, _ = measure.injected_edges(fall, ref)
+    t0 = ref[-last - 1]
+    rise, fall = np.asarray(rise), np.asarray(fall)
+    highs, lows = [], []
+    for r in rise[(rise >= t0) & (rise < ref[-1])]:
+        k = np.searchsorted(fall, r, side="right")
+        if k < fall.size and not np.any(np.isclose(fall[k], inj, rtol=0, atol=1e-15)):
+            highs.append(fall[k] - r)
+    for f in fall[(fall >= t0) & (fall < ref[-1])]:
+        k = np.searchsorted(rise, f, side="right")
+        if k < rise.size:
+            lows.append(rise[k] - f)
+    if len(highs) < 2 or len(lows) < 2:
+        raise measure.MeasureError("too few half-periods of x1 in the last cycles")
+    highs, lows = np.array(highs), np.array(lows)
+    return float(max(np.max(np.abs(highs - highs.mean())), np.max(np.abs(lows - lows.mean()))))
 
 
 def judge(b, path, n, vdd):
@@ -231,7 +286,8 @@ def judge(b, path, n, vdd):
     b.note(f"N={n}: counts {counts.tolist()}")
     b.note(f"N={n}: injected errors ps {np.round(errors * 1e12, 2).tolist()}")
     out = {"locked": ok, "static": measure.static_error(errors, LAST),
-           "tau_first": float(np.max(np.abs(errors[1:4])))}
+           "tau_first": float(np.max(np.abs(errors[1:4]))),
+           "halfper": halfperiod_deviation(x1r, x1f, ref, LAST)}
     rise = measure.edge_times(t, w["ckout"], vdd / 2, rising=True)
     fall = measure.edge_times(t, w["ckout"], vdd / 2, rising=False)
     t1 = ref[-1]
@@ -245,7 +301,8 @@ def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--behavioural", action="store_true")
     ap.add_argument("--transistors", default=None)
-    ap.add_argument("--cycles", type=int, default=60)
+    ap.add_argument("--cycles", type=int, default=CYCLES)
+    ap.add_argument("--charge-secant", action="store_true")
     ap.add_argument("--n", type=int, action="append")
     args = ap.parse_args(argv)
     if args.behavioural:
@@ -265,38 +322,37 @@ def main(argv):
     vpre = values["vpre_v"]
     b.note(f"vpre = {vpre:.4f} V")
 
-    presets = {}
-    for n in ns:
+    def prepare(n):
+        """Band, lock voltage and regulator preset for one N; returns the lock run's deck and stop."""
         target = n * F_REF
 
-        def freq_at(code, n=n):
-            f, c = ring_freq(b, f"ring_n{n}_b{code}", vpre, code, n, transistors)
-            cpu[f"ring_n{n}_b{code}"] = c
+        def freq_at(code):
+            f, cpu[f"ring_n{n}_b{code}"] = ring_freq(b, f"ring_n{n}_b{code}", vpre, code, n, transistors)
             return f
 
         band, seen = pick_band(freq_at, target)
-        f_lo, c1 = ring_freq(b, f"ring_n{n}_lo", vpre - 0.01, band, n, transistors)
-        f_hi, c2 = ring_freq(b, f"ring_n{n}_hi", vpre + 0.01, band, n, transistors)
-        cpu[f"ring_n{n}_lo"], cpu[f"ring_n{n}_hi"] = c1, c2
+        f_lo, cpu[f"ring_n{n}_lo"] = ring_freq(b, f"ring_n{n}_lo", vpre - 0.01, band, n, transistors)
+        f_hi, cpu[f"ring_n{n}_hi"] = ring_freq(b, f"ring_n{n}_hi", vpre + 0.01, band, n, transistors)
         slope = (f_hi - f_lo) / 0.02
         v0 = vpre + (target - seen[band]) / slope
         b.note(f"N={n}: band {band} ({seen[band] / 1e9:.4f} GHz at vpre), df/dv {slope / 1e9:.3f} GHz/V, "
                f"first guess {v0 * 1e3:.2f} mV")
-        presets[n] = (band, v0)
-
-    jobs = []
-    runs = []
-    for n in ns:
-        band, v0 = presets[n]
-        vlock, iring, conv = lock_voltage(b, n, band, v0, 2e-3, vpre, transistors, cpu)
+        if args.charge_secant:
+            vlock, iring, conv = lock_voltage(b, n, band, v0, 2e-3, vpre, transistors, cpu)
+        else:
+            vlock, iring, conv = ring_lock_voltage(b, n, band, target, v0, 1e-3, transistors, cpu)
         b.note(f"N={n}: lock voltage {vlock * 1e3:.4f} mV ({'converged' if conv else 'NOT converged'}), "
                f"ring current {iring * 1e3:.3f} mA")
         vc0 = vref_for(b, f"ldo_n{n}", vlock, iring, transistors)
         b.note(f"N={n}: vref for that vreg {vc0 * 1e3:.4f} mV")
         body, stop = lock_run_body(n, band, vc0, vlock, args.cycles, transistors)
-        path = b.deck(f"lock_n{n}", body)
-        jobs.append((path, (), stop))
-        runs.append((n, band, vlock, path))
+        return n, band, vlock, b.deck(f"lock_n{n}", body), stop
+
+    # one worker for each N: the presets of N = 16 and N = 10 are found side by side
+    with ThreadPoolExecutor(len(ns)) as pool:
+        runs = [f.result() for f in [pool.submit(prepare, n) for n in ns]]
+    jobs = [(path, (), stop) for _, _, _, path, stop in runs]
+    runs = [r[:4] for r in runs]
     results = b.run_many(jobs, workers=len(jobs))
     for (n, band, vlock, path), (_, _, c) in zip(runs, results):
         cpu[f"lock_n{n}"] = c
@@ -312,6 +368,7 @@ def main(argv):
     figure("spur_dbc", max(f["spur"] for f in figs.values()))
     figure("static_err_nom_ps", max(abs(f["static"]) for f in figs.values()) * 1e12)
     figure("tau_first_ps", max(f["tau_first"] for f in figs.values()) * 1e12)
+    figure("halfper_dev_ps", max(f["halfper"] for f in figs.values()) * 1e12)
     for job, c in cpu.items():
         figure(f"cpu_min_{job}", c / 60, 3)
     b.note("cpu minutes: " + ", ".join(f"{k} {v / 60:.2f}" for k, v in cpu.items()))

@@ -1,0 +1,177 @@
+"""The whole-loop deck: every block of the MDLL, each as transistors (spice/NAME.sp, instance of NAME)
+or behavioural (benches/behav/NAME_b.sp, instance of NAME_b), so that blocks can be swapped one at a time.
+
+Top-level nets follow the architecture plan's signal flow:
+
+    ref -> refbuf -> refi -> trim -> reft -> pulse -> refd -> ring (mux)
+                  -> refp -------------------------------> pfd <- fbv <- lvl <- fb <- win
+    ring x1 -> div (clock), win;  x3 -> win;  x2 -> outbuf -> ckout (20 fF)
+    div -> arm -> win;  div -> divo -> lvl -> divov (logic);  win -> seli -> ring
+    pfd -> up/upb/dn/dnb -> cp -> vcp -> lf -> vctrl -> ldo -> vreg (the ring's supply)
+    bias -> ibcp (cp), ibldo (ldo), vpre (lf);  pfd -> sign, wide (logic)
+
+The logic's outputs are vdd-level sources behind a gate's output resistance (1 kohm): band bb4..bb0,
+trim t4..t0, ltrim lt4..lt0, ndiv n3..n0 = N-1, inj_en, cp_cal, vc_preset and div_rst static; cp_en
+rises on the falling edge of ref after the first injection (the sequence turns injection on before the
+pump), unless told otherwise. ref is a 250 MHz clock with 25.3 ps ramps through 200 ohm: the ramp is
+not a whole number of maximum steps, because with whole numbers a time point lands within rounding of
+the next corner, the step collapses (1e-24 s) and decks with transistor blocks stop with "timestep too
+small". Its first rising edge (at ref_first) releases the ring, which starts from x1 low and waits in
+its first window (capture); every later edge is moved by phase_ps from the grid of that first edge
+(positive: the reference comes late, the ring's edge early: a ring that looks fast). vdd is a source
+(optionally with ripple) behind rvdd; the control voltage starts at vc0 on both filter nodes (.ic),
+preset released. Integration is trap with a maximum step tmax.
+
+The deck writes the waveforms that measure.py reads (binary raw file, full double precision: ngspice's
+meas rounds its results to 7 digits, 0.1 ps at 400 ns) and ends with spicerun.END_MARK.
+"""
+from pathlib import Path
+
+from spicerun import END_MARK
+
+ROOT = Path(__file__).resolve().parent.parent
+BEHAV = ROOT / "benches" / "behav"
+
+# Port order of each block (the architecture plan's table, with the shared decisions' changes).
+PORTS = {
+    "refbuf": "vdd vreg vss ref refp refi",
+    "trim": "vdd vss in out t4 t3 t2 t1 t0",
+    "pulse": "vdd vreg vss in out",
+    "ring": "vreg vss refd seli bb4 bb3 bb2 bb1 bb0 x1 x2 x3",
+    "win": "vreg vss arm x1 x3 inj_en win seli fb",
+    "div": "vreg vss x1 n3 n2 n1 n0 rst arm divo",
+    "lvl": "vdd vreg vss in out",
+    "pfd": "vdd vss refp fb lt4 lt3 lt2 lt1 lt0 up upb dn dnb sign wide",
+    "cp": "vdd vss up upb dn dnb en ibias vcp",
+    "lf": "vdd vss vcp vctrl preset vpre cal",
+    "ldo": "vdd vss vref vreg ibias",
+    "bias": "vdd vss ibcp ibldo vpre",
+    "outbuf": "vdd vss in out",
+}
+BLOCKS = tuple(PORTS)
+
+# Instances: (instance name, block, the top-level nets on its ports, in port order).
+INSTANCES = (
+    ("xrefbuf", "refbuf", "vdd vreg vss ref refp refi"),
+    ("xtrim", "trim", "vdd vss refi reft t4 t3 t2 t1 t0"),
+    ("xpulse", "pulse", "vdd vreg vss reft refd"),
+    ("xring", "ring", "vreg vss refd seli bb4 bb3 bb2 bb1 bb0 x1 x2 x3"),
+    ("xwin", "win", "vreg vss arm x1 x3 inj_en win seli fb"),
+    ("xdiv", "div", "vreg vss x1 n3 n2 n1 n0 div_rst arm divo"),
+    ("xlvlfb", "lvl", "vdd vreg vss fb fbv"),
+    ("xlvldivo", "lvl", "vdd vreg vss divo divov"),
+    ("xpfd", "pfd", "vdd vss refp fbv lt4 lt3 lt2 lt1 lt0 up upb dn dnb sign wide"),
+    ("xcp", "cp", "vdd vss up upb dn dnb cp_en ibcp vcp"),
+    ("xlf", "lf", "vdd vss vcp vctrl vc_preset vpre cp_cal"),
+    ("xldo", "ldo", "vdd vss vctrl vreg ibldo"),
+    ("xbias", "bias", "vdd vss ibcp ibldo vpre"),
+    ("xoutbuf", "outbuf", "vdd vss x2 ckout"),
+)
+
+# Waveforms written for measure.py.
+SAVED = ("ref", "refp", "refi", "refd", "fb", "fbv", "x1", "x2", "x3", "seli", "win", "arm", "up", "dn",
+         "ckout", "vcp", "vctrl", "vreg")
+
+
+def bits(value, width, name):
+    """{name+str(i): 0/1} of an unsigned code, MSB first as the ports are written."""
+    if not 0 <= value < 2 ** width or int(value) != value:
+        raise ValueError(f"{name} = {value} does not fit {width} bits")
+    return {f"{name}{i}": (int(value) >> i) & 1 for i in reversed(range(width))}
+
+
+def ref_pwl(t_first, f_ref, cycles, phase, edge=25.3e-12):
+    """PWL points of the reference: a rising edge at t_first, then every rising edge k >= 1 at
+    t_first + k/f_ref + phase; falling edges half a period after each rise; linear ramps of edge."""
+    period = 1.0 / f_ref
+    pts = [(0.0, 0.0)]
+    for k in range(cycles + 2):
+        rise = t_first + k * period + (phase if k else 0.0)
+        fall = rise + period / 2
+        pts += [(rise - edge / 2, 0), (rise + edge / 2, 1), (fall - edge / 2, 1), (fall + edge / 2, 0)]
+    return pts
+
+
+def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=80, transistors=(),
+              f_ref=250e6, ref_first=5e-9, cp_on=None, inj_en=1, cp_cal=0, tmax=1e-12, rvdd=1.0,
+              rref=200.0, rlogic=1e3, ripple_mv=0.0, ripple_mhz=100.0, raw="loop.raw", block_params=None):
+    """The deck body (for spicerun.Bench.deck) and the transient's stop time in seconds.
+
+    transistors: names of the blocks taken as transistors from spice/; the rest are behavioural.
+    block_params: {block: "name=value ..."} appended to a block's instance lines (behavioural fits).
+    Returns (body, stop)."""
+    unknown = sorted(set(transistors) - set(BLOCKS))
+    if unknown:
+        raise ValueError(f"no block {', '.join(unknown)}; blocks are {', '.join(BLOCKS)}")
+    if not 10 <= n <= 16:
+        raise ValueError(f"N = {n} is outside 10-16")
+    if cycles < 1:
+        raise ValueError("cycles must be at least 1")
+    block_params = block_params or {}
+    period = 1.0 / f_ref
+    phase = phase_ps * 1e-12
+    stop = ref_first + cycles * period + phase + 0.75 * period
+    cp_on = ref_first + period / 2 if cp_on is None else cp_on
+
+    logic = {}
+    logic.update(bits(band, 5, "bb"))
+    logic.update(bits(trim, 5, "t"))
+    logic.update(bits(ltrim, 5, "lt"))
+    logic.update(bits(n - 1, 4, "n"))
+    logic.update({"inj_en": int(bool(inj_en)), "cp_cal": int(bool(cp_cal)), "vc_preset": 0, "div_rst": 0})
+
+    lines = [f"* whole loop: N = {n}, band {band}, trim {trim}, ltrim {ltrim}, vctrl(0) = {vc0} V, "
+             f"phase error {phase_ps} ps, {cycles} reference cycles",
+             f"* transistors: {', '.join(sorted(transistors)) or 'none'}; the rest behavioural"]
+    for block in BLOCKS:
+        if block not in transistors:
+            lines.append(f'.include "{BEHAV / (block + "_b.sp")}"')
+
+    lines += ["* supplies: the core supply behind rvdd (ripple optional), ground through a 0 V source",
+              "Vvss vss 0 0"]
+    if ripple_mv:
+        lines.append(f"Vvdd vdd_s vss SIN({{vdd}} {ripple_mv * 1e-3} {ripple_mhz * 1e6} 0 0 0)")
+    else:
+        lines.append("Vvdd vdd_s vss {vdd}")
+    lines.append(f"Rvdd vdd_s vdd {rvdd}")
+
+    lines.append("* reference: 25.3 ps ramps through the source resistance")
+    pwl = " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in ref_pwl(ref_first, f_ref, cycles, phase))
+    lines.append(f"Vref ref_s vss PWL({pwl})")
+    lines.append(f"Rref ref_s ref {rref}")
+
+    lines.append("* logic outputs (vdd level), each through a logic gate's output resistance rlogic")
+    for net, value in logic.items():
+        lines.append(f"V{net} {net}_s vss {'{vdd}' if value else 0}")
+        lines.append(f"R{net} {net}_s {net} {rlogic}")
+    lines.append(f"Vcp_en cp_en_s vss PWL(0 0 {cp_on:.6e} 0 {cp_on + 20e-12:.6e} {{vdd}})")
+    lines.append(f"Rcp_en cp_en_s cp_en {rlogic}")
+
+    lines.append("* the blocks")
+    for inst, block, nets in INSTANCES:
+        sub = block if block in transistors else block + "_b"
+        extra = block_params.get(block, "")
+        lines.append(f"{inst} {nets} {sub}{(' ' + extra) if extra else ''}")
+
+    lines += ["* loads: the output's 20 fF; a logic flip-flop's input on sign, wide, divo; the window tap",
+              "Cckout ckout vss 20f", "Csign sign vss 1f", "Cwide wide vss 1f", "Cdivov divov vss 1f",
+              "Cwin win vss 0.5f"]
+
+    lines.append("* start: control voltage on both filter nodes, the ring from x1 low")
+    lines.append(f".ic v(vcp)={vc0} v(vctrl)={vc0} v(x1)=0")
+    lines.append(".options method=trap noopiter")  # gmin stepping first: plain Newton from zero fails on the whole transistor loop
+    lines.append(f".tran {tmax:.3e} {stop:.6e} 0 {tmax:.3e}")
+    lines.append(".save " + " ".join(f"v({s})" for s in SAVED) + " i(vvdd)")
+    lines += [".control", "set filetype=binary", "run", f"write {raw}", END_MARK, ".endc"]
+    return "\n".join(lines) + "\n", stop
+
+
+def main(argv):
+    """python3 benches/loopdeck.py [transistor blocks...]: print a default deck body."""
+    body, _ = deck_body(transistors=tuple(argv))
+    print(body)
+
+
+if __name__ == "__main__":
+    import sys
+    main(sys.argv[1:])

@@ -1,0 +1,292 @@
+"""Measurements of the loop run, from its waveforms: edge times, cycle counts, the injected-edge error,
+the lock rule, the static error, the reference spur and the power.
+
+Every function raises MeasureError on a missing, empty, garbled or too short input: a figure is never
+made from less than it needs.
+
+Signs and definitions:
+- injected_error: per reference cycle, the period of x1 (falling edge to falling edge) that ends on the
+  injected edge, minus the mean of the other N-1 periods of that cycle. A ring that runs fast waits for
+  the reference, so its injected period is the long one: positive = ring fast. Over a cycle of N periods
+  that spans one reference period, e = T_ref - N*T_ring.
+- spur_dbc: the largest sideband at f_out +- k*f_ref, k = 1..kmax (default N//2, the sidebands nearer the
+  carrier than DC or its second harmonic), relative to the carrier, of a square wave rebuilt from the
+  output's edge times over an integer number of reference cycles. Its Fourier coefficients are computed
+  exactly from the edge times at the FFT's bins, which is the FFT of the rebuilt wave sampled infinitely
+  finely (no grid of sample times adds error).
+"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """An input that a measurement cannot use."""
+
+
+def _array(x, name, least=1):
+    """A finite 1-D float array of at least `least` values, or MeasureError."""
+    if x is None:
+        raise MeasureError(f"{name} is missing")
+    try:
+        a = np.asarray(x, dtype=float)
+    except (TypeError, ValueError) as err:
+        raise MeasureError(f"{name} is not a list of numbers: {err}") from None
+    if a.ndim != 1:
+        raise MeasureError(f"{name} is not one-dimensional")
+    if a.size < least:
+        raise MeasureError(f"{name} has {a.size} values, fewer than {least}")
+    if not np.all(np.isfinite(a)):
+        raise MeasureError(f"{name} holds a value that is not a finite number")
+    return a
+
+
+def _increasing(a, name):
+    if np.any(np.diff(a) <= 0):
+        raise MeasureError(f"{name} is not strictly increasing")
+    return a
+
+
+def read_raw(path):
+    """Read an ngspice raw file (binary or ascii, real data, first plot): {name: array}.
+
+    Names are lower case; v(x) is also given as x, and a source's branch current vname#branch as
+    i(vname)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no raw file {path}")
+    data = path.read_bytes()
+    if not data:
+        raise MeasureError(f"{path} is empty")
+    names, npoints, nvars, pos, kind = [], None, None, 0, None
+    while pos < len(data):
+        end = data.find(b"\n", pos)
+        if end < 0:
+            raise MeasureError(f"{path}: the header ends before the data")
+        line = data[pos:end].decode("latin-1").rstrip("\r")
+        pos = end + 1
+        key = line.split(":", 1)[0].strip().lower()
+        if key == "flags" and "complex" in line.lower():
+            raise MeasureError(f"{path}: complex data is not a transient")
+        elif key == "no. variables":
+            nvars = int(line.split(":", 1)[1])
+        elif key == "no. points":
+            npoints = int(line.split(":", 1)[1])
+        elif key == "variables":
+            if nvars is None:
+                raise MeasureError(f"{path}: variables before their count")
+            for _ in range(nvars):
+                end = data.find(b"\n", pos)
+                if end < 0:
+                    raise MeasureError(f"{path}: the variable list is cut short")
+                fields = data[pos:end].decode("latin-1").split()
+                pos = end + 1
+                if len(fields) < 2:
+                    raise MeasureError(f"{path}: a garbled variable line")
+                names.append(fields[1].lower())
+        elif key in ("binary", "values"):
+            kind = key
+            break
+    if kind is None or not names or not npoints:
+        raise MeasureError(f"{path} is not an ngspice raw file with data")
+    if kind == "binary":
+        need = 8 * nvars * npoints
+        if len(data) - pos < need:
+            raise MeasureError(f"{path}: {len(data) - pos} bytes of data, fewer than the {need} announced")
+        values = np.frombuffer(data, dtype="<f8", count=nvars * npoints, offset=pos).reshape(npoints, nvars)
+    else:
+        tokens = data[pos:].decode("latin-1").split()
+        numbers = []
+        i = 0
+        try:
+            for _ in range(npoints):
+                i += 1  # the point's index
+                numbers.extend(float(t) for t in tokens[i:i + nvars])
+                i += nvars
+        except ValueError as err:
+            raise MeasureError(f"{path}: garbled value: {err}") from None
+        if len(numbers) != nvars * npoints:
+            raise MeasureError(f"{path}: fewer values than announced")
+        values = np.array(numbers).reshape(npoints, nvars)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path} holds a value that is not a finite number")
+    out = {}
+    for k, name in enumerate(names):
+        out[name] = values[:, k].copy()
+        if name.startswith("v(") and name.endswith(")"):
+            out[name[2:-1]] = out[name]
+        if name.endswith("#branch"):
+            out[f"i({name[:-7]})"] = out[name]
+    return out
+
+
+def edge_times(t, v, level, rising=True):
+    """Times at which v crosses level (upward if rising, else downward), by linear interpolation."""
+    t = _increasing(_array(t, "t", 2), "t")
+    v = _array(v, "v", 2)
+    if t.size != v.size:
+        raise MeasureError(f"t has {t.size} points and v {v.size}")
+    if level is None or not math.isfinite(level):
+        raise MeasureError("the level is not a finite number")
+    d = v - level
+    if rising:
+        idx = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
+    frac = d[idx] / (d[idx] - d[idx + 1])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def cycles(ref_edges, out_edges):
+    """Number of output periods (rising edges of the output) in each reference cycle
+    [ref_k, ref_k+1): one count per cycle, len(ref_edges) - 1 of them."""
+    ref = _increasing(_array(ref_edges, "reference edges", 2), "reference edges")
+    out = _increasing(_array(out_edges, "output edges", 1), "output edges")
+    return np.diff(np.searchsorted(out, ref, side="left"))
+
+
+def injected_edges(x1_fall, ref_edges, lag=0.0):
+    """The injected edge of each reference cycle: the first falling edge of x1 at or after ref + lag."""
+    fall = _increasing(_array(x1_fall, "x1 falling edges", 2), "x1 falling edges")
+    ref = _increasing(_array(ref_edges, "reference edges", 2), "reference edges")
+    k = np.searchsorted(fall, ref + lag, side="left")
+    if np.any(k >= fall.size):
+        raise MeasureError("a reference edge has no falling edge of x1 after it")
+    return fall[k], k
+
+
+def injected_error(x1_fall, ref_edges, lag=0.0):
+    """Per reference cycle k >= 1: the period of x1 (falling to falling) that ends on the injected edge
+    of cycle k, minus the mean of the other periods since the injected edge of cycle k-1.
+    Positive = ring fast (it waited for the reference). Returns one value per cycle k = 1..len(ref)-1."""
+    fall = _increasing(_array(x1_fall, "x1 falling edges", 2), "x1 falling edges")
+    _, k = injected_edges(fall, ref_edges, lag)
+    errors = []
+    for a, b in zip(k[:-1], k[1:]):
+        periods = np.diff(fall[a:b + 1])
+        if periods.size < 2:
+            raise MeasureError("a reference cycle holds fewer than two periods of x1")
+        errors.append(periods[-1] - periods[:-1].mean())
+    return np.array(errors)
+
+
+def drift_per_10(samples):
+    """Least-squares slope of one sample per reference cycle, times 10 cycles."""
+    s = _array(samples, "samples", 2)
+    x = np.arange(s.size, dtype=float)
+    return 10.0 * np.polyfit(x, s, 1)[0]
+
+
+def locked(n, counts, errors, vctrl, last=20, tol=2e-12, drift=0.1e-3):
+    """The lock rule over the last `last` reference cycles: each holds exactly n output periods, every
+    injected-edge error lies within +-tol of their mean, and vctrl (one sample per cycle, at the same
+    phase) drifts less than `drift` volts per 10 cycles (least-squares slope). Returns (1 or 0, reason)."""
+    if not isinstance(n, (int, np.integer)) or n < 1:
+        raise MeasureError(f"N = {n!r} is not a positive integer")
+    counts = _array(counts, "cycle counts", last)[-last:]
+    errors = _array(errors, "injected errors", last)[-last:]
+    vctrl = _array(vctrl, "vctrl samples", last)[-last:]
+    bad = np.nonzero(counts != n)[0]
+    if bad.size:
+        return 0, f"a cycle of the last {last} holds {int(counts[bad[0]])} output periods, not {n}"
+    spread = np.max(np.abs(errors - errors.mean()))
+    if spread > tol:
+        return 0, f"an injected-edge error lies {spread * 1e12:.2f} ps from the mean (limit {tol * 1e12:.2f})"
+    slope = abs(drift_per_10(vctrl))
+    if slope >= drift:
+        return 0, f"vctrl drifts {slope * 1e3:.3f} mV per 10 cycles (limit {drift * 1e3:.3f})"
+    return 1, (f"{last} cycles of {n} periods, errors within {spread * 1e12:.2f} ps of their mean, "
+               f"vctrl drift {slope * 1e3:.4f} mV per 10 cycles")
+
+
+def static_error(errors, last=20):
+    """Mean injected-edge error over the last `last` cycles (s)."""
+    return float(_array(errors, "injected errors", last)[-last:].mean())
+
+
+def _square_coefficients(rise, fall, t0, t1, freqs):
+    """Fourier coefficients (1/W) * integral over [t0, t1] of s(t) exp(-j 2 pi f t) dt, s = 1 between a
+    rising edge and the next falling edge, else 0; W = t1 - t0."""
+    edges = np.concatenate([rise, fall])
+    kind = np.concatenate([np.ones(rise.size), -np.ones(fall.size)])
+    order = np.argsort(edges, kind="stable")
+    edges, kind = edges[order], kind[order]
+    if np.any(kind[1:] == kind[:-1]):
+        raise MeasureError("rising and falling edges do not alternate")
+    # high intervals [a, b], clipped to the window
+    start_high = kind[0] < 0  # the first edge falls: high from the start
+    a = edges[kind > 0]
+    b = edges[kind < 0]
+    if start_high:
+        a = np.concatenate([[-np.inf], a])
+    if a.size > b.size:
+        b = np.concatenate([b, [np.inf]])
+    a = np.clip(a, t0, t1)
+    b = np.clip(b, t0, t1)
+    keep = b > a
+    a, b = a[keep], b[keep]
+    w = 2j * np.pi * np.asarray(freqs)[:, None]
+    return ((np.exp(-w * a) - np.exp(-w * b)) / w).sum(axis=1) / (t1 - t0)
+
+
+def spur_dbc(rise, fall, f_ref, n_ref=None, kmax=None):
+    """Largest reference sideband of the output relative to its carrier (dBc), from its edge times.
+
+    rise, fall: the output's rising and falling edge times. The window is the last n_ref whole reference
+    cycles that the edges span (all of them if n_ref is None; at least 2). kmax: highest sideband order
+    (default N//2). Returns (dbc, k, f_out): the worst sideband, its order (+k above the carrier, -k below)
+    and the carrier frequency."""
+    rise = _increasing(_array(rise, "rising edges", 4), "rising edges")
+    fall = _increasing(_array(fall, "falling edges", 4), "falling edges")
+    if f_ref is None or not math.isfinite(f_ref) or f_ref <= 0:
+        raise MeasureError("f_ref is not a positive number")
+    t_ref = 1.0 / f_ref
+    first = max(rise[0], fall[0])
+    end = min(rise[-1], fall[-1])
+    whole = int(math.floor((end - first) / t_ref + 1e-9))
+    if n_ref is None:
+        n_ref = whole
+    if n_ref < 2 or n_ref > whole:
+        raise MeasureError(f"the edges span {whole} whole reference cycles; {n_ref} asked, at least 2 needed")
+    t1 = end
+    t0 = t1 - n_ref * t_ref
+    inside = rise[(rise >= t0) & (rise < t1)]
+    f_out = (inside.size - 1) / (inside[-1] - inside[0])
+    n = int(round(f_out / f_ref))
+    if n < 2:
+        raise MeasureError(f"the output runs at {f_out:.4g} Hz, under twice f_ref")
+    kmax = n // 2 if kmax is None else kmax
+    if not 1 <= kmax < n:
+        raise MeasureError(f"kmax = {kmax} is outside 1..{n - 1}")
+    ks = np.concatenate([np.arange(-kmax, 0), np.arange(1, kmax + 1)])
+    freqs = np.concatenate([[n * f_ref], (n + ks) * f_ref])
+    c = np.abs(_square_coefficients(rise, fall, t0, t1, freqs))
+    if c[0] <= 0:
+        raise MeasureError("the carrier has no amplitude")
+    side = 20 * np.log10(np.maximum(c[1:], 1e-300) / c[0])
+    worst = int(np.argmax(side))
+    return float(side[worst]), int(ks[worst]), n * f_ref
+
+
+def power_mw(t, i, vdd, t0, t1, f_ref=None):
+    """Average power vdd * mean(i) over [t0, t1] in mW; i is the current drawn from the supply (positive
+    when drawn). With f_ref, t1 - t0 must be a whole number of reference cycles (to 1e-6 of one)."""
+    t = _increasing(_array(t, "t", 2), "t")
+    i = _array(i, "i", 2)
+    if t.size != i.size:
+        raise MeasureError(f"t has {t.size} points and i {i.size}")
+    for name, x in (("vdd", vdd), ("t0", t0), ("t1", t1)):
+        if x is None or not math.isfinite(x):
+            raise MeasureError(f"{name} is not a finite number")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"[{t0}, {t1}] is not inside the waveform [{t[0]}, {t[-1]}]")
+    if f_ref is not None:
+        cyc = (t1 - t0) * f_ref
+        if abs(cyc - round(cyc)) > 1e-6 or round(cyc) < 1:
+            raise MeasureError(f"[t0, t1] spans {cyc:.6f} reference cycles, not a whole number")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[inside], [t1]])
+    ii = np.concatenate([[np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]])
+    charge = np.sum((ii[1:] + ii[:-1]) * np.diff(tt)) / 2
+    return vdd * charge / (t1 - t0) * 1e3

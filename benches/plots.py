@@ -1,0 +1,80 @@
+"""The documentation's plots, each from one bench run's folder; the title names the run.
+
+    python3 benches/plots.py tuning RUN_FOLDER OUT.png     ring bench: tuning curves from tuning.csv
+    python3 benches/plots.py lock RUN_FOLDER N OUT.png     loop bench: the lock run of N, injected-edge
+                                                           error and vctrl against reference cycles
+RUN_FOLDER is a bench's run folder (build/run/BENCH-CORNER or a signoff run's folder).
+"""
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+T_REF = 4e-9
+
+
+def _plt():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def tuning(folder, out):
+    folder = Path(folder)
+    with open(folder / "tuning.csv") as stream:
+        rows = list(csv.reader(stream))
+    head, rows = rows[0], rows[1:]
+    volts = [float(h.rsplit("_", 1)[1]) for h in head[1:]]
+    f = np.array([[float(x) for x in r[1:]] for r in rows])
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    for band in range(0, f.shape[0]):
+        ax.plot(volts, f[band], color=plt.cm.viridis(band / max(1, f.shape[0] - 1)), lw=0.8)
+    ax.axhspan(2.5, 4.0, color="0.9", zorder=0)
+    ax.set_xlabel("vreg (V)")
+    ax.set_ylabel("ring frequency (GHz)")
+    ax.set_title(f"Ring tuning curves, bands 0 (top) to 31, transistors\nrun: {folder.name}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def lock(folder, n, out):
+    folder = Path(folder)
+    w = measure.read_raw(folder / f"lock_n{n}" / "loop.raw")
+    t = w["time"]
+    vdd = float(np.max(w["ref"]))
+    ref = measure.edge_times(t, w["ref"], vdd / 2, rising=True)
+    vmid = float(np.median(w["vreg"]))
+    x1f = measure.edge_times(t, w["x1"], vmid / 2, rising=False)
+    err = measure.injected_error(x1f, ref)
+    vctrl = np.interp(ref[1:] + T_REF / 2, t, w["vctrl"])
+    k = np.arange(1, err.size + 1)
+    plt = _plt()
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    a1.plot(k, err * 1e12, "o-", ms=3)
+    a1.set_ylabel("injected-edge error (ps)")
+    a1.axhline(0, color="0.6", lw=0.8)
+    a2.plot(k, vctrl * 1e3, "o-", ms=3, color="C1")
+    a2.set_ylabel("vctrl (mV)")
+    a2.set_xlabel("reference cycle")
+    a1.set_title(f"Lock from preset codes with a 30 ps phase error, N = {n}, transistors\n"
+                 f"run: {folder.name}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def main(argv):
+    if argv[:1] == ["tuning"] and len(argv) == 3:
+        tuning(argv[1], argv[2])
+    elif argv[:1] == ["lock"] and len(argv) == 4:
+        lock(argv[1], int(argv[2]), argv[3])
+    else:
+        sys.exit(__doc__)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,441 @@
+"""Tests of benches/measure.py (the loop run's measurements) and of the whole-loop deck generator.
+Times are in seconds: every pytest.approx on a time sets abs=0 (its default absolute tolerance, 1e-12,
+is a whole picosecond).
+
+Each measurement gets a signal with a known answer, tight enough to catch a factor of 2 or a swapped
+edge or sign; where a function picks a worst value, unequal values come in both orders; a missing,
+empty, garbled or too short input must raise."""
+import math
+import re
+import shutil
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loopdeck  # noqa: E402
+import measure as m  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+F_REF = 250e6
+T_REF = 1 / F_REF
+
+
+# ---------------------------------------------------------------- edge_times
+
+def trapezoid(t, period, rise, high, delay=0.0, level=1.0):
+    """A periodic trapezoid: 0 until delay, ramp up over rise, high for `high`, ramp down over rise."""
+    x = np.mod(t - delay, period)
+    up = np.clip(x / rise, 0, 1)
+    down = np.clip((x - rise - high) / rise, 0, 1)
+    return level * (up - down)
+
+
+def test_edge_times_exact_on_linear_ramps():
+    t = np.arange(0, 4001) * 1e-12  # 1 ps grid, 4 ns
+    v = trapezoid(t, 1e-9, 20e-12, 480e-12, delay=100.3e-12)
+    # rising mid-point: delay + rise/2; falling: delay + rise + high + rise/2
+    r = m.edge_times(t, v, 0.5, rising=True)
+    f = m.edge_times(t, v, 0.5, rising=False)
+    k = np.arange(4)
+    assert np.allclose(r, 100.3e-12 + 10e-12 + k * 1e-9, atol=1e-18, rtol=0)
+    assert np.allclose(f, 100.3e-12 + 510e-12 + k * 1e-9, atol=1e-18, rtol=0)
+    # a level of 0.25 sits a quarter of the ramp in: earlier on the rise, later on the fall
+    r25 = m.edge_times(t, v, 0.25, rising=True)
+    f25 = m.edge_times(t, v, 0.25, rising=False)
+    assert np.allclose(r25 - r, -5e-12, atol=1e-18, rtol=0)
+    assert np.allclose(f25 - f, +5e-12, atol=1e-18, rtol=0)
+
+
+def test_edge_times_between_samples():
+    # a sine sampled coarsely: the interpolated crossing of 0 lies within the curvature error
+    t = np.linspace(0, 2e-9, 2001)
+    v = np.sin(2 * np.pi * 1e9 * t + 0.3)
+    r = m.edge_times(t, v, 0.0, True)
+    expect = (np.arange(1, 3) - 0.3 / (2 * np.pi)) * 1e-9
+    assert np.allclose(r, expect, atol=1e-16, rtol=0)
+
+
+@pytest.mark.parametrize("t, v", [
+    (None, [0, 1]), ([0, 1], None), ([], []), ([0.0], [1.0]),
+    ([0, 1, 2], [0, 1]), ([0, 2, 1], [0, 1, 0]), ([0, 1, 2], [0, float("nan"), 1]),
+    ([0, 1, 2], ["a", "b", "c"]), ([[0, 1], [2, 3]], [[0, 1], [1, 0]]),
+])
+def test_edge_times_rejects_bad_input(t, v):
+    with pytest.raises(MeasureError):
+        m.edge_times(t, v, 0.5)
+
+
+def test_edge_times_rejects_bad_level():
+    with pytest.raises(MeasureError):
+        m.edge_times([0, 1, 2], [0, 1, 0], float("nan"))
+
+
+# ---------------------------------------------------------------- cycles
+
+def test_cycles_counts_periods_per_reference_cycle():
+    ref = np.arange(4) * T_REF
+    out = 0.1e-9 + np.arange(48) * 0.25e-9  # 16 a cycle
+    assert list(m.cycles(ref, out)) == [16, 16, 16]
+    # one extra edge in the second cycle, one missing in the third
+    out2 = np.sort(np.concatenate([out, [T_REF + 0.2e-9]]))
+    out2 = np.delete(out2, np.searchsorted(out2, 2 * T_REF + 0.35e-9))
+    assert list(m.cycles(ref, out2)) == [16, 17, 15]
+
+
+@pytest.mark.parametrize("ref, out", [(None, [1.0]), ([0.0], [1.0]), ([0.0, 4e-9], []),
+                                      ([4e-9, 0.0], [1e-9]), ([0.0, 4e-9], [2e-9, 1e-9])])
+def test_cycles_rejects_bad_input(ref, out):
+    with pytest.raises(MeasureError):
+        m.cycles(ref, out)
+
+
+# ---------------------------------------------------------------- injected_error
+
+def x1_falls(errors, n=16, lag=60e-12):
+    """x1's falling edges for reference cycles with the given injected errors (T_ref = N*T + e):
+    each cycle starts on an injected edge lag after its reference edge, then N-1 natural periods."""
+    ref = np.arange(len(errors) + 1) * T_REF
+    falls = []
+    for k, e in enumerate(errors):
+        period = (T_REF - e) / n
+        falls += [ref[k] + lag + j * period for j in range(n)]
+    falls.append(ref[-1] + lag)
+    return np.array(falls), ref
+
+
+def test_injected_error_sign_and_size():
+    falls, ref = x1_falls([3 * PS, 3 * PS, -5 * PS])
+    e = m.injected_error(falls, ref)
+    # cycle k reads the error of the cycle that ends on its injected edge
+    assert np.allclose(e, [3 * PS, 3 * PS, -5 * PS], atol=1e-16, rtol=0)
+
+
+def test_injected_error_at_n10_with_lag():
+    falls, ref = x1_falls([1.5 * PS, -0.75 * PS, 0.0], n=10, lag=150e-12)
+    assert np.allclose(m.injected_error(falls, ref[:3]), [1.5 * PS, -0.75 * PS], atol=1e-16, rtol=0)
+    # the injected edge lies 150 ps after the reference: a lag past it picks the next edge, and the
+    # errors come out shifted by a cycle's worth of difference, not as they were made
+    e = m.injected_error(falls, ref[:3], lag=160e-12)
+    assert not np.allclose(e, [1.5 * PS, -0.75 * PS], atol=0.1 * PS, rtol=0)
+
+
+def test_injected_error_rejects_bad_input():
+    falls, ref = x1_falls([3 * PS])
+    with pytest.raises(MeasureError):
+        m.injected_error(None, ref)
+    with pytest.raises(MeasureError):
+        m.injected_error(falls, ref[:1])
+    with pytest.raises(MeasureError):
+        m.injected_error(falls[::-1], ref)
+    with pytest.raises(MeasureError):  # a reference edge after the last x1 edge
+        m.injected_error(falls, np.append(ref, ref[-1] + T_REF))
+    with pytest.raises(MeasureError):  # one period of x1 in a cycle
+        m.injected_error([60e-12, T_REF + 60e-12], [0.0, T_REF])
+
+
+# ---------------------------------------------------------------- locked, static_error
+
+def lock_inputs(n=16, cycles=30):
+    counts = np.full(cycles, n)
+    errors = np.full(cycles, 1.0 * PS)
+    vctrl = np.full(cycles, 0.4)
+    return counts, errors, vctrl
+
+
+def test_locked_when_everything_holds():
+    counts, errors, vctrl = lock_inputs()
+    errors[-20:] += np.linspace(-1.9, 1.9, 20) * PS  # spread just inside +-2 ps
+    vctrl[-20:] += np.arange(20) * 0.005e-3  # 0.05 mV per 10 cycles
+    ok, reason = m.locked(16, counts, errors, vctrl)
+    assert ok == 1, reason
+
+
+@pytest.mark.parametrize("where", [0, -1])
+@pytest.mark.parametrize("count", [15, 17])
+def test_locked_fails_on_a_wrong_count_anywhere(where, count):
+    counts, errors, vctrl = lock_inputs()
+    counts[-20:][where] = count
+    ok, reason = m.locked(16, counts, errors, vctrl)
+    assert ok == 0 and "periods" in reason
+
+
+def test_locked_ignores_counts_before_the_last_20():
+    counts, errors, vctrl = lock_inputs()
+    counts[:10] = 15
+    assert m.locked(16, counts, errors, vctrl)[0] == 1
+
+
+@pytest.mark.parametrize("where", [0, -1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_locked_fails_on_an_error_outlier_first_or_last(where, sign):
+    counts, errors, vctrl = lock_inputs()
+    errors[-20:][where] += sign * 2.2 * PS  # 2.2 ps from 1 ps; the mean moves 0.11 ps: 2.09 > 2
+    ok, reason = m.locked(16, counts, errors, vctrl)
+    assert ok == 0 and "error" in reason
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_locked_fails_on_vctrl_drift_either_way(sign):
+    counts, errors, vctrl = lock_inputs()
+    vctrl[-20:] += sign * np.arange(20) * 0.015e-3  # 0.15 mV per 10 cycles
+    ok, reason = m.locked(16, counts, errors, vctrl)
+    assert ok == 0 and "drifts" in reason
+
+
+def test_drift_per_10_reads_the_slope():
+    assert m.drift_per_10(0.4 + np.arange(20) * 0.01e-3) == pytest.approx(0.1e-3, rel=1e-9, abs=0)
+    assert m.drift_per_10(0.4 - np.arange(20) * 0.02e-3) == pytest.approx(-0.2e-3, rel=1e-9, abs=0)
+
+
+def test_locked_rejects_short_or_bad_input():
+    counts, errors, vctrl = lock_inputs(cycles=19)
+    with pytest.raises(MeasureError):
+        m.locked(16, counts, errors, vctrl)
+    counts, errors, vctrl = lock_inputs()
+    with pytest.raises(MeasureError):
+        m.locked(16, counts, errors, None)
+    with pytest.raises(MeasureError):
+        m.locked(16.0, counts, errors, vctrl)
+    errors[-3] = float("inf")
+    with pytest.raises(MeasureError):
+        m.locked(16, counts, errors, vctrl)
+
+
+def test_static_error_is_the_mean_of_the_last_20():
+    e = np.concatenate([np.full(10, 30 * PS), np.full(10, 2 * PS), np.full(10, 4 * PS)])
+    assert m.static_error(e) == pytest.approx(3 * PS, rel=1e-9, abs=0)
+    assert m.static_error(-e) == pytest.approx(-3 * PS, rel=1e-9, abs=0)
+    with pytest.raises(MeasureError):
+        m.static_error(e[:19])
+    with pytest.raises(MeasureError):
+        m.static_error([])
+
+
+# ---------------------------------------------------------------- spur_dbc
+
+def pm_edges(f_out, tones, cycles=40):
+    """Edges of a square wave whose phase is modulated: edges where t - sum(a*sin(2 pi k f_ref t)) =
+    j/(2 f_out), rising for even j. tones: [(k, a)] with a in seconds."""
+    half = 1 / (2 * f_out)
+    j = np.arange(int(cycles * T_REF / half) + 1)
+    t = j * half
+    for _ in range(30):  # fixed point: t = j*half + sum a sin(...)
+        t = j * half + sum(a * np.sin(2 * np.pi * k * F_REF * t) for k, a in tones)
+    return t[0::2], t[1::2]
+
+
+def bessel_ratio(beta):
+    """J1(beta)/J0(beta) by their series."""
+    j0 = sum((-1) ** s * (beta / 2) ** (2 * s) / math.factorial(s) ** 2 for s in range(20))
+    j1 = sum((-1) ** s * (beta / 2) ** (2 * s + 1) / (math.factorial(s) * math.factorial(s + 1))
+             for s in range(20))
+    return j1 / j0
+
+
+def test_spur_of_a_known_phase_modulation():
+    f_out = 16 * F_REF
+    rise, fall = pm_edges(f_out, [(1, 1 * PS)])
+    dbc, k, carrier = m.spur_dbc(rise, fall, F_REF)
+    expect = 20 * math.log10(bessel_ratio(2 * math.pi * f_out * 1 * PS))  # -38.02 dBc
+    assert carrier == pytest.approx(f_out)
+    assert abs(k) == 1
+    assert dbc == pytest.approx(expect, abs=0.02)
+
+
+@pytest.mark.parametrize("a1, a2, worst", [(1 * PS, 0.5 * PS, 1), (0.5 * PS, 1 * PS, 2)])
+def test_spur_picks_the_largest_sideband_either_order(a1, a2, worst):
+    f_out = 10 * F_REF
+    rise, fall = pm_edges(f_out, [(1, a1), (2, a2)])
+    dbc, k, _ = m.spur_dbc(rise, fall, F_REF)
+    assert abs(k) == worst
+    beta = 2 * math.pi * f_out * max(a1, a2)
+    assert dbc == pytest.approx(20 * math.log10(beta / 2), abs=0.1)
+
+
+def test_spur_of_one_late_edge_per_reference_cycle():
+    n, delta = 16, 2 * PS
+    f_out = n * F_REF
+    t0 = 1 / f_out
+    k = np.arange(40 * n)
+    rise = k * t0
+    rise[::n] += delta  # the first rising edge of every reference cycle comes delta late
+    fall = k * t0 + t0 / 2
+    # exact: the wave loses a pulse of width delta once per reference period
+    def pulse(f):
+        return abs((1 - np.exp(-2j * np.pi * f * delta)) / (2j * np.pi * f)) / T_REF
+    carrier = abs(-1j / np.pi - (1 - np.exp(-2j * np.pi * f_out * delta)) / (2j * np.pi * f_out) / T_REF)
+    one = 20 * math.log10(pulse(f_out + F_REF) / carrier)
+    dbc, kk, _ = m.spur_dbc(rise, fall, F_REF, kmax=1)
+    assert dbc == pytest.approx(max(one, 20 * math.log10(pulse(f_out - F_REF) / carrier)), abs=1e-6)
+    assert dbc == pytest.approx(20 * math.log10(math.pi * delta * F_REF), abs=0.1)  # about -56 dBc
+    # over k = 1..N/2 the pulse's spectrum (1/f) peaks at the lowest sideband, f_out - 8 f_ref
+    dbc8, k8, _ = m.spur_dbc(rise, fall, F_REF)
+    assert k8 == -8
+    assert dbc8 == pytest.approx(20 * math.log10(pulse(f_out - 8 * F_REF) / carrier), abs=1e-6)
+
+
+def test_spur_of_a_clean_clock_is_tiny():
+    f_out = 12 * F_REF
+    rise, fall = pm_edges(f_out, [])
+    dbc, _, _ = m.spur_dbc(rise, fall, F_REF)
+    assert dbc < -200
+
+
+def test_spur_rejects_bad_input():
+    rise, fall = pm_edges(16 * F_REF, [(1, 1 * PS)], cycles=3)
+    with pytest.raises(MeasureError):
+        m.spur_dbc(None, fall, F_REF)
+    with pytest.raises(MeasureError):
+        m.spur_dbc(rise, fall, 0.0)
+    with pytest.raises(MeasureError):  # two rising edges in a row
+        m.spur_dbc(rise, np.delete(fall, 5), F_REF)
+    with pytest.raises(MeasureError):  # under two whole reference cycles
+        m.spur_dbc(rise[:20], fall[:20], F_REF)
+    with pytest.raises(MeasureError):
+        m.spur_dbc(rise, fall, F_REF, n_ref=10)
+    with pytest.raises(MeasureError):
+        m.spur_dbc(rise, fall, F_REF, kmax=16)
+
+
+# ---------------------------------------------------------------- power_mw
+
+def test_power_of_a_constant_and_a_pulsed_current():
+    t = np.linspace(0, 40e-9, 40001)
+    assert m.power_mw(t, np.full(t.size, 2e-3), 0.7, 4e-9, 36e-9, F_REF) == pytest.approx(1.4, rel=1e-12)
+    # 3 mA for the first quarter of each reference period, 1 mA the rest: mean 1.5 mA
+    i = np.where(np.mod(t, T_REF) < T_REF / 4, 3e-3, 1e-3)
+    assert m.power_mw(t, i, 0.7, 8e-9, 32e-9, F_REF) == pytest.approx(1.05, rel=2e-3)
+    # a ramp: the trapezoid rule and the window's end points are exact
+    i = 1e-3 + t * 1e5
+    assert m.power_mw(t, i, 0.7, 4.0001e-9, 8.0001e-9, F_REF) == pytest.approx(
+        0.7 * (1e-3 + 6.0001e-9 * 1e5) * 1e3, rel=1e-12)
+
+
+def test_power_rejects_bad_window_or_input():
+    t = np.linspace(0, 40e-9, 4001)
+    i = np.full(t.size, 1e-3)
+    with pytest.raises(MeasureError):
+        m.power_mw(t, i, 0.7, 4e-9, 10e-9, F_REF)  # 1.5 reference cycles
+    with pytest.raises(MeasureError):
+        m.power_mw(t, i, 0.7, 30e-9, 50e-9)  # outside the waveform
+    with pytest.raises(MeasureError):
+        m.power_mw(t, i[:-1], 0.7, 4e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        m.power_mw(t, i, None, 4e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        m.power_mw([], [], 0.7, 4e-9, 8e-9)
+
+
+# ---------------------------------------------------------------- read_raw
+
+def raw_header(names, npoints, kind):
+    lines = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {npoints}", "Variables:"]
+    lines += [f"\t{k}\t{n}\t{'time' if k == 0 else 'voltage'}" for k, n in enumerate(names)]
+    lines.append(f"{kind}:")
+    return ("\n".join(lines) + "\n").encode()
+
+
+def test_read_raw_binary_and_ascii(tmp_path):
+    names = ["time", "v(x1)", "vvdd#branch"]
+    data = np.array([[0.0, 0.1, -1e-3], [1e-12, 0.2, -2e-3], [2e-12, 0.3, -3e-3]])
+    path = tmp_path / "b.raw"
+    path.write_bytes(raw_header(names, 3, "Binary") + data.astype("<f8").tobytes())
+    d = m.read_raw(path)
+    assert np.array_equal(d["time"], data[:, 0]) and np.array_equal(d["x1"], data[:, 1])
+    assert np.array_equal(d["i(vvdd)"], data[:, 2])
+    text = "".join(f" {k}\t" + "\n\t".join(f"{x:.17g}" for x in row) + "\n" for k, row in enumerate(data))
+    path = tmp_path / "a.raw"
+    path.write_bytes(raw_header(names, 3, "Values") + text.encode())
+    d = m.read_raw(path)
+    assert np.array_equal(d["v(x1)"], data[:, 1])
+
+
+def test_read_raw_rejects_missing_empty_or_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        m.read_raw(tmp_path / "none.raw")
+    (tmp_path / "e.raw").write_bytes(b"")
+    with pytest.raises(MeasureError):
+        m.read_raw(tmp_path / "e.raw")
+    (tmp_path / "g.raw").write_bytes(b"this is not a raw file\n")
+    with pytest.raises(MeasureError):
+        m.read_raw(tmp_path / "g.raw")
+    cut = raw_header(["time", "v(a)"], 3, "Binary") + np.zeros(5).tobytes()  # 5 of 6 values
+    (tmp_path / "c.raw").write_bytes(cut)
+    with pytest.raises(MeasureError):
+        m.read_raw(tmp_path / "c.raw")
+    bad = raw_header(["time", "v(a)"], 1, "Values") + b" 0\t0.0\n\tx.y\n"
+    (tmp_path / "v.raw").write_bytes(bad)
+    with pytest.raises(MeasureError):
+        m.read_raw(tmp_path / "v.raw")
+
+
+def test_read_raw_reads_what_ngspice_writes(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed to check the raw format"
+    (tmp_path / "rc.sp").write_text(
+        "rc\nV1 a 0 PWL(0 0 10p 1)\nR1 a b 1k\nC1 b 0 10f\n.tran 1p 100p 0 1p\n"
+        ".control\nset filetype=binary\nrun\nwrite rc.raw v(a) v(b) i(v1)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, check=True, capture_output=True,
+                   env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(tmp_path)})
+    d = m.read_raw(tmp_path / "rc.raw")
+    t = d["time"]
+    assert t[-1] == pytest.approx(100e-12, rel=1e-9, abs=0)
+    # after the 10 ps ramp, b relaxes with tau = 10 ps: b(100 ps) = 1 - (tau/T_r)(e^{T_r/tau} - 1) e^{-t/tau}
+    tau, tr = 10e-12, 10e-12
+    b100 = 1 - tau / tr * (math.exp(tr / tau) - 1) * math.exp(-100e-12 / tau)
+    assert d["b"][-1] == pytest.approx(b100, abs=2e-3)
+    assert d["i(v1)"][-1] == pytest.approx(-(1 - d["b"][-1]) / 1e3, rel=1e-6, abs=0)
+
+
+# ---------------------------------------------------------------- the whole-loop deck
+
+def subckt_ports(path):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    line = next(ln for ln in text.splitlines() if ln.lower().startswith(".subckt"))
+    return [w for w in line.split()[2:] if "=" not in w]
+
+
+@pytest.mark.parametrize("block", loopdeck.BLOCKS)
+def test_behavioural_blocks_have_the_transistor_ports(block):
+    path = ROOT / "benches" / "behav" / f"{block}_b.sp"
+    assert subckt_ports(path) == loopdeck.PORTS[block].split()
+
+
+def test_deck_swaps_one_block_and_keeps_the_nets():
+    body, stop = loopdeck.deck_body(n=10, band=21, transistors=("ring",), cycles=4)
+    assert "ring_b.sp" not in body and "win_b.sp" in body
+    assert re.search(r"^xring vreg vss refd seli bb4 bb3 bb2 bb1 bb0 x1 x2 x3 ring$", body, re.M)
+    assert re.search(r"^xwin .* win_b$", body, re.M)
+    for inst, block, nets in loopdeck.INSTANCES:
+        assert len(nets.split()) == len(loopdeck.PORTS[block].split()), inst
+    # N - 1 = 9 = 1001 on n3..n0, band 21 = 10101 on bb4..bb0
+    def level(net):
+        assert re.search(rf"^R{net} {net}_s {net} 1000.0$", body, re.M), net  # behind a gate's resistance
+        return re.search(rf"^V{net} {net}_s vss (\S+)$", body, re.M)[1]
+    assert [level(b) for b in ("n3", "n2", "n1", "n0")] == ["{vdd}", "0", "0", "{vdd}"]
+    assert [level(b) for b in ("bb4", "bb3", "bb2", "bb1", "bb0")] == ["{vdd}", "0", "{vdd}", "0", "{vdd}"]
+    assert stop == pytest.approx(5e-9 + 4 * T_REF + 30e-12 + 0.75 * T_REF, rel=1e-12, abs=0)
+
+
+def test_deck_reference_carries_the_phase_error():
+    pts = loopdeck.ref_pwl(5e-9, F_REF, 3, 30e-12)
+    rises = [t for (t, v), (_, w) in zip(pts, pts[1:]) if v == 0 and w == 1]
+    mids = np.array(rises) + 25.3e-12 / 2
+    assert np.allclose(mids, [5e-9, 9.03e-9, 13.03e-9, 17.03e-9, 21.03e-9], atol=1e-18, rtol=0)
+
+
+def test_deck_refuses_unknown_blocks_and_codes():
+    with pytest.raises(ValueError):
+        loopdeck.deck_body(transistors=("rings",))
+    with pytest.raises(ValueError):
+        loopdeck.deck_body(band=32)
+    with pytest.raises(ValueError):
+        loopdeck.deck_body(n=17)

@@ -1,0 +1,40 @@
+# Design failures
+
+Each note: what failed, its cause, and the fix. Grouped by block; the loop's own notes first.
+
+## Whole loop and loop bench
+- Mixed deck (behavioural detector, pump, filter, divider and window with transistor ring and reference path) stopped with "Timestep too small" at a reference edge, trouble at a logic source's branch. Cause: steep behavioural edges against transistor gates driven by ideal sources. Fix: none needed so far: the whole-transistor secant decks (28 ns) ran without it.
+- Whole transistor loop: the operating point failed ("Transient op failed, timestep too small", trouble at vdd). Cause: plain Newton iteration from zero on about 600 devices with many bistable latches. Fix: `.options noopiter` (straight to gmin stepping), in every loop deck.
+- Whole transistor loop at a 1 ps largest step: a 6 ns ring run took 99 s of CPU, a 28 ns secant run about 9 minutes. Cause: every time point evaluates every device; the step, not the edges, set the point count. Fix: a 5 ps largest step (50 steps a period at 4 GHz, for frequency and timing): 4x faster; the ring period moved by 0.2 ps of 353 ps against 1 ps steps. A 10 ps step aborted.
+- Lock voltage by the pump's charge balance on the whole loop: about 9 CPU minutes a secant step at tt (18-20 s of CPU a simulated ns). Cause: the loop has about 600 devices (detector and divider about 140 each), 2.4x the plan's estimate of 250. Fix for now: the secant runs on the free-running ring with its loads (about 20 s a step) to f = N f_ref, and the lock run settles the pump's offset; the charge secant stays as an option of the bench.
+
+## Ring and band bank
+- First cut, a 4-fin ring drawing 26 uA: estimated thermal jitter about 1.3 ps a cycle (hand estimate, not simulated). Fix: scaled 16x to about 0.4 mA.
+- refd next to x1 in its pull-down branch: while refd was high, its internal node joined x1 and the free-running ring ran 2.5 % slow. Fix: the select device next to x1, the data device next to vss.
+- Textbook AOI22 pull-up with a weak hold pair: when the window opened in the middle of an edge, x1 stuck at 0.73 vreg (band 31, ss, 0.30 V). Fix: two series pull-up pairs, the hold pair as strong as the free-running one.
+- All-NMOS capacitor loads are inverted only in the upper half of the swing: x2 was high 55-61 % of the period. Fix: the fixed load made of PMOS capacitors to vreg: 43-54 %.
+- Ring bench: eight rings with their loads in one deck cost 4x the CPU of eight one-ring decks (the loads' edges set everyone's time step). Fix: one ring a deck.
+- Ring bench: the operating point took up to three quarters of each deck's CPU and failed at ff. Fix: start with uic from the ring's initial conditions; the first period is then within 0.02 % of the rest.
+- Ring bench, ff only: 3 of 102 decks stopped on "Timestep too small" inside div, which any other step size passed. Fix: one retry with 0.7x the largest step, written to the bench log.
+- Ring bench: the stop time was written with 4 digits but checked against the unrounded value. Fix: write and check the same rounded value.
+- Ring bench: meas ... from= to= prints trailing text that the driver's parser does not read. Fix: echo the value on its own line.
+
+## Regulator (ldo) and bias
+- Five-transistor amplifier driving the pass gate directly: its output could not fall below vref - 0.1 V, so at ss with vref 0.50 V the loop had no gain (-21 dB at DC). Fix: a current buffer (NMOS plus a PMOS diode mirroring 1:40 into the pass device), so the amplifier's output sits near one Vgs.
+- The amplifier's 300 kohm output drove the pass gate's tens of fF: a second pole near 30 MHz, phase margin 9-25 deg at 2 mA. Fix: the current buffer and an Rg-Cg lag network on the amplifier's output.
+- Current-mirror amplifier with a vdd-referenced output: vdd ripple on the mirror's drain reached the output, 26 dB PSRR at DC at ss. Fix: output referenced to vss with cascoded PMOS; the pass gate follows vdd through the diode.
+- Single-sided output with a fixed sink: the tail's drain-voltage dependence moved the offset, vreg - vref from -57 to +12 mV. Fix: a balanced two-path current-mirror output.
+- NMOS mirror at l=160n put 46 deg of lag at 500 MHz: phase margin 38 deg at ff. Fix: l=80n with a quarter of the gate area.
+- Bandwidth spread about 10x between ss at 0.2 mA and ff at 2 mA: tuning for one corner broke the other. Fix: a 100 uA bleed on vreg (pass current at least 0.3 mA) and Rg retuned.
+- PSRR 29-30 dB at ss, vref 0.50 V, 2 mA: the PMOS output and its cascode went into triode, so the pass gate stopped following vdd. Fix: a 12-fin SLVT buffer device with no source resistor (lower gate voltage).
+- Bias: the ibcp output lost its ratio at ss with 0.18 V across it. Fix: l=80n PMOS at 0.6 uA a fin.
+- Bias start-up node stayed at 0.32 V at ff and stole current. Fix: 1 Mohm pull-up and a 4-fin sense device.
+- vpre took 55 ns to settle at ss from a 2.0 kohm source. Fix: a 1.6 kohm divider (47 ns).
+- Regulator bench: the settling function accepted an oscillation that crossed its final value at the window's end. Fix: the last 10 % of the window must lie inside the band.
+
+## Level shifter (lvl) and output buffer (outbuf)
+- Level shifter, first cut: 29/51 ps and -4.4 ps per 10 mV at vreg 0.30 V: the 2-fin input-gated PMOS fought the pull-down with 0.4 V of drive, and the complement inverter and the pull-ups were slow. Fix: a 1-fin RVT input-gated PMOS, a 5-fin pull-down, a 3-fin PMOS in the vreg inverter, RVT pull-ups: 24/37 ps and -2.7 ps per 10 mV.
+- Output buffer, first cut: a 2-fin first-stage pull-down left the first stage's low level at 0.13 V with vreg at 0.30 V (duty 43 %): the RVT pull-up still conducts with 0.4 V of drive. Fix: a 4-fin SLVT pull-down (under 25 mV) and a 20/18-fin last stage.
+- Bench: input capacitance read zero at 4 GHz: charge windows were placed from guessed edge times and one window held both edges. Fix: windows centred on the source's edges; the script fails if the crossings fall outside them.
+- Bench: the static deck's operating point failed at ff (-40 C) with seven copies in one deck (plain Newton from zero). Fix: .option noopiter (straight to gmin stepping).
+- Bench: the duty measurement failed on a last rising edge with no falling edge after it. Fix: that trailing edge is left out.
