@@ -91,7 +91,7 @@ def ring_deck(vreg, band, n, transistors):
               f"xlvldivo vdd vreg vss divo divov {instance('lvl', transistors)}",
               f"xoutbuf vdd vss x2 ckout {instance('outbuf', transistors)}",
               "Cckout ckout vss 20f", "Cwin win vss 0.5f",
-              ".ic v(x1)=0", ".options method=trap noopiter",
+              ".ic v(x1)=0", ".options method=trap noopiter rshunt=1e12",
               f".tran {TMAX:.0e} {RING_DECK_NS}n 0 {TMAX:.0e}", ".save v(x1) i(vvreg)",
               ".control", "set filetype=binary", "run", "write ring.raw", END_MARK, ".endc"]
     return "\n".join(lines), RING_DECK_NS * 1e-9

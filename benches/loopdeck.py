@@ -159,7 +159,7 @@ def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=
 
     lines.append("* start: control voltage on both filter nodes, the ring from x1 low")
     lines.append(f".ic v(vcp)={vc0} v(vctrl)={vc0} v(x1)=0")
-    lines.append(".options method=trap noopiter")  # gmin stepping first: plain Newton from zero fails on the whole transistor loop
+    lines.append(".options method=trap noopiter rshunt=1e12")  # gmin stepping first and 1 Tohm from every node to ground: without them the operating point of the whole transistor loop fails
     lines.append(f".tran {tmax:.3e} {stop:.6e} 0 {tmax:.3e}")
     lines.append(".save " + " ".join(f"v({s})" for s in SAVED) + " i(vvdd)")
     lines += [".control", "set filetype=binary", "run", f"write {raw}", END_MARK, ".endc"]
