@@ -14,15 +14,16 @@ It prints, per N (suffix _n16, _n10) and worst over both:
 and, per N, the polarities:
   capture_wait_ps  how much longer x1 stayed high in the first window than its natural high time
                    (> 0: the ring waited for the reference)
-  first_err_ps     injected error of the cycle with the 30 ps phase error (about +30 plus the ring's
-                   own error: the sign of the injected edge's correction)
+  first_err_ps     injected error of the cycle with the 30 ps phase error (+30 plus the ring's own error)
+  phase_step_ps    first_err_ps minus the next cycle's error: the phase error's own share, +30 ps when the
+                   injected edge corrects a late reference with the right sign and size
   vctrl_move_mv    vctrl over the run, end minus start (opposite in sign to the start's offset: the
                    loop's sign)
   win_open_ps      rising edge of win after the rising edge of x1 that opened it (small, > 0: the window
                    opens on x1)
   win_close_ps     falling edge of win after the injected falling edge of x1 (> 0 and under two stages:
                    it closes after the injection and before x3 falls)
-  polarity_ok      1 if all of the above have their right sign
+  polarity_ok      1 if all of the above have their right sign (phase_step_ps within 5 ps of +30)
 Run: make behaviour CORNER=tt (or CORNER=tt python3 benches/behaviour.py).
 """
 import math
@@ -107,7 +108,8 @@ def analyse(b, raw, n, vc0, vdd):
 
     # capture: the first window holds x1 high until the first injected edge
     up = x1r[x1r < inj[0]][-1]
-    highs = [f - r for r, f in zip(x1r, x1f[np.searchsorted(x1f, x1r)[:-1]]) if r > inj[0]]
+    nxt = np.searchsorted(x1f, x1r)
+    highs = [x1f[j] - r for r, j in zip(x1r, nxt) if r > inj[0] and j < x1f.size]
     wait = inj[0] - up - float(np.median(highs))
     # the window: opens just after the x1 rise that starts it, closes just after the injected edge
     last_inj = inj[-10:]
@@ -118,12 +120,17 @@ def analyse(b, raw, n, vc0, vdd):
     win_close = float(np.mean(np.array(closes) - last_inj))
     move = vctrl[-1] - vc0
     stage = T_REF / n / 6
-    polarity = int(wait > 0 and errors[0] > 0 and 0 < win_open < stage and 0 < win_close < 2 * stage)
+    # the phase error's own share of the first error: the next cycle carries only the ring's frequency error
+    phase_step = errors[0] - errors[1]
+    polarity = int(wait > 0 and abs(phase_step - PHASE_PS * 1e-12) < 5e-12
+                   and 0 < win_open < stage and 0 < win_close < 2 * stage)
     series = {"errors_ps": errors * 1e12, "vctrl_mv": vctrl * 1e3}
-    return series, {"locked": ok, "static_err_ps": static * 1e12, "spur_dbc": spur,
+    figs = {"locked": ok, "static_err_ps": static * 1e12, "spur_dbc": spur,
             "capture_wait_ps": wait * 1e12, "first_err_ps": errors[0] * 1e12,
+            "phase_step_ps": phase_step * 1e12,
             "vctrl_move_mv": move * 1e3, "win_open_ps": win_open * 1e12, "win_close_ps": win_close * 1e12,
             "polarity_ok": polarity}
+    return series, figs
 
 
 def main():

@@ -16,6 +16,11 @@ import measure
 T_REF = 4e-9
 
 
+def run_name(folder):
+    """The run's last two folder names (bench and corner)."""
+    return "/".join(Path(folder).parts[-2:])
+
+
 def _plt():
     import matplotlib
     matplotlib.use("Agg")
@@ -37,7 +42,7 @@ def tuning(folder, out):
     ax.axhspan(2.5, 4.0, color="0.9", zorder=0)
     ax.set_xlabel("vreg (V)")
     ax.set_ylabel("ring frequency (GHz)")
-    ax.set_title(f"Ring tuning curves, bands 0 (top) to 31, transistors\nrun: {folder.name}", fontsize=9)
+    ax.set_title(f"Ring tuning curves, bands 0 (top) to 31, transistors\nrun: {run_name(folder)}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
 
@@ -62,7 +67,7 @@ def lock(folder, n, out):
     a2.set_ylabel("vctrl (mV)")
     a2.set_xlabel("reference cycle")
     a1.set_title(f"Lock from preset codes with a 30 ps phase error, N = {n}, transistors\n"
-                 f"run: {folder.name}", fontsize=9)
+                 f"run: {run_name(folder)}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
 

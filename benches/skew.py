@@ -261,7 +261,7 @@ def deck_body(vr, vdd, inj, ref_rises, t_ref, codes, stop):
         "Xtrim vdd 0 refi rt t4 t3 t2 t1 t0 trim",
         "Xpulse vdd vreg 0 rt refd pulse",
         "Xring vreg 0 refd seli bb4 bb3 bb2 bb1 bb0 x1 x2 x3 ring",
-        f"Xdiv vreg 0 x1 n3 n2 n1 n0 rst arm divo div",
+        "Xdiv vreg 0 x1 n3 n2 n1 n0 rst arm divo div",
         "Xwin vreg 0 arm x1 x3 inj_en win seli fbv win",
         "Xlvfb vdd vreg 0 fbv fb lvl",
         "Xlvdv vdd vreg 0 divo divov lvl",

@@ -166,6 +166,8 @@ def ring_deck(band, ndiv, inj_en, ref_edges, stop, wave, t_rel=T_REL):
               "Xldv vdd vreg 0 divo divov lvl", "Cdivov divov 0 1f",
               "Cwin win 0 0.5f",
               ".ic v(x1)=0 v(xwin.wb)={vreg_v} v(xwin.sb)={vreg_v}  ; ring from x1 low, window closed",
+              "* the operating point goes straight to gmin stepping: at ff the direct Newton start fails",
+              ".option noopiter",
               f".tran 2p {stop:.5e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {wave} " + " ".join(f"v({s})" for s in SIGNALS),
@@ -407,7 +409,9 @@ def cin_deck():
              "Xdiv vreg 0 x1d n3 n2 n1 n0 rst arm divo div",
              "Xwin vreg 0 arm x1w x3w inj_en win seli fb win",
              "Cseli seli 0 21f  ; the ring's seli input", "Cfb fb 0 0.4f", "Cdivo divo 0 0.4f",
-             f".tran 1p {T_REL + 24 * t:.5e}",
+             "* start from zero (uic): with x1 low at t = 0 the flops' precharge node floats in the operating",
+             "* point and Newton fails at ff; the charge is measured from the fourth cycle on",
+             f".tran 1p {T_REL + 24 * t:.5e} uic",
              ".control", "run",
              "let ia = abs(i(vx1d))", "let ib = abs(i(vx1w))", "let ic = abs(i(vx3w))"]
     t0, t1 = T_REL + 4 * t, T_REL + 24 * t
@@ -439,17 +443,19 @@ def vmin_deck(vreg, wave):
                   f"Xd{ndiv} vreg 0 ck{ndiv} {pins} rst arm{ndiv} divo{ndiv} div",
                   f"Ca{ndiv} arm{ndiv} 0 1f  ; win's 32-fin set-stack gate", f"Cd{ndiv} divo{ndiv} 0 0.4f  ; lvl input"]
     stop = float(f"{T_REL + (2 * 16 + 4) * t:.5e}")
-    lines += [f".tran 1p {stop:.5e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += ["* start from zero (uic): with the clock low at t = 0 the flops' precharge node floats in the",
+              "* operating point and Newton fails at ff; div_rst holds the counter for the first 0.2 ns",
+              f".tran 1p {stop:.5e} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {wave} v(ck10) v(arm10) v(divo10) v(ck16) v(arm16) v(divo16)", END_MARK, ".endc"]
     return "\n".join(lines), stop
 
 
-def div_counts(t, ck, arm, divo, level, ndiv):
+def div_counts(t, ck, arm, divo, level, ndiv, t_from=0.0):
     """1 if arm rises every N clock periods, each arm edge comes >= 20 ps before the next x1 rise, arm
-    spans exactly one x1 rise, and divo rises every N periods."""
+    spans exactly one x1 rise, and divo rises every N periods; edges before t_from (reset) are left out."""
     ckr, ckf = crossings(t, ck, level)
-    ar, af = crossings(t, arm, level)
-    dr, _ = crossings(t, divo, level)
+    ar, af = ([x for x in edges if x > t_from] for edges in crossings(t, arm, level))
+    dr = [x for x in crossings(t, divo, level)[0] if x > t_from]
     if len(ar) < 3 or len(dr) < 2:
         return False
     if any(count_in(ckf, a, b) != ndiv for a, b in zip(ar, ar[1:])):
@@ -477,8 +483,8 @@ def vmin_pass(b, vreg):
     names = [n.lower() for n in rows[0]]
     data = [[float(x) for x in r] for r in rows[1:]]
     col = {n: [r[i] for r in data] for i, n in enumerate(names)}
-    ok = all(div_counts(col[names[0]], col[f"v(ck{n})"], col[f"v(arm{n})"], col[f"v(divo{n})"], vreg / 2, n)
-             for n in (10, 16))
+    ok = all(div_counts(col[names[0]], col[f"v(ck{n})"], col[f"v(arm{n})"], col[f"v(divo{n})"], vreg / 2, n,
+                        T_REL + CLOCK_4G) for n in (10, 16))
     b.note(f"{name}: div counts right at N = 10 and 16: {ok}")
     return ok
 

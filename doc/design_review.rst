@@ -38,7 +38,7 @@ First review of the plan
      - The loop settles where the pump's charge balances, tau0 = -t_rst dI/I; with 15 mV on four pump devices, 3 sigma ~ 13.5 ps at t_rst = 15 ps, -25 dBc; the skip test nulls e only against the sign flop.
      - blocking
      - A lock-point trim (same cell as trim) ahead of one detector flip-flop; the sign flop on the undelayed pair, calibrated first by the sign of ordinary locked cycles.
-     - Detector bench (benches/pfd.py): tau0 at lock-point codes 0, 16, 31, at tt; the mismatch bench over 20 seeds and the model case with the pump 30 % off come later (pending: mismatch-bench, model).
+     - Detector bench (benches/pfd.py): tau0 at lock-point codes 0, 16, 31 (hand runs: -23.6/+0.46/+22.7 ps at tt, bracketing zero by about 12 steps at tt, ss, ff); the mismatch bench over 20 seeds and the model case with the pump 30 % off come later (pending: mismatch-bench, model).
    * - R5
      - After a trim step the residual reads twice in the skip cycle; at G = 0.025, 12 ps steps and 64 cycles of settling the search overshoots by up to 4.7 ps.
      - blocking
@@ -48,12 +48,12 @@ First review of the plan
      - A band switch gated at vdd between a vreg node and its cap moves the period ~0.16 % per 10 mV of vdd: 10-15 ps pp at 100 MHz ripple.
      - serious
      - The capbank's switch sits between the cap's channel and vss; its gates come from vreg buffers in the ring.
-     - Ring bench (benches/ring.py): dfdvdd_pct_per_10mv at fixed vreg, bands 0, 16, 31, every corner; the ripple run at N = 10 and 16 comes with the ripple bench (pending: ripple-bench).
+     - Ring bench (benches/ring.py, signoff row r6_ring_supply_sensitivity): dfdvdd_pct_per_10mv at fixed vreg, bands 0, 16, 31, every corner (0.0011-0.0013 % per 10 mV in the hand runs at tt, ss, ff); the ripple run at N = 10 and 16 comes with the ripple bench (pending: ripple-bench).
    * - R7
      - dn resets t_rst after refp, so at refp + 60 ps it is always low: a ring 11 % fast is declared locked and never lost; a stopped reference freezes the logic at lock = 1.
      - serious
      - wide = up or dn still high 60 ps after its own rise (symmetric); a divo-clocked watchdog flags ref_lost; the window's timeout keeps the ring running.
-     - Detector bench (benches/pfd.py): fb at +-20, +-50, +-140 ps gives wide 0, 1, 1 for both signs, at tt; the window bench's timeout figure; the logic bench with stale bands and the reference stopped comes with the logic (pending: logic).
+     - Detector bench (benches/pfd.py, make pfd CORNER=tt|ss|ff): fb at +-20, +-50, +-140 ps gives wide 0, 1, 1 for both signs; run at tt, ss and ff: wide_fails 0 and sign_fails 0 at each; the window bench's timeout figure; the logic bench with stale bands and the reference stopped comes with the logic (pending: logic).
    * - R8
      - The fifth band count falls on an odd code, so an even final code is never counted: false cal_fail or endless restarts.
      - serious
@@ -73,7 +73,7 @@ First review of the plan
      - ndiv holds N = 10-16 only as N - 1; the regulator's closed-loop bandwidth must be >= 40 MHz for f_bw up to 4-6 MHz; the 3.6 % step is the binary limit for a 2.1x span.
      - minor
      - ndiv = N - 1; regulator bandwidth >= 40 MHz; overlap carried by a fine range >= 20 %.
-     - Regulator bench (benches/ldo.py): closed-loop bandwidth and phase margin at every load and vref, at tt; ring bench: overlap_pct, fine_pct, step_pct.
+     - Regulator bench (benches/ldo.py, signoff rows r11_ldo_bandwidth and r11_ldo_phase_margin at every corner): closed-loop bandwidth and phase margin at vref 0.30/0.40/0.50 V and 0.2/2 mA (hand runs: least bandwidth 104/46.7/204 MHz, least phase margin 63/72/52 deg at tt/ss/ff); ring bench: overlap_pct, fine_pct, step_pct.
 
 Second review of the plan
 -------------------------
@@ -93,7 +93,7 @@ Cases found by reading the plan and the specification; nothing was simulated in 
      - The detector can start with up set (only refp runs while the divider is held in reset). With the ring 0.5 % fast and injection on, fb comes ~20 ps before refp and clears up, refp sets it again for ~3.98 ns: the pump speeds the ring up, injection prevents the cycle slip that would free the detector, and vctrl runs to the rail. Only large band residuals escape.
      - blocking
      - The detector clears both flip-flops at each falling edge of refp, midway between injections.
-     - Detector bench (benches/pfd.py): wrong_state_recovered, both flops started the wrong way with fb 20 ps early, at tt. The model's start phases at small band residuals come with the model (pending: model).
+     - Detector bench (benches/pfd.py): wrong_state_recovered, both flops started the wrong way with fb 20 ps early: 1 at tt, ss and ff (hand runs). The model's start phases at small band residuals come with the model (pending: model).
    * - C2
      - Both trims were set with the pump current doubled (cp_cal); normal running sees another mismatch: 15/sqrt(2) = 10.6 ps (separate branch) or up to 4.4 ps (same devices) moves the lock point when cp_cal goes off, against the 5 ps limit.
      - blocking

@@ -13,7 +13,7 @@
 .subckt pulse vdd vreg vss in out
 * delay line: five vdd inverters, long and thin, each loaded by a gate capacitor that is in inversion on
 * the edge that ends the pulse (NMOS on a falling node, PMOS on a rising one)
-N1p d1 in vdd vdd pmos_lvt l=80n nfin=1      ; 4xLmin, one fin: ~50 ps a stage with its cap; first stage
+N1p d1 in vdd vdd pmos_lvt l=80n nfin=1      ; 4xLmin, one fin: a slow stage with little area; first stage
 N1n d1 in vss vss nmos_lvt l=80n nfin=1      ; is also the only load the line puts on trim's output
 Nc1 vss d1 vss vss nmos_lvt l=80n nfin=10    ; d1 falls: NMOS cap in inversion, ~1 fF
 N2p d2 d1 vdd vdd pmos_lvt l=80n nfin=1      ; as N1p
@@ -26,7 +26,7 @@ N4p d4 d3 vdd vdd pmos_lvt l=80n nfin=1      ; as N1p
 N4n d4 d3 vss vss nmos_lvt l=80n nfin=1      ; as N1n
 Nc4 vdd d4 vdd vdd pmos_lvt l=80n nfin=10    ; as Nc2
 N5p d5 d4 vdd vdd pmos_lvt l=80n nfin=1      ; last stage drives only the NAND's two gates
-N5n d5 d4 vss vss nmos_lvt l=80n nfin=1      ; 10 fins on Nc1-Nc4 set 270 ps at tt, 210 ps at ff
+N5n d5 d4 vss vss nmos_lvt l=80n nfin=1      ; 10 fins on Nc1-Nc4: refd 268-306 ps wide at tt
 * NAND on vreg with vdd-level gates (the vdd -> vreg crossing); in's NMOS next to pn, d5's at vss, so the
 * node m is already discharged when in rises and the injected edge does not depend on m's history
 Nan pn in m vss nmos_lvt l=20n nfin=2        ; timed edge: full vdd of gate drive; drives one small inverter
@@ -38,10 +38,10 @@ Nbp pn d5 vreg vreg pmos_slvt l=20n nfin=1   ; ends the pulse: pn rises when d5 
 Na1p a pn vreg vreg pmos_slvt l=20n nfin=2   ; small: its only load is Nb1's gates
 Na1n a pn vss vss nmos_slvt l=20n nfin=1
 Nb1p b a vreg vreg pmos_slvt l=40n nfin=9    ; 6/9 fins into the output inverter's 160 gate fins: b falls
-Nb1n b a vss vss nmos_slvt l=40n nfin=6      ; in ~40-55 ps at vreg 0.50-0.30 V, as x2 (45-62 ps) does
+Nb1n b a vss vss nmos_slvt l=40n nfin=6      ; in 30-54 ps at vreg 0.50-0.30 V (x2: 44-64 ps, tt, band 16)
 * output inverter on vreg: the ring's x2 -> x3 inverter, driving x3's loads (the mux's refd gates outside)
-Nop out b vreg vreg pmos_slvt l=40n nfin=96  ; as the ring's inverter PMOS: refd rises like x3
-Non out b vss vss nmos_slvt l=40n nfin=64    ; as the ring's inverter NMOS
+Nop out b vreg vreg pmos_slvt l=40n nfin=96  ; as the ring's Nip3: refd rises in 46-76 ps (x3: 44-68 ps)
+Non out b vss vss nmos_slvt l=40n nfin=64    ; as the ring's Nin3
 Xcb out vss vreg vss vss vss vss capbank     ; the ring's capacitor bank at band 16 (bb4 on), as on x3
 Ncf vreg out vreg vreg pmos_slvt l=120n nfin=316 ; as the ring's fixed capacitor on x3 (PMOS to vreg)
 * a dummy of the window's x3 inverter with its gate loads (refbuf's replica drives the real copy)

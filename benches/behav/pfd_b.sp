@@ -8,8 +8,10 @@
 *   dominant; the set pulse ends before the reset can come, so a reset is never undone.
 * ltrim: refp passes a delay of tdo + lsb*lt before its flip-flop (the trim cell), fb a copy at code 16,
 *   so lt = 16 adds no offset and each step moves the lock point by lsb = 1.5 ps (fb later for lt > 16).
-* sign: refp sampled at fb rising on the undelayed pair: 1 when refp leads fb (ring slow).
-* wide: set when up or dn is still high tw = 60 ps after its own rise; held until refp falls.
+* sign: fb sampled at refp rising on the undelayed pair: 1 when fb comes before refp (the ring is early),
+*   held for the whole reference cycle (as the transistor pfd defines it).
+* wide: set when up or dn is still high tw = 60 ps after its own rise; held through refp's low half,
+*   where the logic samples it, and cleared at the next rising edge of refp.
 * Form: inside, logic levels are 0..1 V. A node is an RC (delay ln2*R*C to mid-swing) from a target that
 *   is a polynomial of input levels; a level is a tanh threshold at half swing. A latch's target is
 *   (1 - reset)*(set + (1 - set)*own level): it holds by feeding back its own level. vss is the deck's ground.
@@ -20,8 +22,9 @@
 * levels of the inputs and of the internal nodes
 Bhr hr vss V = 0.5*(1 + tanh(kt*(v(refp) - 0.5*v(vdd))))
 Bhf hf vss V = 0.5*(1 + tanh(kt*(v(fb) - 0.5*v(vdd))))
-Bk0 k0 vss V = 0.5*(1 - tanh(kt*(v(fb) - 0.4*v(vdd))))  ; fb clearly low (sign flop's master open)
-Bk1 k1 vss V = 0.5*(1 + tanh(kt*(v(fb) - 0.6*v(vdd))))  ; fb clearly high (slave open)
+* refp clearly low (the sign flop's master open), clearly high (its slave open)
+Bk0 k0 vss V = 0.5*(1 - tanh(kt*(v(refp) - 0.4*v(vdd))))
+Bk1 k1 vss V = 0.5*(1 + tanh(kt*(v(refp) - 0.6*v(vdd))))
 Bhrl hrl vss V = 0.5*(1 + tanh(ki*(v(rl) - 0.5)))
 Bhfl hfl vss V = 0.5*(1 + tanh(ki*(v(fl) - 0.5)))
 Bhrd hrd vss V = 0.5*(1 + tanh(ki*(v(rd) - 0.5)))
@@ -40,7 +43,8 @@ Bc nc vss V = (v(lt4) > 0.5*v(vdd) ? 16 : 0) + (v(lt3) > 0.5*v(vdd) ? 8 : 0) + (
 + + (v(lt1) > 0.5*v(vdd) ? 2 : 0) + (v(lt0) > 0.5*v(vdd) ? 1 : 0)
 Brl vss rl I = cg*0.6931/(tdo + lsb*v(nc))*(v(hr) - v(rl))
 Rfl hf fl {(tdo + 16*lsb)/0.6931/cg}
-* delayed copies (tpw) for the rising-edge pulses and the clear at refp falling
+* delayed copies (tpw) for the rising-edge pulses, the clear at refp falling (cl) and the pulse at refp
+* rising (cr, which clears wide)
 Rrd hrl rd {tpw/0.6931/cg}
 Rfd hfl fd {tpw/0.6931/cg}
 Rpd hr pd {tpw/0.6931/cg}
@@ -48,21 +52,22 @@ Rpd hr pd {tpw/0.6931/cg}
 Bar ar vss V = v(hqu)*v(hqd)
 Brs vss rs I = cg*0.6931*(v(ar) - v(rs))/(v(ar) > v(rs) ? trst : 2p)
 Bcl cl vss V = (1 - v(hr))*v(hpd)
+Bcr cr vss V = v(hr)*(1 - v(hpd))
 Brr rr vss V = 1 - (1 - v(hrs))*(1 - v(cl))
 * the two flip-flops
 Btu tu vss V = (1 - v(rr))*(1 - (1 - v(hrl)*(1 - v(hrd)))*(1 - v(hqu)))
 Btd td vss V = (1 - v(rr))*(1 - (1 - v(hfl)*(1 - v(hfd)))*(1 - v(hqd)))
 Rqu tu qu {tq/cg}
 Rqd td qd {tq/cg}
-* sign: refp sampled at fb rising
-Btsm tsm vss V = v(k0)*v(hr) + (1 - v(k0))*v(hsm)
+* sign: fb sampled at refp rising
+Btsm tsm vss V = v(k0)*v(hf) + (1 - v(k0))*v(hsm)
 Btss tss vss V = v(k1)*v(hsm) + (1 - v(k1))*v(hss)
 Rsm tsm sm {tq/cg}
 Rss tss ss {tq/cg}
-* wide: up or dn still high tw after its rise (copies rise in tw, fall in 2 ps); cleared at refp falling
+* wide: up or dn still high tw after its rise (copies rise in tw, fall in 2 ps); cleared at refp rising
 Bud vss ud I = cg*0.6931*(v(hqu) - v(ud))/(v(hqu) > v(ud) ? tw : 2p)
 Bdd vss dd I = cg*0.6931*(v(hqd) - v(dd))/(v(hqd) > v(dd) ? tw : 2p)
-Btwl twl vss V = (1 - v(cl))*(1 - (1 - v(hqu)*v(hud))*(1 - v(hqd)*v(hdd))*(1 - v(hwl)))
+Btwl twl vss V = (1 - v(cr))*(1 - (1 - v(hqu)*v(hud))*(1 - v(hqd)*v(hdd))*(1 - v(hwl)))
 Rwl twl wl {tq/cg}
 Crl rl vss {cg}
 Cfl fl vss {cg}

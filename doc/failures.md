@@ -7,6 +7,9 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Whole transistor loop: the operating point failed ("Transient op failed, timestep too small", trouble at vdd). Cause: plain Newton iteration from zero on about 600 devices with many bistable latches. Fix: `.options noopiter` (straight to gmin stepping), in every loop deck.
 - Whole transistor loop at a 1 ps largest step: a 6 ns ring run took 99 s of CPU, a 28 ns secant run about 9 minutes. Cause: every time point evaluates every device; the step, not the edges, set the point count. Fix: a 5 ps largest step (50 steps a period at 4 GHz, for frequency and timing): 4x faster; the ring period moved by 0.2 ps of 353 ps against 1 ps steps. A 10 ps step aborted.
 - Lock voltage by the pump's charge balance on the whole loop: about 9 CPU minutes a secant step at tt (18-20 s of CPU a simulated ns). Cause: the loop has about 600 devices (detector and divider about 140 each), 2.4x the plan's estimate of 250. Fix for now: the secant runs on the free-running ring with its loads (about 20 s a step) to f = N f_ref, and the lock run settles the pump's offset; the charge secant stays as an option of the bench.
+- First whole transistor lock runs at tt (40 cycles from the free-running ring's lock voltage): N = 16 locked, N = 10 did not: its injected-edge error rose to 179 ps by cycle 5 and fell to 17 ps by cycle 40 at G of about 0.065. Cause: open. vctrl rose from 399.8 to 411 mV in cycles 1-4 (doc/plots/lock_tt_n10.png), so the pump acted on the start transient (the first window held the ring 2.4 ns) before the loop settled back. Fix: open; candidates are turning the pump on a cycle later, after the first injected cycle, and the charge secant on the whole loop (an option of the bench).
+- Lock decks at ss: the operating point failed even with gmin stepping and rshunt. Cause: the detector's reset loop has an unstable mid-rail DC solution (found on the detector bench). Fix: open; the detector bench holds its flip-flops' inner nodes with .ic, the loop decks do not yet.
+- Loop bench's ring decks at ff: the operating point failed (Timestep too small at xring.selb). Cause: Newton from zero on the ring with its divider at -40 C. Fix: open; the ring bench starts its decks with uic from the ring's initial conditions, the loop bench's ring decks do not yet.
 
 ## Ring and band bank
 - First cut, a 4-fin ring drawing 26 uA: estimated thermal jitter about 1.3 ps a cycle (hand estimate, not simulated). Fix: scaled 16x to about 0.4 mA.
@@ -38,3 +41,11 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Bench: input capacitance read zero at 4 GHz: charge windows were placed from guessed edge times and one window held both edges. Fix: windows centred on the source's edges; the script fails if the crossings fall outside them.
 - Bench: the static deck's operating point failed at ff (-40 C) with seven copies in one deck (plain Newton from zero). Fix: .option noopiter (straight to gmin stepping).
 - Bench: the duty measurement failed on a last rising edge with no falling edge after it. Fix: that trailing edge is left out.
+## Detector, pump and filter
+- The detector, pump and filter deck found no operating point ("timestep too small"): the reset loop has an unstable mid-rail DC solution. Fix: the bench holds the flip-flops' inner nodes (qbu, qbd) and the wide latch's set node (wsr) clear with .ic for the operating point.
+- The first reset pulse was 53 ps (NAND, three-inverter delay and NOR in the loop), so +-20 ps offsets gave ~73 ps pulses, over the wide threshold. Fix: NOR of the inner nodes, a three-stage loop: 25 ps.
+- wide did not set even for 86 ps pulses: the AND of qu and its delayed copy needed ~20 ps of overlap to set the latch. Fix: a stronger AOI and latch set device, and a retuned chain.
+- wide missed +-50 ps at ss: ideal 0.6 fF chain loads grew with cscale (threshold x1.55 from tt to ss) while the reset pulse grew x1.3. Fix: gate-capacitor loads and 3-fin AOI NMOS.
+- The pump's first amplifier slewed +50 % in 1 ns pulses and rang near 100 MHz; after a long pulse the lock point swung ~+-10 ps for over 10 cycles: two integrators in the loop. Fix: a diode-loaded amplifier mirrored x4 into the source, one pole; settles within a cycle.
+- Pump mismatch -7.8 % at vcp 0.50 V, ss: the 4-fin switches dropped 61 mV and left the source in triode. Fix: 8-fin PMOS and 6-fin NMOS switches and a 16-fin source: -3.4 %.
+- Detector bench: a uniform 2 ps step put the charge per cycle 0.025 fC off (~1.2 ps of lock point). Fix: a 1 ps grid where the detector switches, 5 ps elsewhere; matches a 0.25 ps run.
