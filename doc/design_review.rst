@@ -28,7 +28,7 @@ First review of the plan
      - The mux may switch only while x3 and refd agree, one period; a ring-clocked select also spans one period: zero slack. A 15 ps offset of the tap-to-select path gives a 15 ps long half-period (-24 dBc) or fb 140 ps early.
      - blocking
      - Self-timed window in the ring's domain, armed by the divider, opening on x1 rising and closing on x1 low with x3 high; fb gated by the same window.
-     - Window bench (benches/window.py): ring + div + win with refd swept +-50 ps over bands, N = 16 and 10, at tt; the loop run's half-periods (every one but the injected one within +-1 ps) come with the ripple bench's edge analysis (pending: ripple-bench).
+     - Window bench (benches/window.py): ring + div + win with refd swept +-50 ps over bands, N = 16 and 10, at tt; in the loop bench (benches/loop.py) halfper_dev_ps, every half-period of x1 but the injected one against 1 ps: 3.3 ps at N = 16 and 6.9 ps at N = 10 (still settling) at tt in the CI run, not yet met (pending: r2-loop-gate).
    * - R3
      - After band search the ring may be 4.4 % off, outside the window; with injection off, pump and ring phase form an undamped double integrator that the R-C2 pole makes grow; capture in one start in ten.
      - blocking
@@ -68,7 +68,7 @@ First review of the plan
      - About 250 BSIM-CMG devices at ~1.9 ms a time point: about 60 minutes a corner for one settling run.
      - serious
      - Find the transistor lock voltage first by a secant search with vctrl driven, then short transistor jobs in parallel sized by cycle count, with their CPU time recorded.
-     - Loop bench (benches/loop.py): secant search on vreg to 0.02 mV, lock runs of 60 reference cycles at N = 16 and 10 side by side, CPU minutes of every job printed (cpu_min_*) and tabled in the README; tau_first_ps checks the first cycles after the phase error.
+     - Loop bench (benches/loop.py): secant search on vreg to 0.02 mV, lock runs of 60 reference cycles at N = 16 and 10 side by side, CPU minutes of every job printed (cpu_min_*) and tabled in the README (48.5 and 47.6 CPU minutes for the two 40-cycle lock runs at tt); tau_first_ps checks the first cycles after the phase error: 165 ps at tt in the CI run, with the lock voltage taken from the free-running ring instead of the charge secant (pending: charge-secant, r10-first-cycles-gate).
    * - R11
      - ndiv holds N = 10-16 only as N - 1; the regulator's closed-loop bandwidth must be >= 40 MHz for f_bw up to 4-6 MHz; the 3.6 % step is the binary limit for a 2.1x span.
      - minor
