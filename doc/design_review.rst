@@ -68,7 +68,7 @@ First review of the plan
      - About 250 BSIM-CMG devices at ~1.9 ms a time point: about 60 minutes a corner for one settling run.
      - serious
      - Find the transistor lock voltage first by a secant search with vctrl driven, then short transistor jobs in parallel sized by cycle count, with their CPU time recorded.
-     - Loop bench (benches/loop.py): secant search on vreg to 0.02 mV, lock runs of 60 reference cycles at N = 16 and 10 side by side, CPU minutes of every job printed (cpu_min_*) and tabled in the README (48.5 and 47.6 CPU minutes for the two 40-cycle lock runs at tt); tau_first_ps checks the first cycles after the phase error: 165 ps at tt in the CI run, with the lock voltage taken from the free-running ring instead of the charge secant (pending: charge-secant, r10-first-cycles-gate).
+     - Loop bench (benches/loop.py): secant search on vreg to 0.02 mV (on the free-running ring; the charge secant is an option), lock runs of 40 reference cycles at N = 16 and 10 side by side (60 by hand, --cycles 60), CPU minutes of every job printed (cpu_min_*) and tabled in the README (48.5 and 47.6 CPU minutes for the two 40-cycle lock runs at tt); tau_first_ps checks the first cycles after the phase error: 165 ps at tt in the CI run, with the lock voltage taken from the free-running ring instead of the charge secant (pending: charge-secant, r10-first-cycles-gate).
    * - R11
      - ndiv holds N = 10-16 only as N - 1; the regulator's closed-loop bandwidth must be >= 40 MHz for f_bw up to 4-6 MHz; the 3.6 % step is the binary limit for a 2.1x span.
      - minor
