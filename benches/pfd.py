@@ -44,7 +44,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicerun import END_MARK, Bench, SimError, figure  # noqa: E402
+from spicerun import END_MARK, Bench, SimError, figure, entry, must_raise  # noqa: E402
 
 T_REF = 4e-9            # reference period
 T_FIRST = 3e-9          # first refp rise; the filter's preset ends at T_PRESET
@@ -581,21 +581,9 @@ def selftest():
            lambda: sign_edge([0.0, 1.0, 2.0], [0, 0, 1]), lambda: sign_edge([0.0, 1.0, 2.0], [1, 0, 1]),
            lambda: sign_edge([0.0, 1.0, 2.0], [1, None, 0]), lambda: sign_edge([1.0, 0.0], [1, 0]),
            lambda: sign_edge([0.0, 1.0], [1, 1])]
-    for call in bad:
-        try:
-            call()
-        except SimError:
-            continue
-        raise AssertionError("a garbled input was accepted")
+    must_raise(bad)
     print("pfd selftest: pass")
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] == ["selftest"]:
-        selftest()
-        sys.exit(0)
-    try:
-        main()
-    except SimError as err:
-        print(f"pfd: {err}", file=sys.stderr)
-        sys.exit(1)
+    entry("pfd", main, selftest)

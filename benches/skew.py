@@ -53,7 +53,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicerun import END_MARK, Bench, SimError, figure  # noqa: E402
+from spicerun import END_MARK, Bench, SimError, figure, entry, must_raise  # noqa: E402
 
 VREGS = (0.30, 0.40, 0.50)
 BAND = 16             # ring band (reset code); refd's and the replica's loads copy x3 at this band
@@ -413,21 +413,9 @@ def selftest():
            lambda: last_before([3.0], 1.0, "x"), lambda: value_at(t, ramp, 2e-9),
            lambda: trim_lsb(5e-12, -5e-12), lambda: bracket_lsb(-1e-12, 1e-12, 0.0), lambda: bits(32, 5),
            lambda: read_wrdata("/nonexistent/edges.txt")]
-    for call in bad:
-        try:
-            call()
-        except SimError:
-            continue
-        raise AssertionError("a garbled input was accepted")
+    must_raise(bad)
     print("skew selftest: pass")
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] == ["selftest"]:
-        selftest()
-        sys.exit(0)
-    try:
-        main()
-    except SimError as err:
-        print(f"skew: {err}", file=sys.stderr)
-        sys.exit(1)
+    entry("skew", main, selftest)

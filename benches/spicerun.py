@@ -177,6 +177,29 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+def must_raise(calls, error=SimError):
+    """Each call must raise `error`: garbled inputs that a measurement must refuse."""
+    for call in calls:
+        try:
+            call()
+        except error:
+            continue
+        raise AssertionError("a garbled input was accepted")
+
+
+def entry(name, main, selftest=None):
+    """A bench script's entry point: 'selftest' runs its own checks; otherwise main(), which exits 1 with
+    the reason on SimError."""
+    if selftest is not None and sys.argv[1:] == ["selftest"]:
+        selftest()
+        sys.exit(0)
+    try:
+        main()
+    except SimError as err:
+        print(f"{name}: {err}", file=sys.stderr)
+        sys.exit(1)
+
+
 def main(argv):
     """python3 benches/spicerun.py header CORNER | spiceinit: files for hand runs."""
     if argv[:1] == ["header"] and len(argv) == 2:

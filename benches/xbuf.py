@@ -32,7 +32,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicerun import END_MARK, ROOT, Bench, SimError, figure  # noqa: E402
+from spicerun import END_MARK, ROOT, Bench, SimError, figure, entry, must_raise  # noqa: E402
 
 VREGS = (0.30, 0.40, 0.50)
 FREQS_GHZ = (2.5, 4.0)
@@ -420,21 +420,9 @@ def selftest():
            lambda: pair_delays([0.0], [2 * per], per), lambda: per_10mv(float("inf"), 1.0),
            lambda: cin_by_charge(-1e-16, 1e-16, 0.3), lambda: duty_pct([0.0], [], per),
            lambda: sigma([1.0]), lambda: mismatched_cells(".subckt other a\n.ends\n", "lvl", 2)]
-    for call in bad:
-        try:
-            call()
-        except SimError:
-            continue
-        raise AssertionError("a garbled input was accepted")
+    must_raise(bad)
     print("xbuf selftest: pass")
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] == ["selftest"]:
-        selftest()
-        sys.exit(0)
-    try:
-        main()
-    except SimError as err:
-        print(f"xbuf: {err}", file=sys.stderr)
-        sys.exit(1)
+    entry("xbuf", main, selftest)
