@@ -49,3 +49,15 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - The pump's first amplifier slewed +50 % in 1 ns pulses and rang near 100 MHz; after a long pulse the lock point swung ~+-10 ps for over 10 cycles: two integrators in the loop. Fix: a diode-loaded amplifier mirrored x4 into the source, one pole; settles within a cycle.
 - Pump mismatch -7.8 % at vcp 0.50 V, ss: the 4-fin switches dropped 61 mV and left the source in triode. Fix: 8-fin PMOS and 6-fin NMOS switches and a 16-fin source: -3.4 %.
 - Detector bench: a uniform 2 ps step put the charge per cycle 0.025 fC off (~1.2 ps of lock point). Fix: a 1 ps grid where the detector switches, 5 ps elsewhere; matches a 0.25 ps run.
+
+## Behavioural loop and measurement code
+- Slow B-sources: nested .func expressions cost 365 us a Newton iteration (82 s for 28 ns). Fix: one tanh level node per signal, polynomial targets and RC nodes: 110-160 us an iteration.
+- XSPICE analog models snapped time: with limit/climit/mult models the ring period became a whole number of steps (237.000 ps at 1 ps steps). Fix: B-sources.
+- fb lost for a slow ring: the window closed as x3 rose, so fb was a 22-33 ps runt that the detector's fb-side trim swallowed; up stayed high until refp fell (6 mV of vctrl a cycle). Fix: the close delayed 30 ps, fb latched until x1 rises outside the window.
+- A +-0.5 ps dead zone: thresholds sharper than the 1 ps step put edges and pump charge on the step grid; the loop froze at e = +5.6 ps. Fix: thresholds spanning a few steps; the ring period at 1 ps steps matches 0.1 ps steps within 0.01 ps.
+- Behavioural DC operating point failed: the divider's master and slave were both partly open at DC, and vreg and the bias diodes had no DC path when clipped. Fix: clock phases exactly 0 across vreg/2, and 1 Mohm / 10 Mohm / 1 Gohm DC paths.
+- Static error +8.5 ps at trim 16 in the behavioural loop: the behavioural mux passed refd's sharp edge 5.6 ps slower than x3's, and the window's fb latch added 2.9 ps over its replica. Fix: a fitted 8.5 ps in refbuf_b.
+- Ring stalled a whole reference period when started 1.8 % slow: refd came 66 ps before x3 and a cycle was swallowed. Fix: start from the band the search keeps (ring fast), a few mV off lock: the architecture's slow-side capture.
+- Runs with transistor blocks stopped at 9.0175 ns ("timestep too small" at vt0#branch): reference ramp corners a whole number of 1 ps steps apart put a time point 1e-24 s before a corner, and BSIM-CMG blocks tied to ideal sources failed there. Fix: logic bits through 1 kohm and 25.3 ps reference ramps.
+- A measurement test blind to 1 ps: pytest.approx's default abs = 1e-12 passed a mutant that averaged 10 cycles instead of 20. Fix: abs = 0 on every time comparison; 15 planted mutants of measure.py (sign, swapped edges, 2x spur, worst pick, drift sign, lag) fail the tests.
+- ngspice's meas rounds to 7 digits (0.1 ps at 400 ns). Fix: the decks write binary raw waveforms and measure.py finds the edges.
