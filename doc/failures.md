@@ -59,5 +59,5 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Static error +8.5 ps at trim 16 in the behavioural loop: the behavioural mux passed refd's sharp edge 5.6 ps slower than x3's, and the window's fb latch added 2.9 ps over its replica. Fix: a fitted 8.5 ps in refbuf_b.
 - Ring stalled a whole reference period when started 1.8 % slow: refd came 66 ps before x3 and a cycle was swallowed. Fix: start from the band the search keeps (ring fast), a few mV off lock: the architecture's slow-side capture.
 - Runs with transistor blocks stopped at 9.0175 ns ("timestep too small" at vt0#branch): reference ramp corners a whole number of 1 ps steps apart put a time point 1e-24 s before a corner, and BSIM-CMG blocks tied to ideal sources failed there. Fix: logic bits through 1 kohm and 25.3 ps reference ramps.
-- A measurement test blind to 1 ps: pytest.approx's default abs = 1e-12 passed a mutant that averaged 10 cycles instead of 20. Fix: abs = 0 on every time comparison; 15 planted mutants of measure.py (sign, swapped edges, 2x spur, worst pick, drift sign, lag) fail the tests.
+- A measurement test blind to 1 ps: pytest.approx's default abs = 1e-12 passed a mutant that averaged 10 cycles instead of 20. Fix: abs = 0 on every time comparison; 15 mutants of measure.py (sign, swapped edges, 2x spur, worst pick, drift sign, lag), run once against the tests outside the project, all failed them.
 - ngspice's meas rounds to 7 digits (0.1 ps at 400 ns). Fix: the decks write binary raw waveforms and measure.py finds the edges.
