@@ -29,7 +29,7 @@ size beside the device). In the loop, the logic's outputs (band, trims, N, enabl
 ## Results
 
 Every figure below is from transistors (no model is built yet). "CI run" is `signoff run
-signoff/mdll.toml` in the CI run of this commit's tree on 2026-12-20 (its table at
+signoff/mdll.toml` in the CI run of commit b99b782 on 2026-12-20, whose circuits and signoff benches this tree keeps (its table at
 build/signoff/mdll/spec/table.md); "hand run" names the make target that made it on 2026-12-20.
 
 | Row (specification) | Limit | tt | ss | ff | Run | State |
