@@ -61,3 +61,14 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Runs with transistor blocks stopped at 9.0175 ns ("timestep too small" at vt0#branch): reference ramp corners a whole number of 1 ps steps apart put a time point 1e-24 s before a corner, and BSIM-CMG blocks tied to ideal sources failed there. Fix: logic bits through 1 kohm and 25.3 ps reference ramps.
 - A measurement test blind to 1 ps: pytest.approx's default abs = 1e-12 passed a mutant that averaged 10 cycles instead of 20. Fix: abs = 0 on every time comparison; 15 mutants of measure.py (sign, swapped edges, 2x spur, worst pick, drift sign, lag), run once against the tests outside the project, all failed them.
 - ngspice's meas rounds to 7 digits (0.1 ps at 400 ns). Fix: the decks write binary raw waveforms and measure.py finds the edges.
+
+## Divider and window
+- div: arm came too late at 4 GHz near 0.30 V: from x1 falling it went through three clock inverters, the flop and two output inverters (~125 ps, half a period). Fix: one clock inverter (the ring's x1 node is large) and arm straight from the flop's state node.
+- div bench: the first counting check passed a broken divider (0.27 V "passed" while 0.30 V failed): it only counted clocks between arm edges. Fix: each arm edge at least 20 ps before the next x1 rise, and arm spanning exactly one x1 rise.
+- div: 173 devices, too heavy for the loop runs (AOI22 load multiplexers and a separate terminal-count decode). Fix: load n through the down count's own 1111 at zero, pass-gate XORs and a shared borrow: 139 devices.
+- win: seli too slow into the ring's ~21 fF select input: the ring's inverted select fell only 16 ps before x3 rose (band 0, tt). Fix: 32-fin stacks driving one wide stage: ~30 ps each way.
+- win: a window with inj_en low moved the next half-periods by -1.7/+1.5 ps: seli's hold depended on the window state and a NOR's inner node bumped it by 33 mV. Fix: a separate select latch gated by inj_en whose output inverter holds seli low in every free cycle: 0.2 ps.
+- win: no fb when refd injects before x3 rises (-50 ps at band 0): the window closed on x3's own rise, racing fb. Fix: the window latch closes only after fb has risen.
+- Window bench: the divider reset never took effect: with inj_en high from t = 0 the ring sat in a window opened from the start-up state, so the reset saw no clock. Fix: the ring runs free while reset is high; inj_en rises as reset releases.
+- Window bench at ff: the starting operating point failed (a divider flop's precharge node floats when x1 starts low). Fix: .option noopiter in the ring decks, uic in the capacitance and vmin decks.
+- Open: the window bench's half-period deviation is 10.7/15.8/8.7 ps at tt/ss/ff against 1 ps, always the x1 low half right after the injected edge; an ideal 20 ps refd edge gives -0.2 ps at band 0, tt, so the pulse block's slow refd edge (70 ps 20-80 % against x3's 30 ps) is the suspect; not yet confirmed like for like.
