@@ -1,5 +1,5 @@
 """Tests of the window bench's measurements (benches/window.py): known answers, worst picks in both orders,
-garbled or missing input.
+garbled or missing input."""
 import sys
 from pathlib import Path
 
