@@ -28,7 +28,7 @@ First review of the plan
      - The mux may switch only while x3 and refd agree, one period; a ring-clocked select also spans one period: zero slack. A 15 ps offset of the tap-to-select path gives a 15 ps long half-period (-24 dBc) or fb 140 ps early.
      - blocking
      - Self-timed window in the ring's domain, armed by the divider, opening on x1 rising and closing on x1 low with x3 high; fb gated by the same window.
-     - Window bench (benches/window.py): ring + div + win with refd swept +-50 ps over bands, N = 16 and 10, at tt; in the loop bench (benches/loop.py) halfper_dev_ps, every half-period of x1 but the injected one against 1 ps: 3.3 ps at N = 16 and 6.9 ps at N = 10 (still settling) at tt in the CI run, not yet met (pending: r2-loop-gate).
+     - Window bench (benches/window.py, make window CORNER=tt|ss|ff): ring + div + win + pulse with refd swept +-50 ps at bands 0, 16, 31, N = 16 and 10 (hand runs: counts, fb, capture and timeout right at tt, ss, ff; the worst half-period but the injected one 10.7/15.8/8.7 ps from free-running at tt/ss/ff against 1 ps, always the low half right after the injected edge: pending r2-window); in the loop bench (benches/loop.py) halfper_dev_ps, every half-period of x1 but the injected one against 1 ps: 3.3 ps at N = 16 and 6.9 ps at N = 10 (still settling) at tt in the CI run, not yet met (pending: r2-loop-gate).
    * - R3
      - After band search the ring may be 4.4 % off, outside the window; with injection off, pump and ring phase form an undamped double integrator that the R-C2 pole makes grow; capture in one start in ten.
      - blocking
