@@ -23,7 +23,7 @@ First review of the plan
      - With refp and refi matched the loop lines fb up with refp, so the natural edge is early by the fb path (~30-35 ps): e = +25 ps at trim code 0, +49 ps at 16; every skip test reads one sign, trim saturates at 0, 20-25 ps of static error (-22 dBc).
      - blocking
      - refp carries a replica of trim at code 16 and of the fb path (vreg gate + level shifter); refd is buffered on vreg like x3's branch, so e ~ 1.5 ps x (code - 16).
-     - Skew bench (benches/skew.py): e at trim codes 0, 16, 31 brackets zero by at least 5 LSB at vreg 0.30/0.40/0.50 V, run at tt in this issue; every corner and the model cold start without trim_sat come with the model (pending: model).
+     - Skew bench (benches/skew.py, make skew CORNER=tt|ss|ff): e at trim codes 0, 16, 31 brackets zero by at least 5 LSB at vreg 0.30/0.40/0.50 V (hand runs: e = -24.1/-2.1/+19.7 ps at tt, bracket 13.4 LSB; 13.1 at ss, 13.9 at ff); every corner and the model cold start without trim_sat come with the model (pending: model).
    * - R2
      - The mux may switch only while x3 and refd agree, one period; a ring-clocked select also spans one period: zero slack. A 15 ps offset of the tap-to-select path gives a 15 ps long half-period (-24 dBc) or fb 140 ps early.
      - blocking
