@@ -72,3 +72,10 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Window bench: the divider reset never took effect: with inj_en high from t = 0 the ring sat in a window opened from the start-up state, so the reset saw no clock. Fix: the ring runs free while reset is high; inj_en rises as reset releases.
 - Window bench at ff: the starting operating point failed (a divider flop's precharge node floats when x1 starts low). Fix: .option noopiter in the ring decks, uic in the capacitance and vmin decks.
 - Open: the window bench's half-period deviation is 10.7/15.8/8.7 ps at tt/ss/ff against 1 ps, always the x1 low half right after the injected edge; an ideal 20 ps refd edge gives -0.2 ps at band 0, tt, so the pulse block's slow refd edge (70 ps 20-80 % against x3's 30 ps) is the suspect; not yet confirmed like for like.
+
+## Reference path (trim, pulse, refbuf) and skew bench
+- trim: with a bit off the capacitor's channel floated and n1's fall pushed it to -0.30 V, turning the switch back on (code 0 cost 31 ps). Fix: each channel driven by an inverter, l=80n capacitors: 16 ps at code 0, 1.44-1.54 ps steps.
+- pulse: a 6/4-fin output inverter could not drive refd's x3-like load; refd never reached vreg/2 at 0.30 V. Fix: the output inverter copies the ring's (64/96 fins).
+- pulse/refbuf copied an older ring's sizes: e(16) about +17.6 ps at 0.30 V. Fix: copy the current ring and window sizes.
+- Skew bench took fb's delay from a window with injection off; fb is 8.2 ps later in an injected window. Fix: fb delay from the injected window.
+- Skew bench found no operating point (ring mid-rail). Fix: supplies ramp from zero with uic.
