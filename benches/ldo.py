@@ -33,6 +33,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 from spicerun import END_MARK, Bench, SimError, figure  # noqa: E402
 
 VREFS = (0.30, 0.40, 0.50)
@@ -134,30 +135,6 @@ def psrr_db(f, vreg_per_vdd, f0=F_PSRR):
     """Supply rejection at f0, dB (positive = vreg ripple smaller than the vdd ripple)."""
     f, (h,) = _check_axis(f, vreg_per_vdd)
     return -at_frequency(f, 20 * np.log10(np.abs(h)), f0)
-
-
-def least(values):
-    """(key, value) of the smallest value of a {key: number} dict."""
-    if not values:
-        raise ValueError("nothing to pick from")
-    key = min(values, key=lambda k: values[k])
-    return key, values[key]
-
-
-def largest(values):
-    """(key, value) of the largest value of a {key: number} dict."""
-    if not values:
-        raise ValueError("nothing to pick from")
-    key = max(values, key=lambda k: values[k])
-    return key, values[key]
-
-
-def worst_abs(values):
-    """(key, value) of the value farthest from zero, sign kept."""
-    if not values:
-        raise ValueError("nothing to pick from")
-    key = max(values, key=lambda k: abs(values[k]))
-    return key, values[key]
 
 
 def settle_time(t, v, t_edge, t_end, band):
@@ -382,11 +359,11 @@ def main(argv):
     if "--plot" in argv:
         plot(argv[argv.index("--plot") + 1], table, b.corner)
 
-    figure("ldo_bw_mhz", least(bw)[1])
-    figure("ldo_pm_deg", least(pm)[1])
-    figure("psrr_db_100m", least(ps)[1])
-    figure("vreg_err_mv", abs(worst_abs(err)[1]))
-    figure("iq_ua", largest(iq)[1])
+    figure("ldo_bw_mhz", measure.worst_min(bw)[1])
+    figure("ldo_pm_deg", measure.worst_min(pm)[1])
+    figure("psrr_db_100m", measure.worst_min(ps)[1])
+    figure("vreg_err_mv", abs(measure.worst_abs(err)[1]))
+    figure("iq_ua", measure.worst_max(iq)[1])
     figure("step_dip_mv", dip)
     figure("step_settle_ns", settle * 1e9)
     figure("ripple_mv_pp", sv["ripple_pp"])
@@ -394,8 +371,8 @@ def main(argv):
     figure("ibldo_ua", values["ibldo"])
     figure("vpre_v", values["vpre"])
     figure("vpre_settle_ns", max(tp.values()) * 1e9)
-    b.note("worst cases: bw %s, pm %s, psrr %s, err %s" % (least(bw)[0], least(pm)[0], least(ps)[0],
-                                                         worst_abs(err)[0]))
+    b.note("worst cases: bw %s, pm %s, psrr %s, err %s" % (measure.worst_min(bw)[0], measure.worst_min(pm)[0],
+                                                         measure.worst_min(ps)[0], measure.worst_abs(err)[0]))
 
 
 if __name__ == "__main__":

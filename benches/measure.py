@@ -1,5 +1,6 @@
 """Measurements of the loop run, from its waveforms: edge times, cycle counts, the injected-edge error,
-the lock rule, the static error, the reference spur and the power.
+the lock rule, the static error, the reference spur and the power; and what every bench uses to check
+its numbers and pick a figure's worst case (finite, worst_max, worst_min, worst_abs).
 
 Every function raises MeasureError on a missing, empty, garbled or too short input: a figure is never
 made from less than it needs.
@@ -40,6 +41,50 @@ def _array(x, name, least=1):
     if not np.all(np.isfinite(a)):
         raise MeasureError(f"{name} holds a value that is not a finite number")
     return a
+
+
+def _number(v):
+    """True for a finite int or float; a bool is not a number here."""
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def finite(values, what):
+    """The values as a list, each a finite number; none at all, or any other value, raises."""
+    values = [] if values is None else list(values)
+    if not values:
+        raise MeasureError(f"{what}: no values")
+    for v in values:
+        if not _number(v):
+            raise MeasureError(f"{what}: value {v!r} is not a finite number")
+    return values
+
+
+def _named(named, what):
+    """A non-empty {key: finite number} dict, or MeasureError."""
+    if not isinstance(named, dict) or not named:
+        raise MeasureError(f"{what}: {named!r} is not a non-empty dict of named values")
+    for key, v in named.items():
+        if not _number(v):
+            raise MeasureError(f"{what}: {key} = {v!r} is not a finite number")
+    return named
+
+
+def worst_max(named):
+    """(key, value) of the largest value of a {key: number} dict."""
+    key = max(_named(named, "worst_max"), key=named.get)
+    return key, named[key]
+
+
+def worst_min(named):
+    """(key, value) of the smallest value of a {key: number} dict."""
+    key = min(_named(named, "worst_min"), key=named.get)
+    return key, named[key]
+
+
+def worst_abs(named):
+    """(key, value) of the value of largest magnitude of a {key: number} dict, its sign kept."""
+    key = max(_named(named, "worst_abs"), key=lambda k: abs(named[k]))
+    return key, named[key]
 
 
 def _increasing(a, name):

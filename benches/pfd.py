@@ -39,11 +39,11 @@ Figures:
 
 `python3 benches/pfd.py selftest` checks the measuring functions on inputs with known answers.
 """
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 from spicerun import END_MARK, Bench, SimError, figure, entry, must_raise  # noqa: E402
 
 T_REF = 4e-9            # reference period
@@ -82,19 +82,9 @@ GRID_AFTER = 200e-12    # ...to 200 ps after the later one, and the same around 
 
 # ---------------------------------------------------------------- measuring functions (pure)
 
-def _finite(values, what):
-    values = list(values)
-    if not values:
-        raise SimError(f"{what}: no values")
-    for v in values:
-        if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
-            raise SimError(f"{what}: value {v!r} is not a finite number")
-    return values
-
-
 def logic_level(v, vdd):
     """0 or 1 for a node voltage within 20 % of a rail; None for one in between (neither)."""
-    _finite([v, vdd], "logic level")
+    measure.finite([v, vdd], "logic level")
     if v < 0.2 * vdd:
         return 0
     if v > 0.8 * vdd:
@@ -104,13 +94,13 @@ def logic_level(v, vdd):
 
 def wide_wanted(tau_ps):
     """What wide must read for an offset: 0, 1, or None where the bench sets no bar (|tau| not listed)."""
-    _finite([tau_ps], "wide wanted")
+    measure.finite([tau_ps], "wide wanted")
     return WIDE_WANT.get(abs(tau_ps))
 
 
 def sign_wanted(tau_ps):
     """sign = 1 when fb comes before refp (tau < 0), 0 after; None at tau = 0."""
-    _finite([tau_ps], "sign wanted")
+    measure.finite([tau_ps], "sign wanted")
     return None if tau_ps == 0 else int(tau_ps < 0)
 
 
@@ -131,7 +121,7 @@ def count_fails(cases):
 def sign_edge(taus, signs):
     """(lo, hi): the neighbouring offsets where sign goes from 1 (fb early) to 0 (fb late). The readings,
     in order of tau, must be 1s then 0s, each a clean level; anything else raises."""
-    taus = _finite(taus, "sign edge")
+    taus = measure.finite(taus, "sign edge")
     if len(taus) != len(signs) or len(taus) < 2 or sorted(taus) != taus:
         raise SimError("sign edge: offsets must be increasing, one reading each")
     if any(s not in (0, 1) for s in signs):
@@ -144,7 +134,7 @@ def sign_edge(taus, signs):
 
 def pulse_width(t_rise, t_fall, limit):
     """Width of a pulse from its rising to its falling crossing; must be positive and under limit."""
-    _finite([t_rise, t_fall, limit], "pulse width")
+    measure.finite([t_rise, t_fall, limit], "pulse width")
     w = t_fall - t_rise
     if not 0 < w < limit:
         raise SimError(f"pulse width {w:.4g} s is not between 0 and {limit:.3g} s")
@@ -153,13 +143,13 @@ def pulse_width(t_rise, t_fall, limit):
 
 def secant(f, x0, x1, tol, maxit):
     """A root of f by the secant method from x0, x1; stops when a step is under tol. Returns (x, [(x, f)])."""
-    _finite([x0, x1, tol], "secant start")
+    measure.finite([x0, x1, tol], "secant start")
     if x0 == x1 or tol <= 0:
         raise SimError("secant: the two starting points must differ and tol must be positive")
     f0, f1 = f(x0), f(x1)
     seen = [(x0, f0), (x1, f1)]
     for _ in range(maxit):
-        _finite([f0, f1], "secant values")
+        measure.finite([f0, f1], "secant values")
         if f1 == f0:
             raise SimError(f"secant: equal values {f0:.4g} at {x0:.4g} and {x1:.4g}")
         x2 = x1 - f1 * (x1 - x0) / (f1 - f0)
@@ -173,22 +163,15 @@ def secant(f, x0, x1, tol, maxit):
 
 def overlap_mismatch_pct(i_net, i_dn):
     """(I_up - I_dn) / I_dn, percent, from the net current with both on and the current of dn alone."""
-    _finite([i_net, i_dn], "mismatch")
+    measure.finite([i_net, i_dn], "mismatch")
     if i_dn <= 0:
         raise SimError(f"pump current {i_dn:.4g} A of dn alone must be positive")
     return 100.0 * i_net / i_dn
 
 
-def worst_abs(named):
-    """(name, value) of the largest magnitude; the value keeps its sign."""
-    _finite(named.values(), "worst_abs")
-    key = max(named, key=lambda k: abs(named[k]))
-    return key, named[key]
-
-
 def cap_by_charge(q, dv):
     """Capacitance from a charge and the step it made, both of the same sign."""
-    _finite([q, dv], "capacitance")
+    measure.finite([q, dv], "capacitance")
     if q == 0 or dv == 0 or (q > 0) != (dv > 0):
         raise SimError(f"capacitance: charge {q:.4g} C and step {dv:.4g} V do not agree")
     return q / dv
@@ -540,7 +523,7 @@ def main():
     figure("sign_zero_ps", zero)
     figure("lt_bracket_lsb", min(zero - tau0, tau31 - zero) / lsb)
     figure("icp_ua", icp * 1e6)
-    key, val = worst_abs(mism)
+    key, val = measure.worst_abs(mism)
     b.note(f"cp_mismatch_pct: worst at {key}")
     figure("cp_mismatch_pct", val)
     figure("cp_off_na", off * 1e9)
@@ -551,7 +534,7 @@ def main():
 # ---------------------------------------------------------------- self-test
 
 def selftest():
-    """Known answers; worst-picking in both orders; garbled inputs must raise."""
+    """Known answers; garbled inputs must raise (measure's worst-case pickers: tests/test_measure.py)."""
     assert logic_level(0.69, 0.7) == 1 and logic_level(0.01, 0.7) == 0 and logic_level(0.35, 0.7) is None
     assert [wide_wanted(t) for t in (-140, -50, -20, 20, 50, 140, 0)] == [1, 1, 0, 0, 1, 1, None]
     assert [sign_wanted(t) for t in (-140, -20, 20, 140, 0)] == [1, 1, 0, 0, None]
@@ -568,15 +551,13 @@ def selftest():
     assert abs(x + 3.0) < 1e-3
     assert abs(overlap_mismatch_pct(2e-6, 20e-6) - 10.0) < 1e-9
     assert abs(overlap_mismatch_pct(-2e-6, 20e-6) + 10.0) < 1e-9     # the sign says which is larger
-    for pairs in ((("a", 2.0), ("b", -3.0)), (("b", -3.0), ("a", 2.0))):
-        assert worst_abs(dict(pairs)) == ("b", -3.0)
     assert abs(cap_by_charge(40e-15, 10e-3) - 4e-12) < 1e-24
     assert abs(cap_by_charge(-40e-15, -20e-3) - 2e-12) < 1e-24
     bad = [lambda: logic_level(float("nan"), 0.7), lambda: count_fails([(1, [])]),
            lambda: pulse_width(1e-9, 0.9e-9, 200e-12), lambda: pulse_width(0.0, 300e-12, 200e-12),
            lambda: secant(lambda t: 1.0, -1.0, 1.0, 1e-3, 5), lambda: secant(lambda t: t * t + 1, -1.0, 2.0, 1e-6, 6),
            lambda: secant(lambda t: float("nan"), 0.0, 1.0, 1e-3, 5), lambda: overlap_mismatch_pct(1e-6, -20e-6),
-           lambda: worst_abs({}), lambda: cap_by_charge(40e-15, -10e-3), lambda: cap_by_charge(0.0, 1e-3),
+           lambda: cap_by_charge(40e-15, -10e-3), lambda: cap_by_charge(0.0, 1e-3),
            lambda: wide_wanted(None), lambda: sign_wanted("x"),
            lambda: sign_edge([0.0, 1.0, 2.0], [0, 0, 1]), lambda: sign_edge([0.0, 1.0, 2.0], [1, 0, 1]),
            lambda: sign_edge([0.0, 1.0, 2.0], [1, None, 0]), lambda: sign_edge([1.0, 0.0], [1, 0]),

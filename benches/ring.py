@@ -35,6 +35,7 @@ import math
 import re
 import sys
 
+import measure
 from spicerun import END_MARK, Bench, SimError, figure
 
 VREGS = (0.30, 0.40, 0.50)
@@ -126,17 +127,6 @@ def largest_step_pct(f_mid):
     if len(f) < 2:
         raise ValueError("a step needs two bands")
     return max(abs(f[k] / f[k + 1] - 1) * 100 for k in range(len(f) - 1))
-
-
-def worst_abs(values):
-    """The value of largest magnitude, as a magnitude (a sensitivity's worst case)."""
-    if values is None:
-        raise ValueError("no values")
-    out = list(values)
-    if not out or any(not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v)
-                      for v in out):
-        raise ValueError(f"garbled values: {out!r}")
-    return max(abs(v) for v in out)
 
 
 def frequency(t_first, t_last, cycles):
@@ -382,10 +372,10 @@ def main():
             if f[v][k + 1] >= f[v][k]:
                 b.note(f"band {k + 1} is not slower than band {k} at vreg {v} V")
 
-    dvdd = []
+    dvdd = {}
     for band in AUX_BANDS:
         fm, fp = aux[f"dm{band}"], aux[f"dp{band}"]
-        dvdd.append((fp - fm) / 2 / ((fp + fm) / 2) * 100 * (0.010 / DV_VDD))
+        dvdd[band] = (fp - fm) / 2 / ((fp + fm) / 2) * 100 * (0.010 / DV_VDD)
         b.note(f"band {band}: f(vdd-10m) {fm / 1e9:.7f} GHz, f(vdd+10m) {fp / 1e9:.7f} GHz")
     fkm, fkp = aux["km"], aux["kp"]
 
@@ -396,7 +386,9 @@ def main():
     figure("step_pct", largest_step_pct(f[0.40]))
     figure("kv_ghz_per_v", (fkp - fkm) / (2 * DV_KV) / 1e9)
     figure("dlnf_dv_per_v", math.log(fkp / fkm) / (2 * DV_KV))
-    figure("dfdvdd_pct_per_10mv", worst_abs(dvdd))
+    band, dfdvdd = measure.worst_abs(dvdd)
+    b.note(f"dfdvdd_pct_per_10mv: worst at band {band}")
+    figure("dfdvdd_pct_per_10mv", abs(dfdvdd))
     figure("ring_current_ua", iring * 1e6)
     figure("ring_power_uw", iring * 0.40 * 1e6)
     for n in range(3):

@@ -48,11 +48,11 @@ Figures (worst over vreg, each vreg's values in bench.log):
 
 `python3 benches/skew.py selftest` checks the measuring functions on signals with known answers.
 """
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 from spicerun import END_MARK, Bench, SimError, figure, entry, must_raise  # noqa: E402
 
 VREGS = (0.30, 0.40, 0.50)
@@ -73,19 +73,9 @@ R_SRC = 200           # source impedance, ohm (bench, not scaled)
 
 # ---------------------------------------------------------------- measuring functions (pure)
 
-def _finite(values, what):
-    values = list(values)
-    if not values:
-        raise SimError(f"{what}: no values")
-    for v in values:
-        if not isinstance(v, (int, float)) or not math.isfinite(v):
-            raise SimError(f"{what}: value {v!r} is not a finite number")
-    return values
-
-
 def crossings(t, v, level, rising):
     """Times at which v crosses level upwards (rising) or downwards, by linear interpolation."""
-    t, v = _finite(t, "time"), _finite(v, "signal")
+    t, v = measure.finite(t, "time"), measure.finite(v, "signal")
     if len(t) != len(v) or len(t) < 2:
         raise SimError("crossings: time and signal differ in length or are too short")
     out = []
@@ -100,14 +90,14 @@ def crossings(t, v, level, rising):
 
 def first_after(times, t0, within, what):
     """The first time in times after t0, which must come within `within` of t0."""
-    later = [u for u in _finite(times, what) if u > t0] if times else []
+    later = [u for u in measure.finite(times, what) if u > t0] if times else []
     if not later or later[0] - t0 > within:
         raise SimError(f"{what}: no edge within {within * 1e12:.0f} ps after {t0 * 1e9:.4f} ns")
     return later[0]
 
 
 def last_before(times, t0, what):
-    earlier = [u for u in _finite(times, what) if u < t0] if times else []
+    earlier = [u for u in measure.finite(times, what) if u < t0] if times else []
     if not earlier:
         raise SimError(f"{what}: no edge before {t0 * 1e9:.4f} ns")
     return earlier[-1]
@@ -115,7 +105,7 @@ def last_before(times, t0, what):
 
 def value_at(t, v, t0):
     """v at time t0, linearly interpolated."""
-    t, v = _finite(t, "time"), _finite(v, "signal")
+    t, v = measure.finite(t, "time"), measure.finite(v, "signal")
     if not t[0] <= t0 <= t[-1]:
         raise SimError(f"value_at: {t0:.4g} s is outside the record")
     for k in range(1, len(t)):
@@ -126,19 +116,20 @@ def value_at(t, v, t0):
 
 def natural_offsets(x3_rise, x1_fall, period):
     """For each x3 rising edge, the delay to the first x1 falling edge after it (within a period)."""
-    return [first_after(x1_fall, t, period, "natural x1 fall") - t for t in _finite(x3_rise, "x3 edges")]
+    return [first_after(x1_fall, t, period, "natural x1 fall") - t
+            for t in measure.finite(x3_rise, "x3 edges")]
 
 
 def skew_error(t_inj, t_refp, d_nat):
     """e = t_inj - (t_refp + d_nat): the injected edge minus where the natural edge would be, with
     d_nat = d_mux_nat - d_fb_inj the natural edge's time after refp when fb lines up with refp."""
-    _finite([t_inj, t_refp, d_nat], "skew_error")
+    measure.finite([t_inj, t_refp, d_nat], "skew_error")
     return t_inj - (t_refp + d_nat)
 
 
 def trim_lsb(e0, e31):
     """Mean step over the 31 steps of the trim."""
-    _finite([e0, e31], "trim_lsb")
+    measure.finite([e0, e31], "trim_lsb")
     lsb = (e31 - e0) / 31
     if lsb <= 0:
         raise SimError(f"trim_lsb: e(31) {e31 * 1e12:.2f} ps is not after e(0) {e0 * 1e12:.2f} ps")
@@ -147,28 +138,10 @@ def trim_lsb(e0, e31):
 
 def bracket_lsb(e0, e31, lsb):
     """How far both ends of the trim reach past zero, in LSB: min(-e(0), e(31)) / LSB."""
-    _finite([e0, e31, lsb], "bracket_lsb")
+    measure.finite([e0, e31, lsb], "bracket_lsb")
     if lsb <= 0:
         raise SimError("bracket_lsb: the LSB is not positive")
     return min(-e0, e31) / lsb
-
-
-def worst_max(named):
-    _finite(named.values(), "worst_max")
-    key = max(named, key=lambda k: named[k])
-    return key, named[key]
-
-
-def worst_min(named):
-    _finite(named.values(), "worst_min")
-    key = min(named, key=lambda k: named[k])
-    return key, named[key]
-
-
-def worst_abs(named):
-    _finite(named.values(), "worst_abs")
-    key = max(named, key=lambda k: abs(named[k]))
-    return key, named[key]
 
 
 def read_wrdata(path):
@@ -373,9 +346,12 @@ def main():
         pw[key] = min(widths) * 1e12
         b.note(f"{key}: e(0) {e0[key]:+.2f} ps, e(16) {e16[key]:+.2f} ps, e(31) {e31[key]:+.2f} ps, "
                f"LSB {lsb[key]:.3f} ps, bracket {br[key]:.2f} LSB, refd width {pw[key]:.1f} ps")
-    for name, (key, val) in (("e_ps_code0", worst_max(e0)), ("e_ps_code16", worst_abs(e16)),
-                             ("e_ps_code31", worst_min(e31)), ("trim_lsb_ps", worst_max(lsb)),
-                             ("bracket_lsb", worst_min(br)), ("pulse_width_ps", worst_min(pw))):
+    for name, (key, val) in (("e_ps_code0", measure.worst_max(e0)),
+                             ("e_ps_code16", measure.worst_abs(e16)),
+                             ("e_ps_code31", measure.worst_min(e31)),
+                             ("trim_lsb_ps", measure.worst_max(lsb)),
+                             ("bracket_lsb", measure.worst_min(br)),
+                             ("pulse_width_ps", measure.worst_min(pw))):
         b.note(f"{name}: worst at {key}")
         figure(name, val)
 
@@ -383,7 +359,7 @@ def main():
 # ---------------------------------------------------------------- self-test
 
 def selftest():
-    """Known answers; worst-picking in both orders; garbled inputs must raise."""
+    """Known answers; garbled inputs must raise (measure's worst-case pickers: tests/test_measure.py)."""
     t = [k * 1e-12 for k in range(101)]
     ramp = [0.01 * k for k in range(101)]                    # 0 -> 1 V over 100 ps
     assert abs(crossings(t, ramp, 0.25, True)[0] - 25e-12) < 1e-18
@@ -401,14 +377,9 @@ def selftest():
     assert abs(bracket_lsb(-24e-12, 22.5e-12, 1.5e-12) - 15.0) < 1e-9
     assert abs(bracket_lsb(-6e-12, 40e-12, 1.5e-12) - 4.0) < 1e-9     # the near side decides
     assert abs(bracket_lsb(3e-12, 40e-12, 1.5e-12) + 2.0) < 1e-9      # never below zero: negative
-    for pairs in ((("a", 1.0), ("b", 3.0)), (("b", 3.0), ("a", 1.0))):
-        assert worst_max(dict(pairs)) == ("b", 3.0)
-        assert worst_min(dict(pairs)) == ("a", 1.0)
-    for pairs in ((("a", 2.0), ("b", -3.0)), (("b", -3.0), ("a", 2.0))):
-        assert worst_abs(dict(pairs)) == ("b", -3.0)
     assert bits(16, 5) == [1, 0, 0, 0, 0] and bits(9, 4) == [1, 0, 0, 1]
-    bad = [lambda: worst_max({}), lambda: worst_min({"a": float("nan")}), lambda: worst_abs({"a": None}),
-           lambda: crossings([0.0, 1.0], [0.0], 0.5, True), lambda: crossings([1.0, 1.0], [0.0, 1.0], 0.5, True),
+    bad = [lambda: crossings([0.0, 1.0], [0.0], 0.5, True),
+           lambda: crossings([1.0, 1.0], [0.0, 1.0], 0.5, True),
            lambda: first_after([1.0], 1.5, 1.0, "x"), lambda: first_after([3.0], 1.0, 1.0, "x"),
            lambda: last_before([3.0], 1.0, "x"), lambda: value_at(t, ramp, 2e-9),
            lambda: trim_lsb(5e-12, -5e-12), lambda: bracket_lsb(-1e-12, 1e-12, 0.0), lambda: bits(32, 5),

@@ -12,13 +12,14 @@ or a figure that the caller asked for and the deck did not print raises SimError
 """
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mdll.limits.toml"
@@ -32,6 +33,9 @@ _FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S
 
 class SimError(RuntimeError):
     """A simulation that ran wrong or printed less than asked."""
+
+
+REFUSED = (SimError, MeasureError)  # a failed run or a measurement that refused its input: exit 1
 
 
 def corner_name():
@@ -177,8 +181,9 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def must_raise(calls, error=SimError):
-    """Each call must raise `error`: garbled inputs that a measurement must refuse."""
+def must_raise(calls, error=REFUSED):
+    """Each call must raise `error` (by default SimError or MeasureError, what entry() exits 1 on):
+    garbled inputs that a measurement must refuse."""
     for call in calls:
         try:
             call()
@@ -189,13 +194,13 @@ def must_raise(calls, error=SimError):
 
 def entry(name, main, selftest=None):
     """A bench script's entry point: 'selftest' runs its own checks; otherwise main(), which exits 1 with
-    the reason on SimError."""
+    the reason on SimError or MeasureError."""
     if selftest is not None and sys.argv[1:] == ["selftest"]:
         selftest()
         sys.exit(0)
     try:
         main()
-    except SimError as err:
+    except REFUSED as err:
         print(f"{name}: {err}", file=sys.stderr)
         sys.exit(1)
 

@@ -38,7 +38,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicerun import END_MARK, Bench, SimError, figure  # noqa: E402
+import measure  # noqa: E402
+from spicerun import END_MARK, Bench, SimError, entry, figure  # noqa: E402
 
 VREG = 0.40                           # the window centre (vpre)
 OFFSETS_PS = (-50, -25, 0, 25, 50)    # reference edge from the natural x1 falling edge
@@ -70,13 +71,14 @@ def pulses(rises, falls):
     return [(t0, t1, r0) for (t0, r0), (t1, r1) in zip(edges, edges[1:]) if r0 != r1]
 
 
-def worst(values):
-    """The value of largest magnitude (its sign kept); None for no values."""
-    best = None
-    for v in values:
-        if best is None or abs(v) > abs(best):
-            best = v
-    return best
+def named(run, values):
+    """{'<run> #k': value}: a run's values keyed for measure's worst-case pickers, in their order."""
+    return {f"{run} #{k}": v for k, v in enumerate(values)}
+
+
+def worst_note(values):
+    """For a log note (never a figure): the value of largest magnitude in ps, or 'none' for no values."""
+    return f"{measure.worst_abs(dict(enumerate(values)))[1] * 1e12:.3f} ps" if values else "none"
 
 
 def last_before(times, t):
@@ -354,7 +356,7 @@ def run_free(b, band):
     free = analyse_free(e, x1r[5])
     b.note(f"{name}: high {free['high']*1e12:.2f} ps, low {free['low']*1e12:.2f} ps, "
            f"T {free['period']*1e12:.2f} ps, mux x3->x1 {free['tmux']*1e12:.2f} ps, "
-           f"x1 up -> fb up {free['fb_delay']*1e12:.2f} ps, worst dev {worst(free['devs'])*1e12:.3f} ps")
+           f"x1 up -> fb up {free['fb_delay']*1e12:.2f} ps, worst dev {worst_note(free['devs'])}")
     return free
 
 
@@ -383,7 +385,7 @@ def run_inj(b, band, ndiv, free, offsets, correction, stopped, name):
     dels = ", ".join("-" if d is None else f"{d*1e12:.2f}" for d in res["inj_delay"])
     b.note(f"{name}: captured {res['captured']}, count_ok {res['count_ok']}, fb_ok {res['fb_ok']}, "
            f"offsets [{offs}] ps, refd->x1 [{dels}] ps, worst dev "
-           f"{(worst(res['devs']) or 0)*1e12:.3f} ps, runts {res['runts']}, "
+           f"{worst_note(res['devs'])}, runts {res['runts']}, "
            f"least agree margin {min(res['margins'])*1e12:.1f} ps, timeout {res['timeout']}")
     return res
 
@@ -509,7 +511,7 @@ def main():
     b = Bench("window")
     b.note(f"window bench, corner {b.corner}, vreg {VREG} V")
     bands = bands_wanted()
-    devs, runts, margins, shifts, spans = [], 0, [], [], []
+    devs, runts, margins, shifts, spans = {}, 0, [], {}, []
     count_ok = fb_ok = True
     lo_reach, hi_reach, waits = [], [], []
     timeouts, restarts = [], []
@@ -517,17 +519,18 @@ def main():
     lags = []
     for band in bands:
         free = run_free(b, band)
-        devs += free["devs"]
+        devs.update(named(f"free_b{band}", free["devs"]))
         runts += free["runts"]
         correction, cal = run_cal(b, band, free)
         b.note(f"band {band}: offset measured at nominal 0: {correction*1e12:.2f} ps (the correction)")
         for ndiv in NDIVS:
             stopped = ndiv == min(NDIVS)
-            res = run_inj(b, band, ndiv, free, OFFSETS_PS, correction, stopped, f"inj_n{ndiv}_b{band}")
-            devs += res["devs"]
+            run = f"inj_n{ndiv}_b{band}"
+            res = run_inj(b, band, ndiv, free, OFFSETS_PS, correction, stopped, run)
+            devs.update(named(run, res["devs"]))
             runts += res["runts"]
             margins += res["margins"]
-            shifts += res["fb_shifts"]
+            shifts.update(named(run, res["fb_shifts"]))
             count_ok = count_ok and res["count_ok"]
             fb_ok = fb_ok and res["fb_ok"]
             if res["fb_lag"] is not None:
@@ -549,19 +552,24 @@ def main():
                 restarts.append(res["restart_ok"])
     cin = run_cin(b)
     vmin = div_vmin(b)
-    figure("halfper_dev_ps", (worst(devs) or 0) * 1e12)
+    key, dev = measure.worst_abs(devs)          # no half-period measured: that raises
+    b.note(f"halfper_dev_ps: worst at {key}")
+    figure("halfper_dev_ps", dev * 1e12)
     figure("runt_count", runts)
     figure("count_ok", int(count_ok))
     figure("fb_ok", int(fb_ok))
     figure("fb_lag_ps", max(lags) * 1e12 if lags else float("nan"))
-    figure("fb_shift_ps", (worst(shifts) or 0) * 1e12)
+    key, shift = measure.worst_abs(shifts)      # no window measured: that raises
+    b.note(f"fb_shift_ps: worst at {key}")
+    figure("fb_shift_ps", shift * 1e12)
     figure("agree_margin_ps", min(margins) * 1e12 if margins else float("nan"))
-    figure("timeout_ns", max(timeouts) * 1e9 if timeouts else float("nan"))
+    # a window that never closed left NaN: the pickers refuse it, wherever it stands in the list
+    figure("timeout_ns", measure.worst_max(dict(enumerate(timeouts)))[1] * 1e9)
     figure("restart_ok", int(bool(restarts) and all(restarts)))
     figure("inj_delay_ps", inj_delay * 1e12 if inj_delay is not None else float("nan"))
     figure("inj_delay_span_ps", max(spans) * 1e12 if spans else float("nan"))
-    figure("sweep_lo_ps", max(lo_reach) * 1e12)
-    figure("sweep_hi_ps", min(hi_reach) * 1e12)
+    figure("sweep_lo_ps", measure.worst_max(dict(enumerate(lo_reach)))[1] * 1e12)
+    figure("sweep_hi_ps", measure.worst_min(dict(enumerate(hi_reach)))[1] * 1e12)
     figure("capture_wait_ps", min(waits) * 1e12 if waits else float("nan"))
     for k, v in cin.items():
         figure(k, v)
@@ -569,8 +577,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SimError as err:
-        print(f"window: {err}", file=sys.stderr)
-        sys.exit(1)
+    entry("window", main)

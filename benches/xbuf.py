@@ -10,7 +10,7 @@ outbuf drives 20 fF (the specification's output load). Decks: f2p5 and f4p0 (tra
 periods, edges measured in periods 3-6), static (operating points with the input held) and
 mismatch (20 seeded lvl samples at each vreg).
 
-Figures (worst over the conditions, picked by the pure functions below):
+Figures (worst over the conditions, picked by measure.worst_max and worst_abs, and worst_from below):
   lvl_delay_ps                 in at vreg/2 to out at vdd/2, the slower edge, worst case
   lvl_delay_dvreg_ps_per_10mv  d(delay)/d(vreg), per 10 mV, largest magnitude (signed) of both edges
   lvl_delay_dvdd_ps_per_10mv   d(delay)/d(vdd), per 10 mV, same picking
@@ -32,6 +32,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 from spicerun import END_MARK, ROOT, Bench, SimError, figure, entry, must_raise  # noqa: E402
 
 VREGS = (0.30, 0.40, 0.50)
@@ -48,23 +49,13 @@ SEEDS = 20            # mismatch samples (fixed seed)
 
 # ---------------------------------------------------------------- measuring functions (pure)
 
-def _finite(values, what):
-    values = list(values)
-    if not values:
-        raise SimError(f"{what}: no values")
-    for v in values:
-        if not isinstance(v, (int, float)) or not math.isfinite(v):
-            raise SimError(f"{what}: value {v!r} is not a finite number")
-    return values
-
-
 def pair_delays(t_in, t_out, period, what="delay"):
     """Delays from each input crossing to the first output crossing after it, seconds.
 
     The output crossing must come before the next input crossing of the same kind (one period later),
     or the edges are not paired: that raises."""
-    t_in = sorted(_finite(t_in, what + " input edges"))
-    t_out = sorted(_finite(t_out, what + " output edges"))
+    t_in = sorted(measure.finite(t_in, what + " input edges"))
+    t_out = sorted(measure.finite(t_out, what + " output edges"))
     delays = []
     for t in t_in:
         later = [u for u in t_out if u > t]
@@ -77,41 +68,27 @@ def pair_delays(t_in, t_out, period, what="delay"):
 def duty_pct(rises, falls, period):
     """Mean high time over the period, percent: each rise paired with the first fall after it
     (a last rise with no fall after it in the record is left out)."""
-    rises, falls = _finite(rises, "duty rises"), _finite(falls, "duty falls")
+    rises, falls = measure.finite(rises, "duty rises"), measure.finite(falls, "duty falls")
     highs = pair_delays([r for r in rises if r < max(falls)], falls, period, "duty")
     return 100.0 * (sum(highs) / len(highs)) / period
 
 
 def per_10mv(low, high, step=STEP):
     """Central difference of a quantity measured at x - step and x + step, per 10 mV."""
-    _finite([low, high], "sensitivity")
+    measure.finite([low, high], "sensitivity")
     return (high - low) / (2 * step) * 0.010
-
-
-def worst_max(named):
-    """(name, value) of the largest value."""
-    _finite(named.values(), "worst_max")
-    key = max(named, key=lambda k: named[k])
-    return key, named[key]
-
-
-def worst_abs(named):
-    """(name, value) of the largest magnitude; the value keeps its sign."""
-    _finite(named.values(), "worst_abs")
-    key = max(named, key=lambda k: abs(named[k]))
-    return key, named[key]
 
 
 def worst_from(named, target):
     """(name, value) of the value farthest from target."""
-    _finite(named.values(), "worst_from")
+    measure.finite(named.values(), "worst_from")
     key = max(named, key=lambda k: abs(named[k] - target))
     return key, named[key]
 
 
 def sigma(values):
     """Sample standard deviation (needs two or more values)."""
-    values = _finite(values, "sigma")
+    values = measure.finite(values, "sigma")
     if len(values) < 2:
         raise SimError("sigma: fewer than two samples")
     return statistics.stdev(values)
@@ -119,7 +96,7 @@ def sigma(values):
 
 def cin_by_charge(q_rise, q_fall, swing):
     """Input capacitance from the charge into the input over a rising and a falling edge."""
-    _finite([q_rise, q_fall, swing], "cin")
+    measure.finite([q_rise, q_fall, swing], "cin")
     if swing <= 0 or q_rise <= 0 or q_fall >= 0:
         raise SimError(f"cin: charge of the wrong sign (rise {q_rise:.3g} C, fall {q_fall:.3g} C)")
     return (q_rise - q_fall) / (2 * swing)
@@ -375,15 +352,15 @@ def main():
         b.note(f"lvl mismatch vreg {vr:.2f}: rise delay mean {sum(d) / len(d):.2f} ps, sigma "
                f"{spread[f'vreg {vr:.2f}']:.2f} ps, range {min(d):.2f}-{max(d):.2f} ps ({cpu:.0f} s cpu)")
 
-    for name, (key, val) in (("lvl_delay_ps", worst_max(delay)),
-                             ("lvl_delay_sigma_ps", worst_max(spread)),
-                             ("lvl_delay_dvreg_ps_per_10mv", worst_abs(dvreg)),
-                             ("lvl_delay_dvdd_ps_per_10mv", worst_abs(dvdd)),
-                             ("lvl_cin_ff", worst_max(cin_l)),
-                             ("outbuf_cin_ff", worst_max(cin_o)),
+    for name, (key, val) in (("lvl_delay_ps", measure.worst_max(delay)),
+                             ("lvl_delay_sigma_ps", measure.worst_max(spread)),
+                             ("lvl_delay_dvreg_ps_per_10mv", measure.worst_abs(dvreg)),
+                             ("lvl_delay_dvdd_ps_per_10mv", measure.worst_abs(dvdd)),
+                             ("lvl_cin_ff", measure.worst_max(cin_l)),
+                             ("outbuf_cin_ff", measure.worst_max(cin_o)),
                              ("out_duty_pct", worst_from(duty, 50.0)),
-                             ("lvl_static_na", worst_max(lvl_static)),
-                             ("outbuf_static_ua", worst_max(ob_static))):
+                             ("lvl_static_na", measure.worst_max(lvl_static)),
+                             ("outbuf_static_ua", measure.worst_max(ob_static))):
         b.note(f"{name}: worst at {key}")
         figure(name, val)
     if power is None:
@@ -394,7 +371,8 @@ def main():
 # ---------------------------------------------------------------- self-test
 
 def selftest():
-    """Known answers; worst-picking in both orders; garbled inputs must raise."""
+    """Known answers; worst_from in both orders; garbled inputs must raise (the shared worst-case pickers
+    are tested in tests/test_measure.py)."""
     per = 250e-12
     t_in = [k * per + 10e-12 for k in range(4)]
     assert all(abs(d - 12e-12) < 1e-18 for d in pair_delays(t_in, [t + 12e-12 for t in t_in], per))
@@ -409,14 +387,9 @@ def selftest():
     cells = mismatched_cells(".subckt lvl a b\nNm1 a b 0 0 nmos_slvt nfin=1 ; why\nCw a 0 1f\n.ends lvl\n", "lvl", 2)
     assert cells.count(".subckt lvl_mc") == 2 and cells.count("delvtrand=") == 2 and "Cw a 0 1f" in cells
     assert abs(cin_by_charge(0.4e-15 * 0.3, -0.4e-15 * 0.3, 0.3) - 0.4e-15) < 1e-24
-    for pairs in ((("a", 1.0), ("b", 3.0)), (("b", 3.0), ("a", 1.0))):
-        assert worst_max(dict(pairs)) == ("b", 3.0)
-    for pairs in ((("a", 2.0), ("b", -3.0)), (("b", -3.0), ("a", 2.0))):
-        assert worst_abs(dict(pairs)) == ("b", -3.0)
     for pairs in ((("a", 47.0), ("b", 52.0)), (("b", 52.0), ("a", 47.0))):
         assert worst_from(dict(pairs), 50.0) == ("a", 47.0)
-    bad = [lambda: worst_max({}), lambda: worst_abs({"a": float("nan")}),
-           lambda: worst_from({"a": None}, 50.0), lambda: pair_delays([], [1.0], per),
+    bad = [lambda: worst_from({"a": None}, 50.0), lambda: pair_delays([], [1.0], per),
            lambda: pair_delays([0.0], [2 * per], per), lambda: per_10mv(float("inf"), 1.0),
            lambda: cin_by_charge(-1e-16, 1e-16, 0.3), lambda: duty_pct([0.0], [], per),
            lambda: sigma([1.0]), lambda: mismatched_cells(".subckt other a\n.ends\n", "lvl", 2)]

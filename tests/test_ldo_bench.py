@@ -70,18 +70,6 @@ def test_garbled_axes_fail():
         ldo.bandwidth_hz(F, bad)
 
 
-def test_pickers_in_both_orders():
-    assert ldo.least({"a": 3.0, "b": 1.0}) == ("b", 1.0)
-    assert ldo.least({"b": 1.0, "a": 3.0}) == ("b", 1.0)
-    assert ldo.largest({"a": 3.0, "b": 1.0}) == ("a", 3.0)
-    assert ldo.largest({"b": 1.0, "a": 3.0}) == ("a", 3.0)
-    assert ldo.worst_abs({"a": -4.0, "b": 2.0}) == ("a", -4.0)
-    assert ldo.worst_abs({"b": 2.0, "a": -4.0}) == ("a", -4.0)
-    for pick in (ldo.least, ldo.largest, ldo.worst_abs):
-        with pytest.raises(ValueError):
-            pick({})
-
-
 def test_settle_time_of_an_exponential():
     t = np.linspace(0, 500e-9, 50001)
     tau = 10e-9

@@ -1,4 +1,5 @@
-"""Tests of benches/measure.py (the loop run's measurements) and of the whole-loop deck generator.
+"""Tests of benches/measure.py (the loop run's measurements, and the finite check and worst-case pickers
+every bench uses) and of the whole-loop deck generator.
 Times are in seconds: every pytest.approx on a time sets abs=0 (its default absolute tolerance, 1e-12,
 is a whole picosecond).
 
@@ -8,7 +9,6 @@ empty, garbled or too short input must raise."""
 import math
 import re
 import shutil
-import struct
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loopdeck  # noqa: E402
 import measure as m  # noqa: E402
+import spicerun  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PS = 1e-12
@@ -393,6 +394,99 @@ def test_read_raw_reads_what_ngspice_writes(tmp_path):
     b100 = 1 - tau / tr * (math.exp(tr / tau) - 1) * math.exp(-100e-12 / tau)
     assert d["b"][-1] == pytest.approx(b100, abs=2e-3)
     assert d["i(v1)"][-1] == pytest.approx(-(1 - d["b"][-1]) / 1e3, rel=1e-6, abs=0)
+
+
+# ---------------------------------------------------------------- finite, worst_max, worst_min, worst_abs
+
+def both_orders(pairs):
+    """The {key: value} dict of pairs in their order, then in the reverse order."""
+    return dict(pairs), dict(reversed(pairs))
+
+
+def test_worst_max_and_min_in_both_orders():
+    for named in both_orders([("a", 1.0), ("b", 3.0)]):
+        assert m.worst_max(named) == ("b", 3.0)
+        assert m.worst_min(named) == ("a", 1.0)
+    for named in both_orders([("a", 3.0), ("b", 1.0)]):
+        assert m.worst_min(named) == ("b", 1.0)
+        assert m.worst_max(named) == ("a", 3.0)
+    # three values, below zero: the largest is the one nearest zero
+    for named in both_orders([("vreg 0.30", -5.0), ("vreg 0.40", -2.0), ("vreg 0.50", -7.5)]):
+        assert m.worst_max(named) == ("vreg 0.40", -2.0)
+        assert m.worst_min(named) == ("vreg 0.50", -7.5)
+    assert m.worst_max({"only": 0}) == m.worst_min({"only": 0}) == ("only", 0)
+
+
+def test_worst_abs_keeps_the_sign_in_both_orders():
+    for named in both_orders([("a", 2.0), ("b", -3.0)]):
+        assert m.worst_abs(named) == ("b", -3.0)
+    for named in both_orders([("a", -4.0), ("b", 2.0)]):
+        assert m.worst_abs(named) == ("a", -4.0)
+    for named in both_orders([("a", -1.0), ("b", 3.0)]):       # a positive one the larger
+        assert m.worst_abs(named) == ("b", 3.0)
+    for values in ([0.5, -2.0, 1.0], [1.0, -2.0, 0.5], [-2.0, 1.0, 0.5]):  # first, middle or last
+        assert m.worst_abs(dict(enumerate(values))) == (values.index(-2.0), -2.0)
+
+
+def test_worst_abs_by_band_gives_ring_its_magnitude():
+    for named in both_orders([(0, 0.01), (16, -0.02)]):
+        band, value = m.worst_abs(named)
+        assert (band, value) == (16, -0.02)
+        assert abs(value) == pytest.approx(0.02)
+
+
+NAN, INF = float("nan"), float("inf")
+GARBLED = [{}, None, {"a": NAN}, {"a": 1.0, "b": NAN}, {"b": NAN, "a": 1.0}, {"a": INF}, {"a": -INF},
+           {"a": "x"}, {"a": "1.0"}, {"a": True}, {"a": 1.0, "b": False}, {"a": None}, {"a": [1.0]},
+           [1.0, 2.0], [("a", 1.0)], "ab", 3.0, True]
+
+
+@pytest.mark.parametrize("pick", [m.worst_max, m.worst_min, m.worst_abs])
+@pytest.mark.parametrize("named", GARBLED, ids=repr)
+def test_pickers_refuse_empty_none_or_garbled(pick, named):
+    with pytest.raises(MeasureError):
+        pick(named)
+
+
+def test_measure_error_is_a_value_error():
+    # ldo.py and ring.py end on ValueError; the pickers' refusals must reach them
+    assert issubclass(MeasureError, ValueError)
+    with pytest.raises(ValueError):
+        m.worst_min({})
+
+
+def test_finite_gives_the_values_as_a_list():
+    assert m.finite((1, 2.5, -3e-12), "x") == [1, 2.5, -3e-12]
+    assert m.finite({"a": 0.0}.values(), "x") == [0.0]
+    assert m.finite(np.array([1.0, 2.0]), "x") == [1.0, 2.0]
+
+
+@pytest.mark.parametrize("values", [None, [], (), [NAN], [1.0, INF], [-INF, 1.0], [True], [1.0, False],
+                                    [None], [1.0, "2"], "ab"], ids=repr)
+def test_finite_refuses_none_empty_or_garbled(values):
+    with pytest.raises(MeasureError, match="^sign edge: "):
+        m.finite(values, "sign edge")
+
+
+def test_a_bench_exits_1_with_the_reason_on_either_refusal(monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["bench.py"])
+    for err in (spicerun.SimError("the transient ended early"), MeasureError("worst_max: {} is empty")):
+        def main():
+            raise err
+        with pytest.raises(SystemExit) as stop:
+            spicerun.entry("bench", main)
+        assert stop.value.code == 1
+        assert capsys.readouterr().err == f"bench: {err}\n"
+    with pytest.raises(KeyError):                               # anything else is a bug, not a refusal
+        spicerun.entry("bench", lambda: {}["x"])
+
+
+def test_must_raise_takes_either_refusal_and_nothing_else():
+    spicerun.must_raise([lambda: m.worst_max({}), lambda: spicerun.figure("x", None)])
+    with pytest.raises(AssertionError):
+        spicerun.must_raise([lambda: m.worst_max({"a": 1.0})])
+    with pytest.raises(KeyError):
+        spicerun.must_raise([lambda: {}["x"]])
 
 
 # ---------------------------------------------------------------- the whole-loop deck

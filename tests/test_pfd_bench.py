@@ -1,5 +1,5 @@
-"""Tests of the detector bench's measurements (benches/pfd.py): known answers, worst-picking in both
-orders, garbled inputs that must raise (the bench's own selftest, run here)."""
+"""Tests of the detector bench's measurements (benches/pfd.py): known answers, garbled inputs that must
+raise (the bench's own selftest, run here). Its worst-case picker is tested in tests/test_measure.py."""
 import sys
 from pathlib import Path
 

@@ -1,5 +1,6 @@
 """Tests of the ring bench's worst-picking measurements (benches/ring.py): known answers, unequal values
-in both orders, garbled inputs that must raise."""
+in both orders, garbled inputs that must raise. Its df/dvdd figure's picker, measure.worst_abs, is tested in
+tests/test_measure.py."""
 import sys
 from pathlib import Path
 
@@ -36,18 +37,12 @@ def test_fine_range_and_step():
     assert ring.largest_step_pct([4.0e9, 3.9e9, 3.7e9]) == pytest.approx((3.9 / 3.7 - 1) * 100)
 
 
-def test_worst_abs_keeps_the_magnitude():
-    assert ring.worst_abs([0.01, -0.02]) == ring.worst_abs([-0.02, 0.01]) == pytest.approx(0.02)
-
-
 @pytest.mark.parametrize("call", [
     lambda: ring.lowest([]),
     lambda: ring.highest([float("nan")]),
     lambda: ring.least_overlap_pct([4e9], [5e9]),
     lambda: ring.least_fine_pct([4e9, 3e9], [5e9]),
     lambda: ring.largest_step_pct([4e9]),
-    lambda: ring.worst_abs(None),
-    lambda: ring.worst_abs(["x"]),
 ])
 def test_garbled_inputs_raise(call):
     with pytest.raises((ValueError, TypeError)):

@@ -1,5 +1,5 @@
-"""Tests of the skew bench's measurements (benches/skew.py): known answers, worst-picking in both orders,
-garbled inputs that must raise (the bench's own selftest, run here)."""
+"""Tests of the skew bench's measurements (benches/skew.py): known answers, garbled inputs that must raise
+(the bench's own selftest, run here). Its worst-case pickers are tested in tests/test_measure.py."""
 import sys
 from pathlib import Path
 

@@ -57,15 +57,16 @@ def test_free_halves_needs_periods():
         window.free_halves([(0.0, 1.0, True)], 0.0)
 
 
-@pytest.mark.parametrize("values", [[0.5, -2.0, 1.0], [1.0, -2.0, 0.5], [-2.0, 1.0, 0.5]])
-def test_worst_keeps_sign_in_any_order(values):
-    assert window.worst(values) == -2.0
+def test_named_keys_a_run_in_order():
+    assert window.named("inj_n16_b0", [2e-12, -1e-12]) == {"inj_n16_b0 #0": 2e-12, "inj_n16_b0 #1": -1e-12}
+    assert list(window.named("free_b16", [3.0, 1.0, 2.0])) == ["free_b16 #0", "free_b16 #1", "free_b16 #2"]
+    assert window.named("free_b0", []) == {}
 
 
-def test_worst_of_positive_larger():
-    assert window.worst([-1.0, 3.0]) == 3.0
-    assert window.worst([3.0, -1.0]) == 3.0
-    assert window.worst([]) is None
+@pytest.mark.parametrize("values", [[0.5e-12, -2e-12, 1e-12], [-2e-12, 1e-12, 0.5e-12]])
+def test_worst_note_keeps_sign_and_says_none(values):
+    assert window.worst_note(values) == "-2.000 ps"
+    assert window.worst_note([]) == "none"
 
 
 def test_agreement_margin_rise_inside_span():
