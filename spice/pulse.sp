@@ -1,15 +1,15 @@
-* pulse: refd, a pulse of about 300 ps from each rising edge of the trimmed reference (vdd -> vreg).
+* pulse: refd, a pulse of about 270 ps from each rising edge of the trimmed reference (vdd -> vreg).
 * Ports: vdd (core supply), vreg (ring supply), vss; in (vdd level, trim's out); out (refd, vreg level,
 * into the ring's mux).
-* Form: a vdd delay line makes d5 = !in about 300 ps late; a NAND on vreg, driven straight from the
+* Form: a vdd delay line makes d5 = !in about 270 ps late; a NAND on vreg, driven straight from the
 * vdd-level in and d5 (the vdd -> vreg crossing), gives pn = !(in & d5); two vreg inverters make b, whose
 * falling edge is built like x2's; the output inverter is a copy of the ring's x2 -> x3 inverter and
 * carries x3's loads (band-16 capacitor bank, fixed capacitor, a dummy of the window's x3 inverter), so
 * the mux sees refd with vreg levels and x3's edge. The injected edge is out rising:
 * in -> pn -> a -> b -> out. refbuf carries a replica of that path, same devices and loads, so its delay
 * cancels in e; pulse and refbuf copy the ring's stage sizes and follow them when the ring changes.
-* Sized for pulse_width_ps >= 200 (half a period at 2.5 GHz) at ff, the shortest case; measured by
-* benches/skew.py (pulse_width_ps, e_ps_code16).
+* Sized for pulse_width_ps >= 200 (half a period at 2.5 GHz) at ff, the shortest case: 216 ps at ff,
+* 268 ps at tt, 346 ps at ss (vreg 0.50 V, the shortest); measured by benches/skew.py (pulse_width_ps).
 .subckt pulse vdd vreg vss in out
 * delay line: five vdd inverters, long and thin, each loaded by a gate capacitor that is in inversion on
 * the edge that ends the pulse (NMOS on a falling node, PMOS on a rising one)
