@@ -17,7 +17,7 @@ help:
 DEPS := build/.deps-installed
 deps: $(DEPS)
 $(DEPS): requirements.txt
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@mkdir -p build && touch $@
 
 $(BENCHES): $(DEPS)

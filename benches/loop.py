@@ -12,17 +12,20 @@ At the corner it measures what the presets need, then runs the whole loop:
  4. regulator offset: the regulator alone at DC, loaded with the ring's average current from step 3;
     vref for that vreg by interpolation in a fine DC sweep.
  5. lock runs, side by side, one ngspice thread each: N = 16 and N = 10, every block as transistors, the
-    filter preset to that vref and the regulator's output to the lock voltage, injection and pump on, the
-    reference's edges 30 ps late on the first injected edge's grid, 60 reference cycles.
+    filter preset to that vref and the regulator's output to the lock voltage, injection on from the
+    start and the pump from the falling edge of ref one cycle after the first injection (after the
+    capture cycles), the reference's edges 30 ps late on the first injected edge's grid, 60 reference
+    cycles.
 Trim and lock-point trim stand at code 16 (their reset codes); the calibrated codes come with the logic.
 
 Figures (name = number): locked (1 only if both N lock by the rule of measure.locked), locked_n16,
-locked_n10, power_mw (N = 16, from the core supply over the last 20 cycles), spur_dbc (worst of N = 16
-and 10, from the output's edge times over the last 20 cycles), static_err_nom_ps (the mean injected-edge
-error over the last 20 cycles at trim code 16, worst |.|, no mismatch: not the specification's static
-error), tau_first_ps (worst |injected-edge error| in cycles 2-4, design review R10), halfper_dev_ps (worst
-deviation of any half-period of x1 but the injected one, last 20 cycles, design review R2), band_n16, band_n10,
-vlock_n16_mv, vlock_n10_mv, and cpu_min_<job> for every ngspice job.
+locked_n10, power_mw (N = 16, from the core supply over the last 20 cycles), spur_dbc (N = 16, the
+specification's 4 GHz, from the output's edge times over the last 20 cycles; spur_n10_dbc the same at
+2.5 GHz), static_err_nom_ps (the mean injected-edge error over the last 20 cycles at trim code 16, worst
+|.| of the two N, no mismatch: not the specification's static error), tau_first_ps (worst |injected-edge
+error| in cycles 2-4, design review R10), halfper_dev_ps (worst deviation of any half-period of x1 but the
+injected one, last 20 cycles, design review R2), each of these three also per N (_n16, _n10), band_n16,
+band_n10, vlock_n16_mv, vlock_n10_mv, and cpu_min_<job> for every ngspice job.
 
 Options (by hand): --behavioural runs every block behavioural (benches/behav), --transistors a,b,... takes
 only those blocks as transistors (swapping one block at a time), --cycles K, --n 16 (one N only).
@@ -42,7 +45,7 @@ from spicerun import END_MARK, Bench, SimError, figure
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 LAST = 20             # cycles the lock rule reads
-CYCLES = 40           # reference cycles of a lock run: 20 to settle, the last 20 judged
+CYCLES = 60           # reference cycles of a lock run: 40 to settle, the last 20 judged
 SECANT_STEPS = 6      # most secant steps for the lock voltage
 SECANT_TOL = 0.02e-3  # V
 RING_DECK_NS = 6.0    # ring run length; frequency from the rising edges after the first 2 ns
@@ -175,47 +178,45 @@ def secant_charge(b, name, n, band, vreg, vpre, transistors):
     return charge, iring, cpu
 
 
-def lock_voltage(b, n, band, v0, dv, vpre, transistors, cpu):
-    """Secant search on vreg for zero net pump charge per cycle, from v0 and v0 + dv, at most
-    SECANT_STEPS runs. Returns (vreg, ring current, converged)."""
-    xs, qs, iring = [v0, v0 + dv], [], None
+def secant(evaluate, v0, dv):
+    """Secant search on vreg for a zero of evaluate(step, vreg) -> (value, ring current), from v0 and
+    v0 + dv, at most SECANT_STEPS runs, to SECANT_TOL; each next vreg is where the line through the last
+    two points is zero (the value is near linear in vreg over a few mV), kept within 0.25-0.60 V.
+    Returns (vreg, ring current at the last run, converged)."""
+    xs, values, iring = [v0, v0 + dv], [], None
     for step in range(SECANT_STEPS):
-        q, iring, cpu[f"secant_n{n}_{step}"] = secant_charge(b, f"secant_n{n}_{step}", n, band, xs[step],
-                                                              vpre, transistors)
-        qs.append(q)
-        b.note(f"N={n} secant step {step}: vreg {xs[step] * 1e3:.4f} mV, charge {q * 1e15:.5f} fC/cycle")
+        value, iring = evaluate(step, xs[step])
+        values.append(value)
         if step == 0:
             continue
-        if qs[-1] == qs[-2]:
+        if values[-1] == values[-2]:
             break
-        # q(v) is near linear over a few mV: the next vreg where the line through the last two is zero
-        nxt = xs[step] - qs[-1] * (xs[step] - xs[step - 1]) / (qs[-1] - qs[-2])
+        nxt = xs[step] - values[-1] * (xs[step] - xs[step - 1]) / (values[-1] - values[-2])
         nxt = min(max(nxt, 0.25), 0.6)
         if abs(nxt - xs[step]) < SECANT_TOL:
             return nxt, iring, True
         xs.append(nxt)
-    return xs[int(np.argmin(np.abs(qs)))], iring, False
+    return xs[int(np.argmin(np.abs(values)))], iring, False
+
+
+def lock_voltage(b, n, band, v0, dv, vpre, transistors, cpu):
+    """vreg for zero net pump charge per cycle on the whole loop (the charge secant)."""
+    def charge(step, vreg):
+        q, iring, cpu[f"secant_n{n}_{step}"] = secant_charge(b, f"secant_n{n}_{step}", n, band, vreg, vpre,
+                                                              transistors)
+        b.note(f"N={n} secant step {step}: vreg {vreg * 1e3:.4f} mV, charge {q * 1e15:.5f} fC/cycle")
+        return q, iring
+    return secant(charge, v0, dv)
 
 
 def ring_lock_voltage(b, n, band, target, v0, dv, transistors, cpu):
-    """Secant search on vreg for the free-running ring (with its loads) at target Hz, from v0 and v0 + dv,
-    at most SECANT_STEPS runs, to SECANT_TOL. Returns (vreg, ring current, converged)."""
-    xs, es, iring = [v0, v0 + dv], [], None
-    for step in range(SECANT_STEPS):
-        f, iring, cpu[f"vlock_n{n}_{step}"] = ring_freq(b, f"vlock_n{n}_{step}", xs[step], band, n,
-                                                        transistors, current=True)
-        es.append(f / target - 1)
-        b.note(f"N={n} ring secant step {step}: vreg {xs[step] * 1e3:.4f} mV, f/target - 1 = {es[-1]:.3e}")
-        if step == 0:
-            continue
-        if es[-1] == es[-2]:
-            break
-        nxt = xs[step] - es[-1] * (xs[step] - xs[step - 1]) / (es[-1] - es[-2])
-        nxt = min(max(nxt, 0.25), 0.6)
-        if abs(nxt - xs[step]) < SECANT_TOL:
-            return nxt, iring, True
-        xs.append(nxt)
-    return xs[int(np.argmin(np.abs(es)))], iring, False
+    """vreg for the free-running ring (with its loads) at target Hz."""
+    def error(step, vreg):
+        f, iring, cpu[f"vlock_n{n}_{step}"] = ring_freq(b, f"vlock_n{n}_{step}", vreg, band, n, transistors,
+                                                        current=True)
+        b.note(f"N={n} ring secant step {step}: vreg {vreg * 1e3:.4f} mV, f/target - 1 = {f / target - 1:.3e}")
+        return f / target - 1, iring
+    return secant(error, v0, dv)
 
 
 def ldo_deck(vreg_target, iload, transistors):
@@ -362,10 +363,15 @@ def main(argv):
         figure(f"locked_n{n}", figs[n]["locked"])
         figure(f"band_n{n}", band)
         figure(f"vlock_n{n}_mv", vlock * 1e3, 7)
+        figure(f"spur_n{n}_dbc", figs[n]["spur"])
+        figure(f"static_err_nom_n{n}_ps", figs[n]["static"] * 1e12)
+        figure(f"tau_first_n{n}_ps", figs[n]["tau_first"] * 1e12)
+        figure(f"halfper_dev_n{n}_ps", figs[n]["halfper"] * 1e12)
     figure("locked", min(f["locked"] for f in figs.values()))
     if 16 in figs:
+        # the specification's power and spur rows are at 4 GHz: N = 16
         figure("power_mw", figs[16]["power"])
-    figure("spur_dbc", max(f["spur"] for f in figs.values()))
+        figure("spur_dbc", figs[16]["spur"])
     figure("static_err_nom_ps", max(abs(f["static"]) for f in figs.values()) * 1e12)
     figure("tau_first_ps", max(f["tau_first"] for f in figs.values()) * 1e12)
     figure("halfper_dev_ps", max(f["halfper"] for f in figs.values()) * 1e12)

@@ -12,15 +12,20 @@ Top-level nets follow the architecture plan's signal flow:
 
 The logic's outputs are vdd-level sources behind a gate's output resistance (1 kohm): band bb4..bb0,
 trim t4..t0, ltrim lt4..lt0, ndiv n3..n0 = N-1, inj_en, cp_cal, vc_preset and div_rst static; cp_en
-rises on the falling edge of ref after the first injection (the sequence turns injection on before the
-pump), unless told otherwise. ref is a 250 MHz clock with 25.3 ps ramps through 200 ohm: the ramp is
+rises on the falling edge of ref one reference cycle after the first injection, unless told otherwise:
+the sequence turns injection on before the pump, and the pump must not act on the capture cycles (the
+ring's divider is not yet in step with the reference there: at N = 10 they held 5 and 9 periods and the
+first injected cycle erred 2.4 ns; a pump enabled after the first injection moved vctrl 11 mV on them). ref is a 250 MHz clock with 25.3 ps ramps through 200 ohm: the ramp is
 not a whole number of maximum steps, because with whole numbers a time point lands within rounding of
 the next corner, the step collapses (1e-24 s) and decks with transistor blocks stop with "timestep too
 small". Its first rising edge (at ref_first) releases the ring, which starts from x1 low and waits in
 its first window (capture); every later edge is moved by phase_ps from the grid of that first edge
 (positive: the reference comes late, the ring's edge early: a ring that looks fast). vdd is a source
 (optionally with ripple) behind rvdd; the control voltage starts at vc0 on both filter nodes (.ic),
-preset released. Integration is trap with a maximum step tmax.
+preset released. Integration is trap with a maximum step tmax and abstol (the absolute current
+tolerance) 1e-10 A in place of ngspice's 1e-12: on the loop bench's N = 16 lock deck at tt, its first
+21 ns (capture and the first injected cycles) took 141 CPU s against 367 s at the default, with every
+falling edge of x1 within 0.036 ps and every fb edge within 0.17 ps of the default run.
 
 The deck writes the waveforms that measure.py reads (binary raw file, full double precision: ngspice's
 meas rounds its results to 7 digits, 0.1 ps at 400 ns) and ends with spicerun.END_MARK.
@@ -94,7 +99,8 @@ def ref_pwl(t_first, f_ref, cycles, phase, edge=25.3e-12):
 
 def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=80, transistors=(),
               f_ref=250e6, ref_first=5e-9, cp_on=None, inj_en=1, cp_cal=0, tmax=1e-12, rvdd=1.0,
-              rref=200.0, rlogic=1e3, ripple_mv=0.0, ripple_mhz=100.0, raw="loop.raw", block_params=None):
+              rref=200.0, rlogic=1e3, ripple_mv=0.0, ripple_mhz=100.0, raw="loop.raw", block_params=None,
+              abstol=1e-10):
     """The deck body (for spicerun.Bench.deck) and the transient's stop time in seconds.
 
     transistors: names of the blocks taken as transistors from spice/; the rest are behavioural.
@@ -111,7 +117,7 @@ def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=
     period = 1.0 / f_ref
     phase = phase_ps * 1e-12
     stop = ref_first + cycles * period + phase + 0.75 * period
-    cp_on = ref_first + period / 2 if cp_on is None else cp_on
+    cp_on = ref_first + 1.5 * period if cp_on is None else cp_on
 
     logic = {}
     logic.update(bits(band, 5, "bb"))
@@ -122,7 +128,8 @@ def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=
 
     lines = [f"* whole loop: N = {n}, band {band}, trim {trim}, ltrim {ltrim}, vctrl(0) = {vc0} V, "
              f"phase error {phase_ps} ps, {cycles} reference cycles",
-             f"* transistors: {', '.join(sorted(transistors)) or 'none'}; the rest behavioural"]
+             f"* transistors: {', '.join(sorted(transistors)) or 'none'}; behavioural: "
+             f"{', '.join(sorted(set(BLOCKS) - set(transistors))) or 'none'}"]
     for block in BLOCKS:
         if block not in transistors:
             lines.append(f'.include "{BEHAV / (block + "_b.sp")}"')
@@ -159,7 +166,9 @@ def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=
 
     lines.append("* start: control voltage on both filter nodes, the ring from x1 low")
     lines.append(f".ic v(vcp)={vc0} v(vctrl)={vc0} v(x1)=0")
-    lines.append(".options method=trap noopiter rshunt=1e12")  # gmin stepping first and 1 Tohm from every node to ground: without them the operating point of the whole transistor loop fails
+    # gmin stepping first and 1 Tohm from every node to ground: without them the operating point of the
+    # whole transistor loop fails; abstol as the module's text says
+    lines.append(f".options method=trap noopiter rshunt=1e12 abstol={abstol:.0e}")
     lines.append(f".tran {tmax:.3e} {stop:.6e} 0 {tmax:.3e}")
     lines.append(".save " + " ".join(f"v({s})" for s in SAVED) + " i(vvdd)")
     lines += [".control", "set filetype=binary", "run", f"write {raw}", END_MARK, ".endc"]

@@ -17,8 +17,9 @@ T_REF = 4e-9
 
 
 def run_name(folder):
-    """The run's last two folder names (bench and corner)."""
-    return "/".join(Path(folder).parts[-2:])
+    """The run's folder as the project names it: build/run/BENCH-CORNER (make BENCH CORNER=c) or a
+    signoff run's folder, its last three names."""
+    return "/".join(Path(folder).resolve().parts[-3:])
 
 
 def _plt():
@@ -60,14 +61,18 @@ def lock(folder, n, out):
     k = np.arange(1, err.size + 1)
     plt = _plt()
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    a1.plot(k, err * 1e12, "o-", ms=3)
+    # where the first cycle's error is the capture (the ring waited in its first window, nanoseconds), it
+    # is off the scale of the settling and is given in words
+    skip = 1 if abs(err[0]) > 100e-12 else 0
+    a1.plot(k[skip:], err[skip:] * 1e12, "o-", ms=3)
+    note = f"; cycle 1 (capture) {err[0] * 1e12:.0f} ps, not drawn" if skip else ""
     a1.set_ylabel("injected-edge error (ps)")
     a1.axhline(0, color="0.6", lw=0.8)
     a2.plot(k, vctrl * 1e3, "o-", ms=3, color="C1")
     a2.set_ylabel("vctrl (mV)")
     a2.set_xlabel("reference cycle")
     a1.set_title(f"Lock from preset codes with a 30 ps phase error, N = {n}, transistors\n"
-                 f"run: {run_name(folder)}", fontsize=9)
+                 f"run: {run_name(folder)}{note}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
 

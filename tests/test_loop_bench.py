@@ -1,4 +1,5 @@
 """Tests of the loop bench's own measurements (benches/loop.py): band pick and half-period deviation."""
+import math
 import sys
 from pathlib import Path
 
@@ -75,3 +76,37 @@ def test_halfperiod_deviation_needs_edges():
     rise, fall, ref = injected_wave()
     with pytest.raises(measure.MeasureError):
         loop.halfperiod_deviation(rise[:3], fall[:3], ref, 20)
+
+
+def test_secant_finds_the_zero_of_a_line_and_a_curve():
+    # a ring whose frequency error is linear in vreg with its zero at 0.4123 V: found to SECANT_TOL
+    got, current, ok = loop.secant(lambda step, v: (2.5 * (v - 0.4123), 1e-3 * step), 0.40, 1e-3)
+    assert ok and abs(got - 0.4123) < loop.SECANT_TOL
+    assert current > 0          # the ring current is the last run's
+    got, _, ok = loop.secant(lambda step, v: (math.exp(3 * (v - 0.38)) - 1, 0.0), 0.40, 1e-3)
+    assert ok and abs(got - 0.38) < loop.SECANT_TOL
+
+
+def test_secant_sign_of_the_slope_does_not_matter():
+    # the pump's charge falls as vreg rises (a faster ring): the same zero either way
+    up, _, _ = loop.secant(lambda step, v: (v - 0.45, 0.0), 0.40, 1e-3)
+    down, _, _ = loop.secant(lambda step, v: (0.45 - v, 0.0), 0.40, 1e-3)
+    assert abs(up - 0.45) < loop.SECANT_TOL and abs(down - 0.45) < loop.SECANT_TOL
+
+
+def test_secant_that_cannot_move_says_so():
+    got, _, ok = loop.secant(lambda step, v: (1.0, 0.0), 0.40, 1e-3)
+    assert not ok and got in (0.40, 0.401)
+
+
+def test_pump_waits_out_the_capture_cycles():
+    # the pump comes on at the falling edge of ref one cycle after the first injection: after the second
+    # reference edge, before the third
+    import loopdeck
+    body, _ = loopdeck.deck_body(n=10, cycles=4, ref_first=5e-9, transistors=loopdeck.BLOCKS)
+    line = next(ln for ln in body.splitlines() if ln.startswith("Vcp_en "))
+    pts = [float(x) for x in line.split("PWL(")[1].split(")")[0].replace("{vdd}", "1").split()]
+    times, levels = pts[0::2], pts[1::2]
+    rise = times[levels.index(1.0) - 1]
+    assert rise == pytest.approx(5e-9 + 1.5 * 4e-9, abs=1e-15)
+    assert ".options" in body and "abstol=1e-10" in body
