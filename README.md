@@ -29,18 +29,20 @@ size beside the device). In the loop, the logic's outputs (band, trims, N, enabl
 ## Results
 
 Every figure below is from transistors (no model is built yet). "CI run" is `signoff run
-signoff/mdll.toml` in the CI run of commit b99b782 on 2026-12-20, whose circuits and signoff benches this tree keeps (its table at
-build/signoff/mdll/spec/table.md); "hand run" names the make target that made it on 2026-12-20.
+signoff/mdll.toml` in the CI run of commit e67d79e on 2026-12-20 (a fresh clone with an empty HOME,
+`bash .ci/run`: SIGNOFF OPEN, every miss on the pending list; its table at
+build/signoff/mdll/spec/table.md); "hand run" names the make target that made it on 2026-12-20. The
+commits after e67d79e change only this README and doc/.
 
 | Row (specification) | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
 | Output range, low end (ring.fmin_ghz) | <= 2.5 GHz | 1.33 | 1.31 | 1.34 | ring bench, CI run | met |
 | Output range, high end (ring.fmax_ghz) | >= 4.0 GHz | 6.40 | 5.33 | 7.52 | ring bench, CI run | met |
 | Band overlap (ring.overlap_pct) | >= 5 % | 98.6 | 78.0 | 116 | ring bench, CI run | met |
-| Lock at tt (loop.locked) | 1 | 0 (N = 16: 1, N = 10: 0) | - | - | loop bench, CI run | pending |
-| Lock at every corner (loop.locked) | 1 | 0 | no value | no value | loop bench, CI run | pending |
-| Static phase error (loop.static_err_ps) | <= 5 ps | not measured (nominal, no mismatch: -6.4 ps at N = 16) | - | - | loop bench | pending |
-| Reference spur (loop.spur_dbc) | <= -32 dBc | -18.2 (N = 16: -39.6) | no value | no value | loop bench, CI run | pending |
+| Lock at tt (loop.locked) | 1 | 1 (N = 16: 1, N = 10: 1) | - | - | loop bench, CI run | met |
+| Lock at every corner (loop.locked) | 1 | 1 | no value | no value | loop bench, CI run | pending |
+| Static phase error (loop.static_err_ps) | <= 5 ps | not measured (nominal, no mismatch, trim code 16: -6.9 ps at N = 16, +0.24 ps at N = 10) | - | - | loop bench, CI run | pending |
+| Reference spur at 4 GHz (loop.spur_dbc, N = 16) | <= -32 dBc | -38.1 (N = 10: -36.1) | no value | no value | loop bench, CI run | pending (met at tt) |
 | Supply deterministic jitter (ripple.dj_pp_ps) | <= 12 ps | not measured | | | ripple bench not built | pending |
 | Random jitter (model.rj_ps) | <= 4 ps | not measured | | | model not built | pending |
 | Lock from preset codes (model.lock_us) | <= 2 us | not measured | | | model not built | pending |
@@ -61,26 +63,30 @@ The project's own rows (design review cases), also in the CI run:
 Bench figures not gated yet (hand runs, transistors): detector `make pfd`: wide and sign correct for fb at
 +-20/50/140 ps, recovery from a wrong start state, lock point +0.46 ps at lock-point code 16 and
 -23.6/+22.7 ps at codes 0/31 (tt); level shifter and output buffer `make xbuf`: output buffer 50 uW at
-4 GHz into 20 fF (tt). In the tt lock runs the worst half-period of x1 but the injected one lies 3.3 ps
-(N = 16) and 6.9 ps (N = 10) from its mean (design review R2 asks for 1 ps).
+4 GHz into 20 fF (tt). In the tt lock runs (CI run) the worst half-period of x1 but the injected one lies 3.2 ps (N = 16) and
+4.5 ps (N = 10) from its mean (design review R2 asks for 1 ps).
 
-Plots: ring tuning curves at tt (doc/plots/ring_tuning_tt.png, ring bench, CI run); lock transients at tt,
-N = 16 and N = 10 (doc/plots/lock_tt_n16.png, doc/plots/lock_tt_n10.png, the loop bench's lock decks run
-by hand at tt from the presets the bench measured, the same decks as the CI run's).
+Plots: ring tuning curves at tt (doc/plots/ring_tuning_tt.png, ring bench, CI run of b99b782, whose ring
+and its loads this tree keeps); lock transients at tt, N = 16 and N = 10 (doc/plots/lock_tt_n16.png,
+doc/plots/lock_tt_n10.png, from the hand run `make loop CORNER=tt` of the same decks as the CI run of
+e67d79e, whose figures it repeated to the printed digit).
 
-CPU time of the loop bench's jobs at tt in the CI run (minutes, one ngspice thread each):
+CPU time of the loop bench's jobs at tt in the CI run of e67d79e (minutes, one ngspice thread each):
 
 | Job | CPU minutes |
 |---|---|
-| bias operating point | 0.005 |
-| ring runs of the band search, N = 16 (5) and N = 10 (5), and their df/dvreg runs (4) | 0.34-0.57 each, 5.9 in all |
-| ring secant for the lock voltage, 3 steps for each N | 0.34-0.53 each, 2.6 in all |
-| lock run, N = 16, 40 reference cycles | 48.5 |
-| lock run, N = 10, 40 reference cycles | 47.6 |
+| bias operating point | 0.003 |
+| ring runs of the band search, N = 16 (5) and N = 10 (5), and their df/dvreg runs (4) | 0.23-0.45 each, 4.9 in all |
+| ring secant for the lock voltage, 3 steps for each N | 0.23-0.36 each, 1.7 in all |
+| lock run, N = 16, 60 reference cycles | 24.7 |
+| lock run, N = 10, 60 reference cycles | 22.5 |
 
-At ss the lock runs stop at their operating point and at ff the ring runs do (see the pending list), so
-no CPU time for a whole lock run there is recorded yet. The CI run's signoff took 65 minutes of wall time
-with the three corners side by side.
+The presets of the two N run side by side (5.8 minutes of wall time on a machine shared with the other
+benches' decks), then the two lock runs (24.7 minutes): the loop bench took 30.6 minutes of wall time at
+tt, its lock runs under the specification's 30 minutes a corner. At ss the lock runs stop at their
+operating point and at ff the ring runs do (see the pending list), so no CPU time for a whole lock run
+there is recorded yet. The CI run took 31 minutes of wall time (signoff's benches 30.6 minutes, the three
+corners side by side, on 8 cores).
 
 ![ring tuning](doc/plots/ring_tuning_tt.png) ![lock N=16](doc/plots/lock_tt_n16.png)
 
@@ -90,19 +96,25 @@ The project needs `signoff` (the sign-off tool installed on this machine; `signo
 with OSDI, and the ASAP7 kit under `$PDK_ROOT`. Only a verdict of **SIGNOFF PASS** is signed off; OPEN
 means every miss is on the pending list.
 
-- Main job, on its default (the whole transistor loop at tt, N = 16 and 10): `make loop CORNER=tt`
+- Main job, on its default (the whole transistor loop at tt, N = 16 and 10; about 30 minutes on two
+  cores): `make loop CORNER=tt`
 - Tests (what `.ci/run` calls): `make test`
+
+Both first install the Python packages of `requirements.txt` (`make deps`, once a machine); the figures
+go to standard output and the decks, logs and waveforms to `build/run/loop-tt/`.
 
 The loop bench (benches/loop.py) measures its presets at the corner (vpre from the bias block; the band by
 a binary search on the free-running ring with its loads; the ring's vreg for exactly N x f_ref by a secant
 search; the regulator's vref for that vreg), then runs the whole loop on transistors from those presets,
 trim and lock-point trim at their reset code 16, with the reference's edges 30 ps late after the first
-injection, N = 16 and N = 10 side by side (one ngspice thread each). A run holds 40 reference cycles: one
-cycle of the whole transistor loop costs about 70 CPU seconds (about 18 s a simulated ns at a 5 ps largest
-step), so 40 cycles take about 50 CPU minutes, more than the specification's 30 minutes a corner. The
-specification's two-run form for that case (a settling run with a behavioural ring and divider fitted at
-the corner, and ten transistor cycles started in lock) is not built yet, nor are the 60-cycle runs in CI
-(`python3 benches/loop.py --cycles 60` by hand); both stand in the pending list.
+injection, N = 16 and N = 10 side by side (one ngspice thread each). Injection is on from the start; the
+pump comes on at the falling edge of ref one cycle after the first injection, once the capture cycles
+are over, as the start-up sequence has it. A run holds 60 reference cycles (40 to settle, the last 20
+judged by the lock rule). The decks use a current tolerance (abstol) of 1e-10 A in place of ngspice's
+1 pA: on the first 21 ns of the N = 16 deck it took 0.38 of the default's CPU time with every x1 edge
+within 0.036 ps of it; a 60-cycle run then takes 22-28 CPU minutes (CI and hand runs), so at tt the whole transistor
+loop serves for the lock rows without the specification's two-run form (which is not built; at ss and ff
+no lock run completes yet: see the pending list).
 
 Every bench has a make target for each corner, `make BENCH CORNER=tt|ss|ff` (benches: ring, loop,
 window, ldo, skew, pfd, xbuf, behaviour); its decks stay runnable by hand in `build/run/BENCH-CORNER/`.
