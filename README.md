@@ -71,7 +71,16 @@ and its loads this tree keeps); lock transients at tt, N = 16 and N = 10 (doc/pl
 doc/plots/lock_tt_n10.png, from the hand run `make loop CORNER=tt` of the same decks as the CI run of
 e67d79e, whose figures it repeated to the printed digit).
 
-CPU time of the loop bench's jobs at tt in the CI run of e67d79e (minutes, one ngspice thread each):
+CPU time of each signoff bench at each corner in the CI run of e67d79e (the sum over its ngspice decks,
+one thread each, from the bench's log; wall time from its run folder):
+
+| Bench | tt CPU / wall (min) | ss CPU / wall (min) | ff CPU / wall (min) |
+|---|---|---|---|
+| ring (102-105 decks) | 6.6 / 4.6 | 6.5 / 4.5 | 7.0 / 4.6 |
+| loop | 53.9 / 30.6 | 10.4 / 7.8 (stops at the lock decks' operating point) | 0.5 / 0.6 (stops at the ring decks' operating point) |
+| ldo | 0.7 / 1.7 | 0.7 / 1.5 | 0.9 / 2.1 |
+
+CPU time of the loop bench's jobs at tt in the same run (minutes, one ngspice thread each):
 
 | Job | CPU minutes |
 |---|---|
