@@ -15,10 +15,10 @@ trim t4..t0, ltrim lt4..lt0, ndiv n3..n0 = N-1, inj_en, cp_cal, vc_preset and di
 rises on the falling edge of ref one reference cycle after the first injection, unless told otherwise:
 the sequence turns injection on before the pump, and the pump must not act on the capture cycles (the
 ring's divider is not yet in step with the reference there: at N = 10 they held 5 and 9 periods and the
-first injected cycle erred 2.4 ns; a pump enabled after the first injection moved vctrl 11 mV on them). ref is a 250 MHz clock with 25.3 ps ramps through 200 ohm: the ramp is
-not a whole number of maximum steps, because with whole numbers a time point lands within rounding of
-the next corner, the step collapses (1e-24 s) and decks with transistor blocks stop with "timestep too
-small". Its first rising edge (at ref_first) releases the ring, which starts from x1 low and waits in
+first injected cycle erred 2.4 ns; a pump enabled after the first injection moved vctrl 11 mV on them).
+ref is a 250 MHz clock with 25.3 ps ramps through 200 ohm: the ramp is not a whole number of maximum
+steps, because with whole numbers a time point lands within rounding of the next corner, the step
+collapses (1e-24 s) and decks with transistor blocks stop with "timestep too small". Its first rising edge (at ref_first) releases the ring, which starts from x1 low and waits in
 its first window (capture); every later edge is moved by phase_ps from the grid of that first edge
 (positive: the reference comes late, the ring's edge early: a ring that looks fast). vdd is a source
 (optionally with ripple) behind rvdd; the control voltage starts at vc0 on both filter nodes (.ic),
