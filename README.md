@@ -32,7 +32,8 @@ Every figure below is from transistors (no model is built yet). "CI run" is `sig
 signoff/mdll.toml` in the CI run of commit e67d79e on 2026-12-20 (a fresh clone with an empty HOME,
 `bash .ci/run`: SIGNOFF OPEN, every miss on the pending list; its table at
 build/signoff/mdll/spec/table.md); "hand run" names the make target that made it on 2026-12-20. The
-commits after e67d79e change only this README and doc/.
+commits after e67d79e change only text: this README, doc/, two reasons in the pending list and a module's
+comment.
 
 | Row (specification) | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
