@@ -359,10 +359,12 @@ def main(argv):
     if "--plot" in argv:
         plot(argv[argv.index("--plot") + 1], table, b.corner)
 
-    figure("ldo_bw_mhz", measure.worst_min(bw)[1])
-    figure("ldo_pm_deg", measure.worst_min(pm)[1])
-    figure("psrr_db_100m", measure.worst_min(ps)[1])
-    figure("vreg_err_mv", abs(measure.worst_abs(err)[1]))
+    worst = {"bw": measure.worst_min(bw), "pm": measure.worst_min(pm), "psrr": measure.worst_min(ps),
+             "err": measure.worst_abs(err)}
+    figure("ldo_bw_mhz", worst["bw"][1])
+    figure("ldo_pm_deg", worst["pm"][1])
+    figure("psrr_db_100m", worst["psrr"][1])
+    figure("vreg_err_mv", abs(worst["err"][1]))
     figure("iq_ua", measure.worst_max(iq)[1])
     figure("step_dip_mv", dip)
     figure("step_settle_ns", settle * 1e9)
@@ -371,8 +373,7 @@ def main(argv):
     figure("ibldo_ua", values["ibldo"])
     figure("vpre_v", values["vpre"])
     figure("vpre_settle_ns", max(tp.values()) * 1e9)
-    b.note("worst cases: bw %s, pm %s, psrr %s, err %s" % (measure.worst_min(bw)[0], measure.worst_min(pm)[0],
-                                                         measure.worst_min(ps)[0], measure.worst_abs(err)[0]))
+    b.note("worst cases: " + ", ".join(f"{name} {key}" for name, (key, _) in worst.items()))
 
 
 if __name__ == "__main__":
