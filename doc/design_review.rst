@@ -28,12 +28,12 @@ First review of the plan
      - The mux may switch only while x3 and refd agree, one period; a ring-clocked select also spans one period: zero slack. A 15 ps offset of the tap-to-select path gives a 15 ps long half-period (-24 dBc) or fb 140 ps early.
      - blocking
      - Self-timed window in the ring's domain, armed by the divider, opening on x1 rising and closing on x1 low with x3 high; fb gated by the same window.
-     - Window bench (benches/window.py, make window CORNER=tt|ss|ff): ring + div + win + pulse with refd swept +-50 ps at bands 0, 16, 31, N = 16 and 10 (hand runs: counts, fb, capture and timeout right at tt, ss, ff; the worst half-period but the injected one 10.7/15.8/8.7 ps from free-running at tt/ss/ff against 1 ps, always the low half right after the injected edge: pending r2-window); in the loop bench (benches/loop.py) halfper_dev_ps, every half-period of x1 but the injected one against 1 ps: 3.2 ps at N = 16 and 4.5 ps at N = 10 at tt in the CI run of e67d79e (60 cycles, both locked), not yet met (pending: r2-loop-gate).
+     - Window bench (benches/window.py, make window CORNER=tt|ss|ff): ring + div + win + pulse with refd swept +-50 ps at bands 0, 16, 31, N = 16 and 10 (hand runs: counts, fb, capture and timeout right at tt, ss, ff; the worst half-period but the injected one 10.7/15.8/8.7 ps from free-running at tt/ss/ff against 1 ps, always the low half right after the injected edge: pending r2-window); in the loop bench (benches/loop.py) halfper_dev_ps, every half-period of x1 but the injected one against 1 ps: 3.2 ps at N = 16 and 4.5 ps at N = 10 at tt in the CI run of 25eaa95 (60 cycles, both locked), not yet met (pending: r2-loop-gate).
    * - R3
      - After band search the ring may be 4.4 % off, outside the window; with injection off, pump and ring phase form an undamped double integrator that the R-C2 pole makes grow; capture in one start in ten.
      - blocking
      - While the window is open and refd is low the mux holds x1 high, so the ring waits for the reference; band search keeps the ring fast; inj_en before cp_en.
-     - The loop run starts the ring from x1 low waiting in its first window with a 30 ps phase error, injection on and the pump on one reference cycle after the first injection (benches/loop.py): at tt both N are captured (the first cycle at N = 10 waits 2.4 ns) and lock (CI run of e67d79e); the model and logic bench cold start over 16 start phases x residual 0 to +4.4 % x N = 10 and 16 x every corner come with the model (pending: model).
+     - The loop run starts the ring from x1 low waiting in its first window with a 30 ps phase error, injection on and the pump on one reference cycle after the first injection (benches/loop.py): at tt both N are captured (the first cycle at N = 10 waits 2.4 ns) and lock (CI run of 25eaa95); the model and logic bench cold start over 16 start phases x residual 0 to +4.4 % x N = 10 and 16 x every corner come with the model (pending: model).
    * - R4
      - The loop settles where the pump's charge balances, tau0 = -t_rst dI/I; with 15 mV on four pump devices, 3 sigma ~ 13.5 ps at t_rst = 15 ps, -25 dBc; the skip test nulls e only against the sign flop.
      - blocking
@@ -68,7 +68,7 @@ First review of the plan
      - About 250 BSIM-CMG devices at ~1.9 ms a time point: about 60 minutes a corner for one settling run.
      - serious
      - Find the transistor lock voltage first by a secant search with vctrl driven, then short transistor jobs in parallel sized by cycle count, with their CPU time recorded.
-     - Loop bench (benches/loop.py): secant search on vreg to 0.02 mV (on the free-running ring; the charge secant is an option), lock runs of 60 reference cycles at N = 16 and 10 side by side, CPU minutes of every job printed (cpu_min_*) and tabled in the README: 24.7 and 22.5 CPU minutes for the two lock runs at tt in the CI run of e67d79e, with abstol 1e-10 (checked against the default on the first 21 ns of the N = 16 deck: 0.38 of its CPU time, x1 edges within 0.036 ps); tau_first_ps checks the first cycles after the phase error: 6.6 ps at tt in that run, with the lock voltage taken from the free-running ring instead of the charge secant (pending: charge-secant, r10-first-cycles-gate).
+     - Loop bench (benches/loop.py): secant search on vreg to 0.02 mV (on the free-running ring; the charge secant is an option), lock runs of 60 reference cycles at N = 16 and 10 side by side, CPU minutes of every job printed (cpu_min_*) and tabled in the README: 24.8 and 22.7 CPU minutes for the two lock runs at tt in the CI run of 25eaa95, with abstol 1e-10 (checked against the default on the first 21 ns of the N = 16 deck: 0.38 of its CPU time, x1 edges within 0.036 ps); tau_first_ps checks the first cycles after the phase error: 6.6 ps at tt in that run, with the lock voltage taken from the free-running ring instead of the charge secant (pending: charge-secant, r10-first-cycles-gate).
    * - R11
      - ndiv holds N = 10-16 only as N - 1; the regulator's closed-loop bandwidth must be >= 40 MHz for f_bw up to 4-6 MHz; the 3.6 % step is the binary limit for a 2.1x span.
      - minor

@@ -29,11 +29,11 @@ size beside the device). In the loop, the logic's outputs (band, trims, N, enabl
 ## Results
 
 Every figure below is from transistors (no model is built yet). "CI run" is `signoff run
-signoff/mdll.toml` in the CI run of commit e67d79e on 2026-12-20 (a fresh clone with an empty HOME,
+signoff/mdll.toml` in the CI run of commit 25eaa95 on 2026-12-21 (a fresh clone with an empty HOME,
 `bash .ci/run`: SIGNOFF OPEN, every miss on the pending list; its table at
 build/signoff/mdll/spec/table.md); "hand run" names the make target that made it on 2026-12-20. The
-commits after e67d79e change only text: this README, doc/, two reasons in the pending list and a module's
-comment.
+commits after 25eaa95 change only text: this README, doc/ and the pending list's reasons. (The CI run
+of e67d79e, the commit that first met the lock at tt, gave the same figures.)
 
 | Row (specification) | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
@@ -70,32 +70,32 @@ Bench figures not gated yet (hand runs, transistors): detector `make pfd`: wide 
 Plots: ring tuning curves at tt (doc/plots/ring_tuning_tt.png, ring bench, CI run of b99b782, whose ring
 and its loads this tree keeps); lock transients at tt, N = 16 and N = 10 (doc/plots/lock_tt_n16.png,
 doc/plots/lock_tt_n10.png, from the hand run `make loop CORNER=tt` of the same decks as the CI run of
-e67d79e, whose figures it repeated to the printed digit).
+25eaa95, whose figures it repeated to the printed digit).
 
-CPU time of each signoff bench at each corner in the CI run of e67d79e (the sum over its ngspice decks,
+CPU time of each signoff bench at each corner in the CI run of 25eaa95 (the sum over its ngspice decks,
 one thread each, from the bench's log; wall time from its run folder):
 
 | Bench | tt CPU / wall (min) | ss CPU / wall (min) | ff CPU / wall (min) |
 |---|---|---|---|
-| ring (102-105 decks) | 6.6 / 4.6 | 6.5 / 4.5 | 7.0 / 4.6 |
-| loop | 53.9 / 30.6 | 10.4 / 7.8 (stops at the lock decks' operating point) | 0.5 / 0.6 (stops at the ring decks' operating point) |
-| ldo | 0.7 / 1.7 | 0.7 / 1.5 | 0.9 / 2.1 |
+| ring (102-105 decks) | 7.1 / 4.3 | 6.8 / 4.1 | 7.6 / 4.5 |
+| loop | 54.6 / 30.4 | 10.6 / 7.7 (stops at the lock decks' operating point) | 0.5 / 0.5 (stops at the ring decks' operating point) |
+| ldo | 0.7 / 1.6 | 0.7 / 1.5 | 1.1 / 2.1 |
 
 CPU time of the loop bench's jobs at tt in the same run (minutes, one ngspice thread each):
 
 | Job | CPU minutes |
 |---|---|
 | bias operating point | 0.003 |
-| ring runs of the band search, N = 16 (5) and N = 10 (5), and their df/dvreg runs (4) | 0.23-0.45 each, 4.9 in all |
-| ring secant for the lock voltage, 3 steps for each N | 0.23-0.36 each, 1.7 in all |
-| lock run, N = 16, 60 reference cycles | 24.7 |
-| lock run, N = 10, 60 reference cycles | 22.5 |
+| ring runs of the band search, N = 16 (5) and N = 10 (5), and their df/dvreg runs (4) | 0.29-0.52 each, 5.5 in all |
+| ring secant for the lock voltage, 3 steps for each N | 0.23-0.31 each, 1.7 in all |
+| lock run, N = 16, 60 reference cycles | 24.8 |
+| lock run, N = 10, 60 reference cycles | 22.7 |
 
-The presets of the two N run side by side (5.8 minutes of wall time on a machine shared with the other
-benches' decks), then the two lock runs (24.7 minutes): the loop bench took 30.6 minutes of wall time at
+The presets of the two N run side by side (5.7 minutes of wall time on a machine shared with the other
+benches' decks), then the two lock runs (24.8 minutes): the loop bench took 30.4 minutes of wall time at
 tt, its lock runs under the specification's 30 minutes a corner. At ss the lock runs stop at their
 operating point and at ff the ring runs do (see the pending list), so no CPU time for a whole lock run
-there is recorded yet. The CI run took 31 minutes of wall time (signoff's benches 30.6 minutes, the three
+there is recorded yet. The CI run took 30.6 minutes of wall time (signoff's benches 30.4 minutes, the three
 corners side by side, on 8 cores).
 
 ![ring tuning](doc/plots/ring_tuning_tt.png) ![lock N=16](doc/plots/lock_tt_n16.png)
