@@ -31,3 +31,63 @@ test: $(DEPS)
 
 signoff: $(DEPS)
 	signoff run signoff/mdll.toml
+
+# ---- The calibration and control logic (rtl/): lint, synthesis and the reset test ----
+#   make rtl-lint     Verilator lint (-Wall) of rtl/*.sv, top mdll_ctrl; any warning fails
+#   make rtl-synth    Yosys (read_slang, synth) of rtl/*.sv; fails on any latch or check problem; cell count
+#   make reset-test   Icarus: tb/reset_tb.sv with rtl/*.sv; prints logic.unknown_outputs = N
+#                     (the RTL has no delays and no timescale; the bench's 1 ns / 1 ps serves)
+RTL_SV := $(sort $(wildcard rtl/*.sv))
+RTL_RUN := build/run/rtl
+# check -assert fails on any check problem; the select fails on any latch cell left after synth.
+RTL_YOSYS := read_slang $(RTL_SV); synth -top mdll_ctrl; check -assert; \
+  select -assert-none t:$$dlatch* t:$$adlatch* t:$$_DLATCH*; tee -o $(RTL_RUN)/stat.txt stat
+
+.PHONY: rtl-lint rtl-synth reset-test
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module mdll_ctrl $(RTL_SV)
+
+rtl-synth:
+	@mkdir -p $(RTL_RUN)
+	TMPDIR=/tmp yosys -q -l $(RTL_RUN)/synth.log -p '$(RTL_YOSYS)'
+	@awk '/^ +[0-9]+ +cells$$/ && n == "" {n = $$1} END {if (n == "") {print "rtl-synth: no cell count"; \
+	  exit 1} print "rtl-synth: " n " cells, no latch, check clean"}' $(RTL_RUN)/stat.txt
+
+reset-test:
+	@mkdir -p $(RTL_RUN)
+	iverilog -g2012 -Wall -Wno-timescale -o $(RTL_RUN)/reset_tb.vvp -s reset_tb tb/reset_tb.sv $(RTL_SV)
+	vvp -n $(RTL_RUN)/reset_tb.vvp
+
+# ---- the loop model: C++17 around the Verilated logic (verilator --cc of rtl/, g++ -O2)
+#   make model-bin   build/model/mdll_model (the model bench's executable)
+#   make logic-bin   build/model/mdll_logic_bench (the logic bench's executable, tb/)
+MODEL_SRC := model/loop.cpp model/params.cpp
+MODEL_HDR := $(wildcard model/*.h)
+MODEL_BIN := build/model/mdll_model
+LOGIC_BIN := build/model/mdll_logic_bench
+VERILATE := verilator --cc --exe --build -j 2 -O2 --top-module mdll_ctrl -CFLAGS "-O2 -std=c++17 -I$(CURDIR)/model"
+
+.PHONY: model-bin logic-bin
+model-bin: $(MODEL_BIN)
+logic-bin: $(LOGIC_BIN)
+
+$(MODEL_BIN): $(MODEL_SRC) model/main.cpp $(MODEL_HDR) $(RTL_SV)
+	@mkdir -p build/model
+	$(VERILATE) --Mdir build/model/obj_model -o mdll_model $(abspath $(MODEL_SRC) model/main.cpp) $(RTL_SV)
+	cp build/model/obj_model/mdll_model $@
+
+$(LOGIC_BIN): $(MODEL_SRC) tb/logic_bench.cpp $(MODEL_HDR) $(RTL_SV)
+	@mkdir -p build/model
+	$(VERILATE) --Mdir build/model/obj_logic -o mdll_logic_bench $(abspath $(MODEL_SRC) tb/logic_bench.cpp) $(RTL_SV)
+	cp build/model/obj_logic/mdll_logic_bench $@
+
+model loop: $(MODEL_BIN)
+
+# the model's own tests (its blocks and jitter measurement; no Verilator)
+.PHONY: model-test
+model-test: build/model/test_model
+	build/model/test_model
+build/model/test_model: model/test_model.cpp model/params.cpp $(MODEL_HDR)
+	@mkdir -p build/model
+	g++ -O2 -std=c++17 -Wall -Wextra -o $@ model/test_model.cpp model/params.cpp

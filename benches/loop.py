@@ -13,9 +13,9 @@ At the corner it measures what the presets need, then runs the whole loop:
     vref for that vreg by interpolation in a fine DC sweep.
  5. lock runs, side by side, one ngspice thread each: N = 16 and N = 10, every block as transistors, the
     filter preset to that vref and the regulator's output to the lock voltage, injection on from the
-    start and the pump from the falling edge of ref one cycle after the first injection (after the
-    capture cycles), the reference's edges 30 ps late on the first injected edge's grid, 60 reference
-    cycles.
+    start and the pump from the falling edge of ref that the logic's sequence gives (the Verilated logic
+    through `mdll_model --sequence`: two cycles after inj_en, after the capture cycles), the reference's
+    edges 30 ps late on the first injected edge's grid, 60 reference cycles.
 Trim and lock-point trim stand at code 16 (their reset codes); the calibrated codes come with the logic.
 
 Figures (name = number): locked (1 only if both N lock by the rule of measure.locked), locked_n16,
@@ -32,7 +32,10 @@ only those blocks as transistors (swapping one block at a time), --cycles K, --n
 """
 import argparse
 import math
+import re
+import subprocess
 import sys
+from pathlib import Path
 
 from concurrent.futures import ThreadPoolExecutor
 
@@ -42,6 +45,7 @@ import loopdeck
 import measure
 from spicerun import END_MARK, Bench, SimError, figure
 
+ROOT = Path(__file__).resolve().parent.parent
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 LAST = 20             # cycles the lock rule reads
@@ -67,7 +71,7 @@ def bias_deck(transistors):
     """vpre at DC, with the pump's and the regulator's diode loads."""
     lines = include_lines(("bias", "cp", "ldo"), transistors)
     lines += ["Vvss vss 0 0", "Vvdd vdd vss {vdd}",
-              f"xbias vdd vss ibcp ibldo vpre {instance('bias', transistors)}",
+              f"xbias vdd vss vss ibcp ibldo vpre {instance('bias', transistors)}",
               "* loads: the pump's and the regulator's bias diodes (their blocks, idle)",
               "Vzero z vss 0",
               f"xcp vdd vss z vdd z vdd z ibcp vcp {instance('cp', transistors)}",
@@ -223,7 +227,7 @@ def ldo_deck(vreg_target, iload, transistors):
     lo, hi = vreg_target - 0.03, vreg_target + 0.03
     lines = include_lines(("ldo", "bias"), transistors)
     lines += ["Vvss vss 0 0", "Vvdd vdd vss {vdd}", "Vvref vref vss 0.4",
-              f"xbias vdd vss ibcp ibldo vpre {instance('bias', transistors)}",
+              f"xbias vdd vss vss ibcp ibldo vpre {instance('bias', transistors)}",
               "Vibcp ibcp vss 0.3",
               f"xldo vdd vss vref vreg ibldo {instance('ldo', transistors)}",
               f"Iload vreg vss {iload:.6e}",
@@ -242,9 +246,34 @@ def vref_for(b, name, vreg_target, iload, transistors):
     return float(np.interp(vreg_target, vreg, vref))
 
 
-def lock_run_body(n, band, vc0, vlock, cycles, transistors):
+MODEL_BIN = ROOT / "build" / "model" / "mdll_model"
+REF_FIRST = 5e-9      # the deck's first reference edge: the first injection (the capture cycle)
+
+
+def capture_cycles(run=subprocess.run):
+    """The logic's count of reference cycles from the falling edge that raises inj_en to the one that raises
+    cp_en (the Verilated logic, through the model's executable: `mdll_model --sequence`)."""
+    if not MODEL_BIN.exists():
+        raise SimError(f"{MODEL_BIN} is missing: make model-bin")
+    proc = run([str(MODEL_BIN), "--sequence"], capture_output=True, text=True)
+    found = re.findall(r"^capture_cycles = (\d+)$", proc.stdout, re.M)
+    if proc.returncode != 0 or len(found) != 1:
+        raise SimError(f"mdll_model --sequence failed: {proc.stdout}{proc.stderr}")
+    return int(found[0])
+
+
+def pump_on(capture, ref_first=REF_FIRST, f_ref=F_REF):
+    """When cp_en rises in a lock deck: the logic raises inj_en at a falling edge of ref, half a period before
+    the deck's first (capture) reference edge, and cp_en `capture` reference cycles after it."""
+    if capture < 1:
+        raise SimError(f"capture cycles {capture}: the pump would act on the capture cycle")
+    return ref_first - 0.5 / f_ref + capture / f_ref
+
+
+def lock_run_body(n, band, vc0, vlock, cycles, transistors, capture):
     body, stop = loopdeck.deck_body(n=n, band=band, vc0=vc0, phase_ps=30.0, cycles=cycles,
-                                    transistors=transistors, tmax=TMAX)
+                                    transistors=transistors, tmax=TMAX, ref_first=REF_FIRST,
+                                    cp_on=pump_on(capture))
     body = body.replace(".ic v(vcp)=", f".ic v(vreg)={vlock:.7f} v(vcp)=")
     return body, stop
 
@@ -318,6 +347,8 @@ def main(argv):
     b.note(f"corner {b.corner}; transistors: {', '.join(transistors) or 'none'}")
     cpu = {}
 
+    capture = capture_cycles()
+    b.note(f"the logic raises cp_en {capture} reference cycles after inj_en (mdll_model --sequence)")
     path = b.deck("bias", bias_deck(transistors))
     values, _, cpu["bias"] = b.run(path, want=["vpre_v"])
     vpre = values["vpre_v"]
@@ -346,7 +377,7 @@ def main(argv):
                f"ring current {iring * 1e3:.3f} mA")
         vc0 = vref_for(b, f"ldo_n{n}", vlock, iring, transistors)
         b.note(f"N={n}: vref for that vreg {vc0 * 1e3:.4f} mV")
-        body, stop = lock_run_body(n, band, vc0, vlock, args.cycles, transistors)
+        body, stop = lock_run_body(n, band, vc0, vlock, args.cycles, transistors, capture)
         return n, band, vlock, b.deck(f"lock_n{n}", body), stop
 
     # one worker for each N: the presets of N = 16 and N = 10 are found side by side

@@ -335,3 +335,36 @@ def power_mw(t, i, vdd, t0, t1, f_ref=None):
     ii = np.concatenate([[np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]])
     charge = np.sum((ii[1:] + ii[:-1]) * np.diff(tt)) / 2
     return vdd * charge / (t1 - t0) * 1e3
+
+
+def step_tail(errors, baseline, tail=40):
+    """Design review R9 and L4: the injected-edge error's response to a phase step of the reference.
+    errors[0] is the cycle that takes the step (its peak), errors[1:] the cycles after it; baseline is the
+    error before the step (a phase step leaves the static error where it was). The tail d_k = e_k - baseline,
+    k = 1..tail, rises for a few cycles (the filter's R-C2 pole and the regulator delay the correction),
+    then falls as A rho^(k - kp) from its largest value at cycle kp: A and rho are fitted by least squares
+    from kp on (rho on a 1e-4 grid, A linear). Returns {peak (e_0 - baseline), e1 (d_1, the first
+    correction), kp, a (the fitted value at kp), rho, settle_cycles (kp + ln 0.05 / ln rho: from the step
+    until the fitted tail is 5 % of its largest value)}. The same fit serves the model and the transistor
+    runs. A tail that does not decay raises."""
+    e = _array(errors, "errors", tail + 1)
+    if baseline is None or not math.isfinite(baseline):
+        raise MeasureError("the baseline is not a finite number")
+    if tail < 8:
+        raise MeasureError("a tail of fewer than 8 cycles cannot be fitted")
+    d = e[1:tail + 1] - baseline
+    kp = int(np.argmax(np.abs(d)))
+    y = d[kp:]
+    if y.size < 5 or abs(y[0]) < 1e-18:
+        raise MeasureError("the tail peaks too late, or not at all, to be fitted")
+    k = np.arange(y.size, dtype=float)
+    rhos = np.arange(0.5, 0.9995, 1e-4)
+    basis = rhos[:, None] ** k[None, :]
+    amp = basis @ y / np.sum(basis * basis, axis=1)
+    sse = np.sum((amp[:, None] * basis - y[None, :]) ** 2, axis=1)
+    j = int(np.argmin(sse))
+    rho = float(rhos[j])
+    if rho >= 0.999:
+        raise MeasureError(f"the tail does not decay (rho {rho:.4f})")
+    return {"peak": float(e[0] - baseline), "e1": float(d[0]), "kp": kp + 1, "a": float(amp[j]), "rho": rho,
+            "settle_cycles": float(kp + 1 + math.log(0.05) / math.log(rho))}

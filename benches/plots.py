@@ -3,6 +3,10 @@
     python3 benches/plots.py tuning RUN_FOLDER OUT.png     ring bench: tuning curves from tuning.csv
     python3 benches/plots.py lock RUN_FOLDER N OUT.png     loop bench: the lock run of N, injected-edge
                                                            error and vctrl against reference cycles
+    python3 benches/plots.py noise RUN_FOLDER OUT.png    model bench: phase noise at 4 GHz by source, from
+                                                           the model's phase_noise.csv
+    python3 benches/plots.py coldstart CSV OUT.png         the model's trace of one cold start (mdll_model
+                                                           --trace): injected-edge error, vctrl, codes
 RUN_FOLDER is a bench's run folder (build/run/BENCH-CORNER or a signoff run's folder).
 """
 import csv
@@ -77,11 +81,71 @@ def lock(folder, n, out):
     fig.savefig(out)
 
 
+def noise(folder, out):
+    folder = Path(folder)
+    with open(folder / "phase_noise.csv") as stream:
+        rows = [r for r in csv.reader(stream) if r and not r[0].startswith("#")]
+    head, data = rows[0], np.array([[float(x) for x in r] for r in rows[1:]])
+    if data.shape[0] < 10 or head[0] != "f_hz":
+        raise measure.MeasureError(f"{folder}/phase_noise.csv holds no spectrum")
+    f = data[:, 0]
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    for j, name in enumerate(head[1:], start=1):
+        label = name.removeprefix("L_").removesuffix("_dbc_hz")
+        if label == "none":
+            continue
+        ax.semilogx(f, data[:, j], lw=1.6 if label == "all" else 0.9, label=label,
+                    color="k" if label == "all" else None)
+    ax.axvspan(10e3, 100e6, color="0.93", zorder=0)
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("phase noise at 4 GHz (dBc/Hz)")
+    ax.legend(fontsize=7, ncol=2)
+    ax.set_title("Phase noise by source, N = 16 (model: an estimate from simulated sensitivities\n"
+                 f"and device noise; shaded: 10 kHz-100 MHz)  run: {run_name(folder)}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def coldstart(trace_csv, out):
+    with open(trace_csv) as stream:
+        rows = [r for r in csv.reader(stream) if r and not r[0].startswith("#")]
+    head, body = rows[0], rows[1:]
+    col = {name: i for i, name in enumerate(head)}
+    t = np.array([float(r[col["t_us"]]) for r in body])
+    e = np.array([float(r[col["e_ps"]]) for r in body])
+    vc = np.array([float(r[col["vctrl_mv"]]) for r in body])
+    codes = {k: np.array([int(r[col[k]]) for r in body]) for k in ("band", "trim", "ltrim", "lock")}
+    plt = _plt()
+    fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(6, 6), dpi=100, sharex=True)
+    a1.plot(t, np.clip(e, -50, 50), lw=0.8)
+    a1.set_ylabel("injected-edge error (ps)\n(clipped at +-50)")
+    a2.plot(t, vc, lw=0.8, color="C1")
+    a2.set_ylabel("vctrl (mV)")
+    for k in ("band", "trim", "ltrim"):
+        a3.step(t, codes[k], where="post", lw=0.9, label=k)
+    lock_t = t[np.argmax(codes["lock"] > 0)] if codes["lock"].any() else None
+    for a in (a1, a2, a3):
+        if lock_t is not None:
+            a.axvline(lock_t, color="0.5", lw=0.8, ls="--")
+    a3.set_ylabel("code")
+    a3.set_xlabel("time from reset (us)")
+    a3.legend(fontsize=7)
+    a1.set_title(f"Cold start (model with the Verilated logic); dashed: lock flag\nrun: {Path(trace_csv).name}",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 def main(argv):
     if argv[:1] == ["tuning"] and len(argv) == 3:
         tuning(argv[1], argv[2])
     elif argv[:1] == ["lock"] and len(argv) == 4:
         lock(argv[1], int(argv[2]), argv[3])
+    elif argv[:1] == ["noise"] and len(argv) == 3:
+        noise(argv[1], argv[2])
+    elif argv[:1] == ["coldstart"] and len(argv) == 3:
+        coldstart(argv[1], argv[2])
     else:
         sys.exit(__doc__)
 

@@ -110,3 +110,47 @@ def test_pump_waits_out_the_capture_cycles():
     rise = times[levels.index(1.0) - 1]
     assert rise == pytest.approx(5e-9 + 1.5 * 4e-9, abs=1e-15)
     assert ".options" in body and "abstol=1e-10" in body
+
+
+def test_pump_on_follows_the_logic_count():
+    # inj_en rises half a period before the first (capture) edge; cp_en `capture` cycles after it
+    assert loop.pump_on(2, ref_first=5e-9, f_ref=250e6) == pytest.approx(5e-9 + 1.5 * 4e-9, abs=1e-18)
+    assert loop.pump_on(3, ref_first=5e-9, f_ref=250e6) == pytest.approx(5e-9 + 2.5 * 4e-9, abs=1e-18)
+    with pytest.raises(loop.SimError):
+        loop.pump_on(0)
+
+
+def test_capture_cycles_reads_one_count_and_refuses_garbage(tmp_path, monkeypatch):
+    class Proc:
+        def __init__(self, out, rc=0):
+            self.stdout, self.stderr, self.returncode = out, "", rc
+    monkeypatch.setattr(loop, "MODEL_BIN", tmp_path / "mdll_model")
+    with pytest.raises(loop.SimError):            # no executable
+        loop.capture_cycles(run=lambda *a, **k: Proc("capture_cycles = 2\n"))
+    (tmp_path / "mdll_model").write_text("")
+    assert loop.capture_cycles(run=lambda *a, **k: Proc("capture_cycles = 2\n")) == 2
+    assert loop.capture_cycles(run=lambda *a, **k: Proc("capture_cycles = 3\n")) == 3
+    for bad in ("", "capture_cycles = x\n", "capture_cycles = 2\ncapture_cycles = 2\n"):
+        with pytest.raises(loop.SimError):
+            loop.capture_cycles(run=lambda *a, **k: Proc(bad))
+    with pytest.raises(loop.SimError):
+        loop.capture_cycles(run=lambda *a, **k: Proc("capture_cycles = 2\n", rc=1))
+
+
+def bias_ports():
+    text = (ROOT / "spice" / "bias.sp").read_text()
+    line = next(ln for ln in text.splitlines() if ln.lower().startswith(".subckt bias "))
+    return line.split()[2:]
+
+
+@pytest.mark.parametrize("transistors", [("bias", "cp", "ldo"), ()])
+def test_bias_instances_follow_the_bias_ports_with_top_low(transistors):
+    # the transistor block and its behavioural stand-in share the port order vdd vss top ibcp ibldo vpre;
+    # the loop bench's DC decks hold top low (vpre, not vtop)
+    ports = bias_ports()
+    assert ports == ["vdd", "vss", "top", "ibcp", "ibldo", "vpre"]
+    for text in (loop.bias_deck(transistors), loop.ldo_deck(0.40, 1e-3, transistors)):
+        line = next(ln for ln in text.splitlines() if ln.startswith("xbias "))
+        nets = line.split()[1:-1]
+        assert len(nets) == len(ports), line
+        assert nets[ports.index("top")] == "vss" and nets[ports.index("vpre")] == "vpre", line

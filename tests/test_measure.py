@@ -533,3 +533,39 @@ def test_deck_refuses_unknown_blocks_and_codes():
         loopdeck.deck_body(band=32)
     with pytest.raises(ValueError):
         loopdeck.deck_body(n=17)
+
+
+def _step_errors(g, a, sign, base, rise=(0.2, 0.6, 0.9)):
+    """A step response: the peak, a tail that rises over len(rise) cycles to sign*a, then falls by 1 - g."""
+    d = [sign * a * r for r in rise] + [sign * a * (1 - g) ** k for k in range(60)]
+    return np.array([base + sign * 20e-12] + [base + x for x in d])
+
+
+def test_step_tail_fits_a_known_decay_both_signs():
+    for g, a, sign, base in ((0.05, 1.3e-12, -1, -3.4e-12), (0.10, 2.0e-12, 1, 0.5e-12)):
+        got = m.step_tail(_step_errors(g, a, sign, base), base, tail=40)
+        assert got["peak"] == pytest.approx(sign * 20e-12, abs=1e-18)
+        assert got["e1"] == pytest.approx(sign * a * 0.2, abs=1e-18)
+        assert got["kp"] == 4
+        assert got["a"] == pytest.approx(sign * a, rel=1e-3)
+        assert got["rho"] == pytest.approx(1 - g, abs=2e-4)
+        assert got["settle_cycles"] == pytest.approx(4 + math.log(0.05) / math.log(1 - g), rel=5e-3)
+    # G twice as large settles in about half the cycles: a factor of 2 is seen
+    slow = m.step_tail(_step_errors(0.05, 1e-12, 1, 0.0, rise=()), 0.0)
+    fast = m.step_tail(_step_errors(0.10, 2e-12, 1, 0.0, rise=()), 0.0)
+    assert 1.8 < slow["settle_cycles"] / fast["settle_cycles"] < 2.2
+
+
+def test_step_tail_refuses_short_flat_or_garbled():
+    with pytest.raises(m.MeasureError):
+        m.step_tail(np.ones(10) * 1e-12, 0.0, tail=40)                      # too short
+    with pytest.raises(m.MeasureError):
+        m.step_tail(np.concatenate([[20e-12], np.zeros(40)]), 0.0)          # nothing moves
+    with pytest.raises(m.MeasureError):
+        m.step_tail(np.concatenate([[20e-12], np.ones(40) * 1e-12]), 0.0)  # never decays
+    with pytest.raises(m.MeasureError):
+        m.step_tail([20e-12] + [float("nan")] * 40, 0.0)
+    with pytest.raises(m.MeasureError):
+        m.step_tail(None, 0.0)
+    with pytest.raises(m.MeasureError):
+        m.step_tail(np.concatenate([[20e-12], 1e-12 * 0.9 ** np.arange(40)]), float("nan"))

@@ -1,0 +1,210 @@
+// Tests of the model's blocks and of its jitter measurement, each on a case with a known answer
+// (a factor of 2, a swapped sign or edge must fail), and of the parameter file's refusals.
+// Built and run by `make model-test` (no Verilator needed: the logic is not part of these tests).
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+
+#include "detector.h"
+#include "jitter.h"
+#include "linalg.h"
+#include "loopfilter.h"
+#include "noise.h"
+#include "params.h"
+#include "pump.h"
+#include "regulator.h"
+#include "ring.h"
+
+static int failed = 0;
+#define CHECK(cond)                                                \
+  do {                                                             \
+    if (!(cond)) {                                                 \
+      std::printf("FAIL %s:%d: %s\n", __FILE__, __LINE__, #cond); \
+      ++failed;                                                    \
+    }                                                              \
+  } while (0)
+static bool near(double a, double b, double tol) { return std::fabs(a - b) <= tol; }
+
+static std::string params_text(double f16_040 = 4.0e9) {
+  std::ostringstream s;
+  s.precision(17);
+  s << "corner = tt\nvdd_v = 0.7\ntemp_c = 25\nf_ref_hz = 250e6\nring_vreg_v = 0.30 0.40 0.50\n";
+  for (int b = 0; b < 32; ++b) {
+    const double f = f16_040 * (1 + 0.04 * 16) / (1 + 0.04 * b);
+    s << "ring_f_hz_b" << (b < 10 ? "0" : "") << b << " = " << f * std::exp(-0.3) << " " << f << " "
+      << f * std::exp(0.3) << "\n";
+  }
+  s << "trim_lsb_s = 1.5e-12\nskew_e16_s = -1e-12\nrefd_width_s = 250e-12\nhalfper_d_s = 1e-12\n"
+       "win_timeout_s = 6e-9\npfd_trst_s = 25e-12\npfd_tau0_s = 2e-12\npfd_lt_lsb_s = 1.5e-12\n"
+       "pfd_sign_zero_s = 4e-12\npfd_wide_s = 60e-12\nicp_up_a = 20e-6\nicp_dn_a = 20e-6\n"
+       "lf_c1_f = 3.2e-12\nlf_c1b_f = 2e-12\nlf_r_ohm = 7e3\nlf_c2_f = 0.8e-12\nlf_rsw_ohm = 400\n"
+       "vpre_v = 0.43\nvtop_v = 0.49\nvbot_v = 0.33\nldo_bw_hz = 100e6\nldo_pm_deg = 65\nldo_psrr_db_100m = 40\n"
+       "ldo_offset_v = 0\nnoise_ring_sigma_c_s = 50e-15\nnoise_ring_hm1 = 1e-14\n"
+       "noise_ldo_white_v2_hz = 1e-16\nnoise_ldo_hm1_v2 = 1e-12\nnoise_cp_white_a2_hz = 1e-23\n"
+       "noise_ref_sigma_s = 50e-15\n";
+  return s.str();
+}
+
+static bool refuses(const std::string& text) {
+  try {
+    Params::parse(text, "test");
+  } catch (const std::runtime_error&) {
+    return true;
+  }
+  return false;
+}
+
+static void test_params() {
+  const std::string good = params_text();
+  const Params p = Params::parse(good, "test");
+  CHECK(near(p.get("icp_up_a"), 20e-6, 1e-18));
+  CHECK(p.corner() == "tt");
+  CHECK(refuses(good + "unknown_key = 1\n"));                                      // unknown key
+  CHECK(refuses(good.substr(0, good.find("noise_ref_sigma_s"))));                  // missing key
+  std::string nan = good;
+  nan.replace(nan.find("icp_dn_a = 20e-6"), 16, "icp_dn_a = nan");
+  CHECK(refuses(nan));                                                             // not finite
+  std::string garbled = good;
+  garbled.replace(garbled.find("icp_dn_a = 20e-6"), 16, "icp_dn_a = 2x-6");
+  CHECK(refuses(garbled));                                                         // garbled
+  std::string shortlist = good;
+  shortlist.replace(shortlist.find("ring_vreg_v = 0.30 0.40 0.50"), 28, "ring_vreg_v = 0.30 0.40 0.50 0.6");
+  CHECK(refuses(shortlist));                                                       // table length
+  CHECK(refuses(good + "icp_up_a = 1\n"));                                         // given twice
+}
+
+static void test_ring() {
+  const Params p = Params::parse(params_text(), "test");
+  Ring r(p);
+  CHECK(near(r.f_hz(16, 0.40), 4.0e9, 1.0));                           // a grid point exactly
+  CHECK(near(r.f_hz(16, 0.35), 4.0e9 * std::exp(-0.15), 1e3));         // ln f linear between points
+  CHECK(near(r.dlnf_dv(16, 0.45), 3.0, 1e-9));                          // 0.3 per 0.1 V
+  CHECK(r.f_hz(0, 0.4) > r.f_hz(31, 0.4));                              // band 0 the fastest
+  CHECK(near(r.vreg_for(16, 4.0e9 * std::exp(0.06)), 0.42, 1e-9));      // the inverse
+  r.scale = 0.5;
+  CHECK(near(r.f_hz(16, 0.40), 2.0e9, 1.0));
+}
+
+static void test_detector_and_pump() {
+  const Params p = Params::parse(params_text(), "test");
+  Detector d(p);
+  Pump pump(p);
+  // lock point: net charge zero at tau0(ltrim), up-dominant (ring slow) above it
+  for (int lt : {0, 16, 31}) {
+    const double t0 = d.lock_point_s(lt);
+    const auto at = d.pair(t0, lt), late = d.pair(t0 + 10e-12, lt), early = d.pair(t0 - 10e-12, lt);
+    CHECK(near(pump.charge_c(at.w_up_s, at.w_dn_s), 0.0, 1e-22));
+    CHECK(near(pump.charge_c(late.w_up_s, late.w_dn_s), 20e-6 * 10e-12, 1e-21));   // +, not 2x
+    CHECK(near(pump.charge_c(early.w_up_s, early.w_dn_s), -20e-6 * 10e-12, 1e-21));
+  }
+  CHECK(near(d.lock_point_s(31) - d.lock_point_s(0), 31 * 1.5e-12, 1e-18));
+  // sign: 1 for fb earlier than the sign flop's zero (4 ps), on the undelayed pair
+  CHECK(d.pair(3.9e-12, 16).sign && !d.pair(4.1e-12, 16).sign);
+  CHECK(d.pair(3.9e-12, 0).sign == d.pair(3.9e-12, 31).sign);
+  // wide: 60 ps of pulse, both signs
+  CHECK(!d.pair(2e-12 + 20e-12, 16).wide && d.pair(2e-12 + 50e-12, 16).wide && d.pair(2e-12 - 50e-12, 16).wide);
+}
+
+static void test_filter() {
+  const Params p = Params::parse(params_text(), "test");
+  LoopFilter lf(p);
+  lf.preset(0.4);
+  lf.charge(4e-15);  // 4 fC onto 4 pF: +1 mV once shared
+  lf.advance(1e-6);
+  CHECK(near(lf.vctrl(), 0.401, 1e-7));
+  LoopFilter cal(p);
+  cal.preset(0.4);
+  cal.set_cal(true);  // C1b out: 2 pF left, +2 mV
+  cal.charge(4e-15);
+  cal.advance(1e-6);
+  CHECK(near(cal.vctrl(), 0.402, 1e-7));
+  cal.set_cal(false);  // C1b back at 0.4 V: charge sharing back to +1 mV
+  cal.advance(1e-6);
+  CHECK(near(cal.vctrl(), 0.401, 1e-7));
+  // the R-C2 pole: vctrl lags vcp by R C1a C2 / (C1a + C2) ~ 1.9 ns; after 1 ns it is still short
+  LoopFilter step(p);
+  step.preset(0.4);
+  step.charge(4e-15);
+  step.advance(1e-9);
+  CHECK(step.vctrl() > 0.4 && step.vctrl() < 0.401 && step.vcp() > 0.401);
+}
+
+static void test_expm_and_regulator() {
+  Mat3 a{};
+  a[0][0] = -2.0;
+  a[1][2] = 1.0;
+  a[2][1] = -1.0;  // a rotation in (1, 2)
+  const Mat3 e = expm(a, 1.0);
+  CHECK(near(e[0][0], std::exp(-2.0), 1e-12));
+  CHECK(near(e[1][1], std::cos(1.0), 1e-12) && near(e[1][2], std::sin(1.0), 1e-12));
+  CHECK(near(Regulator::zeta_from_pm(65.16), 0.70, 0.003));  // zeta 0.7 gives 65.16 deg
+  const Params p = Params::parse(params_text(), "test");
+  Regulator r(p);
+  // closed-loop step: settles to the input; at 1/(bw) it is well on the way but not there
+  r.settle(0.40);
+  r.advance(50e-9, 0.41);
+  CHECK(near(r.vreg(), 0.41, 1e-6));
+  Regulator q(p);
+  q.settle(0.40);
+  q.advance(3.2e-9, 0.41);  // wn t = 2 at 100 MHz, zeta 0.7: 0.72 of the step (wn t = 1 or 4: 0.30, 1.04)
+  CHECK(q.vreg() > 0.4068 && q.vreg() < 0.4076);
+}
+
+static void test_jitter_measure() {
+  const double fs = 4e9;
+  const size_t n = size_t(1) << 20, seg = size_t(1) << 19;  // 7.6 kHz bins: the band starts at 10 kHz
+  std::vector<double> t(n);
+  // a 1 ps sine of deviation at 1 MHz on a 4 GHz grid: 0.707 ps rms in 10 kHz-100 MHz
+  for (size_t i = 0; i < n; ++i) t[i] = i / fs + 1e-12 * std::sin(2 * M_PI * 1e6 * i / fs);
+  Spectrum s = welch(grid_deviation(t), fs, seg);
+  CHECK(near(s.rms_s(10e3, 100e6) * 1e12, 0.7071, 0.03));
+  // 2 ps at 200 MHz is out of band: almost nothing in 10 kHz-100 MHz, but all of it in 10 kHz-1 GHz
+  for (size_t i = 0; i < n; ++i) t[i] = i / fs + 2e-12 * std::sin(2 * M_PI * 200e6 * i / fs);
+  s = welch(grid_deviation(t), fs, seg);
+  CHECK(s.rms_s(10e3, 100e6) < 0.05e-12);
+  CHECK(near(s.rms_s(10e3, 1e9) * 1e12, 1.414, 0.06));
+  // white deviation of 0.5 ps rms over the whole band, a drift removed by the grid fit
+  Rng rng(3);
+  for (size_t i = 0; i < n; ++i) t[i] = i / (fs * (1 + 1e-6)) + 0.5e-12 * rng.normal();
+  s = welch(grid_deviation(t), fs, seg);
+  CHECK(near(s.rms_s(s.f_hz[1], fs / 2) * 1e12, 0.5, 0.02));
+  bool threw = false;
+  try {
+    welch(std::vector<double>(100, 0.0), fs, size_t(1) << 16);
+  } catch (const std::runtime_error&) {
+    threw = true;
+  }
+  CHECK(threw);  // a record shorter than a segment
+}
+
+static void test_flicker() {
+  // S(f) = h / f: the variance between two frequencies is h ln(f2 / f1)
+  Rng rng(5);
+  Flicker fl(1e-12, 1e3, 1e8, 2);
+  fl.start(rng);
+  const double dt = 1e-9;
+  const size_t n = size_t(1) << 20;
+  std::vector<double> t(n);
+  double acc = 0;
+  for (size_t i = 0; i < n; ++i) t[i] = (acc += 0.0) + i * dt + fl.advance(dt, rng) * 1e-12 / 1e-6;
+  // the process itself (not its integral) as a time deviation of scale 1e-6: S_x = h / f * 1e-12
+  std::vector<double> x(n);
+  for (size_t i = 0; i < n; ++i) x[i] = t[i] - i * dt;
+  const Spectrum s = welch(x, 1 / dt, size_t(1) << 16);
+  const double var = std::pow(s.rms_s(1e5, 1e7), 2);
+  CHECK(near(var / (1e-12 * 1e-12 * std::log(100.0)), 1.0, 0.25));
+}
+
+int main() {
+  test_params();
+  test_ring();
+  test_detector_and_pump();
+  test_filter();
+  test_expm_and_regulator();
+  test_jitter_measure();
+  test_flicker();
+  std::printf("model tests: %d failed\n", failed);
+  return failed ? 1 : 0;
+}

@@ -80,3 +80,10 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - pulse/refbuf copied an older ring's sizes: e(16) about +17.6 ps at 0.30 V. Fix: copy the current ring and window sizes.
 - Skew bench took fb's delay from a window with injection off; fb is 8.2 ps later in an injected window. Fix: fb delay from the injected window.
 - Skew bench found no operating point (ring mid-rail). Fix: supplies ramp from zero with uic.
+
+## Logic (rtl/) and the loop model (model/)
+- Reset bench of the logic never reached the calibration: with divo at 243.9 MHz (slower than ref) every band counted slow and the run went to cal_fail; 3 of 10 states never sampled. Cause: the bench's divo rate and seed. Fix: divo at 256.4 MHz, seed 0xbeef, the states visited printed as a mask and tested.
+- A dead ring could have been judged fast: a divo that stops leaves the divo-domain counter at its previous gate's value. Cause: nothing told the reference domain whether divo saw the gate. Fix: the synchronised gate comes back to the reference domain, and an unseen gate counts 0 (found by reasoning; the dead-ring test covers it).
+- The Verilated logic never reset in the model: it started with rst_ni = 0 and raised it, and the flops kept their zero start values (ctrl = 0, so enable = 0; the sequence stayed in Idle). Cause: an asynchronous reset acts on its edge. Fix: rst_ni driven 1 -> 0 -> 1.
+- Model: every refd edge before its reference edge was lost (a negative reference-path offset put it in the past, so e read -0.46 ps where -1.91 ps was due). Cause: refp and refd timed from the reference edge itself. Fix: both leave through refbuf's common delay (200 ps, which cancels).
+- Injection trim ended at code 0 with trim_sat in the model's first cold start. Cause: the skip test read the sign of the skipped cycle's own comparison, which the skip cannot change (a fault the design review of the sequence found at the same time). Fix: the reading is the next comparison's, with the pump off for both cycles.

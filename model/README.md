@@ -1,0 +1,44 @@
+# model: the event-driven loop model around the Verilated logic
+
+(The model's classes and equations are described with the code; this page holds the parameter file.)
+
+## Parameter file (written by the model bench, benches/model.py, in its run folder)
+
+Plain text, one `key = value` a line, `#` starts a comment; a list is numbers separated by spaces. SI
+units, named in the key. Every key below is required: the model refuses a file that lacks one, holds a
+key it does not know, or a value that is not a finite number. Each value comes from a block bench at the
+corner of the file (never typed in); the comment after the value names the deck that measured it.
+
+| Key | Unit | Meaning (sign convention) | Measured by |
+|---|---|---|---|
+| corner | - | tt, ss or ff (a name, not a number) | |
+| vdd_v, temp_c | V, C | the corner's supply and temperature | |
+| f_ref_hz | Hz | reference frequency (250e6) | |
+| ring_vreg_v | V | list: the vreg grid of the ring table, rising (0.30 ... 0.50, at least 5 points) | ring decks |
+| ring_f_hz_bBB | Hz | list, one per vreg point: free-running frequency of band BB (00 ... 31), with its loads | ring decks |
+| trim_lsb_s | s | injection trim: mean delay step per code ((d(31) - d(0)) / 31) | skew decks |
+| skew_e16_s | s | injected-edge error e at trim code 16, vreg 0.40 V (+: injected edge late, the period ending on it long) | skew decks |
+| refd_width_s | s | refd's pulse width (injection is possible while refd is high) | skew decks |
+| halfper_d_s | s | D: the half-period after the injected edge less the free one (+: longer) | window decks |
+| win_timeout_s | s | the window's timeout with the reference stopped | window decks |
+| pfd_trst_s | s | the detector's reset pulse width (up and dn both high) | detector decks |
+| pfd_tau0_s | s | lock point at ltrim 16: t_fb - t_refp where the pump's net charge a cycle is zero | detector decks |
+| pfd_lt_lsb_s | s | lock point change per ltrim code | detector decks |
+| pfd_sign_zero_s | s | t_fb - t_refp at which sign changes (sign = 1 for fb earlier) | detector decks |
+| pfd_wide_s | s | wide threshold: the least |t_fb - t_refp| + trst for which wide is 1 | detector decks |
+| icp_up_a, icp_dn_a | A | pump currents at vcp 0.40 V | pump decks |
+| lf_c1_f | F | C1 with the calibration switch closed (normal running) | filter decks / netlist |
+| lf_c1b_f | F | the part of C1 that cal switches out | filter decks / netlist |
+| lf_r_ohm, lf_c2_f | ohm, F | the filter's series R and C2 on vctrl | netlist x rscale, cscale |
+| lf_rsw_ohm | ohm | on-resistance of C1b's switch | netlist / op |
+| vpre_v, vtop_v, vbot_v | V | preset voltage, and the presets at the top and at the bottom of the control window (the band search's recounts) from the bias block | bias op |
+| ldo_bw_hz | Hz | regulator closed-loop bandwidth at vref 0.40 V | ldo ac |
+| ldo_pm_deg | deg | regulator loop phase margin at vref 0.40 V | ldo ac |
+| ldo_psrr_db_100m | dB | vdd -> vreg rejection at 100 MHz (positive) | ldo ac |
+| ldo_offset_v | V | vreg - vref at 0.40 V | ldo op |
+| noise_ring_sigma_c_s | s | thermal (white) jitter of one ring period at vreg 0.40 V, band 16, rms | ISF kicks + .noise |
+| noise_ring_hm1 | 1 | flicker of the ring's fractional frequency: S_y(f) = noise_ring_hm1 / f, one-sided | ISF kicks + .noise |
+| noise_ldo_white_v2_hz | V^2/Hz | regulator output noise, white part, one-sided PSD | ldo .noise |
+| noise_ldo_hm1_v2 | V^2 | regulator output noise, flicker part: S_v(f) = white + noise_ldo_hm1_v2 / f | ldo .noise |
+| noise_cp_white_a2_hz | A^2/Hz | pump output current noise while it conducts, one-sided PSD | pump .noise |
+| noise_ref_sigma_s | s | reference path jitter per edge (refbuf + trim + pulse), rms | ref path .noise |
