@@ -15,6 +15,9 @@ Runs (one ngspice thread each, at most three side by side), each a deck in its o
   vdd_bBB        band BB (0, 16, 31) at vreg 0.40 V, vdd - 10 mV and vdd + 10 mV (bits, n bits, outbuf)
   kv_m, kv_p     band 16 at vreg 0.39 and 0.41 V
   taps           the loads alone, their taps driven by ring-like edges at 0.40 V (input capacitance)
+  bias           the bias block (spice/bias.sp) at DC, top low and top high, its current outputs into the
+                 pump's and the regulator's diodes: vpre and vtop, the band search's presets at the corner
+  preset_bBB     band BB (0, 1, 30, 31) at vreg = vpre; preset_top_b00: band 0 at vreg = vtop
 
 Figures (name = number):
   fmin_ghz      lowest frequency reached: min over bands of f(0.30 V)
@@ -28,15 +31,29 @@ Figures (name = number):
   ring_current_ua, ring_power_uw  the ring's own mean supply current (not its loads') at band 16,
                 vreg 0.40 V, and the power vreg delivers with it (vreg x current)
   cin_x1_ff, cin_x2_ff, cin_x3_ff  the loads' input capacitance on each tap (charge of an edge / vreg)
-Also writes tuning.csv (f per band per vreg) into the run folder.
+  preset_vpre_v, preset_vtop_v  the bias block's presets at the corner (DC, top low and high)
+  preset_fast_margin_pct  (f_0(vpre) / f_top - 1) * 100: band 0 at the preset against the top of the range
+  preset_slow_margin_pct  (1 - f_31(vpre) / f_bottom) * 100: band 31 at the preset against the bottom
+  preset_top_margin_pct   (f_0(vtop) / f_top - 1) * 100: band 0 recounted at the top of the window
+  preset_spare_pct  the lesser preset margin (fast, slow) less step_pct: >= 0 where both margins are at
+                least the largest band step
+                f_top and f_bottom are the specification's range (the limits of fmax_ghz and fmin_ghz, read
+                from signoff/mdll.limits.toml). The band search agrees with the ring when both preset
+                margins are at least one band step (step_pct): band 0 then counts fast and band 31 slow
+                at every N with a step to spare (design review L1). The end steps at vpre (f_0/f_1,
+                f_30/f_31) go to bench.log.
+Also writes tuning.csv (f per band per vreg) into the run folder. BENCH_WORKERS (default 3) sets how many
+decks run side by side.
 """
 import csv
 import math
+import os
 import re
 import sys
+import tomllib
 
 import measure
-from spicerun import END_MARK, Bench, SimError, figure
+from spicerun import END_MARK, LIMITS, Bench, SimError, figure
 
 VREGS = (0.30, 0.40, 0.50)
 BANDS = 32
@@ -47,6 +64,11 @@ DV_KV = 0.01        # half-interval of the Kv difference, V
 DV_VDD = 0.010      # vdd step for df/dvdd, V
 AUX_BANDS = (0, 16, 31)
 R_SRC = 200         # ohm, source impedance of every static input
+PRESET_BANDS = (0, 1, 30, 31)   # the band search's end codes and their neighbours, run at vreg = vpre
+# the bias block's loads at DC, as the regulator bench loads it: the pump's diode on ibcp, the regulator's
+# reference diode on ibldo
+BIAS_LOADS = ("nmos_lvt l=40n nfin=2", "nmos_slvt l=80n nfin=8")
+WORKERS = int(os.environ.get("BENCH_WORKERS", "3"))
 
 # taps and their loads: "real" uses the block of the cells; "stated" the capacitor of STATED (farads)
 LOADS = {"div": "real", "win": "real", "outbuf": "real"}
@@ -71,8 +93,20 @@ SLOW, FAST = 0.90, 1.04
 
 
 def model_f(corner, band, vreg):
+    """The rough model; between the table's vregs F0 is interpolated in ln and A linearly."""
     k = K.get(corner, {}).get(round(vreg, 1), 0.8)
-    return k * F0[vreg] / (1 + A[vreg] * band)
+    points = sorted(F0)
+    if vreg in F0:
+        f0, a = F0[vreg], A[vreg]
+    elif points[0] < vreg < points[-1]:
+        hi = next(v for v in points if v > vreg)
+        lo = points[points.index(hi) - 1]
+        x = (vreg - lo) / (hi - lo)
+        f0 = math.exp(math.log(F0[lo]) * (1 - x) + math.log(F0[hi]) * x)
+        a = A[lo] * (1 - x) + A[hi] * x
+    else:
+        raise ValueError(f"vreg {vreg} V is outside the tuning model's {points[0]}-{points[-1]} V")
+    return k * f0 / (1 + a * band)
 
 
 # ---- worst-case pickers: small pure functions (tests feed them known values) ----
@@ -127,6 +161,42 @@ def largest_step_pct(f_mid):
     if len(f) < 2:
         raise ValueError("a step needs two bands")
     return max(abs(f[k] / f[k + 1] - 1) * 100 for k in range(len(f) - 1))
+
+
+def preset_margins_pct(f_fast_end, f_slow_end, f_top, f_bottom):
+    """(fast, slow) margins of the preset, %: band 0's frequency at the preset above the top of the range,
+    (f_fast_end / f_top - 1) * 100, and band 31's below its bottom, (1 - f_slow_end / f_bottom) * 100.
+    Negative where the end band misses. Band 0 must be the faster band and f_top above f_bottom."""
+    f_fast_end, f_slow_end, f_top, f_bottom = _checked([f_fast_end, f_slow_end, f_top, f_bottom])
+    if f_slow_end >= f_fast_end:
+        raise ValueError(f"band 31 ({f_slow_end:.4g} Hz) is not slower than band 0 ({f_fast_end:.4g} Hz)")
+    if f_bottom >= f_top:
+        raise ValueError(f"the range's bottom {f_bottom:.4g} Hz is not below its top {f_top:.4g} Hz")
+    return (f_fast_end / f_top - 1) * 100, (1 - f_slow_end / f_bottom) * 100
+
+
+def preset_spare_pct(fast_pct, slow_pct, step):
+    """The lesser of the two preset margins less the largest band step, % (negative: a margin short of a
+    step). Every argument must be a finite number; the step must be positive."""
+    for v in (fast_pct, slow_pct, step):
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
+            raise ValueError(f"not a percentage: {v!r}")
+    if step <= 0:
+        raise ValueError(f"a band step of {step} %")
+    return min(fast_pct, slow_pct) - step
+
+
+def range_ends(limits_text):
+    """(f_bottom, f_top) in Hz from the limits file's text: the max of ring.fmin_ghz and the min of
+    ring.fmax_ghz. A missing or doubled row raises ValueError."""
+    specs = tomllib.loads(limits_text).get("spec", [])
+    ends = []
+    for name, bound in (("ring.fmin_ghz", "max"), ("ring.fmax_ghz", "min")):
+        rows = [s for s in specs if s.get("figure") == name and bound in s]
+        if len(rows) != 1:
+            raise ValueError(f"{len(rows)} rows give {name} a {bound} in the limits, one expected")
+        ends.append(float(rows[0][bound]) * 1e9)
+    return tuple(_checked(ends))
 
 
 def frequency(t_first, t_last, cycles):
@@ -207,16 +277,17 @@ def deck_times(corner, bands, vregs, count):
     return float(f"{(SKIP + count + 1.5) / slow:.4g}"), float(f"{1 / fast / 50:.3g}")
 
 
-def band_deck(b, vreg, band):
+def band_deck(b, vreg, band, name=None):
+    """Band `band` at `vreg` (deck band_vVVV_bBB unless `name` is given)."""
     tag = f"b{band}"
-    lines = sources(b.params["vdd"]) + [f"Vdd vdd 0 {b.params['vdd']}", f"Vreg vreg 0 {vreg}"]
+    lines = sources(b.params["vdd"]) + [f"Vdd vdd 0 {b.params['vdd']}", f"Vreg vreg 0 {vreg:.6g}"]
     lines += ring_lines(tag, "vreg", band, "nhi", "vdd")
     tstop, tmax = deck_times(b.corner, [band], [vreg], COUNT)
     power = band == 16 and vreg == 0.40
     extra = (f"meas tran iavg avg i(vam_{tag}) from=$&ta_{tag} to=$&tb_{tag}\n"
              'echo "iring = $&iavg"\n') if power else ""
     body = "\n".join(lines) + "\n" + tran_control([tag], {tag: vreg}, tstop, tmax, extra)
-    name = f"band_v{round(vreg * 100):03d}_b{band:02d}"
+    name = name or f"band_v{round(vreg * 100):03d}_b{band:02d}"
     want = [f"ta_{tag}", f"tb_{tag}"] + (["iring"] if power else [])
     return b.deck(name, body, f"ring tuning, vreg {vreg} V, band {band}"), want, tstop
 
@@ -278,6 +349,19 @@ def taps_deck(b):
     return b.deck("taps", body, "input capacitance of the ring's loads"), ["cin_0", "cin_1", "cin_2"], tstop
 
 
+def bias_deck(b):
+    """The bias block at DC, top low (vpre) and top high (vtop), each copy with its current outputs into
+    the pump's and the regulator's diodes."""
+    lines = [f"Vdd vdd 0 {b.params['vdd']}"]
+    for tag, top in (("p", "0"), ("t", "vdd")):
+        lines += [f"Xbias_{tag} vdd 0 {top} cp_{tag} ib_{tag} vp_{tag} bias",
+                  f"Ncp_{tag} cp_{tag} cp_{tag} 0 0 {BIAS_LOADS[0]}",
+                  f"Nld_{tag} ib_{tag} ib_{tag} 0 0 {BIAS_LOADS[1]}"]
+    body = "\n".join(lines) + ("\n.control\nop\nlet vpre = v(vp_p)\nlet vtop = v(vp_t)\n"
+                              'echo "vpre = $&vpre"\necho "vtop = $&vtop"\n.endc\n')
+    return b.deck("bias", body, "bias block at DC: the presets vpre and vtop"), ["vpre", "vtop"]
+
+
 # ---- the bench ----
 
 class RingBench(Bench):
@@ -316,7 +400,7 @@ def check_blocks(b):
             except OSError:
                 pass
     defined = {ln.split()[1].lower() for ln in text.splitlines() if ln.strip().lower().startswith(".subckt")}
-    for need in ["ring", "capbank"] + [k for k, v in LOADS.items() if v == "real"]:
+    for need in ["ring", "capbank", "bias"] + [k for k, v in LOADS.items() if v == "real"]:
         if need not in defined:
             raise SimError(f"the cells define no subcircuit {need} (LOADS says real)")
 
@@ -324,7 +408,12 @@ def check_blocks(b):
 def main():
     b = RingBench("ring")
     check_blocks(b)
+    f_bottom, f_top = range_ends(LIMITS.read_text())
     b.note(f"corner {b.corner}: loads " + ", ".join(f"{k}={v}" for k, v in LOADS.items()))
+    path, want = bias_deck(b)
+    presets, _, cpu_bias = b.run(path, want)
+    vpre, vtop = presets["vpre"], presets["vtop"]
+    b.note(f"bias at DC: vpre {vpre:.4f} V, vtop {vtop:.4f} V")
     jobs, meta = [], []
     for vreg in VREGS:
         for band in range(BANDS):
@@ -338,18 +427,29 @@ def main():
     path, want, tstop = taps_deck(b)
     jobs.append((path, want, tstop))
     meta.append(("taps", None, []))
+    for band in PRESET_BANDS:
+        path, want, tstop = band_deck(b, vpre, band, name=f"preset_b{band:02d}")
+        jobs.append((path, want, tstop))
+        meta.append(("preset", vpre, [band]))
+    path, want, tstop = band_deck(b, vtop, 0, name="preset_top_b00")
+    jobs.append((path, want, tstop))
+    meta.append(("top", vtop, [0]))
     # the longest decks first, so that the workers finish together
     order = sorted(range(len(jobs)), key=lambda i: -jobs[i][2] * max(1, len(meta[i][2])))
-    done = b.run_many([jobs[i] for i in order], workers=3)
+    done = b.run_many([jobs[i] for i in order], workers=WORKERS)
     results = [None] * len(jobs)
     for i, result in zip(order, done):
         results[i] = result
-    b.note("cpu total %.1f s" % sum(r[2] for r in results))
+    b.note("cpu total %.1f s" % (cpu_bias + sum(r[2] for r in results)))
 
     f = {v: [None] * BANDS for v in VREGS}
-    aux, taps, iring = {}, None, None
+    aux, taps, iring, at_pre, at_top = {}, None, None, {}, None
     for (kind, vreg, tags), (values, _, _) in zip(meta, results):
-        if kind == "band":
+        if kind == "preset":
+            at_pre[tags[0]] = edge_freq(values, f"b{tags[0]}")
+        elif kind == "top":
+            at_top = edge_freq(values, "b0")
+        elif kind == "band":
             for band in tags:
                 f[vreg][band] = edge_freq(values, f"b{band}")
             if vreg == 0.40 and "iring" in values:
@@ -358,8 +458,8 @@ def main():
             aux.update({t: edge_freq(values, t, COUNT_AUX) for t in tags})
         else:
             taps = values
-    if iring is None or taps is None:
-        raise SimError("no ring current or tap capacitance was measured")
+    if iring is None or taps is None or at_top is None or sorted(at_pre) != sorted(PRESET_BANDS):
+        raise SimError("no ring current, tap capacitance or preset frequency was measured")
 
     with open(b.folder / "tuning.csv", "w", newline="") as stream:
         w = csv.writer(stream)
@@ -383,7 +483,8 @@ def main():
     figure("fmax_ghz", highest(f[0.50]) / 1e9)
     figure("overlap_pct", least_overlap_pct(f[0.30], f[0.50]))
     figure("fine_pct", least_fine_pct(f[0.30], f[0.50]))
-    figure("step_pct", largest_step_pct(f[0.40]))
+    step = largest_step_pct(f[0.40])
+    figure("step_pct", step)
     figure("kv_ghz_per_v", (fkp - fkm) / (2 * DV_KV) / 1e9)
     figure("dlnf_dv_per_v", math.log(fkp / fkm) / (2 * DV_KV))
     band, dfdvdd = measure.worst_abs(dvdd)
@@ -393,6 +494,18 @@ def main():
     figure("ring_power_uw", iring * 0.40 * 1e6)
     for n in range(3):
         figure(f"cin_x{n + 1}_ff", taps[f"cin_{n}"] * 1e15)
+    fast, slow = preset_margins_pct(at_pre[0], at_pre[31], f_top, f_bottom)
+    top, _ = preset_margins_pct(at_top, at_pre[31], f_top, f_bottom)
+    b.note(f"at vpre {vpre:.4f} V: " + ", ".join(f"band {k} {at_pre[k] / 1e9:.5f} GHz" for k in PRESET_BANDS)
+           + f"; end steps {(at_pre[0] / at_pre[1] - 1) * 100:.2f} % (0/1), "
+           f"{(at_pre[30] / at_pre[31] - 1) * 100:.2f} % (30/31); at vtop {vtop:.4f} V band 0 "
+           f"{at_top / 1e9:.5f} GHz; range {f_bottom / 1e9:g}-{f_top / 1e9:g} GHz")
+    figure("preset_vpre_v", vpre)
+    figure("preset_vtop_v", vtop)
+    figure("preset_fast_margin_pct", fast)
+    figure("preset_slow_margin_pct", slow)
+    figure("preset_top_margin_pct", top)
+    figure("preset_spare_pct", preset_spare_pct(fast, slow, step))
 
 
 if __name__ == "__main__":

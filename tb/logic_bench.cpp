@@ -1,8 +1,9 @@
 // The logic bench: the Verilated calibration logic (rtl/) with its loops closed around the event-driven
 // loop model (model/), self-checking. Each case is a file tests/cases/NAME.case (what it shows in its
 // first comment lines), run over its sweeps; every run of a case is checked against its expectations.
-//   mdll_logic_bench CASE...        prints one line a case (PASS/FAIL with the failing checks) and
-//                                   logic.failures = (cases with a failing run), logic.cases = (cases)
+//   mdll_logic_bench [--strict] CASE...   prints one line a case (PASS/FAIL with the failing checks) and
+//                                   failures = (cases with a failing run), cases = (cases); with --strict
+//                                   it exits 1 when a case fails (an own check of chosen cases)
 // A case file that cannot be read, names an unknown key or gives no expectation is an error (exit 1).
 //
 // Keys (key = value; '#' comments):
@@ -286,9 +287,10 @@ Run run_one(const Case& cs, Params p, int n, double phase, double residual, bool
 
 int main(int argc, char** argv) {
   try {
-    if (argc < 2) throw std::runtime_error("usage: mdll_logic_bench CASE...");
+    const bool strict = argc > 1 && std::string(argv[1]) == "--strict";
+    if (argc < 2 + strict) throw std::runtime_error("usage: mdll_logic_bench [--strict] CASE...");
     int failures = 0, cases = 0;
-    for (int i = 1; i < argc; ++i) {
+    for (int i = 1 + strict; i < argc; ++i) {
       const Case cs = read_case(argv[i]);
       const Params p = Params::load(cs.dir + "/" + cs.str("params"));
       const auto ns = cs.has("n") ? cs.nums("n") : std::vector<double>{16};
@@ -316,7 +318,7 @@ int main(int argc, char** argv) {
       }
     }
     std::printf("cases = %d\nfailures = %d\n", cases, failures);
-    return 0;
+    return strict && failures ? 1 : 0;
   } catch (const std::exception& e) {
     std::fprintf(stderr, "mdll_logic_bench: %s\n", e.what());
     return 1;

@@ -114,3 +114,19 @@ def test_read_table_refuses_garbled_data(tmp_path):
         ldo.read_table(p)
     with pytest.raises(SimError):
         ldo.read_table(tmp_path / "missing.txt")
+
+
+def test_bias_instances_follow_the_bias_ports():
+    # port order vdd vss top ibcp ibldo vpre; top low everywhere but the preset deck's copy 'tp' (vtop)
+    text = (ROOT / "spice" / "bias.sp").read_text()
+    ports = next(ln for ln in text.splitlines() if ln.lower().startswith(".subckt bias ")).split()[2:]
+    assert ports == ["vdd", "vss", "top", "ibcp", "ibldo", "vpre"]
+    tops = {}
+    for deck in (ldo.ac_deck(""), ldo.step_deck(), ldo.spikes_deck(), ldo.preset_deck()):
+        for line in deck.splitlines():
+            if line.startswith("Xb") and line.split()[-1] == "bias":
+                nets = line.split()[1:-1]
+                assert len(nets) == len(ports), line
+                tops[line.split()[0]] = nets[ports.index("top")]
+    assert tops.pop("Xb_tp") == "vdd"
+    assert len(tops) > 20 and set(tops.values()) == {"0"}

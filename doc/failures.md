@@ -34,6 +34,9 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Bias: the ibcp output lost its ratio at ss with 0.18 V across it. Fix: l=80n PMOS at 0.6 uA a fin.
 - Bias start-up node stayed at 0.32 V at ff and stole current. Fix: 1 Mohm pull-up and a 4-fin sense device.
 - vpre took 55 ns to settle at ss from a 2.0 kohm source. Fix: a 1.6 kohm divider (47 ns).
+- Preset 0.571 vdd: at ss band 0 ran 3.80 GHz there (under 4.0), so the band search would end in cal_fail at N = 16 (design review L1). Cause: the preset follows vdd while the ring runs 14 % slower at ss than at tt at the same vreg. Fix: a divider whose lower leg is two triode RVT NMOS, tracking the ring (0.408/0.439/0.387 V at tt/ss/ff).
+- Preset 0.62 vdd (the review's first proposal): at ff band 31 ran 2.68 GHz at it (over 2.5), cal_fail high at N = 10. Cause: no ratio of vdd serves both ends (ss needs >= 0.614 vdd, ff <= 0.563 vdd). Fix: as above.
+- Preset from the bias core's PTAT current: it met the corners, but 15 mV of threshold on one core device moved it 45 mV. Fix: the triode leg (4-7 mV for the same offset).
 - Regulator bench: the settling function accepted an oscillation that crossed its final value at the window's end. Fix: the last 10 % of the window must lie inside the band.
 
 ## Level shifter (lvl) and output buffer (outbuf)
