@@ -8,6 +8,8 @@
 * so that the bands hold 2.5-4.0 GHz at vreg 0.40 V at every corner. Ring current ~0.4 mA at band 16,
 * 0.40 V, tt (ring_current_ua): by the estimate sigma^2 = (8/3)(kT/P)(vreg/Vchar) T, about 0.3 ps a cycle
 * of thermal jitter at vreg/Vchar ~ 5 (budget 1.2 ps over N cycles); a 16x smaller ring would give ~1.4.
+* Measured by the noise decks (benches/noise.py: impulse sensitivity by charge kicks, device noise by
+* .noise at the cycle's bias points, band 16, 0.40 V): 0.214/0.276/0.168 ps a cycle at tt/ss/ff.
 * SLVT for speed at 0.30 V; l=40n (2x Lmin) on every device of the ring path for flicker noise.
 .subckt ring vreg vss refd seli bb4 bb3 bb2 bb1 bb0 x1 x2 x3
 * !seli, made here on vreg

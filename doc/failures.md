@@ -90,3 +90,6 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - The Verilated logic never reset in the model: it started with rst_ni = 0 and raised it, and the flops kept their zero start values (ctrl = 0, so enable = 0; the sequence stayed in Idle). Cause: an asynchronous reset acts on its edge. Fix: rst_ni driven 1 -> 0 -> 1.
 - Model: every refd edge before its reference edge was lost (a negative reference-path offset put it in the past, so e read -0.46 ps where -1.91 ps was due). Cause: refp and refd timed from the reference edge itself. Fix: both leave through refbuf's common delay (200 ps, which cancels).
 - Injection trim ended at code 0 with trim_sat in the model's first cold start. Cause: the skip test read the sign of the skipped cycle's own comparison, which the skip cannot change (a fault the design review of the sequence found at the same time). Fix: the reading is the next comparison's, with the pump off for both cycles.
+- Regulator output noise over its jitter budget: 14 nV/rtHz white at tt (noise decks), about 2.2 ps a reference cycle at N = 16 against the budget's 0.8 ps. Cause: the error amplifier's SLVT pair at 10 uA a side and its mirrors run in weak inversion, and the regulator passes their noise to vreg up to about 100 MHz. Fix: open (more amplifier current and larger mirrors, or a new split of the budget); the random-jitter row is the model's figure.
+- Reference path jitter over its budget at ss: 0.43 ps an edge (0.297 at tt) against 0.3 ps (noise decks). Cause: pulse's small vreg stages a and b (1-9 fins) and trim's slow internal node. Fix: open (wider a and b, and refbuf's replica with them).
+- Noise decks: pulse's node pn returns high when the pulse ends, so its swing read to the end of the run was 0 V. Fix: the far end of the first transition.
