@@ -21,7 +21,7 @@ What it runs (plain ngspice decks in the run folder, each runnable by hand with 
   stand-in for the loop filter's preset switch) from 0 V and from vdd with top low: time to within 1 % of
   vpre; and a third copy with top high from the start (the logic's vc_top), from 0 V: vtop, the preset
   at the top of the control window, and its time to within 1 % (from 0 V: longer than from vpre).
-  The bias's top port is tied low in every other deck.
+  The bias's top and bot ports are tied low in every other deck (bot in this one too).
 
 Figures (stdout, 'name = number'): ldo_bw_mhz (least), ldo_pm_deg (least), psrr_db_100m (least),
 vreg_err_mv (worst |vreg - vref| at DC), iq_ua (largest), step_dip_mv, step_settle_ns, ripple_mv_pp,
@@ -199,7 +199,7 @@ def ac_deck(brk_text):
                           f"Vdd_{n} vdd_{n} 0 {{vdd}}" + (" ac 1" if s == "b" else ""),
                           f"Vq_{n} vdd_{n} vddl_{n} 0",
                           f"Vr_{n} vr_{n} 0 {vref}" + (" ac 1" if s == "a" else ""),
-                          f"Xb_{n} vdd_{n} 0 0 cp_{n} ib_{n} vp_{n} bias",
+                          f"Xb_{n} vdd_{n} 0 0 0 cp_{n} ib_{n} vp_{n} bias",
                           f"Vcp_{n} cp_{n} cpd_{n} 0",
                           f"Ncp_{n} cpd_{n} cpd_{n} 0 0 {CP_DIODE}",
                           f"Vib_{n} ib_{n} ibl_{n} 0",
@@ -234,7 +234,7 @@ def step_deck():
     return "\n".join([
         "* 1 mA load step at vref 0.40 V on top of 1 mA in a resistor",
         "Vdd vdd 0 {vdd}", "Vr vr 0 0.4",
-        "Xb vdd 0 0 cp ib vp bias", "Ncp cp cp 0 0 " + CP_DIODE,
+        "Xb vdd 0 0 0 cp ib vp bias", "Ncp cp cp 0 0 " + CP_DIODE,
         "X1 vdd 0 vr vreg ib ldo",
         "Rl vreg 0 400",
         "Is vreg 0 PWL(0 0 100n 0 101n 1m 300n 1m 301n 0)",
@@ -246,7 +246,7 @@ def spikes_deck():
     return "\n".join([
         "* the ring's switching current: 8 mA pulses, 20 ps edges, 20 ps top, every 250 ps (1.9 mA mean)",
         "Vdd vdd 0 {vdd}", "Vr vr 0 0.4",
-        "Xb vdd 0 0 cp ib vp bias", "Ncp cp cp 0 0 " + CP_DIODE,
+        "Xb vdd 0 0 0 cp ib vp bias", "Ncp cp cp 0 0 " + CP_DIODE,
         "X1 vdd 0 vr vreg ib ldo",
         "Is vreg 0 PULSE(0 8m 0 20p 20p 20p 250p)",
         ".control", "set wr_singlescale", "set wr_vecnames",
@@ -263,7 +263,7 @@ def preset_deck():
              "Von on0 0 PWL(0 0 5n 0 5.02n {vdd})", "Ron on0 on 200",
              "Voff off0 0 PWL(0 {vdd} 5n {vdd} 5.02n 0)", "Roff off0 off 200"]
     for s, v0, top in (("lo", "0", "0"), ("hi", "{vdd}", "0"), ("tp", "0", "vdd")):
-        lines += [f"Xb_{s} vdd 0 {top} cp_{s} ib_{s} vp_{s} bias",
+        lines += [f"Xb_{s} vdd 0 {top} 0 cp_{s} ib_{s} vp_{s} bias",
                   f"Ncp_{s} cp_{s} cp_{s} 0 0 {CP_DIODE}",
                   f"Nld_{s} ib_{s} ib_{s} 0 0 nmos_slvt l=80n nfin=8",
                   f"Nsn_{s} vp_{s} on lf_{s} 0 nmos_lvt l=20n nfin=16",

@@ -71,7 +71,7 @@ def bias_deck(transistors):
     """vpre at DC, with the pump's and the regulator's diode loads."""
     lines = include_lines(("bias", "cp", "ldo"), transistors)
     lines += ["Vvss vss 0 0", "Vvdd vdd vss {vdd}",
-              f"xbias vdd vss vss ibcp ibldo vpre {instance('bias', transistors)}",
+              f"xbias vdd vss vss vss ibcp ibldo vpre {instance('bias', transistors)}",
               "* loads: the pump's and the regulator's bias diodes (their blocks, idle)",
               "Vzero z vss 0",
               f"xcp vdd vss z vdd z vdd z ibcp vcp {instance('cp', transistors)}",
@@ -227,7 +227,7 @@ def ldo_deck(vreg_target, iload, transistors):
     lo, hi = vreg_target - 0.03, vreg_target + 0.03
     lines = include_lines(("ldo", "bias"), transistors)
     lines += ["Vvss vss 0 0", "Vvdd vdd vss {vdd}", "Vvref vref vss 0.4",
-              f"xbias vdd vss vss ibcp ibldo vpre {instance('bias', transistors)}",
+              f"xbias vdd vss vss vss ibcp ibldo vpre {instance('bias', transistors)}",
               "Vibcp ibcp vss 0.3",
               f"xldo vdd vss vref vreg ibldo {instance('ldo', transistors)}",
               f"Iload vreg vss {iload:.6e}",

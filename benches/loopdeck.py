@@ -11,7 +11,7 @@ Top-level nets follow the architecture plan's signal flow:
     bias -> ibcp (cp), ibldo (ldo), vpre (lf);  pfd -> sign, wide (logic)
 
 The logic's outputs are vdd-level sources behind a gate's output resistance (1 kohm): band bb4..bb0,
-trim t4..t0, ltrim lt4..lt0, ndiv n3..n0 = N-1, inj_en, cp_cal, vc_preset, vc_top and div_rst static;
+trim t4..t0, ltrim lt4..lt0, ndiv n3..n0 = N-1, inj_en, cp_cal, vc_preset, vc_top, vc_bot and div_rst static;
 cp_en rises on the falling edge of ref one reference cycle after the first injection, unless told otherwise:
 the sequence turns injection on before the pump, and the pump must not act on the capture cycles (the
 ring's divider is not yet in step with the reference there: at N = 10 they held 5 and 9 periods and the
@@ -50,7 +50,7 @@ PORTS = {
     "cp": "vdd vss up upb dn dnb en ibias vcp",
     "lf": "vdd vss vcp vctrl preset vpre cal",
     "ldo": "vdd vss vref vreg ibias",
-    "bias": "vdd vss top ibcp ibldo vpre",
+    "bias": "vdd vss top bot ibcp ibldo vpre",
     "outbuf": "vdd vss in out",
 }
 BLOCKS = tuple(PORTS)
@@ -69,7 +69,7 @@ INSTANCES = (
     ("xcp", "cp", "vdd vss up upb dn dnb cp_en ibcp vcp"),
     ("xlf", "lf", "vdd vss vcp vctrl vc_preset vpre cp_cal"),
     ("xldo", "ldo", "vdd vss vctrl vreg ibldo"),
-    ("xbias", "bias", "vdd vss vc_top ibcp ibldo vpre"),
+    ("xbias", "bias", "vdd vss vc_top vc_bot ibcp ibldo vpre"),
     ("xoutbuf", "outbuf", "vdd vss x2 ckout"),
 )
 
@@ -125,7 +125,7 @@ def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=
     logic.update(bits(ltrim, 5, "lt"))
     logic.update(bits(n - 1, 4, "n"))
     logic.update({"inj_en": int(bool(inj_en)), "cp_cal": int(bool(cp_cal)), "vc_preset": 0, "vc_top": 0,
-                  "div_rst": 0})
+                  "vc_bot": 0, "div_rst": 0})
 
     lines = [f"* whole loop: N = {n}, band {band}, trim {trim}, ltrim {ltrim}, vctrl(0) = {vc0} V, "
              f"phase error {phase_ps} ps, {cycles} reference cycles",

@@ -490,7 +490,7 @@ def ring_frozen_deck(b, ports, states):
     return b.deck("noise_ring_frz", body, "noise: ring frozen at the kick instants, current noise into x1-x3")
 
 
-BIAS_NETS = {"vdd": "vdd", "vss": "0", "top": "0", "ibcp": "ibcp", "ibldo": "ibl", "vpre": "vp"}
+BIAS_NETS = {"vdd": "vdd", "vss": "0", "top": "0", "bot": "0", "ibcp": "ibcp", "ibldo": "ibl", "vpre": "vp"}
 
 
 def ldo_deck(b, ports):

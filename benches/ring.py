@@ -354,7 +354,7 @@ def bias_deck(b):
     the pump's and the regulator's diodes."""
     lines = [f"Vdd vdd 0 {b.params['vdd']}"]
     for tag, top in (("p", "0"), ("t", "vdd")):
-        lines += [f"Xbias_{tag} vdd 0 {top} cp_{tag} ib_{tag} vp_{tag} bias",
+        lines += [f"Xbias_{tag} vdd 0 {top} 0 cp_{tag} ib_{tag} vp_{tag} bias",
                   f"Ncp_{tag} cp_{tag} cp_{tag} 0 0 {BIAS_LOADS[0]}",
                   f"Nld_{tag} ib_{tag} ib_{tag} 0 0 {BIAS_LOADS[1]}"]
     body = "\n".join(lines) + ("\n.control\nop\nlet vpre = v(vp_p)\nlet vtop = v(vp_t)\n"

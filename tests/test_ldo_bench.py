@@ -117,10 +117,11 @@ def test_read_table_refuses_garbled_data(tmp_path):
 
 
 def test_bias_instances_follow_the_bias_ports():
-    # port order vdd vss top ibcp ibldo vpre; top low everywhere but the preset deck's copy 'tp' (vtop)
+    # port order vdd vss top bot ibcp ibldo vpre; top low everywhere but the preset deck's copy 'tp' (vtop),
+    # bot low everywhere
     text = (ROOT / "spice" / "bias.sp").read_text()
     ports = next(ln for ln in text.splitlines() if ln.lower().startswith(".subckt bias ")).split()[2:]
-    assert ports == ["vdd", "vss", "top", "ibcp", "ibldo", "vpre"]
+    assert ports == ["vdd", "vss", "top", "bot", "ibcp", "ibldo", "vpre"]
     tops = {}
     for deck in (ldo.ac_deck(""), ldo.step_deck(), ldo.spikes_deck(), ldo.preset_deck()):
         for line in deck.splitlines():
@@ -128,5 +129,6 @@ def test_bias_instances_follow_the_bias_ports():
                 nets = line.split()[1:-1]
                 assert len(nets) == len(ports), line
                 tops[line.split()[0]] = nets[ports.index("top")]
+                assert nets[ports.index("bot")] == "0", line
     assert tops.pop("Xb_tp") == "vdd"
     assert len(tops) > 20 and set(tops.values()) == {"0"}

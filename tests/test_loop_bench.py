@@ -145,12 +145,13 @@ def bias_ports():
 
 @pytest.mark.parametrize("transistors", [("bias", "cp", "ldo"), ()])
 def test_bias_instances_follow_the_bias_ports_with_top_low(transistors):
-    # the transistor block and its behavioural stand-in share the port order vdd vss top ibcp ibldo vpre;
-    # the loop bench's DC decks hold top low (vpre, not vtop)
+    # the transistor block and its behavioural stand-in share the port order vdd vss top bot ibcp ibldo
+    # vpre; the loop bench's DC decks hold top and bot low (vpre, not vtop or vbot)
     ports = bias_ports()
-    assert ports == ["vdd", "vss", "top", "ibcp", "ibldo", "vpre"]
+    assert ports == ["vdd", "vss", "top", "bot", "ibcp", "ibldo", "vpre"]
     for text in (loop.bias_deck(transistors), loop.ldo_deck(0.40, 1e-3, transistors)):
         line = next(ln for ln in text.splitlines() if ln.startswith("xbias "))
         nets = line.split()[1:-1]
         assert len(nets) == len(ports), line
-        assert nets[ports.index("top")] == "vss" and nets[ports.index("vpre")] == "vpre", line
+        assert nets[ports.index("top")] == "vss" and nets[ports.index("bot")] == "vss", line
+        assert nets[ports.index("vpre")] == "vpre", line

@@ -129,9 +129,10 @@ def test_bias_deck_drives_top_low_and_high(tmp_path):
     path, want = ring.bias_deck(FakeBench())
     text = path.read_text()
     assert want == ["vpre", "vtop"]
-    # port order of the bias block: vdd vss top ibcp ibldo vpre; top low for vpre, at vdd for vtop
-    assert "Xbias_p vdd 0 0 cp_p ib_p vp_p bias" in text
-    assert "Xbias_t vdd 0 vdd cp_t ib_t vp_t bias" in text
+    # port order of the bias block: vdd vss top bot ibcp ibldo vpre; top low for vpre, at vdd for vtop;
+    # bot low in both
+    assert "Xbias_p vdd 0 0 0 cp_p ib_p vp_p bias" in text
+    assert "Xbias_t vdd 0 vdd 0 cp_t ib_t vp_t bias" in text
     assert "let vpre = v(vp_p)" in text and "let vtop = v(vp_t)" in text
 
 

@@ -1,0 +1,943 @@
+#!/usr/bin/env python3
+"""Model bench: measures every block at the corner and writes the model's parameter file, then runs the
+C++ model (the architecture plan, The model's equations; model/README.md holds the file's keys, units and
+signs).
+
+At the corner of $SIGNOFF_HEADER (by hand: CORNER) it runs its own short decks, side by side, one ngspice
+thread each ($MODEL_WORKERS at a time, default 2; CI runs 4). No deck is shared with another bench and
+nothing is cached: the decks are written by this bench into its run folder, most of them by the deck
+functions of the block benches (ring, skew, window, pfd, ldo), so that they are those benches' decks.
+  band_vVVV_bBB   the ring bench's band decks: band BB free-running at vreg VVV/100 V (0.30, 0.35, 0.40,
+                  0.45, 0.50) with its real loads (div, win, outbuf), started by uic, retried once with a
+                  smaller step on 'Timestep too small' (the ring bench's rule) -> ring_vreg_v, ring_f_hz_bBB
+  nat400, inj400  skew bench at vreg 0.40 V: injected-edge error at trim codes 0, 16, 31
+                  -> trim_lsb_s = (e(31) - e(0)) / 31, skew_e16_s = e(16); refd_width_s: refd's width at
+                  vreg/2, the mean over the three injections
+  free_b16, inj_n16_b16  window bench at band 16, vreg 0.40 V: the free ring and the injected deck at
+                  N = 16 (reference edges -30, 0, +30 ps from the natural edge by the free run, each
+                  offset measured back from the waveforms, then the reference stopped)
+                  -> halfper_d_s: x1's low half-period after each injected edge less the free one,
+                  interpolated to offset 0 between the two measured offsets around it;
+                  win_timeout_s: how long the window stays open once the reference stops
+  tau_ltCC_N      detector + pump + filter (the detector bench's deck, three cycles at one offset) with
+                  the up and dn edges of the judged cycle added: at lt 16 the detector bench's secant on
+                  the net charge (to 0.05 ps) -> pfd_tau0_s, and the up/dn overlap of its last run ->
+                  pfd_trst_s; at lt 0 and 31 one run at the lt 16 point -/+ 1.5 ps a code, the zero along
+                  the charge's slope of lt 16's first two runs (a second run, and the line through the
+                  two, where that step exceeds 1 ps)
+                  -> pfd_lt_lsb_s
+  sign_1..3       the detector bench's sign decks: a 4 ps grid over -8..+8 ps, then 1 and 0.25 ps grids
+                  inside the step where sign changed -> pfd_sign_zero_s (the middle of the last step, 0.125
+                  ps either way)
+  wide_1..3       the detector bench's deck (as its sign decks, wide read 100 ps before refp falls): fb
+                  late and early by 10..58 ps in 12 ps steps, then 4 and 2 ps steps inside each side's step
+                  -> pfd_wide_s = the least |offset| at which wide reads 1 (the lesser side) + pfd_trst_s
+  pump            the detector bench's pump deck cut to vcp 0.40 V: one pump on the bias block's ibcp (the
+                  IP's bias; its currents are the keys) and one on the detector bench's ideal 20 uA
+                  (logged) -> icp_up_a, icp_dn_a from the charge of 200 ps pulses of up and of dn alone
+  filter          the detector bench's filter deck: total C with cal low and high; with C2 from the
+                  netlist, lf_c1_f = C(cal low) - C2, lf_c1b_f = C(cal low) - C(cal high)
+  lf_rsw          lf alone, cal and preset low, +-1 uA into C1b's bottom plate: lf_rsw_ohm = dV/dI
+  (netlist)       lf_r_ohm, lf_c2_f: spice/lf.sp's R1 and the capacitors vctrl-vss (C2 and the wire
+                  load) with the corner's rscale, cscale, wire
+  bias            the bias block at DC (as the ring bench's bias deck), one copy with its controls low, one
+                  with top high, one with bot high, its current outputs into the pump's and the regulator's
+                  diodes -> vpre_v, vtop_v, vbot_v (ports by name, in the block's order; a control port
+                  the block lacks leaves its key unmeasured and the bench fails)
+  ldo_ac          the regulator bench's three copies at vref 0.40 V and one load, 0.5 mA on a resistor (a
+                  round figure for the ring with its loads near 4 GHz, not measured here): closed-loop
+                  -3 dB bandwidth, the phase margin by the loop break, PSRR at 100 MHz, vreg - vref at DC
+  noise_*         from measure_noise(bench, corner) of benches/noise.py; without it the file is written
+                  without them and the bench exits 1 ('noise measurements missing')
+The file model.params goes to the run folder; each value carries a comment naming its decks. Then the
+model runs in the run folder: build/model/mdll_model --params model.params --bench; its figure lines
+(name = number; a leading 'model.' is dropped, signoff adds the bench's name) are passed through.
+
+Figures: the model's, then cpu_min_<deck> for every deck (a deck retried by the ring bench's rule counts
+its second run), cpu_min_total and wall_min (the whole bench).
+Exit 1 (with the reason) on any failed deck or measurement, a missing key, missing noise measurements,
+a missing model executable, or a model that fails or prints no figure.
+
+Usage: make model CORNER=tt; python3 benches/model.py --params-only OUT (the file at $CORNER to OUT, no
+model run).
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np  # noqa: E402
+
+import ldo  # noqa: E402
+import measure  # noqa: E402
+import pfd  # noqa: E402
+import ring  # noqa: E402
+import skew  # noqa: E402
+import window  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from spicerun import END_MARK, REFUSED, ROOT, SimError, figure  # noqa: E402
+
+F_REF = 250e6
+RING_VREGS = (0.30, 0.35, 0.40, 0.45, 0.50)
+BANDS = 32
+VREG_MID = 0.40
+LDO_LOAD = 0.5e-3          # A: a round figure for the ring with its loads near 4 GHz (not measured here)
+CP_DIODE = ldo.CP_DIODE    # the pump's bias diode, as the regulator bench loads ibcp
+LDO_DIODE = "nmos_slvt l=80n nfin=8"   # the regulator's reference diode (its Nmb), the load on ibldo
+LT_MID, LT_ENDS = 16, (0, 31)
+LSB_GUESS_PS = 1.5         # lt step for the end codes' starting points (architecture plan: 1.5 ps/LSB)
+END_SPAN_PS = 4.0          # lt 16: the secant starts at -/+ this
+END_STEP_PS = 1.0          # end codes: the longest step taken on one run's charge
+SIGN_RANGE_PS = (-8.0, 8.0)        # fb - refp searched for the sign flop's zero
+SIGN_STEPS_PS = (4.0, 1.0, 0.25)   # its grids: 4 ps over the range, then 1 and 0.25 ps inside the step
+WIN_OFFSETS_PS = (-30, 0, 30)      # window deck: reference edges from the natural edge (measured back)
+WIDE_RANGE_PS = (10.0, 58.0)       # |fb - refp| searched for wide's threshold (60 ps less the reset pulse)
+WIDE_STEPS_PS = (12.0, 4.0, 2.0)   # its grids: 12 ps over the range, then 4 and 2 ps inside the step
+RSW_CURRENTS = (-1e-6, 0.0, 1e-6)   # the dc sweep of the lf_rsw deck
+EXE = ROOT / "build" / "model" / "mdll_model"
+
+NOISE_KEYS = ("noise_ring_sigma_c_s", "noise_ring_hm1", "noise_ldo_white_v2_hz", "noise_ldo_hm1_v2",
+              "noise_cp_white_a2_hz", "noise_ref_sigma_s")
+KEYS = (("corner", "vdd_v", "temp_c", "f_ref_hz", "ring_vreg_v")
+        + tuple(f"ring_f_hz_b{b:02d}" for b in range(BANDS))
+        + ("trim_lsb_s", "skew_e16_s", "refd_width_s", "halfper_d_s", "win_timeout_s", "pfd_trst_s", "pfd_tau0_s",
+           "pfd_lt_lsb_s", "pfd_sign_zero_s", "pfd_wide_s", "icp_up_a", "icp_dn_a", "lf_c1_f", "lf_c1b_f",
+           "lf_r_ohm", "lf_c2_f", "lf_rsw_ohm", "vpre_v", "vtop_v", "vbot_v", "ldo_bw_hz", "ldo_pm_deg",
+           "ldo_psrr_db_100m", "ldo_offset_v")
+        + NOISE_KEYS)
+CORNER_NAMES = ("tt", "ss", "ff")
+
+
+# ================================================================ the parameter file (pure)
+
+def _finite_number(v):
+    return isinstance(v, (int, float, np.floating)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def format_value(key, value):
+    """The text of one value: the corner's name, a list of numbers (ring_*), or one number."""
+    if key == "corner":
+        if value not in CORNER_NAMES:
+            raise MeasureError(f"corner {value!r} is not one of {', '.join(CORNER_NAMES)}")
+        return value
+    if key == "ring_vreg_v" or key.startswith("ring_f_hz_b"):
+        if isinstance(value, (str, bytes)) or not hasattr(value, "__len__"):
+            raise MeasureError(f"{key}: {value!r} is not a list of numbers")
+        values = list(value)
+        if len(values) < 5 or not all(_finite_number(v) for v in values):
+            raise MeasureError(f"{key}: {values!r} is not a list of at least 5 finite numbers")
+        return " ".join(f"{float(v):.10g}" for v in values)
+    if not _finite_number(value):
+        raise MeasureError(f"{key} = {value!r} is not a finite number")
+    return f"{float(value):.10g}"
+
+
+def params_text(values, sources, missing_ok=()):
+    """The parameter file: every key of KEYS in order, 'key = value  # source'. values: {key: value};
+    sources: {key: the decks that measured it}. A key that is missing (unless listed in missing_ok), has
+    no source, is not a finite number, or is not a key of the file raises MeasureError."""
+    unknown = sorted(set(values) - set(KEYS))
+    if unknown:
+        raise MeasureError(f"keys the model does not know: {', '.join(unknown)}")
+    lines, absent = [], []
+    for key in KEYS:
+        if key not in values:
+            if key in missing_ok:
+                absent.append(key)
+                continue
+            raise MeasureError(f"no value for {key}")
+        src = sources.get(key)
+        if not src or "\n" in src:
+            raise MeasureError(f"{key}: no source deck named")
+        lines.append(f"{key} = {format_value(key, values[key])}  # {src}")
+    head = [f"# dilate-mclk model parameters, corner {values.get('corner', '?')}: measured by the model bench "
+            "(benches/model.py); keys and units as model/README.md"]
+    if absent:
+        head.append(f"# incomplete: no value for {', '.join(absent)} (the model refuses this file)")
+    return "\n".join(head + lines) + "\n"
+
+
+def read_params(text):
+    """{key: str} of a parameter file (for the tests and for checking a written file)."""
+    out = {}
+    for n, line in enumerate(text.splitlines(), 1):
+        body = line.split("#", 1)[0].strip()
+        if not body:
+            continue
+        if "=" not in body:
+            raise MeasureError(f"line {n}: no '='")
+        key, value = (s.strip() for s in body.split("=", 1))
+        out[key] = value
+    return out
+
+
+# ================================================================ measuring functions (pure)
+
+def overlap_width(up_rise, up_fall, dn_rise, dn_fall, limit=200e-12):
+    """The detector's reset pulse: how long up and dn are both high, min(falls) - max(rises)."""
+    measure.finite([up_rise, up_fall, dn_rise, dn_fall], "overlap width")
+    if up_fall <= up_rise or dn_fall <= dn_rise:
+        raise MeasureError("overlap width: a pulse falls before it rises")
+    w = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+    if not 0 < w < limit:
+        raise MeasureError(f"overlap width {w * 1e12:.2f} ps: up and dn are not both high for 0..{limit * 1e12:.0f} ps")
+    return w
+
+
+def linear_zero(x0, q0, x1, q1):
+    """Zero of the line through (x0, q0), (x1, q1); the charge must rise with x (fb later: more up)."""
+    measure.finite([x0, q0, x1, q1], "linear zero")
+    if x1 == x0:
+        raise MeasureError("linear zero: the two offsets are equal")
+    slope = (q1 - q0) / (x1 - x0)
+    if slope <= 0:
+        raise MeasureError(f"linear zero: the charge does not rise with fb's delay (slope {slope:.4g})")
+    return x0 - q0 / slope
+
+
+def wide_threshold(offsets, readings):
+    """(last |offset| read 0, first |offset| read 1) of one side: |offsets| increasing, the readings a run
+    of 0s then a run of 1s (each a clean 0 or 1); anything else raises."""
+    offsets = measure.finite(offsets, "wide offsets")
+    if len(offsets) != len(readings) or len(offsets) < 2:
+        raise MeasureError("wide threshold: one reading an offset, at least two")
+    if any(b <= a for a, b in zip(offsets, offsets[1:])):
+        raise MeasureError("wide threshold: offsets must increase")
+    if any(r not in (0, 1) for r in readings):
+        raise MeasureError(f"wide threshold: a reading between the rails in {readings}")
+    flips = [i for i in range(len(readings) - 1) if readings[i] != readings[i + 1]]
+    if readings[0] != 0 or len(flips) != 1:
+        raise MeasureError(f"wide threshold: wide {readings} over {offsets} ps does not go once from 0 to 1")
+    return offsets[flips[0]], offsets[flips[0] + 1]
+
+
+def half_periods_after(x1_rises, x1_falls, refd_rises, period, free_low):
+    """For each refd rise: the injected edge (the first x1 fall within half a period after it), then x1's
+    low half-period that starts there less the free one. None where refd made no x1 edge."""
+    measure.finite([period, free_low], "half period")
+    falls = sorted(measure.finite(x1_falls, "x1 falls"))
+    rises = sorted(measure.finite(x1_rises, "x1 rises"))
+    out = []
+    for r in measure.finite(refd_rises, "refd rises"):
+        f = next((x for x in falls if x > r), None)
+        if f is None or f - r > period / 2:
+            out.append(None)
+            continue
+        nr = next((x for x in rises if x > f), None)
+        if nr is None:
+            raise MeasureError(f"no x1 rise after the injected edge at {f * 1e9:.4f} ns")
+        out.append(nr - f - free_low)
+    return out
+
+
+def value_at_zero(xs, ys):
+    """y at x = 0, linearly interpolated between the two offsets nearest 0 on either side."""
+    xs, ys = measure.finite(xs, "offsets"), measure.finite(ys, "values")
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise MeasureError("value at zero: one value an offset, at least two")
+    below = [(x, y) for x, y in zip(xs, ys) if x <= 0]
+    above = [(x, y) for x, y in zip(xs, ys) if x > 0]
+    if not below or not above:
+        raise MeasureError(f"value at zero: the offsets {xs} do not lie on both sides of 0")
+    (x0, y0), (x1, y1) = max(below), min(above)
+    return y0 + (y1 - y0) * (0 - x0) / (x1 - x0)
+
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+           "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix and unit (7k, 0.8p, 1meg, 2.5e-3, 7kohm); other
+    trailing letters are refused."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:(meg|[tgkmunpf])[a-z]*)?", text.strip().lower())
+    if not m:
+        raise MeasureError(f"{text!r} is not a SPICE number")
+    return float(m[1]) * _SUFFIX.get(m[2], 1.0)
+
+
+def netlist_value(expr, params):
+    """A passive's value from its netlist text: a number, or {a*b*...} of numbers and corner parameters."""
+    text = expr.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    value = 1.0
+    for factor in text.split("*"):
+        factor = factor.strip()
+        if re.fullmatch(r"[A-Za-z_]\w*", factor) and factor.lower() not in _SUFFIX:
+            if factor not in params:
+                raise MeasureError(f"{expr}: no corner parameter {factor}")
+            value *= params[factor]
+        else:
+            value *= spice_number(factor)
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{expr} gives {value}, not a positive value")
+    return value
+
+
+def elements(subckt, kind):
+    """[(name, node1, node2, value text)] of the R or C lines of a subcircuit's text."""
+    found = []
+    for line in subckt.splitlines():
+        body = line.split(";", 1)[0].strip()
+        if not body or body.startswith("*") or not body[0].upper() == kind:
+            continue
+        parts = body.split()
+        if len(parts) < 4:
+            raise MeasureError(f"a garbled element line: {line.strip()}")
+        found.append((parts[0], parts[1].lower(), parts[2].lower(), parts[3]))
+    return found
+
+
+def between(subckt, kind, a, b, params):
+    """{name: value} of the elements of a kind (R or C) between nodes a and b, in either order."""
+    out = {n: netlist_value(v, params) for n, p, q, v in elements(subckt, kind) if {p, q} == {a, b}}
+    if not out:
+        raise MeasureError(f"no {kind} between {a} and {b}")
+    return out
+
+
+def lf_caps(c_normal, c_cal, c2):
+    """(C1, C1b) from the filter's total capacitance with cal low and high and C2."""
+    measure.finite([c_normal, c_cal, c2], "filter capacitances")
+    c1, c1b = c_normal - c2, c_normal - c_cal
+    if not (c2 > 0 and c_cal > c2 and 0 < c1b < c1):
+        raise MeasureError(f"filter: C {c_normal:.4g} F (cal low), {c_cal:.4g} F (cal high) and C2 {c2:.4g} F "
+                           "do not give 0 < C1b < C1")
+    return c1, c1b
+
+
+def slope_resistance(currents, voltages):
+    """dV/dI of a two-or-more-point sweep (ohm), positive."""
+    i, v = measure.finite(currents, "currents"), measure.finite(voltages, "voltages")
+    if len(i) != len(v) or len(i) < 2 or max(i) == min(i):
+        raise MeasureError("resistance: at least two distinct currents, one voltage each")
+    r = float(np.polyfit(np.asarray(i), np.asarray(v), 1)[0])
+    if r <= 0:
+        raise MeasureError(f"resistance {r:.4g} ohm is not positive")
+    return r
+
+
+def ports(subckt):
+    """The port names of a subcircuit's text, in order."""
+    m = re.search(r"^\s*\.subckt\s+\S+\s+([^\n]*)", subckt, re.M | re.I)
+    if not m:
+        raise MeasureError("no .subckt line")
+    return [p.lower() for p in m[1].split() if "=" not in p]
+
+
+BIAS_CONTROLS = ("top", "bot")   # the bias block's preset controls (vdd level): tied low unless a deck sets them
+
+
+def bias_line(name, bias_ports, conn):
+    """An instance of bias, its nodes by port name (any port order). conn: {port: node}; every port of the
+    block must be connected; a control port (top, bot) that the block lacks is left out, any other name
+    that is not a port raises."""
+    unknown = [p for p in conn if p not in bias_ports and p not in BIAS_CONTROLS]
+    if unknown:
+        raise MeasureError(f"bias has no port {', '.join(unknown)} (its ports: {' '.join(bias_ports)})")
+    lacking = [p for p in bias_ports if p not in conn]
+    if lacking:
+        raise MeasureError(f"bias port {', '.join(lacking)} is not connected")
+    return f"X{name} " + " ".join(conn[p] for p in bias_ports) + " bias"
+
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def model_figures(stdout):
+    """[(name, value)] of the model's 'name = number' lines, a leading 'model.' dropped; none raises."""
+    out = []
+    for line in stdout.splitlines():
+        m = _FIGURE.match(line)
+        if m:
+            name = m[1][6:] if m[1].startswith("model.") else m[1]
+            value = float(m[2])
+            if not name or not math.isfinite(value):
+                raise MeasureError(f"model figure line {line.strip()!r}")
+            out.append((name, value))
+        elif re.match(r"^\s*[A-Za-z_][\w.]*\s*=", line):
+            raise MeasureError(f"model figure line without a finite number: {line.strip()!r}")
+    if not out:
+        raise MeasureError("the model printed no figure")
+    return out
+
+
+# ================================================================ the bench
+
+class ModelBench(ring.RingBench):
+    """The run folder; ring band decks run under the ring bench's retry rule, every other deck plainly.
+    Records each deck's CPU and wall seconds."""
+
+    def __init__(self, name):
+        super().__init__(name)
+        self.cpu, self.wall = {}, {}
+        self._lock = threading.Lock()
+
+    def run(self, path, want=(), stop=None):
+        t0 = time.time()
+        if Path(path).name.startswith("band_"):
+            out = ring.RingBench.run(self, path, want, stop)
+        else:
+            out = ring.Bench.run(self, path, want, stop)
+        with self._lock:
+            stem = Path(path).stem
+            self.cpu[stem] = self.cpu.get(stem, 0.0) + out[2]
+            self.wall[stem] = self.wall.get(stem, 0.0) + time.time() - t0
+        return out
+
+
+def ring_job(b, vreg, band):
+    path, want, stop = ring.band_deck(b, vreg, band)
+    values, _, _ = b.run(path, want, stop)
+    return {("ring", vreg, band): ring.edge_freq(values, f"b{band}")}
+
+
+def skew_job(b):
+    vdd = b.params["vdd"]
+    d_mux, t_nat, t_open = skew.natural(b, VREG_MID, vdd)
+    e, widths = skew.injected(b, VREG_MID, vdd, d_mux, t_nat, t_open)
+    lsb = skew.trim_lsb(e[0], e[31])
+    width = sum(measure.finite(widths, "refd widths")) / len(widths)
+    b.note(f"skew at vreg 0.40 V: e(0) {e[0] * 1e12:+.3f} ps, e(16) {e[16] * 1e12:+.3f} ps, "
+           f"e(31) {e[31] * 1e12:+.3f} ps, LSB {lsb * 1e12:.4f} ps, refd width "
+           + ", ".join(f"{w * 1e12:.2f}" for w in widths) + " ps")
+    src = "skew decks nat400, inj400 (vreg 0.40 V, band 16, N = 10"
+    return {"trim_lsb_s": (lsb, src + ", trim codes 0 and 31)"), "skew_e16_s": (e[16], src + ", trim code 16)"),
+            "refd_width_s": (width, "skew deck inj400 (refd high at vreg/2, mean of its three injections)")}
+
+
+def window_job(b):
+    band, ndiv = 16, 16
+    free = window.run_free(b, band)
+    name = f"inj_n{ndiv}_b{band}"
+    res = window.run_inj(b, band, ndiv, free, WIN_OFFSETS_PS, 0.0, True, name)
+    e = window.edges_of(window.read_waves(b.folder / name / f"{name}.txt"), window.VREG / 2)
+    if not res["captured"]:
+        raise SimError(f"{name}: a reference edge made no x1 edge (not every edge was injected)")
+    ds = half_periods_after(e["x1"][0], e["x1"][1], e["refd"][0], free["period"], free["low"])
+    pairs = [(o, d) for o, d in list(zip(res["offsets"], ds))[1:] if o is not None and d is not None]
+    if len(pairs) != len(WIN_OFFSETS_PS):
+        raise SimError(f"{name}: {len(pairs)} of {len(WIN_OFFSETS_PS)} reference edges were injected")
+    d0 = value_at_zero([o for o, _ in pairs], [d for _, d in pairs])
+    b.note(f"{name}: free low half-period {free['low'] * 1e12:.3f} ps; after the injected edge, at offsets "
+           + ", ".join(f"{o * 1e12:+.1f} ps: D {d * 1e12:+.3f} ps" for o, d in pairs)
+           + f"; at offset 0: {d0 * 1e12:+.3f} ps; timeout {res['timeout']}")
+    timeout = res["timeout"]
+    if timeout is None or not math.isfinite(timeout) or timeout <= 0 or not res["restart_ok"]:
+        raise SimError(f"{name}: the window did not time out and let the ring run on (timeout {timeout})")
+    return {"halfper_d_s": (d0, f"window decks free_b16, {name} (band 16, N = 16, vreg 0.40 V; "
+                                 "interpolated to offset 0)"),
+            "win_timeout_s": (timeout, f"window deck {name} (reference stopped, band 16, N = 16)")}
+
+
+# ---- detector decks
+
+def tau_deck(b, code, tau_ps, n):
+    """The detector bench's charge deck (three cycles at one offset, the third judged), with the up and
+    dn edges of the judged cycle measured too."""
+    vdd = b.params["vdd"]
+    taus = [tau_ps * 1e-12] * pfd.TAU_CYCLES
+    k = pfd.TAU_CYCLES - 1
+    t = pfd.cycle_t(k)
+    stop = t + pfd.T_REF - 0.9e-9
+    meas, want = [pfd.charge_meas("q_net", k)], ["q_net"]
+    for node in ("up", "dn"):
+        meas += [f"meas tran {node}r when v({node})={vdd / 2:.5f} rise=1 td={t - 1e-9:.6g}",
+                 f"meas tran {node}f when v({node})={vdd / 2:.5f} fall=1 td={t - 1e-9:.6g}"]
+        want += [f"{node}r", f"{node}f"]
+    body = (pfd.loop_body(vdd, taus, code) + f".tran 0.1p {stop:.6g} 0 {pfd.MAXSTEP}\n.control\nrun\n"
+            + "\n".join(meas) + "\n" + pfd.prints(want) + END_MARK + "\n.endc\n")
+    title = f"pfd: pump charge per cycle at fb - refp = {tau_ps:+.3f} ps, lt {code}"
+    return b.deck(f"tau_lt{code:02d}_{n}", body, title), want, stop
+
+
+def tau_run(b, code, tau_ps, n):
+    path, want, stop = tau_deck(b, code, tau_ps, n)
+    v, _, cpu = b.run(path, want, stop)
+    b.note(f"lt {code}: tau {tau_ps:+.3f} ps -> charge {v['q_net'] * 1e15:+.5f} fC ({cpu:.0f} s cpu)")
+    return v
+
+
+def lock_job(b):
+    runs = []
+
+    def charge(tau_ps):
+        v = tau_run(b, LT_MID, tau_ps, len(runs))
+        runs.append(v)
+        return v["q_net"] * 1e15
+
+    tau16, seen = pfd.secant(charge, -END_SPAN_PS, END_SPAN_PS, pfd.SECANT_TOL_PS, pfd.SECANT_MAXIT)
+    last = runs[-1]
+    trst = overlap_width(last["upr"], last["upf"], last["dnr"], last["dnf"])
+    b.note(f"lt 16: tau0 {tau16:+.3f} ps after {len(seen)} runs; reset overlap {trst * 1e12:.3f} ps at "
+           f"{seen[-1][0]:+.3f} ps (up {(last['upf'] - last['upr']) * 1e12:.2f} ps, dn "
+           f"{(last['dnf'] - last['dnr']) * 1e12:.2f} ps)")
+    # the end codes: one run at the guess, then the zero along lt 16's chord slope (the charge's slope over
+    # +-4 ps, which the end codes share to 2 % in the detector bench's tt run; nearer the zero the charge
+    # is steeper, so a step of 0.36 ps along it landed 0.08 ps off at tt); a second run, and the line
+    # through the two, where that step is longer than END_STEP_PS
+    chord = (seen[1][1] - seen[0][1]) / (seen[1][0] - seen[0][0])
+    ends = {}
+    for code in LT_ENDS:
+        x0 = tau16 + LSB_GUESS_PS * (code - LT_MID)
+        q0 = tau_run(b, code, x0, 0)["q_net"] * 1e15
+        x1 = linear_zero(x0, q0, x0 + 1.0, q0 + chord)
+        if abs(x1 - x0) > END_STEP_PS:
+            q1 = tau_run(b, code, x1, 1)["q_net"] * 1e15
+            x1 = linear_zero(x0, q0, x1, q1)
+        ends[code] = x1
+        b.note(f"lt {code}: tau0 {ends[code]:+.3f} ps (from {x0:+.3f} ps along the slope {chord * 1e3:.2f} uA)")
+    lsb = (ends[31] - ends[0]) / 31
+    if lsb <= 0:
+        raise SimError(f"lt 31's lock point {ends[31]:+.3f} ps is not after lt 0's {ends[0]:+.3f} ps")
+    n16 = len(seen)
+    return {"pfd_tau0_s": (tau16 * 1e-12, f"detector decks tau_lt16_0..{n16 - 1} (secant on the net charge)"),
+            "pfd_trst_s": (trst, f"detector deck tau_lt16_{n16 - 1} (up and dn both high)"),
+            "pfd_lt_lsb_s": (lsb * 1e-12, "detector decks tau_lt00_*, tau_lt31_* (lock points at lt 0 and 31 "
+                                          "along lt 16's charge slope)")}
+
+
+def sign_readings(b, grid, name):
+    path, want, stop = pfd.sign_deck(b, grid, name)
+    v, _, _ = b.run(path, want, stop)
+    return [pfd.logic_level(v[f"sign_{k}"], b.params["vdd"]) for k in range(1, len(grid) + 1)]
+
+
+def sign_search(reader, note):
+    """The offset (ps) at which sign goes from 1 (fb early) to 0: a grid of SIGN_STEPS_PS[0] over
+    SIGN_RANGE_PS, then each finer step inside the last step where sign changed, one deck a level; every
+    reading so far must be 1s then 0s. Returns the middle of the last step. reader(taus_ps, deck name)."""
+    lo_end, hi_end = SIGN_RANGE_PS
+    seen = {}
+    new = [lo_end + SIGN_STEPS_PS[0] * i for i in range(int(round((hi_end - lo_end) / SIGN_STEPS_PS[0])) + 1)]
+    for level, step in enumerate(SIGN_STEPS_PS):
+        if level:
+            lo, hi = pfd.sign_edge(sorted(seen), [seen[t] for t in sorted(seen)])
+            new = [round(lo + step * i, 6) for i in range(1, int(round((hi - lo) / step)))]
+        seen.update(zip(new, reader(new, f"sign_{level + 1}")))
+    offs = sorted(seen)
+    lo, hi = pfd.sign_edge(offs, [seen[t] for t in offs])
+    note("sign: " + ", ".join(f"{t:g}:{seen[t]}" for t in offs) + f" ps: changes in {lo:+.2f}..{hi:+.2f} ps")
+    return 0.5 * (lo + hi)
+
+
+def sign_job(b):
+    zero = sign_search(lambda taus, name: sign_readings(b, taus, name), b.note)
+    return {"pfd_sign_zero_s": (zero * 1e-12, "detector decks sign_1..3 (lt 16)")}
+
+
+def wide_deck(b, taus_ps, name):
+    """The detector bench's deck: one warm-up cycle at 0, then one cycle at each offset; wide read 100 ps
+    before refp falls (where sign is read too)."""
+    vdd = b.params["vdd"]
+    taus = [0.0] + list(taus_ps)
+    meas, want = [], []
+    for k in range(1, len(taus)):
+        meas.append(f"meas tran wide_{k} find v(wide) at={pfd.cycle_t(k) + pfd.T_REF / 2 - pfd.READ_BEFORE:.6g}")
+        want.append(f"wide_{k}")
+    stop = pfd.cycle_t(len(taus) - 1) + pfd.T_REF / 2
+    body = (pfd.loop_body(vdd, [t * 1e-12 for t in taus], LT_MID) + f".tran 0.1p {stop:.6g} 0 {pfd.MAXSTEP}\n"
+            ".control\nrun\n" + "\n".join(meas) + "\n" + pfd.prints(want) + END_MARK + "\n.endc\n")
+    title = f"pfd: wide at fb - refp = {', '.join(f'{t:+.0f}' for t in taus_ps)} ps"
+    return b.deck(name, body, title), want, stop
+
+
+def wide_readings(b, taus, name):
+    path, want, stop = wide_deck(b, taus, name)
+    v, _, _ = b.run(path, want, stop)
+    return [pfd.logic_level(v[f"wide_{k}"], b.params["vdd"]) for k in range(1, len(taus) + 1)]
+
+
+def wide_search(reader, note):
+    """Least |offset| at which wide reads 1 on each side, fb late (+: up is the long pulse) and early (-:
+    dn): a grid of WIDE_STEPS_PS[0] over WIDE_RANGE_PS, then each finer step inside the last step where
+    wide changed; both sides in one deck a level. Every reading of a side so far must be 0s then 1s.
+    reader(taus_ps, deck name) -> readings; note(text) logs. Returns the lesser side's first 1 (ps)."""
+    lo_end, hi_end = WIDE_RANGE_PS
+    step0 = WIDE_STEPS_PS[0]
+    grid = [lo_end + step0 * i for i in range(int(round((hi_end - lo_end) / step0)) + 1)]
+    seen = {1: {}, -1: {}}
+    new = {1: grid, -1: grid}
+    for level, step in enumerate(WIDE_STEPS_PS):
+        if level:
+            for s in (1, -1):
+                lo, hi = wide_threshold(sorted(seen[s]), [seen[s][t] for t in sorted(seen[s])])
+                new[s] = [round(lo + step * i, 6) for i in range(1, int(round((hi - lo) / step)))]
+        taus = sorted((s * t for s in (1, -1) for t in new[s]), key=lambda t: (abs(t), -t))
+        if not taus:
+            continue
+        for tau, r in zip(taus, reader(taus, f"wide_{level + 1}")):
+            seen[1 if tau > 0 else -1][abs(tau)] = r
+    first = {}
+    for s in (1, -1):
+        offs = sorted(seen[s])
+        readings = [seen[s][t] for t in offs]
+        lo, hi = wide_threshold(offs, readings)
+        first[s] = hi
+        note(f"wide, fb {'late' if s > 0 else 'early'}: " + ", ".join(f"{t:g}:{r}" for t, r in zip(offs, readings))
+             + f" ps: 1 from {hi:g} ps")
+    return min(first.values())
+
+
+def wide_job(b):
+    tau = wide_search(lambda taus, name: wide_readings(b, taus, name), b.note)
+    return {"wide_tau": tau * 1e-12}
+
+
+def pump_deck(b, bias_ports):
+    """The detector bench's pump deck cut to vcp 0.40 V: pump 'b' on the bias block's ibcp, pump 'i' on
+    the bench's ideal 20 uA; each gets a 200 ps pulse of up alone, then of dn alone."""
+    vdd = b.params["vdd"]
+    t_up, t_dn, stop = 3e-9, 8e-9, 13e-9
+    e, w = pfd.EDGE, pfd.PUMP_W
+
+    def pulse(t0, active):
+        hi, lo = (vdd, 0.0) if active else (0.0, vdd)
+        return pfd.pwl([(0.0, lo), (t0, lo), (t0 + e, hi), (t0 + e + w, hi), (t0 + 2 * e + w, lo)])
+
+    conn = {"vdd": "vdd", "vss": "0", "top": "0", "bot": "0", "ibcp": "ib_b", "ibldo": "ibl", "vpre": "vp"}
+    lines = ["Vdd vdd 0 {vdd}", f"Vup_s ups 0 {pulse(t_up, True)}", f"Vupb_s upbs 0 {pulse(t_up, False)}",
+             f"Vdn_s dns 0 {pulse(t_dn, True)}", f"Vdnb_s dnbs 0 {pulse(t_dn, False)}", "Ven en 0 {vdd}",
+             "* the bias block (presets low), its ibldo into the regulator's diode",
+             bias_line("bias", bias_ports, conn),
+             f"Nld ibl ibl 0 0 {LDO_DIODE}", "Ib_i vdd ib_i 20u"]
+    meas, want = [], []
+    for tag in ("b", "i"):
+        lines += [f"* pump {tag}: vcp held at 0.40 V",
+                  f"Rup_{tag} ups up_{tag} {pfd.R_SRC}", f"Rupb_{tag} upbs upb_{tag} {pfd.R_SRC}",
+                  f"Rdn_{tag} dns dn_{tag} {pfd.R_SRC}", f"Rdnb_{tag} dnbs dnb_{tag} {pfd.R_SRC}",
+                  f"X_{tag} vdd 0 up_{tag} upb_{tag} dn_{tag} dnb_{tag} en ib_{tag} vcp_{tag} cp",
+                  f"Vcp_{tag} vcp_{tag} 0 0.400"]
+        for q, t0 in (("qu", t_up), ("qd", t_dn)):
+            meas.append(f"meas tran {q}_{tag} integ i(Vcp_{tag}) from={t0 - 0.5e-9:.6g} to={t0 + 4.5e-9:.6g}")
+            want.append(f"{q}_{tag}")
+    body = ("\n".join(lines) + f"\n.tran 0.1p {stop:.6g} 0 0.5p\n.control\nrun\n" + "\n".join(meas)
+            + "\n" + pfd.prints(want) + END_MARK + "\n.endc\n")
+    return b.deck("pump", body, "model: pump currents at vcp 0.40 V (bias block and ideal 20 uA)"), want, stop
+
+
+def pump_job(b, bias_ports):
+    path, want, stop = pump_deck(b, bias_ports)
+    v, _, _ = b.run(path, want, stop)
+    cur = {}
+    for tag in ("b", "i"):
+        cur[tag] = (v[f"qu_{tag}"] / pfd.PUMP_W, -v[f"qd_{tag}"] / pfd.PUMP_W)
+        b.note(f"pump on {'the bias block' if tag == 'b' else 'ideal 20 uA'}: up {cur[tag][0] * 1e6:.3f} uA, "
+               f"dn {cur[tag][1] * 1e6:.3f} uA at vcp 0.40 V")
+    up, dn = cur["b"]
+    if not (up > 0 and dn > 0):
+        raise SimError(f"pump: up {up:.4g} A and dn {dn:.4g} A must both be positive (up into vcp, dn out)")
+    src = "pump deck (vcp 0.40 V, biased by the bias block; charge of a 200 ps pulse)"
+    return {"icp_up_a": (up, src), "icp_dn_a": (dn, src)}
+
+
+def filter_job(b):
+    path, want, stop = pfd.filter_deck(b)
+    v, _, _ = b.run(path, want, stop)
+    caps = {t: pfd.cap_by_charge(v[f"q_{t}"], v[f"v1_{t}"] - v[f"v0_{t}"]) for t in ("n", "c")}
+    b.note(f"filter: C {caps['n'] * 1e12:.4f} pF with cal low, {caps['c'] * 1e12:.4f} pF with cal high")
+    return {"filter_c": caps}
+
+
+def rsw_job(b):
+    lines = ["Vdd vdd 0 {vdd}", "Vcp vcp 0 0.4", "Vpre vpre 0 0.4", "Vpreset preset 0 0", "Vcal cal 0 0",
+             "Xlf vdd 0 vcp vctrl preset vpre cal lf",
+             "* +-1 uA into C1b's bottom plate (the switch's drain), an internal node of lf",
+             "Isw 0 xlf.c1bb dc 0",
+             ".control", "dc Isw -1u 1u 1u"]  # RSW_CURRENTS
+    want = []
+    for k in range(3):
+        lines += [f"let v{k} = v(xlf.c1bb)[{k}]", f'echo "v{k} = $&v{k}"']
+        want.append(f"v{k}")
+    lines += [".endc"]
+    path = b.deck("lf_rsw", "\n".join(lines), "model: on-resistance of C1b's switch (cal low, preset low)")
+    v, _, _ = b.run(path, want)
+    r = slope_resistance(list(RSW_CURRENTS), [v[f"v{k}"] for k in range(3)])
+    b.note(f"lf_rsw: {r:.2f} ohm")
+    return {"lf_rsw_ohm": (r, "deck lf_rsw (dc sweep of +-1 uA into C1b's switch, cal low)")}
+
+
+def bias_deck(b, bias_ports, presets):
+    """The bias block at DC, one copy a preset (vpre: controls low; vtop: top high; vbot: bot high), each
+    with its current outputs into the pump's and the regulator's diodes (as the ring bench's bias deck)."""
+    lines = ["Vdd vdd 0 {vdd}"]
+    for tag in presets:
+        conn = {"vdd": "vdd", "vss": "0", "top": "0", "bot": "0", "ibcp": f"cp_{tag}", "ibldo": f"ib_{tag}",
+                "vpre": f"vp_{tag}"}
+        if tag != "vpre":
+            conn[tag[1:]] = "vdd"
+        lines += [bias_line(f"b_{tag}", bias_ports, conn), f"Ncp_{tag} cp_{tag} cp_{tag} 0 0 {CP_DIODE}",
+                  f"Nld_{tag} ib_{tag} ib_{tag} 0 0 {LDO_DIODE}"]
+    lines += [".control", "op"] + [f'let {t} = v(vp_{t})\necho "{t} = $&{t}"' for t in presets] + [".endc"]
+    return b.deck("bias", "\n".join(lines), f"model: bias block at DC, the presets {', '.join(presets)}")
+
+
+def bias_job(b, bias_ports):
+    """vpre_v, and vtop_v and vbot_v for the controls the block has; a missing control is an error."""
+    presets = ["vpre"] + [f"v{c}" for c in BIAS_CONTROLS if c in bias_ports]
+    path = bias_deck(b, bias_ports, presets)
+    v, _, _ = b.run(path, presets)
+    b.note("bias: " + ", ".join(f"{t} {v[t]:.5f} V" for t in presets))
+    what = {"vpre": "controls low", "vtop": "top high", "vbot": "bot high"}
+    out = {f"{t}_v": (v[t], f"deck bias (operating point, {what[t]})") for t in presets}
+    lacking = [c for c in BIAS_CONTROLS if c not in bias_ports]
+    if lacking:
+        out["errors"] = [f"bias has no port {c} (its ports: {' '.join(bias_ports)}): v{c}_v is not measured"
+                         for c in lacking]
+    return out
+
+
+def ldo_deck(b, bias_ports, brk_text):
+    """The regulator bench's three copies (a: vref ac; b: vdd ac; c: loop break) at vref 0.40 V and LDO_LOAD."""
+    vref, r = VREG_MID, VREG_MID / LDO_LOAD
+    lines = ["* loop-break copy of the regulator (sense device's gate on port fb)", brk_text, ""]
+    for s in "abc":
+        lines += [f"* copy {s}: vref {vref} V, load {LDO_LOAD * 1e3:.2f} mA",
+                  f"Vdd_{s} vdd_{s} 0 {{vdd}}" + (" ac 1" if s == "b" else ""),
+                  f"Vr_{s} vr_{s} 0 {vref}" + (" ac 1" if s == "a" else ""),
+                  bias_line(f"b_{s}", bias_ports, {"vdd": f"vdd_{s}", "vss": "0", "top": "0", "bot": "0",
+                                                   "ibcp": f"cp_{s}", "ibldo": f"ib_{s}", "vpre": f"vp_{s}"}),
+                  f"Ncp_{s} cp_{s} cp_{s} 0 0 {CP_DIODE}",
+                  f"Rl_{s} vreg_{s} 0 {r:.6g}"]
+        if s == "c":
+            lines += [f"X_{s} fb_{s} vdd_{s} 0 vr_{s} vreg_{s} ib_{s} ldo_brk",
+                      f"Lb_{s} vreg_{s} fb_{s} 1k", f"Cb_{s} fb_{s} inj_{s} 1k", f"Vi_{s} inj_{s} 0 0 ac 1"]
+        else:
+            lines += [f"X_{s} vdd_{s} 0 vr_{s} vreg_{s} ib_{s} ldo"]
+    lets = []
+    for s in "abc":
+        lets += [f"let re_{s} = real(v(vreg_{s}))", f"let im_{s} = imag(v(vreg_{s}))"]
+    lets += ["let rf_c = real(v(fb_c))", "let if_c = imag(v(fb_c))"]
+    names = " ".join(w.split()[1] for w in lets)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",
+              "let offset = v(vreg_a) - v(vr_a)", 'echo "offset = $&offset"',
+              "ac dec 40 10k 10g"] + lets + [f"wrdata ac.txt {names}", ".endc"]
+    return b.deck("ldo_ac", "\n".join(lines), "model: regulator ac at vref 0.40 V, 0.5 mA")
+
+
+def ldo_job(b, bias_ports):
+    text = ldo.subckt_text(b.cells, "ldo")
+    if text is None:
+        raise SimError(f"no subcircuit ldo in {b.cells}")
+    path = ldo_deck(b, bias_ports, ldo.break_loop(text))
+    v, _, _ = b.run(path, ["offset"])
+    t = ldo.read_table(path.parent / "ac.txt")
+    f = t["frequency"]
+    try:
+        bw = ldo.bandwidth_hz(f, t["re_a"] + 1j * t["im_a"])
+        fc, pm = ldo.phase_margin(f, -(t["re_c"] + 1j * t["im_c"]) / (t["rf_c"] + 1j * t["if_c"]))
+        ps = ldo.psrr_db(f, t["re_b"] + 1j * t["im_b"])
+    except ValueError as err:
+        raise MeasureError(f"ldo_ac: {err}") from None
+    b.note(f"ldo at vref 0.40 V, {LDO_LOAD * 1e3:.2f} mA: bw {bw / 1e6:.2f} MHz, crossover {fc / 1e6:.2f} MHz, "
+           f"pm {pm:.2f} deg, psrr {ps:.2f} dB, offset {v['offset'] * 1e3:+.3f} mV")
+    src = f"deck ldo_ac (vref 0.40 V, {LDO_LOAD * 1e3:.1f} mA load"
+    return {"ldo_bw_hz": (bw, src + ", vref -> vreg closed loop, -3 dB)"),
+            "ldo_pm_deg": (pm, src + ", loop break)"),
+            "ldo_psrr_db_100m": (ps, src + ", vdd -> vreg at 100 MHz)"),
+            "ldo_offset_v": (v["offset"], src + ", operating point)")}
+
+
+def netlist_job(b):
+    text = ldo.subckt_text(b.cells, "lf")
+    if text is None:
+        raise SimError(f"no subcircuit lf in {b.cells}")
+    rs = between(text, "R", "vcp", "vctrl", b.params)
+    cs = between(text, "C", "vctrl", "vss", b.params)
+    if len(rs) != 1:
+        raise MeasureError(f"lf: {len(rs)} resistors between vcp and vctrl, one expected")
+    name, r = next(iter(rs.items()))
+    c2 = sum(cs.values())
+    b.note(f"lf netlist at the corner: {name} {r:.2f} ohm; vctrl-vss " +
+           ", ".join(f"{k} {v * 1e15:.3f} fF" for k, v in cs.items()))
+    return {"lf_r_ohm": (r, f"netlist lf {name} x rscale"),
+            "lf_c2_f": (c2, f"netlist lf {' + '.join(cs)} x cscale, wire")}
+
+
+def measure_blocks(b, workers):
+    """Every deck of the keys but noise, side by side. Returns (values, sources, errors)."""
+    ring.check_blocks(b)
+    bias_text = ldo.subckt_text(b.cells, "bias")
+    if bias_text is None:
+        raise SimError(f"no subcircuit bias in {b.cells}")
+    bias_ports = ports(bias_text)
+    b.note(f"corner {b.corner}: {b.params}; bias ports {' '.join(bias_ports)}; {workers} workers")
+    jobs = [(skew_job, (b,)), (lock_job, (b,)), (sign_job, (b,)), (window_job, (b,)), (wide_job, (b,)),
+            (pump_job, (b, bias_ports)), (filter_job, (b,)), (ldo_job, (b, bias_ports)), (rsw_job, (b,)),
+            (bias_job, (b, bias_ports)), (netlist_job, (b,))]
+    # the ring decks, the slowest (longest) first
+    order = sorted(((v, band) for v in RING_VREGS for band in range(BANDS)),
+                   key=lambda vb: ring.model_f(b.corner, vb[1], vb[0]))
+    jobs += [(ring_job, (b, v, band)) for v, band in order]
+    results, errors = {}, []
+
+    def guarded(fn, args):
+        try:
+            return fn(*args)
+        except REFUSED + (ValueError, KeyError) as err:
+            what = f"{fn.__name__}{'' if fn is not ring_job else f' vreg {args[1]} band {args[2]}'}"
+            b.note(f"FAILED {what}: {err}")
+            errors.append(f"{what}: {err}")
+            return {}
+
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        for out in pool.map(lambda j: guarded(*j), jobs):
+            errors.extend(out.pop("errors", []))
+            results.update(out)
+
+    values, sources = {}, {}
+    for key, item in results.items():
+        if isinstance(key, str) and key in KEYS:
+            values[key], sources[key] = item
+    # ring table
+    f = {band: [results.get(("ring", v, band)) for v in RING_VREGS] for band in range(BANDS)}
+    if all(x is not None for band in f for x in f[band]):
+        values["ring_vreg_v"] = list(RING_VREGS)
+        sources["ring_vreg_v"] = "ring decks band_vVVV_bBB (the vreg grid)"
+        for band in range(BANDS):
+            values[f"ring_f_hz_b{band:02d}"] = f[band]
+            sources[f"ring_f_hz_b{band:02d}"] = (f"ring decks band_v030..v050_b{band:02d} (free-running, "
+                                                 "div, win, outbuf loads)")
+        for i, v in enumerate(RING_VREGS):
+            slow = [band for band in range(BANDS - 1) if f[band + 1][i] >= f[band][i]]
+            if slow:
+                b.note(f"vreg {v:.2f} V: bands {slow} are not faster than their next band")
+    # the pieces that combine
+    if "filter_c" in results and "lf_c2_f" in values:
+        try:
+            c1, c1b = lf_caps(results["filter_c"]["n"], results["filter_c"]["c"], values["lf_c2_f"])
+            values["lf_c1_f"], sources["lf_c1_f"] = c1, "filter deck (total C, cal low) less C2 of the netlist"
+            values["lf_c1b_f"], sources["lf_c1b_f"] = c1b, "filter deck (total C, cal low less cal high)"
+        except MeasureError as err:
+            errors.append(f"filter: {err}")
+    if "wide_tau" in results and "pfd_trst_s" in values:
+        values["pfd_wide_s"] = results["wide_tau"] + values["pfd_trst_s"]
+        sources["pfd_wide_s"] = ("detector decks wide_1..3 (least |offset| with wide 1, both sides, to "
+                                 f"{WIDE_STEPS_PS[-1]:g} ps) + pfd_trst_s")
+    return values, sources, errors
+
+
+def corner_values(b):
+    c = b.corner
+    if c not in CORNER_NAMES:
+        raise SimError(f"corner {c!r} is not one of {', '.join(CORNER_NAMES)}")
+    src = "corner header (SIGNOFF_HEADER)" if os.environ.get("SIGNOFF_HEADER") else "corner header"
+    return ({"corner": c, "vdd_v": b.params["vdd"], "temp_c": b.params["temp"], "f_ref_hz": F_REF},
+            {"corner": src, "vdd_v": src, "temp_c": src, "f_ref_hz": "the specification's reference (250 MHz)"})
+
+
+def noise_module():
+    """benches/noise.py if it defines measure_noise, else None."""
+    try:
+        import noise
+    except ModuleNotFoundError as err:
+        if err.name == "noise":
+            return None
+        raise
+    return noise if callable(getattr(noise, "measure_noise", None)) else None
+
+
+def noise_values(b):
+    """measure_noise(bench, corner): {key: value or (value, source)} -> (values, sources), every noise key."""
+    got = noise_module().measure_noise(b, b.corner)
+    if not isinstance(got, dict):
+        raise MeasureError(f"measure_noise returned {type(got).__name__}, not a dict")
+    values, sources = {}, {}
+    for key, item in got.items():
+        if key not in NOISE_KEYS:
+            raise MeasureError(f"measure_noise gave {key}, which is not a noise key")
+        value, src = item if isinstance(item, tuple) else (item, "noise decks (benches/noise.py)")
+        values[key], sources[key] = value, src
+    lacking = [k for k in NOISE_KEYS if k not in values]
+    if lacking:
+        raise MeasureError(f"measure_noise gave no {', '.join(lacking)}")
+    return values, sources
+
+
+def run_model(b, params):
+    """build/model/mdll_model --params FILE --bench in the file's folder: [(name, value)] of its figures."""
+    if not EXE.is_file() or not os.access(EXE, os.X_OK):
+        raise SimError(f"model executable missing: {EXE.relative_to(ROOT)} (build it first)")
+    t0 = time.time()
+    out_file, err_file = params.parent / "model.out", params.parent / "model.err"
+    with open(out_file, "w") as out, open(err_file, "w") as err:
+        proc = subprocess.Popen([str(EXE), "--params", params.name, "--bench"], cwd=params.parent,
+                                stdout=out, stderr=err, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(proc.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    with b._lock:
+        b.cpu["model"] = usage.ru_utime + usage.ru_stime
+        b.wall["model"] = time.time() - t0
+    b.note(f"model: exit {code}, cpu {b.cpu['model']:.1f} s, wall {b.wall['model']:.1f} s")
+    if code != 0:
+        last = (err_file.read_text(errors="replace").strip().splitlines() or ["no message"])[-1]
+        raise SimError(f"the model exited {code}: {last[:200]}")
+    return model_figures(out_file.read_text(errors="replace"))
+
+
+def main(argv):
+    t_start = time.time()
+    out_path = None
+    if argv:
+        if len(argv) != 2 or argv[0] != "--params-only":
+            raise SystemExit("usage: model.py [--params-only OUT]")
+        out_path = Path(argv[1]).resolve()
+    workers = int(os.environ.get("MODEL_WORKERS", "2"))
+    b = ModelBench("model")
+    values, sources = corner_values(b)
+    got, src, errors = measure_blocks(b, workers)
+    values.update(got)
+    sources.update(src)
+    if noise_module() is None:
+        errors.append("noise measurements missing (benches/noise.py has no measure_noise)")
+    else:
+        try:
+            got, src = noise_values(b)
+            values.update(got)
+            sources.update(src)
+        except REFUSED + (ValueError, KeyError) as err:
+            errors.append(f"noise: {err}")
+    measured = set(values)
+    missing = [k for k in KEYS if k not in measured]
+    path = out_path or b.folder / "model.params"
+    path.write_text(params_text(values, sources, missing_ok=tuple(missing)))
+    b.note(f"parameter file {path}" + (f" (missing: {', '.join(missing)})" if missing else ""))
+    figures = []
+    if out_path is None:
+        if not EXE.is_file():
+            errors.append(f"model executable missing: {EXE.relative_to(ROOT)} (build it first)")
+        elif not missing and not errors:
+            try:
+                figures = run_model(b, path)
+            except REFUSED as err:
+                errors.append(str(err))
+    for name, value in figures:
+        figure(name, value)
+    if out_path is None:
+        for stem in sorted(b.cpu):
+            figure(f"cpu_min_{stem}", b.cpu[stem] / 60, 3)
+        figure("cpu_min_total", sum(b.cpu.values()) / 60, 4)
+        figure("wall_min", (time.time() - t_start) / 60, 3)
+    b.note(f"cpu {sum(b.cpu.values()) / 60:.2f} min over {len(b.cpu)} decks, wall "
+           f"{(time.time() - t_start) / 60:.2f} min")
+    if missing or errors:
+        for e in errors:
+            print(f"model: {e}", file=sys.stderr)
+        if missing:
+            print(f"model: no value for {', '.join(missing)}; {path} is incomplete", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except REFUSED as err:
+        print(f"model: {err}", file=sys.stderr)
+        sys.exit(1)

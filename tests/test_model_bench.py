@@ -1,0 +1,287 @@
+"""Tests of the model bench (benches/model.py): the parameter file it writes and the reading of each
+measured quantity, on inputs with known answers (both signs, both orders) and on garbled inputs, which
+must raise."""
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from spicerun import REFUSED  # noqa: E402
+
+
+def complete():
+    """A full set of values and sources (numbers of the right size, not measurements)."""
+    values = {"corner": "tt"}
+    for key in model.KEYS[1:]:
+        values[key] = 1.0
+    values["ring_vreg_v"] = [0.30, 0.35, 0.40, 0.45, 0.50]
+    for band in range(32):
+        values[f"ring_f_hz_b{band:02d}"] = [3e9 - band * 5e7 + k * 1e8 for k in range(5)]
+    values["skew_e16_s"] = -1.25e-12
+    return values, {k: f"deck of {k}" for k in values}
+
+
+# ---------------------------------------------------------------- the parameter file
+
+def test_file_holds_every_key_once_with_its_source():
+    values, sources = complete()
+    text = model.params_text(values, sources)
+    got = model.read_params(text)
+    assert list(got) == list(model.KEYS)
+    assert got["corner"] == "tt"
+    assert float(got["skew_e16_s"]) == -1.25e-12                     # the sign is kept
+    assert [float(x) for x in got["ring_vreg_v"].split()] == [0.30, 0.35, 0.40, 0.45, 0.50]
+    assert [float(x) for x in got["ring_f_hz_b31"].split()][0] == pytest.approx(3e9 - 31 * 5e7)
+    for line in text.splitlines():
+        if not line.startswith("#"):
+            key = line.split("=")[0].strip()
+            assert line.endswith(f"# deck of {key}")
+
+
+def test_file_has_every_key_of_the_readme():
+    readme = (ROOT / "model" / "README.md").read_text()
+    named = set()
+    for row in readme.splitlines():
+        if row.startswith("| ") and not row.startswith("| Key") and not row.startswith("|--"):
+            for key in row.split("|")[1].split(","):
+                named.add(key.strip())
+    named.discard("ring_f_hz_bBB")
+    expect = set(model.KEYS) - {f"ring_f_hz_b{b:02d}" for b in range(32)}
+    assert named == expect
+
+
+@pytest.mark.parametrize("key", ["icp_up_a", "noise_ring_hm1", "corner", "ring_f_hz_b07", "ring_vreg_v"])
+def test_writer_refuses_a_missing_key(key):
+    values, sources = complete()
+    del values[key]
+    with pytest.raises(MeasureError):
+        model.params_text(values, sources)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), -float("inf"), None, "1.0", True])
+def test_writer_refuses_a_value_that_is_not_a_finite_number(bad):
+    values, sources = complete()
+    values["pfd_tau0_s"] = bad
+    with pytest.raises(MeasureError):
+        model.params_text(values, sources)
+
+
+def test_writer_refuses_bad_lists_unknown_keys_corners_and_sources():
+    for change in (lambda v, s: v.__setitem__("ring_f_hz_b03", [1e9, 2e9, float("nan"), 3e9, 4e9]),
+                   lambda v, s: v.__setitem__("ring_f_hz_b03", [1e9, 2e9]),
+                   lambda v, s: v.__setitem__("ring_vreg_v", 0.4),
+                   lambda v, s: v.__setitem__("ring_vreg_v", "0.3 0.4 0.5 0.6 0.7"),
+                   lambda v, s: v.__setitem__("corner", "typ"),
+                   lambda v, s: v.__setitem__("icp_a", 2e-5),
+                   lambda v, s: s.pop("lf_r_ohm"),
+                   lambda v, s: s.__setitem__("lf_r_ohm", "")):
+        values, sources = complete()
+        change(values, sources)
+        with pytest.raises(MeasureError):
+            model.params_text(values, sources)
+
+
+def test_incomplete_file_only_for_keys_named_missing_and_says_so():
+    values, sources = complete()
+    for key in model.NOISE_KEYS:
+        del values[key]
+    text = model.params_text(values, sources, missing_ok=model.NOISE_KEYS)
+    assert "incomplete" in text and "noise_ring_hm1" in text.splitlines()[1]
+    assert not any(k in model.read_params(text) for k in model.NOISE_KEYS)
+    values["vtop_v"] = float("nan")                                  # missing_ok does not excuse a NaN
+    with pytest.raises(MeasureError):
+        model.params_text(values, sources, missing_ok=model.NOISE_KEYS)
+
+
+# ---------------------------------------------------------------- detector readings
+
+def test_reset_overlap_both_orders():
+    # fb late by 5 ps: up rises first; both fall together 25 ps after dn rises
+    assert model.overlap_width(100e-12, 130e-12, 105e-12, 130e-12) == pytest.approx(25e-12)
+    # fb early by 5 ps: dn first
+    assert model.overlap_width(105e-12, 130e-12, 100e-12, 130e-12) == pytest.approx(25e-12)
+    # unequal falls: the earlier fall ends the overlap
+    assert model.overlap_width(100e-12, 128e-12, 100e-12, 131e-12) == pytest.approx(28e-12)
+    for args in ((100e-12, 90e-12, 100e-12, 130e-12),        # falls before it rises
+                 (100e-12, 110e-12, 120e-12, 150e-12),       # never both high
+                 (0.0, 1e-9, 0.0, 1e-9),                     # 1 ns: not a reset pulse
+                 (float("nan"), 1e-10, 0.0, 1e-10)):
+        with pytest.raises(MeasureError):
+            model.overlap_width(*args)
+
+
+def test_lock_point_from_two_charges_both_signs():
+    # charge 0.025 fC/ps, zero at +0.46 ps and at -23.57 ps; the points in either order
+    q = lambda t, z: 0.025 * (t - z)  # noqa: E731
+    assert model.linear_zero(-4.0, q(-4.0, 0.46), 4.0, q(4.0, 0.46)) == pytest.approx(0.46)
+    assert model.linear_zero(-19.0, q(-19.0, -23.57), -27.0, q(-27.0, -23.57)) == pytest.approx(-23.57)
+    for args in ((1.0, 0.1, 1.0, 0.2), (0.0, 0.1, 1.0, 0.1),     # equal offsets, flat
+                 (0.0, 0.1, 1.0, -0.1),                          # charge falls with fb's delay: refused
+                 (0.0, float("nan"), 1.0, 0.1)):
+        with pytest.raises(MeasureError):
+            model.linear_zero(*args)
+
+
+def test_wide_threshold():
+    assert model.wide_threshold([12.0, 18.0, 24.0, 30.0], [0, 0, 1, 1]) == (18.0, 24.0)
+    assert model.wide_threshold([30.0, 31.0, 32.0], [0, 1, 1]) == (30.0, 31.0)
+    for offs, reads in (([12.0, 18.0, 24.0], [1, 1, 1]),          # never 0: no threshold in range
+                        ([12.0, 18.0, 24.0], [0, 0, 0]),
+                        ([12.0, 18.0, 24.0], [0, 1, 0]),          # not monotonic
+                        ([12.0, 18.0, 24.0], [0, None, 1]),       # between the rails
+                        ([24.0, 18.0, 12.0], [0, 0, 1]),          # offsets must increase
+                        ([12.0, 18.0], [0])):
+        with pytest.raises(MeasureError):
+            model.wide_threshold(offs, reads)
+
+
+@pytest.mark.parametrize("late, early", [(37.4, 41.2), (41.2, 37.4), (20.0, 20.0)])
+def test_wide_search_finds_the_lesser_side(late, early):
+    decks = []
+
+    def reader(taus, name):
+        decks.append((name, list(taus)))
+        return [int(t >= late) if t > 0 else int(-t >= early) for t in taus]
+
+    got = model.wide_search(reader, lambda text: None)
+    lo, step = model.WIDE_RANGE_PS[0], model.WIDE_STEPS_PS[-1]
+    assert got == lo + step * math.ceil((min(late, early) - lo) / step)    # the first grid point at or past it
+    assert len(decks) == 3 and sum(len(t) for _, t in decks) <= 16
+
+
+@pytest.mark.parametrize("zero", [4.87, -3.1, 0.0])
+def test_sign_search_finds_the_flops_zero(zero):
+    decks = []
+
+    def reader(taus, name):
+        decks.append(name)
+        return [int(t < zero) for t in taus]                   # 1 while fb comes earlier than the zero
+
+    got = model.sign_search(reader, lambda text: None)
+    assert abs(got - zero) <= model.SIGN_STEPS_PS[-1] / 2 + 1e-9
+    assert decks == ["sign_1", "sign_2", "sign_3"]
+    for bad in (lambda taus, name: [int(t > zero) for t in taus],          # swapped: 0s then 1s
+                lambda taus, name: [1] * len(taus), lambda taus, name: [None] * len(taus)):
+        with pytest.raises(REFUSED):
+            model.sign_search(bad, lambda text: None)
+
+
+def test_wide_search_refuses_readings_that_are_not_a_threshold():
+    for bad in (lambda taus, name: [1] * len(taus),                              # always wide
+                lambda taus, name: [0] * len(taus),                              # never wide in range
+                lambda taus, name: [int(abs(t) % 18 > 9) for t in taus],          # not monotonic
+                lambda taus, name: [None] * len(taus)):                           # between the rails
+        with pytest.raises(MeasureError):
+            model.wide_search(bad, lambda text: None)
+
+
+# ---------------------------------------------------------------- window readings
+
+def x1_edges(period, n, inject_at, lengthen):
+    """x1 falls every period from 0, rises half a period later; the low half-period after the fall at
+    index inject_at is longer by `lengthen` (the rest of the ring shifted)."""
+    falls, rises, shift = [], [], 0.0
+    for k in range(n):
+        falls.append(k * period + shift)
+        if k == inject_at:
+            shift += lengthen
+        rises.append(k * period + period / 2 + shift)
+    return rises, falls
+
+
+@pytest.mark.parametrize("d", [0.8e-12, -0.6e-12])
+def test_half_period_after_injected_edge_both_signs(d):
+    per = 400e-12
+    rises, falls = x1_edges(per, 12, 5, d)
+    refd = [5 * per - 30e-12]                       # refd rises 30 ps before the injected fall
+    got = model.half_periods_after(rises, falls, refd, per, per / 2)
+    assert got == [pytest.approx(d, abs=1e-18)]
+    # a refd edge with no x1 fall within half a period makes no injected edge
+    far = [11 * per + per / 2 + 10e-12]
+    assert model.half_periods_after(rises, falls, far, per, per / 2) == [None]
+    with pytest.raises(MeasureError):
+        model.half_periods_after(rises, falls, [float("nan")], per, per / 2)
+    with pytest.raises(MeasureError):
+        model.half_periods_after(rises[:5], falls, refd, per, per / 2)    # no rise after the edge
+
+
+def test_value_at_zero():
+    # the two offsets around 0 decide, in any order; the far ones do not
+    xs = [50e-12, -19.6e-12, 3.1e-12, -48.8e-12, 27.3e-12]
+    ys = [9.0, 6.0, 7.0, 1.0, 9.0]
+    assert model.value_at_zero(xs, ys) == pytest.approx(6.0 + 1.0 * 19.6 / 22.7)
+    assert model.value_at_zero([-1.0, 1.0], [-0.5e-12, -1.5e-12]) == pytest.approx(-1e-12)
+    assert model.value_at_zero([0.0, 1.0], [2.0, 5.0]) == pytest.approx(2.0)
+    for bad in (([1e-12, 2e-12], [0.0, 0.1]), ([0.0], [0.0]), ([-1.0, 1.0], [0.0]), ([-1.0, 1.0], [0.0, float("nan")])):
+        with pytest.raises(MeasureError):
+            model.value_at_zero(*bad)
+
+
+# ---------------------------------------------------------------- netlist and filter readings
+
+LF = """.subckt lf vdd vss vcp vctrl preset vpre cal
+C1a vcp vss {1.2p*cscale}     ; stays
+C1b vcp c1bb {2.0p*cscale}
+R1 vcp vctrl {7k*rscale}      ; pole
+C2 vctrl vss {0.8p*cscale}
+Cw_vctrl vctrl vss {0.15f*wire}
+.ends lf"""
+PARAMS = {"rscale": 1.15, "cscale": 0.9, "wire": 2.0, "vdd": 0.7}
+
+
+def test_netlist_values_times_the_corner():
+    assert model.netlist_value("{7k*rscale}", PARAMS) == pytest.approx(8050.0)
+    assert model.netlist_value("{0.8p*cscale}", PARAMS) == pytest.approx(0.72e-12)
+    assert model.netlist_value("1meg", PARAMS) == pytest.approx(1e6)
+    assert model.between(LF, "R", "vctrl", "vcp", PARAMS) == {"R1": pytest.approx(8050.0)}
+    caps = model.between(LF, "C", "vctrl", "vss", PARAMS)
+    assert caps == {"C2": pytest.approx(0.72e-12), "Cw_vctrl": pytest.approx(0.3e-15)}
+    for expr in ("{7k*kscale}", "{7x*rscale}", "{-7k*rscale}", "{}"):
+        with pytest.raises(MeasureError):
+            model.netlist_value(expr, PARAMS)
+    with pytest.raises(MeasureError):
+        model.between(LF, "R", "vcp", "vss", PARAMS)
+
+
+def test_filter_capacitances():
+    c1, c1b = model.lf_caps(4.0e-12, 2.0e-12, 0.8e-12)
+    assert (c1, c1b) == (pytest.approx(3.2e-12), pytest.approx(2.0e-12))
+    for bad in ((2.0e-12, 4.0e-12, 0.8e-12),       # cal high larger: cal low and high swapped
+                (4.0e-12, 0.5e-12, 0.8e-12), (4.0e-12, 2.0e-12, -0.8e-12), (float("nan"), 2e-12, 8e-13)):
+        with pytest.raises(MeasureError):
+            model.lf_caps(*bad)
+
+
+def test_switch_resistance_from_a_sweep():
+    assert model.slope_resistance([-1e-6, 0.0, 1e-6], [-581e-6, 0.0, 581e-6]) == pytest.approx(581.0)
+    assert model.slope_resistance([1e-6, -1e-6], [0.1 + 400e-6, 0.1 - 400e-6]) == pytest.approx(400.0)
+    for bad in (([-1e-6, 1e-6], [1e-3, -1e-3]), ([1e-6, 1e-6], [0.0, 1e-3]), ([1e-6], [1e-3])):
+        with pytest.raises(MeasureError):
+            model.slope_resistance(*bad)
+
+
+def test_bias_instance_by_port_name():
+    new = model.ports(".subckt bias vdd vss top bot ibcp ibldo vpre\n.ends")
+    old = model.ports(".subckt bias vdd vss ibcp ibldo vpre\n.ends")
+    conn = {"vdd": "vdd", "vss": "0", "top": "t", "bot": "0", "ibcp": "i1", "ibldo": "i2", "vpre": "vp"}
+    assert model.bias_line("b", new, conn) == "Xb vdd 0 t 0 i1 i2 vp bias"
+    assert model.bias_line("b", ["vdd", "vss", "ibcp", "ibldo", "vpre", "bot", "top"], conn) == \
+        "Xb vdd 0 i1 i2 vp 0 t bias"                                      # the block's order decides
+    assert model.bias_line("b", old, conn) == "Xb vdd 0 i1 i2 vp bias"    # controls it lacks are left out
+    for ports, c in ((new, {k: v for k, v in conn.items() if k != "bot"}),  # a port left open
+                     (old, dict(conn, ibx="n1"))):                          # not a port of the block
+        with pytest.raises(MeasureError):
+            model.bias_line("b", ports, c)
+
+
+def test_model_figures_pass_through():
+    out = "# corner tt\nlock_us_n16 = 1.234\nmodel.rj_ps = 2.5e+00\ncoldstart_us = -0\n"
+    assert model.model_figures(out) == [("lock_us_n16", 1.234), ("rj_ps", 2.5), ("coldstart_us", 0.0)]
+    for bad in ("# nothing\n", "lock_us = nan\n", "lock_us = fast\n"):
+        with pytest.raises(MeasureError):
+            model.model_figures(bad)

@@ -93,3 +93,9 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Regulator output noise over its jitter budget: 14 nV/rtHz white at tt (noise decks), about 2.2 ps a reference cycle at N = 16 against the budget's 0.8 ps. Cause: the error amplifier's SLVT pair at 10 uA a side and its mirrors run in weak inversion, and the regulator passes their noise to vreg up to about 100 MHz. Fix: open (more amplifier current and larger mirrors, or a new split of the budget); the random-jitter row is the model's figure.
 - Reference path jitter over its budget at ss: 0.43 ps an edge (0.297 at tt) against 0.3 ps (noise decks). Cause: pulse's small vreg stages a and b (1-9 fins) and trim's slow internal node. Fix: open (wider a and b, and refbuf's replica with them).
 - Noise decks: pulse's node pn returns high when the pulse ends, so its swing read to the end of the run was 0 V. Fix: the far end of the first transition.
+- Model bench: a detector wide sweep without the detector deck's 1 ps grid of time points stopped with "Timestep too small" at ibias (23 ns, tt). Fix: the wide decks keep the grid.
+- Model bench: decks written with the bias block's old port order failed ("Too few parameters") when bias gained a port. Fix: its bias instances are built by port name.
+- Model bench: lock points at ltrim 0 and 31 by one step along ltrim 16's charge slope landed 0.08 ps off (the charge is steeper near its zero). Fix: a second run, and the line through both, when the step exceeds 1 ps.
+- Model bench: D from a least-squares line over -50..+50 ps of reference offset read 6.26 ps against 6.51 ps by interpolation (D bends with the offset). Fix: interpolation between the offsets around 0.
+- Model bench: a hand run mixed two netlists of a block edited during the run (each deck includes the live spice/ files when it starts). Fix: reran; a hand run's results stand only for a tree that did not change while it ran.
+- Model, first noise runs: with noise on, the band search counted 274 at band 16 (100 without). Cause: the regulator's white noise was drawn as a voltage averaged over each event interval (variance S / 2 dt), and a sub-femtosecond interval set the ring's frequency for the next interval from a 0.2 V spike. Fix: the noise enters as its integral over the interval (variance S dt / 2) added to the ring's phase; the frequency that predicts the next edge is the noiseless one.
