@@ -882,6 +882,55 @@ def run_model(b, params):
     return model_figures(out_file.read_text(errors="replace"))
 
 
+def step_errors(b, params, pump=1.0):
+    """The model's 20 ps reference step (mdll_model --step): (baseline, errors from the step's cycle on),
+    seconds; the baseline is the mean error over the 16 cycles before the step."""
+    proc = subprocess.run([str(EXE), "--params", params.name, "--step", "--pump-scale", f"{pump:g}"],
+                          cwd=params.parent, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise SimError(f"mdll_model --step exited {proc.returncode}: {proc.stderr.strip()[-200:]}")
+    rows = [ln.split(",") for ln in proc.stdout.splitlines()[1:] if ln.strip()]
+    try:
+        k = np.array([int(r[0]) for r in rows])
+        e = np.array([float(r[1]) for r in rows]) * 1e-12
+    except (ValueError, IndexError) as err:
+        raise MeasureError(f"mdll_model --step printed a line it should not: {err}") from None
+    if k.size == 0 or not np.array_equal(k, np.arange(k[0], k[0] + k.size)) or k[0] > -8 or k[-1] < 40:
+        raise MeasureError("mdll_model --step printed no cycles -8..40 around its step")
+    return float(np.mean(e[k < 0])), e[k >= 0]
+
+
+def step_figures(b, params):
+    """Design review R9 and L4 on the model: the 20 ps step's fit (measure.step_tail, the rule the transistor
+    step run uses), the settling's change for G -+10 % (pump currents x0.9, x1.1), and the spread of the
+    settling fitted over 10 and over 40 cycles of tail with 0.1 ps of seeded scatter added (20 draws)."""
+    base, e = step_errors(b, params)
+    nom = measure.step_tail(e, base, tail=40)
+    out = [("step_peak_ps", nom["peak"] * 1e12), ("step_e1_ps", nom["e1"] * 1e12),
+           ("step_tail_max_ps", nom["a"] * 1e12), ("step_rho", nom["rho"]),
+           ("step_settle_cycles", nom["settle_cycles"])]
+    for tag, pump in (("gm10", 0.9), ("gp10", 1.1)):
+        base_g, e_g = step_errors(b, params, pump)
+        fit = measure.step_tail(e_g, base_g, tail=40)
+        out.append((f"step_settle_{tag}_pct", (fit["settle_cycles"] / nom["settle_cycles"] - 1) * 100))
+    rng = np.random.default_rng(9)
+    for tail in (10, 40):
+        settles, failed = [], 0
+        for _ in range(20):
+            noisy = e.copy()
+            noisy[1:] += rng.normal(0.0, 0.1e-12, noisy.size - 1)
+            try:
+                settles.append(measure.step_tail(noisy, base, tail=tail)["settle_cycles"])
+            except MeasureError:
+                failed += 1
+        if len(settles) < 10:
+            raise MeasureError(f"the {tail}-cycle fit failed on {failed} of 20 scattered tails")
+        out.append((f"step_fit{tail}_spread_pct", float(np.std(settles) / np.mean(settles) * 100)))
+        out.append((f"step_fit{tail}_failed", failed))
+    b.note("step (model): " + ", ".join(f"{k} {v:.4g}" for k, v in out))
+    return out
+
+
 def main(argv):
     t_start = time.time()
     out_path = None
@@ -916,6 +965,7 @@ def main(argv):
         elif not missing and not errors:
             try:
                 figures = run_model(b, path)
+                figures += step_figures(b, path)
             except REFUSED as err:
                 errors.append(str(err))
     for name, value in figures:

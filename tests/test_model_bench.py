@@ -285,3 +285,23 @@ def test_model_figures_pass_through():
     for bad in ("# nothing\n", "lock_us = nan\n", "lock_us = fast\n"):
         with pytest.raises(MeasureError):
             model.model_figures(bad)
+
+
+def test_step_errors_reads_the_model_step_and_its_baseline(monkeypatch, tmp_path):
+    class Proc:
+        def __init__(self, out, rc=0):
+            self.stdout, self.stderr, self.returncode = out, "", rc
+    rows = ["k,e_ps"] + [f"{k},{-3.0 if k < 0 else (17.0 if k == 0 else -3.0 - 1.2 * 0.93 ** k)}"
+                         for k in range(-16, 61)]
+    monkeypatch.setattr(model.subprocess, "run", lambda *a, **kw: Proc("\n".join(rows) + "\n"))
+    params = tmp_path / "model.params"
+    base, e = model.step_errors(None, params)
+    assert base == pytest.approx(-3.0e-12, abs=1e-18)
+    assert e[0] == pytest.approx(17.0e-12, abs=1e-18) and e.size == 61
+    for bad in ("k,e_ps\n", "k,e_ps\n0,1.0\n2,1.0\n", "k,e_ps\n" + "\n".join(f"{k},x" for k in range(-16, 61))):
+        monkeypatch.setattr(model.subprocess, "run", lambda *a, **kw: Proc(bad))
+        with pytest.raises(model.MeasureError):
+            model.step_errors(None, params)
+    monkeypatch.setattr(model.subprocess, "run", lambda *a, **kw: Proc("\n".join(rows), rc=1))
+    with pytest.raises(model.SimError):
+        model.step_errors(None, params)
