@@ -37,6 +37,9 @@ Loads: every block drives the next real block; pfd's outputs (up, upb, dn, dnb t
 to the logic) carry 0.5 fF each, stated, in place of the pump's and the logic's inputs; the pump itself
 is not in the deck (it does not load fb or refp).
 
+By hand, `SKEW_BAND=B make skew CORNER=tt` runs the ring at band B (run folder build/run/skew-bB-tt/),
+with refd's and the replica's loads still at band 16: how e at a code moves with the band the loop picks.
+
 Figures (worst over vreg, each vreg's values in bench.log):
   e_ps_code0    e at code 0, the largest over vreg (nearest to zero from below is the worst)
   e_ps_code16   e at code 16, the largest magnitude, signed
@@ -48,6 +51,7 @@ Figures (worst over vreg, each vreg's values in bench.log):
 
 `python3 benches/skew.py selftest` checks the measuring functions on signals with known answers.
 """
+import os
 import sys
 from pathlib import Path
 
@@ -56,7 +60,8 @@ import measure  # noqa: E402
 from spicerun import END_MARK, Bench, SimError, figure, entry, must_raise  # noqa: E402
 
 VREGS = (0.30, 0.40, 0.50)
-BAND = 16             # ring band (reset code); refd's and the replica's loads copy x3 at this band
+BAND = 16             # ring band (reset code); refd's and the replica's loads copy x3 at this band;
+                      # SKEW_BAND=B runs the ring at band B by hand (the replicas stay at band 16)
 N_DIV = 10            # divide ratio: the shortest run
 CODES = (0, 16, 31)   # trim code of each injection, one injection a window
 T_RST = 1.0e-9        # div reset released and inj_en raised here (no window is open then: checked)
@@ -331,8 +336,23 @@ def injected(b, vr, vdd, d_mux, t_nat, t_open):
     return {c: sum(v) / len(v) for c, v in e.items()}, widths
 
 
+def ring_band(text):
+    """The ring's band for a run: SKEW_BAND's text, or 16 when it is unset."""
+    if text is None:
+        return BAND
+    try:
+        band = int(text)
+    except ValueError:
+        raise SimError(f"SKEW_BAND={text!r} is not a band code") from None
+    if not 0 <= band <= 31:
+        raise SimError(f"SKEW_BAND={text!r}: band codes are 0-31")
+    return band
+
+
 def main():
-    b = Bench("skew")
+    global BAND
+    BAND = ring_band(os.environ.get("SKEW_BAND"))
+    b = Bench("skew" if BAND == 16 else f"skew-b{BAND}")
     vdd = b.params["vdd"]
     b.note(f"corner {b.corner}: vdd {vdd} V, band {BAND}, N {N_DIV}")
     e0, e16, e31, lsb, br, pw = {}, {}, {}, {}, {}, {}
@@ -378,12 +398,14 @@ def selftest():
     assert abs(bracket_lsb(-6e-12, 40e-12, 1.5e-12) - 4.0) < 1e-9     # the near side decides
     assert abs(bracket_lsb(3e-12, 40e-12, 1.5e-12) + 2.0) < 1e-9      # never below zero: negative
     assert bits(16, 5) == [1, 0, 0, 0, 0] and bits(9, 4) == [1, 0, 0, 1]
+    assert ring_band(None) == 16 and ring_band("4") == 4 and ring_band("31") == 31
     bad = [lambda: crossings([0.0, 1.0], [0.0], 0.5, True),
            lambda: crossings([1.0, 1.0], [0.0, 1.0], 0.5, True),
            lambda: first_after([1.0], 1.5, 1.0, "x"), lambda: first_after([3.0], 1.0, 1.0, "x"),
            lambda: last_before([3.0], 1.0, "x"), lambda: value_at(t, ramp, 2e-9),
            lambda: trim_lsb(5e-12, -5e-12), lambda: bracket_lsb(-1e-12, 1e-12, 0.0), lambda: bits(32, 5),
-           lambda: read_wrdata("/nonexistent/edges.txt")]
+           lambda: read_wrdata("/nonexistent/edges.txt"), lambda: ring_band("32"), lambda: ring_band("-1"),
+           lambda: ring_band("four")]
     must_raise(bad)
     print("skew selftest: pass")
 

@@ -10,13 +10,21 @@ Decks (each runs again by hand with ngspice -b in its folder of the run folder):
   inj_nN_bB  band B, N = 16 and 10, inj_en high: a first window that waits for a late reference (a fast
              ring), then reference edges -50, -25, 0, +25, +50 ps from the ring's natural x1 falling edge,
              then (N = 10) no more reference edges: the timeout must close the window and the ring run on.
+             refd rising on the natural edge puts the injected x1 edge one refd -> x1 delay late (27-133 ps
+             over the sweep at tt), so the ring has waited in every injection of the sweep.
+  lock_n10_bB  band B, N = 10: the capture, then one reference edge placed one refd -> x1 delay before the
+             natural edge, so that the injected x1 edge lands on the natural one (within 5 ps), as in lock.
   cin        div and win alone with x1 and x3 driven at 4 GHz: the charge each input draws.
   vmin_Xmv   div alone at N = 10 and 16 on a 4 GHz clock at vreg X mV: counts right, arm in time; a
              bisection from 0.40 V down to 0.20 V, to 12.5 mV.
 Figures (worst over bands, N and the sweep):
-  halfper_dev_ps   worst deviation of an x1 half-period, all but the injected one, from the free one (in the
-                   free runs, and from the first injected edge to N periods after the last one: the
-                   timed-out window, with the reference lost, is not held to the spur's budget)
+  halfper_dev_ps   worst deviation of an x1 half-period, all but the injected one, from the free one, in lock:
+                   in the free runs, and in the lock-point runs from the lock edge to N periods after it
+                   (design review R2, 1 ps; the capture's long wait before it is left out)
+  halfper_dev_sweep_ps  the same over the sweep runs, from the first injected edge to N periods after the
+                   last one (the timed-out window, with the reference lost, is not held to the spur's budget):
+                   the half-period after an edge the ring waited for grows with the wait (x3 has settled
+                   nearer vreg, so it falls later), so this is a record of the sweep, not the spur's budget
   runt_count       x1 pulses narrower than a third of the free period
   count_ok         1 if every reference cycle holds exactly N x1 periods
   fb_ok            1 if fb rises once per reference cycle, at x3 rising inside the window; fb_lag_ps x3 up
@@ -47,6 +55,10 @@ T_REL = 0.2e-9                        # div reset released
 CAPTURE_WAIT = 0.6e-9                 # the first reference edge comes this late after the first window opens
 TIMEOUT_SPAN = 10e-9                  # simulated time allowed for the timeout to close a window
 CLOCK_4G = 250e-12                    # div clock for vmin
+LOCK_N = 10                           # its divide ratio (the half-period after the injected edge does not
+                                      # depend on N; 10 is the shorter run)
+LOCK_TOL = 5e-12                      # its injected edges must land within this of the natural edge (the
+                                      # specification's static-error limit: the loop never locks further out)
 SIGNALS = ("x1", "x3", "refd", "seli", "win", "fb")
 
 
@@ -79,6 +91,26 @@ def named(run, values):
 def worst_note(values):
     """For a log note (never a figure): the value of largest magnitude in ps, or 'none' for no values."""
     return f"{measure.worst_abs(dict(enumerate(values)))[1] * 1e12:.3f} ps" if values else "none"
+
+
+def lock_point_devs(res, tol):
+    """Half-period deviations of a lock-point run (analyse_inj's result): those that start at or after the
+    second injected edge (the first is the capture, after a long wait), once every injected edge after the
+    capture has landed within +-tol of the natural edge. Raises SimError when an edge is missing or landed
+    further out, or when no half-period was measured."""
+    offs = res.get("x1_offsets") or []
+    edges = res.get("inj_edges") or []
+    if not res.get("captured") or len(offs) < 2 or len(edges) < 2:
+        raise SimError("lock-point run: the reference was not captured or made fewer than two injected edges")
+    late = offs[1:]
+    if any(o is None or not abs(o) <= tol for o in late):
+        shown = ", ".join("-" if o is None else f"{o * 1e12:.1f}" for o in late)
+        raise SimError(f"lock-point run: injected edges at [{shown}] ps from the natural edge, not within "
+                       f"+-{tol * 1e12:.0f} ps")
+    devs = [d for a, d in res["dev_at"] if a >= edges[1]]
+    if not devs:
+        raise SimError("lock-point run: no half-period after the second injected edge")
+    return devs
 
 
 def last_before(times, t):
@@ -250,13 +282,15 @@ def analyse_inj(e, ndiv, free, n_ref, stopped, t_rel):
     out["count_ok"] = out["captured"] and all(count_in(x1r, a, b) == ndiv for a, b in zip(good, good[1:]))
     # window openings and the natural edge: opening x1 rise + free high half-period
     opens = [last_before(x1r, w) for w in wr]
-    offs = []
+    offs, x1_offs = [], []
     for r, f in zip(rr, inj):
         if f is None:
             continue
         op = last_before([o for o in opens if o is not None], f)
         offs.append(None if op is None else r - (op + free["high"]))
+        x1_offs.append(None if op is None else f - (op + free["high"]))
     out["offsets"] = offs
+    out["x1_offsets"] = x1_offs
     # timed-out window (reference stopped): the last window after the last injected edge
     out["timeout"] = None
     out["restart_ok"] = None
@@ -281,9 +315,11 @@ def analyse_inj(e, ndiv, free, n_ref, stopped, t_rel):
     # timed-out window, with the reference lost, is not held to the spur's budget)
     ps = pulses(x1r, x1f)
     t0, t1 = (good[0], good[-1] + ndiv * per) if good else (float("inf"), 0.0)
-    devs = [(b - a) - (free["high"] if h else free["low"]) for a, b, h in ps if t0 <= a and b <= t1
-            and b not in set(good)]
-    out["devs"] = devs
+    dev_at = [(a, (b - a) - (free["high"] if h else free["low"])) for a, b, h in ps if t0 <= a and b <= t1
+              and b not in set(good)]
+    out["devs"] = [d for _, d in dev_at]
+    out["dev_at"] = dev_at          # (start of the half-period, deviation)
+    out["inj_edges"] = good
     out["runts"] = sum(1 for a, b, h in ps if a > t_rel and b - a < per / 3)
     # fb: once per window, at x3 rising inside it; one window per reference cycle
     fbr = e["fb"][0]
@@ -511,7 +547,7 @@ def main():
     b = Bench("window")
     b.note(f"window bench, corner {b.corner}, vreg {VREG} V")
     bands = bands_wanted()
-    devs, runts, margins, shifts, spans = {}, 0, [], {}, []
+    devs, sweep_devs, runts, margins, shifts, spans = {}, {}, 0, [], {}, []
     count_ok = fb_ok = True
     lo_reach, hi_reach, waits = [], [], []
     timeouts, restarts = [], []
@@ -523,11 +559,27 @@ def main():
         runts += free["runts"]
         correction, cal = run_cal(b, band, free)
         b.note(f"band {band}: offset measured at nominal 0: {correction*1e12:.2f} ps (the correction)")
+        # lock point: refd placed one refd -> x1 delay early, so the injected edge lands on the natural one
+        d_inj = [x for x in cal["inj_delay"][1:] if x is not None]
+        if not d_inj:
+            raise SimError(f"cal_b{band}: no refd -> x1 delay at nominal 0")
+        # one lock edge after the capture, as in the cal run (a second one would follow a ring that did not
+        # wait, and land several ps off: the placement is open-loop)
+        run = f"lock_n{LOCK_N}_b{band}"
+        res = run_inj(b, band, LOCK_N, free, [-d_inj[-1] * 1e12], correction, False, run)
+        b.note(f"{run}: injected edges at [{', '.join(f'{o*1e12:.1f}' for o in res['x1_offsets'][1:] if o is not None)}]"
+               f" ps from the natural edge; half-periods after them: {worst_note(lock_point_devs(res, LOCK_TOL))} worst")
+        devs.update(named(run, lock_point_devs(res, LOCK_TOL)))
+        runts += res["runts"]
+        margins += res["margins"]
+        shifts.update(named(run, res["fb_shifts"]))
+        count_ok = count_ok and res["count_ok"]
+        fb_ok = fb_ok and res["fb_ok"]
         for ndiv in NDIVS:
             stopped = ndiv == min(NDIVS)
             run = f"inj_n{ndiv}_b{band}"
             res = run_inj(b, band, ndiv, free, OFFSETS_PS, correction, stopped, run)
-            devs.update(named(run, res["devs"]))
+            sweep_devs.update(named(run, res["devs"]))
             runts += res["runts"]
             margins += res["margins"]
             shifts.update(named(run, res["fb_shifts"]))
@@ -555,6 +607,9 @@ def main():
     key, dev = measure.worst_abs(devs)          # no half-period measured: that raises
     b.note(f"halfper_dev_ps: worst at {key}")
     figure("halfper_dev_ps", dev * 1e12)
+    key, dev = measure.worst_abs(sweep_devs)
+    b.note(f"halfper_dev_sweep_ps: worst at {key}")
+    figure("halfper_dev_sweep_ps", dev * 1e12)
     figure("runt_count", runts)
     figure("count_ok", int(count_ok))
     figure("fb_ok", int(fb_ok))

@@ -11,12 +11,13 @@
 * nearly independent of vreg), resets both latches when the reference never comes, so the ring (held high
 * by the mux while refd is low) runs on.
 * seli switches while x3 and refd agree: it rises two gate delays after x1 rises (x3 low, refd low, until
-* x3 rises two ring stages later) and falls two gate delays after x1 falls (x3 high, refd high, until x3
-* falls two ring stages later).
+* x3 rises two ring stages later) and falls once x1 has finished falling, ~45 ps after it (x3 high, refd
+* high, until x3 falls two ring stages later), so that its switching lands off x1's edges.
 * Ports: vreg vss (ring supply, 0.30-0.50 V), arm (vreg, from div), x1 x3 (vreg, ring taps), inj_en (vdd
 * logic level, static around injections), win (vreg), seli (vreg, to the ring's mux), fb (vreg, to lvl).
 * Sized by: seli switching inside the span where x3 and refd agree, at band 0 (window bench, figure
-* agree_margin_ps), half-periods of free cycles untouched by a window (halfper_dev_ps), a small load on x1
+* agree_margin_ps), half-periods untouched by a window and by an injection at the lock point
+* (halfper_dev_ps, design review R2), a small load on x1
 * and x3 (cin_x1_win_ff, cin_x3_win_ff) and timeout_ns ~ 6 ns (> T_ref at every corner).
 * SLVT for speed near threshold; RVT for the keepers and the timer's discharge (leakage).
 .subckt win vreg vss arm x1 x3 inj_en win seli fb
@@ -34,7 +35,12 @@ Nbx3 nb1 x3b nb2 vss nmos_slvt l=20n nfin=32  ; falls ~30 ps before x3 rises (ba
 Nbar nb2 arm nb3 vss nmos_slvt l=20n nfin=32
 Nbie nb3 inj_en vss vss nmos_slvt l=20n nfin=32  ; full vdd on its gate: the stack's least resistance
 * reset = !x1 & x3 (x3b low); x1 arrives last, next to sb
-Nbrx1 sb x1 nbr vreg pmos_slvt l=20n nfin=32  ; seli must fall before x3 falls, two ring stages after x1
+Nbrx1 sb x1 nbr vreg pmos_lvt l=20n nfin=48  ; LVT: conducts only once x1 is well below vreg/2: seli falls
+*   42-46 ps after x1 (bands 0-31, tt, 0.40 V), after x1's edge and before x3 falls (~70 ps at band 0).
+*   seli's fall and selb's rise kick x1, and the ring's m3 node (left at vreg while seli is high) empties
+*   into it: at 33 ps (32 SLVT fins) that landed while x2 rose, +4 to +5 ps on the low half after the
+*   injected edge; at 57-70 ps it lands just before x3 falls at band 0, -2 to -4 ps. 48 LVT fins balance
+*   band 0 (-1.6 ps) against bands 16 and 31 (+0.9, +0.5 ps; window bench, lock-point runs at tt)
 Nbrx3 nbr x3b vreg vreg pmos_slvt l=20n nfin=32
 Nbhold sb inj_en vreg vreg pmos_slvt l=20n nfin=4  ; inj_en low holds sb high (at vdd the gate is hard off)
 Nbto sb tq vreg vreg pmos_slvt l=20n nfin=2  ; timeout (x3 is high by then, so the set stack is off)

@@ -117,3 +117,32 @@ def test_read_waves_rejects_garbled(tmp_path):
         window.read_waves(short)
     with pytest.raises(SimError):
         window.read_waves(tmp_path / "missing.txt")
+
+
+def lock_result(x1_offsets, edges, dev_at, captured=True):
+    return {"captured": captured, "x1_offsets": x1_offsets, "inj_edges": edges, "dev_at": dev_at}
+
+
+def test_lock_point_devs_keeps_only_after_the_capture():
+    # capture at 1 ns (its low half +6 ps is left out), lock edges at 5 and 9 ns, 2 ps and -3 ps late
+    dev_at = [(1.0e-9, 6e-12), (1.2e-9, 0.1e-12), (5.0e-9, 0.8e-12), (5.2e-9, -0.2e-12), (9.0e-9, -0.5e-12)]
+    res = lock_result([900e-12, 2e-12, -3e-12], [1.0e-9, 5.0e-9, 9.0e-9], dev_at)
+    assert window.lock_point_devs(res, 5e-12) == pytest.approx([0.8e-12, -0.2e-12, -0.5e-12])
+
+
+@pytest.mark.parametrize("late", [[6e-12, 1e-12], [1e-12, -6e-12], [1e-12, None]])
+def test_lock_point_devs_refuses_an_edge_off_the_lock_point(late):
+    # an injected edge 6 ps from the natural one (either sign, either place) or a missing one: refused
+    res = lock_result([900e-12] + late, [1.0e-9, 5.0e-9, 9.0e-9], [(5.0e-9, 0.8e-12)])
+    with pytest.raises(SimError):
+        window.lock_point_devs(res, 5e-12)
+
+
+def test_lock_point_devs_refuses_missing_input():
+    with pytest.raises(SimError):
+        window.lock_point_devs(lock_result([900e-12, 1e-12], [1.0e-9, 5.0e-9], [(1.0e-9, 6e-12)]), 5e-12)
+    with pytest.raises(SimError):
+        window.lock_point_devs(lock_result([900e-12], [1.0e-9], [(1.0e-9, 6e-12)]), 5e-12)
+    with pytest.raises(SimError):
+        window.lock_point_devs(lock_result([900e-12, 1e-12], [1.0e-9, 5.0e-9], [(5.0e-9, 1e-12)], False),
+                               5e-12)

@@ -75,7 +75,12 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - win: no fb when refd injects before x3 rises (-50 ps at band 0): the window closed on x3's own rise, racing fb. Fix: the window latch closes only after fb has risen.
 - Window bench: the divider reset never took effect: with inj_en high from t = 0 the ring sat in a window opened from the start-up state, so the reset saw no clock. Fix: the ring runs free while reset is high; inj_en rises as reset releases.
 - Window bench at ff: the starting operating point failed (a divider flop's precharge node floats when x1 starts low). Fix: .option noopiter in the ring decks, uic in the capacitance and vmin decks.
-- Open: the window bench's half-period deviation is 10.7/15.8/8.7 ps at tt/ss/ff against 1 ps, always the x1 low half right after the injected edge; an ideal 20 ps refd edge gives -0.2 ps at band 0, tt, so the pulse block's slow refd edge (70 ps 20-80 % against x3's 30 ps) is the suspect; not yet confirmed like for like.
+- The window bench's half-period deviation was 10.7/15.8/8.7 ps at tt/ss/ff against 1 ps, always the x1 low half right after the injected edge. Cause, found on the waveforms (tt, bands 0, 16, 31): at band 16 refd's edge already matches x3's (55.7 against 51.3 ps, 20-80 %); seli fell 33 ps after x1, while x2 rose, and the select's switching kicked x1 while the ring's pull-up node m3 (held at vreg+ while seli is high) emptied into it: x1 stalled near 60 mV for 10 ps, +4 to +6.5 ps on the low half. refd's band-16 load adds +3 ps at band 0 only. Fix so far: the reset stack's x1 device 48 LVT fins (seli falls 42-46 ps after x1): 1.6/3.9/2.8 ps at tt/ss/ff at the lock point; open, since the best delay moves with band and corner (a ring-level change and a refd edge that follows the band are the remaining ways).
+- win: seli's fall at +68-71 ps (8 SLVT fins): -2.2 ps at band 0, -2.1 to -3.3 ps at band 31, 1 ps of agree margin at band 0 (the dent lands just before x3 falls). Rejected. 16 or 20 SLVT fins: band 0 at -3.0/-1.3 ps, band 31 at +0.4/+2.0 ps: no fixed delay fits every band.
+- win: a 4 or 8 fF capacitor from seli to x1 brought band 16 to +2.8/+1.2 ps but ran the ring 1.4/2.7 % slow and did nothing at band 0; a low-threshold x1 detector or 64 RVT fins put seli at +57-59 ps at band 0 (-3.3 to -3.9 ps). Rejected.
+- win, with the 48 LVT fins: at ff the window bench's sweep shows 2 runts at band 0 with the reference 48 ps early, and the least agree margin is 2.6 ps (tt 15.9, ss 34.4). Open (pending: r2-window).
+- Window bench: refd rose on the natural x1 edge, so the injected edge came 27-133 ps late and the ring had always waited, which moved x3's fall (+3 to +6 ps at band 31) whatever the window did; the loop never runs that way. Fix: a lock-point run for each band (one reference edge placed so the injected edge lands within 5 ps of the natural one) judges halfper_dev_ps; the old sweep's worst stays as halfper_dev_sweep_ps (6.3/10.4/8.3 ps at tt/ss/ff).
+- Benches started in the same second stopped with "Unknown model type bsimcmg_va": spicerun rewrites build/spiceinit/.spiceinit at every start. Fix: for now, start hand runs a few seconds apart (open).
 
 ## Reference path (trim, pulse, refbuf) and skew bench
 - trim: with a bit off the capacitor's channel floated and n1's fall pushed it to -0.30 V, turning the switch back on (code 0 cost 31 ps). Fix: each channel driven by an inverter, l=80n capacitors: 16 ps at code 0, 1.44-1.54 ps steps.
