@@ -157,7 +157,9 @@ def params_text(values, sources, missing_ok=()):
             raise MeasureError(f"{key}: no source deck named")
         lines.append(f"{key} = {format_value(key, values[key])}  # {src}")
     head = [f"# dilate-mclk model parameters, corner {values.get('corner', '?')}: measured by the model bench "
-            "(benches/model.py); keys and units as model/README.md"]
+            "(benches/model.py); keys and units as model/README.md",
+            f"# generated file: CORNER={values.get('corner', '?')} python3 benches/model.py --params-only OUT "
+            "writes it (the model bench writes the same file in its run folder)"]
     if absent:
         head.append(f"# incomplete: no value for {', '.join(absent)} (the model refuses this file)")
     return "\n".join(head + lines) + "\n"

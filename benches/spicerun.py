@@ -14,6 +14,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -68,8 +69,13 @@ def spiceinit():
     folder = ROOT / "build" / "spiceinit"
     folder.mkdir(parents=True, exist_ok=True)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                       f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    text = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    # written whole under another name and renamed: a bench starting at the same moment never reads a
+    # half-written file (it once read one without the osdi line: "Unknown model type bsimcmg_va")
+    tmp = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    tmp.write_text(text)
+    os.replace(tmp, folder / ".spiceinit")
     return folder
 
 

@@ -28,12 +28,12 @@ First review of the plan
      - The mux may switch only while x3 and refd agree, one period; a ring-clocked select also spans one period: zero slack. A 15 ps offset of the tap-to-select path gives a 15 ps long half-period (-24 dBc) or fb 140 ps early.
      - blocking
      - Self-timed window in the ring's domain, armed by the divider, opening on x1 rising and closing on x1 low with x3 high; fb gated by the same window.
-     - Window bench (benches/window.py, make window CORNER=tt|ss|ff): ring + div + win + pulse with refd swept +-50 ps at bands 0, 16, 31, N = 16 and 10 (hand runs: counts, fb, capture and timeout right at tt, ss, ff; the worst half-period but the injected one 10.7/15.8/8.7 ps from free-running at tt/ss/ff against 1 ps, always the low half right after the injected edge: pending r2-window); in the loop bench (benches/loop.py) halfper_dev_ps, every half-period of x1 but the injected one against 1 ps: 3.2 ps at N = 16 and 4.5 ps at N = 10 at tt in the CI run of 25eaa95 (60 cycles, both locked), not yet met (pending: r2-loop-gate).
+     - Window bench (benches/window.py, make window CORNER=tt|ss|ff): ring + div + win + pulse at bands 0, 16, 31, N = 16 and 10, the reference swept +-50 ps, and for each band a lock-point run (the injected edge within 5 ps of the natural one). halfper_dev_ps, every half-period of x1 but the injected one at the lock point against 1 ps: 1.6/3.9/2.8 ps at tt/ss/ff (hand runs after the window's seli fall was moved off x1's edge; before, the sweep's worst was 10.7/15.8/8.7 ps, now 6.3/10.4/8.3): not met (pending: r2-window). The mechanism: seli's switching and the ring's m3 node dent x1 on the low half after the injected edge; refd's band-16 load adds +3 ps at band 0. Also open: seli rising during x1's rise lengthens the half-period that ends on the injected edge (1.4 ps at band 4, 8.3 ps at band 21 in the tt loop runs), which neither this check nor the skip test sees. In the loop bench (benches/loop.py) halfper_dev_ps: 3.2 ps at N = 16 and 4.5 ps at N = 10 at tt in the CI run of 25eaa95 (pending: r2-loop-gate).
    * - R3
      - After band search the ring may be 4.4 % off, outside the window; with injection off, pump and ring phase form an undamped double integrator that the R-C2 pole makes grow; capture in one start in ten.
      - blocking
      - While the window is open and refd is low the mux holds x1 high, so the ring waits for the reference; band search keeps the ring fast; inj_en before cp_en.
-     - The loop run starts the ring from x1 low waiting in its first window with a 30 ps phase error, injection on and the pump on one reference cycle after the first injection (benches/loop.py): at tt both N are captured (the first cycle at N = 10 waits 2.4 ns) and lock (CI run of 25eaa95); the model and logic bench cold start over 16 start phases x residual 0 to +4.4 % x N = 10 and 16 x every corner come with the model (pending: model).
+     - The loop run starts the ring from x1 low waiting in its first window with a 30 ps phase error, injection on and the pump on when the logic's sequence raises it (two cycles after inj_en, `mdll_model --sequence`; benches/loop.py): at tt both N are captured (the first cycle at N = 10 waits 2.4 ns) and lock (CI run of 25eaa95). Logic bench case r3_phases_residuals (16 start phases x residual 0 to the largest band step x N = 10 and 16, tt) and the model bench (N = 10, 13, 16 x 16 phases x 4 residuals at every corner: model.coldstart_us, unlocked_cold).
    * - R4
      - The loop settles where the pump's charge balances, tau0 = -t_rst dI/I; with 15 mV on four pump devices, 3 sigma ~ 13.5 ps at t_rst = 15 ps, -25 dBc; the skip test nulls e only against the sign flop.
      - blocking
@@ -43,7 +43,7 @@ First review of the plan
      - After a trim step the residual reads twice in the skip cycle; at G = 0.025, 12 ps steps and 64 cycles of settling the search overshoots by up to 4.7 ps.
      - blocking
      - Settle n >= ln(2 dD / 0.2 ps) / G_min cycles a step, with the loop gain raised in calibration.
-     - A model case at G_min with e placed 1-4 ps past each step's threshold (tests/cases/), final |e| <= 0.75 ps: comes with the model and the logic (pending: model, logic).
+     - Logic bench cases r5_trim_settle_gmin (the review's bound, final |e| <= 0.75 ps: a listed miss, since a search on the sign alone ends anywhere within one 1.5 ps step below its threshold) and r5_trim_decisions_gmin (every search ends on the code an ideal search picks, to the 0.2 ps the settle rule leaves), the skew swept over the trim's reach in 0.5 ps steps at G = 0.06 in calibration.
    * - R6
      - A band switch gated at vdd between a vreg node and its cap moves the period ~0.16 % per 10 mV of vdd: 10-15 ps pp at 100 MHz ripple.
      - serious
@@ -58,7 +58,7 @@ First review of the plan
      - The fifth band count falls on an odd code, so an even final code is never counted: false cal_fail or endless restarts.
      - serious
      - A sixth count on the final code's unmeasured neighbour.
-     - Logic bench with the target inside band 0, inside band 31, and beyond each end: comes with the logic (pending: logic).
+     - Logic bench cases r8_target_in_band0, r8_target_in_band31, r8_beyond_band0, r8_beyond_band31 and r8_band31_bottom_recount (the review of the band search, V2).
    * - R9
      - Settle to 2 % of the step is ill-conditioned near G = 0.025 (-37/+27 % for 10 % of G).
      - serious
@@ -120,12 +120,12 @@ pump; refbuf on vreg), and ran a few single-inverter ngspice decks on the kit's 
      - The fb-path replica's vreg gate in refbuf is driven at vdd levels while the real fb gate is driven from x3 at vreg levels: 7-9 ps of difference at vreg 0.40 V, 53 ps at ss, -40 C, 0.30 V (more than the trim's span).
      - serious
      - Drive the replica gate from a vreg inverter sized like the ring stage that drives x3, with the same fan-in and load.
-     - Skew bench at vreg 0.30/0.40/0.50 V, and at the crossings (pending: crossings-run); the refbuf change is open (pending: review-F1).
+     - Read again against the netlist: refbuf's copy of refd (node rd) already comes from a ring-sized vreg inverter (96/64 fins, l = 40n) with x3's loads, at vreg levels, and drives the replica gate; no change was needed. Skew bench at tt after the window change: e(0)/e(16)/e(31) = -24.5/-2.3/+19.5 ps, bracket 13.3 LSB (ss and ff not rerun since). The skew bench's e(16) and the loop's nominal error differ (-2.3 against -6.9 ps at N = 16, band 4; +0.24 at N = 10, band 21) through three paths the bench leaves out, read from the loop's waveforms: refd -> x1 is 3.1/2.6 ps shorter in lock than after the bench's 1 ns wait; the lock point (fb - refp = +0.49/+1.02 ps); the reference and fb paths (-1.9/-1.3 ps net); and the seli rise during x1's rise in injecting windows (+1.4/+8.3 ps on x3's rise, the window bench's fb_shift_ps of 15.6 ps). The band itself is not the cause: e(16) = -2.51/-1.68/-2.27 ps at bands 4/16/21 (skew bench with SKEW_BAND, tt, 0.40 V).
    * - F2
      - cp_cal rising with cp_en holds the switched-out half of C1 at vpre; reconnecting it after the trims moves vctrl by ~14 mV: 112 ps first-cycle error, lock declared at 8.4 ps.
      - serious
      - Raise cal only after the first settle; hold off lock counting for ln(jump/0.2 ps)/G_min cycles after cal falls; the model carries the switched capacitor.
-     - Model cold start at ss, N = 16, +4.4 % band residual: e <= 5 ps at the lock flag (pending: model, logic).
+     - Logic bench case f2_ss_largest_residual (ss parameters, N = 16, the largest band step as residual, 4 start phases: |e| <= 5 ps in the cycle the lock flag rises); the RTL raises cal 128 cycles after cp_en and holds lock counting off 224 cycles after cal falls.
    * - F3
      - A 2-fin transmission gate in series with the switched C1 part is 5.4-7.4 kohm: a 12 ns time constant inside the filter that the model's single capacitor does not have.
      - minor
@@ -135,4 +135,93 @@ pump; refbuf on vreg), and ran a few single-inverter ngspice decks on the kit's 
      - The clear at refp's falling edge makes a false equilibrium for a ring slower than 1.5 T_ref with Idn > Iup: tau* = 4 - 2 Iup/Idn ns, output at N f_ref / 2.
      - minor
      - Release a detector held in reset once, on ref's falling edge while cp_en is low, or restart on an up-dominant loss of lock.
-     - Model run from vpre - 0.15 V with Idn/Iup = 1.1 and 0.9 (pending: model).
+     - Logic bench cases f4_dn_over_up_1p1 and f4_dn_over_up_0p9 (the filter released 0.15 V under vpre, 4 start phases, lock from preset codes).
+
+Review of the plan for the logic, the model and the corners (after the first loop)
+-----------------------------------------------------------------------------------
+
+One reviewer who had no part in the plan read the specification, the plan, the first loop's measured
+logs and the plans for the logic, the model and the corners, and worked each case in numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At ss the preset was 0.571 vdd = 0.380 V, where band 0 runs 3.80 GHz, 5 % under 4.0 GHz: the band search would end in cal_fail at N = 16 although band 0 locks at 0.395 V.
+     - blocking
+     - No ratio of vdd serves every corner (ss needs >= 0.614 vdd, ff <= 0.563 vdd; at 0.62 vdd band 31 runs 2.68 GHz at ff). The preset tracks the ring: the bias divider's lower leg is two triode RVT NMOS (0.408/0.439/0.387 V at tt/ss/ff); a top input moves it to the top of the control window (0.465/0.485/0.449 V), where an end band judged slow is recounted before cal_fail.
+     - Ring bench, signoff row l1_preset_agreement (ring.preset_spare_pct >= 0: band 0 at vpre the largest band step above 4.0 GHz and band 31 that step below 2.5 GHz; hand runs 10.3/10.9/8.3 % at tt/ss/ff, fast margins 22.1/14.7/29.8 %, slow 14.6/16.4/13.0 %, steps 4.2/3.8/4.7 %); logic bench case l1_ss_band0_recount (the ss ring table with the old 0.380 V preset: band 0 judged slow, recounted at the top, kept, lock).
+   * - L2
+     - The skip test reads a natural edge and cannot see D, the half-period after each injected edge lengthened: trim leaves e = -D N/(N-1) (-3.75 ps for D = 3.5 ps at N = 16).
+     - serious
+     - R2 is part of the static error: the half-period within 1 ps at every corner, and the budget carries D N/(N-1).
+     - Logic bench case l2_halfperiod_d35 (D = 3.5 ps calibrated by the skip test: e within -3.75 +- 0.75 ps); the window bench's halfper_dev_ps at tt, ss, ff (pending: r2-window); the loop run at the logic's codes at each corner comes with the corners (pending: loop-codes).
+   * - L3
+     - Static error as |nominal error + a seed's residual| counts the trim's quantization twice: -3.75 + 1.2 - 1.3 reads 3.85 ps where the part errs 5.05 ps.
+     - serious
+     - Add (r_s - r_0), r_0 the same bench's residual with no mismatch at the nominal codes.
+     - A unit test of the combining code with these numbers in both sign orders: comes with the mismatch bench (pending: mismatch-bench).
+   * - L4
+     - The step's peak is 20 ps whatever the loop does, so its comparison cannot fail; a 10-cycle tail fit spreads 22 % for 0.1 ps of scatter.
+     - serious
+     - Step at about cycle 30 of the N = 16 lock run, 40 cycles of tail fitted; the first correction e(1) = G x 20 ps compared as a project row.
+     - The fit (benches/measure.py step_tail, with tests) and the model's step run (mdll_model --step: model bench figures step_*); the transistor step run and the row come with the corners (pending: step-run).
+   * - L5
+     - About 280 transistor cycles a corner and block measurements repeated in each bench: about 570 CPU minutes, over 70 minutes of wall time.
+     - serious
+     - The N = 16 lock run carries the step, N = 10 locks in 40 cycles, the ripple bench runs 20 cycles a N; blocks and presets in parallel jobs.
+     - The CPU table of one whole CI run (README).
+
+Review of the band search and the calibration sequence
+------------------------------------------------------
+
+One reviewer who had no part in the design read only the specification, the plan and the proposed
+change (a preset at 0.62 vdd with a top-of-window recount, the band search's counts, the trims' skip
+tests and reads, the hold-off and the watchdog), and worked the cases by hand. The logic (rtl/) was
+built with the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The skip test read the sign, and turned the pump off, in the cycle whose injection is skipped; the skip shows only in the next comparison (tau(k+1) = tau0 - e - D), so the trim followed noise (up to +-23 ps). The model's first cold start ended at trim code 0 with trim_sat for this reason.
+     - blocking
+     - inj_en low for one cycle, cp_en low for it and the next; the reading is the sign captured after the next reference edge.
+     - tests/test_rtl.py (the reading moved one cycle either way must fail); logic bench cases coldstart_tt/ss/ff, r3_phases_residuals, l2_halfperiod_d35; the logic fault logic_skip_read_early (signoff/mdll.toml) must be caught.
+   * - V2
+     - No recount at the slow end: band 31 more than 4.7 % fast at the preset set cal_fail high although the control window still reaches 2.5 GHz (ss process at -40 C, or a regulator offset).
+     - serious
+     - A bottom-of-window recount: band 31 counting 135 or more is recounted with the preset at the bottom of the window; slow there keeps band 31 (the loop starts from the preset, the fast side), fast sets cal_fail high.
+     - Logic bench cases r8_band31_bottom_recount and r8_beyond_band31; the logic's vc_bot output has no bias input yet (pending: bias-bottom-preset); at tt, ss, ff band 31 runs 13-16 % slow at the preset (ring bench), so the recount is not reached there.
+   * - V3
+     - A lost reference leaves dn high: vctrl leaves the window in 10-20 ns, while the watchdog fired after 8 divo cycles (39-51 ns, or never in calibration) and left the pump on.
+     - serious
+     - The watchdog fires after 3 divo cycles and holds cp_en low and the preset on as well as inj_en low, at once.
+     - tests/test_rtl.py (watchdog clears cp_en and holds the preset); logic bench case r7_ref_stopped.
+   * - V4
+     - "Fast if the count is >= 128" with +-1 of quantization and +-1 from the gate's synchroniser keeps a band up to 1.6 % slow.
+     - minor
+     - Fast at a count of 130 or more.
+     - tests/test_rtl.py (a band counting 129 is slow); logic bench cases r8_target_in_band0 and r8_target_in_band31.
+   * - V5
+     - Majorities of four tie 2-2 near zero (37.5 % of the time), biasing each trim by up to a step.
+     - minor
+     - Five reads and five skip tests a step.
+     - tests/test_rtl.py; logic bench case r5_trim_decisions_gmin.
+   * - V6
+     - The cold-start sum left out the recounts and miscounted the skip spacing: 9.18 us, not 8.4 us.
+     - minor
+     - The counts restated (rtl/README.md): 2142 cycles (8.57 us) to lock, 9.22 us with the top recount, 9.35 us with the bottom one, before the loop's own settling.
+     - Model bench: model.coldstart_us at every corner.

@@ -45,8 +45,9 @@ def test_file_holds_every_key_once_with_its_source():
 
 def test_file_has_every_key_of_the_readme():
     readme = (ROOT / "model" / "README.md").read_text()
+    section = readme[readme.index("## Parameter file"):]   # the parameter file's table, not the classes'
     named = set()
-    for row in readme.splitlines():
+    for row in section.splitlines():
         if row.startswith("| ") and not row.startswith("| Key") and not row.startswith("|--"):
             for key in row.split("|")[1].split(","):
                 named.add(key.strip())
@@ -91,7 +92,7 @@ def test_incomplete_file_only_for_keys_named_missing_and_says_so():
     for key in model.NOISE_KEYS:
         del values[key]
     text = model.params_text(values, sources, missing_ok=model.NOISE_KEYS)
-    assert "incomplete" in text and "noise_ring_hm1" in text.splitlines()[1]
+    assert "incomplete" in text and "noise_ring_hm1" in text.splitlines()[2]
     assert not any(k in model.read_params(text) for k in model.NOISE_KEYS)
     values["vtop_v"] = float("nan")                                  # missing_ok does not excuse a NaN
     with pytest.raises(MeasureError):

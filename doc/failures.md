@@ -80,7 +80,7 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - win: a 4 or 8 fF capacitor from seli to x1 brought band 16 to +2.8/+1.2 ps but ran the ring 1.4/2.7 % slow and did nothing at band 0; a low-threshold x1 detector or 64 RVT fins put seli at +57-59 ps at band 0 (-3.3 to -3.9 ps). Rejected.
 - win, with the 48 LVT fins: at ff the window bench's sweep shows 2 runts at band 0 with the reference 48 ps early, and the least agree margin is 2.6 ps (tt 15.9, ss 34.4). Open (pending: r2-window).
 - Window bench: refd rose on the natural x1 edge, so the injected edge came 27-133 ps late and the ring had always waited, which moved x3's fall (+3 to +6 ps at band 31) whatever the window did; the loop never runs that way. Fix: a lock-point run for each band (one reference edge placed so the injected edge lands within 5 ps of the natural one) judges halfper_dev_ps; the old sweep's worst stays as halfper_dev_sweep_ps (6.3/10.4/8.3 ps at tt/ss/ff).
-- Benches started in the same second stopped with "Unknown model type bsimcmg_va": spicerun rewrites build/spiceinit/.spiceinit at every start. Fix: for now, start hand runs a few seconds apart (open).
+- Benches started in the same second stopped with "Unknown model type bsimcmg_va": spicerun rewrote build/spiceinit/.spiceinit in place at every start. Fix: the file is written under another name and renamed.
 
 ## Reference path (trim, pulse, refbuf) and skew bench
 - trim: with a bit off the capacitor's channel floated and n1's fall pushed it to -0.30 V, turning the switch back on (code 0 cost 31 ps). Fix: each channel driven by an inverter, l=80n capacitors: 16 ps at code 0, 1.44-1.54 ps steps.

@@ -1,6 +1,31 @@
 # model: the event-driven loop model around the Verilated logic
 
-(The model's classes and equations are described with the code; this page holds the parameter file.)
+An event-driven simulator of the whole loop, built by the Makefile (`make model-bin`, `make logic-bin`) with
+g++ -O2 around `verilator --cc` of rtl/: events are edges, time is double-precision seconds, and the
+analog state moves exactly between events. One class a block, its equations in comments beside the code:
+
+| File | Class | Block |
+|---|---|---|
+| ring.h | Ring | f(band, vreg) from the ring bench's table at the corner (ln f linear in vreg) |
+| refpath.h | RefPath | refbuf, trim and pulse: refd's offset from refp by the trim code, refd's width |
+| detector.h | Detector | the PFD: reset pulse, lock point and its trim, sign flop, wide |
+| pump.h | Pump | up and dn currents, charge noise |
+| loopfilter.h | LoopFilter | C1a, C1b behind its calibration switch, R, C2 (matrix exponential), R's noise |
+| regulator.h | Regulator | second-order closed loop from bandwidth and phase margin, PSRR, offset |
+| noise.h | Noise, Flicker, Rng | every noise source, seeded (white draws and sums of Lorentzians for 1/f) |
+| logic.h | Logic | the Verilated rtl/ (mdll_ctrl): clock, divo, sign, wide, register writes |
+| loop.h, loop.cpp | Loop | ring, divider and window as events; the detector's pairing; one start of the IP |
+| jitter.h | Spectrum | output edges against their fitted grid, Welch spectrum, integrated jitter |
+| scenario.h | - | the starts the benches run (band the search keeps, band residual as a ring scale) |
+
+Command line (build/model/mdll_model): `--params FILE --bench` (the model bench's figures: lock from preset
+codes and cold start at N = 10, 13, 16 over 16 start phases and 4 band residuals, random jitter at 4 GHz
+by source, with phase_noise.csv), `--params FILE --trace [--n N --phase P --residual R --preset --noise
+...]` (one run, a line a reference cycle: injected-edge error, tau, vctrl, vreg, codes, the logic's
+flags), `--params FILE --step [--pump-scale X]` (the 20 ps reference step), `--sequence` (the logic's
+cycles from inj_en to cp_en, for the transistor lock decks). The logic bench (tb/logic_bench.cpp,
+build/model/mdll_logic_bench) runs the cases of tests/cases around the same classes. `make model-test`
+runs the blocks' and the jitter measurement's own tests (model/test_model.cpp).
 
 ## Parameter file (written by the model bench, benches/model.py, in its run folder)
 
