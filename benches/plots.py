@@ -5,8 +5,9 @@
                                                            error and vctrl against reference cycles
     python3 benches/plots.py noise RUN_FOLDER OUT.png    model bench: phase noise at 4 GHz by source, from
                                                            the model's phase_noise.csv
-    python3 benches/plots.py coldstart CSV OUT.png         the model's trace of one cold start (mdll_model
-                                                           --trace): injected-edge error, vctrl, codes
+    python3 benches/plots.py coldstart CSV OUT.png RUN     the model's trace of one cold start (mdll_model
+                                                           --trace): injected-edge error, vctrl, codes; RUN
+                                                           names the run (its command) in the title
 RUN_FOLDER is a bench's run folder (build/run/BENCH-CORNER or a signoff run's folder).
 """
 import csv
@@ -107,7 +108,7 @@ def noise(folder, out):
     fig.savefig(out)
 
 
-def coldstart(trace_csv, out):
+def coldstart(trace_csv, out, run):
     with open(trace_csv) as stream:
         rows = [r for r in csv.reader(stream) if r and not r[0].startswith("#")]
     head, body = rows[0], rows[1:]
@@ -131,8 +132,7 @@ def coldstart(trace_csv, out):
     a3.set_ylabel("code")
     a3.set_xlabel("time from reset (us)")
     a3.legend(fontsize=7)
-    a1.set_title(f"Cold start (model with the Verilated logic); dashed: lock flag\nrun: {Path(trace_csv).name}",
-                 fontsize=9)
+    a1.set_title(f"Cold start (model with the Verilated logic); dashed: lock flag\nrun: {run}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 
@@ -144,8 +144,8 @@ def main(argv):
         lock(argv[1], int(argv[2]), argv[3])
     elif argv[:1] == ["noise"] and len(argv) == 3:
         noise(argv[1], argv[2])
-    elif argv[:1] == ["coldstart"] and len(argv) == 3:
-        coldstart(argv[1], argv[2])
+    elif argv[:1] == ["coldstart"] and len(argv) == 4:
+        coldstart(argv[1], argv[2], argv[3])
     else:
         sys.exit(__doc__)
 
