@@ -66,7 +66,9 @@ MODEL_SRC := model/loop.cpp model/params.cpp
 MODEL_HDR := $(wildcard model/*.h)
 MODEL_BIN := build/model/mdll_model
 LOGIC_BIN := build/model/mdll_logic_bench
-VERILATE := verilator --cc --exe --build -j 2 -O2 --top-module mdll_ctrl -CFLAGS "-O2 -std=c++17 -I$(CURDIR)/model"
+# g++ -O2 for the model's sources and the Verilated logic alike (Verilator's own makefile would add -Os)
+VERILATE := verilator --cc --exe --build -j 2 -O2 --top-module mdll_ctrl -CFLAGS "-O2 -std=c++17 -I$(CURDIR)/model" \
+  -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2"
 
 .PHONY: model-bin logic-bin
 model-bin: $(MODEL_BIN)
