@@ -131,6 +131,18 @@ double gain_cal(const Params& p, int n) {
   return icp * ring.dlnf_dv(b, vpre) / (c * p.get("f_ref_hz"));
 }
 
+// The mean injected-edge error over the run's last 32 injected cycles; NaN if it has fewer.
+double mean_last_e(const LoopResult& res) {
+  double sum = 0;
+  int k = 0;
+  for (auto it = res.cycles.rbegin(); it != res.cycles.rend() && k < 32; ++it)
+    if (!std::isnan(it->e_s)) {
+      sum += it->e_s;
+      ++k;
+    }
+  return k == 32 ? sum / k : NAN;
+}
+
 Run run_one(const Case& cs, Params p, int n, double phase, double residual, bool abs_residual, double sweep) {
   char label[160];
   std::snprintf(label, sizeof label, "N=%d phase=%.4f residual=%.4f%s", n, phase, residual,
@@ -228,17 +240,11 @@ Run run_one(const Case& cs, Params p, int n, double phase, double residual, bool
   expect_flag("expect_trim_sat", res.status & (1 << 5));
   expect_flag("expect_error", res.status & (1 << 6));
   if (cs.has("expect_e_min_ps") || cs.has("expect_e_max_ps")) {
-    double sum = 0;
-    int k = 0;
-    for (auto it = res.cycles.rbegin(); it != res.cycles.rend() && k < 32; ++it)
-      if (!std::isnan(it->e_s)) {
-        sum += it->e_s;
-        ++k;
-      }
-    if (k < 32) {
+    const double e_last = mean_last_e(res);
+    if (std::isnan(e_last)) {
       fail("expect_e: fewer than 32 injected cycles");
     } else {
-      const double e_ps = sum / k * 1e12;
+      const double e_ps = e_last * 1e12;
       if (cs.has("expect_e_min_ps") && e_ps < cs.num("expect_e_min_ps")) fail("expect_e_min_ps (e " + std::to_string(e_ps) + " ps)");
       if (cs.has("expect_e_max_ps") && e_ps > cs.num("expect_e_max_ps")) fail("expect_e_max_ps (e " + std::to_string(e_ps) + " ps)");
     }
@@ -254,17 +260,10 @@ Run run_one(const Case& cs, Params p, int n, double phase, double residual, bool
       fail("expect_abs_e_at_lock_max_ps (e at the lock flag " + std::to_string(e_lock * 1e12) + " ps)");
   }
   if (cs.has("expect_trim_decision")) {
-    double sum = 0;
-    int k = 0;
-    for (auto it = res.cycles.rbegin(); it != res.cycles.rend() && k < 32; ++it)
-      if (!std::isnan(it->e_s)) {
-        sum += it->e_s;
-        ++k;
-      }
     const double thr = p.get("pfd_tau0_s") + p.get("pfd_lt_lsb_s") * (f.ltrim - 16) - p.get("pfd_sign_zero_s") -
                        p.get("halfper_d_s");
-    const double e = k ? sum / k : NAN, tol = 0.2e-12;  // the settle rule leaves 0.1 ps, read twice
-    const bool ok = k == 32 && e > thr - p.get("trim_lsb_s") - tol && e <= thr + tol;
+    const double e = mean_last_e(res), tol = 0.2e-12;  // the settle rule leaves 0.1 ps, read twice
+    const bool ok = !std::isnan(e) && e > thr - p.get("trim_lsb_s") - tol && e <= thr + tol;
     if (ok != bool(cs.num("expect_trim_decision")))
       fail("expect_trim_decision (e " + std::to_string(e * 1e12) + " ps, threshold " + std::to_string(thr * 1e12) + " ps)");
   }
