@@ -884,11 +884,17 @@ def run_model(b, params):
     return model_figures(out_file.read_text(errors="replace"))
 
 
+class NotLocked(Exception):
+    """The model's loop did not lock for the step run: no step to fit (the lock rows show why)."""
+
+
 def step_errors(b, params, pump=1.0):
     """The model's 20 ps reference step (mdll_model --step): (baseline, errors from the step's cycle on),
     seconds; the baseline is the mean error over the 16 cycles before the step."""
     proc = subprocess.run([str(EXE), "--params", params.name, "--step", "--pump-scale", f"{pump:g}"],
                           cwd=params.parent, capture_output=True, text=True)
+    if proc.returncode == 3:
+        raise NotLocked(proc.stderr.strip()[-200:])
     if proc.returncode != 0:
         raise SimError(f"mdll_model --step exited {proc.returncode}: {proc.stderr.strip()[-200:]}")
     rows = [ln.split(",") for ln in proc.stdout.splitlines()[1:] if ln.strip()]
@@ -906,7 +912,12 @@ def step_figures(b, params):
     """Design review R9 and L4 on the model: the 20 ps step's fit (measure.step_tail, the rule the transistor
     step run uses), the settling's change for G -+10 % (pump currents x0.9, x1.1), and the spread of the
     settling fitted over 10 and over 40 cycles of tail with 0.1 ps of seeded scatter added (20 draws)."""
-    base, e = step_errors(b, params)
+    try:
+        base, e = step_errors(b, params)
+    except NotLocked as why:
+        b.note(f"step (model): no figures, the loop did not lock: {why}")
+        print(f"model: no step figures: the loop did not lock ({why})", file=sys.stderr)
+        return []
     nom = measure.step_tail(e, base, tail=40)
     out = [("step_peak_ps", nom["peak"] * 1e12), ("step_e1_ps", nom["e1"] * 1e12),
            ("step_tail_max_ps", nom["a"] * 1e12), ("step_rho", nom["rho"]),

@@ -28,12 +28,12 @@ First review of the plan
      - The mux may switch only while x3 and refd agree, one period; a ring-clocked select also spans one period: zero slack. A 15 ps offset of the tap-to-select path gives a 15 ps long half-period (-24 dBc) or fb 140 ps early.
      - blocking
      - Self-timed window in the ring's domain, armed by the divider, opening on x1 rising and closing on x1 low with x3 high; fb gated by the same window.
-     - Window bench (benches/window.py, make window CORNER=tt|ss|ff): ring + div + win + pulse at bands 0, 16, 31, N = 16 and 10, the reference swept +-50 ps, and for each band a lock-point run (the injected edge within 5 ps of the natural one). halfper_dev_ps, every half-period of x1 but the injected one at the lock point against 1 ps: 1.6/3.9/2.8 ps at tt/ss/ff (hand runs after the window's seli fall was moved off x1's edge; before, the sweep's worst was 10.7/15.8/8.7 ps, now 6.3/10.4/8.3): not met (pending: r2-window). The mechanism: seli's switching and the ring's m3 node dent x1 on the low half after the injected edge; refd's band-16 load adds +3 ps at band 0. Also open: seli rising during x1's rise lengthens the half-period that ends on the injected edge (1.4 ps at band 4, 8.3 ps at band 21 in the tt loop runs), which neither this check nor the skip test sees. In the loop bench (benches/loop.py) halfper_dev_ps: 3.2 ps at N = 16 and 4.5 ps at N = 10 at tt in the CI run of 25eaa95 (pending: r2-loop-gate).
+     - Window bench (benches/window.py, make window CORNER=tt|ss|ff): ring + div + win + pulse at bands 0, 16, 31, N = 16 and 10, the reference swept +-50 ps, and for each band a lock-point run (the injected edge within 5 ps of the natural one). halfper_dev_ps, every half-period of x1 but the injected one at the lock point against 1 ps: 1.6/3.9/2.8 ps at tt/ss/ff (hand runs after the window's seli fall was moved off x1's edge; before, the sweep's worst was 10.7/15.8/8.7 ps, now 6.3/10.4/8.3): not met (pending: r2-window). The mechanism: seli's switching and the ring's m3 node dent x1 on the low half after the injected edge; refd's band-16 load adds +3 ps at band 0. Also open: seli rising during x1's rise lengthens the half-period that ends on the injected edge (1.4 ps at band 4, 8.3 ps at band 21 in the tt loop runs), which neither this check nor the skip test sees. In the loop bench (benches/loop.py) halfper_dev_ps: 0.34 ps at N = 16 and 1.43 ps at N = 10 at tt in the CI run of db74ab7, after the window change (3.2 and 4.5 ps before; pending: r2-loop-gate).
    * - R3
      - After band search the ring may be 4.4 % off, outside the window; with injection off, pump and ring phase form an undamped double integrator that the R-C2 pole makes grow; capture in one start in ten.
      - blocking
      - While the window is open and refd is low the mux holds x1 high, so the ring waits for the reference; band search keeps the ring fast; inj_en before cp_en.
-     - The loop run starts the ring from x1 low waiting in its first window with a 30 ps phase error, injection on and the pump on when the logic's sequence raises it (two cycles after inj_en, `mdll_model --sequence`; benches/loop.py): at tt both N are captured (the first cycle at N = 10 waits 2.4 ns) and lock (CI run of 25eaa95). Logic bench case r3_phases_residuals (16 start phases x residual 0 to the largest band step x N = 10 and 16, tt) and the model bench (N = 10, 13, 16 x 16 phases x 4 residuals at every corner: model.coldstart_us, unlocked_cold).
+     - The loop run starts the ring from x1 low waiting in its first window with a 30 ps phase error, injection on and the pump on when the logic's sequence raises it (two cycles after inj_en, `mdll_model --sequence`; benches/loop.py): at tt both N are captured (the first cycle at N = 10 waits 2.4 ns) and lock (CI run of 25eaa95). Logic bench case r3_phases_residuals (16 start phases x residual 0 to the largest band step x N = 10 and 16, tt: 128 runs, all lock) and the model bench (N = 10, 13, 16 x 16 phases x 4 residuals at every corner: model.coldstart_us 8.58 us, unlocked_cold 0; CI run of db74ab7).
    * - R4
      - The loop settles where the pump's charge balances, tau0 = -t_rst dI/I; with 15 mV on four pump devices, 3 sigma ~ 13.5 ps at t_rst = 15 ps, -25 dBc; the skip test nulls e only against the sign flop.
      - blocking
@@ -43,7 +43,7 @@ First review of the plan
      - After a trim step the residual reads twice in the skip cycle; at G = 0.025, 12 ps steps and 64 cycles of settling the search overshoots by up to 4.7 ps.
      - blocking
      - Settle n >= ln(2 dD / 0.2 ps) / G_min cycles a step, with the loop gain raised in calibration.
-     - Logic bench cases r5_trim_settle_gmin (the review's bound, final |e| <= 0.75 ps: a listed miss, since a search on the sign alone ends anywhere within one 1.5 ps step below its threshold) and r5_trim_decisions_gmin (every search ends on the code an ideal search picks, to the 0.2 ps the settle rule leaves), the skew swept over the trim's reach in 0.5 ps steps at G = 0.06 in calibration.
+     - Logic bench cases r5_trim_settle_gmin (the review's bound, final |e| <= 0.75 ps: a listed miss, 28 of 61 sweep points fail in the CI run of db74ab7, since a search on the sign alone ends anywhere within one 1.5 ps step below its threshold) and r5_trim_decisions_gmin (every search ends on the code an ideal search picks, to the 0.2 ps the settle rule leaves: 60 of 61, one 0.0004 ps past; a listed miss), the skew swept over the trim's reach in 0.5 ps steps at G = 0.06 in calibration.
    * - R6
      - A band switch gated at vdd between a vreg node and its cap moves the period ~0.16 % per 10 mV of vdd: 10-15 ps pp at 100 MHz ripple.
      - serious
@@ -58,17 +58,17 @@ First review of the plan
      - The fifth band count falls on an odd code, so an even final code is never counted: false cal_fail or endless restarts.
      - serious
      - A sixth count on the final code's unmeasured neighbour.
-     - Logic bench cases r8_target_in_band0, r8_target_in_band31, r8_beyond_band0, r8_beyond_band31 and r8_band31_bottom_recount (the review of the band search, V2).
+     - Logic bench cases r8_target_in_band0, r8_target_in_band31, r8_beyond_band0, r8_beyond_band31 and r8_band31_bottom_recount (the review of the band search, V2): all pass (CI run of db74ab7).
    * - R9
      - Settle to 2 % of the step is ill-conditioned near G = 0.025 (-37/+27 % for 10 % of G).
      - serious
      - Settling is the time for the fitted tail (cycles 1-60) to fall to 5 % of its first-cycle value, the same fit in model and transistors.
-     - Model sweep of G +-10 % and the transistor step run: come with the model (pending: model, step-run).
+     - Model bench (CI run of db74ab7): the model's 20 ps step fitted by the rule above (benches/measure.py step_tail, the fit from the tail's largest value with the pre-step error as its end: the filter's R-C2 pole and the regulator delay the correction by about 3 cycles): settling 44.0/54.4/26.7 cycles at tt/ss/ff, and +11.3/-9.1 % at tt for G -/+10 % (+11.4/-9.3 % ss, +11.3/-9.3 % ff). The transistor step run comes with the corners (pending: step-run).
    * - R10
      - About 250 BSIM-CMG devices at ~1.9 ms a time point: about 60 minutes a corner for one settling run.
      - serious
      - Find the transistor lock voltage first by a secant search with vctrl driven, then short transistor jobs in parallel sized by cycle count, with their CPU time recorded.
-     - Loop bench (benches/loop.py): secant search on vreg to 0.02 mV (on the free-running ring; the charge secant is an option), lock runs of 60 reference cycles at N = 16 and 10 side by side, CPU minutes of every job printed (cpu_min_*) and tabled in the README: 24.8 and 22.7 CPU minutes for the two lock runs at tt in the CI run of 25eaa95, with abstol 1e-10 (checked against the default on the first 21 ns of the N = 16 deck: 0.38 of its CPU time, x1 edges within 0.036 ps); tau_first_ps checks the first cycles after the phase error: 6.6 ps at tt in that run, with the lock voltage taken from the free-running ring instead of the charge secant (pending: charge-secant, r10-first-cycles-gate).
+     - Loop bench (benches/loop.py): secant search on vreg to 0.02 mV (on the free-running ring; the charge secant is an option), lock runs of 60 reference cycles at N = 16 and 10 side by side, CPU minutes of every job printed (cpu_min_*) and tabled in the README: 24.8 and 22.7 CPU minutes for the two lock runs at tt in the CI run of 25eaa95, with abstol 1e-10 (checked against the default on the first 21 ns of the N = 16 deck: 0.38 of its CPU time, x1 edges within 0.036 ps); tau_first_ps checks the first cycles after the phase error: 6.6 ps at tt in that run (1.95 ps in the CI run of db74ab7, after the window change), with the lock voltage taken from the free-running ring instead of the charge secant (pending: charge-secant, r10-first-cycles-gate).
    * - R11
      - ndiv holds N = 10-16 only as N - 1; the regulator's closed-loop bandwidth must be >= 40 MHz for f_bw up to 4-6 MHz; the 3.6 % step is the binary limit for a 2.1x span.
      - minor
@@ -125,7 +125,7 @@ pump; refbuf on vreg), and ran a few single-inverter ngspice decks on the kit's 
      - cp_cal rising with cp_en holds the switched-out half of C1 at vpre; reconnecting it after the trims moves vctrl by ~14 mV: 112 ps first-cycle error, lock declared at 8.4 ps.
      - serious
      - Raise cal only after the first settle; hold off lock counting for ln(jump/0.2 ps)/G_min cycles after cal falls; the model carries the switched capacitor.
-     - Logic bench case f2_ss_largest_residual (ss parameters, N = 16, the largest band step as residual, 4 start phases: |e| <= 5 ps in the cycle the lock flag rises); the RTL raises cal 128 cycles after cp_en and holds lock counting off 224 cycles after cal falls.
+     - Logic bench case f2_ss_largest_residual (ss parameters, N = 16, the largest band step as residual, 4 start phases: |e| <= 5 ps in the cycle the lock flag rises); the RTL raises cal 128 cycles after cp_en and holds lock counting off 224 cycles after cal falls. A listed miss in the CI run of db74ab7: -5.9 ps at the lock flag, which is the settled error itself (the half-period lengthening D = 6.5 ps at ss, review L2), not a leftover of the cal switch.
    * - F3
      - A 2-fin transmission gate in series with the switched C1 part is 5.4-7.4 kohm: a 12 ns time constant inside the filter that the model's single capacitor does not have.
      - minor
@@ -135,7 +135,7 @@ pump; refbuf on vreg), and ran a few single-inverter ngspice decks on the kit's 
      - The clear at refp's falling edge makes a false equilibrium for a ring slower than 1.5 T_ref with Idn > Iup: tau* = 4 - 2 Iup/Idn ns, output at N f_ref / 2.
      - minor
      - Release a detector held in reset once, on ref's falling edge while cp_en is low, or restart on an up-dominant loss of lock.
-     - Logic bench cases f4_dn_over_up_1p1 and f4_dn_over_up_0p9 (the filter released 0.15 V under vpre, 4 start phases, lock from preset codes).
+     - Logic bench cases f4_dn_over_up_1p1 and f4_dn_over_up_0p9 (the filter released 0.15 V under vpre, 4 start phases, lock from preset codes): both pass (CI run of db74ab7).
 
 Review of the plan for the logic, the model and the corners (after the first loop)
 -----------------------------------------------------------------------------------
@@ -156,12 +156,12 @@ logs and the plans for the logic, the model and the corners, and worked each cas
      - At ss the preset was 0.571 vdd = 0.380 V, where band 0 runs 3.80 GHz, 5 % under 4.0 GHz: the band search would end in cal_fail at N = 16 although band 0 locks at 0.395 V.
      - blocking
      - No ratio of vdd serves every corner (ss needs >= 0.614 vdd, ff <= 0.563 vdd; at 0.62 vdd band 31 runs 2.68 GHz at ff). The preset tracks the ring: the bias divider's lower leg is two triode RVT NMOS (0.408/0.439/0.387 V at tt/ss/ff); a top input moves it to the top of the control window (0.465/0.485/0.449 V), where an end band judged slow is recounted before cal_fail.
-     - Ring bench, signoff row l1_preset_agreement (ring.preset_spare_pct >= 0: band 0 at vpre the largest band step above 4.0 GHz and band 31 that step below 2.5 GHz; hand runs 10.3/10.9/8.3 % at tt/ss/ff, fast margins 22.1/14.7/29.8 %, slow 14.6/16.4/13.0 %, steps 4.2/3.8/4.7 %); logic bench case l1_ss_band0_recount (the ss ring table with the old 0.380 V preset: band 0 judged slow, recounted at the top, kept, lock).
+     - Ring bench, signoff row l1_preset_agreement (ring.preset_spare_pct >= 0: band 0 at vpre the largest band step above 4.0 GHz and band 31 that step below 2.5 GHz; CI run of db74ab7: 10.4/10.7/8.4 % at tt/ss/ff, fast margins 21.9/14.5/29.7 %, slow 14.6/16.5/13.0 %, steps 4.2/3.8/4.7 %); logic bench case l1_ss_band0_recount (the ss ring table with the old 0.380 V preset: band 0 judged slow, recounted at the top, kept, lock): passes (CI run of db74ab7).
    * - L2
      - The skip test reads a natural edge and cannot see D, the half-period after each injected edge lengthened: trim leaves e = -D N/(N-1) (-3.75 ps for D = 3.5 ps at N = 16).
      - serious
      - R2 is part of the static error: the half-period within 1 ps at every corner, and the budget carries D N/(N-1).
-     - Logic bench case l2_halfperiod_d35 (D = 3.5 ps calibrated by the skip test: e within -3.75 +- 0.75 ps); the window bench's halfper_dev_ps at tt, ss, ff (pending: r2-window); the loop run at the logic's codes at each corner comes with the corners (pending: loop-codes).
+     - Logic bench case l2_halfperiod_d35 (D = 3.5 ps calibrated by the skip test: e within -3.75 +- 0.75 ps; a listed miss in the CI run of db74ab7 at -2.9 ps, inside the full trim step either side of -D that the centred searches leave); the window bench's halfper_dev_ps at tt, ss, ff (pending: r2-window); the loop run at the logic's codes at each corner comes with the corners (pending: loop-codes).
    * - L3
      - Static error as |nominal error + a seed's residual| counts the trim's quantization twice: -3.75 + 1.2 - 1.3 reads 3.85 ps where the part errs 5.05 ps.
      - serious
@@ -171,7 +171,7 @@ logs and the plans for the logic, the model and the corners, and worked each cas
      - The step's peak is 20 ps whatever the loop does, so its comparison cannot fail; a 10-cycle tail fit spreads 22 % for 0.1 ps of scatter.
      - serious
      - Step at about cycle 30 of the N = 16 lock run, 40 cycles of tail fitted; the first correction e(1) = G x 20 ps compared as a project row.
-     - The fit (benches/measure.py step_tail, with tests) and the model's step run (mdll_model --step: model bench figures step_*); the transistor step run and the row come with the corners (pending: step-run).
+     - The fit (benches/measure.py step_tail, with tests) and the model's step run (mdll_model --step; model bench, CI run of db74ab7): with 0.1 ps of seeded scatter the settling fitted over 10 cycles of tail spreads 29/60/7.9 % at tt/ss/ff (2 of 20 fits failed at ss), over 40 cycles 5.4/7.3/3.7 %; the first correction e(1) is -0.44/-0.23/-0.99 ps (the tail's largest value -1.27/-1.04/-2.06 ps, about 3 cycles later). The transistor step run and the e(1) row come with the corners (pending: step-run).
    * - L5
      - About 280 transistor cycles a corner and block measurements repeated in each bench: about 570 CPU minutes, over 70 minutes of wall time.
      - serious
@@ -224,4 +224,4 @@ built with the fixes below.
      - The cold-start sum left out the recounts and miscounted the skip spacing: 9.18 us, not 8.4 us.
      - minor
      - The counts restated (rtl/README.md): 2142 cycles (8.57 us) to lock, 9.22 us with the top recount, 9.35 us with the bottom one, before the loop's own settling.
-     - Model bench: model.coldstart_us at every corner.
+     - Model bench (CI run of db74ab7): model.coldstart_us 8.58 us at tt, ss and ff, worst of 192 starts a corner.

@@ -1,7 +1,8 @@
 // mdll_model: the loop model's command line.
 //   mdll_model --params FILE --bench          the model bench's figures (name = number)
 //   mdll_model --params FILE --trace [opts]   one run, a line a reference cycle (csv)
-//   mdll_model --params FILE --step [--n N --pump-scale X --step-ps S]   a reference phase step (csv)
+//   mdll_model --params FILE --step [--n N --pump-scale X --step-ps S]   a reference phase step (csv);
+//                                             exit 3 when the loop does not lock (no step to show)
 //   mdll_model --sequence                     the logic's sequence counts (no parameter file)
 // Options of --trace: --n N --phase P --residual R --preset (lock from preset codes) --t-stop-us T
 //   --seed S --noise (every source on) --pump-up X --pump-dn X --vc-release V
@@ -18,6 +19,10 @@
 #include "scenario.h"
 
 namespace {
+
+struct NotLocked : std::runtime_error {  // a run that the loop did not lock: a result, not a fault of the run
+  using std::runtime_error::runtime_error;
+};
 
 double cpu_s() { return double(std::clock()) / CLOCKS_PER_SEC; }
 
@@ -104,7 +109,13 @@ int bench(const Params& p) {
   // Random jitter at 4 GHz (N = 16), from preset codes calibrated by a cold start, half a step residual.
   const Start s{16, 0.0, step / 2};
   const LoopResult a = cold(p, s, cold_stop);
-  if (std::isnan(a.t_lock_s)) throw std::runtime_error("the jitter run's cold start did not lock");
+  if (std::isnan(a.t_lock_s)) {
+    // a loop that does not lock has no random jitter: the figure is left out (its row then has no
+    // value, which fails), and the lock figures above say why
+    std::printf("# no random-jitter figure: the jitter run's cold start did not lock\n");
+    std::fprintf(stderr, "mdll_model: no random-jitter figure: the jitter run's cold start did not lock\n");
+    return 0;
+  }
   const double t_rec0 = 20e-6, t_rec = 420e-6;
   const size_t seg = size_t(1) << 19;
   const double fs = 16 * f_ref;
@@ -220,7 +231,7 @@ int step(const Params& p, int n, double pump, double step_ps) {
   Ring ring(p);
   const Start s{n, 0.0, largest_step(ring, p.get("vpre_v")) / 2};
   const LoopResult a = cold(p, s, 20e-6);
-  if (std::isnan(a.t_lock_s)) throw std::runtime_error("the step run's cold start did not lock");
+  if (std::isnan(a.t_lock_s)) throw NotLocked("the step run's cold start did not lock");
   LoopConfig c;
   c.n = n;
   c.ring_scale = scale_for_residual(p, n, s.residual);
@@ -231,7 +242,7 @@ int step(const Params& p, int n, double pump, double step_ps) {
   c.pump_up_scale = c.pump_dn_scale = pump;
   c.t_stop_s = 6e-6;
   const LoopResult locked = Loop(p, c).run();
-  if (std::isnan(locked.t_lock_s)) throw std::runtime_error("the step run did not lock from preset codes");
+  if (std::isnan(locked.t_lock_s)) throw NotLocked("the step run did not lock from preset codes");
   const double t_ref = 1 / p.get("f_ref_hz");
   c.ref_step_s = step_ps * 1e-12;
   c.ref_step_at_s = locked.t_lock_s + 30 * t_ref;
@@ -304,6 +315,9 @@ int main(int argc, char** argv) {
       }
     }
     throw std::runtime_error("usage: mdll_model --params FILE (--bench | --trace [options])");
+  } catch (const NotLocked& e) {
+    std::fprintf(stderr, "mdll_model: not locked: %s\n", e.what());
+    return 3;
   } catch (const std::exception& e) {
     std::fprintf(stderr, "mdll_model: %s\n", e.what());
     return 1;

@@ -306,3 +306,16 @@ def test_step_errors_reads_the_model_step_and_its_baseline(monkeypatch, tmp_path
     monkeypatch.setattr(model.subprocess, "run", lambda *a, **kw: Proc("\n".join(rows), rc=1))
     with pytest.raises(model.SimError):
         model.step_errors(None, params)
+
+
+def test_step_figures_are_left_out_when_the_loop_does_not_lock(monkeypatch, tmp_path):
+    class Proc:
+        stdout, stderr, returncode = "", "mdll_model: not locked: the step run's cold start did not lock", 3
+    notes = []
+
+    class B:
+        def note(self, text):
+            notes.append(text)
+    monkeypatch.setattr(model.subprocess, "run", lambda *a, **kw: Proc())
+    assert model.step_figures(B(), tmp_path / "model.params") == []
+    assert notes and "did not lock" in notes[0]

@@ -104,3 +104,6 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Model bench: D from a least-squares line over -50..+50 ps of reference offset read 6.26 ps against 6.51 ps by interpolation (D bends with the offset). Fix: interpolation between the offsets around 0.
 - Model bench: a hand run mixed two netlists of a block edited during the run (each deck includes the live spice/ files when it starts). Fix: reran; a hand run's results stand only for a tree that did not change while it ran.
 - Model, first noise runs: with noise on, the band search counted 274 at band 16 (100 without). Cause: the regulator's white noise was drawn as a voltage averaged over each event interval (variance S / 2 dt), and a sub-femtosecond interval set the ring's frequency for the next interval from a 0.2 V spike. Fix: the noise enters as its integral over the interval (variance S dt / 2) added to the ring's phase; the frequency that predicts the next edge is the noiseless one.
+- Step fit (review R9) over cycles 1-40 as one exponential with a free end value: rho 0.990 and a settling of 310 cycles for a tail that falls 0.93 a cycle. Cause: the tail rises for about 3 cycles first (the filter's R-C2 pole and the regulator delay the correction), and a free end value absorbed it. Fix: the end value is the error before the step (a phase step leaves the static error where it was) and the fit starts at the tail's largest value: 44 cycles at tt, +11/-9 % for G -/+10 %.
+- The model's build: Verilator's generated makefile compiled the model's sources with -Os after the Makefile's -O2. Fix: OPT_FAST, OPT_SLOW and OPT_GLOBAL set to -O2 through verilator's -MAKEFLAGS.
+- Lock-point trim and injection trim both end one step on the same side of their zero when each search keeps the last code that reads one way: the injected-edge error could sit up to two steps (3 ps) below -D. Fix: the lock-point trim ends one code past its search, which centres the injection trim's threshold: the error then lies within one step either side of -D (found by reasoning on the model's first cold starts; the logic bench's r5 cases cover it).
