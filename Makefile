@@ -84,7 +84,7 @@ $(LOGIC_BIN): $(MODEL_SRC) tb/logic_bench.cpp $(MODEL_HDR) $(RTL_SV)
 	$(VERILATE) --Mdir build/model/obj_logic -o mdll_logic_bench $(abspath $(MODEL_SRC) tb/logic_bench.cpp) $(RTL_SV)
 	cp build/model/obj_logic/mdll_logic_bench $@
 
-model loop: $(MODEL_BIN)
+model loop ripple mismatch: $(MODEL_BIN)
 
 # the model's own tests (its blocks and jitter measurement; no Verilator)
 .PHONY: model-test

@@ -16,16 +16,18 @@ cp_en rises on the falling edge of ref one reference cycle after the first injec
 the sequence turns injection on before the pump, and the pump must not act on the capture cycles (the
 ring's divider is not yet in step with the reference there: at N = 10 they held 5 and 9 periods and the
 first injected cycle erred 2.4 ns; a pump enabled after the first injection moved vctrl 11 mV on them).
-ref is a 250 MHz clock with 25.3 ps ramps through 200 ohm: the ramp is not a whole number of maximum
-steps, because with whole numbers a time point lands within rounding of the next corner, the step
-collapses (1e-24 s) and decks with transistor blocks stop with "timestep too small". Its first rising edge (at ref_first) releases the ring, which starts from x1 low and waits in
-its first window (capture); every later edge is moved by phase_ps from the grid of that first edge
-(positive: the reference comes late, the ring's edge early: a ring that looks fast). vdd is a source
-(optionally with ripple) behind rvdd; the control voltage starts at vc0 on both filter nodes (.ic),
-preset released. Integration is trap with a maximum step tmax and abstol (the absolute current
-tolerance) 1e-10 A in place of ngspice's 1e-12: on the loop bench's N = 16 lock deck at tt, its first
-21 ns (capture and the first injected cycles) took 141 CPU s against 367 s at the default, with every
-falling edge of x1 within 0.036 ps and every fb edge within 0.17 ps of the default run.
+ref is a 250 MHz clock with 25.3 ps ramps through 200 ohm: the ramp is not a whole number of maximum steps,
+because with whole numbers a time point lands within rounding of the next corner, the step collapses (1e-24 s)
+and decks with transistor blocks stop with "timestep too small". Its first rising edge (at ref_first) releases
+the ring, which starts from x1 low and waits in its first window (capture); every later edge is moved by
+phase_ps from the grid of that first edge (positive: the reference comes late, the ring's edge early: a ring
+that looks fast). vdd is a source (optionally with ripple) behind rvdd, with the supply network's 20 pF (cvdd)
+on vdd; the control voltage starts at vc0 on both filter nodes (.ic), preset released. A start without an
+operating point (uic, with vreg0) begins from those node voltages and the ring in a state that is no point of
+its cycle. Integration is trap with a maximum step tmax and abstol (the absolute current tolerance) 1e-10 A in
+place of ngspice's 1e-12: on the loop bench's N = 16 lock deck at tt, its first 21 ns (capture and the first
+injected cycles) took 141 CPU s against 367 s at the default, with every falling edge of x1 within 0.036 ps
+and every fb edge within 0.17 ps of the default run.
 
 The deck writes the waveforms that measure.py reads (binary raw file, full double precision: ngspice's
 meas rounds its results to 7 digits, 0.1 ps at 400 ns) and ends with spicerun.END_MARK.
@@ -85,13 +87,19 @@ def bits(value, width, name):
     return {f"{name}{i}": (int(value) >> i) & 1 for i in reversed(range(width))}
 
 
-def ref_pwl(t_first, f_ref, cycles, phase, edge=25.3e-12):
+def ref_pwl(t_first, f_ref, cycles, phase, edge=25.3e-12, step=0.0, step_cycle=None):
     """PWL points of the reference: a rising edge at t_first, then every rising edge k >= 1 at
-    t_first + k/f_ref + phase; falling edges half a period after each rise; linear ramps of edge."""
+    t_first + k/f_ref + phase, and `step` later still from edge step_cycle on (a phase step of the
+    reference: positive, the reference comes late); falling edges half a period after each rise; linear
+    ramps of edge."""
+    if step and (step_cycle is None or step_cycle < 1):
+        raise ValueError("a reference step needs the cycle it starts at (1 or later)")
     period = 1.0 / f_ref
     pts = [(0.0, 0.0)]
     for k in range(cycles + 2):
         rise = t_first + k * period + (phase if k else 0.0)
+        if step and k >= step_cycle:
+            rise += step
         fall = rise + period / 2
         pts += [(rise - edge / 2, 0), (rise + edge / 2, 1), (fall - edge / 2, 1), (fall + edge / 2, 0)]
     return pts
@@ -100,7 +108,7 @@ def ref_pwl(t_first, f_ref, cycles, phase, edge=25.3e-12):
 def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=80, transistors=(),
               f_ref=250e6, ref_first=5e-9, cp_on=None, inj_en=1, cp_cal=0, tmax=1e-12, rvdd=1.0,
               rref=200.0, rlogic=1e3, ripple_mv=0.0, ripple_mhz=100.0, raw="loop.raw", block_params=None,
-              abstol=1e-10):
+              abstol=1e-10, step_ps=0.0, step_cycle=None, vreg0=None, uic=False, cvdd="20p"):
     """The deck body (for spicerun.Bench.deck) and the transient's stop time in seconds.
 
     transistors: names of the blocks taken as transistors from spice/; the rest are behavioural.
@@ -116,7 +124,7 @@ def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=
     block_params = block_params or {}
     period = 1.0 / f_ref
     phase = phase_ps * 1e-12
-    stop = ref_first + cycles * period + phase + 0.75 * period
+    stop = ref_first + cycles * period + phase + step_ps * 1e-12 + 0.75 * period
     cp_on = ref_first + 1.5 * period if cp_on is None else cp_on
 
     logic = {}
@@ -128,7 +136,8 @@ def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=
                   "vc_bot": 0, "div_rst": 0})
 
     lines = [f"* whole loop: N = {n}, band {band}, trim {trim}, ltrim {ltrim}, vctrl(0) = {vc0} V, "
-             f"phase error {phase_ps} ps, {cycles} reference cycles",
+             f"phase error {phase_ps} ps, {cycles} reference cycles"
+             + (f", the reference {step_ps} ps late from edge {step_cycle} on" if step_ps else ""),
              f"* transistors: {', '.join(sorted(transistors)) or 'none'}; behavioural: "
              f"{', '.join(sorted(set(BLOCKS) - set(transistors))) or 'none'}"]
     for block in BLOCKS:
@@ -142,9 +151,13 @@ def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=
     else:
         lines.append("Vvdd vdd_s vss {vdd}")
     lines.append(f"Rvdd vdd_s vdd {rvdd}")
+    # the supply network's decoupling beside the IP: without it the ff lock runs stopped with "Timestep too
+    # small" at node vdd (17 ns at N = 16, 25 ns at N = 10); 1 ohm x 20 pF leaves ripple up to 8 GHz
+    lines.append(f"Cvdd vdd vss {cvdd}")
 
     lines.append("* reference: 25.3 ps ramps through the source resistance")
-    pwl = " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in ref_pwl(ref_first, f_ref, cycles, phase))
+    pwl = " ".join(f"{t:.6e} {'{vdd}' if v else 0}"
+                   for t, v in ref_pwl(ref_first, f_ref, cycles, phase, step=step_ps * 1e-12, step_cycle=step_cycle))
     lines.append(f"Vref ref_s vss PWL({pwl})")
     lines.append(f"Rref ref_s ref {rref}")
 
@@ -166,11 +179,23 @@ def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=
               "Cwin win vss 0.5f"]
 
     lines.append("* start: control voltage on both filter nodes, the ring from x1 low")
-    lines.append(f".ic v(vcp)={vc0} v(vctrl)={vc0} v(x1)=0")
-    # gmin stepping first and 1 Tohm from every node to ground: without them the operating point of the
-    # whole transistor loop fails; abstol as the module's text says
-    lines.append(f".options method=trap noopiter rshunt=1e12 abstol={abstol:.0e}")
-    lines.append(f".tran {tmax:.3e} {stop:.6e} 0 {tmax:.3e}")
+    ic = f".ic v(vcp)={vc0} v(vctrl)={vc0} v(x1)=0"
+    if vreg0 is not None:
+        ic = f".ic v(vreg)={vreg0:.7f} v(vcp)={vc0} v(vctrl)={vc0} v(x1)=0"
+    if uic:
+        # no operating point: at ss it fails on the whole transistor loop (gmin and source stepping both)
+        # even with the detector's flip-flops held; from these node voltages (all others at 0, the ring in
+        # a state that is no point of its cycle) the bias block settles within 1 ns at ss, before the
+        # first reference edge at ref_first
+        if vreg0 is None:
+            raise ValueError("a start without operating point needs vreg0 (the regulator's decap from 0 V)")
+        ic += f" v(x2)={vreg0:.7f} v(x3)=0"
+    lines.append(ic)
+    # 1 Tohm from every node to ground (without it the operating point of the whole transistor loop fails,
+    # and a run takes 30 % more iterations); gmin stepping first where there is an operating point;
+    # abstol as the module's text says
+    lines.append(f".options method=trap {'' if uic else 'noopiter '}rshunt=1e12 abstol={abstol:.0e}")
+    lines.append(f".tran {tmax:.3e} {stop:.6e} 0 {tmax:.3e}{' uic' if uic else ''}")
     lines.append(".save " + " ".join(f"v({s})" for s in SAVED) + " i(vvdd)")
     lines += [".control", "set filetype=binary", "run", f"write {raw}", END_MARK, ".endc"]
     return "\n".join(lines) + "\n", stop

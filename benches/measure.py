@@ -340,7 +340,8 @@ def power_mw(t, i, vdd, t0, t1, f_ref=None):
 def step_tail(errors, baseline, tail=40):
     """Design review R9 and L4: the injected-edge error's response to a phase step of the reference.
     errors[0] is the cycle that takes the step (its peak), errors[1:] the cycles after it; baseline is the
-    error before the step (a phase step leaves the static error where it was). The tail d_k = e_k - baseline,
+    error before the step (a phase step leaves the static error where it was): a number, or one value a
+    cycle from the step's on (a loop still settling before the step: drift_baseline). The tail d_k = e_k - baseline,
     k = 1..tail, rises for a few cycles (the filter's R-C2 pole and the regulator delay the correction),
     then falls as A rho^(k - kp) from its largest value at cycle kp: A and rho are fitted by least squares
     from kp on (rho on a 1e-4 grid, A linear). Returns {peak (e_0 - baseline), e1 (d_1, the first
@@ -348,11 +349,15 @@ def step_tail(errors, baseline, tail=40):
     until the fitted tail is 5 % of its largest value)}. The same fit serves the model and the transistor
     runs. A tail that does not decay raises."""
     e = _array(errors, "errors", tail + 1)
-    if baseline is None or not math.isfinite(baseline):
-        raise MeasureError("the baseline is not a finite number")
     if tail < 8:
         raise MeasureError("a tail of fewer than 8 cycles cannot be fitted")
-    d = e[1:tail + 1] - baseline
+    if np.ndim(baseline) == 0:
+        if baseline is None or not math.isfinite(baseline):
+            raise MeasureError("the baseline is not a finite number")
+        base = np.full(tail + 1, float(baseline))
+    else:
+        base = _array(baseline, "baseline", tail + 1)[:tail + 1]
+    d = e[1:tail + 1] - base[1:]
     kp = int(np.argmax(np.abs(d)))
     y = d[kp:]
     if y.size < 5 or abs(y[0]) < 1e-18:
@@ -366,5 +371,27 @@ def step_tail(errors, baseline, tail=40):
     rho = float(rhos[j])
     if rho >= 0.999:
         raise MeasureError(f"the tail does not decay (rho {rho:.4f})")
-    return {"peak": float(e[0] - baseline), "e1": float(d[0]), "kp": kp + 1, "a": float(amp[j]), "rho": rho,
+    return {"peak": float(e[0] - base[0]), "e1": float(d[0]), "kp": kp + 1, "a": float(amp[j]), "rho": rho,
             "settle_cycles": float(kp + 1 + math.log(0.05) / math.log(rho))}
+
+
+def drift_baseline(pre, ahead, rho_max=0.99):
+    """The error a loop still settling would have had without a step: c + a rho^k fitted by least squares
+    to the `pre` cycles before the step (k = 0 .. m-1; rho on a 1e-4 grid over 0.5 .. rho_max, c and a
+    linear), evaluated at the step's cycle and the ahead - 1 after it (k = m .. m + ahead - 1). A loop
+    already settled fits a = 0 and gives its mean. rho_max keeps a slow drift from being read as a line
+    that runs on without end. Returns an array of ahead values."""
+    y = _array(pre, "errors before the step", 8)
+    if ahead < 1:
+        raise MeasureError("nothing ahead to extrapolate")
+    k = np.arange(y.size, dtype=float)
+    best = None
+    for rho in np.arange(0.5, rho_max + 5e-5, 1e-4):
+        basis = np.column_stack([np.ones_like(k), rho ** k])
+        coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
+        sse = float(np.sum((basis @ coef - y) ** 2))
+        if best is None or sse < best[0]:
+            best = (sse, rho, coef)
+    _, rho, (c, a) = best
+    ks = np.arange(y.size, y.size + ahead, dtype=float)
+    return c + a * rho ** ks

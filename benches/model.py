@@ -53,8 +53,9 @@ The file model.params goes to the run folder; each value carries a comment namin
 model runs in the run folder: build/model/mdll_model --params model.params --bench; its figure lines
 (name = number; a leading 'model.' is dropped, signoff adds the bench's name) are passed through.
 
-Figures: the model's, then cpu_min_<deck> for every deck (a deck retried by the ring bench's rule counts
-its second run), cpu_min_total and wall_min (the whole bench).
+Figures: the model's, the step figures, codes_changed (codes_figures), then cpu_min_<deck> for every deck
+(a deck retried by the ring bench's rule counts its second run), cpu_min_total and wall_min (the whole
+bench).
 Exit 1 (with the reason) on any failed deck or measurement, a missing key, missing noise measurements,
 a missing model executable, or a model that fails or prints no figure.
 
@@ -944,6 +945,34 @@ def step_figures(b, params):
     return out
 
 
+def codes_changed(fresh, kept):
+    """How many of the codes (band, trim, ltrim at each N) differ between two {n: codes} readings; an N
+    that one of them lacks counts all three."""
+    count = 0
+    for n in set(fresh) | set(kept):
+        for key in ("band", "trim", "ltrim"):
+            if n not in fresh or n not in kept or fresh[n][key] != kept[n][key]:
+                count += 1
+    return count
+
+
+def codes_figures(b, params):
+    """The codes the loop and ripple benches take from the corner's committed parameter file
+    (tests/cases/params_<corner>.txt) against those this run's measurements give (both by the Verilated
+    logic's cold start, mdll_model --codes, N = 16 and 10): codes_changed counts those that differ. A run
+    whose own cold start does not lock calibrates no codes: all six count."""
+    import loop  # the loop bench's reading of mdll_model --codes (loop imports this module)
+    kept = loop.model_codes(b.corner, [16, 10])
+    try:
+        fresh = loop.model_codes(b.corner, [16, 10], path=params)
+    except loop.CodesNotLocked as why:
+        b.note(f"codes: this run's cold start does not lock ({why}); no codes")
+        fresh = {}
+    for n in (16, 10):
+        b.note(f"codes N={n}: this run {fresh.get(n)}, committed file {kept[n]}")
+    return [("codes_changed", codes_changed(fresh, kept))]
+
+
 def main(argv):
     t_start = time.time()
     out_path = None
@@ -979,6 +1008,7 @@ def main(argv):
             try:
                 figures = run_model(b, path)
                 figures += step_figures(b, path)
+                figures += codes_figures(b, path)
             except REFUSED as err:
                 errors.append(str(err))
     for name, value in figures:

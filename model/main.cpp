@@ -3,16 +3,25 @@
 //   mdll_model --params FILE --trace [opts]   one run, a line a reference cycle (csv)
 //   mdll_model --params FILE --step [--n N --pump-scale X --step-ps S]   a reference phase step (csv);
 //                                             exit 3 when the loop does not lock (no step to show)
+//   mdll_model --params FILE --codes [--n N]...  the codes a cold start calibrates (band, trim, ltrim), a
+//                                             line each: codes_nN: band = B trim = T ltrim = L
+//                                             lock_us = X e_ps = E (settled error); exit 3
+//                                             when the cold start does not lock
 //   mdll_model --sequence                     the logic's sequence counts (no parameter file)
+// Before the mode, --set KEY=VALUE (repeatable) overrides a scalar key of the file (a mismatch seed's
+// offsets, a case's change).
 // Options of --trace: --n N --phase P --residual R --preset (lock from preset codes) --t-stop-us T
 //   --seed S --noise (every source on) --pump-up X --pump-dn X --vc-release V
 #include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <cstring>
 #include <ctime>
 #include <fstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "jitter.h"
 #include "loop.h"
@@ -257,6 +266,24 @@ int step(const Params& p, int n, double pump, double step_ps) {
   return 0;
 }
 
+// The codes the logic calibrates in a cold start at N (start phase 0, half the largest band step of
+// residual, as the step run), for the transistor loop decks and the mismatch bench.
+int codes(const Params& p, const std::vector<int>& ns) {
+  Ring ring(p);
+  for (int n : ns) {
+    const Start s{n, 0.0, largest_step(ring, p.get("vpre_v")) / 2};
+    const LoopResult a = cold(p, s, 20e-6);
+    if (std::isnan(a.t_lock_s)) throw NotLocked("the cold start at N = " + std::to_string(n) + " did not lock");
+    // the settled injected-edge error: the mean over the last 16 cycles (the run holds 0.2 us past lock)
+    if (a.cycles.size() < 16) throw std::runtime_error("the cold start ended with fewer than 16 cycles");
+    double e = 0;
+    for (size_t k = a.cycles.size() - 16; k < a.cycles.size(); ++k) e += a.cycles[k].e_s / 16;
+    std::printf("codes_n%d: band = %d trim = %d ltrim = %d lock_us = %.4f e_ps = %.4f\n", n, a.final_logic.band,
+                a.final_logic.trim, a.final_logic.ltrim, a.t_lock_s * 1e6, e * 1e12);
+  }
+  return 0;
+}
+
 // The logic's own start-up timing, for the transistor loop decks: from preset codes, the number of
 // reference cycles from the falling edge that raises inj_en to the one that raises cp_en. divo toggles at
 // f_ref (a ring at N f_ref); sign and wide read a locked loop (sign from alternate cycles, wide low).
@@ -286,15 +313,37 @@ int sequence() {
 int main(int argc, char** argv) {
   try {
     std::string params;
+    std::vector<std::pair<std::string, double>> sets;
+    auto loaded = [&]() {
+      if (params.empty()) throw std::runtime_error("--params FILE comes first");
+      Params p = Params::load(params);
+      for (const auto& [key, value] : sets) p.set(key, value);
+      return p;
+    };
     for (int i = 1; i < argc; ++i) {
       const std::string a = argv[i];
       if (a == "--params" && i + 1 < argc) {
         params = argv[++i];
+      } else if (a == "--set" && i + 1 < argc) {
+        const std::string kv = argv[++i];
+        const size_t eq = kv.find('=');
+        if (eq == std::string::npos || eq == 0) throw std::runtime_error("--set wants KEY=VALUE, not " + kv);
+        size_t used = 0;
+        const double v = std::stod(kv.substr(eq + 1), &used);
+        if (used != kv.size() - eq - 1 || !std::isfinite(v)) throw std::runtime_error("--set: bad value in " + kv);
+        sets.emplace_back(kv.substr(0, eq), v);
       } else if (a == "--bench") {
-        if (params.empty()) throw std::runtime_error("--params FILE comes first");
-        return bench(Params::load(params));
+        return bench(loaded());
+      } else if (a == "--codes") {
+        std::vector<int> ns;
+        for (int j = i + 1; j < argc; j += 2) {
+          if (std::string(argv[j]) != "--n" || j + 1 >= argc) throw std::runtime_error("--codes takes --n N only");
+          ns.push_back(std::stoi(argv[j + 1]));
+        }
+        if (ns.empty()) ns = {16, 10};
+        return codes(loaded(), ns);
       } else if (a == "--step") {
-        if (params.empty()) throw std::runtime_error("--params FILE comes first");
+        const Params p = loaded();
         int n = 16;
         double pump = 1.0, size_ps = 20.0;
         for (int j = i + 1; j + 1 < argc; j += 2) {
@@ -304,17 +353,16 @@ int main(int argc, char** argv) {
           else if (o == "--step-ps") size_ps = std::stod(argv[j + 1]);
           else throw std::runtime_error("unknown option " + o);
         }
-        return step(Params::load(params), n, pump, size_ps);
+        return step(p, n, pump, size_ps);
       } else if (a == "--sequence") {
         return sequence();
       } else if (a == "--trace") {
-        if (params.empty()) throw std::runtime_error("--params FILE comes first");
-        return trace(Params::load(params), argc - i - 1, argv + i + 1);
+        return trace(loaded(), argc - i - 1, argv + i + 1);
       } else {
         throw std::runtime_error("unknown argument " + a);
       }
     }
-    throw std::runtime_error("usage: mdll_model --params FILE (--bench | --trace [options])");
+    throw std::runtime_error("usage: mdll_model --params FILE [--set KEY=VALUE]... (--bench | --codes | --step | --trace) [options]");
   } catch (const NotLocked& e) {
     std::fprintf(stderr, "mdll_model: not locked: %s\n", e.what());
     return 3;

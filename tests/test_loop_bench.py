@@ -1,4 +1,5 @@
-"""Tests of the loop bench's own measurements (benches/loop.py): band pick and half-period deviation."""
+"""Tests of the loop bench's own measurements (benches/loop.py): the codes from the model, the
+half-period deviation, the secant, the step comparison's pieces."""
 import math
 import sys
 from pathlib import Path
@@ -12,23 +13,50 @@ import loop  # noqa: E402
 import measure  # noqa: E402
 
 
-def bands(f0=4.6e9, step=0.03):
-    """Band code -> frequency: 3 % slower for each code."""
-    return lambda code: f0 / (1 + step) ** code
+def test_parse_codes_reads_each_n_and_the_settled_error():
+    out = ("codes_n16: band = 5 trim = 20 ltrim = 19 lock_us = 8.5680 e_ps = -2.1437\n"
+           "codes_n10: band = 22 trim = 18 ltrim = 21 lock_us = 8.5760 e_ps = 0.5000\n")
+    got = loop.parse_codes(out, [16, 10])
+    assert got[16] == {"band": 5, "trim": 20, "ltrim": 19, "e": pytest.approx(-2.1437e-12, rel=1e-9)}
+    assert got[10] == {"band": 22, "trim": 18, "ltrim": 21, "e": pytest.approx(0.5e-12, rel=1e-9)}
 
 
-@pytest.mark.parametrize("target", [4.0e9, 2.5e9, 3.3e9])
-def test_pick_band_is_the_slowest_band_still_fast(target):
-    f = bands()
-    code, seen = loop.pick_band(f, target)
-    assert f(code) > target
-    assert code == 31 or f(code + 1) <= target
-    assert len(seen) <= 6
+@pytest.mark.parametrize("out", [
+    "codes_n16: band = 5 trim = 20 ltrim = 19 lock_us = 8.5680 e_ps = -2.1\n",          # N = 10 missing
+    "",                                                                                   # nothing
+    "codes_n16: band = 5 trim = 20 ltrim = 19 lock_us = 8.5680 e_ps = nan\n"
+    "codes_n10: band = 22 trim = 18 ltrim = 21 lock_us = 8.5760 e_ps = 0.5\n",          # not a number
+    "codes_n16: band = 5 trim = 20 ltrim = 19 lock_us = 8.5680 e_ps = -2.1\n" * 2
+    + "codes_n10: band = 22 trim = 18 ltrim = 21 lock_us = 8.5760 e_ps = 0.5\n",        # printed twice
+    "codes_n16: band = x trim = 20 ltrim = 19 lock_us = 8.5680 e_ps = -2.1\n"
+    "codes_n10: band = 22 trim = 18 ltrim = 21 lock_us = 8.5760 e_ps = 0.5\n",          # garbled
+])
+def test_parse_codes_refuses_missing_or_garbled(out):
+    with pytest.raises(loop.SimError):
+        loop.parse_codes(out, [16, 10])
 
 
-def test_pick_band_at_the_ends():
-    assert loop.pick_band(bands(), 10e9)[0] == 0          # even band 0 is slow: 0, flagged by the logic
-    assert loop.pick_band(bands(), 1e9)[0] == 31          # band 31 still fast: 31
+def test_model_codes_refuses_a_failed_model_run():
+    class Proc:
+        returncode, stdout, stderr = 3, "", "mdll_model: not locked"
+    if not loop.MODEL_BIN.exists():
+        pytest.fail("the model executable is missing: make model-bin")
+    with pytest.raises(loop.SimError):
+        loop.model_codes("tt", [16], run=lambda *a, **k: Proc())
+
+
+def test_model_codes_at_tt_and_an_override_moves_them():
+    """The real model executable on the committed tt parameter file: the codes are in range, and a 6 ps
+    later lock point (pfd_tau0_s) moves the lock-point trim."""
+    if not loop.MODEL_BIN.exists():
+        pytest.fail("the model executable is missing: make model-bin")
+    base = loop.model_codes("tt", [16])[16]
+    assert 0 <= base["band"] <= 31 and 0 <= base["trim"] <= 31 and 0 <= base["ltrim"] <= 31
+    assert abs(base["e"]) < 10e-12
+    moved = loop.model_codes("tt", [16], sets=["pfd_tau0_s=6e-12"])[16]
+    assert moved["ltrim"] != base["ltrim"]
+    with pytest.raises(loop.SimError):
+        loop.model_codes("tt", [16], sets=["no_such_key=1"])
 
 
 def square_edges(period, n, t0=0.0, high=None):

@@ -569,3 +569,48 @@ def test_step_tail_refuses_short_flat_or_garbled():
         m.step_tail(None, 0.0)
     with pytest.raises(m.MeasureError):
         m.step_tail(np.concatenate([[20e-12], 1e-12 * 0.9 ** np.arange(40)]), float("nan"))
+
+
+def test_step_reference_moves_edges_from_its_cycle_on():
+    pts = loopdeck.ref_pwl(5e-9, F_REF, 4, 30e-12, step=20e-12, step_cycle=2)
+    rises = [t for (t, v), (_, w) in zip(pts, pts[1:]) if v == 0 and w == 1]
+    mids = np.array(rises) + 25.3e-12 / 2
+    assert np.allclose(mids, [5e-9, 9.03e-9, 13.05e-9, 17.05e-9, 21.05e-9, 25.05e-9], atol=1e-18, rtol=0)
+    with pytest.raises(ValueError):
+        loopdeck.ref_pwl(5e-9, F_REF, 4, 0.0, step=20e-12)     # a step needs its cycle
+
+
+@pytest.mark.parametrize("a", [2e-12, -3e-12])
+def test_drift_baseline_extrapolates_a_settling_loop(a):
+    rho, c = 0.95, -4e-12
+    k = np.arange(61)
+    e = c + a * rho ** k
+    ahead = m.drift_baseline(e[:20], 41)
+    assert np.allclose(ahead, e[20:61], atol=1e-15, rtol=0)
+
+
+def test_drift_baseline_of_a_settled_loop_is_its_mean():
+    flat = np.full(20, 1.5e-12)
+    assert np.allclose(m.drift_baseline(flat, 5), 1.5e-12, atol=1e-18, rtol=0)
+    with pytest.raises(m.MeasureError):
+        m.drift_baseline(flat[:5], 5)                  # too few cycles
+    with pytest.raises(m.MeasureError):
+        m.drift_baseline([1e-12] * 19 + [float("nan")], 5)
+    with pytest.raises(m.MeasureError):
+        m.drift_baseline(flat, 0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_tail_on_a_drifting_baseline(sign):
+    """A 20 ps step on a loop still settling: with the drift as the baseline the fit finds the step's own
+    tail; with the pre-step mean as a flat baseline it would not."""
+    g, a = 0.065, 1.3e-12
+    k = np.arange(41)
+    drift = -5e-12 + 3e-12 * 0.95 ** (k + 20)
+    step = _step_errors(g, a, sign, 0.0)[:41]
+    got = m.step_tail(step + drift, drift, tail=40)
+    want = m.step_tail(step, 0.0, tail=40)
+    for key in ("peak", "e1", "rho", "settle_cycles"):
+        assert got[key] == pytest.approx(want[key], rel=1e-6), key
+    with pytest.raises(m.MeasureError):
+        m.step_tail(step + drift, drift[:10], tail=40)   # a baseline shorter than the tail

@@ -319,3 +319,13 @@ def test_step_figures_are_left_out_when_the_loop_does_not_lock(monkeypatch, tmp_
     monkeypatch.setattr(model.subprocess, "run", lambda *a, **kw: Proc())
     assert model.step_figures(B(), tmp_path / "model.params") == []
     assert notes and "did not lock" in notes[0]
+
+
+def test_codes_changed_counts_each_differing_code():
+    a = {16: {"band": 5, "trim": 20, "ltrim": 20}, 10: {"band": 22, "trim": 20, "ltrim": 20}}
+    b = {16: {"band": 5, "trim": 19, "ltrim": 20}, 10: {"band": 21, "trim": 20, "ltrim": 18}}
+    assert model.codes_changed(a, a) == 0
+    assert model.codes_changed(a, b) == 3
+    assert model.codes_changed(b, a) == 3
+    assert model.codes_changed({}, a) == 6          # a run that calibrated nothing
+    assert model.codes_changed({16: a[16]}, a) == 3

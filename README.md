@@ -37,13 +37,11 @@ model the Verilated logic runs the whole start.
 with an empty HOME, `bash .ci/run`; its table at build/signoff/mdll/spec/table.md). Its verdict was
 SIGNOFF FAIL, on the fault check alone: under the circuit fault (tests/faults/refbuf_replica_code31.patch)
 the model bench exited 1 where the loop no longer locked, so the cold-start row had no value to fail. Every
-other miss was on the pending list. The commits after db74ab7 make the model report a loop that does not
-lock (cold start 20 us, lock 6 us, no jitter figure) instead of stopping, change the logic bench's C++
-without changing its output on any case (checked on all 22 cases), and change text and plots (this
-README, doc/, the pending list); the whole CI has not been run again since. A `signoff run --only faults`
-on a fresh clone of 1600f48 ran the circuit fault's model bench at tt, ss and ff to the end (cold start
-20 us and lock from preset 6 us at each, where the clean run gave 8.58 and 1.06 us); it then started the
-clean comparison runs, which were stopped for lack of time, so no verdict of it exists.
+other miss was on the pending list. The commits after it make the model report a loop that does not lock
+(cold start 20 us, lock 6 us, no jitter figure) instead of stopping, and change text and plots. `.ci/run`
+on a clean clone of the next landed commit, 5b7c874, exited 0 after 3296 s; signoff exits 0 only for OPEN
+or PASS, and with the pending rows failing that is OPEN (both faults caught). Its report was not kept
+here, so the figures below stay those of db74ab7's run.
 "Transistors" figures come from ngspice on the schematic netlists with estimated wire loads; "model"
 figures from the event-driven model with the parameters its bench measured at that corner in the same
 run; random jitter is an estimate from simulated sensitivities and device noise (BSIM-CMG's default noise
