@@ -86,6 +86,15 @@ $(LOGIC_BIN): $(MODEL_SRC) tb/logic_bench.cpp $(MODEL_HDR) $(RTL_SV)
 
 model loop ripple mismatch: $(MODEL_BIN)
 
+# the logic inside the whole-loop deck through ngspice's d_cosim: tb/cosim/mdll_cosim.sv around rtl/,
+# built by ngspice's vlnggen (Verilator); `make cosim` runs a lock deck with it and without it side by side
+COSIM_SO := build/cosim/mdll_cosim.so
+.PHONY: cosim-so
+cosim-so: $(COSIM_SO)
+$(COSIM_SO): tb/cosim/mdll_cosim.sv $(RTL_SV)
+	$(PYTHON) benches/cosim.py build
+cosim: $(MODEL_BIN) $(COSIM_SO)
+
 # the model's own tests (its blocks and jitter measurement; no Verilator)
 .PHONY: model-test
 model-test: build/model/test_model

@@ -10,7 +10,8 @@ At the corner it measures what the presets need, then runs the whole loop:
     ltrim, and the model's settled injected-edge error e_m.
  3. the ring at that band with its loads (div, win, outbuf, the level shifters behind them) runs free at
     vpre and vpre -+ 10 mV (df/dvreg for the first guess), started without an operating point (uic; at
-    ff the operating point failed at xring.selb), a second run with a 0.7x step on 'Timestep too small'.
+    ff the operating point failed at xring.selb). Every deck of the bench runs a second time with a 0.7x
+    step on 'Timestep too small' (run_retrying).
  4. lock voltage: a secant search on vreg puts the free-running ring at N/(T_ref - e_m), where its
     injected-edge error would be the model's settled error, to 0.02 mV or a fixed count of steps (or, with
     --charge-secant, the whole loop but filter and regulator, vreg driven, zeroing the pump's net charge).
@@ -18,14 +19,15 @@ At the corner it measures what the presets need, then runs the whole loop:
     vref for that vreg by interpolation in a fine DC sweep.
  6. lock runs, side by side, one ngspice thread each, every block as transistors, started without an
     operating point (uic: at ss the whole loop's operating point fails) from the filter at vref and vreg
-    at the lock voltage; the first reference edge at 5 ns (the bias block settles within 1 ns at ss);
-    injection on from the start and the pump from the falling edge of ref that the logic's sequence gives
+    at the lock voltage; the divider in reset for the first 1 ns while the ring runs free, injection on
+    at the falling edge of ref (3 ns) before the first reference edge at 5 ns (the bias block settles
+    within 1 ns at ss), and the pump from the falling edge of ref that the logic's sequence gives
     (`mdll_model --sequence`: two cycles after inj_en, after the capture cycles); the reference's edges
     30 ps late on the first injected edge's grid. N = 16: 72 cycles, the reference 20 ps later still from
     edge 30 on (review L4: the step once the loop is near lock, 40 cycles of tail); N = 10: 40 cycles.
- 7. the step: the transistor tail (edges 30-70 of N = 16) fitted by measure.step_tail against the
-    settling the run would have had without the step (measure.drift_baseline over the 20 cycles before
-    it); the model's 20 ps step on the same parameter file (mdll_model --step) fitted by the same rule.
+ 7. the step: the transistor tail (edges 30-70 of N = 16) fitted by measure.step_tail, the peak against
+    the cycle before the step and the tail against the run's settled error (its last 20 cycles); the
+    model's 20 ps step on the same parameter file (mdll_model --step) fitted by the same rule.
 
 Figures (name = number): locked (1 only if both N lock by the rule of measure.locked over the last 20
 cycles; at N = 16 these follow the step's tail), locked_n16, locked_n10, power_mw (N = 16, from the core
@@ -66,7 +68,6 @@ LAST = 20             # cycles the lock rule reads
 STEP_CYCLE = 30       # the N = 16 run's reference edge from which the reference is STEP_PS late (review L4)
 STEP_PS = 20.0
 TAIL = 40             # cycles of the step's tail fitted (review L4: 40 cycles spread the fit about 6 %)
-PRE = 20              # cycles before the step that give the settling baseline (measure.drift_baseline)
 CYCLES = {16: STEP_CYCLE + TAIL + 2, 10: 40}  # N = 16: lock, step and tail, the last 20 judged; N = 10: 40
 SECANT_STEPS = 6      # most secant steps for the lock voltage
 SECANT_TOL = 0.02e-3  # V
@@ -128,20 +129,35 @@ def ring_deck(vreg, band, n, transistors, tmax=TMAX):
     return "\n".join(lines), RING_DECK_NS * 1e-9
 
 
+TRAN = re.compile(r"^\.tran (\S+) (\S+) 0 (\S+)(.*)$", re.M)
+
+
+def run_retrying(b, path, stop, want=(), tries=3):
+    """b.run, with the ring bench's rule: on 'Timestep too small' the deck's step and largest step are cut
+    to 0.7x and it runs again, up to `tries` runs in all (met at ff: the ring decks at xring.selb, the lock
+    decks at node vdd with the detector's dn ringing from one time point to the next; the N = 10 lock deck
+    that stopped at 1.9 ns with a 5 ps step ran past it with 3.5 ps). The last run's CPU time is returned;
+    the earlier ones go to the log."""
+    for attempt in range(tries):
+        try:
+            return b.run(path, want, stop)
+        except SimError as err:
+            if "timestep too small" not in str(err).lower() or attempt == tries - 1:
+                raise
+            text = path.read_text()
+            m = TRAN.search(text)
+            if not m:
+                raise
+            step = float(m[3]) * 0.7
+            path.write_text(text[:m.start()] + f".tran {step:.3e} {m[2]} 0 {step:.3e}{m[4]}" + text[m.end():])
+            b.note(f"{path.name}: {err}; again with a largest step of {step:.3e} s")
+
+
 def ring_freq(b, name, vreg, band, n, transistors, current=False):
     """The free-running ring's frequency (Hz) from x1's rising edges after 2 ns; with current=True also
     the mean current drawn from vreg over those edges (A). Returns (f, cpu) or (f, i, cpu)."""
     path = b.deck(name, *ring_deck(vreg, band, n, transistors)[:1])
-    try:
-        _, _, cpu = b.run(path, stop=RING_DECK_NS * 1e-9)
-    except SimError as err:
-        # the ring bench's rule: one more run with the largest step cut to 0.7x on 'Timestep too small'
-        # (met at ff in this deck at t = 11 ps, xring.selb, with the start from uic)
-        if "timestep too small" not in str(err).lower():
-            raise
-        b.note(f"{name}: {err}; again with a largest step of {0.7 * TMAX:.3g} s")
-        path = b.deck(name, *ring_deck(vreg, band, n, transistors, 0.7 * TMAX)[:1])
-        _, _, cpu = b.run(path, stop=RING_DECK_NS * 1e-9)
+    _, _, cpu = run_retrying(b, path, RING_DECK_NS * 1e-9)
     w = measure.read_raw(path.parent / "ring.raw")
     rise = measure.edge_times(w["time"], w["x1"], vreg / 2, rising=True)
     rise = rise[rise > 2e-9]
@@ -251,6 +267,48 @@ def ldo_deck(vreg_target, iload, transistors):
     return "\n".join(lines)
 
 
+def subckt_nodes(b, block):
+    """The internal nodes of a block (every node of its subcircuit's devices but its ports), from the cells
+    the bench's decks include (one level of .include followed)."""
+    text = b.cells.read_text()
+    for inc in re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.M):
+        text += "\n" + Path(inc).read_text()
+    m = re.search(rf"^\.subckt\s+{block}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise SimError(f"no subcircuit {block} in the cells")
+    ports = set(m.group(1).split())
+    nodes = set()
+    for line in m.group(2).splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0][0] in "*.":
+            continue
+        count = {"n": 4, "r": 2, "c": 2}.get(words[0][0].lower())
+        if count is None:
+            raise SimError(f"{block}: a device line this reader does not know: {line}")
+        nodes.update(words[1:1 + count])
+    return sorted(nodes - ports - {"0"})
+
+
+def ldo_state(b, name, vref, iload, transistors):
+    """The regulator's internal node voltages at DC for vref and the ring's load, {node: V}, for the lock
+    decks' .ic: started from zero (uic), its lag network (Rg Cg, 66 ns) held vreg 5 mV low for about 100 ns
+    at ss, the ring slow and the window missing an injection."""
+    if "ldo" not in transistors:
+        return {}
+    nodes = subckt_nodes(b, "ldo")
+    lines = include_lines(("bias",), transistors)
+    lines += ["Vvss vss 0 0", "Vvdd vdd vss {vdd}", f"Vvref vref vss {vref:.7f}",
+              f"xbias vdd vss vss vss ibcp ibldo vpre {instance('bias', transistors)}",
+              "Vibcp ibcp vss 0.3",
+              f"xldo vdd vss vref vreg ibldo {instance('ldo', transistors)}",
+              f"Iload vreg vss {iload:.6e}", ".op", ".control", "run"]
+    lines += [f"let ldo_{k} = v(xldo.{k})" for k in nodes]
+    lines += [f"print ldo_{k}" for k in nodes] + [".endc"]
+    path = b.deck(name, "\n".join(lines))
+    values, _, _ = b.run(path, want=[f"ldo_{k}" for k in nodes])
+    return {k: values[f"ldo_{k}"] for k in nodes}
+
+
 def vref_for(b, name, vreg_target, iload, transistors):
     path = b.deck(name, ldo_deck(vreg_target, iload, transistors))
     b.run(path)
@@ -262,7 +320,12 @@ def vref_for(b, name, vreg_target, iload, transistors):
 
 
 MODEL_BIN = ROOT / "build" / "model" / "mdll_model"
-REF_FIRST = 5e-9      # the deck's first reference edge: the first injection (the capture cycle)
+REF_FIRST = 6e-9      # the deck's first reference edge: the first injection (the capture cycle); the divider,
+                      # released at DIV_RST_UNTIL, arms its window about 4.5 ns later, before this edge
+PFD_CLEAR = "v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd} v(xpfd.wsr)=0"  # the detector bench's .ic
+DIV_RST_UNTIL = 1e-9  # the lock decks' divider reset, released while the ring runs free; from uic alone the
+                      # divider counted from an illegal state (ss, N = 10: cycles of 7 and 2 periods after
+                      # capture, the pump moving vctrl 13 mV on them)
 
 
 def capture_cycles(run=subprocess.run):
@@ -288,11 +351,25 @@ def pump_on(capture, ref_first=REF_FIRST, f_ref=F_REF):
 def lock_run_body(n, p, cycles, transistors, capture, phase_ps=30.0, step_ps=0.0, step_cycle=None, **extra):
     """The lock run's deck from presets p (presets()): the codes, vref on the filter, vreg at the lock
     voltage, started without an operating point (uic), a phase error of phase_ps, and optionally the
-    reference step_ps late from edge step_cycle on; extra goes to loopdeck.deck_body (ripple_mv ...)."""
-    return loopdeck.deck_body(n=n, band=p["band"], trim=p["trim"], ltrim=p["ltrim"], vc0=p["vref"],
-                              vreg0=p["vlock"], uic=True, phase_ps=phase_ps, cycles=cycles,
-                              transistors=transistors, tmax=TMAX, ref_first=REF_FIRST, cp_on=pump_on(capture),
-                              step_ps=step_ps, step_cycle=step_cycle, **extra)
+    reference step_ps late from edge step_cycle on; the regulator's nodes from p["ldo"] where given;
+    extra goes to loopdeck.deck_body (ripple_mv ...)."""
+    body, stop = loopdeck.deck_body(
+        n=n, band=p["band"], trim=p["trim"], ltrim=p["ltrim"], vc0=p["vref"], vreg0=p["vlock"], uic=True,
+        phase_ps=phase_ps, cycles=cycles, transistors=transistors, tmax=TMAX, ref_first=REF_FIRST,
+        cp_on=pump_on(capture), step_ps=step_ps, step_cycle=step_cycle, div_rst_until=DIV_RST_UNTIL,
+        inj_on=REF_FIRST - 0.5 / F_REF, **extra)
+    ic = []
+    if "pfd" in transistors:
+        # the detector's flip-flops clear, as the detector bench holds them: from every node at 0 V its
+        # flops started in no legal state, up stayed low on a reference edge and the tt lock run stopped
+        # with "Timestep too small" (node vdd) at 10.35 ns
+        ic.append(PFD_CLEAR)
+    if p.get("ldo"):
+        # the regulator's own nodes at their DC values (ldo_state)
+        ic.append(" ".join(f"v(xldo.{k})={v:.7f}" for k, v in sorted(p["ldo"].items())))
+    if ic:
+        body = body.replace("\n.ic ", f"\n.ic {' '.join(ic)} ", 1)
+    return body, stop
 
 
 def params_file(corner):
@@ -373,8 +450,9 @@ def presets(b, n, vpre, codes, transistors, cpu, charge_secant=False):
            f"ring current {iring * 1e3:.3f} mA")
     vref = vref_for(b, f"ldo_n{n}", vlock, iring, transistors)
     b.note(f"N={n}: vref for that vreg {vref * 1e3:.4f} mV")
+    ldo = ldo_state(b, f"ldo_state_n{n}", vref, iring, transistors)
     return {"band": band, "trim": codes["trim"], "ltrim": codes["ltrim"], "vlock": vlock, "vref": vref,
-            "iring": iring, "converged": conv}
+            "iring": iring, "converged": conv, "ldo": ldo}
 
 
 def halfperiod_deviation(rise, fall, ref, last):
@@ -426,20 +504,28 @@ def judge(b, path, n, vdd):
     return out
 
 
-def step_compare(b, tr_errors, corner, pump_on_cycle):
-    """Design review R9 and L4: the N = 16 run's 20 ps reference step against the model's. The transistor
-    tail is fitted over TAIL cycles from STEP_CYCLE against the settling the run would have had without the
-    step (measure.drift_baseline over the PRE cycles before it); the model runs the same step with the
-    corner's parameter file (mdll_model --step), fitted by the same rule. Returns the figures."""
-    if STEP_CYCLE - PRE <= pump_on_cycle:
-        raise SimError("the step's baseline cycles would include cycles before the pump acts")
+def step_compare(b, tr_errors, corner):
+    """Design review R9 and L4: the N = 16 run's 20 ps reference step against the model's, both fitted by
+    measure.step_tail over TAIL cycles. Baselines: the step's own cycle against the cycle before it (the
+    peak: a run still settling before the step moves by less than 0.2 ps a cycle), the tail against the
+    run's settled error, the mean of its last LAST cycles (a phase step leaves the static error where it
+    was). The model runs the same step on the corner's parameter file (mdll_model --step), its baseline the
+    mean of the 16 cycles before the step. Returns the figures, or {} with a note when either side gives
+    none (the model's loop not locked, or a tail the fit refuses)."""
     e = np.asarray(tr_errors)
-    if e.size < STEP_CYCLE + TAIL + 1:
-        raise MeasureError(f"the N = 16 run gave {e.size} injected edges, fewer than its step and tail")
-    base = measure.drift_baseline(e[STEP_CYCLE - PRE:STEP_CYCLE], TAIL + 1)
-    tr = measure.step_tail(e[STEP_CYCLE:STEP_CYCLE + TAIL + 1], base, tail=TAIL)
-    base_m, e_m = model.step_errors(b, params_file(corner))
-    mo = measure.step_tail(e_m, base_m, tail=TAIL)
+    k0 = STEP_CYCLE - 1   # errors[j] is reference cycle j + 1's (measure.injected_error): the step's own
+    if e.size < k0 + TAIL + 1:
+        raise measure.MeasureError(f"the N = 16 run gave {e.size} injected edges, fewer than its step and tail")
+    base = np.full(TAIL + 1, float(np.mean(e[-LAST:])))
+    base[0] = e[k0 - 1]
+    try:
+        tr = measure.step_tail(e[k0:k0 + TAIL + 1], base, tail=TAIL)
+        base_m, e_m = model.step_errors(b, params_file(corner))
+        mo = measure.step_tail(e_m, base_m, tail=TAIL)
+    except (measure.MeasureError, model.NotLocked) as why:
+        b.note(f"step: no comparison: {why}")
+        print(f"loop: no step figures: {why}", file=sys.stderr)
+        return {}
     b.note("step (transistors): " + ", ".join(f"{k} {v:.4g}" for k, v in tr.items()))
     b.note("step (model): " + ", ".join(f"{k} {v:.4g}" for k, v in mo.items()))
     diff = lambda key: abs(tr[key] / mo[key] - 1) * 100
@@ -493,9 +579,10 @@ def main(argv):
     # one worker for each N: the presets of N = 16 and N = 10 are found side by side
     with ThreadPoolExecutor(len(ns)) as pool:
         runs = [f.result() for f in [pool.submit(prepare, n) for n in ns]]
-    jobs = [(path, (), stop) for _, _, _, path, stop in runs]
+    jobs = [(path, stop) for _, _, _, path, stop in runs]
     runs = [r[:4] for r in runs]
-    results = b.run_many(jobs, workers=len(jobs))
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        results = [f.result() for f in [pool.submit(run_retrying, b, path, stop) for path, stop in jobs]]
     for (n, band, vlock, path), (_, _, c) in zip(runs, results):
         cpu[f"lock_n{n}"] = c
     figs = {}
@@ -520,7 +607,7 @@ def main(argv):
     figure("halfper_dev_ps", max(f["halfper"] for f in figs.values()) * 1e12)
     if stepped:
         # the pump acts from the cycle after the capture cycles
-        for key, value in step_compare(b, figs[16]["errors"], b.corner, capture + 1).items():
+        for key, value in step_compare(b, figs[16]["errors"], b.corner).items():
             figure(key, value)
     for job, c in cpu.items():
         figure(f"cpu_min_{job}", c / 60, 3)

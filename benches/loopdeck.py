@@ -21,13 +21,15 @@ because with whole numbers a time point lands within rounding of the next corner
 and decks with transistor blocks stop with "timestep too small". Its first rising edge (at ref_first) releases
 the ring, which starts from x1 low and waits in its first window (capture); every later edge is moved by
 phase_ps from the grid of that first edge (positive: the reference comes late, the ring's edge early: a ring
-that looks fast). vdd is a source (optionally with ripple) behind rvdd, with the supply network's 20 pF (cvdd)
-on vdd; the control voltage starts at vc0 on both filter nodes (.ic), preset released. A start without an
-operating point (uic, with vreg0) begins from those node voltages and the ring in a state that is no point of
-its cycle. Integration is trap with a maximum step tmax and abstol (the absolute current tolerance) 1e-10 A in
-place of ngspice's 1e-12: on the loop bench's N = 16 lock deck at tt, its first 21 ns (capture and the first
-injected cycles) took 141 CPU s against 367 s at the default, with every falling edge of x1 within 0.036 ps
-and every fb edge within 0.17 ps of the default run.
+that looks fast). vdd is a source (optionally with ripple) behind rvdd (1 mohm), optionally with a decoupling
+capacitor cvdd on vdd; the control voltage starts at vc0 on both filter nodes (.ic), preset released. A start
+without an operating point (uic, with vreg0) begins from those node voltages and the ring in a state that is
+no point of its cycle; with it, div_rst_until and inj_on give the logic's start: the divider held in reset
+while the ring runs free, then injection enabled before the capture edge. Integration is trap with a maximum
+step tmax and abstol (the absolute current tolerance) 1e-10 A in place of ngspice's 1e-12: on the loop bench's
+N = 16 lock deck at tt, its first 21 ns (capture and the first injected cycles) took 141 CPU s against 367 s
+at the default, with every falling edge of x1 within 0.036 ps and every fb edge within 0.17 ps of the default
+run.
 
 The deck writes the waveforms that measure.py reads (binary raw file, full double precision: ngspice's
 meas rounds its results to 7 digits, 0.1 ps at 400 ns) and ends with spicerun.END_MARK.
@@ -106,9 +108,10 @@ def ref_pwl(t_first, f_ref, cycles, phase, edge=25.3e-12, step=0.0, step_cycle=N
 
 
 def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=80, transistors=(),
-              f_ref=250e6, ref_first=5e-9, cp_on=None, inj_en=1, cp_cal=0, tmax=1e-12, rvdd=1.0,
+              f_ref=250e6, ref_first=5e-9, cp_on=None, inj_en=1, cp_cal=0, tmax=1e-12, rvdd=1e-3,
               rref=200.0, rlogic=1e3, ripple_mv=0.0, ripple_mhz=100.0, raw="loop.raw", block_params=None,
-              abstol=1e-10, step_ps=0.0, step_cycle=None, vreg0=None, uic=False, cvdd="20p"):
+              abstol=1e-10, step_ps=0.0, step_cycle=None, vreg0=None, uic=False, cvdd=None, div_rst_until=None,
+              inj_on=None):
     """The deck body (for spicerun.Bench.deck) and the transient's stop time in seconds.
 
     transistors: names of the blocks taken as transistors from spice/; the rest are behavioural.
@@ -150,10 +153,13 @@ def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=
         lines.append(f"Vvdd vdd_s vss SIN({{vdd}} {ripple_mv * 1e-3} {ripple_mhz * 1e6} 0 0 0)")
     else:
         lines.append("Vvdd vdd_s vss {vdd}")
+    # rvdd 1 mohm by default: behind 1 or 0.1 ohm (with or without 20 pF on vdd) the ff lock runs stopped
+    # with "Timestep too small" at node vdd while dn was high (its node ringing from point to point);
+    # behind 1 mohm they ran. Whether that is trap's ringing or a block unstable through the supply is
+    # not known yet (pending: ff-supply-impedance)
     lines.append(f"Rvdd vdd_s vdd {rvdd}")
-    # the supply network's decoupling beside the IP: without it the ff lock runs stopped with "Timestep too
-    # small" at node vdd (17 ns at N = 16, 25 ns at N = 10); 1 ohm x 20 pF leaves ripple up to 8 GHz
-    lines.append(f"Cvdd vdd vss {cvdd}")
+    if cvdd:
+        lines.append(f"Cvdd vdd vss {cvdd}")
 
     lines.append("* reference: 25.3 ps ramps through the source resistance")
     pwl = " ".join(f"{t:.6e} {'{vdd}' if v else 0}"
@@ -162,8 +168,18 @@ def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=
     lines.append(f"Rref ref_s ref {rref}")
 
     lines.append("* logic outputs (vdd level), each through a logic gate's output resistance rlogic")
+    timed = {}
+    if div_rst_until is not None:
+        # the divider reset at the start, released while the ring runs free: its flops take the reset
+        # state on the ring's clock edges, so the divider counts from a legal state
+        timed["div_rst"] = f"PWL(0 {{vdd}} {div_rst_until:.6e} {{vdd}} {div_rst_until + 20e-12:.6e} 0)"
+    if inj_on is not None:
+        # injection enabled at inj_on (the logic's falling edge of ref before the capture edge); the ring
+        # runs free before it
+        timed["inj_en"] = f"PWL(0 0 {inj_on:.6e} 0 {inj_on + 20e-12:.6e} {{vdd}})"
     for net, value in logic.items():
-        lines.append(f"V{net} {net}_s vss {'{vdd}' if value else 0}")
+        level = "{vdd}" if value else 0
+        lines.append(f"V{net} {net}_s vss {timed.get(net, level)}")
         lines.append(f"R{net} {net}_s {net} {rlogic}")
     lines.append(f"Vcp_en cp_en_s vss PWL(0 0 {cp_on:.6e} 0 {cp_on + 20e-12:.6e} {{vdd}})")
     lines.append(f"Rcp_en cp_en_s cp_en {rlogic}")

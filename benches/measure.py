@@ -341,7 +341,7 @@ def step_tail(errors, baseline, tail=40):
     """Design review R9 and L4: the injected-edge error's response to a phase step of the reference.
     errors[0] is the cycle that takes the step (its peak), errors[1:] the cycles after it; baseline is the
     error before the step (a phase step leaves the static error where it was): a number, or one value a
-    cycle from the step's on (a loop still settling before the step: drift_baseline). The tail d_k = e_k - baseline,
+    cycle from the step's on. The tail d_k = e_k - baseline,
     k = 1..tail, rises for a few cycles (the filter's R-C2 pole and the regulator delay the correction),
     then falls as A rho^(k - kp) from its largest value at cycle kp: A and rho are fitted by least squares
     from kp on (rho on a 1e-4 grid, A linear). Returns {peak (e_0 - baseline), e1 (d_1, the first
@@ -374,24 +374,3 @@ def step_tail(errors, baseline, tail=40):
     return {"peak": float(e[0] - base[0]), "e1": float(d[0]), "kp": kp + 1, "a": float(amp[j]), "rho": rho,
             "settle_cycles": float(kp + 1 + math.log(0.05) / math.log(rho))}
 
-
-def drift_baseline(pre, ahead, rho_max=0.99):
-    """The error a loop still settling would have had without a step: c + a rho^k fitted by least squares
-    to the `pre` cycles before the step (k = 0 .. m-1; rho on a 1e-4 grid over 0.5 .. rho_max, c and a
-    linear), evaluated at the step's cycle and the ahead - 1 after it (k = m .. m + ahead - 1). A loop
-    already settled fits a = 0 and gives its mean. rho_max keeps a slow drift from being read as a line
-    that runs on without end. Returns an array of ahead values."""
-    y = _array(pre, "errors before the step", 8)
-    if ahead < 1:
-        raise MeasureError("nothing ahead to extrapolate")
-    k = np.arange(y.size, dtype=float)
-    best = None
-    for rho in np.arange(0.5, rho_max + 5e-5, 1e-4):
-        basis = np.column_stack([np.ones_like(k), rho ** k])
-        coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
-        sse = float(np.sum((basis @ coef - y) ** 2))
-        if best is None or sse < best[0]:
-            best = (sse, rho, coef)
-    _, rho, (c, a) = best
-    ks = np.arange(y.size, y.size + ahead, dtype=float)
-    return c + a * rho ** ks

@@ -1,6 +1,7 @@
 """Tests of the loop bench's own measurements (benches/loop.py): the codes from the model, the
 half-period deviation, the secant, the step comparison's pieces."""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
+import loopdeck  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -183,3 +185,116 @@ def test_bias_instances_follow_the_bias_ports_with_top_low(transistors):
         assert len(nets) == len(ports), line
         assert nets[ports.index("top")] == "vss" and nets[ports.index("bot")] == "vss", line
         assert nets[ports.index("vpre")] == "vpre", line
+
+
+class _Cells:
+    def __init__(self, path):
+        self.cells = path
+
+
+def test_subckt_nodes_reads_internal_nodes_through_an_include(tmp_path):
+    block = tmp_path / "blk.sp"
+    block.write_text(".subckt blk vdd vss in out\n"
+                     "* a comment line\n"
+                     "Nm1 mid in vss vss nmos_slvt l=20n nfin=2   ; a device\n"
+                     "Nm2 out mid vdd vdd pmos_slvt l=20n nfin=2\n"
+                     "R1 mid tap {1k*rscale}\n"
+                     "C1 tap vss {1f*cscale}\n"
+                     ".ends blk\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'.include "{block}"\n')
+    assert loop.subckt_nodes(_Cells(cells), "blk") == ["mid", "tap"]
+    with pytest.raises(loop.SimError):
+        loop.subckt_nodes(_Cells(cells), "other")          # no such block
+    block.write_text(".subckt blk vdd vss in out\nXsub in out other\n.ends blk\n")
+    with pytest.raises(loop.SimError):
+        loop.subckt_nodes(_Cells(cells), "blk")            # a line the reader does not know
+
+
+def test_lock_run_body_starts_the_regulator_at_its_dc_state():
+    p = {"band": 5, "trim": 20, "ltrim": 19, "vref": 0.43, "vlock": 0.431, "ldo": {"gr": 0.2087, "pg": 0.536}}
+    body, stop = loop.lock_run_body(16, p, 72, loopdeck.BLOCKS, 2, step_ps=20.0, step_cycle=30)
+    ic = [ln for ln in body.splitlines() if ln.startswith(".ic ")]
+    assert len(ic) == 1
+    assert "v(xldo.gr)=0.2087000" in ic[0] and "v(xldo.pg)=0.5360000" in ic[0]
+    assert "v(vreg)=0.4310000" in ic[0] and "v(vctrl)=0.43" in ic[0]
+    assert re.search(r"^\.tran .* uic$", body, re.M)
+    assert re.search(r"^Vtrim|^Vt4 t4_s vss \{vdd\}$", body, re.M)      # trim 20 = 10100
+    assert re.search(r"^Vlt0 lt0_s vss \{vdd\}$", body, re.M)           # ltrim 19 = 10011
+
+
+class _RetryBench:
+    """A bench whose first run stops on 'Timestep too small' (or on another error)."""
+    def __init__(self, error):
+        self.error, self.calls, self.notes = error, 0, []
+
+    def run(self, path, want=(), stop=None):
+        self.calls += 1
+        if self.calls == 1:
+            raise loop.SimError(self.error)
+        return {}, "", 12.0
+
+    def note(self, text):
+        self.notes.append(text)
+
+
+def test_run_retrying_cuts_the_step_once(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text("x\n.tran 5.000e-12 2.960500e-07 0 5.000e-12 uic\n.end\n")
+    b = _RetryBench("doAnalyses: TRAN:  Timestep too small; time = 1.9e-09")
+    assert loop.run_retrying(b, deck, 2.96e-7) == ({}, "", 12.0)
+    assert b.calls == 2
+    assert ".tran 3.500e-12 2.960500e-07 0 3.500e-12 uic" in deck.read_text()
+    b = _RetryBench("Timestep too small")
+    b.run = lambda *a, **k: (_ for _ in ()).throw(loop.SimError("Timestep too small"))
+    with pytest.raises(loop.SimError):
+        loop.run_retrying(b, deck, 2.96e-7, tries=2)     # still too small after the last cut: fails
+    assert ".tran 2.450e-12 2.960500e-07 0 2.450e-12 uic" in deck.read_text()
+    other = _RetryBench("ngspice exit 1; Error: unknown subckt")
+    with pytest.raises(loop.SimError):
+        loop.run_retrying(other, deck, 2.96e-7)          # any other failure stands
+    assert other.calls == 1
+
+
+class _NoteBench:
+    def __init__(self):
+        self.notes = []
+
+    def note(self, text):
+        self.notes.append(text)
+
+
+def _run_errors(pre, base, tail):
+    """A lock run's injected-edge errors, one a reference cycle from cycle 1 (measure.injected_error): pre
+    up to the step's cycle STEP_CYCLE, which is 20 ps above the one before, then base + tail[k], and the
+    run's end at base; as many as the N = 16 run gives (STEP_CYCLE + TAIL + 2 cycles)."""
+    e = [pre] * (loop.STEP_CYCLE - 1) + [pre + 20e-12] + [base + t for t in tail]
+    return np.array(e[:loop.STEP_CYCLE + loop.TAIL + 2])
+
+
+def test_step_compare_against_the_model_known_tails(monkeypatch):
+    rho, g = 0.8, 0.065          # a tail that has settled by the run's last cycles (the baseline's premise)
+    model_e = np.array([20e-12] + [-g * 20e-12 * rho ** k for k in range(60)])
+    monkeypatch.setattr(loop.model, "step_errors", lambda b, path: (0.0, model_e))
+    same = _run_errors(-7e-12, -7e-12, [-g * 20e-12 * rho ** k for k in range(60)])
+    got = loop.step_compare(_NoteBench(), same, "tt")
+    assert got["peak_diff_pct"] == pytest.approx(0, abs=1e-6)
+    assert got["settle_diff_pct"] == pytest.approx(0, abs=1.0)    # rho on a 1e-4 grid, the end 0.01 ps off
+    assert got["e1_diff_pct"] == pytest.approx(0, abs=1.0)
+    # a transistor tail twice the model's first correction, decaying twice as fast in log terms
+    fast = _run_errors(-7e-12, -7e-12, [-2 * g * 20e-12 * rho ** (2 * k) for k in range(60)])
+    got = loop.step_compare(_NoteBench(), fast, "tt")
+    assert got["e1_diff_pct"] == pytest.approx(100, rel=1e-3)
+    slow, quick = 1 + math.log(0.05) / math.log(rho), 1 + math.log(0.05) / math.log(rho ** 2)
+    assert got["settle_diff_pct"] == pytest.approx((1 - quick / slow) * 100, abs=0.1)
+    assert got["step_peak_ps"] == pytest.approx(20, rel=1e-9)
+
+
+def test_step_compare_without_a_fit_gives_no_figures(monkeypatch):
+    monkeypatch.setattr(loop.model, "step_errors", lambda b, path: (0.0, np.zeros(61)))
+    flat = _run_errors(-7e-12, -7e-12, [0.0] * 60)                       # no tail to fit
+    b = _NoteBench()
+    assert loop.step_compare(b, flat, "tt") == {}
+    assert any("no comparison" in n for n in b.notes)
+    with pytest.raises(measure.MeasureError):
+        loop.step_compare(b, flat[:40], "tt")                            # a run too short for its step

@@ -580,30 +580,10 @@ def test_step_reference_moves_edges_from_its_cycle_on():
         loopdeck.ref_pwl(5e-9, F_REF, 4, 0.0, step=20e-12)     # a step needs its cycle
 
 
-@pytest.mark.parametrize("a", [2e-12, -3e-12])
-def test_drift_baseline_extrapolates_a_settling_loop(a):
-    rho, c = 0.95, -4e-12
-    k = np.arange(61)
-    e = c + a * rho ** k
-    ahead = m.drift_baseline(e[:20], 41)
-    assert np.allclose(ahead, e[20:61], atol=1e-15, rtol=0)
-
-
-def test_drift_baseline_of_a_settled_loop_is_its_mean():
-    flat = np.full(20, 1.5e-12)
-    assert np.allclose(m.drift_baseline(flat, 5), 1.5e-12, atol=1e-18, rtol=0)
-    with pytest.raises(m.MeasureError):
-        m.drift_baseline(flat[:5], 5)                  # too few cycles
-    with pytest.raises(m.MeasureError):
-        m.drift_baseline([1e-12] * 19 + [float("nan")], 5)
-    with pytest.raises(m.MeasureError):
-        m.drift_baseline(flat, 0)
-
-
 @pytest.mark.parametrize("sign", [1, -1])
-def test_step_tail_on_a_drifting_baseline(sign):
-    """A 20 ps step on a loop still settling: with the drift as the baseline the fit finds the step's own
-    tail; with the pre-step mean as a flat baseline it would not."""
+def test_step_tail_with_a_baseline_for_each_cycle(sign):
+    """A 20 ps step on a loop still settling: with the drift as the baseline (one value a cycle) the fit
+    finds the step's own tail."""
     g, a = 0.065, 1.3e-12
     k = np.arange(41)
     drift = -5e-12 + 3e-12 * 0.95 ** (k + 20)

@@ -9,8 +9,11 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Lock voltage by the pump's charge balance on the whole loop: about 9 CPU minutes a secant step at tt (18-20 s of CPU a simulated ns). Cause: the loop has about 600 devices (detector and divider about 140 each), 2.4x the plan's estimate of 250. Fix for now: the secant runs on the free-running ring with its loads (about 20 s a step) to f = N f_ref, and the lock run settles the pump's offset; the charge secant stays as an option of the bench.
 - First whole transistor lock runs at tt (40 cycles from the free-running ring's lock voltage): N = 16 locked, N = 10 did not: its injected-edge error rose to 179 ps by cycle 5 and fell to 17 ps by cycle 40 at G of about 0.065. Cause: the pump acted on the capture cycles. At N = 10 they held 5 and 9 periods (the divider is not in step with the reference until the second injection) and the first injected cycle erred 2.4 ns; with the pump on from the falling edge after the first injection, vctrl rose from 399.8 to 411 mV in cycles 1-4. Fix: the pump comes on at the falling edge of ref one cycle later, after the capture cycles (the sequence's rule; the decks' default). In the 60-cycle hand run at tt (make loop CORNER=tt) N = 10 then moved vctrl by 0.38 mV at most (396.22 to 396.60 mV) and locked: error -5.4 ps in cycle 2, +0.24 ps over the last 20 cycles (doc/plots/lock_tt_n10.png); N = 16 locked too.
 - Whole-loop lock runs took 48 CPU minutes for 40 cycles at ngspice's default abstol (1 pA), over the specification's 30 minutes. Cause: the time goes into Newton iterations on about 600 BSIM-CMG devices, and ngspice's default current tolerance asks for more of them than edge timing to 0.1 ps needs. Fix: abstol = 1e-10 in the loop decks: on the first 21 ns of the N = 16 lock deck at tt it took 141 CPU s against 367 s, every x1 falling edge within 0.036 ps and every fb edge within 0.17 ps of the default run; the 60-cycle runs then took 28.1 (N = 16) and 24.9 (N = 10) CPU minutes (hand run, tt).
-- Lock decks at ss: the operating point failed even with gmin stepping and rshunt. Cause: the detector's reset loop has an unstable mid-rail DC solution (found on the detector bench). Fix: open; the detector bench holds its flip-flops' inner nodes with .ic, the loop decks do not yet.
-- Loop bench's ring decks at ff: the operating point failed (Timestep too small at xring.selb). Cause: Newton from zero on the ring with its divider at -40 C. Fix: open; the ring bench starts its decks with uic from the ring's initial conditions, the loop bench's ring decks do not yet.
+- Lock decks at ss: the operating point failed even with gmin stepping and rshunt. Cause: the detector's reset loop has an unstable mid-rail DC solution (found on the detector bench). Fix: the lock decks start without an operating point (uic) from the filter at vref, vreg at the lock voltage and the ring in a state that is no point of its cycle; at ss the bias block then settles within 1 ns (hand run).
+- Loop bench's ring decks at ff: the operating point failed (Timestep too small at xring.selb); with uic alone, a time step still collapsed at xring.selb (at 11 ps and, in other decks, 0.1-5 ns). Cause: the 40-fin !seli inverter starting from 0 V, and steep edges at -40 C. Fix: uic with !seli at vreg (seli is held low in a free run) and, as the ring bench does, one more run with the largest step cut to 0.7x on 'Timestep too small'.
+- Lock decks from uic at ss: the capture cycles held 9, 7, 9, 2 periods and the first injected cycle erred 3.8 ns at N = 16; the pump, on from cycle 2, moved vctrl 13 mV and the error took the whole 72 cycles to fall from 105 to 3.6 ps. Cause: the divider started from an illegal state (every node at 0 V) and no clock edge reset it. Fix: the divider held in reset for the first 1 ns while the ring runs free, injection on at 4 ns, the first reference edge at 6 ns: the released divider arms its window about 4.5 ns later, before that edge, and the capture takes one cycle (hand run at ss, N = 10: 9, 10, 10, ... periods).
+- Lock decks from uic at ss, N = 10, after that fix: in cycle 5 the ring held 2 periods and waited a whole reference cycle. Cause: the regulator's lag network (Rg Cg, 66 ns) started from 0 V and held vreg about 5 mV under the lock voltage for about 100 ns, the ring ran slow, and seli rose only 48 ps before refd, too late for the window to close after the injection (it closed 106 ps after refd in the good cycles, with seli rising 58-111 ps ahead). Fix: the regulator's internal nodes start at their DC values for vref and the ring's load (a short operating-point deck of the regulator alone). The window's need for about 50 ps between seli and refd stays open (pending: window-miss).
+- Lock decks at ff: "Timestep too small" at node vdd while dn was high (17 ns at N = 10, 17 and 25 ns at N = 16), the dn node ringing from one time point to the next. Tried: 20 pF on vdd (moved the stop from 17 to 25 ns), the default abstol, gear (stopped at 0.4 ns), trap damping xmu = 0.45 (stopped at 66 ps), vdd behind 0.1 ohm (stopped at 17 ns); behind 1 mohm the deck ran past the stop. Fix for now: the decks' supply behind 1 mohm; whether the cause is trap's ringing or a block unstable through the supply impedance is open (pending: ff-supply-impedance).
 
 ## Ring and band bank
 - First cut, a 4-fin ring drawing 26 uA: estimated thermal jitter about 1.3 ps a cycle (hand estimate, not simulated). Fix: scaled 16x to about 0.4 mA.
