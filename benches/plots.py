@@ -76,7 +76,11 @@ def lock(folder, n, out):
     a2.plot(k, vctrl * 1e3, "o-", ms=3, color="C1")
     a2.set_ylabel("vctrl (mV)")
     a2.set_xlabel("reference cycle")
-    a1.set_title(f"Lock from preset codes with a 30 ps phase error, N = {n}, transistors\n"
+    # the deck's first line names a reference step where the run has one (loopdeck.deck_body)
+    deck = (folder / f"lock_n{n}" / f"lock_n{n}.sp").read_text().splitlines()
+    step = next((ln.split(", the reference ")[1] for ln in deck[:8] if ", the reference " in ln), "")
+    step = f"\nthe reference {step}" if step else ""
+    a1.set_title(f"Lock from calibrated codes with a 30 ps phase error, N = {n}, transistors{step}\n"
                  f"run: {run_name(folder)}{note}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)

@@ -171,7 +171,7 @@ logs and the plans for the logic, the model and the corners, and worked each cas
      - The step's peak is 20 ps whatever the loop does, so its comparison cannot fail; a 10-cycle tail fit spreads 22 % for 0.1 ps of scatter.
      - serious
      - Step at about cycle 30 of the N = 16 lock run, 40 cycles of tail fitted; the first correction e(1) = G x 20 ps compared as a project row.
-     - The fit (benches/measure.py step_tail, with tests) and the model's step run (mdll_model --step; model bench, CI run of db74ab7): with 0.1 ps of seeded scatter the settling fitted over 10 cycles of tail spreads 29/60/7.9 % at tt/ss/ff (2 of 20 fits failed at ss), over 40 cycles 5.4/7.3/3.7 %; the first correction e(1) is -0.44/-0.23/-0.99 ps (the tail's largest value -1.27/-1.04/-2.06 ps, about 3 cycles later). The transistor step run and the e(1) row come with the corners (pending: step-run).
+     - The fit (benches/measure.py step_tail, with tests) and the model's step run (mdll_model --step; model bench, CI run of db74ab7): with 0.1 ps of seeded scatter the settling fitted over 10 cycles of tail spreads 29/60/7.9 % at tt/ss/ff (2 of 20 fits failed at ss), over 40 cycles 5.4/7.3/3.7 %; the first correction e(1) is -0.44/-0.23/-0.99 ps (the tail's largest value -1.27/-1.04/-2.06 ps, about 3 cycles later). The transistor step run (loop bench, N = 16: the reference 20 ps late from edge 30 of 72, the codes the logic calibrates in the model; hand runs at tt and ss on the decks of fd470ab): the peak 22.0/22.3 ps against the model's 20.0 (10.0/11.5 %, inside 20 %); the tail is over in about 5 cycles, e(1) = -3.2/-5.2 ps, where the model's settles in 44/54 cycles from e(1) = -0.44/-0.23 ps: settling 88/90 % and e(1) 617/2140 % apart. The transistor loop's response to a phase step is not the model's small-signal loop (open; project row l4_first_correction and the specification's two step rows, pending).
    * - L5
      - About 280 transistor cycles a corner and block measurements repeated in each bench: about 570 CPU minutes, over 70 minutes of wall time.
      - serious

@@ -15,6 +15,11 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Lock decks from uic at ss, N = 10, after that fix: in cycle 5 the ring held 2 periods and waited a whole reference cycle. Cause: the regulator's lag network (Rg Cg, 66 ns) started from 0 V and held vreg about 5 mV under the lock voltage for about 100 ns, the ring ran slow, and seli rose only 48 ps before refd, too late for the window to close after the injection (it closed 106 ps after refd in the good cycles, with seli rising 58-111 ps ahead). Fix: the regulator's internal nodes start at their DC values for vref and the ring's load (a short operating-point deck of the regulator alone). The window's need for about 50 ps between seli and refd stays open (pending: window-miss).
 - Lock decks at ff: "Timestep too small" at node vdd while dn was high (17 ns at N = 10, 17 and 25 ns at N = 16), the dn node ringing from one time point to the next. Tried: 20 pF on vdd (moved the stop from 17 to 25 ns), the default abstol, gear (stopped at 0.4 ns), trap damping xmu = 0.45 (stopped at 66 ps), vdd behind 0.1 ohm (stopped at 17 ns); behind 1 mohm the deck ran past the stop. Fix for now: the decks' supply behind 1 mohm; whether the cause is trap's ringing or a block unstable through the supply impedance is open (pending: ff-supply-impedance).
 
+- The step's tail fitted against the settling extrapolated from the 20 cycles before the step (c + a rho^k): "the tail peaks too late" at tt and ss, so the loop bench stopped. Cause: the run was still drifting before the step (about 0.13 ps a cycle at tt, vctrl falling at a constant rate), and the step's charge ended the drift at once, so the extrapolation ran 5 ps past the run's end. Fix: the peak against the cycle before the step and the tail against the run's settled error (its last 20 cycles); a fit the rule refuses gives no step figure instead of stopping the bench.
+- The step's own cycle was read one cycle late (the fitted peak -26.6 ps). Cause: the injected-edge errors start at reference cycle 1, not 0. Fix: the step's error is errors[STEP_CYCLE - 1] (a test with a known tail).
+- At the codes the logic calibrates in the model, the transistor loop settles at -7.5 ps (tt) and -9.5 ps (ss) at N = 16 (bands 5 and 3) but -0.1 and -7.1 ps at N = 10 (bands 22 and 21); the model settles at -2.1 and -5.9 ps at both N. Cause: not found; the model's parameter file holds the reference-path skew and the half-period lengthening D measured at band 16 and vreg 0.40 V only, while N = 16 runs near band 5. Fix: open (pending: static_error rows).
+- The transistor loop's answer to a 20 ps reference step is over in about 5 cycles with a first correction of -3.2 ps (tt), where the model's tail starts at -0.44 ps and settles in 44 cycles. Cause: not found (the pre-step drift at a constant vctrl slope suggests the transistor loop's gain near lock is not the model's small-signal G). Fix: open (pending: the step rows).
+
 ## Ring and band bank
 - First cut, a 4-fin ring drawing 26 uA: estimated thermal jitter about 1.3 ps a cycle (hand estimate, not simulated). Fix: scaled 16x to about 0.4 mA.
 - refd next to x1 in its pull-down branch: while refd was high, its internal node joined x1 and the free-running ring ran 2.5 % slow. Fix: the select device next to x1, the data device next to vss.
