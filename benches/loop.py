@@ -47,6 +47,7 @@ only those blocks as transistors (swapping one block at a time), --cycles K (eve
 """
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -58,8 +59,9 @@ import numpy as np
 
 import loopdeck
 import measure
+import mismatch
 import model
-from spicerun import END_MARK, Bench, SimError, figure
+from spicerun import END_MARK, REFUSED, Bench, SimError, figure
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 250e6
@@ -535,6 +537,29 @@ def step_compare(b, tr_errors, corner):
             "model_step_e1_ps": mo["e1"] * 1e12, "model_step_settle_cycles": mo["settle_cycles"]}
 
 
+def static_error_figures(b, res, e0):
+    """Design review L3: the static error, worst over N and over the mismatch bench's seeds of
+    |e0_N + (r_s - r_0)| (mismatch.combine), e0_N the lock run's settled error at N. A seed the logic
+    calibrated no codes for leaves no figure (the row has no value, so it fails) and is named in the log.
+    Returns the figures (ps), the mismatch bench's own among them."""
+    out = {"mismatch_unlocked_seeds": len(res["unlocked"]), "mismatch_r0_ps": res["r0"] * 1e12,
+           "cpu_min_mismatch": sum(res["cpu"].values()) / 60}
+    residuals = {s: (d["r"] * 1e12 if d.get("r") is not None else None) for s, d in res["seeds"].items() if s}
+    worst = None
+    try:
+        for n, e in sorted(e0.items()):
+            value, seed = mismatch.combine(e * 1e12, residuals, res["r0"] * 1e12)
+            b.note(f"static error at N = {n}: {value:.3f} ps (e0 {e * 1e12:+.3f} ps, seed {seed})")
+            out[f"static_err_n{n}_ps"] = value
+            worst = value if worst is None else max(worst, value)
+    except measure.MeasureError as why:
+        b.note(f"static error: no figure: {why}")
+        print(f"loop: no static error figure: {why}", file=sys.stderr)
+        return out
+    out["static_err_ps"] = worst
+    return out
+
+
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--behavioural", action="store_true")
@@ -581,8 +606,17 @@ def main(argv):
         runs = [f.result() for f in [pool.submit(prepare, n) for n in ns]]
     jobs = [(path, stop) for _, _, _, path, stop in runs]
     runs = [r[:4] for r in runs]
-    with ThreadPoolExecutor(len(jobs)) as pool:
+    with ThreadPoolExecutor(len(jobs) + 1) as pool:
+        # the mismatch bench (benches/mismatch.py) beside the lock runs, MISMATCH_WORKERS decks at a time
+        mm = (pool.submit(mismatch.run, b, b.corner, int(os.environ.get("MISMATCH_WORKERS", "2")))
+              if stepped and transistors == loopdeck.BLOCKS else None)
         results = [f.result() for f in [pool.submit(run_retrying, b, path, stop) for path, stop in jobs]]
+        try:
+            mm_result = mm.result() if mm else None
+        except REFUSED as why:
+            b.note(f"mismatch: no result: {why}")
+            print(f"loop: the mismatch bench failed: {why}", file=sys.stderr)
+            mm_result = None
     for (n, band, vlock, path), (_, _, c) in zip(runs, results):
         cpu[f"lock_n{n}"] = c
     figs = {}
@@ -605,6 +639,9 @@ def main(argv):
     figure("static_err_nom_ps", max(abs(f["static"]) for f in figs.values()) * 1e12)
     figure("tau_first_ps", max(f["tau_first"] for f in figs.values()) * 1e12)
     figure("halfper_dev_ps", max(f["halfper"] for f in figs.values()) * 1e12)
+    if mm_result is not None:
+        for key, value in static_error_figures(b, mm_result, {n: f["static"] for n, f in figs.items()}).items():
+            figure(key, value)
     if stepped:
         # the pump acts from the cycle after the capture cycles
         for key, value in step_compare(b, figs[16]["errors"], b.corner).items():

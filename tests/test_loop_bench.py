@@ -298,3 +298,28 @@ def test_step_compare_without_a_fit_gives_no_figures(monkeypatch):
     assert any("no comparison" in n for n in b.notes)
     with pytest.raises(measure.MeasureError):
         loop.step_compare(b, flat[:40], "tt")                            # a run too short for its step
+
+
+def _mismatch_result(rs, r0=-2.2e-12, unlocked=()):
+    seeds = {0: {"r": r0}}
+    seeds.update({s: {"r": (None if s in unlocked else r)} for s, r in rs.items()})
+    return {"seeds": seeds, "r0": r0, "unlocked": list(unlocked), "cpu": {0: 60.0, 1: 120.0}}
+
+
+def test_static_error_is_the_worst_over_n_and_seeds():
+    """Review L3's numbers: e0 = -3.75 + 1.2 ps at the nominal codes, a seed whose residual sits 2.5 ps
+    below r0 gives 5.05 ps; the other N's smaller e0 does not win; both orders of the seeds."""
+    for rs in ({1: -2.2e-12 - 2.5e-12, 2: -2.2e-12 + 1.0e-12}, {2: -2.2e-12 + 1.0e-12, 1: -2.2e-12 - 2.5e-12}):
+        got = loop.static_error_figures(_NoteBench(), _mismatch_result(rs), {16: -2.55e-12, 10: -0.5e-12})
+        assert got["static_err_ps"] == pytest.approx(5.05, abs=1e-9)
+        assert got["static_err_n10_ps"] == pytest.approx(3.0, abs=1e-9)
+        assert got["cpu_min_mismatch"] == pytest.approx(3.0)
+    mirrored = loop.static_error_figures(_NoteBench(), _mismatch_result({1: -2.2e-12 + 2.5e-12}), {16: 2.55e-12})
+    assert mirrored["static_err_ps"] == pytest.approx(5.05, abs=1e-9)
+
+
+def test_static_error_without_a_seed_gives_no_figure():
+    b = _NoteBench()
+    got = loop.static_error_figures(b, _mismatch_result({1: -3e-12, 7: 0.0}, unlocked=(7,)), {16: -2e-12})
+    assert "static_err_ps" not in got and got["mismatch_unlocked_seeds"] == 1
+    assert any("seed 7" in n for n in b.notes)

@@ -1,0 +1,969 @@
+#!/usr/bin/env python3
+"""mismatch: the detector + pump + trims + replicas mismatch bench, at one corner (the architecture plan,
+"Lock point and static error", "Budgets" and "Benches, figures and runs"; design review R4, R5 and L3).
+
+Mismatch. The kit has no mismatch models, so every transistor of the blocks that set the static error's
+offsets gets BSIM-CMG's instance parameter delvtrand, drawn independently per device from a normal
+distribution of sigma 15 mV (SIGMA_V, the same for every device whatever its size) by numpy's
+default_rng(seed), seeds 1..20 (SEEDS); seed 0 is the same netlist with every delvtrand at 0. The blocks:
+pfd (with its two lock-point trims), cp, the injection trim, and refbuf (with its replica trim at code
+16, its capacitor bank and its up-shifter): 298 devices. Each instance gets its own copy of its
+subcircuit, written into the seed's run folder with delvtrand=<value> on each device line and included
+in place of the cells' own: the decks instantiate the usual names (pfd, cp, trim, refbuf); the children
+inside pfd and refbuf are renamed copies (trim_pfd_xlt, ...); every other block is the cells' own. In the
+kit's BSIM-CMG (OSDI) a positive delvtrand lowers |Vth|: checked at tt on one 2-fin LVT device each way,
++15 mV raised an NMOS's current 13 % (0.4 V on the gate), -15 mV lowered it 13 %, +15 mV raised a PMOS's
+15 % (0.3 V). The draw is symmetric, so the sign convention does not bias the result; each seed's
+draws are summarised in bench.log and stand in its cells file.
+Not drawn: pulse, the ring's mux, the window and the fb path's own up-shifter, which stand on the other
+side of the replica comparison; the bench's skew covers refbuf's two branches and the trims only.
+
+Decks (in each seed's folder; no deck is shared with another bench):
+  skew         refbuf -> refi -> trim -> rt -> pulse (refd into 0.5 fF) and refbuf -> refp -> pfd (its
+               load; fb held low, outputs into 0.5 fF), ref the detector bench's source (20 ps ramps,
+               200 ohm) at 1 ns a cycle, vreg 0.40 V (the model's skew is at vreg 0.40 V); one edge per
+               trim code, the first a warm-up: s(code) = t(rt) - t(refp) at vdd/2, at the nominal trim
+               code and its neighbours (skew_tCC: a code the seed's logic picks outside them). No
+               operating point (it failed for one seed at tt): the supplies ramp up from zero over 50 ps
+               and the first edge comes at 1.5 ns (seed 0: s as with the operating point, to 0.001 ps)
+  sign_K       the detector bench's circuit (benches/pfd.py loop_body: refp and fb through 200 ohm, pump
+               on an ideal 20 uA, filter preset then released), lt at the nominal ltrim code: a cycle
+               with fb at 0 ps (sign 1), then one with fb at the offset searched; sign read 0.5 ns after
+               that edge. The model bench's sign decks also read after a cycle that read 1: the
+               decision point depends on the cycle before (at seed 0, tt, 4.375 and 4.625 ps read 1
+               after a cycle that read 1, and 0 after one that read 0 or as a first cycle)
+  lock_ltCC_K  the same circuit, one cycle at one offset (the detector bench's charge window): the pump's
+               net charge (the first cycle after the operating point: at seed 0, tt, 0.0002 fC from the
+               third's at the lock point, 0.002 fC after a cycle 4 ps away, 0.048 fC/ps of slope there)
+The detector bench's own decks (its sign grid after a warm-up cycle, three cycles a charge reading) and
+the skew bench's (ring, divider, window: about 6 CPU minutes a pair) are not run as they are: at about 13
+CPU seconds a reference cycle, one seed would take several CPU minutes; these decks are theirs cut to
+the cycle that is judged. The sign flop reads in skip cycles as in ordinary ones (the same flip-flop on
+the undelayed pair); what the skip test adds is the injected path's lead, the skew deck's s.
+The detector decks keep the detector bench's 1 ps time-point grid (its charge needs it: without it the
+charge at the lock point moved 0.055 fC, about 1 ps) at the judged cycle's rising edges only (at refp's
+fall the flip-flops are clear and the pump idles: 0.00002 fC without it), 5 ps largest step (20 and 10
+ps stopped on 'timestep too small' at ibias and refp; 8 ps ran and moved the charge 0.00007 fC); a deck
+that stops on 'timestep too small' runs once more with 0.7x the largest step, noted in bench.log.
+
+Per seed, the offsets (ps, the detector bench's frame):
+  sign zero    sign_search: from the file's pfd_sign_zero_s, a step of 1 ps past the last reading on the
+               side of the change (doubling while it stays on one side), then halving the bracket to
+               0.25 ps: the bracket's middle (+-0.125 ps)
+  lock point   lock_search at the nominal ltrim code, from the file's pfd_tau0_s + pfd_lt_lsb_s (ltrim -
+               16): a first step on the charge's expected shape, then secant steps, until a bracket of
+               0.5 ps (its line's zero) or a reading within 0.05 ps of zero (at half the expected slope;
+               the zero then along the measured slope)
+  s(trim)      the skew deck; the trim's step is the local one, (s(g + 1) - s(g - 1)) / 2
+The model's keys for the seed are the file's values moved by the seed's shifts from seed 0 (so seed 0
+gives the file's own, and its codes are the loop run's): pfd_sign_zero_s by the sign zero's shift,
+pfd_tau0_s by the lock point's shift at the nominal ltrim code (pfd_lt_lsb_s is the file's), trim_lsb_s
+scaled by the local steps' ratio, skew_e16_s such that e at the nominal trim code moves by s's shift there.
+The codes: the Verilated logic's cold start in the model (benches/loop.py model_codes: build/model/
+mdll_model --params tests/cases/params_<corner>.txt --set KEY=VALUE ... --codes --n 16). The model's trims
+are linear in the code, and the transistors' are not (their steps move with mismatch), so the pick is
+settled (settle_codes): the transistors are read at the picked codes (the lock point at the ltrim code,
+s at the trim code and its neighbours), the model's keys re-anchored there (e and the lock point as
+read, the trim's step the local one) and the model asked again, until it picks the codes it was anchored
+at (at most 3 rounds; a seed that does not settle keeps the last pick and is counted).
+
+Residual r at the codes (transistors at the seed's codes): in normal running the pump holds fb on its
+charge balance for the ltrim code (the pump current is the calibration's, design review C2), and the
+injected edge leads refp by s(trim); so, in the model's frame (model/refpath.h, model/detector.h: e =
+t_inj - t_nat = inj_offset(trim) - tau with tau the lock point),
+  r = [skew_e16_s + trim_lsb_s (g - 16) + s(trim) - s_0(g)] - [pfd_tau0_s + pfd_lt_lsb_s (l - 16)
+      + tau_lock(ltrim) - tau_lock,0(l)],
+the file's values, g and l the nominal codes, s_0 and tau_lock,0 seed 0's readings, at the settled
+codes (a lock point there: lock_search from the nominal code's point along the file's step, accepting a
+reading within 0.2 ps of zero along this seed's slope). r_0 is seed 0's r
+(the model's e at the nominal codes less what the model adds to it: at tt the model's last-cycle e at
+the nominal codes was -2.14 ps against r_0 -2.22 ps in a development run). The model's own last-cycle e at the
+seed's keys (mdll_model --trace --preset --n 16) is logged beside r for comparison; it is no figure.
+Not measured: the sign flop's repeatability (no noise in the decks) and its dependence on the cycle
+before beyond the one case above; the lock-point trim's step per code at each seed (the file's is used
+for the search's start only: the lock point is read at the seed's code); the trims' steps away from the
+codes read (the model's search passes them on its way, with the linear trim through the anchor). Before
+the codes were settled (the first whole tt run) r and the model's e at the same codes differed by up to
+1.8 ps, at a trim code 6 from the nominal.
+Cost (make mismatch CORNER=tt, with the codes settled): 46.3 CPU minutes for seed 0 and 20 seeds, 24.1
+minutes wall with two workers; a seed 1.3-3.3 CPU minutes (sign decks about 12 s, lock decks 13 s, a
+skew deck 10 s).
+
+Static error (design review L3): loop.static_err_ps = max over seeds of |e_0 + (r_s - r_0)|, e_0 the loop
+run's injected-edge error at the nominal codes: combine(e0, {seed: r_s}, r_0), which the loop bench calls.
+A seed whose keys leave the model's cold start unlocked (the logic calibrates no codes: a trim that
+cannot reach the seed's offset ends in trim_sat) has no residual; run() lists it, combine() refuses it,
+and main() prints the other seeds' figures and then exits 1.
+
+Figures (make mismatch CORNER=tt): mismatch_r0_ps; mismatch_worst_shift_ps (r_s - r_0 of the largest
+magnitude, signed), mismatch_shift_max_ps, mismatch_shift_min_ps (the most positive and the most negative
+r_s - r_0: with e_0 they give the worst |e_0 + shift|), mismatch_worst_seed, mismatch_unlocked_seeds
+(the count of seeds the logic could not calibrate; any is a failure: exit 1), mismatch_unsettled_seeds;
+with --e0-ps E also
+mismatch_static_err_ps = combine(E, ...) and its seed; cpu_min_total and wall_min. Per seed lines
+(offsets, codes, r_s, the model's e) in bench.log. $MISMATCH_WORKERS ngspice runs at a time (default 2),
+one thread each, seeds side by side, a seed's decks one after another.
+
+`python3 benches/mismatch.py selftest` checks the measuring functions on inputs with known answers.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np  # noqa: E402
+
+import loop  # noqa: E402
+import measure  # noqa: E402
+import model  # noqa: E402
+import pfd  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from spicerun import END_MARK, Bench, SimError, entry, figure, must_raise  # noqa: E402
+
+SEEDS = tuple(range(1, 21))     # mismatch seeds; seed 0 is the netlist without mismatch
+SIGMA_V = 0.015                 # delvtrand sigma, V, every device
+N_CODES = 16                    # the N whose codes the logic calibrates (--codes --n 16)
+CODE_ROUNDS = 3                 # the model's picks re-anchored at most this often
+TOP = ("pfd", "cp", "trim", "refbuf")        # subcircuits replaced by the seed's copies (same names)
+CHILDREN = {"pfd": ("trim",), "refbuf": ("trim", "capbank", "lvl")}   # instances inside them, copied too
+VREG = 0.40                     # refbuf's vreg domain (the model's skew is at vreg 0.40 V)
+T_REF = pfd.T_REF               # 4 ns: the detector bench's reference
+MID = 16                        # the trims' centre code
+SIGN_SPAN_PS = 1.0              # the sign search's first step from its centre
+SIGN_STEP_PS = 0.25             # it ends on a bracket this wide (the zero +- 0.125 ps)
+SIGN_MAX_DECKS = 10
+CHARGE_BRACKET_PS = 0.5         # the lock search ends on a bracket this wide...
+ZERO_NEAR_PS = 0.05             # ...or a reading this near zero along the bracket's slope,
+ZERO_NEAR_SLOPE_PS = 0.2        # ...or, along a slope measured at this seed's lock point, this near
+MAX_STEP_PS = 4.0               # its longest step without a bracket
+CHARGE_MAX_DECKS = 5
+SLOPE_GUESS = 0.045             # fC/ps: the charge's slope near the lock point before one is measured
+                                # (the detector bench's tt runs: 0.048 fC/ps within 0.06 ps of zero)
+SHAPE_A = 0.020                 # fC/ps and fC: the charge's shape for the lock search's first step
+SHAPE_B = 0.015
+SIGN_WARM_PS = 0.0              # a sign deck's first cycle: fb at this offset (sign 1), as the model bench
+SIGN_EARLY = 0.5e-9             # a sign deck reads sign this long after the reference edge
+SIGN_GRID_AFTER = 60e-12        # and its 1 ps grid ends this long after the later edge
+
+
+# ================================================================ the netlist copies
+
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
+_ENDS = re.compile(r"^\s*\.ends\b", re.I)
+_INCLUDE = re.compile(r"""^\s*\.include\s+["']?([^"'\s]+)["']?\s*$""", re.I)
+
+
+def read_cells(path, depth=0):
+    """The cells' text with every .include line replaced by its file's text (recursively)."""
+    path = Path(path)
+    if depth > 8:
+        raise SimError(f"{path}: .include nested too deep")
+    if not path.is_file():
+        raise SimError(f"no cells file {path}")
+    out = []
+    for line in path.read_text(errors="replace").splitlines():
+        m = _INCLUDE.match(line)
+        if m:
+            inc = Path(m[1])
+            inc = inc if inc.is_absolute() else path.parent / inc
+            out.append(read_cells(inc, depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def split_subckts(text):
+    """(the lines outside every subcircuit, {name: [lines from .subckt to .ends]}); a nested, unended
+    or repeated subcircuit raises."""
+    rest, subs, cur = [], {}, None
+    for line in text.splitlines():
+        m = _SUBCKT.match(line)
+        if m:
+            if cur is not None:
+                raise SimError(f"subcircuit {m[1]} starts inside {cur}")
+            cur = m[1].lower()
+            if cur in subs:
+                raise SimError(f"subcircuit {cur} is defined twice")
+            subs[cur] = [line]
+        elif cur is not None:
+            subs[cur].append(line)
+            if _ENDS.match(line):
+                cur = None
+        else:
+            rest.append(line)
+    if cur is not None:
+        raise SimError(f"subcircuit {cur} has no .ends")
+    return rest, subs
+
+
+def is_device(line):
+    """A transistor instance line (instances start with N)."""
+    s = line.lstrip()
+    return bool(s) and s[0] in "Nn"
+
+
+def with_delvtrand(lines, new_name, values, rename):
+    """A copy of a subcircuit's lines named new_name, device k carrying delvtrand=values[k] (before any
+    ';' comment), and each X line whose subcircuit is in rename ({(instance, subckt): new}) renamed."""
+    out, k = [], 0
+    for i, line in enumerate(lines):
+        if i == 0:
+            parts = line.split()
+            out.append(" ".join([parts[0], new_name] + parts[2:]))
+            continue
+        body, sep, comment = line.partition(";")
+        if is_device(line):
+            if k >= len(values):
+                raise SimError(f"{new_name}: more devices than drawn values")
+            if re.search(r"\bdelvtrand\s*=", body, re.I):
+                raise SimError(f"{new_name}: {body.split()[0]} already sets delvtrand")
+            body = body.rstrip() + f" delvtrand={values[k]:.6e}"
+            k += 1
+            line = body + ("  " + sep + comment if sep else "")
+        elif line.lstrip()[:1] in ("X", "x"):
+            parts = body.split()
+            key = (parts[0].lower(), parts[-1].lower())
+            if key in rename:
+                parts[-1] = rename[key]
+                line = " ".join(parts) + ("  " + sep + comment if sep else "")
+        out.append(line)
+    if k != len(values):
+        raise SimError(f"{new_name}: {k} devices, {len(values)} values")
+    return out
+
+
+def device_count(lines):
+    return sum(1 for line in lines[1:] if is_device(line))
+
+
+def seed_netlist(cells, seed, sigma=SIGMA_V):
+    """The cells with TOP's subcircuits (and their CHILDREN's instances) replaced by copies carrying
+    delvtrand. Returns (netlist text, {copy: [(device, delvtrand)]}). seed 0: every value 0."""
+    rest, subs = split_subckts(cells)
+    for name in set(TOP) | {c for cs in CHILDREN.values() for c in cs}:
+        if name not in subs:
+            raise SimError(f"the cells define no subcircuit {name}")
+    rng = np.random.default_rng(seed)
+    plan = []                       # (source subckt, copy name, rename map), in draw order
+    for top in TOP:
+        rename = {}
+        kids = []
+        for line in subs[top][1:]:
+            if line.lstrip()[:1] in ("X", "x"):
+                parts = line.partition(";")[0].split()
+                if parts[-1].lower() in CHILDREN.get(top, ()):
+                    new = f"{parts[-1].lower()}_{top}_{parts[0].lower()}"
+                    rename[(parts[0].lower(), parts[-1].lower())] = new
+                    kids.append((parts[-1].lower(), new, {}))
+        plan.append((top, top, rename))
+        plan += kids
+    text, table = ["* every block; " + ", ".join(n for _, n, _ in plan) + f" with delvtrand (seed {seed})"], {}
+    for src, name, rename in plan:
+        n = device_count(subs[src])
+        values = np.zeros(n) if seed == 0 else rng.normal(0.0, sigma, n)
+        devices = [ln.split()[0] for ln in subs[src][1:] if is_device(ln)]
+        table[name] = list(zip(devices, values.tolist()))
+        text += with_delvtrand(subs[src], name, values, rename)
+    replaced = set(TOP)
+    for name, lines in subs.items():
+        if name not in replaced:
+            text += lines
+    return "\n".join(rest + text) + "\n", table
+
+
+class SeedBench(Bench):
+    """A seed's run folder inside the bench's, whose decks include the seed's cells."""
+
+    def __init__(self, parent, seed, cells_text):
+        self.parent, self.seed = parent, seed
+        self.name, self.corner, self.params = parent.name, parent.corner, parent.params
+        self.header, self.env, self.log = parent.header, parent.env, parent.log
+        self.folder = parent.folder / f"seed{seed:02d}"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        netlist, self.table = seed_netlist(cells_text, seed)
+        self.cells = self.folder / f"cells_seed{seed:02d}.spice"
+        self.cells.write_text(netlist)
+        self.cpu = 0.0
+
+    def note(self, text):
+        self.parent.note(f"seed {self.seed}: {text}")
+
+    def run(self, path, want=(), stop=None):
+        """Bench.run, with one second try when the transient stopped on 'Timestep too small' (met at tt in
+        one of about 160 detector decks, at the pump's ibias node, with the 5 ps largest step): the .tran
+        line's largest step cut to 0.7x, the deck so rewritten, the retry noted in bench.log."""
+        try:
+            out = Bench.run(self, path, want, stop)
+        except SimError as err:
+            if "timestep too small" not in str(err).lower():
+                raise
+            text = Path(path).read_text()
+            tran = re.search(r"^\.tran (\S+) (\S+) (\S+) (\S+)( uic)?$", text, re.M)
+            if not tran:
+                raise
+            step = float(f"{spice_seconds(tran[4]) * 0.7:.3g}")
+            Path(path).write_text(text[:tran.start()] + f".tran {tran[1]} {tran[2]} {tran[3]} {step}"
+                                  + (tran[5] or "") + text[tran.end():])
+            self.note(f"{Path(path).name}: {err}; again with a largest step of {step} s")
+            out = Bench.run(self, path, want, stop)
+        self.cpu += out[2]
+        return out
+
+
+def spice_seconds(text):
+    """A SPICE time ('5p', '2e-11') in seconds."""
+    m = re.fullmatch(r"([-+0-9.eE]+)(f|p|n|u|m)?s?", text.strip(), re.I)
+    if not m:
+        raise SimError(f"not a time: {text!r}")
+    try:
+        value = float(m[1])
+    except ValueError:
+        raise SimError(f"not a time: {text!r}") from None
+    return value * {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[(m[2] or "").lower() or None]
+
+
+# ================================================================ measuring functions (pure)
+
+def charge_zero(taus, charges):
+    """The offset (ps) where the pump's net charge crosses zero: the line through the neighbouring readings
+    in tau across which it changes sign (taus in ps, charges in fC, any order). The charge must rise
+    through zero with tau (fb later: more up), once; one sign only, or a falling crossing, raises."""
+    taus = measure.finite(taus, "charge zero offsets")
+    charges = measure.finite(charges, "charge zero charges")
+    if len(taus) != len(charges) or len(taus) < 2:
+        raise SimError("charge zero: one charge for each offset, two at least")
+    pts = sorted(zip(taus, charges))
+    pairs = [(b[0] - a[0], a, b) for a, b in zip(pts, pts[1:]) if a[1] < 0 <= b[1]]
+    if any(a[1] >= 0 > b[1] for a, b in zip(pts, pts[1:])):
+        raise SimError(f"charge zero: the charge falls through zero in {pts}")
+    if not pairs:
+        raise SimError(f"charge zero: the charges {charges} do not change sign")
+    if len(pairs) > 1:
+        raise SimError(f"charge zero: the charge crosses zero more than once in {pts}")
+    _, (t0, q0), (t1, q1) = pairs[0]
+    return t0 + (t1 - t0) * (-q0) / (q1 - q0)
+
+
+def bracket_width(taus, charges):
+    """The width (ps) of the step of taus in which the charge crosses zero (as charge_zero finds it)."""
+    pts = sorted(zip(measure.finite(taus, "offsets"), measure.finite(charges, "charges")))
+    for a, b in zip(pts, pts[1:]):
+        if a[1] < 0 <= b[1]:
+            return b[0] - a[0]
+    raise SimError("bracket width: the charge does not cross zero")
+
+
+def sign_bounds(seen):
+    """(the largest tau with sign 1, the smallest with sign 0), None where there is none; seen {tau: sign}.
+    The readings must be 1s then 0s in tau (fb early reads 1), each a clean level."""
+    pts = sorted(seen.items())
+    signs = [v for _, v in pts]
+    if any(v not in (0, 1) for v in signs):
+        raise SimError(f"sign search: a reading between the rails in {signs}")
+    if any(a < b for a, b in zip(signs, signs[1:])):
+        raise SimError(f"sign search: sign {signs} over {[t for t, _ in pts]} ps rises with tau")
+    ones = [t for t, v in pts if v == 1]
+    zeros = [t for t, v in pts if v == 0]
+    return (max(ones) if ones else None), (min(zeros) if zeros else None)
+
+
+def sign_search(read, centre, span=None, step=None, most=None):
+    """The sign flop's zero (ps): read(tau) -> sign at centre, then span past the last reading on the side
+    the zero lies (doubling while it stays on one side), then halving the bracket until it is no wider
+    than step. Returns (the bracket's middle, {tau: sign}). More than `most` readings raises."""
+    span = SIGN_SPAN_PS if span is None else span
+    step = SIGN_STEP_PS if step is None else step
+    most = SIGN_MAX_DECKS if most is None else most
+    measure.finite([centre, span, step], "sign search")
+    if span <= 0 or step <= 0:
+        raise SimError("sign search: span and step must be positive")
+    seen, t, reach = {}, centre, span
+    for _ in range(most):
+        seen[round(t, 6)] = read(t)
+        lo, hi = sign_bounds(seen)
+        if lo is None:
+            t, reach = hi - reach, 2 * reach
+        elif hi is None:
+            t, reach = lo + reach, 2 * reach
+        elif hi - lo <= step + 1e-9:
+            return 0.5 * (lo + hi), seen
+        else:
+            t = 0.5 * (lo + hi)
+    raise SimError(f"sign search: no bracket of {step} ps after {most} readings: {sorted(seen.items())}")
+
+
+def lock_search(read_q, start, slope, measured=False, most=None):
+    """The lock point (ps) at one lt code, the zero of the pump's net charge; read_q(tau) -> fC. The first
+    reading at start, then: with a bracket (a reading of each sign), its line's zero; without, 1.1 times
+    the step to zero along the line through the two readings nearest zero (rising), or from one reading
+    the step on the charge's expected shape (shape_step), at most MAX_STEP_PS. Done when the bracket is no wider than CHARGE_BRACKET_PS (its line's
+    zero), or a reading lies within ZERO_NEAR_PS of zero at half SLOPE_GUESS (the zero along the
+    bracket's or those two readings' slope), or, with measured (slope is this seed's own at a lock
+    point), within ZERO_NEAR_SLOPE_PS along slope. Returns (zero, slope there, [(tau, q)]); more than
+    `most` readings raises."""
+    most = CHARGE_MAX_DECKS if most is None else most
+    measure.finite([start, slope], "lock search")
+    if slope <= 0:
+        raise SimError("lock search: the slope must be positive")
+    pts, t = [], start
+    for _ in range(most):
+        pts.append((t, read_q(t)))
+        taus, qs = [p[0] for p in pts], [p[1] for p in pts]
+        near_t, near_q = min(pts, key=lambda p: abs(p[1]))
+        try:
+            width, local = bracket_width(taus, qs), local_slope(taus, qs)
+        except SimError:
+            width, local = None, None
+        if local is None and len(pts) >= 2:
+            (ta, qa), (tb, qb) = sorted(pts, key=lambda p: abs(p[1]))[:2]
+            if ta != tb and (qb - qa) / (tb - ta) < 0:
+                raise SimError(f"lock search: the charge falls with tau: {pts}")
+            if ta != tb and (qb - qa) / (tb - ta) > 0:
+                local = (qb - qa) / (tb - ta)
+        if width is not None and width <= CHARGE_BRACKET_PS:
+            return charge_zero(taus, qs), local, pts
+        if abs(near_q) <= ZERO_NEAR_PS * SLOPE_GUESS / 2:
+            use = local or slope
+            return near_t - near_q / use, use, pts
+        if measured and abs(near_q) / slope <= ZERO_NEAR_SLOPE_PS:
+            return near_t - near_q / slope, slope, pts
+        if width is not None:
+            t = charge_zero(taus, qs)
+            continue
+        step = -1.1 * near_q / local if local else shape_step(near_q)
+        t = near_t + max(-MAX_STEP_PS, min(MAX_STEP_PS, step))
+    raise SimError(f"lock search: no zero after {most} readings: {pts}")
+
+
+def shape_step(q):
+    """The step (ps) to the charge's zero from one reading q (fC), on a shape like the pump's: q(x) =
+    SHAPE_A x + SHAPE_B tanh(x / 1 ps), steeper near zero (0.035 fC/ps) than a few ps away (0.020); the
+    detector bench's tt runs: 0.048 fC/ps at zero, -0.112 and +0.088 fC at -4 and +4 ps; a mismatch seed
+    at tt: 0.017 fC/ps 1-2 ps away. Only the first step; the next are secants. Solved by bisection."""
+    measure.finite([q], "shape step")
+    lo, hi = -4 * MAX_STEP_PS, 4 * MAX_STEP_PS
+    f = lambda x: SHAPE_A * x + SHAPE_B * math.tanh(x) + q     # zero where the reading's tau + x has q = 0
+    for _ in range(80):
+        mid = 0.5 * (lo + hi)
+        if f(mid) > 0:
+            hi = mid
+        else:
+            lo = mid
+    return 0.5 * (lo + hi)
+
+
+def local_slope(taus, charges):
+    """The slope (fC/ps) of the bracketing pair (as charge_zero finds it)."""
+    pts = sorted(zip(measure.finite(taus, "offsets"), measure.finite(charges, "charges")))
+    for a, b in zip(pts, pts[1:]):
+        if a[1] < 0 <= b[1]:
+            return (b[1] - a[1]) / (b[0] - a[0])
+    raise SimError("local slope: the charge does not cross zero")
+
+
+def local_lsb(values, code):
+    """The trim's step per code around a code: (s(code + 1) - s(code - 1)) / 2 from {code: s}; at an end
+    code the one-sided step. It must be positive (the trim is monotonic)."""
+    lo = code - 1 if code - 1 in values else code
+    hi = code + 1 if code + 1 in values else code
+    if hi == lo or lo not in values or hi not in values:
+        raise SimError(f"local lsb: codes around {code} not read ({sorted(values)})")
+    measure.finite([values[lo], values[hi]], "local lsb")
+    lsb = (values[hi] - values[lo]) / (hi - lo)
+    if lsb <= 0:
+        raise SimError(f"local lsb: s({hi}) {values[hi]:.4g} is not after s({lo}) {values[lo]:.4g}")
+    return lsb
+
+
+def residual(e_inj, tau_lock):
+    """The injected edge's error against the ring's natural edge once the codes are applied: e_inj (the
+    injected edge's lead on refp) less the lock point (fb on the pump's balance), seconds or ps alike."""
+    measure.finite([e_inj, tau_lock], "residual")
+    return e_inj - tau_lock
+
+
+def combine(e0, residuals, r0):
+    """Design review L3: the static error over seeds, max |e0 + (r_s - r0)|, and the seed that gives it.
+    e0: the loop run's error at the nominal codes; residuals {seed: r_s}; r0: the zero-mismatch
+    residual, all in one unit. Returns (worst |.|, seed); of equal values the first seed in order. A seed
+    without a residual (None: the logic did not lock with its offsets) raises: it has no static error."""
+    measure.finite([e0, r0], "combine")
+    if not isinstance(residuals, dict) or not residuals:
+        raise MeasureError("combine: no seed residuals")
+    if 0 in residuals:
+        raise MeasureError("combine: seed 0 is the zero-mismatch residual, not a seed")
+    for s, r in residuals.items():
+        if r is None:
+            raise MeasureError(f"combine: seed {s} has no residual (the logic calibrated no codes for it)")
+        measure.finite([r], f"residual of seed {s}")
+    seed, value = measure.worst_abs({s: e0 + (r - r0) for s, r in residuals.items()})
+    return abs(value), seed
+
+
+def shifts(residuals, r0):
+    """{seed: r_s - r0}, and (seed, shift) of the largest magnitude, the most positive, the most negative."""
+    measure.finite([r0], "shifts")
+    if not isinstance(residuals, dict) or not residuals or 0 in residuals:
+        raise MeasureError("shifts: no seed residuals (or seed 0 among them)")
+    d = {s: r - r0 for s, r in residuals.items()}
+    return d, measure.worst_abs(d), measure.worst_max(d), measure.worst_min(d)
+
+
+_CODES_LINE = re.compile(r"^codes_n16: band = (\d+) trim = (\d+) ltrim = (\d+) lock_us = (\S+)$", re.M)
+
+
+def parse_trace_end(stdout):
+    """(e_ps, trim, ltrim) of the last cycle of `mdll_model --trace` (csv with a header line)."""
+    rows = [ln for ln in stdout.splitlines() if ln and not ln.startswith("#")]
+    if len(rows) < 2 or not rows[0].startswith("cycle,"):
+        raise SimError("mdll_model --trace printed no cycles")
+    head = rows[0].split(",")
+    last = rows[-1].split(",")
+    if len(last) != len(head):
+        raise SimError(f"mdll_model --trace: a garbled last line {rows[-1]!r}")
+    row = dict(zip(head, last))
+    try:
+        e = float(row["e_ps"])
+        trim, ltrim = int(row["trim"]), int(row["ltrim"])
+    except (KeyError, ValueError):
+        raise SimError(f"mdll_model --trace: no e_ps, trim, ltrim in {rows[-1]!r}") from None
+    measure.finite([e], "trace e")
+    return e, trim, ltrim
+
+
+# ================================================================ decks
+
+def rise_grid(tau_ps, after=pfd.GRID_AFTER, k=0):
+    """The detector bench's time-point grid (1 ps from 30 ps before the earlier of refp and fb to 200 ps
+    after the later) at cycle k's rising edges only: at refp's fall both flip-flops are clear and the
+    pump idles (checked at seed 0, tt: the charge at the lock point moved 0.00002 fC, 0.0004 ps, without
+    the fall's grid). A sign deck takes it to `after` past the later edge."""
+    t = pfd.cycle_t(k)
+    tau = tau_ps * 1e-12
+    a, e = t + min(0.0, tau) - pfd.GRID_BEFORE, t + max(0.0, tau) + after
+    n = int(round((e - a) / pfd.GRID))
+    pts = [(0.0, 0.0)] + [(a + i * pfd.GRID, 1e-3 * (i % 2)) for i in range(n + 1)]
+    return f"Vgrid grid 0 {pfd.pwl(pts)}"
+
+
+def detector_deck(b, name, tau_ps, lt, charge=True, warm=None):
+    """The detector bench's circuit (benches/pfd.py loop_body: refp and fb through 200 ohm, pump on an
+    ideal 20 uA, filter preset then released), the lock-point trim at lt, fb at tau_ps in the judged
+    cycle: the first, or with warm (ps) the second after a cycle at that offset; the time-point grid at
+    the judged cycle's rising edges only (rise_grid). With charge: the pump's net charge over the cycle
+    (the detector bench's window) and sign where the detector bench reads it; without (a sign deck):
+    sign read SIGN_EARLY after the reference edge (the flip-flop's slave follows its master while refp
+    is high), the grid to SIGN_GRID_AFTER past the later edge, and the run stops there. A first cycle's
+    charge is the detector bench's third's (seed 0, tt: 0.0002 fC apart at the lock point, 0.002 fC
+    after a cycle 4 ps away, against 0.048 fC/ps of slope there)."""
+    vdd = b.params["vdd"]
+    k = 0 if warm is None else 1
+    t = pfd.cycle_t(k)
+    read = t + T_REF / 2 - pfd.READ_BEFORE if charge else t + SIGN_EARLY
+    stop = t + T_REF - 0.9e-9 if charge else read + 20e-12
+    want = [f"sign_{k}"] + ([f"q_{k}"] if charge else [])
+    meas = [f"meas tran sign_{k} find v(sign) at={read:.6g}"] + ([pfd.charge_meas(f"q_{k}", k)] if charge else [])
+    taus = ([] if warm is None else [warm * 1e-12]) + [tau_ps * 1e-12]
+    lines = pfd.loop_body(vdd, taus, lt).splitlines()
+    grid = [i for i, ln in enumerate(lines) if ln.startswith("Vgrid ")]
+    if len(grid) != 1:
+        raise SimError("the detector bench's deck has no single Vgrid line")
+    lines[grid[0]] = rise_grid(tau_ps, pfd.GRID_AFTER if charge else SIGN_GRID_AFTER, k)
+    body = ("\n".join(lines) + f"\n.tran 0.1p {stop:.6g} 0 {pfd.MAXSTEP}\n.control\nrun\n"
+            + "\n".join(meas) + "\n" + pfd.prints(want) + END_MARK + "\n.endc\n")
+    title = (f"mismatch: detector + pump, fb - refp = {tau_ps:+.4f} ps, lt {lt}"
+             + ("" if warm is None else f", after a cycle at {warm:+.1f} ps"))
+    return b.deck(name, body, title), want, stop
+
+
+def detector_read(b, name, tau_ps, lt, charge=True, warm=None):
+    """(sign, charge in fC or None) of one detector deck."""
+    path, want, stop = detector_deck(b, name, tau_ps, lt, charge, warm)
+    v, _, cpu = b.run(path, want, stop)
+    sign = pfd.logic_level(v[want[0]], b.params["vdd"])
+    if sign is None:
+        raise SimError(f"{path}: sign {v[want[0]]:.3f} V is between the rails")
+    q = v[want[1]] * 1e15 if charge else None
+    if charge:
+        measure.finite([q], "charge")
+    b.note(f"{name}: lt {lt}, tau {tau_ps:+.4f} ps" + ("" if warm is None else f" after {warm:+.1f} ps")
+           + f": sign {sign}" + (f", charge {q:+.5f} fC" if charge else "") + f" ({cpu:.0f} s cpu)")
+    return sign, q
+
+
+SKEW_T = 1.0e-9          # the skew deck's reference period (refp's clear needs its falling edge)
+SKEW_FIRST = 1.5e-9      # its first reference edge (a warm-up)
+SKEW_RAMP = 50e-12       # its supplies ramp up from zero over this
+SKEW_SWITCH = 0.25e-9    # trim codes change this long before a reference edge
+
+
+def skew_deck(b, name, codes):
+    """refbuf, the injection trim and pulse, refp into the detector (its load; fb held low): one reference
+    edge per code (the first a warm-up), codes switched between edges. Measures t(rt) - t(refp) at vdd/2
+    for each edge after the first: rt is the trim's output (pulse's input), so its lead on refp is the
+    injected edge's, less the blocks without mismatch (pulse and the ring's mux)."""
+    vdd = b.params["vdd"]
+    n = len(codes)
+    edges = [SKEW_FIRST + k * SKEW_T for k in range(n)]
+    pts = [(0.0, 0.0)]
+    for t in edges:
+        pts += [(t - pfd.EDGE / 2, 0.0), (t + pfd.EDGE / 2, vdd), (t + SKEW_T / 2 - pfd.EDGE / 2, vdd),
+                (t + SKEW_T / 2 + pfd.EDGE / 2, 0.0)]
+    # no operating point (it failed for one seed at tt, in gmin and source stepping alike): the supplies
+    # ramp up from zero, as in the skew bench, and the first edge comes SKEW_FIRST later
+    lines = [f"Vdd vdd 0 pwl(0 0 {SKEW_RAMP:.3g} {vdd})", f"Vreg vreg 0 pwl(0 0 {SKEW_RAMP:.3g} {VREG})",
+             f"Vrefs refs 0 {pfd.pwl(pts)}", f"Rref refs ref {pfd.R_SRC}", "Vfb fb 0 0"]
+    for i in range(5):
+        lv = [(c >> i) & 1 for c in codes]
+        cp = [(0.0, lv[0] * vdd)]
+        for k in range(1, n):
+            if lv[k] != lv[k - 1]:
+                ts = edges[k] - SKEW_SWITCH
+                cp += [(ts, lv[k - 1] * vdd), (ts + 25e-12, lv[k] * vdd)]
+        lines.append(f"Vt{i} t{i} 0 {pfd.pwl(cp)}" if len(cp) > 1 else f"Vt{i} t{i} 0 {lv[0] * vdd}")
+        lines.append(f"Vlt{i} lt{i} 0 {{vdd*{(MID >> i) & 1}}}")
+    lines += ["Xrefbuf vdd vreg 0 ref refp refi refbuf",
+              "Xtrim vdd 0 refi rt t4 t3 t2 t1 t0 trim",
+              "Xpulse vdd vreg 0 rt refd pulse",
+              "Crefd refd 0 0.5f",
+              "Xpfd vdd 0 refp fb lt4 lt3 lt2 lt1 lt0 up upb dn dnb sign wide pfd"]
+    lines += [f"C{x} {x} 0 0.5f" for x in ("up", "upb", "dn", "dnb", "sign", "wide")]
+    meas, want = [], []
+    for k in range(1, n):
+        td = edges[k] - 0.1e-9
+        meas += [f"meas tran rp_{k} when v(refp)={vdd / 2:.5f} rise=1 td={td:.6g}",
+                 f"meas tran rt_{k} when v(rt)={vdd / 2:.5f} rise=1 td={td:.6g}",
+                 f"let s_{k} = rt_{k} - rp_{k}"]
+        want += [f"s_{k}"]
+    stop = edges[-1] + 0.6 * SKEW_T
+    body = ("\n".join(lines) + f"\n.tran 0.1p {stop:.6g} 0 {pfd.MAXSTEP} uic\n.control\nrun\n" + "\n".join(meas)
+            + "\n" + pfd.prints(want) + END_MARK + "\n.endc\n")
+    title = "mismatch: refbuf + injection trim into pulse, refp into the detector; trim " + \
+            ", ".join(str(c) for c in codes)
+    return b.deck(name, body, title), want, stop
+
+
+def skew_read(b, name, codes):
+    """{code: t(rt) - t(refp) in ps} for codes[1:] (codes[0] is the warm-up edge; a code twice: the mean)."""
+    path, want, stop = skew_deck(b, name, codes)
+    v, _, cpu = b.run(path, want, stop)
+    got = {}
+    for k in range(1, len(codes)):
+        s = v[f"s_{k}"] * 1e12
+        measure.finite([s], "skew")
+        got.setdefault(codes[k], []).append(s)
+    out = {c: float(np.mean(x)) for c, x in got.items()}
+    b.note(f"{name}: {cpu:.0f} s cpu; t(rt) - t(refp): " + ", ".join(f"trim {c}: {x:.4f} ps" for c, x in out.items()))
+    return out
+
+
+# ================================================================ per seed
+
+def near_codes(code):
+    """A code and its neighbours within 0..31."""
+    return [c for c in (code - 1, code, code + 1) if 0 <= c <= 31]
+
+
+def seed_offsets(sb, nom):
+    """The seed's offsets (ps): the injected path's lead s(trim) = t(rt) - t(refp) at the nominal trim code
+    and its neighbours, the sign flop's zero, the lock point at the nominal ltrim code (and the charge's
+    slope there). nom: the nominal codes and the searches' starting points (nominal())."""
+    g_trim, g_lt = nom["trim"], nom["ltrim"]
+    s = skew_read(sb, "skew", [g_trim] + near_codes(g_trim))
+    count = [0]
+
+    def sign_at(tau):
+        count[0] += 1
+        return detector_read(sb, f"sign_{count[0]}", tau, g_lt, charge=False, warm=SIGN_WARM_PS)[0]
+
+    def charge_at(tau):
+        count[0] += 1
+        return detector_read(sb, f"lock_lt{g_lt:02d}_{count[0]}", tau, g_lt)[1]
+
+    zero, seen = sign_search(sign_at, nom["sign_ps"])
+    lock, slope, pts = lock_search(charge_at, nom["lock_ps"], SLOPE_GUESS)
+    out = {"s": s, "trim_lsb": local_lsb(s, g_trim), "sign": zero, "lock": {g_lt: lock}, "slope": slope,
+           "sign_seen": seen, "lock_pts": {g_lt: pts}}
+    sb.note(f"offsets (ps): sign zero {zero:+.4f} (readings {sorted(seen.items())}), lock point at lt {g_lt} "
+            f"{lock:+.4f} (slope {slope * 1e3:.2f} uA, {len(pts)} readings), s(trim) "
+            + ", ".join(f"{c}: {v:.4f}" for c, v in sorted(s.items())) + f", trim step {out['trim_lsb']:.4f}")
+    return out
+
+
+def model_sets(nom, off, off0):
+    """The model's keys for a seed: the file's values moved by the seed's shifts from seed 0 (so that seed
+    0 gives the file's own): the sign zero, the lock point at ltrim 16 (pfd_tau0_s) by the lock point's
+    shift at the nominal ltrim, the trim's step scaled by the local steps' ratio, and skew_e16_s such
+    that e at the nominal trim code moves by the shift of s there. Returns {key: value in SI}."""
+    g_trim, g_lt = nom["trim"], nom["ltrim"]
+    f = nom["file"]
+    lsb = f["trim_lsb_s"] * off["trim_lsb"] / off0["trim_lsb"]
+    e_g = f["skew_e16_s"] + f["trim_lsb_s"] * (g_trim - MID) + (off["s"][g_trim] - off0["s"][g_trim]) * 1e-12
+    return {"pfd_sign_zero_s": f["pfd_sign_zero_s"] + (off["sign"] - off0["sign"]) * 1e-12,
+            "pfd_tau0_s": f["pfd_tau0_s"] + (off["lock"][g_lt] - off0["lock"][g_lt]) * 1e-12,
+            "skew_e16_s": e_g - lsb * (g_trim - MID),
+            "trim_lsb_s": lsb}
+
+
+def read_at_codes(sb, nom, off, codes):
+    """Read what is missing at codes: the lock point at the ltrim code (a search from the nominal code's
+    point along the file's step per code, accepting a reading within 0.2 ps of zero along this seed's
+    slope) and s at the trim code and its neighbours (one skew deck)."""
+    g_lt = nom["ltrim"]
+    f = nom["file"]
+    trim, ltrim = codes["trim"], codes["ltrim"]
+    if ltrim not in off["lock"]:
+        start = off["lock"][g_lt] + f["pfd_lt_lsb_s"] * 1e12 * (ltrim - g_lt)
+        count = [0]
+
+        def charge_at(tau):
+            count[0] += 1
+            return detector_read(sb, f"lock_lt{ltrim:02d}_{count[0]}", tau, ltrim)[1]
+
+        off["lock"][ltrim], _, off["lock_pts"][ltrim] = lock_search(charge_at, start, off["slope"], measured=True)
+    missing = [c for c in near_codes(trim) if c not in off["s"]]
+    if missing:
+        off["s"].update(skew_read(sb, f"skew_t{trim:02d}", [missing[0]] + missing))
+
+
+def at_codes(nom, off, off0, codes):
+    """(the injected edge's lead, the lock point) at codes in the model's frame (s): the file's values at
+    the nominal codes moved by this seed's readings at its codes less seed 0's at the nominal codes."""
+    g_trim, g_lt = nom["trim"], nom["ltrim"]
+    f = nom["file"]
+    e_inj = f["skew_e16_s"] + f["trim_lsb_s"] * (g_trim - MID) + (off["s"][codes["trim"]] - off0["s"][g_trim]) * 1e-12
+    lock = (f["pfd_tau0_s"] + f["pfd_lt_lsb_s"] * (g_lt - MID)
+            + (off["lock"][codes["ltrim"]] - off0["lock"][g_lt]) * 1e-12)
+    return e_inj, lock
+
+
+def anchored_sets(nom, off, off0, codes, sets):
+    """The model's keys with its trims anchored at codes: e at the trim code and the lock point at the ltrim
+    code as read there (at_codes), the trim's step the local one there (scaled as in model_sets);
+    pfd_lt_lsb_s stays the file's."""
+    f = nom["file"]
+    e_inj, lock = at_codes(nom, off, off0, codes)
+    lsb = f["trim_lsb_s"] * local_lsb(off["s"], codes["trim"]) / off0["trim_lsb"]
+    out = dict(sets)
+    out.update({"skew_e16_s": e_inj - lsb * (codes["trim"] - MID), "trim_lsb_s": lsb,
+                "pfd_tau0_s": lock - f["pfd_lt_lsb_s"] * (codes["ltrim"] - MID)})
+    return out
+
+
+def settle_codes(sb, nom, off, off0, corner, sets, codes):
+    """The model picks codes with its trims anchored at the nominal codes (model_sets); the transistors are
+    then read at the picked codes, the trims re-anchored there (anchored_sets) and the model asked again,
+    until it picks the codes it was anchored at (at most CODE_ROUNDS times). Returns (codes, keys,
+    settled); codes that do not settle keep the last pick, noted."""
+    seen = []
+    for _ in range(CODE_ROUNDS):
+        read_at_codes(sb, nom, off, codes)
+        seen.append((codes["trim"], codes["ltrim"]))
+        keys = anchored_sets(nom, off, off0, codes, sets)
+        new = loop.model_codes(corner, [N_CODES], [f"{k}={v:.10g}" for k, v in keys.items()])[N_CODES]
+        if (new["trim"], new["ltrim"]) == seen[-1]:
+            return codes, keys, True
+        sb.note(f"codes trim {codes['trim']} ltrim {codes['ltrim']} re-anchored: the model picks trim "
+                f"{new['trim']} ltrim {new['ltrim']}")
+        codes = new
+    read_at_codes(sb, nom, off, codes)
+    sb.note(f"codes did not settle in {CODE_ROUNDS} rounds ({seen}): kept trim {codes['trim']} ltrim {codes['ltrim']}")
+    return codes, anchored_sets(nom, off, off0, codes, sets), False
+
+
+def seed_residual(sb, nom, off, off0, corner, sets, codes):
+    """The seed's residual at its settled codes (s), with the injected edge's lead and the lock point that
+    make it (at_codes), the codes, the model's keys at them and whether they settled."""
+    codes, keys, settled = settle_codes(sb, nom, off, off0, corner, sets, codes)
+    e_inj, lock = at_codes(nom, off, off0, codes)
+    return residual(e_inj, lock), e_inj, lock, codes, keys, settled
+
+
+def nominal(corner, run=subprocess.run):
+    """The file's values (tests/cases/params_<corner>.txt) and the nominal codes at N = 16 (the logic in
+    the model, no key set), with the searches' starting points (ps)."""
+    path = loop.params_file(corner)
+    if not path.exists():
+        raise SimError(f"{path} is missing: the model's parameter file of corner {corner}")
+    text = model.read_params(path.read_text())
+    keys = ("pfd_sign_zero_s", "pfd_tau0_s", "pfd_lt_lsb_s", "skew_e16_s", "trim_lsb_s")
+    f = {}
+    for k in keys:
+        if k not in text:
+            raise SimError(f"{path.name} has no {k}")
+        try:
+            f[k] = float(text[k])
+        except ValueError:
+            raise SimError(f"{path.name}: {k} = {text[k]!r} is not a number") from None
+        measure.finite([f[k]], k)
+    codes = loop.model_codes(corner, [N_CODES], run=run)[N_CODES]
+    return {"file": f, "trim": codes["trim"], "ltrim": codes["ltrim"], "band": codes["band"],
+            "sign_ps": f["pfd_sign_zero_s"] * 1e12,
+            "lock_ps": (f["pfd_tau0_s"] + f["pfd_lt_lsb_s"] * (codes["ltrim"] - MID)) * 1e12}
+
+
+def model_residual(corner, sets, run=subprocess.run):
+    """The model's own last-cycle e (ps) and codes with the seed's keys (mdll_model --trace --preset --n 16),
+    for comparison."""
+    exe = loop.MODEL_BIN
+    if not exe.exists():
+        raise SimError(f"{exe} is missing: make model-bin")
+    cmd = [str(exe), "--params", str(loop.params_file(corner))]
+    for k, v in sets.items():
+        cmd += ["--set", f"{k}={v:.10g}"]
+    cmd += ["--trace", "--n", str(N_CODES), "--preset", "--t-stop-us", "3"]
+    proc = run(cmd, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise SimError(f"{' '.join(cmd)}: exit {proc.returncode}: {proc.stderr.strip()[:300]}")
+    return parse_trace_end(proc.stdout)
+
+
+def run(b, corner, workers, seeds=SEEDS):
+    """The whole bench at the bench's corner: seed 0 and every seed's offsets side by side (`workers`
+    ngspice runs at a time, a seed's decks one after another), the codes, the readings at codes.
+    Returns {"nominal", "seeds": {seed: {offsets, sets, codes, r, e_inj, lock, model}}, "unlocked", "r0",
+    "cpu", "wall"}: a seed whose keys leave the model's cold start unlocked is listed in "unlocked", with
+    codes and r None (combine() refuses it; main() prints the other seeds' figures, then exits 1)."""
+    t0 = time.time()
+    nom = nominal(corner)
+    b.note(f"corner {corner}: nominal codes at N = {N_CODES}: band {nom['band']}, trim {nom['trim']}, ltrim "
+           f"{nom['ltrim']}; sign search from {nom['sign_ps']:+.3f} ps, lock search from {nom['lock_ps']:+.3f} ps "
+           f"(the file's values); delvtrand sigma {SIGMA_V * 1e3:.0f} mV")
+    cells = read_cells(b.cells)
+    every = (0,) + tuple(seeds)
+    benches = {s: SeedBench(b, s, cells) for s in every}
+    for s in every:
+        tab = benches[s].table
+        vals = [v for dev in tab.values() for _, v in dev]
+        b.note(f"seed {s}: {len(vals)} devices in {len(tab)} copies; delvtrand mean {np.mean(vals) * 1e3:+.3f} mV, "
+               f"sd {np.std(vals) * 1e3:.3f} mV, first {', '.join(f'{d}={v * 1e3:+.2f}' for d, v in tab['pfd'][:3])} mV")
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        futures = {s: pool.submit(seed_offsets, benches[s], nom) for s in every}
+        offs = {s: f.result() for s, f in futures.items()}
+    out = {"nominal": nom, "seeds": {}, "unlocked": []}
+    for s in every:
+        sets = model_sets(nom, offs[s], offs[0])
+        kv = [f"{k}={v:.10g}" for k, v in sets.items()]
+        try:
+            codes = loop.model_codes(corner, [N_CODES], kv)[N_CODES]
+        except loop.CodesNotLocked as err:
+            if s == 0:
+                raise
+            # the logic calibrates no codes for these offsets: the seed has no static error to give
+            b.note(f"seed {s}: NOT LOCKED: the logic's cold start in the model did not lock with this seed's "
+                   f"keys ({', '.join(kv)}): {err}")
+            out["unlocked"].append(s)
+            out["seeds"][s] = {"offsets": offs[s], "sets": sets, "codes": None, "r": None, "e_inj": None,
+                               "lock": None, "model": None}
+            continue
+        if s == 0 and (codes["trim"], codes["ltrim"]) != (nom["trim"], nom["ltrim"]):
+            raise SimError(f"seed 0's codes {codes} are not the nominal codes {nom}")
+        out["seeds"][s] = {"offsets": offs[s], "sets": sets, "codes": codes}
+    locked = [s for s in every if s not in out["unlocked"]]
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        futures = {s: pool.submit(seed_residual, benches[s], nom, offs[s], offs[0], corner,
+                                  out["seeds"][s]["sets"], out["seeds"][s]["codes"]) for s in locked}
+        for s, f in futures.items():
+            try:
+                r, e_inj, lock, codes, keys, settled = f.result()
+            except loop.CodesNotLocked as err:
+                if s == 0:
+                    raise
+                b.note(f"seed {s}: NOT LOCKED: the logic's cold start in the model did not lock with the keys "
+                       f"re-anchored at its codes: {err}")
+                out["unlocked"].append(s)
+                out["seeds"][s].update({"codes": None, "r": None, "e_inj": None, "lock": None, "model": None})
+                continue
+            if s == 0 and (codes["trim"], codes["ltrim"]) != (nom["trim"], nom["ltrim"]):
+                raise SimError(f"seed 0's settled codes {codes} are not the nominal codes")
+            out["seeds"][s].update({"r": r, "e_inj": e_inj, "lock": lock, "codes": codes, "sets": keys,
+                                    "settled": settled})
+    locked = [s for s in every if s not in out["unlocked"]]
+    out["unsettled"] = [s for s in locked if not out["seeds"][s]["settled"]]
+    for s in locked:
+        d = out["seeds"][s]
+        try:
+            d["model"] = model_residual(corner, d["sets"])
+        except SimError as err:
+            d["model"] = None
+            b.note(f"seed {s}: the model's own residual did not run: {err}")
+        o = d["offsets"]
+        m = d["model"]
+        b.note(f"seed {s}: sign zero {o['sign']:+.4f} ps, lock point {o['lock'][nom['ltrim']]:+.4f} ps at lt "
+               f"{nom['ltrim']}, s({nom['trim']}) {o['s'][nom['trim']]:.4f} ps, trim lsb {o['trim_lsb']:.4f} ps; "
+               f"codes trim {d['codes']['trim']} ltrim {d['codes']['ltrim']} band {d['codes']['band']}; "
+               f"r {d['r'] * 1e12:+.4f} ps (e_inj {d['e_inj'] * 1e12:+.4f}, lock {d['lock'] * 1e12:+.4f})"
+               + (f"; model: e {m[0]:+.4f} ps at trim {m[1]} ltrim {m[2]}" if m else "")
+               + f"; {benches[s].cpu / 60:.2f} cpu min")
+    out["r0"] = out["seeds"][0]["r"]
+    out["cpu"] = {s: benches[s].cpu for s in every}
+    out["wall"] = time.time() - t0
+    return out
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description="the detector + pump + trims + replicas mismatch bench")
+    ap.add_argument("--e0-ps", type=float, default=None,
+                    help="the loop run's injected-edge error at the nominal codes: print the static error")
+    ap.add_argument("--seeds", type=int, default=len(SEEDS), help="run seeds 1..K only (by hand)")
+    args = ap.parse_args(sys.argv[1:] if argv is None else argv)
+    if not 1 <= args.seeds <= len(SEEDS):
+        raise SimError(f"--seeds {args.seeds}: 1..{len(SEEDS)}")
+    b = Bench("mismatch")
+    workers = int(os.environ.get("MISMATCH_WORKERS", "2"))
+    res = run(b, b.corner, workers, SEEDS[:args.seeds])
+    r0 = res["r0"]
+    rs = {s: d["r"] for s, d in res["seeds"].items() if s != 0 and d["r"] is not None}
+    figure("mismatch_unlocked_seeds", len(res["unlocked"]))
+    figure("mismatch_unsettled_seeds", len(res["unsettled"]))
+    if not rs:
+        raise SimError("no seed locked: no residual to show")
+    d, (ws, wv), (xs, xv), (ns_, nv) = shifts(rs, r0)
+    figure("mismatch_r0_ps", r0 * 1e12)
+    figure("mismatch_worst_shift_ps", wv * 1e12)
+    figure("mismatch_shift_max_ps", xv * 1e12)
+    figure("mismatch_shift_min_ps", nv * 1e12)
+    figure("mismatch_worst_seed", ws)
+    figure("cpu_min_total", sum(res["cpu"].values()) / 60, 3)
+    figure("wall_min", res["wall"] / 60, 3)
+    if args.e0_ps is not None:
+        worst, seed = combine(args.e0_ps, {s: (d["r"] * 1e12 if d["r"] is not None else None)
+                                           for s, d in res["seeds"].items() if s != 0}, r0 * 1e12)
+        figure("mismatch_static_err_ps", worst)
+        figure("mismatch_static_err_seed", seed)
+    if res["unlocked"]:
+        raise SimError(f"seeds {', '.join(map(str, res['unlocked']))}: the logic's cold start did not lock with "
+                       "their offsets (no codes, no static error): the figures above are over the other seeds")
+
+
+# ================================================================ self-test
+
+def selftest():
+    """Known answers, both orders where a worst is picked; garbled inputs must raise (the tests in
+    tests/test_mismatch_bench.py cover the rest)."""
+    # design review L3: -3.75 + 1.2 ps nominal, r0 1.2 ps, a seed's -1.3 ps: 5.05 ps (not 3.85), both orders
+    for rs in ({1: -1.3, 2: 1.0}, {1: 1.0, 2: -1.3}):
+        worst, seed = combine(-3.75 + 1.2, rs, 1.2)
+        assert abs(worst - 5.05) < 1e-9 and rs[seed] == -1.3
+        worst, seed = combine(3.75 - 1.2, {k: -v for k, v in rs.items()}, -1.2)
+        assert abs(worst - 5.05) < 1e-9 and rs[seed] == -1.3
+    assert abs(charge_zero([1.0, 0.0], [0.03, -0.01]) - 0.25) < 1e-12
+    assert abs(sign_search(lambda t: int(t < 4.8), 4.875)[0] - 4.8) <= 0.125
+    assert abs(lock_search(lambda t: 0.048 * (t - 5.3), 6.4, SLOPE_GUESS)[0] - 5.3) < 0.01
+    assert abs(local_lsb({19: -163.6, 20: -162.1, 21: -160.6}, 20) - 1.5) < 1e-9
+    must_raise([lambda: combine(-2.0, {}, 1.0), lambda: combine(-2.0, {0: 1.0}, 1.0),
+                lambda: combine(float("nan"), {1: 1.0}, 1.0), lambda: charge_zero([0.0, 1.0], [0.01, 0.02]),
+                lambda: sign_search(lambda t: int(t > 4.8), 4.875), lambda: local_lsb({20: 1.0}, 20),
+                lambda: parse_trace_end("garbled"), lambda: split_subckts(".subckt a x\nN1 x x 0 0 n"),
+                lambda: lock_search(lambda t: -0.048 * (t - 5.3), 6.4, SLOPE_GUESS)])
+    print("mismatch selftest: pass")
+
+
+if __name__ == "__main__":
+    entry("mismatch", main, selftest)
