@@ -166,7 +166,7 @@ logs and the plans for the logic, the model and the corners, and worked each cas
      - Static error as |nominal error + a seed's residual| counts the trim's quantization twice: -3.75 + 1.2 - 1.3 reads 3.85 ps where the part errs 5.05 ps.
      - serious
      - Add (r_s - r_0), r_0 the same bench's residual with no mismatch at the nominal codes.
-     - A unit test of the combining code with these numbers in both sign orders: comes with the mismatch bench (pending: mismatch-bench).
+     - Unit tests of the combining code with these numbers in both sign orders and both orders of the seeds (tests/test_mismatch_bench.py, mismatch.combine; tests/test_loop_bench.py, the loop bench's worst over N and seeds). The mismatch bench (benches/mismatch.py, run by the loop bench beside its lock runs; hand run at tt): r_0 = -2.22 ps, r_s - r_0 from -0.34 to -2.33 ps over 19 seeds, all negative (the nominal codes sit at a favourable quantisation, as L3 says); seed 7 gets no codes (its replica skew -20.4 ps saturates the injection trim), so the static-error row has no figure (pending: static_error).
    * - L4
      - The step's peak is 20 ps whatever the loop does, so its comparison cannot fail; a 10-cycle tail fit spreads 22 % for 0.1 ps of scatter.
      - serious

@@ -97,6 +97,10 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Skew bench took fb's delay from a window with injection off; fb is 8.2 ps later in an injected window. Fix: fb delay from the injected window.
 - Skew bench found no operating point (ring mid-rail). Fix: supplies ramp from zero with uic.
 
+- Mismatch bench (15 mV on every device of refbuf with its replicas, the trims, the detector and the pump; hand run at tt): the reference path's skew t(rt) - t(refp) spreads from -20.4 to +12.3 ps over 20 seeds (sigma about 9 ps), and at seed 7 the injection trim saturates at code 31 and the model's cold start never locks. Cause: refbuf's branches and the trims' inverters are small devices, and the nominal code 20 leaves 11 codes (about 16 ps) of reach upward. Fix: open (larger branch devices, a wider trim, or a nominal code nearer 16).
+- Mismatch bench: the sign flop's decision point depends on the cycle before: at seed 0, tt, fb 4.375 and 4.625 ps late read 1 after a cycle that read 1 but 0 after one that read 0. Cause: not found (holding the sign latch's slave at 1 did not change the first reading). Fix: the bench reads after a cycle that read 1, as the model bench does; about 0.5 ps of history that the budget's 0.5 ps sign repeatability must cover.
+- Mismatch bench: a seed's skew deck failed its operating point; detector decks stopped on 'Timestep too small' at ibias at 10 and 20 ps largest steps (and once in about 230 at 5 ps). Fix: the supplies ramp from zero with uic; one more run at 0.7x the step.
+
 ## Logic (rtl/) and the loop model (model/)
 - Reset bench of the logic never reached the calibration: with divo at 243.9 MHz (slower than ref) every band counted slow and the run went to cal_fail; 3 of 10 states never sampled. Cause: the bench's divo rate and seed. Fix: divo at 256.4 MHz, seed 0xbeef, the states visited printed as a mask and tested.
 - A dead ring could have been judged fast: a divo that stops leaves the divo-domain counter at its previous gate's value. Cause: nothing told the reference domain whether divo saw the gate. Fix: the synchronised gate comes back to the reference domain, and an unseen gate counts 0 (found by reasoning; the dead-ring test covers it).
