@@ -20,6 +20,14 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - At the codes the logic calibrates in the model, the transistor loop settles at -7.5 ps (tt) and -9.5 ps (ss) at N = 16 (bands 5 and 3) but -0.1 and -7.1 ps at N = 10 (bands 22 and 21); the model settles at -2.1 and -5.9 ps at both N. Cause: not found; the model's parameter file holds the reference-path skew and the half-period lengthening D measured at band 16 and vreg 0.40 V only, while N = 16 runs near band 5. Fix: open (pending: static_error rows).
 - The transistor loop's answer to a 20 ps reference step is over in about 5 cycles with a first correction of -3.2 ps (tt), where the model's tail starts at -0.44 ps and settles in 44 cycles. Cause: not found (the pre-step drift at a constant vctrl slope suggests the transistor loop's gain near lock is not the model's small-signal G). Fix: open (pending: the step rows).
 
+- Ripple bench: the N = 16 ripple deck failed its operating point at tt ("trouble with node vdd") where the same deck with ripple on the regulator's pins only converged. Cause: the whole loop's operating point is fragile. Fix: the loop bench's start without an operating point.
+- Ripple bench, first start without an operating point: cycles of 15 and then 2 periods, vcp 16 mV off, the window 60-130 ps from lock. Cause: the regulator's lag network (66 ns) from 0 V held vreg 4-6 mV low. Fix: the regulator's inner nodes at their DC values (as in the lock decks).
+- Ripple bench: pytest.approx's default absolute tolerance (1e-12) passed any two edge times in seconds within 1 ps of each other. Fix: the tests compare in ps.
+- Ripple bench on the behavioural deck at phase error 0: the behavioural ring stalls for whole cycles (1 or 0 periods a cycle), so the bench refuses a behavioural run. Fix: open (the behavioural blocks).
+- The logic in the deck (d_cosim): 70 fast start-up edges left inj_en rising after the first reference edge. Cause: the edge that leaves Idle for DivWait was not counted. Fix: 6 writes + 1 + 64 = 71 edges (a test with stand-in sources checks it). A 70 ps divider reset from the logic's release left the divider in an illegal state; the logic's reset is held until just before the fast edges.
+- The behavioural detector lost its reset at a 5 ps step when up and dn rose within 0.1 ps (up high for 1.96 ns, lock lost). Cause: pfd_b's 3 ps latches under a 5 ps step. Fix: behavioural decks at 1 ps.
+- vlnggen named the logic's library ".so" (after a .v argument; there is none). Fix: build in a work folder and move the file.
+
 ## Ring and band bank
 - First cut, a 4-fin ring drawing 26 uA: estimated thermal jitter about 1.3 ps a cycle (hand estimate, not simulated). Fix: scaled 16x to about 0.4 mA.
 - refd next to x1 in its pull-down branch: while refd was high, its internal node joined x1 and the free-running ring ran 2.5 % slow. Fix: the select device next to x1, the data device next to vss.
