@@ -277,7 +277,10 @@ def seed_netlist(cells, seed, sigma=SIGMA_V):
 
 
 class SeedBench(Bench):
-    """A seed's run folder inside the bench's, whose decks include the seed's cells."""
+    """A seed's run folder inside the bench's, whose decks include the seed's cells. Its decks run at a
+    lower priority (spicerun.Bench.nice), beside the loop bench's lock runs."""
+
+    nice = 10
 
     def __init__(self, parent, seed, cells_text):
         self.parent, self.seed = parent, seed

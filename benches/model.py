@@ -982,6 +982,7 @@ def main(argv):
         out_path = Path(argv[1]).resolve()
     workers = int(os.environ.get("MODEL_WORKERS", "2"))
     b = ModelBench("model")
+    b.nice = 5  # beside the loop bench's lock runs, CI's longest chain (spicerun.Bench)
     values, sources = corner_values(b)
     got, src, errors = measure_blocks(b, workers)
     values.update(got)

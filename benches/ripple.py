@@ -286,6 +286,7 @@ def main(argv):
         transistors = loopdeck.BLOCKS
     ns = args.n or [16, 10]
     b = Bench("ripple" if transistors == loopdeck.BLOCKS else "ripple-mixed")
+    b.nice = 10  # beside the loop bench's lock runs, CI's longest chain (spicerun.Bench)
     vdd = b.params["vdd"]
     b.note(f"corner {b.corner}; transistors: {', '.join(transistors) or 'none'}; ripple {RIPPLE_MV} mV peak "
            f"{RIPPLE_MHZ} MHz; settle {args.settle} cycles, measured {args.cycles}")

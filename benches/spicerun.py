@@ -80,7 +80,11 @@ def spiceinit():
 
 
 class Bench:
-    """A run folder and the header and cells its decks include."""
+    """A run folder and the header and cells its decks include. nice > 0 runs its decks at that lower
+    priority (nice(1)): signoff starts every bench at every corner at once, and the loop bench's lock runs
+    are CI's longest chain, so the benches beside them give way (the results do not change)."""
+
+    nice = 0
 
     def __init__(self, name):
         self.name = name
@@ -138,7 +142,8 @@ class Bench:
         logpath = path.with_suffix(".log")
         t0 = time.time()
         with open(logpath, "w") as log:
-            proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, env=self.env,
+            command = (["nice", "-n", str(self.nice)] if self.nice else []) + ["ngspice", "-b", path.name]
+            proc = subprocess.Popen(command, cwd=path.parent, env=self.env,
                                     stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
             _, status, usage = os.wait4(proc.pid, 0)
         cpu = usage.ru_utime + usage.ru_stime
