@@ -109,6 +109,8 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Mismatch bench: the sign flop's decision point depends on the cycle before: at seed 0, tt, fb 4.375 and 4.625 ps late read 1 after a cycle that read 1 but 0 after one that read 0. Cause: not found (holding the sign latch's slave at 1 did not change the first reading). Fix: the bench reads after a cycle that read 1, as the model bench does; about 0.5 ps of history that the budget's 0.5 ps sign repeatability must cover.
 - Mismatch bench: a seed's skew deck failed its operating point; detector decks stopped on 'Timestep too small' at ibias at 10 and 20 ps largest steps (and once in about 230 at 5 ps). Fix: the supplies ramp from zero with uic; one more run at 0.7x the step.
 
+- Mismatch bench in the CI run of c5c8e14 at ff: seed 8's sign deck stopped on 'Transient op failed, timestep too small', so the loop bench printed no static error there. Cause: the detector deck's operating point with that seed's offsets at -40 C. Fix: open (the sign decks could start without an operating point, as the skew decks do).
+
 ## Logic (rtl/) and the loop model (model/)
 - Reset bench of the logic never reached the calibration: with divo at 243.9 MHz (slower than ref) every band counted slow and the run went to cal_fail; 3 of 10 states never sampled. Cause: the bench's divo rate and seed. Fix: divo at 256.4 MHz, seed 0xbeef, the states visited printed as a mask and tested.
 - A dead ring could have been judged fast: a divo that stops leaves the divo-domain counter at its previous gate's value. Cause: nothing told the reference domain whether divo saw the gate. Fix: the synchronised gate comes back to the reference domain, and an unseen gate counts 0 (found by reasoning; the dead-ring test covers it).
