@@ -560,6 +560,16 @@ def static_error_figures(b, res, e0):
     return out
 
 
+def transistor_blocks(args):
+    """The blocks a run takes as transistors: none with --behavioural, those of --transistors a,b,...,
+    else every block (loopdeck.BLOCKS)."""
+    if args.behavioural:
+        return ()
+    if args.transistors is not None:
+        return tuple(x for x in args.transistors.split(",") if x)
+    return loopdeck.BLOCKS
+
+
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--behavioural", action="store_true")
@@ -568,12 +578,7 @@ def main(argv):
     ap.add_argument("--charge-secant", action="store_true")
     ap.add_argument("--n", type=int, action="append")
     args = ap.parse_args(argv)
-    if args.behavioural:
-        transistors = ()
-    elif args.transistors is not None:
-        transistors = tuple(x for x in args.transistors.split(",") if x)
-    else:
-        transistors = loopdeck.BLOCKS
+    transistors = transistor_blocks(args)
     ns = args.n or [16, 10]
     b = Bench("loop" if transistors == loopdeck.BLOCKS else "loop-mixed")
     vdd = b.params["vdd"]

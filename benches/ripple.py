@@ -278,12 +278,7 @@ def main(argv):
         raise SimError(f"--cycles {args.cycles}: a whole number of {per_pattern}-cycle ripple patterns")
     if args.settle < 3:
         raise SimError("--settle: at least 3 cycles (the capture cycle and the pump's turn-on)")
-    if args.behavioural:
-        transistors = ()
-    elif args.transistors is not None:
-        transistors = tuple(x for x in args.transistors.split(",") if x)
-    else:
-        transistors = loopdeck.BLOCKS
+    transistors = loop.transistor_blocks(args)
     ns = args.n or [16, 10]
     b = Bench("ripple" if transistors == loopdeck.BLOCKS else "ripple-mixed")
     b.nice = 10  # beside the loop bench's lock runs, CI's longest chain (spicerun.Bench)

@@ -323,3 +323,11 @@ def test_static_error_without_a_seed_gives_no_figure():
     got = loop.static_error_figures(b, _mismatch_result({1: -3e-12, 7: 0.0}, unlocked=(7,)), {16: -2e-12})
     assert "static_err_ps" not in got and got["mismatch_unlocked_seeds"] == 1
     assert any("seed 7" in n for n in b.notes)
+
+
+def test_transistor_blocks_of_the_options():
+    import argparse
+    ns = lambda **k: argparse.Namespace(**{"behavioural": False, "transistors": None, **k})
+    assert loop.transistor_blocks(ns()) == loopdeck.BLOCKS
+    assert loop.transistor_blocks(ns(behavioural=True)) == ()
+    assert loop.transistor_blocks(ns(transistors="ring,,pfd")) == ("ring", "pfd")
