@@ -648,7 +648,6 @@ def main(argv):
         for key, value in static_error_figures(b, mm_result, {n: f["static"] for n, f in figs.items()}).items():
             figure(key, value)
     if stepped:
-        # the pump acts from the cycle after the capture cycles
         for key, value in step_compare(b, figs[16]["errors"], b.corner).items():
             figure(key, value)
     for job, c in cpu.items():
