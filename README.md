@@ -36,10 +36,13 @@ ngspice's d_cosim (tb/cosim), which the lock runs do not use yet (signoff/pendin
 ## Results
 
 "CI run" is `signoff run signoff/mdll.toml` in the CI run of commit c5c8e14 on 2026-12-21 (a fresh clone
-with an empty HOME, `bash .ci/run`; its table at build/signoff/mdll/spec/table.md). Its spec check was OPEN: 19 of its 28 items passed and
-every failing item is on the pending list (5537 s). Its fault check (the logic fault and the two circuit
-faults, each circuit fault rerunning its bench at every corner) had not ended when this was written, so
-the run has no verdict here.
+with an empty HOME, `bash .ci/run`; its table at build/signoff/mdll/spec/table.md). Its spec check was OPEN:
+19 of its 28 items passed and every failing item is on the pending list (5537 s). Its fault check (the logic
+fault and the two circuit faults, each circuit fault rerunning its bench at every corner), read from its
+logs while its last part ran: the logic fault's cold-start cases failed 3 of 3, the regulator fault
+(tests/faults/ldo_lag_resistor_tenth.patch) took r11_ldo_bandwidth to 20.0 MHz at ss, and the refbuf fault
+took the model's cold start to 20 us at tt and ss; it passed, 3 of 3 faults caught (2159 s). The verdict:
+SIGNOFF OPEN (not signed off), every miss on the pending list; the whole CI run took 130 minutes.
 "Transistors" figures come from ngspice on the schematic netlists with estimated wire loads; "model"
 figures from the event-driven model with the parameters its bench measured at that corner; random jitter
 is an estimate from simulated sensitivities and device noise (BSIM-CMG's default noise parameters: the
@@ -146,7 +149,8 @@ simulated time.
 CPU time of each signoff bench at each corner in the CI run of c5c8e14 (the sum over its ngspice decks
 and the model, one thread each, from the bench's log; wall time from its run folder). Signoff starts the
 benches of every corner at once (about 24 ngspice runs on 8 cores); the spec check took 92 minutes of wall
-time (5537 s), the loop bench at ff the longest, and the fault check came after it. That is twice the
+time (5537 s), the loop bench at ff the longest, and the fault check 36 minutes more (2159 s). That is three
+times the
 architecture plan's 45 minutes (pending: ci-budget).
 
 | Bench | tt CPU / wall (min) | ss CPU / wall (min) | ff CPU / wall (min) |
