@@ -149,9 +149,8 @@ simulated time.
 CPU time of each signoff bench at each corner in the CI run of c5c8e14 (the sum over its ngspice decks
 and the model, one thread each, from the bench's log; wall time from its run folder). Signoff starts the
 benches of every corner at once (about 24 ngspice runs on 8 cores); the spec check took 92 minutes of wall
-time (5537 s), the loop bench at ff the longest, and the fault check 36 minutes more (2159 s). That is three
-times the
-architecture plan's 45 minutes (pending: ci-budget).
+time (5537 s), the loop bench at ff the longest, and the fault check 36 minutes more (2159 s): 130 minutes in
+all, about three times the architecture plan's 45 (pending: ci-budget).
 
 | Bench | tt CPU / wall (min) | ss CPU / wall (min) | ff CPU / wall (min) |
 |---|---|---|---|
