@@ -107,6 +107,11 @@ def ref_pwl(t_first, f_ref, cycles, phase, edge=25.3e-12, step=0.0, step_cycle=N
     return pts
 
 
+def switch(t, before, after, edge=20e-12):
+    """A logic source's PWL that holds `before` until t and reaches `after` an edge later."""
+    return f"PWL(0 {before} {t:.6e} {before} {t + edge:.6e} {after})"
+
+
 def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=80, transistors=(),
               f_ref=250e6, ref_first=5e-9, cp_on=None, inj_en=1, cp_cal=0, tmax=1e-12, rvdd=1e-3,
               rref=200.0, rlogic=1e3, ripple_mv=0.0, ripple_mhz=100.0, raw="loop.raw", block_params=None,
@@ -172,16 +177,16 @@ def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=
     if div_rst_until is not None:
         # the divider reset at the start, released while the ring runs free: its flops take the reset
         # state on the ring's clock edges, so the divider counts from a legal state
-        timed["div_rst"] = f"PWL(0 {{vdd}} {div_rst_until:.6e} {{vdd}} {div_rst_until + 20e-12:.6e} 0)"
+        timed["div_rst"] = switch(div_rst_until, "{vdd}", 0)
     if inj_on is not None:
         # injection enabled at inj_on (the logic's falling edge of ref before the capture edge); the ring
         # runs free before it
-        timed["inj_en"] = f"PWL(0 0 {inj_on:.6e} 0 {inj_on + 20e-12:.6e} {{vdd}})"
+        timed["inj_en"] = switch(inj_on, 0, "{vdd}")
     for net, value in logic.items():
         level = "{vdd}" if value else 0
         lines.append(f"V{net} {net}_s vss {timed.get(net, level)}")
         lines.append(f"R{net} {net}_s {net} {rlogic}")
-    lines.append(f"Vcp_en cp_en_s vss PWL(0 0 {cp_on:.6e} 0 {cp_on + 20e-12:.6e} {{vdd}})")
+    lines.append(f"Vcp_en cp_en_s vss {switch(cp_on, 0, '{vdd}')}")
     lines.append(f"Rcp_en cp_en_s cp_en {rlogic}")
 
     lines.append("* the blocks")
