@@ -59,7 +59,7 @@ The model's keys for the seed are the file's values moved by the seed's shifts f
 gives the file's own, and its codes are the loop run's): pfd_sign_zero_s by the sign zero's shift,
 pfd_tau0_s by the lock point's shift at the nominal ltrim code (pfd_lt_lsb_s is the file's), trim_lsb_s
 scaled by the local steps' ratio, skew_e16_s such that e at the nominal trim code moves by s's shift there.
-The codes: the Verilated logic's cold start in the model (benches/loop.py model_codes: build/model/
+The codes: the Verilated logic's cold start in the model (benches/presets.py model_codes: build/model/
 mdll_model --params tests/cases/params_<corner>.txt --set KEY=VALUE ... --codes --n 16). The model's trims
 are linear in the code, and the transistors' are not (their steps move with mismatch), so the pick is
 settled (settle_codes): the transistors are read at the picked codes (the lock point at the ltrim code,
@@ -118,10 +118,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 
-import loop  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 import pfd  # noqa: E402
+import presets  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spicerun import END_MARK, Bench, SimError, entry, figure, must_raise  # noqa: E402
 
@@ -768,7 +768,7 @@ def settle_codes(sb, nom, off, off0, corner, sets, codes):
         read_at_codes(sb, nom, off, codes)
         seen.append((codes["trim"], codes["ltrim"]))
         keys = anchored_sets(nom, off, off0, codes, sets)
-        new = loop.model_codes(corner, [N_CODES], [f"{k}={v:.10g}" for k, v in keys.items()])[N_CODES]
+        new = presets.model_codes(corner, [N_CODES], [f"{k}={v:.10g}" for k, v in keys.items()])[N_CODES]
         if (new["trim"], new["ltrim"]) == seen[-1]:
             return codes, keys, True
         sb.note(f"codes trim {codes['trim']} ltrim {codes['ltrim']} re-anchored: the model picks trim "
@@ -790,7 +790,7 @@ def seed_residual(sb, nom, off, off0, corner, sets, codes):
 def nominal(corner, run=subprocess.run):
     """The file's values (tests/cases/params_<corner>.txt) and the nominal codes at N = 16 (the logic in
     the model, no key set), with the searches' starting points (ps)."""
-    path = loop.params_file(corner)
+    path = presets.params_file(corner)
     if not path.exists():
         raise SimError(f"{path} is missing: the model's parameter file of corner {corner}")
     text = model.read_params(path.read_text())
@@ -804,7 +804,7 @@ def nominal(corner, run=subprocess.run):
         except ValueError:
             raise SimError(f"{path.name}: {k} = {text[k]!r} is not a number") from None
         measure.finite([f[k]], k)
-    codes = loop.model_codes(corner, [N_CODES], run=run)[N_CODES]
+    codes = presets.model_codes(corner, [N_CODES], run=run)[N_CODES]
     return {"file": f, "trim": codes["trim"], "ltrim": codes["ltrim"], "band": codes["band"],
             "sign_ps": f["pfd_sign_zero_s"] * 1e12,
             "lock_ps": (f["pfd_tau0_s"] + f["pfd_lt_lsb_s"] * (codes["ltrim"] - MID)) * 1e12}
@@ -813,10 +813,10 @@ def nominal(corner, run=subprocess.run):
 def model_residual(corner, sets, run=subprocess.run):
     """The model's own last-cycle e (ps) and codes with the seed's keys (mdll_model --trace --preset --n 16),
     for comparison."""
-    exe = loop.MODEL_BIN
+    exe = presets.MODEL_BIN
     if not exe.exists():
         raise SimError(f"{exe} is missing: make model-bin")
-    cmd = [str(exe), "--params", str(loop.params_file(corner))]
+    cmd = [str(exe), "--params", str(presets.params_file(corner))]
     for k, v in sets.items():
         cmd += ["--set", f"{k}={v:.10g}"]
     cmd += ["--trace", "--n", str(N_CODES), "--preset", "--t-stop-us", "3"]
@@ -853,8 +853,8 @@ def run(b, corner, workers, seeds=SEEDS):
         sets = model_sets(nom, offs[s], offs[0])
         kv = [f"{k}={v:.10g}" for k, v in sets.items()]
         try:
-            codes = loop.model_codes(corner, [N_CODES], kv)[N_CODES]
-        except loop.CodesNotLocked as err:
+            codes = presets.model_codes(corner, [N_CODES], kv)[N_CODES]
+        except presets.CodesNotLocked as err:
             if s == 0:
                 raise
             # the logic calibrates no codes for these offsets: the seed has no static error to give
@@ -874,7 +874,7 @@ def run(b, corner, workers, seeds=SEEDS):
         for s, f in futures.items():
             try:
                 r, e_inj, lock, codes, keys, settled = f.result()
-            except loop.CodesNotLocked as err:
+            except presets.CodesNotLocked as err:
                 if s == 0:
                     raise
                 b.note(f"seed {s}: NOT LOCKED: the logic's cold start in the model did not lock with the keys "

@@ -2,14 +2,14 @@
 the regulator) puts on the output, the whole MDLL on transistors in lock at one corner (the
 specification's supply-ripple row; the architecture plan, Benches, figures and runs, and Budgets, Supply DJ).
 
-At the corner it finds its own presets with the loop bench's functions (benches/loop.py): vpre from the bias
+At the corner it finds its own presets with the shared preset functions (benches/presets.py): vpre from the bias
 deck, the codes the logic calibrates (`mdll_model --codes` on the corner's parameter file), then for N = 16
 and N = 10 side by side the free-running ring's lock voltage and the regulator's vref for it. Then whole
-transistor runs (the loop bench's lock deck, loop.lock_run_body), two ngspice jobs at a time, one thread
+transistor runs (the loop bench's lock deck, presets.lock_run_body), two ngspice jobs at a time, one thread
 each, every one started in lock without an operating point as the loop bench starts its own: reference
 edges on the grid of the first (phase error 0), the filter at vref, vreg at the lock voltage, the
 regulator's inner nodes at their DC values with the ring's load, the logic's start (divider reset,
-injection, then the pump from the falling edge of ref that the logic's sequence gives, loop.pump_on); a
+injection, then the pump from the falling edge of ref that the logic's sequence gives, presets.pump_on); a
 run whose time step collapses goes again with a smaller largest step (TMAX_RETRY):
   ripple_n16, ripple_n10   10 mV peak, 100 MHz on vdd (a SIN behind the deck's rvdd, 1 mohm), SETTLE + MEASURED
                            reference cycles;
@@ -67,20 +67,20 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-import loop
 import loopdeck
 import measure
+import presets
 from spicerun import Bench, SimError, figure
 
-F_REF = loop.F_REF
-T_REF = loop.T_REF
+F_REF = presets.F_REF
+T_REF = presets.T_REF
 RIPPLE_MV = 10.0        # peak, on vdd ahead of the regulator (the specification's row)
 RIPPLE_MHZ = 100.0
 SETTLE = 5              # reference cycles before the window: the capture cycle, the pump's turn-on, settling
-# largest time steps, the first loop.TMAX: a run whose step collapses ("Timestep too small" on node vdd,
+# largest time steps, the first presets.TMAX: a run whose step collapses ("Timestep too small" on node vdd,
 # met at tt, N = 10, before the detector's flip-flops were cleared at the start) goes again with the
 # next; none is a whole fraction of the reference's 25.3 ps ramps (benches/loopdeck.py)
-TMAX_RETRY = (loop.TMAX, 4.1e-12, 3.3e-12)
+TMAX_RETRY = (presets.TMAX, 4.1e-12, 3.3e-12)
 MEASURED = 20           # reference cycles measured: four whole ripple patterns
 QUIET_MEASURED = 5      # cycles measured without ripple: the pattern locked to the reference repeats every cycle
 SPLIT_N = 16            # the split runs: N = 16 only (the CPU budget: the architecture plan, Run cost)
@@ -220,20 +220,20 @@ def split_supply(body, where, ripple_mv=RIPPLE_MV, ripple_mhz=RIPPLE_MHZ):
     return "\n".join(out) + "\n"
 
 
-def ripple_body(n, p, cycles, transistors, capture, where, tmax=loop.TMAX):
-    """A run started in lock from presets p (loop.presets) by the loop bench's lock deck (loop.lock_run_body:
+def ripple_body(n, p, cycles, transistors, capture, where, tmax=presets.TMAX):
+    """A run started in lock from presets p (presets.presets) by the loop bench's lock deck (presets.lock_run_body:
     the codes, vref on the filter, vreg at the lock voltage, the regulator's nodes at their DC values, the
-    logic's start, the pump on from loop.pump_on) with phase error 0; the ripple where says (WHERE); the
+    logic's start, the pump on from presets.pump_on) with phase error 0; the ripple where says (WHERE); the
     transient's largest step tmax."""
     if where not in WHERE:
         raise ValueError(f"ripple {where!r}: one of {', '.join(WHERE)}")
     on_vdd = RIPPLE_MV if where in ("all", "vdd") else 0.0
-    body, stop = loop.lock_run_body(n, p, cycles, transistors, capture, phase_ps=0.0, ripple_mv=on_vdd,
+    body, stop = presets.lock_run_body(n, p, cycles, transistors, capture, phase_ps=0.0, ripple_mv=on_vdd,
                                     ripple_mhz=RIPPLE_MHZ)
-    if tmax != loop.TMAX:
+    if tmax != presets.TMAX:
         tran = [ln for ln in body.splitlines() if ln.startswith(".tran ")]
         words = tran[0].split() if len(tran) == 1 else []
-        if len(words) < 5 or float(words[1]) != loop.TMAX or float(words[4]) != loop.TMAX:
+        if len(words) < 5 or float(words[1]) != presets.TMAX or float(words[4]) != presets.TMAX:
             raise SimError(f"the lock deck's .tran line is not the one this bench rewrites: {tran}")
         words[1] = words[4] = f"{tmax:.3e}"
         body = body.replace(tran[0], " ".join(words))
@@ -278,7 +278,7 @@ def main(argv):
         raise SimError(f"--cycles {args.cycles}: a whole number of {per_pattern}-cycle ripple patterns")
     if args.settle < 3:
         raise SimError("--settle: at least 3 cycles (the capture cycle and the pump's turn-on)")
-    transistors = loop.transistor_blocks(args)
+    transistors = presets.transistor_blocks(args)
     ns = args.n or [16, 10]
     b = Bench("ripple" if transistors == loopdeck.BLOCKS else "ripple-mixed")
     b.nice = 10  # beside the loop bench's lock runs, CI's longest chain (spicerun.Bench)
@@ -287,19 +287,19 @@ def main(argv):
            f"{RIPPLE_MHZ} MHz; settle {args.settle} cycles, measured {args.cycles}")
     cpu = {}
 
-    capture = loop.capture_cycles()
+    capture = presets.capture_cycles()
     b.note(f"the logic raises cp_en {capture} reference cycles after inj_en (mdll_model --sequence)")
-    path = b.deck("bias", loop.bias_deck(transistors))
+    path = b.deck("bias", presets.bias_deck(transistors))
     values, _, cpu["bias"] = b.run(path, want=["vpre_v"])
     vpre = values["vpre_v"]
     b.note(f"vpre = {vpre:.4f} V")
-    codes = loop.model_codes(b.corner, ns)
+    codes = presets.model_codes(b.corner, ns)
     for n in ns:
         b.note(f"N={n}: the logic calibrates band {codes[n]['band']}, trim {codes[n]['trim']}, "
-               f"ltrim {codes[n]['ltrim']} (mdll_model --codes on {loop.params_file(b.corner).name})")
+               f"ltrim {codes[n]['ltrim']} (mdll_model --codes on {presets.params_file(b.corner).name})")
 
     with ThreadPoolExecutor(len(ns)) as pool:
-        futures = {n: pool.submit(loop.presets, b, n, vpre, codes[n], transistors, cpu) for n in ns}
+        futures = {n: pool.submit(presets.presets, b, n, vpre, codes[n], transistors, cpu) for n in ns}
     pre = {n: f.result() for n, f in futures.items()}
 
     # (deck name, N, where, measured cycles), the longest first

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
+import presets  # noqa: E402
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
 
@@ -18,7 +19,7 @@ import measure  # noqa: E402
 def test_parse_codes_reads_each_n_and_the_settled_error():
     out = ("codes_n16: band = 5 trim = 20 ltrim = 19 lock_us = 8.5680 e_ps = -2.1437\n"
            "codes_n10: band = 22 trim = 18 ltrim = 21 lock_us = 8.5760 e_ps = 0.5000\n")
-    got = loop.parse_codes(out, [16, 10])
+    got = presets.parse_codes(out, [16, 10])
     assert got[16] == {"band": 5, "trim": 20, "ltrim": 19, "e": pytest.approx(-2.1437e-12, rel=1e-9)}
     assert got[10] == {"band": 22, "trim": 18, "ltrim": 21, "e": pytest.approx(0.5e-12, rel=1e-9)}
 
@@ -35,30 +36,30 @@ def test_parse_codes_reads_each_n_and_the_settled_error():
 ])
 def test_parse_codes_refuses_missing_or_garbled(out):
     with pytest.raises(loop.SimError):
-        loop.parse_codes(out, [16, 10])
+        presets.parse_codes(out, [16, 10])
 
 
 def test_model_codes_refuses_a_failed_model_run():
     class Proc:
         returncode, stdout, stderr = 3, "", "mdll_model: not locked"
-    if not loop.MODEL_BIN.exists():
+    if not presets.MODEL_BIN.exists():
         pytest.fail("the model executable is missing: make model-bin")
     with pytest.raises(loop.SimError):
-        loop.model_codes("tt", [16], run=lambda *a, **k: Proc())
+        presets.model_codes("tt", [16], run=lambda *a, **k: Proc())
 
 
 def test_model_codes_at_tt_and_an_override_moves_them():
     """The real model executable on the committed tt parameter file: the codes are in range, and a 6 ps
     later lock point (pfd_tau0_s) moves the lock-point trim."""
-    if not loop.MODEL_BIN.exists():
+    if not presets.MODEL_BIN.exists():
         pytest.fail("the model executable is missing: make model-bin")
-    base = loop.model_codes("tt", [16])[16]
+    base = presets.model_codes("tt", [16])[16]
     assert 0 <= base["band"] <= 31 and 0 <= base["trim"] <= 31 and 0 <= base["ltrim"] <= 31
     assert abs(base["e"]) < 10e-12
-    moved = loop.model_codes("tt", [16], sets=["pfd_tau0_s=6e-12"])[16]
+    moved = presets.model_codes("tt", [16], sets=["pfd_tau0_s=6e-12"])[16]
     assert moved["ltrim"] != base["ltrim"]
     with pytest.raises(loop.SimError):
-        loop.model_codes("tt", [16], sets=["no_such_key=1"])
+        presets.model_codes("tt", [16], sets=["no_such_key=1"])
 
 
 def square_edges(period, n, t0=0.0, high=None):
@@ -110,22 +111,22 @@ def test_halfperiod_deviation_needs_edges():
 
 def test_secant_finds_the_zero_of_a_line_and_a_curve():
     # a ring whose frequency error is linear in vreg with its zero at 0.4123 V: found to SECANT_TOL
-    got, current, ok = loop.secant(lambda step, v: (2.5 * (v - 0.4123), 1e-3 * step), 0.40, 1e-3)
-    assert ok and abs(got - 0.4123) < loop.SECANT_TOL
+    got, current, ok = presets.secant(lambda step, v: (2.5 * (v - 0.4123), 1e-3 * step), 0.40, 1e-3)
+    assert ok and abs(got - 0.4123) < presets.SECANT_TOL
     assert current > 0          # the ring current is the last run's
-    got, _, ok = loop.secant(lambda step, v: (math.exp(3 * (v - 0.38)) - 1, 0.0), 0.40, 1e-3)
-    assert ok and abs(got - 0.38) < loop.SECANT_TOL
+    got, _, ok = presets.secant(lambda step, v: (math.exp(3 * (v - 0.38)) - 1, 0.0), 0.40, 1e-3)
+    assert ok and abs(got - 0.38) < presets.SECANT_TOL
 
 
 def test_secant_sign_of_the_slope_does_not_matter():
     # the pump's charge falls as vreg rises (a faster ring): the same zero either way
-    up, _, _ = loop.secant(lambda step, v: (v - 0.45, 0.0), 0.40, 1e-3)
-    down, _, _ = loop.secant(lambda step, v: (0.45 - v, 0.0), 0.40, 1e-3)
-    assert abs(up - 0.45) < loop.SECANT_TOL and abs(down - 0.45) < loop.SECANT_TOL
+    up, _, _ = presets.secant(lambda step, v: (v - 0.45, 0.0), 0.40, 1e-3)
+    down, _, _ = presets.secant(lambda step, v: (0.45 - v, 0.0), 0.40, 1e-3)
+    assert abs(up - 0.45) < presets.SECANT_TOL and abs(down - 0.45) < presets.SECANT_TOL
 
 
 def test_secant_that_cannot_move_says_so():
-    got, _, ok = loop.secant(lambda step, v: (1.0, 0.0), 0.40, 1e-3)
+    got, _, ok = presets.secant(lambda step, v: (1.0, 0.0), 0.40, 1e-3)
     assert not ok and got in (0.40, 0.401)
 
 
@@ -144,27 +145,27 @@ def test_pump_waits_out_the_capture_cycles():
 
 def test_pump_on_follows_the_logic_count():
     # inj_en rises half a period before the first (capture) edge; cp_en `capture` cycles after it
-    assert loop.pump_on(2, ref_first=5e-9, f_ref=250e6) == pytest.approx(5e-9 + 1.5 * 4e-9, abs=1e-18)
-    assert loop.pump_on(3, ref_first=5e-9, f_ref=250e6) == pytest.approx(5e-9 + 2.5 * 4e-9, abs=1e-18)
+    assert presets.pump_on(2, ref_first=5e-9, f_ref=250e6) == pytest.approx(5e-9 + 1.5 * 4e-9, abs=1e-18)
+    assert presets.pump_on(3, ref_first=5e-9, f_ref=250e6) == pytest.approx(5e-9 + 2.5 * 4e-9, abs=1e-18)
     with pytest.raises(loop.SimError):
-        loop.pump_on(0)
+        presets.pump_on(0)
 
 
 def test_capture_cycles_reads_one_count_and_refuses_garbage(tmp_path, monkeypatch):
     class Proc:
         def __init__(self, out, rc=0):
             self.stdout, self.stderr, self.returncode = out, "", rc
-    monkeypatch.setattr(loop, "MODEL_BIN", tmp_path / "mdll_model")
+    monkeypatch.setattr(presets, "MODEL_BIN", tmp_path / "mdll_model")
     with pytest.raises(loop.SimError):            # no executable
-        loop.capture_cycles(run=lambda *a, **k: Proc("capture_cycles = 2\n"))
+        presets.capture_cycles(run=lambda *a, **k: Proc("capture_cycles = 2\n"))
     (tmp_path / "mdll_model").write_text("")
-    assert loop.capture_cycles(run=lambda *a, **k: Proc("capture_cycles = 2\n")) == 2
-    assert loop.capture_cycles(run=lambda *a, **k: Proc("capture_cycles = 3\n")) == 3
+    assert presets.capture_cycles(run=lambda *a, **k: Proc("capture_cycles = 2\n")) == 2
+    assert presets.capture_cycles(run=lambda *a, **k: Proc("capture_cycles = 3\n")) == 3
     for bad in ("", "capture_cycles = x\n", "capture_cycles = 2\ncapture_cycles = 2\n"):
         with pytest.raises(loop.SimError):
-            loop.capture_cycles(run=lambda *a, **k: Proc(bad))
+            presets.capture_cycles(run=lambda *a, **k: Proc(bad))
     with pytest.raises(loop.SimError):
-        loop.capture_cycles(run=lambda *a, **k: Proc("capture_cycles = 2\n", rc=1))
+        presets.capture_cycles(run=lambda *a, **k: Proc("capture_cycles = 2\n", rc=1))
 
 
 def bias_ports():
@@ -179,7 +180,7 @@ def test_bias_instances_follow_the_bias_ports_with_top_low(transistors):
     # vpre; the loop bench's DC decks hold top and bot low (vpre, not vtop or vbot)
     ports = bias_ports()
     assert ports == ["vdd", "vss", "top", "bot", "ibcp", "ibldo", "vpre"]
-    for text in (loop.bias_deck(transistors), loop.ldo_deck(0.40, 1e-3, transistors)):
+    for text in (presets.bias_deck(transistors), presets.ldo_deck(0.40, 1e-3, transistors)):
         line = next(ln for ln in text.splitlines() if ln.startswith("xbias "))
         nets = line.split()[1:-1]
         assert len(nets) == len(ports), line
@@ -203,17 +204,17 @@ def test_subckt_nodes_reads_internal_nodes_through_an_include(tmp_path):
                      ".ends blk\n")
     cells = tmp_path / "cells.spice"
     cells.write_text(f'.include "{block}"\n')
-    assert loop.subckt_nodes(_Cells(cells), "blk") == ["mid", "tap"]
+    assert presets.subckt_nodes(_Cells(cells), "blk") == ["mid", "tap"]
     with pytest.raises(loop.SimError):
-        loop.subckt_nodes(_Cells(cells), "other")          # no such block
+        presets.subckt_nodes(_Cells(cells), "other")          # no such block
     block.write_text(".subckt blk vdd vss in out\nXsub in out other\n.ends blk\n")
     with pytest.raises(loop.SimError):
-        loop.subckt_nodes(_Cells(cells), "blk")            # a line the reader does not know
+        presets.subckt_nodes(_Cells(cells), "blk")            # a line the reader does not know
 
 
 def test_lock_run_body_starts_the_regulator_at_its_dc_state():
     p = {"band": 5, "trim": 20, "ltrim": 19, "vref": 0.43, "vlock": 0.431, "ldo": {"gr": 0.2087, "pg": 0.536}}
-    body, stop = loop.lock_run_body(16, p, 72, loopdeck.BLOCKS, 2, step_ps=20.0, step_cycle=30)
+    body, stop = presets.lock_run_body(16, p, 72, loopdeck.BLOCKS, 2, step_ps=20.0, step_cycle=30)
     ic = [ln for ln in body.splitlines() if ln.startswith(".ic ")]
     assert len(ic) == 1
     assert "v(xldo.gr)=0.2087000" in ic[0] and "v(xldo.pg)=0.5360000" in ic[0]
@@ -242,17 +243,17 @@ def test_run_retrying_cuts_the_step_once(tmp_path):
     deck = tmp_path / "d.sp"
     deck.write_text("x\n.tran 5.000e-12 2.960500e-07 0 5.000e-12 uic\n.end\n")
     b = _RetryBench("doAnalyses: TRAN:  Timestep too small; time = 1.9e-09")
-    assert loop.run_retrying(b, deck, 2.96e-7) == ({}, "", 12.0)
+    assert presets.run_retrying(b, deck, 2.96e-7) == ({}, "", 12.0)
     assert b.calls == 2
     assert ".tran 3.500e-12 2.960500e-07 0 3.500e-12 uic" in deck.read_text()
     b = _RetryBench("Timestep too small")
     b.run = lambda *a, **k: (_ for _ in ()).throw(loop.SimError("Timestep too small"))
     with pytest.raises(loop.SimError):
-        loop.run_retrying(b, deck, 2.96e-7, tries=2)     # still too small after the last cut: fails
+        presets.run_retrying(b, deck, 2.96e-7, tries=2)     # still too small after the last cut: fails
     assert ".tran 2.450e-12 2.960500e-07 0 2.450e-12 uic" in deck.read_text()
     other = _RetryBench("ngspice exit 1; Error: unknown subckt")
     with pytest.raises(loop.SimError):
-        loop.run_retrying(other, deck, 2.96e-7)          # any other failure stands
+        presets.run_retrying(other, deck, 2.96e-7)          # any other failure stands
     assert other.calls == 1
 
 
@@ -328,6 +329,6 @@ def test_static_error_without_a_seed_gives_no_figure():
 def test_transistor_blocks_of_the_options():
     import argparse
     ns = lambda **k: argparse.Namespace(**{"behavioural": False, "transistors": None, **k})
-    assert loop.transistor_blocks(ns()) == loopdeck.BLOCKS
-    assert loop.transistor_blocks(ns(behavioural=True)) == ()
-    assert loop.transistor_blocks(ns(transistors="ring,,pfd")) == ("ring", "pfd")
+    assert presets.transistor_blocks(ns()) == loopdeck.BLOCKS
+    assert presets.transistor_blocks(ns(behavioural=True)) == ()
+    assert presets.transistor_blocks(ns(transistors="ring,,pfd")) == ("ring", "pfd")

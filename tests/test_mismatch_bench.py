@@ -292,7 +292,7 @@ def test_parse_trace_end():
 
 
 def test_nominal_refuses_a_missing_model(monkeypatch, tmp_path):
-    monkeypatch.setattr(mm.loop, "MODEL_BIN", tmp_path / "no_model")
+    monkeypatch.setattr(mm.presets, "MODEL_BIN", tmp_path / "no_model")
     with pytest.raises(REFUSED):
         mm.nominal("tt")
     with pytest.raises(REFUSED):
@@ -303,7 +303,7 @@ def test_nominal_refuses_a_failing_model(monkeypatch, tmp_path):
     exe = tmp_path / "mdll_model"
     exe.write_text("#!/bin/sh\nexit 3\n")
     exe.chmod(0o755)
-    monkeypatch.setattr(mm.loop, "MODEL_BIN", exe)
+    monkeypatch.setattr(mm.presets, "MODEL_BIN", exe)
     with pytest.raises(REFUSED):
         mm.nominal("tt")
     with pytest.raises(REFUSED):
@@ -428,7 +428,7 @@ def _fake_world(monkeypatch):
 
     monkeypatch.setattr(mm, "detector_read", detector_read)
     monkeypatch.setattr(mm, "skew_read", skew_read)
-    monkeypatch.setattr(mm.loop, "model_codes", model_codes)
+    monkeypatch.setattr(mm.presets, "model_codes", model_codes)
     monkeypatch.setattr(mm, "nominal", lambda corner: {
         "file": FILE, "trim": 20, "ltrim": 20, "band": 5, "sign_ps": 4.875, "lock_ps": 6.418})
     monkeypatch.setattr(mm, "model_residual", lambda corner, sets: (0.0, 20, 20))
@@ -455,7 +455,7 @@ def test_run_known_answer(monkeypatch, tmp_path):
 
 def test_run_refuses_seed0_codes_off_nominal(monkeypatch, tmp_path):
     _fake_world(monkeypatch)
-    monkeypatch.setattr(mm.loop, "model_codes", lambda corner, ns, sets=(), run=None:
+    monkeypatch.setattr(mm.presets, "model_codes", lambda corner, ns, sets=(), run=None:
                         {16: {"band": 5, "trim": 21, "ltrim": 20}})
     with pytest.raises(REFUSED):
         mm.run(_Parent(tmp_path), "tt", 1, seeds=(1,))
@@ -463,15 +463,15 @@ def test_run_refuses_seed0_codes_off_nominal(monkeypatch, tmp_path):
 
 def test_run_lists_a_seed_the_logic_cannot_lock(monkeypatch, tmp_path):
     _fake_world(monkeypatch)
-    known = mm.loop.model_codes
+    known = mm.presets.model_codes
 
     def model_codes(corner, ns, sets=(), run=None):
         kv = {k: float(v) for k, v in (x.split("=") for x in sets)}
         if kv["pfd_tau0_s"] < FILE["pfd_tau0_s"] - 1e-12:      # seed 2's lock point, 3.1 ps early
-            raise mm.loop.CodesNotLocked("the cold start at N = 16 did not lock")
+            raise mm.presets.CodesNotLocked("the cold start at N = 16 did not lock")
         return known(corner, ns, sets, run)
 
-    monkeypatch.setattr(mm.loop, "model_codes", model_codes)
+    monkeypatch.setattr(mm.presets, "model_codes", model_codes)
     res = mm.run(_Parent(tmp_path), "tt", 2, seeds=(1, 2))
     assert res["unlocked"] == [2] and res["seeds"][2]["r"] is None and res["seeds"][1]["r"] is not None
     rs = {s: d["r"] for s, d in res["seeds"].items() if s != 0}
@@ -486,7 +486,7 @@ def test_combine_refuses_a_seed_without_residual():
 
 def test_run_counts_codes_that_do_not_settle(monkeypatch, tmp_path):
     _fake_world(monkeypatch)
-    known = mm.loop.model_codes
+    known = mm.presets.model_codes
     flip = [0]
 
     def model_codes(corner, ns, sets=(), run=None):
@@ -496,7 +496,7 @@ def test_run_counts_codes_that_do_not_settle(monkeypatch, tmp_path):
             out = {16: {"band": 5, "trim": 23 - flip[0] % 2, "ltrim": 19}}
         return out
 
-    monkeypatch.setattr(mm.loop, "model_codes", model_codes)
+    monkeypatch.setattr(mm.presets, "model_codes", model_codes)
     res = mm.run(_Parent(tmp_path), "tt", 1, seeds=(1,))
     assert res["unsettled"] == [1] and res["seeds"][1]["r"] is not None and res["seeds"][0]["settled"]
 

@@ -201,7 +201,7 @@ def test_decks_start_in_lock():
     for part in ("v(vreg)=0.4069000", "v(vcp)=0.4067", "v(vctrl)=0.4067", "v(xldo.gr)=0.2161000"):
         assert part in ic[0]
     assert "phase error 0.0 ps" in body
-    ref_first = ripple.loop.REF_FIRST
+    ref_first = ripple.presets.REF_FIRST
     assert stop * PS == pytest.approx((ref_first + 25.75 * T_REF) * PS, abs=1e-3)
     # the pump from the logic's sequence: the falling edge of ref two cycles after inj_en
     cp_on = ref_first - T_REF / 2 + 2 * T_REF
