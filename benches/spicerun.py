@@ -126,11 +126,23 @@ class Bench:
 
     def deck(self, name, body, title=None):
         """Write NAME.sp in its own folder: title, header, cells, body and .end. Returns the deck's path."""
+        return self.write_plain(f"{title or name} ({self.name} bench, corner {self.corner})\n"
+                                f'.include "{self.header}"\n.include "{self.cells}"\n{body.strip()}\n.end\n', name)
+
+    def plain(self, template, name, params=None, title=None):
+        """Write NAME/NAME.sp from a plain deck of benches/ (template: its file name without .sp): its two
+        includes of build/deck/ (PLAIN_HEADER, PLAIN_CELLS: the tt header and the cells that `make
+        spiceinit` writes for hand runs) point to this bench's header and cells, and params ({name:
+        value}) are written as .param lines after the deck's last .param line, so that they override its
+        defaults (ngspice takes a parameter's last definition). Returns the deck's path."""
+        return self.write_plain(plain_text(template, self.header, self.cells, params, title), name)
+
+    def write_plain(self, text, name):
+        """Write text as NAME/NAME.sp in the run folder. Returns its path."""
         sub = self.folder / name
         sub.mkdir(parents=True, exist_ok=True)
         path = sub / f"{name}.sp"
-        path.write_text(f"{title or name} ({self.name} bench, corner {self.corner})\n"
-                        f'.include "{self.header}"\n.include "{self.cells}"\n{body.strip()}\n.end\n')
+        path.write_text(text)
         return path
 
     def run(self, path, want=(), stop=None):
@@ -168,6 +180,50 @@ class Bench:
         with ThreadPoolExecutor(max(1, workers)) as pool:
             futures = [pool.submit(self.run, *job) for job in jobs]
         return [f.result() for f in futures]
+
+
+PLAIN_HEADER = '.include "../build/deck/header.spice"'
+PLAIN_CELLS = '.include "../build/deck/cells.spice"'
+_PARAM = re.compile(r"^\.param\s", re.I)
+
+
+def plain_text(template, header, cells, params=None, title=None):
+    """The text of a plain deck of benches/ (template: its name without .sp, or a Path) with its includes pointed at
+    header and cells and params ({name: value}) after its last .param line. A deck without both include
+    lines, or without a .param line where params are given, raises SimError."""
+    path = template if isinstance(template, Path) else ROOT / "benches" / f"{template}.sp"
+    if not path.exists():
+        raise SimError(f"no plain deck {path}")
+    lines = path.read_text().splitlines()
+    for want, target in ((PLAIN_HEADER, header), (PLAIN_CELLS, cells)):
+        found = [i for i, line in enumerate(lines) if line.strip() == want]
+        if len(found) != 1:
+            raise SimError(f"{path.name}: {len(found)} lines '{want}', not one")
+        lines[found[0]] = f'.include "{target}"'
+    if title:
+        lines[0] = title
+    if params:
+        last = [i for i, line in enumerate(lines) if _PARAM.match(line)]
+        if not last:
+            raise SimError(f"{path.name}: no .param line to set {', '.join(params)} after")
+        for key, value in params.items():
+            if not re.fullmatch(r"[A-Za-z_]\w*", str(key)):
+                raise SimError(f"{path.name}: '{key}' is no parameter name")
+        block = ["* set by the bench script (overrides the defaults above)"]
+        block += [f".param {k}={v:.9g}" if isinstance(v, float) else f".param {k}={v}" for k, v in params.items()]
+        lines[last[-1] + 1:last[-1] + 1] = block
+    return "\n".join(lines) + "\n"
+
+
+def hand_files():
+    """build/deck/header.spice (the tt corner) and build/deck/cells.spice (every block of spice/): what the
+    plain decks of benches/ include when they run by hand from benches/ (`ngspice -b NAME.sp`)."""
+    folder = ROOT / "build" / "deck"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_text("tt"))
+    (folder / "cells.spice").write_text("* every block of spice/\n" + "".join(
+        f'.include "{p}"\n' for p in sorted((ROOT / "spice").glob("*.sp"))))
+    return folder
 
 
 END_MARK = 'let sim_end = time[length(time)-1]\necho "sim_end = $&sim_end"'
@@ -217,10 +273,12 @@ def entry(name, main, selftest=None):
 
 
 def main(argv):
-    """python3 benches/spicerun.py header CORNER | spiceinit: files for hand runs."""
+    """python3 benches/spicerun.py header CORNER | spiceinit: files for hand runs (spiceinit: ngspice's
+    start-up file, whose folder it prints, and build/deck/ for the plain decks of benches/)."""
     if argv[:1] == ["header"] and len(argv) == 2:
         sys.stdout.write(header_text(argv[1]))
     elif argv == ["spiceinit"]:
+        hand_files()
         print(spiceinit())
     else:
         sys.exit("usage: spicerun.py header CORNER | spiceinit")

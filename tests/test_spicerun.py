@@ -1,0 +1,70 @@
+"""Tests of spicerun's plain-deck writer: the includes pointed at the corner's files and the bench
+script's parameters after the deck's defaults, which ngspice then takes."""
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spicerun  # noqa: E402
+from spicerun import PLAIN_CELLS, PLAIN_HEADER, SimError, plain_text  # noqa: E402
+
+DECK = f"""param test
+{PLAIN_HEADER}
+{PLAIN_CELLS}
+.param a=1
+.param b={{2*a}}
+V1 x 0 {{b}}
+R1 x 0 1k
+.op
+.control
+run
+let vx = v(x)
+print vx
+.endc
+.end
+"""
+
+
+def write(tmp_path, text=DECK):
+    path = tmp_path / "deck.sp"
+    path.write_text(text)
+    return path
+
+
+def test_plain_text_points_includes_and_sets_params_after_defaults(tmp_path):
+    text = plain_text(write(tmp_path), "/h/head.spice", "/c/cells.spice", {"a": 5.0, "n": 16}, title="t")
+    lines = text.splitlines()
+    assert lines[0] == "t"
+    assert '.include "/h/head.spice"' in lines and '.include "/c/cells.spice"' in lines
+    assert PLAIN_HEADER not in text and PLAIN_CELLS not in text
+    # the overrides come after the last default, in the order given
+    assert lines.index(".param a=5") > lines.index(".param b={2*a}")
+    assert lines.index(".param n=16") == lines.index(".param a=5") + 1
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_ngspice_takes_the_scripts_value(tmp_path):
+    # ngspice takes a parameter's last definition, and b = 2a follows it: 10 V, not 2 V (the default's)
+    (tmp_path / "h.spice").write_text("* no models\n")
+    (tmp_path / "c.spice").write_text("* no cells\n")
+    text = plain_text(write(tmp_path), tmp_path / "h.spice", tmp_path / "c.spice", {"a": 5.0})
+    (tmp_path / "run.sp").write_text(text)
+    out = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    assert spicerun.parse_values(out)["vx"] == pytest.approx(10.0)
+
+
+def test_plain_text_refuses_garbled_decks_and_names(tmp_path):
+    with pytest.raises(SimError):
+        plain_text(tmp_path / "missing.sp", "h", "c")
+    with pytest.raises(SimError):   # no include of the header
+        plain_text(write(tmp_path, DECK.replace(PLAIN_HEADER + "\n", "")), "h", "c")
+    with pytest.raises(SimError):   # the cells included twice
+        plain_text(write(tmp_path, DECK.replace(PLAIN_CELLS, PLAIN_CELLS + "\n" + PLAIN_CELLS)), "h", "c")
+    with pytest.raises(SimError):   # no .param line to follow
+        plain_text(write(tmp_path, DECK.replace(".param a=1\n.param b={2*a}\n", "")), "h", "c", {"a": 1})
+    with pytest.raises(SimError):   # a value where a name belongs
+        plain_text(write(tmp_path), "h", "c", {"a=1 b": 2})
