@@ -6,7 +6,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 BENCHES := $(basename $(notdir $(wildcard benches/[a-z]*.py)))
-BENCHES := $(filter-out spicerun measure loopdeck plots,$(BENCHES))
+BENCHES := $(filter-out spicerun measure loopdeck presets plots,$(BENCHES))
 
 .PHONY: help test signoff spiceinit deps $(BENCHES)
 
@@ -84,7 +84,7 @@ $(LOGIC_BIN): $(MODEL_SRC) tb/logic_bench.cpp $(MODEL_HDR) $(RTL_SV)
 	$(VERILATE) --Mdir build/model/obj_logic -o mdll_logic_bench $(abspath $(MODEL_SRC) tb/logic_bench.cpp) $(RTL_SV)
 	cp build/model/obj_logic/mdll_logic_bench $@
 
-model loop ripple mismatch: $(MODEL_BIN)
+model loop ripple mismatch settle: $(MODEL_BIN)
 
 # the logic inside the whole-loop deck through ngspice's d_cosim: tb/cosim/mdll_cosim.sv around rtl/,
 # built by ngspice's vlnggen (Verilator); `make cosim` runs a lock deck with it and without it side by side
