@@ -5,6 +5,8 @@
 #   make deps              the Python packages of requirements.txt (every target above runs it first)
 CORNER ?= tt
 PYTHON ?= python3
+MODEL_BIN := build/model/mdll_model
+LOGIC_BIN := build/model/mdll_logic_bench
 BENCHES := $(basename $(notdir $(wildcard benches/[a-z]*.py)))
 BENCHES := $(filter-out spicerun measure loopdeck presets plots,$(BENCHES))
 
@@ -26,7 +28,8 @@ $(BENCHES): $(DEPS)
 spiceinit:
 	@$(PYTHON) benches/spicerun.py spiceinit
 
-test: $(DEPS)
+# the tests run the model's and the logic bench's executables: built first (a fresh clone has neither)
+test: $(DEPS) $(MODEL_BIN) $(LOGIC_BIN)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(DEPS)
@@ -64,8 +67,6 @@ reset-test:
 #   make logic-bin   build/model/mdll_logic_bench (the logic bench's executable, tb/)
 MODEL_SRC := model/loop.cpp model/params.cpp
 MODEL_HDR := $(wildcard model/*.h)
-MODEL_BIN := build/model/mdll_model
-LOGIC_BIN := build/model/mdll_logic_bench
 # g++ -O2 for the model's sources and the Verilated logic alike (Verilator's own makefile would add -Os)
 VERILATE := verilator --cc --exe --build -j 2 -O2 --top-module mdll_ctrl -CFLAGS "-O2 -std=c++17 -I$(CURDIR)/model" \
   -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2"
@@ -85,6 +86,12 @@ $(LOGIC_BIN): $(MODEL_SRC) tb/logic_bench.cpp $(MODEL_HDR) $(RTL_SV)
 	cp build/model/obj_logic/mdll_logic_bench $@
 
 model loop ripple mismatch settle: $(MODEL_BIN)
+
+# the full transistor lock runs (N = 16 with the 20 ps step, N = 10, from a 30 ps phase error): longer than
+# the specification's 30 minutes a corner, so CI judges lock by the two-run form and this target records them
+.PHONY: lock-full
+lock-full: $(DEPS) $(MODEL_BIN)
+	CORNER=$(CORNER) $(PYTHON) benches/loop.py --full
 
 # the logic inside the whole-loop deck through ngspice's d_cosim: tb/cosim/mdll_cosim.sv around rtl/,
 # built by ngspice's vlnggen (Verilator); `make cosim` runs a lock deck with it and without it side by side

@@ -374,3 +374,44 @@ def step_tail(errors, baseline, tail=40):
     return {"peak": float(e[0] - base[0]), "e1": float(d[0]), "kp": kp + 1, "a": float(amp[j]), "rho": rho,
             "settle_cycles": float(kp + 1 + math.log(0.05) / math.log(rho))}
 
+
+
+def settled_fit(errors, rho=None):
+    """Design review P2 and P3: the settled value of a loop's injected-edge error from its cycles, fitted as
+    e_k = e_inf + A rho^k (k = 0.. over the errors given, the earliest first). With rho given (the model's at
+    the corner, for a run too short to show its own decay) e_inf and A are linear least squares; without,
+    rho is fitted too (on a 1e-4 grid over 0.5-0.999, as step_tail). Returns {e_inf, a, rho, rms (of the
+    residual)}. Fewer than 4 errors, a rho outside (0, 1) or a non-finite input raises."""
+    e = _array(errors, "errors", 4)
+    k = np.arange(e.size, dtype=float)
+    if rho is not None:
+        if not (isinstance(rho, (int, float, np.floating)) and math.isfinite(rho) and 0 < rho < 1):
+            raise MeasureError(f"the ratio {rho!r} is not within (0, 1)")
+        rhos = np.array([float(rho)])
+    else:
+        if e.size < 6:
+            raise MeasureError("a free fit of the settled error needs at least 6 cycles")
+        rhos = np.arange(0.5, 0.9995, 1e-4)
+    best = None
+    for r in rhos:
+        basis = np.column_stack([np.ones_like(k), r ** k])
+        coef, *_ = np.linalg.lstsq(basis, e, rcond=None)
+        sse = float(np.sum((basis @ coef - e) ** 2))
+        if best is None or sse < best[0]:
+            best = (sse, float(coef[0]), float(coef[1]), float(r))
+    sse, e_inf, amp, r = best
+    return {"e_inf": e_inf, "a": amp, "rho": r, "rms": math.sqrt(sse / e.size)}
+
+
+def step_against_drift(samples, k, before=2):
+    """Design review P3: a loop's correction to a disturbance in cycle k, read on a slow node sampled once a
+    reference cycle (vcp at mid-cycle): the step across cycle k, samples[k] - samples[k-1], less the mean
+    step of the `before` cycles ahead of it (the drift that would have come anyway). Returns (correction,
+    drift), in the samples' unit. Too few samples before or after k raises."""
+    s = _array(samples, "samples", before + 2)
+    if not isinstance(k, (int, np.integer)) or before < 1 or k - before - 1 < 0 or k >= s.size:
+        raise MeasureError(f"cycle {k!r} has not {before} cycles before it and one after it in "
+                           f"{s.size} samples")
+    steps = np.diff(s)
+    drift = float(steps[k - before - 1:k - 1].mean())
+    return float(steps[k - 1] - drift), drift

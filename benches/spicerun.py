@@ -162,6 +162,8 @@ class Bench:
         text = logpath.read_text(errors="replace")
         code = os.waitstatus_to_exitcode(status)
         self.note(f"{path.name}: exit {code}, cpu {cpu:.1f} s, wall {time.time() - t0:.1f} s")
+        # one progress line a deck on standard error (signoff keeps it in the bench's log)
+        print(f"{self.name} {self.corner}: {path.name}: exit {code}, cpu {cpu:.1f} s", file=sys.stderr, flush=True)
         errors = [ln.strip() for ln in text.splitlines() if _ERROR.search(ln)]
         if code != 0 or errors:
             raise SimError(f"{path}: ngspice exit {code}; {(errors or ['no error line'])[0][:200]}")

@@ -594,3 +594,54 @@ def test_step_tail_with_a_baseline_for_each_cycle(sign):
         assert got[key] == pytest.approx(want[key], rel=1e-6), key
     with pytest.raises(m.MeasureError):
         m.step_tail(step + drift, drift[:10], tail=40)   # a baseline shorter than the tail
+
+
+# ---- settled_fit and step_against_drift (design review P2, P3) ----
+
+def test_settled_fit_finds_the_settled_value_free_and_with_the_models_ratio():
+    k = np.arange(40)
+    e = -7.5e-12 + 6e-12 * 0.93 ** k
+    free = m.settled_fit(e)
+    assert free["e_inf"] == pytest.approx(-7.5e-12, abs=0.01e-12)
+    assert free["rho"] == pytest.approx(0.93, abs=2e-4)
+    # a short run (ten cycles) with the ratio given: the same settled value, though far from it yet
+    short = m.settled_fit(e[:10], rho=0.93)
+    assert short["e_inf"] == pytest.approx(-7.5e-12, abs=0.001e-12)
+    assert abs(e[9] + 7.5e-12) > 2e-12
+    # a ratio off by its distance to 1 twice over moves the answer: the fit does use it
+    wrong = m.settled_fit(e[:10], rho=1 - 2 * (1 - 0.93))
+    assert abs(wrong["e_inf"] + 7.5e-12) > 0.5e-12
+
+
+def test_settled_fit_sign_follows_the_data():
+    k = np.arange(20)
+    assert m.settled_fit(3e-12 - 4e-12 * 0.8 ** k)["e_inf"] == pytest.approx(3e-12, abs=0.01e-12)
+    assert m.settled_fit(-3e-12 + 4e-12 * 0.8 ** k)["e_inf"] == pytest.approx(-3e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("errors, rho", [([1e-12] * 3, 0.9), ([1e-12] * 5, None), ([1e-12, np.nan, 0, 0], 0.9),
+                                         ([0.0] * 8, 1.0), ([0.0] * 8, -0.5), ([0.0] * 8, "0.9"), (None, 0.9)])
+def test_settled_fit_refuses_garbled_input(errors, rho):
+    with pytest.raises(MeasureError):
+        m.settled_fit(errors, rho=rho)
+
+
+def test_step_against_drift_takes_the_drift_out_both_signs():
+    # vcp rises 0.1 mV a cycle; cycle 4 takes 0.2 mV down on top of it
+    s = 0.4 + 1e-4 * np.arange(8)
+    s[4:] -= 2e-4
+    corr, drift = m.step_against_drift(s, 4)
+    assert corr == pytest.approx(-2e-4, abs=1e-12) and drift == pytest.approx(1e-4, abs=1e-12)
+    # the mirror: falling drift, an upward step
+    corr, drift = m.step_against_drift(0.8 - s, 4)
+    assert corr == pytest.approx(2e-4, abs=1e-12) and drift == pytest.approx(-1e-4, abs=1e-12)
+    # the step read one cycle early is only drift: the cycle index matters
+    corr, _ = m.step_against_drift(s, 3, before=2)
+    assert corr == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("samples, k, before", [(np.zeros(6), 2, 2), (np.zeros(6), 6, 2), (np.zeros(6), 3, 0),
+                                                (np.zeros(6), 3.0, 2), ([0, 0, np.inf, 0, 0], 3, 1), (None, 3, 2)])
+def test_step_against_drift_refuses_garbled_input(samples, k, before):
+    with pytest.raises(MeasureError):
+        m.step_against_drift(samples, k, before)

@@ -46,8 +46,9 @@ def test_plain_text_points_includes_and_sets_params_after_defaults(tmp_path):
     assert lines.index(".param n=16") == lines.index(".param a=5") + 1
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_ngspice_takes_the_scripts_value(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is missing")
     # ngspice takes a parameter's last definition, and b = 2a follows it: 10 V, not 2 V (the default's)
     (tmp_path / "h.spice").write_text("* no models\n")
     (tmp_path / "c.spice").write_text("* no cells\n")
