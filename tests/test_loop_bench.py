@@ -332,3 +332,65 @@ def test_transistor_blocks_of_the_options():
     assert presets.transistor_blocks(ns()) == loopdeck.BLOCKS
     assert presets.transistor_blocks(ns(behavioural=True)) == ()
     assert presets.transistor_blocks(ns(transistors="ring,,pfd")) == ("ring", "pfd")
+
+
+# ---- the CI's form: the two-run form's transistor cycles and the step against its twin ----
+
+def _ten_run(n, vcp, errors, counts=None):
+    return {"counts": np.array(counts if counts is not None else [n - 1] + [n] * 11), "vcp": np.array(vcp),
+            "errors": np.array(errors)}
+
+
+def test_two_run_cycles_reads_the_correction_against_the_drift():
+    # vcp rises 0.03 mV a cycle; the error's cycle (edge 5) takes 0.2 mV off: the right sign for a late reference
+    vcp = 0.4 + 3e-5 * np.arange(13)
+    vcp[5:] -= 2e-4
+    errors = [0.0] * 4 + [30e-12, -7e-12, -3e-12] + [-5e-12 - 2e-12 * 0.9 ** k for k in range(5)]
+    got = loop.two_run_cycles(_NoteBench(), _ten_run(16, vcp, errors), 16, 2, 5, 0.9)
+    assert got["count_ok"] == 1 and got["sign_ok"] == 1
+    assert got["correction_mv"] == pytest.approx(-0.2, abs=1e-9)
+    assert got["drift_mv"] == pytest.approx(0.03, abs=1e-9)
+    assert got["static_fit"] == pytest.approx(-5e-12, abs=1e-16)
+
+
+def test_two_run_cycles_refuses_a_wrong_sign_a_small_step_or_a_wrong_count():
+    errors = [0.0] * 12
+    up = 0.4 + np.r_[np.zeros(5), np.full(8, 2e-4)]              # vcp rises on a late reference: wrong sign
+    assert loop.two_run_cycles(_NoteBench(), _ten_run(16, up, errors), 16, 2, 5, 0.9)["sign_ok"] == 0
+    small = 0.4 + 1e-4 * np.arange(13)                           # falls by less than twice the drift
+    small[5:] -= 1.5e-4
+    assert loop.two_run_cycles(_NoteBench(), _ten_run(16, small, errors), 16, 2, 5, 0.9)["sign_ok"] == 0
+    down = 0.4 - np.r_[np.zeros(5), np.full(8, 2e-4)]
+    short = [15] + [16] * 6 + [15] + [16] * 4                    # a cycle of 15 periods after capture
+    assert loop.two_run_cycles(_NoteBench(), _ten_run(16, down, errors, short), 16, 2, 5, 0.9)["count_ok"] == 0
+    assert loop.two_run_cycles(_NoteBench(), _ten_run(10, down, errors, [9] + [10] * 11), 10, 2, 5, 0.9)[
+        "count_ok"] == 1
+
+
+def test_step_compare_takes_the_twin_cycle_by_cycle(monkeypatch):
+    rho, g = 0.8, 0.065
+    model_e = np.array([20e-12] + [-g * 20e-12 * rho ** k for k in range(60)])
+    monkeypatch.setattr(loop.model, "step_errors", lambda b, path: (0.0, model_e))
+    # a twin still drifting 0.1 ps a cycle: the step run is the twin plus the model's response from edge 4
+    twin = -3e-12 - 0.1e-12 * np.arange(45)
+    step = twin.copy()
+    step[3:] += model_e[:42]
+    got = loop.step_compare(_NoteBench(), step, "tt", step_cycle=4, twin=twin)
+    assert got["peak_diff_pct"] == pytest.approx(0, abs=1e-6)
+    assert got["settle_diff_pct"] == pytest.approx(0, abs=1.0)
+    # the same run judged against its own last cycles (the full run's rule) reads the drift as tail
+    drifting = loop.step_compare(_NoteBench(), np.r_[step, np.full(30, step[-1])], "tt", step_cycle=4)
+    assert drifting.get("settle_diff_pct", 100) > 5
+    with pytest.raises(measure.MeasureError):
+        loop.step_compare(_NoteBench(), step, "tt", step_cycle=4, twin=twin[:40])
+
+
+def test_jobs_of_the_ci_form_and_of_the_full_runs():
+    import argparse
+    ci = loop.jobs(argparse.Namespace(full=False, cycles=None), [16, 10], 2)
+    assert set(ci) == {"ten_n16", "ten_n10", "twin_n16", "step_n16"}
+    assert ci["ten_n10"] == (10, 2 + loop.TEN, dict(phase_ps=0.0, step_ps=loop.TEN_ERROR_PS, step_cycle=5))
+    assert ci["step_n16"][2]["step_cycle"] == loop.STEP_EDGE and "step_ps" not in ci["twin_n16"][2]
+    assert max(c for _, c, _ in ci.values()) <= 45
+    full = loop.jobs(argparse.Namespace(full=True, cycles=None), [16, 10], 2)
+    assert full["lock_n16"][2]["step_cycle"] == loop.STEP_CYCLE and "step_ps" not in full["lock_n10"][2]
