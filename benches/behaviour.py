@@ -190,6 +190,7 @@ def plot(b, series):
 
 
 if __name__ == "__main__":
+    spicerun.help_asked(__doc__)
     try:
         main()
     except (spicerun.SimError, measure.MeasureError) as err:

@@ -38,7 +38,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from spicerun import END_MARK, Bench, SimError, figure  # noqa: E402
+from spicerun import END_MARK, Bench, SimError, figure, help_asked  # noqa: E402
 
 VREFS = (0.30, 0.40, 0.50)
 LOADS = (0.2e-3, 2e-3)
@@ -385,6 +385,7 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    help_asked(__doc__)
     try:
         main(sys.argv[1:])
     except (SimError, ValueError, KeyError) as err:

@@ -22,6 +22,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from spicerun import help_asked
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 LOGIC_BIN = ROOT / "build" / "model" / "mdll_logic_bench"
@@ -100,6 +102,7 @@ def main():
 
 
 if __name__ == "__main__":
+    help_asked(__doc__)
     try:
         main()
     except LogicError as err:

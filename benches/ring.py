@@ -53,7 +53,7 @@ import sys
 import tomllib
 
 import measure
-from spicerun import END_MARK, LIMITS, Bench, SimError, figure
+from spicerun import END_MARK, LIMITS, Bench, SimError, figure, help_asked
 
 VREGS = (0.30, 0.40, 0.50)
 BANDS = 32
@@ -509,6 +509,7 @@ def main():
 
 
 if __name__ == "__main__":
+    help_asked(__doc__)
     try:
         main()
     except (SimError, ValueError, KeyError) as err:

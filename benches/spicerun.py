@@ -261,9 +261,17 @@ def must_raise(calls, error=REFUSED):
         raise AssertionError("a garbled input was accepted")
 
 
+def help_asked(doc, argv=None):
+    """-h or --help: print the script's description (its docstring) and exit 0, before anything runs."""
+    if (sys.argv[1:] if argv is None else argv) in (["-h"], ["--help"]):
+        print((doc or "no description").strip())
+        sys.exit(0)
+
+
 def entry(name, main, selftest=None):
-    """A bench script's entry point: 'selftest' runs its own checks; otherwise main(), which exits 1 with
-    the reason on SimError or MeasureError."""
+    """A bench script's entry point: -h or --help prints its description; 'selftest' runs its own checks;
+    otherwise main(), which exits 1 with the reason on SimError or MeasureError."""
+    help_asked(sys.modules["__main__"].__doc__)
     if selftest is not None and sys.argv[1:] == ["selftest"]:
         selftest()
         sys.exit(0)
