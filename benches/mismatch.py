@@ -1,60 +1,79 @@
 #!/usr/bin/env python3
 """mismatch: the detector + pump + trims + replicas mismatch bench, at one corner (the architecture plan,
-"Lock point and static error", "Budgets" and "Benches, figures and runs"; design review R4, R5 and L3).
+"Lock point and static error", "Budgets" and "Benches, figures and runs"; design review R4, R5, L3, M4).
 
 Mismatch. The kit has no mismatch models, so every transistor of the blocks that set the static error's
 offsets gets BSIM-CMG's instance parameter delvtrand, drawn independently per device from a normal
 distribution of sigma 15 mV (SIGMA_V, the same for every device whatever its size) by numpy's
 default_rng(seed), seeds 1..20 (SEEDS); seed 0 is the same netlist with every delvtrand at 0. The blocks:
-pfd (with its two lock-point trims), cp, the injection trim, and refbuf (with its replica trim at code
-16, its capacitor bank and its up-shifter): 298 devices. Each instance gets its own copy of its
-subcircuit, written into the seed's run folder with delvtrand=<value> on each device line and included
-in place of the cells' own: the decks instantiate the usual names (pfd, cp, trim, refbuf); the children
-inside pfd and refbuf are renamed copies (trim_pfd_xlt, ...); every other block is the cells' own. In the
-kit's BSIM-CMG (OSDI) a positive delvtrand lowers |Vth|: checked at tt on one 2-fin LVT device each way,
-+15 mV raised an NMOS's current 13 % (0.4 V on the gate), -15 mV lowered it 13 %, +15 mV raised a PMOS's
-15 % (0.3 V). The draw is symmetric, so the sign convention does not bias the result; each seed's
-draws are summarised in bench.log and stand in its cells file.
-Not drawn: pulse, the ring's mux, the window and the fb path's own up-shifter, which stand on the other
-side of the replica comparison; the bench's skew covers refbuf's two branches and the trims only.
+pfd (with its two lock-point trims), cp, the injection trim, refbuf (with its replica trim at code 16,
+its capacitor bank and its up-shifter), and the real path's blocks that the replica stands for (design
+review M4): pulse (with its capacitor bank), win and the fb path's lvl: 385 devices, drawn in that order
+(the first 298 values are those the bench drew before pulse, win and lvl were added). Each instance
+gets its own copy of its subcircuit, written into the seed's run folder with delvtrand=<value> on each
+device line and included in place of the cells' own: the decks instantiate the usual names (pfd, cp,
+trim, refbuf, pulse, win, lvl); the children inside pfd, refbuf and pulse are renamed copies
+(trim_pfd_xlt, ...); every other block is the cells' own. In the kit's BSIM-CMG (OSDI) a positive
+delvtrand lowers |Vth|: checked at tt on one 2-fin LVT device each way, +15 mV raised an NMOS's current
+13 % (0.4 V on the gate), -15 mV lowered it 13 %, +15 mV raised a PMOS's 15 % (0.3 V). The draw is
+symmetric, so the sign convention does not bias the result; each seed's draws are summarised in
+bench.log and stand in its cells file.
+Not drawn: the ring's mux (refd's pair against x3's pair pulling x1, and the PMOS that hold x1): it
+sits inside the ring, and its drive is only seen with a running ring (no such deck here: the skew
+bench's pair of ring decks takes about 6 CPU minutes). Its refd gates load refd in the skew deck as
+dummies, undrawn.
 
-Decks (in each seed's folder; no deck is shared with another bench):
-  skew         refbuf -> refi -> trim -> rt -> pulse (refd into 0.5 fF) and refbuf -> refp -> pfd (its
-               load; fb held low, outputs into 0.5 fF), ref the detector bench's source (20 ps ramps,
-               200 ohm) at 1 ns a cycle, vreg 0.40 V (the model's skew is at vreg 0.40 V); one edge per
-               trim code, the first a warm-up: s(code) = t(rt) - t(refp) at vdd/2, at the nominal trim
-               code and its neighbours (skew_tCC: a code the seed's logic picks outside them). No
-               operating point (it failed for one seed at tt): the supplies ramp up from zero over 50 ps
-               and the first edge comes at 1.5 ns (seed 0: s as with the operating point, to 0.001 ps)
-  sign_K       the detector bench's circuit (benches/pfd.py loop_body: refp and fb through 200 ohm, pump
-               on an ideal 20 uA, filter preset then released), lt at the nominal ltrim code: a cycle
-               with fb at 0 ps (sign 1), then one with fb at the offset searched; sign read 0.5 ns after
-               that edge. The model bench's sign decks also read after a cycle that read 1: the
-               decision point depends on the cycle before (at seed 0, tt, 4.375 and 4.625 ps read 1
-               after a cycle that read 1, and 0 after one that read 0 or as a first cycle)
-  lock_ltCC_K  the same circuit, one cycle at one offset (the detector bench's charge window): the pump's
-               net charge (the first cycle after the operating point: at seed 0, tt, 0.0002 fC from the
-               third's at the lock point, 0.002 fC after a cycle 4 ps away, 0.048 fC/ps of slope there)
-The detector bench's own decks (its sign grid after a warm-up cycle, three cycles a charge reading) and
-the skew bench's (ring, divider, window: about 6 CPU minutes a pair) are not run as they are: at about 13
-CPU seconds a reference cycle, one seed would take several CPU minutes; these decks are theirs cut to
-the cycle that is judged. The sign flop reads in skip cycles as in ordinary ones (the same flip-flop on
-the undelayed pair); what the skip test adds is the injected path's lead, the skew deck's s.
-The detector decks keep the detector bench's 1 ps time-point grid (its charge needs it: without it the
-charge at the lock point moved 0.055 fC, about 1 ps) at the judged cycle's rising edges only (at refp's
-fall the flip-flops are clear and the pump idles: 0.00002 fC without it), 5 ps largest step (20 and 10
-ps stopped on 'timestep too small' at ibias and refp; 8 ps ran and moved the charge 0.00007 fC); a deck
-that stops on 'timestep too small' runs once more with 0.7x the largest step, noted in bench.log.
+Plain decks (benches/, each runs alone at tt from there; the script sets their parameters):
+  mismatch_sign.sp    the detector bench's circuit (benches/pfd.py: refp and fb through 200 ohm, pump on
+                      an ideal 20 uA, filter preset then released), lt the ltrim code: a 4 ns cycle
+                      with fb at tauw = SIGN_WARM_PS (0 ps, as the model bench), whose sign must read 1,
+                      then one at the offset tau; sign read 0.5 ns after that edge. The decision point
+                      depends on the cycle before (at seed 0, tt, 4.375 and 4.625 ps read 1 after a
+                      cycle that read 1, and 0 after one that read 0 or as a first cycle). 1 ps time
+                      points from 30 ps before the judged edges for 130 ps, 5 ps largest step.
+  mismatch_charge.sp  the same circuit, one cycle at one offset: the pump's net charge over it (the
+                      detector bench's window), the first cycle after the operating point; 1 ps time
+                      points for 260 ps (the charge needs them all: seed 1, tt, a grid cut to 130 ps
+                      moved a charge near zero by 0.012 fC, 0.6 ps)
+  mismatch_skew.sp    ref -> refbuf -> refi -> trim -> pulse -> refd (into the mux's refd gates) against
+                      refbuf -> refp at the detector, and the fb path x3 -> win (window opened by x1,
+                      arm and inj_en high, as in an injecting cycle) -> fb -> lvl -> the detector's fb;
+                      x1 and x3 vreg-level edges through 200 ohm, vreg 0.40 V (the model's skew is at
+                      vreg 0.40 V), ref at 1 ns a cycle, one edge per trim code (the first a warm-up):
+                      s(code) = [t(refd) - t(refp)] + [t(fbv) - t(x3)], each at its half swing (the
+                      injected edge's lead on refp less the natural edge's, but for the mux's two
+                      branches). No operating point: the supplies ramp up from zero (uic).
+  Without an operating point (the last CI run's ff seed 8 sign deck; at ff these decks miss it for many
+  seeds, seed 8 not among them: seed 2's sign deck missed it with DC supplies, with abstol at its default
+  and without the filter's .ic, while the detector bench's own form of the deck found it; cause not found):
+  a deck whose operating point is not found runs once more from stated initial values, noted in bench.log:
+  the sign deck with uic = 1 (supplies ramped up from zero, a refp pulse at tclr = 1.5 ns to clear the flip-
+  flops (ff, seed 4: at 0.5 ns with a 3.5 ps step it stopped on 'timestep too small'; at 1.5 ns it ran with
+  5 ps and stopped with 3.5 ps), the first cycle at SIGN_WARM_UIC_PS = -20 ps: at 0 ps the first cycle after
+  power-up read 0 at tt; seed 0, tt: 4.75 ps read 1 as with the operating point), the charge deck as
+  mismatch_charge_uic.sp (the pump's dump node and the filter start at the preset level, the clearing pulse
+  at 0.5 ns (at 1.5 ns the charge moved 0.004 fC), the preset lasts 4.5 ns; seed 0, tt, -1.04 ps: its charge
+  0.0015 fC, 0.06 ps, from the operating point's). A deck that still fails is a failure of the bench. One
+  that stops on 'timestep too small' runs once more with a largest step of TMAX_RETRY (ff, seeds 0 and 8:
+  two of four skew decks, both then ran). The detector decks set abstol = 1e-10 A, for fewer Newton
+  iterations a time point (seed 0, tt: the charges of five cycles within 0.00002 fC of the default's).
+Tried and not kept: one deck per seed walking a grid of offsets cycle by cycle. The pump's charge per
+cycle needs the 4 ns reference period (at 1 ns cycles the lock point moved 1 ps) and 1 ps time points for
+260 ps of each cycle, so a walked reading costs what a deck does (about 14 CPU seconds a 4 ns cycle);
+the sign flop's decision point moved with a 2 ns period (seed 0 read 1 at 4.875 ps instead of 0) and
+with the 1 ps points left out (2 ps). A walk at the resolutions below needs many more readings than the
+searches, which halve their bracket with each deck.
 
 Per seed, the offsets (ps, the detector bench's frame):
-  sign zero    sign_search: from the file's pfd_sign_zero_s, a step of 1 ps past the last reading on the
-               side of the change (doubling while it stays on one side), then halving the bracket to
-               0.25 ps: the bracket's middle (+-0.125 ps)
+  sign zero    sign_search: from the file's pfd_sign_zero_s, a step of 0.5 ps past the last reading on
+               the side of the change (doubling while it stays on one side), then halving the bracket
+               to 0.25 ps: the bracket's middle (+-0.125 ps)
   lock point   lock_search at the nominal ltrim code, from the file's pfd_tau0_s + pfd_lt_lsb_s (ltrim -
                16): a first step on the charge's expected shape, then secant steps, until a bracket of
                0.5 ps (its line's zero) or a reading within 0.05 ps of zero (at half the expected slope;
                the zero then along the measured slope)
-  s(trim)      the skew deck; the trim's step is the local one, (s(g + 1) - s(g - 1)) / 2
+  s(trim)      the skew deck at the nominal trim code and its neighbours; the trim's step is the local
+               one, (s(g + 1) - s(g - 1)) / 2
 The model's keys for the seed are the file's values moved by the seed's shifts from seed 0 (so seed 0
 gives the file's own, and its codes are the loop run's): pfd_sign_zero_s by the sign zero's shift,
 pfd_tau0_s by the lock point's shift at the nominal ltrim code (pfd_lt_lsb_s is the file's), trim_lsb_s
@@ -75,19 +94,20 @@ t_inj - t_nat = inj_offset(trim) - tau with tau the lock point),
       + tau_lock(ltrim) - tau_lock,0(l)],
 the file's values, g and l the nominal codes, s_0 and tau_lock,0 seed 0's readings, at the settled
 codes (a lock point there: lock_search from the nominal code's point along the file's step, accepting a
-reading within 0.2 ps of zero along this seed's slope). r_0 is seed 0's r
-(the model's e at the nominal codes less what the model adds to it: at tt the model's last-cycle e at
-the nominal codes was -2.14 ps against r_0 -2.22 ps in a development run). The model's own last-cycle e at the
-seed's keys (mdll_model --trace --preset --n 16) is logged beside r for comparison; it is no figure.
-Not measured: the sign flop's repeatability (no noise in the decks) and its dependence on the cycle
-before beyond the one case above; the lock-point trim's step per code at each seed (the file's is used
-for the search's start only: the lock point is read at the seed's code); the trims' steps away from the
-codes read (the model's search passes them on its way, with the linear trim through the anchor). Before
-the codes were settled (the first whole tt run) r and the model's e at the same codes differed by up to
-1.8 ps, at a trim code 6 from the nominal.
-Cost (make mismatch CORNER=tt, with the codes settled): 46.3 CPU minutes for seed 0 and 20 seeds, 24.1
-minutes wall with two workers; a seed 1.3-3.3 CPU minutes (sign decks about 12 s, lock decks 13 s, a
-skew deck 10 s).
+reading within 0.2 ps of zero along this seed's slope). r_0 is seed 0's r (the model's e at the nominal
+codes less what the model adds to it). The model's own last-cycle e at the seed's keys (mdll_model
+--trace --preset --n 16) is logged beside r for comparison; it is no figure.
+Not measured: the ring's mux (above); the sign flop's repeatability (no noise in the decks) and its
+dependence on the cycle before beyond the one case above; the lock-point trim's step per code at each
+seed (the file's is used for the search's start only: the lock point is read at the seed's code); the
+trims' steps away from the codes read (the model's search passes them on its way, with the linear trim
+through the anchor); the fb path's delay with the ring's own x3 edge (the deck's x3 is a bench edge:
+its shift from seed 0 is win's and lvl's).
+Cost (make mismatch CORNER=tt, MISMATCH_WORKERS=2, on a machine shared with other benches): 47.4 CPU
+minutes for seed 0 and 20 seeds, 24.4 minutes wall; 49 skew decks (13.6 CPU minutes, 17 s each), 81 sign
+decks (14.8, 11 s), 94 charge decks (19.0, 12 s); a seed 0.9-3.9 CPU minutes: a skew deck, 3-5 sign
+decks, 1-4 charge decks, and one more charge and skew deck for each code the settling moves. Alone on
+the machine a sign or charge deck took 7-8 CPU seconds and a skew deck 10.
 
 Static error (design review L3): loop.static_err_ps = max over seeds of |e_0 + (r_s - r_0)|, e_0 the loop
 run's injected-edge error at the nominal codes: combine(e0, {seed: r_s}, r_0), which the loop bench calls.
@@ -123,20 +143,19 @@ import model  # noqa: E402
 import pfd  # noqa: E402
 import presets  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spicerun import END_MARK, Bench, SimError, entry, figure, must_raise  # noqa: E402
+from spicerun import Bench, SimError, entry, figure, must_raise  # noqa: E402
 
 SEEDS = tuple(range(1, 21))     # mismatch seeds; seed 0 is the netlist without mismatch
 SIGMA_V = 0.015                 # delvtrand sigma, V, every device
 N_CODES = 16                    # the N whose codes the logic calibrates (--codes --n 16)
 CODE_ROUNDS = 3                 # the model's picks re-anchored at most this often
-TOP = ("pfd", "cp", "trim", "refbuf")        # subcircuits replaced by the seed's copies (same names)
-CHILDREN = {"pfd": ("trim",), "refbuf": ("trim", "capbank", "lvl")}   # instances inside them, copied too
+TOP = ("pfd", "cp", "trim", "refbuf", "pulse", "win", "lvl")    # replaced by the seed's copies (same names)
+CHILDREN = {"pfd": ("trim",), "refbuf": ("trim", "capbank", "lvl"), "pulse": ("capbank",)}   # copied too
 VREG = 0.40                     # refbuf's vreg domain (the model's skew is at vreg 0.40 V)
-T_REF = pfd.T_REF               # 4 ns: the detector bench's reference
 MID = 16                        # the trims' centre code
-SIGN_SPAN_PS = 1.0              # the sign search's first step from its centre
+SIGN_SPAN_PS = 0.5              # the sign search's first step from its centre
 SIGN_STEP_PS = 0.25             # it ends on a bracket this wide (the zero +- 0.125 ps)
-SIGN_MAX_DECKS = 10
+SIGN_MAX_DECKS = 12
 CHARGE_BRACKET_PS = 0.5         # the lock search ends on a bracket this wide...
 ZERO_NEAR_PS = 0.05             # ...or a reading this near zero along the bracket's slope,
 ZERO_NEAR_SLOPE_PS = 0.2        # ...or, along a slope measured at this seed's lock point, this near
@@ -147,8 +166,8 @@ SLOPE_GUESS = 0.045             # fC/ps: the charge's slope near the lock point 
 SHAPE_A = 0.020                 # fC/ps and fC: the charge's shape for the lock search's first step
 SHAPE_B = 0.015
 SIGN_WARM_PS = 0.0              # a sign deck's first cycle: fb at this offset (sign 1), as the model bench
-SIGN_EARLY = 0.5e-9             # a sign deck reads sign this long after the reference edge
-SIGN_GRID_AFTER = 60e-12        # and its 1 ps grid ends this long after the later edge
+SIGN_WARM_UIC_PS = -20.0        # ...and without an operating point (its first cycle reads 0 at 0 ps at tt)
+TMAX_RETRY = 3.5e-12            # a deck's largest step on its second try after 'timestep too small'
 
 
 # ================================================================ the netlist copies
@@ -297,37 +316,10 @@ class SeedBench(Bench):
         self.parent.note(f"seed {self.seed}: {text}")
 
     def run(self, path, want=(), stop=None):
-        """Bench.run, with one second try when the transient stopped on 'Timestep too small' (met at tt in
-        one of about 160 detector decks, at the pump's ibias node, with the 5 ps largest step): the .tran
-        line's largest step cut to 0.7x, the deck so rewritten, the retry noted in bench.log."""
-        try:
-            out = Bench.run(self, path, want, stop)
-        except SimError as err:
-            if "timestep too small" not in str(err).lower():
-                raise
-            text = Path(path).read_text()
-            tran = re.search(r"^\.tran (\S+) (\S+) (\S+) (\S+)( uic)?$", text, re.M)
-            if not tran:
-                raise
-            step = float(f"{spice_seconds(tran[4]) * 0.7:.3g}")
-            Path(path).write_text(text[:tran.start()] + f".tran {tran[1]} {tran[2]} {tran[3]} {step}"
-                                  + (tran[5] or "") + text[tran.end():])
-            self.note(f"{Path(path).name}: {err}; again with a largest step of {step} s")
-            out = Bench.run(self, path, want, stop)
+        """Bench.run, its CPU time counted for the seed."""
+        out = Bench.run(self, path, want, stop)
         self.cpu += out[2]
         return out
-
-
-def spice_seconds(text):
-    """A SPICE time ('5p', '2e-11') in seconds."""
-    m = re.fullmatch(r"([-+0-9.eE]+)(f|p|n|u|m)?s?", text.strip(), re.I)
-    if not m:
-        raise SimError(f"not a time: {text!r}")
-    try:
-        value = float(m[1])
-    except ValueError:
-        raise SimError(f"not a time: {text!r}") from None
-    return value * {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[(m[2] or "").lower() or None]
 
 
 # ================================================================ measuring functions (pure)
@@ -541,127 +533,127 @@ def parse_trace_end(stdout):
 
 # ================================================================ decks
 
-def rise_grid(tau_ps, after=pfd.GRID_AFTER, k=0):
-    """The detector bench's time-point grid (1 ps from 30 ps before the earlier of refp and fb to 200 ps
-    after the later) at cycle k's rising edges only: at refp's fall both flip-flops are clear and the
-    pump idles (checked at seed 0, tt: the charge at the lock point moved 0.00002 fC, 0.0004 ps, without
-    the fall's grid). A sign deck takes it to `after` past the later edge."""
-    t = pfd.cycle_t(k)
-    tau = tau_ps * 1e-12
-    a, e = t + min(0.0, tau) - pfd.GRID_BEFORE, t + max(0.0, tau) + after
-    n = int(round((e - a) / pfd.GRID))
-    pts = [(0.0, 0.0)] + [(a + i * pfd.GRID, 1e-3 * (i % 2)) for i in range(n + 1)]
-    return f"Vgrid grid 0 {pfd.pwl(pts)}"
+_OP_FAILED = re.compile(r"source stepping failed|iteration limit reached|transient op failed", re.I)
 
 
-def detector_deck(b, name, tau_ps, lt, charge=True, warm=None):
-    """The detector bench's circuit (benches/pfd.py loop_body: refp and fb through 200 ohm, pump on an
-    ideal 20 uA, filter preset then released), the lock-point trim at lt, fb at tau_ps in the judged
-    cycle: the first, or with warm (ps) the second after a cycle at that offset; the time-point grid at
-    the judged cycle's rising edges only (rise_grid). With charge: the pump's net charge over the cycle
-    (the detector bench's window) and sign where the detector bench reads it; without (a sign deck):
-    sign read SIGN_EARLY after the reference edge (the flip-flop's slave follows its master while refp
-    is high), the grid to SIGN_GRID_AFTER past the later edge, and the run stops there. A first cycle's
-    charge is the detector bench's third's (seed 0, tt: 0.0002 fC apart at the lock point, 0.002 fC
-    after a cycle 4 ps away, against 0.048 fC/ps of slope there)."""
-    vdd = b.params["vdd"]
-    k = 0 if warm is None else 1
-    t = pfd.cycle_t(k)
-    read = t + T_REF / 2 - pfd.READ_BEFORE if charge else t + SIGN_EARLY
-    stop = t + T_REF - 0.9e-9 if charge else read + 20e-12
-    want = [f"sign_{k}"] + ([f"q_{k}"] if charge else [])
-    meas = [f"meas tran sign_{k} find v(sign) at={read:.6g}"] + ([pfd.charge_meas(f"q_{k}", k)] if charge else [])
-    taus = ([] if warm is None else [warm * 1e-12]) + [tau_ps * 1e-12]
-    lines = pfd.loop_body(vdd, taus, lt).splitlines()
-    grid = [i for i, ln in enumerate(lines) if ln.startswith("Vgrid ")]
-    if len(grid) != 1:
-        raise SimError("the detector bench's deck has no single Vgrid line")
-    lines[grid[0]] = rise_grid(tau_ps, pfd.GRID_AFTER if charge else SIGN_GRID_AFTER, k)
-    body = ("\n".join(lines) + f"\n.tran 0.1p {stop:.6g} 0 {pfd.MAXSTEP}\n.control\nrun\n"
-            + "\n".join(meas) + "\n" + pfd.prints(want) + END_MARK + "\n.endc\n")
-    title = (f"mismatch: detector + pump, fb - refp = {tau_ps:+.4f} ps, lt {lt}"
-             + ("" if warm is None else f", after a cycle at {warm:+.1f} ps"))
-    return b.deck(name, body, title), want, stop
+def op_failed(log_text):
+    """Whether an ngspice log shows that the operating point was not found (source stepping, the last of
+    ngspice's tries, failed)."""
+    return bool(_OP_FAILED.search(log_text))
+
+
+def reached(values, name):
+    """The transient reached the deck's own end: its printed sim_end is not short of its tstop."""
+    for k in ("sim_end", "tstop"):
+        if k not in values:
+            raise SimError(f"{name}: no {k} printed")
+    measure.finite([values["sim_end"], values["tstop"]], f"{name}: sim_end, tstop")
+    if values["sim_end"] < values["tstop"] * (1 - 1e-6):
+        raise SimError(f"{name}: the transient ended at {values['sim_end']:.6g} s, not {values['tstop']:.6g} s")
+
+
+def plain_read(b, template, name, params, want, uic=None):
+    """Run the plain deck benches/<template>.sp with params as NAME in the seed's folder; returns its values.
+    One second try on each of two failures, noted in bench.log, the failed deck kept: 'Timestep too
+    small' (met at tt in one of about 160 detector decks, at the pump's ibias node): the largest step tmax
+    cut to TMAX_RETRY; an operating point not found (ff, seed 8, a sign deck): uic = (template, {param:
+    value}), the deck that starts without one. Anything else, or a second failure of the same kind, raises."""
+    tries = {"step": False, "uic": False}
+    params = dict(params)
+    while True:
+        path = b.plain(template, name, params)
+        try:
+            values, _, _ = b.run(path, list(want) + ["sim_end", "tstop"])
+            reached(values, name)
+            return values
+        except SimError as err:
+            log = path.with_suffix(".log")
+            text = log.read_text(errors="replace") if log.exists() else ""
+            if op_failed(text):
+                # ngspice words it 'Transient op failed, timestep too small': no smaller step helps
+                if uic is None or tries["uic"]:
+                    raise
+                tries["uic"] = True
+                template = uic[0]
+                params.update(uic[1])
+                b.note(f"{name}: no operating point ({err}); again from stated initial values ({template}.sp, "
+                       + ", ".join(f"{k} = {v:.4g}" for k, v in uic[1].items()) + ")")
+                name += "_uic"
+            elif "timestep too small" in str(err).lower() and not tries["step"]:
+                tries["step"] = True
+                params["tmax"] = TMAX_RETRY
+                b.note(f"{name}: {err}; again with a largest step of {TMAX_RETRY:.3g} s")
+                name += "_step"
+            else:
+                raise
 
 
 def detector_read(b, name, tau_ps, lt, charge=True, warm=None):
-    """(sign, charge in fC or None) of one detector deck."""
-    path, want, stop = detector_deck(b, name, tau_ps, lt, charge, warm)
-    v, _, cpu = b.run(path, want, stop)
-    sign = pfd.logic_level(v[want[0]], b.params["vdd"])
+    """(sign, charge in fC or None) at fb - refp = tau_ps with the lock-point trim at lt. charge: the pump's
+    net charge over the first reference cycle after the operating point (mismatch_charge.sp; without
+    one, mismatch_charge_uic.sp); otherwise sign after a cycle at warm ps (SIGN_WARM_PS) that must read 1
+    (mismatch_sign.sp; without an operating point uic = 1, the first cycle at SIGN_WARM_UIC_PS)."""
+    vdd = b.params["vdd"]
+    if charge:
+        v = plain_read(b, "mismatch_charge", name, {"lt": lt, "tau": tau_ps * 1e-12}, ["q", "sign"],
+                       uic=("mismatch_charge_uic", {}))
+    else:
+        warm = SIGN_WARM_PS if warm is None else warm
+        v = plain_read(b, "mismatch_sign", name, {"lt": lt, "tau": tau_ps * 1e-12, "tauw": warm * 1e-12},
+                       ["sign", "signw"], uic=("mismatch_sign", {"uic": 1, "tauw": SIGN_WARM_UIC_PS * 1e-12}))
+        if pfd.logic_level(v["signw"], vdd) != 1:
+            raise SimError(f"{name}: the first cycle read sign {v['signw']:.3f} V, not 1: no reading after a 1")
+    sign = pfd.logic_level(v["sign"], vdd)
     if sign is None:
-        raise SimError(f"{path}: sign {v[want[0]]:.3f} V is between the rails")
-    q = v[want[1]] * 1e15 if charge else None
+        raise SimError(f"{name}: sign {v['sign']:.3f} V is between the rails")
+    q = v["q"] * 1e15 if charge else None
     if charge:
         measure.finite([q], "charge")
-    b.note(f"{name}: lt {lt}, tau {tau_ps:+.4f} ps" + ("" if warm is None else f" after {warm:+.1f} ps")
-           + f": sign {sign}" + (f", charge {q:+.5f} fC" if charge else "") + f" ({cpu:.0f} s cpu)")
+    b.note(f"{name}: lt {lt}, tau {tau_ps:+.4f} ps: sign {sign}" + (f", charge {q:+.5f} fC" if charge else ""))
     return sign, q
 
 
-SKEW_T = 1.0e-9          # the skew deck's reference period (refp's clear needs its falling edge)
-SKEW_FIRST = 1.5e-9      # its first reference edge (a warm-up)
-SKEW_RAMP = 50e-12       # its supplies ramp up from zero over this
-SKEW_SWITCH = 0.25e-9    # trim codes change this long before a reference edge
+SKEW_EDGES = 4           # mismatch_skew.sp's reference edges: a warm-up, then one per code
+FB_SPREAD_PS = 0.05      # the fb path's delay must agree over the edges to this
 
 
-def skew_deck(b, name, codes):
-    """refbuf, the injection trim and pulse, refp into the detector (its load; fb held low): one reference
-    edge per code (the first a warm-up), codes switched between edges. Measures t(rt) - t(refp) at vdd/2
-    for each edge after the first: rt is the trim's output (pulse's input), so its lead on refp is the
-    injected edge's, less the blocks without mismatch (pulse and the ring's mux)."""
-    vdd = b.params["vdd"]
-    n = len(codes)
-    edges = [SKEW_FIRST + k * SKEW_T for k in range(n)]
-    pts = [(0.0, 0.0)]
-    for t in edges:
-        pts += [(t - pfd.EDGE / 2, 0.0), (t + pfd.EDGE / 2, vdd), (t + SKEW_T / 2 - pfd.EDGE / 2, vdd),
-                (t + SKEW_T / 2 + pfd.EDGE / 2, 0.0)]
-    # no operating point (it failed for one seed at tt, in gmin and source stepping alike): the supplies
-    # ramp up from zero, as in the skew bench, and the first edge comes SKEW_FIRST later
-    lines = [f"Vdd vdd 0 pwl(0 0 {SKEW_RAMP:.3g} {vdd})", f"Vreg vreg 0 pwl(0 0 {SKEW_RAMP:.3g} {VREG})",
-             f"Vrefs refs 0 {pfd.pwl(pts)}", f"Rref refs ref {pfd.R_SRC}", "Vfb fb 0 0"]
-    for i in range(5):
-        lv = [(c >> i) & 1 for c in codes]
-        cp = [(0.0, lv[0] * vdd)]
-        for k in range(1, n):
-            if lv[k] != lv[k - 1]:
-                ts = edges[k] - SKEW_SWITCH
-                cp += [(ts, lv[k - 1] * vdd), (ts + 25e-12, lv[k] * vdd)]
-        lines.append(f"Vt{i} t{i} 0 {pfd.pwl(cp)}" if len(cp) > 1 else f"Vt{i} t{i} 0 {lv[0] * vdd}")
-        lines.append(f"Vlt{i} lt{i} 0 {{vdd*{(MID >> i) & 1}}}")
-    lines += ["Xrefbuf vdd vreg 0 ref refp refi refbuf",
-              "Xtrim vdd 0 refi rt t4 t3 t2 t1 t0 trim",
-              "Xpulse vdd vreg 0 rt refd pulse",
-              "Crefd refd 0 0.5f",
-              "Xpfd vdd 0 refp fb lt4 lt3 lt2 lt1 lt0 up upb dn dnb sign wide pfd"]
-    lines += [f"C{x} {x} 0 0.5f" for x in ("up", "upb", "dn", "dnb", "sign", "wide")]
-    meas, want = [], []
-    for k in range(1, n):
-        td = edges[k] - 0.1e-9
-        meas += [f"meas tran rp_{k} when v(refp)={vdd / 2:.5f} rise=1 td={td:.6g}",
-                 f"meas tran rt_{k} when v(rt)={vdd / 2:.5f} rise=1 td={td:.6g}",
-                 f"let s_{k} = rt_{k} - rp_{k}"]
-        want += [f"s_{k}"]
-    stop = edges[-1] + 0.6 * SKEW_T
-    body = ("\n".join(lines) + f"\n.tran 0.1p {stop:.6g} 0 {pfd.MAXSTEP} uic\n.control\nrun\n" + "\n".join(meas)
-            + "\n" + pfd.prints(want) + END_MARK + "\n.endc\n")
-    title = "mismatch: refbuf + injection trim into pulse, refp into the detector; trim " + \
-            ", ".join(str(c) for c in codes)
-    return b.deck(name, body, title), want, stop
+def skew_values(v, codes):
+    """{code: s in ps} from mismatch_skew.sp's printed values v (s2.., d2.., seconds) for codes[1:] (edge K
+    at codes[K - 1]; a code twice: the mean): s = t(refd) - t(refp) + the fb path's delay t(fbv) - t(x3),
+    their mean over the edges, which must agree to FB_SPREAD_PS. Returns (that dict, the fb delay in ps)."""
+    if len(codes) != SKEW_EDGES:
+        raise SimError(f"skew: {len(codes)} codes, not {SKEW_EDGES}")
+    ks = range(2, SKEW_EDGES + 1)
+    for k in ks:
+        for n in (f"s{k}", f"d{k}"):
+            if n not in v:
+                raise SimError(f"skew: no {n} printed")
+    s = measure.finite([v[f"s{k}"] * 1e12 for k in ks], "skew s")
+    d = measure.finite([v[f"d{k}"] * 1e12 for k in ks], "skew fb delay")
+    if max(d) - min(d) > FB_SPREAD_PS:
+        raise SimError(f"skew: the fb path's delay {d} ps differs between edges by more than {FB_SPREAD_PS} ps")
+    if min(d) <= 0:
+        raise SimError(f"skew: fbv rises before x3 ({d} ps)")
+    fb = sum(d) / len(d)
+    got = {}
+    for k, x in zip(ks, s):
+        got.setdefault(codes[k - 1], []).append(x + fb)
+    return {c: sum(x) / len(x) for c, x in got.items()}, fb
 
 
 def skew_read(b, name, codes):
-    """{code: t(rt) - t(refp) in ps} for codes[1:] (codes[0] is the warm-up edge; a code twice: the mean)."""
-    path, want, stop = skew_deck(b, name, codes)
-    v, _, cpu = b.run(path, want, stop)
-    got = {}
-    for k in range(1, len(codes)):
-        s = v[f"s_{k}"] * 1e12
-        measure.finite([s], "skew")
-        got.setdefault(codes[k], []).append(s)
-    out = {c: float(np.mean(x)) for c, x in got.items()}
-    b.note(f"{name}: {cpu:.0f} s cpu; t(rt) - t(refp): " + ", ".join(f"trim {c}: {x:.4f} ps" for c, x in out.items()))
+    """{code: s in ps} for codes[1:] (codes[0] is the warm-up edge) from mismatch_skew.sp: refbuf, the
+    injection trim and pulse into refd's loads against refp at the detector, plus the fb path (win's x3
+    inverter and fb gate, lvl). Fewer than SKEW_EDGES codes: the last repeated."""
+    codes = list(codes)
+    if not 2 <= len(codes) <= SKEW_EDGES or any(not 0 <= c <= 31 for c in codes):
+        raise SimError(f"skew: codes {codes}: 2 to {SKEW_EDGES} codes within 0..31")
+    codes += [codes[-1]] * (SKEW_EDGES - len(codes))
+    want = [f"{x}{k}" for k in range(2, SKEW_EDGES + 1) for x in ("s", "d")]
+    v = plain_read(b, "mismatch_skew", name, {f"c{k + 1}": c for k, c in enumerate(codes)} | {"vreg": VREG}, want)
+    out, fb = skew_values(v, codes)
+    b.note(f"{name}: fb path {fb:.4f} ps; t(refd) - t(refp) + fb path: "
+           + ", ".join(f"trim {c}: {x:.4f} ps" for c, x in out.items()))
     return out
 
 

@@ -126,6 +126,16 @@ Xlv vdd vreg vss p3 refp lvl
 Xk1 x1 vss vss vss vss vss vss capbank
 Nr x1 x1 vss vss nmos_lvt l=20n nfin=1
 .ends ring
+.subckt pulse vdd vreg vss in out
+Nan pn in m vss nmos_lvt l=20n nfin=2
+Nop out pn vreg vreg pmos_slvt l=40n nfin=96
+Xcb out vss vreg vss vss vss vss capbank
+.ends pulse
+.subckt win vreg vss arm x1 x3 inj_en win seli fb
+Nx3p x3b x3 vreg vreg pmos_slvt l=20n nfin=10
+Nx3n x3b x3 vss vss nmos_slvt l=20n nfin=8
+Nfbn2 fb x3b vss vss nmos_slvt l=20n nfin=2
+.ends win
 """
 
 
@@ -138,20 +148,24 @@ def test_seed_netlist_copies_and_draws():
     text, table = mm.seed_netlist(CELLS, 3)
     subs = _subckts(text)
     # the same names for the top blocks, renamed copies of the children, the rest untouched
-    for name in ("pfd", "cp", "trim", "refbuf", "trim_pfd_xlt", "trim_pfd_xlr", "trim_refbuf_xtr",
-                 "capbank_refbuf_xcb", "lvl_refbuf_xlv", "capbank", "lvl", "ring"):
+    for name in ("pfd", "cp", "trim", "refbuf", "pulse", "win", "lvl", "trim_pfd_xlt", "trim_pfd_xlr",
+                 "trim_refbuf_xtr", "capbank_refbuf_xcb", "lvl_refbuf_xlv", "capbank_pulse_xcb", "capbank", "ring"):
         assert name in subs, name
     assert "trim_pfd_xlt" in " ".join(subs["pfd"]) and "capbank_refbuf_xcb" in " ".join(subs["refbuf"])
-    assert not any("delvtrand" in ln for ln in subs["ring"] + subs["capbank"] + subs["lvl"])
+    assert "capbank_pulse_xcb" in " ".join(subs["pulse"])
+    assert not any("delvtrand" in ln for ln in subs["ring"] + subs["capbank"])
+    # the real path's blocks (design review M4) are drawn too: pulse with its bank, win's fb path, lvl
     copies = ("pfd", "trim_pfd_xlt", "trim_pfd_xlr", "cp", "trim", "refbuf", "trim_refbuf_xtr",
-              "capbank_refbuf_xcb", "lvl_refbuf_xlv")
+              "capbank_refbuf_xcb", "lvl_refbuf_xlv", "pulse", "capbank_pulse_xcb", "win", "lvl")
     assert set(table) == set(copies)
     n = 0
     for name in copies:
         devs = [ln for ln in subs[name][1:] if mm.is_device(ln)]
         assert devs and all("delvtrand=" in ln.split(";")[0] for ln in devs)
         n += len(devs)
-    assert n == sum(len(v) for v in table.values()) == 15
+    assert n == sum(len(v) for v in table.values()) == 15 + 2 + 1 + 3 + 2
+    # fb's lvl and refbuf's replica lvl are drawn apart
+    assert table["lvl"] != table["lvl_refbuf_xlv"]
     # a comment stays after the value; the value printed is the table's
     line = [ln for ln in subs["trim"] if ln.startswith("N1p")][0]
     assert line.index("delvtrand") < line.index(";")
@@ -161,6 +175,19 @@ def test_seed_netlist_copies_and_draws():
     assert mm.seed_netlist(CELLS, 4)[1] != table
     zero = mm.seed_netlist(CELLS, 0)[1]
     assert all(v == 0.0 for devs in zero.values() for _, v in devs)
+
+
+def test_seed_netlist_new_blocks_keep_the_earlier_draws():
+    # pulse, win and lvl are drawn after the earlier blocks: their values stay what they were
+    old = CELLS.replace(".subckt pulse", ".subckt pulsex").replace(".ends pulse", ".ends pulsex")
+    _, table = mm.seed_netlist(CELLS, 5)
+    rng = mm.np.random.default_rng(5)
+    for name in ("pfd", "trim_pfd_xlt", "trim_pfd_xlr", "cp", "trim", "refbuf", "trim_refbuf_xtr",
+                 "capbank_refbuf_xcb", "lvl_refbuf_xlv"):
+        want = rng.normal(0.0, mm.SIGMA_V, len(table[name]))
+        assert [v for _, v in table[name]] == pytest.approx(list(want), abs=0)
+    with pytest.raises(REFUSED):
+        mm.seed_netlist(old, 5)
 
 
 def test_seed_netlist_sigma():
@@ -214,9 +241,9 @@ def test_sign_search_finds_known_zeros():
         found, seen = mm.sign_search(lambda t, z=zero: int(t < z), 4.875)
         assert abs(found - zero) <= 0.125 + 1e-9, (zero, found)
         assert len(seen) <= mm.SIGN_MAX_DECKS
-    # a zero near the start takes four readings
+    # a zero near the start takes three readings (0.5 ps, then halving to 0.25 ps)
     _, seen = mm.sign_search(lambda t: int(t < 4.8), 4.875)
-    assert len(seen) <= 4
+    assert len(seen) <= 3
 
 
 def test_sign_search_refuses():
@@ -322,15 +349,6 @@ def test_selftest_command():
 
 # ---------------------------------------------------------------- deck plumbing
 
-def test_spice_seconds():
-    assert mm.spice_seconds("5p") == pytest.approx(5e-12)
-    assert mm.spice_seconds("2e-11") == pytest.approx(2e-11)
-    assert mm.spice_seconds("1.5n") == pytest.approx(1.5e-9)
-    for bad in ("", "5x", "p", "abc"):
-        with pytest.raises(REFUSED):
-            mm.spice_seconds(bad)
-
-
 def test_shape_step():
     assert mm.shape_step(0.0) == pytest.approx(0.0, abs=1e-9)
     up, down = mm.shape_step(0.036), mm.shape_step(-0.036)
@@ -343,51 +361,152 @@ def test_shape_step():
         mm.shape_step(float("nan"))
 
 
-def _seed_bench(tmp_path):
-    sb = object.__new__(mm.SeedBench)
-    sb.cpu, sb.notes = 0.0, []
-    sb.note = sb.notes.append
-    deck = tmp_path / "d.sp"
-    deck.write_text("title\n.tran 0.1p 6.1e-09 0 5p\n.control\nrun\n.endc\n.end\n")
-    return sb, deck
+def test_op_failed():
+    assert mm.op_failed("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n")
+    assert mm.op_failed("doAnalyses: iteration limit reached\n")
+    assert mm.op_failed("Error: Transient op failed, timestep too small\n")
+    # gmin stepping alone failed, source stepping then found it: not an op failure
+    assert not mm.op_failed("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n")
+    assert not mm.op_failed("doAnalyses: TRAN:  Timestep too small; time = 7.1e-09\n")
 
 
-def test_seed_bench_retries_once_with_a_smaller_step(monkeypatch, tmp_path):
-    sb, deck = _seed_bench(tmp_path)
-    calls = []
-
-    def fake(self, path, want=(), stop=None):
-        calls.append(Path(path).read_text())
-        if len(calls) == 1:
-            raise SimError("d.sp: ngspice exit 1; doAnalyses: TRAN:  Timestep too small; time = 7.1e-09")
-        return {"x": 1.0}, "", 2.0
-
-    monkeypatch.setattr(mm.Bench, "run", fake)
-    values, _, cpu = sb.run(deck)
-    assert values == {"x": 1.0} and len(calls) == 2 and sb.cpu == 2.0
-    assert ".tran 0.1p 6.1e-09 0 3.5e-12\n" in calls[1] and sb.notes
-    deck.write_text("title\n.tran 0.1p 6.1e-09 0 5p uic\n.end\n")
-    calls.clear()
-    sb.run(deck)
-    assert ".tran 0.1p 6.1e-09 0 3.5e-12 uic\n" in calls[1]
+def test_reached():
+    mm.reached({"sim_end": 6.1e-9, "tstop": 6.1e-9}, "d")
+    for bad in ({"sim_end": 5.0e-9, "tstop": 6.1e-9}, {"tstop": 6.1e-9}, {"sim_end": 6.1e-9},
+                {"sim_end": float("nan"), "tstop": 6.1e-9}):
+        with pytest.raises(REFUSED):
+            mm.reached(bad, "d")
 
 
-def test_seed_bench_other_errors_and_a_second_failure_raise(monkeypatch, tmp_path):
-    sb, deck = _seed_bench(tmp_path)
+def test_skew_values_known_answer():
+    # three edges at codes 19, 20, 21 (the first, 20, a warm-up): s + fb, fb the edges' mean
+    v = {"s2": -163.0e-12, "s3": -161.5e-12, "s4": -160.0e-12, "d2": 43.10e-12, "d3": 43.14e-12, "d4": 43.12e-12}
+    got, fb = mm.skew_values(v, [20, 19, 20, 21])
+    assert fb == pytest.approx(43.12, abs=1e-9)
+    assert got == pytest.approx({19: -119.88, 20: -118.38, 21: -116.88}, abs=1e-9)
+    assert mm.local_lsb(got, 20) == pytest.approx(1.5, abs=1e-9)
+    # a code twice: the mean of its edges
+    got, _ = mm.skew_values(v, [20, 20, 21, 21])
+    assert got == pytest.approx({20: -119.88, 21: -117.63}, abs=1e-9)
 
-    def other(self, path, want=(), stop=None):
-        raise SimError("d.sp: no value for q_0")
 
-    monkeypatch.setattr(mm.Bench, "run", other)
+def test_skew_values_refuses_garbled():
+    v = {"s2": -163.0e-12, "s3": -161.5e-12, "s4": -160.0e-12, "d2": 43.1e-12, "d3": 43.1e-12, "d4": 43.1e-12}
+    bad = [dict(v, d3=43.3e-12),                 # the fb path's delay moved between edges
+           {k: x for k, x in v.items() if k != "s4"},
+           dict(v, s2=float("nan")), dict(v, d2=-1e-12, d3=-1e-12, d4=-1e-12)]
+    for values in bad:
+        with pytest.raises(REFUSED):
+            mm.skew_values(values, [20, 19, 20, 21])
+    with pytest.raises(REFUSED):
+        mm.skew_values(v, [20, 19, 20])
+
+
+class _Plain:
+    """A seed bench whose plain() and run() are recorded; run answers from a list of outcomes."""
+
+    def __init__(self, tmp_path, outcomes):
+        self.tmp, self.outcomes, self.decks, self.notes = tmp_path, list(outcomes), [], []
+        self.params = {"vdd": 0.7}
+
+    def plain(self, template, name, params=None):
+        self.decks.append((template, name, dict(params or {})))
+        path = self.tmp / name / f"{name}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("deck\n")
+        return path
+
+    def run(self, path, want=(), stop=None):
+        out = self.outcomes.pop(0)
+        if isinstance(out, tuple):
+            Path(path).with_suffix(".log").write_text(out[1])
+            raise SimError(out[0])
+        return dict(out, sim_end=1e-9, tstop=1e-9), "", 1.0
+
+    def note(self, text):
+        self.notes.append(text)
+
+
+def test_plain_read_retries_a_small_step_once(tmp_path):
+    b = _Plain(tmp_path, [("d.sp: ngspice exit 1; doAnalyses: TRAN:  Timestep too small", ""), {"q": 1.0}])
+    v = mm.plain_read(b, "mismatch_charge", "lock_1", {"tau": 1e-12}, ["q"])
+    assert v["q"] == 1.0 and len(b.decks) == 2 and b.notes
+    assert b.decks[1] == ("mismatch_charge", "lock_1_step", {"tau": 1e-12, "tmax": mm.TMAX_RETRY})
+    b = _Plain(tmp_path, [("Timestep too small", ""), ("Timestep too small", "")])
     with pytest.raises(SimError):
-        sb.run(deck)
+        mm.plain_read(b, "mismatch_charge", "lock_2", {"tau": 1e-12}, ["q"])
 
-    def always(self, path, want=(), stop=None):
-        raise SimError("doAnalyses: TRAN:  Timestep too small")
 
-    monkeypatch.setattr(mm.Bench, "run", always)
+def test_plain_read_starts_without_an_operating_point_where_it_fails(tmp_path):
+    fail = ("d.sp: ngspice exit 1; run simulation(s) aborted", "Warning: source stepping failed\n")
+    b = _Plain(tmp_path, [fail, {"sign": 0.7, "signw": 0.7}])
+    mm.plain_read(b, "mismatch_sign", "sign_1", {"tau": 4e-12, "tauw": 0.0}, ["sign"],
+                  uic=("mismatch_sign", {"uic": 1, "tauw": -20e-12}))
+    assert b.decks[1] == ("mismatch_sign", "sign_1_uic", {"tau": 4e-12, "tauw": -20e-12, "uic": 1})
+    b = _Plain(tmp_path, [fail, {"q": 1e-17}])
+    mm.plain_read(b, "mismatch_charge", "lock_1", {"tau": 4e-12}, ["q"], uic=("mismatch_charge_uic", {}))
+    assert b.decks[1][0] == "mismatch_charge_uic"
+    # a deck that still fails is a failure, as is an op failure where no start without one is given
+    b = _Plain(tmp_path, [fail, fail])
     with pytest.raises(SimError):
-        sb.run(deck)
+        mm.plain_read(b, "mismatch_charge", "lock_2", {"tau": 4e-12}, ["q"], uic=("mismatch_charge_uic", {}))
+    b = _Plain(tmp_path, [fail])
+    with pytest.raises(SimError):
+        mm.plain_read(b, "mismatch_skew", "skew", {"c1": 16}, ["s2"])
+    # ngspice's own words at ff: an op failure, not a step to cut
+    ff = ("d.sp: ngspice exit 0; Error: Transient op failed, timestep too small",
+          "Warning: source stepping failed\nError: Transient op failed, timestep too small\n")
+    b = _Plain(tmp_path, [ff, {"sign": 0.7, "signw": 0.7}])
+    mm.plain_read(b, "mismatch_sign", "sign_4", {"tau": 4e-12}, ["sign"], uic=("mismatch_sign", {"uic": 1}))
+    assert [d[1] for d in b.decks] == ["sign_4", "sign_4_uic"] and "tmax" not in b.decks[1][2]
+    # any other failure raises at once
+    b = _Plain(tmp_path, [("d.sp: no value for q", "")])
+    with pytest.raises(SimError):
+        mm.plain_read(b, "mismatch_charge", "lock_3", {"tau": 4e-12}, ["q"], uic=("mismatch_charge_uic", {}))
+    assert len(b.decks) == 1
+
+
+def test_detector_read_sign_needs_a_first_cycle_that_read_1(tmp_path):
+    b = _Plain(tmp_path, [{"sign": 0.0, "signw": 0.7}])
+    assert mm.detector_read(b, "sign_1", 5.0, 20, charge=False) == (0, None)
+    assert b.decks[0] == ("mismatch_sign", "sign_1", {"lt": 20, "tau": 5e-12, "tauw": 0.0})
+    b = _Plain(tmp_path, [{"sign": 0.0, "signw": 0.0}])
+    with pytest.raises(SimError):
+        mm.detector_read(b, "sign_2", 5.0, 20, charge=False)
+    b = _Plain(tmp_path, [{"sign": 0.35, "signw": 0.7}])
+    with pytest.raises(SimError):
+        mm.detector_read(b, "sign_3", 5.0, 20, charge=False)
+
+
+def test_detector_read_charge_in_fc(tmp_path):
+    b = _Plain(tmp_path, [{"q": -3.6865e-17, "sign": 0.7}])
+    assert mm.detector_read(b, "lock_1", -1.04, 16) == (1, pytest.approx(-0.036865, abs=1e-12))
+    assert b.decks[0] == ("mismatch_charge", "lock_1", {"lt": 16, "tau": -1.04e-12})
+    b = _Plain(tmp_path, [{"q": float("nan"), "sign": 0.7}])
+    with pytest.raises(REFUSED):
+        mm.detector_read(b, "lock_2", -1.04, 16)
+
+
+def test_skew_read_pads_codes_and_sets_them(tmp_path):
+    v = {"s2": -163.0e-12, "s3": -161.5e-12, "s4": -161.5e-12, "d2": 43.1e-12, "d3": 43.1e-12, "d4": 43.1e-12}
+    b = _Plain(tmp_path, [v])
+    got = mm.skew_read(b, "skew_t20", [19, 19, 20])
+    assert b.decks[0][2] == {"c1": 19, "c2": 19, "c3": 20, "c4": 20, "vreg": mm.VREG}
+    assert got == pytest.approx({19: -119.9, 20: -118.4}, abs=1e-9)
+    for bad in ([20], [20, 32], [1, 2, 3, 4, 5]):
+        with pytest.raises(REFUSED):
+            mm.skew_read(_Plain(tmp_path, [v]), "skew", bad)
+
+
+def test_plain_decks_exist_with_their_parameters():
+    # the bench sets these parameters: each deck must define them (ngspice takes the last definition)
+    want = {"mismatch_sign": ("lt", "tau", "tauw", "uic", "tmax"), "mismatch_charge": ("lt", "tau", "tmax"),
+            "mismatch_charge_uic": ("lt", "tau", "tmax"), "mismatch_skew": ("c1", "c2", "c3", "c4", "vreg", "tmax")}
+    for name, params in want.items():
+        text = (ROOT / "benches" / f"{name}.sp").read_text()
+        for p in params:
+            assert f" {p}=" in text or f".param {p}=" in text, (name, p)
+        assert 'echo "sim_end = $&sim_end"' in text and 'echo "tstop = $&tstop"' in text
 
 
 # ---------------------------------------------------------------- the whole flow on a known answer
@@ -396,7 +515,7 @@ FILE = {"pfd_sign_zero_s": 4.875e-12, "pfd_tau0_s": 0.46e-12, "pfd_lt_lsb_s": 1.
         "skew_e16_s": -1.68e-12, "trim_lsb_s": 1.47e-12}
 SIGN = {0: 4.75, 1: 4.30, 2: 5.60}          # each seed's sign zero, ps
 LOCK = {0: 0.0, 1: 2.3, 2: -3.1}            # each seed's lock point shift, ps
-SKEW = {0: 0.0, 1: -0.7, 2: 1.2}            # each seed's shift of t(rt) - t(refp), ps
+SKEW = {0: 0.0, 1: -0.7, 2: 1.2}            # each seed's shift of s (refd against refp, plus fb's path), ps
 
 
 class _Parent:
