@@ -4,12 +4,17 @@ C++ model (the architecture plan, The model's equations; model/README.md holds t
 signs).
 
 At the corner of $SIGNOFF_HEADER (by hand: CORNER) it runs its own short decks, side by side, one ngspice
-thread each ($MODEL_WORKERS at a time, default 2; CI runs 4). No deck is shared with another bench and
-nothing is cached: the decks are written by this bench into its run folder, most of them by the deck
-functions of the block benches (ring, skew, window, pfd, ldo), so that they are those benches' decks.
-  band_vVVV_bBB   the ring bench's band decks: band BB free-running at vreg VVV/100 V (0.30, 0.35, 0.40,
-                  0.45, 0.50) with its real loads (div, win, outbuf), started by uic, retried once with a
-                  smaller step on 'Timestep too small' (the ring bench's rule) -> ring_vreg_v, ring_f_hz_bBB
+thread each ($MODEL_WORKERS at a time, default 2). No deck is shared with another bench and nothing is
+cached: the decks are written by this bench into its run folder, the ring's from the plain deck
+benches/ring_free.sp, most others by the deck functions of the block benches (skew, window, pfd, ldo), so
+that they are those benches' decks.
+  ring_vVVV_bBB   ring_free.sp: band BB free-running at vreg VVV/100 V (0.30, 0.35, 0.40, 0.45, 0.50)
+                  with its real loads (div, win, outbuf), started by uic, its length and largest step from
+                  the ring bench's tuning model, retried once with 0.7 x the step on 'Timestep too small'
+                  (the ring bench's rule); bands RING_BANDS only: band 0, each bit alone (1, 2, 4, 8, 16)
+                  and all ones (31). The other bands by band_table: a period a bit, T = T0 + sum dT_k, plus
+                  c dT_i dT_j for each pair of the band's bits, c set by band 31
+                  -> ring_vreg_v, ring_f_hz_bBB (each interpolated band's comment says so)
   nat400, inj400  skew bench at vreg 0.40 V: injected-edge error at trim codes 0, 16, 31
                   -> trim_lsb_s = (e(31) - e(0)) / 31, skew_e16_s = e(16); refd_width_s: refd's width at
                   vreg/2, the mean over the three injections
@@ -78,15 +83,18 @@ import numpy as np  # noqa: E402
 import ldo  # noqa: E402
 import measure  # noqa: E402
 import pfd  # noqa: E402
+import presets  # noqa: E402
 import ring  # noqa: E402
 import skew  # noqa: E402
 import window  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spicerun import END_MARK, REFUSED, ROOT, SimError, figure  # noqa: E402
+from spicerun import END_MARK, REFUSED, ROOT, Bench, SimError, figure  # noqa: E402
 
 F_REF = 250e6
 RING_VREGS = (0.30, 0.35, 0.40, 0.45, 0.50)
 BANDS = 32
+BAND_BITS = 5
+RING_BANDS = (0, 1, 2, 4, 8, 16, 31)   # measured: band 0, each bit alone, all ones (band_table: the rest)
 VREG_MID = 0.40
 LDO_LOAD = 0.5e-3          # A: a round figure for the ring with its loads near 4 GHz (not measured here)
 CP_DIODE = ldo.CP_DIODE    # the pump's bias diode, as the regulator bench loads ibcp
@@ -252,6 +260,62 @@ def value_at_zero(xs, ys):
     return y0 + (y1 - y0) * (0 - x0) / (x1 - x0)
 
 
+def band_bits(band):
+    """The bits set in a band code (0..BANDS-1), lowest first."""
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
+        raise MeasureError(f"band {band!r} is not a code 0..{BANDS - 1}")
+    return [k for k in range(BAND_BITS) if band >> k & 1]
+
+
+def band_table(measured):
+    """Every band's frequencies from a few measured bands, one vreg point at a time. The band bank is
+    binary-weighted capacitance, so a band's period is band 0's plus one period a bit,
+        T(band) = T0 + sum over its bits k of dT_k + c sum over its pairs of bits i < j of dT_i dT_j,
+    with dT_k = T(2^k) - T0 and c set so that the all-ones band (31) comes out as measured (the bits'
+    periods add a little less than their sum). measured: {band: [f at each vreg point]} holding band 0,
+    each single bit and band 31; any other measured band is kept as measured. Returns ({band: [f]} for
+    every band, sorted list of the measured bands). Refuses a missing band, unequal or non-finite lists,
+    a bit that does not slow the ring, bits that are not binary-weighted (each bit's period 1.5..2.5 times
+    the one below: a factor-2 slip in a band code) and a correction over 10 % of band 31's added period."""
+    need = sorted({0, BANDS - 1} | {1 << k for k in range(BAND_BITS)})
+    lacking = [band for band in need if band not in measured]
+    if lacking:
+        raise MeasureError(f"ring table: bands {lacking} are not measured")
+    for band in measured:
+        band_bits(band)
+    rows = {band: measure.finite(list(f), f"ring band {band}") for band, f in measured.items()}
+    points = {len(f) for f in rows.values()}
+    if len(points) != 1 or points == {0}:
+        raise MeasureError(f"ring table: the measured bands hold {sorted(points)} vreg points, not one count")
+    if any(x <= 0 for f in rows.values() for x in f):
+        raise MeasureError("ring table: a frequency that is not positive")
+    table = {band: [] for band in range(BANDS)}
+    for i in range(points.pop()):
+        period = {band: 1.0 / f[i] for band, f in rows.items()}
+        d = [period[1 << k] - period[0] for k in range(BAND_BITS)]
+        if min(d) <= 0:
+            raise MeasureError(f"ring table, vreg point {i}: a bit does not slow the ring (bit periods {d})")
+        ratios = [d[k + 1] / d[k] for k in range(BAND_BITS - 1)]
+        if not all(1.5 <= r <= 2.5 for r in ratios):
+            raise MeasureError(f"ring table, vreg point {i}: bit periods {d} are not binary-weighted "
+                               f"(ratios {[round(r, 3) for r in ratios]})")
+        pairs = sum(d[a] * d[c] for a in range(BAND_BITS) for c in range(a + 1, BAND_BITS))
+        added = period[BANDS - 1] - period[0]
+        c = (added - sum(d)) / pairs
+        if abs(c * pairs) > 0.1 * added:
+            raise MeasureError(f"ring table, vreg point {i}: band 31's period is {(added - sum(d)) * 1e12:+.3f} ps "
+                               "off the sum of its bits, over 10 % of its added period")
+        for band in range(BANDS):
+            if band in period:
+                table[band].append(1.0 / period[band])
+                continue
+            bits = band_bits(band)
+            t = period[0] + sum(d[k] for k in bits)
+            t += c * sum(d[a] * d[b] for n, a in enumerate(bits) for b in bits[n + 1:])
+            table[band].append(1.0 / t)
+    return table, sorted(rows)
+
+
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
            "f": 1e-15}
 
@@ -374,9 +438,8 @@ def model_figures(stdout):
 
 # ================================================================ the bench
 
-class ModelBench(ring.RingBench):
-    """The run folder; ring band decks run under the ring bench's retry rule, every other deck plainly.
-    Records each deck's CPU and wall seconds."""
+class ModelBench(Bench):
+    """The run folder; records each deck's CPU and wall seconds."""
 
     def __init__(self, name):
         super().__init__(name)
@@ -385,10 +448,7 @@ class ModelBench(ring.RingBench):
 
     def run(self, path, want=(), stop=None):
         t0 = time.time()
-        if Path(path).name.startswith("band_"):
-            out = ring.RingBench.run(self, path, want, stop)
-        else:
-            out = ring.Bench.run(self, path, want, stop)
+        out = Bench.run(self, path, want, stop)
         with self._lock:
             stem = Path(path).stem
             self.cpu[stem] = self.cpu.get(stem, 0.0) + out[2]
@@ -396,10 +456,33 @@ class ModelBench(ring.RingBench):
         return out
 
 
+def ring_name(vreg, band):
+    return f"ring_v{round(vreg * 100):03d}_b{band:02d}"
+
+
 def ring_job(b, vreg, band):
-    path, want, stop = ring.band_deck(b, vreg, band)
-    values, _, _ = b.run(path, want, stop)
-    return {("ring", vreg, band): ring.edge_freq(values, f"b{band}")}
+    """Band `band` free-running at `vreg` (the plain deck ring_free.sp), its length and largest step from
+    the ring bench's rough tuning model; on 'Timestep too small' once more with 0.7 x the step (the ring
+    bench's rule)."""
+    tstop, tmax = ring.deck_times(b.corner, [band], [vreg], ring.COUNT)
+    name = ring_name(vreg, band)
+    title = f"ring_free: band {band} at vreg {vreg:.2f} V ({b.name} bench, corner {b.corner})"
+
+    def deck(step):
+        params = {"band": band, "vreg": float(vreg), "tstop": float(tstop), "tmax": float(step)}
+        return b.plain("ring_free", name, params, title)
+
+    try:
+        values, _, _ = b.run(deck(tmax), ["ta", "tb", "cycles"], tstop)
+    except SimError as err:
+        if "timestep too small" not in str(err).lower():
+            raise
+        step = float(f"{tmax * 0.7:.3g}")
+        b.note(f"{name}: {err}; again with a largest step of {step} s")
+        values, _, _ = b.run(deck(step), ["ta", "tb", "cycles"], tstop)
+    if values["cycles"] != ring.COUNT:
+        raise SimError(f"{name}: the deck counts {values['cycles']:g} cycles, the tuning model {ring.COUNT}")
+    return {("ring", vreg, band): ring.frequency(values["ta"], values["tb"], ring.COUNT)}
 
 
 def skew_job(b):
@@ -561,7 +644,8 @@ def wide_readings(b, taus, name):
 def wide_search(reader, note):
     """Least |offset| at which wide reads 1 on each side, fb late (+: up is the long pulse) and early (-:
     dn): a grid of WIDE_STEPS_PS[0] over WIDE_RANGE_PS, then each finer step inside the last step where
-    wide changed; both sides in one deck a level. Every reading of a side so far must be 0s then 1s.
+    wide changed; both sides in one deck a level. A side whose last 0 is at or past the other side's first
+    1 is refined no further (its threshold is the larger). Every reading of a side so far must be 0s then 1s.
     reader(taus_ps, deck name) -> readings; note(text) logs. Returns the lesser side's first 1 (ps)."""
     lo_end, hi_end = WIDE_RANGE_PS
     step0 = WIDE_STEPS_PS[0]
@@ -570,22 +654,29 @@ def wide_search(reader, note):
     new = {1: grid, -1: grid}
     for level, step in enumerate(WIDE_STEPS_PS):
         if level:
+            steps = {s: wide_threshold(sorted(seen[s]), [seen[s][t] for t in sorted(seen[s])]) for s in (1, -1)}
             for s in (1, -1):
-                lo, hi = wide_threshold(sorted(seen[s]), [seen[s][t] for t in sorted(seen[s])])
-                new[s] = [round(lo + step * i, 6) for i in range(1, int(round((hi - lo) / step)))]
+                lo, hi = steps[s]
+                # a side whose last 0 is at or past the other side's first 1 cannot hold the lesser threshold
+                beaten = lo >= steps[-s][1]
+                new[s] = [] if beaten else [round(lo + step * i, 6) for i in range(1, int(round((hi - lo) / step)))]
         taus = sorted((s * t for s in (1, -1) for t in new[s]), key=lambda t: (abs(t), -t))
         if not taus:
             continue
         for tau, r in zip(taus, reader(taus, f"wide_{level + 1}")):
             seen[1 if tau > 0 else -1][abs(tau)] = r
-    first = {}
+    first, last0 = {}, {}
     for s in (1, -1):
         offs = sorted(seen[s])
         readings = [seen[s][t] for t in offs]
-        lo, hi = wide_threshold(offs, readings)
-        first[s] = hi
+        last0[s], first[s] = wide_threshold(offs, readings)
         note(f"wide, fb {'late' if s > 0 else 'early'}: " + ", ".join(f"{t:g}:{r}" for t, r in zip(offs, readings))
-             + f" ps: 1 from {hi:g} ps")
+             + f" ps: 1 from {first[s]:g} ps"
+             + (" (not refined: past the other side)" if first[s] - last0[s] > WIDE_STEPS_PS[-1] + 1e-9 else ""))
+    for s in (1, -1):
+        if first[s] - last0[s] > WIDE_STEPS_PS[-1] + 1e-9 and last0[s] < first[-s]:
+            raise MeasureError(f"wide search: a side left at {last0[s]:g}..{first[s]:g} ps could hold the lesser "
+                               "threshold")
     return min(first.values())
 
 
@@ -776,7 +867,7 @@ def measure_blocks(b, workers):
             (pump_job, (b, bias_ports)), (filter_job, (b,)), (ldo_job, (b, bias_ports)), (rsw_job, (b,)),
             (bias_job, (b, bias_ports)), (netlist_job, (b,))]
     # the ring decks, the slowest (longest) first
-    order = sorted(((v, band) for v in RING_VREGS for band in range(BANDS)),
+    order = sorted(((v, band) for v in RING_VREGS for band in RING_BANDS),
                    key=lambda vb: ring.model_f(b.corner, vb[1], vb[0]))
     jobs += [(ring_job, (b, v, band)) for v, band in order]
     results, errors = {}, []
@@ -799,19 +890,28 @@ def measure_blocks(b, workers):
     for key, item in results.items():
         if isinstance(key, str) and key in KEYS:
             values[key], sources[key] = item
-    # ring table
-    f = {band: [results.get(("ring", v, band)) for v in RING_VREGS] for band in range(BANDS)}
+    # ring table: the measured bands, the rest interpolated
+    f = {band: [results.get(("ring", v, band)) for v in RING_VREGS] for band in RING_BANDS}
     if all(x is not None for band in f for x in f[band]):
-        values["ring_vreg_v"] = list(RING_VREGS)
-        sources["ring_vreg_v"] = "ring decks band_vVVV_bBB (the vreg grid)"
-        for band in range(BANDS):
-            values[f"ring_f_hz_b{band:02d}"] = f[band]
-            sources[f"ring_f_hz_b{band:02d}"] = (f"ring decks band_v030..v050_b{band:02d} (free-running, "
-                                                 "div, win, outbuf loads)")
-        for i, v in enumerate(RING_VREGS):
-            slow = [band for band in range(BANDS - 1) if f[band + 1][i] >= f[band][i]]
-            if slow:
-                b.note(f"vreg {v:.2f} V: bands {slow} are not faster than their next band")
+        try:
+            table, measured = band_table(f)
+        except MeasureError as err:
+            errors.append(f"ring table: {err}")
+        else:
+            values["ring_vreg_v"] = list(RING_VREGS)
+            sources["ring_vreg_v"] = "ring decks ring_vVVV_bBB (the vreg grid)"
+            names = ", ".join(f"b{band:02d}" for band in measured)
+            for band in range(BANDS):
+                values[f"ring_f_hz_b{band:02d}"] = table[band]
+                sources[f"ring_f_hz_b{band:02d}"] = (
+                    f"ring decks ring_v030..v050_b{band:02d} (ring_free.sp: free-running, div, win, outbuf loads)"
+                    if band in measured else
+                    f"interpolated from ring decks ring_v030..v050_{names} (a period per bit, the all-ones "
+                    "band correcting the sum)")
+            for i, v in enumerate(RING_VREGS):
+                slow = [band for band in range(BANDS - 1) if table[band + 1][i] >= table[band][i]]
+                if slow:
+                    b.note(f"vreg {v:.2f} V: bands {slow} are not faster than their next band")
     # the pieces that combine
     if "filter_c" in results and "lf_c2_f" in values:
         try:
@@ -961,11 +1061,10 @@ def codes_figures(b, params):
     (tests/cases/params_<corner>.txt) against those this run's measurements give (both by the Verilated
     logic's cold start, mdll_model --codes, N = 16 and 10): codes_changed counts those that differ. A run
     whose own cold start does not lock calibrates no codes: all six count."""
-    import loop  # the loop bench's reading of mdll_model --codes (loop imports this module)
-    kept = loop.model_codes(b.corner, [16, 10])
+    kept = presets.model_codes(b.corner, [16, 10])
     try:
-        fresh = loop.model_codes(b.corner, [16, 10], path=params)
-    except loop.CodesNotLocked as why:
+        fresh = presets.model_codes(b.corner, [16, 10], path=params)
+    except presets.CodesNotLocked as why:
         b.note(f"codes: this run's cold start does not lock ({why}); no codes")
         fresh = {}
     for n in (16, 10):

@@ -172,6 +172,21 @@ def test_sign_search_finds_the_flops_zero(zero):
             model.sign_search(bad, lambda text: None)
 
 
+@pytest.mark.parametrize("late, early", [(36.0, 34.0), (34.0, 36.0)])
+def test_wide_search_refines_only_the_side_that_can_be_the_lesser(late, early):
+    """Thresholds 12 ps-grid steps apart: after the first deck the larger side is left alone."""
+    decks = []
+
+    def reader(taus, name):
+        decks.append(list(taus))
+        return [int(t >= late) if t > 0 else int(-t >= early) for t in taus]
+
+    assert model.wide_search(reader, lambda text: None) == 34.0
+    sign = 1 if late < early else -1                 # the lesser side
+    assert all(t * sign > 0 for deck in decks[1:] for t in deck)
+    assert [len(d) for d in decks] == [10, 2, 1]
+
+
 def test_wide_search_refuses_readings_that_are_not_a_threshold():
     for bad in (lambda taus, name: [1] * len(taus),                              # always wide
                 lambda taus, name: [0] * len(taus),                              # never wide in range
@@ -329,3 +344,132 @@ def test_codes_changed_counts_each_differing_code():
     assert model.codes_changed(b, a) == 3
     assert model.codes_changed({}, a) == 6          # a run that calibrated nothing
     assert model.codes_changed({16: a[16]}, a) == 3
+
+
+def test_codes_figures_compares_this_runs_file_with_the_committed_one(monkeypatch):
+    """codes_figures reads both files through presets.model_codes; a cold start that does not lock counts
+    all six codes."""
+    committed = {16: {"band": 5, "trim": 20, "ltrim": 20}, 10: {"band": 22, "trim": 20, "ltrim": 20}}
+    fresh = {16: {"band": 4, "trim": 20, "ltrim": 20}, 10: {"band": 22, "trim": 20, "ltrim": 20}}
+    calls = []
+
+    def codes(corner, ns, path=None):
+        calls.append((corner, list(ns), path))
+        return committed if path is None else fresh
+
+    class B:
+        corner = "tt"
+
+        def note(self, text):
+            pass
+
+    monkeypatch.setattr(model.presets, "model_codes", codes)
+    assert model.codes_figures(B(), "run.params") == [("codes_changed", 1)]
+    assert calls == [("tt", [16, 10], None), ("tt", [16, 10], "run.params")]
+
+    def unlocked(corner, ns, path=None):
+        if path is None:
+            return committed
+        raise model.presets.CodesNotLocked("no lock")
+
+    monkeypatch.setattr(model.presets, "model_codes", unlocked)
+    assert model.codes_figures(B(), "run.params") == [("codes_changed", 6)]
+
+
+# ---------------------------------------------------------------- the ring table over a few bands
+
+T0, BIT_PS, PAIR_C = 210e-12, (8.8e-12, 18.0e-12, 36.2e-12, 72.0e-12, 142.0e-12), -3.6e8   # c in 1/s
+
+
+def exact_period(band, t0=T0, bits=BIT_PS, c=PAIR_C):
+    """A binary-weighted bank with a pair interaction: the form band_table assumes, so it must come out
+    exactly."""
+    on = [k for k in range(5) if band >> k & 1]
+    return t0 + sum(bits[k] for k in on) + c * sum(bits[a] * bits[b] for n, a in enumerate(on) for b in on[n + 1:])
+
+
+def measured_of(period, bands=model.RING_BANDS, points=(1.0, 1.3, 1.6)):
+    """{band: [f at each vreg point]}: the bank's periods scaled down by each point's factor."""
+    return {band: [s / period(band) for s in points] for band in bands}
+
+
+@pytest.mark.parametrize("c", [PAIR_C, -PAIR_C, 0.0])
+def test_ring_table_reproduces_a_binary_weighted_bank_exactly(c):
+    """Every band of the bank, to 1e-12: a bit's period taken twice or a pair left out is far outside."""
+    def period(band):
+        return exact_period(band, c=c)
+    table, measured = model.band_table(measured_of(period))
+    assert measured == [0, 1, 2, 4, 8, 16, 31]
+    for band in range(32):
+        for got, s in zip(table[band], (1.0, 1.3, 1.6)):
+            assert got == pytest.approx(s / period(band), rel=1e-12)
+    # band 30 (all bits but bit 0) is interpolated: its pairs' correction is there, with its sign
+    plain_sum = T0 + sum(BIT_PS[1:])
+    assert 1 / table[30][0] - plain_sum == pytest.approx(c * sum(
+        BIT_PS[a] * BIT_PS[b] for a in range(1, 5) for b in range(a + 1, 5)), rel=1e-9, abs=1e-20)
+
+
+def test_ring_table_keeps_a_measured_band_as_measured():
+    data = measured_of(exact_period)
+    data[15] = [f * 1.01 for f in measured_of(exact_period, (15,))[15]]
+    table, measured = model.band_table(data)
+    assert 15 in measured and table[15] == data[15]
+    assert table[14][0] == pytest.approx(1 / exact_period(14), rel=1e-12)
+
+
+def test_ring_table_refuses_a_band_code_slip():
+    """Band 4's deck run at band 8 (or the band bits read a factor 2 off): not binary-weighted."""
+    data = measured_of(exact_period)
+    data[4] = measured_of(exact_period, (8,))[8]
+    with pytest.raises(MeasureError):
+        model.band_table(data)
+    data = measured_of(exact_period)
+    data[2] = measured_of(exact_period, (1,))[1]
+    with pytest.raises(MeasureError):
+        model.band_table(data)
+
+
+@pytest.mark.parametrize("band", [0, 1, 8, 16, 31])
+def test_ring_table_refuses_a_missing_band(band):
+    data = measured_of(exact_period)
+    del data[band]
+    with pytest.raises(MeasureError):
+        model.band_table(data)
+
+
+def test_ring_table_refuses_garbled_inputs():
+    good = measured_of(exact_period)
+    changes = (lambda d: d.__setitem__(8, [d[8][0], float("nan"), d[8][2]]),
+               lambda d: d.__setitem__(8, d[8][:2]),                       # a vreg point short
+               lambda d: d.__setitem__(16, [-f for f in d[16]]),
+               lambda d: d.__setitem__(16, [0.0, 0.0, 0.0]),
+               lambda d: d.__setitem__(1, list(d[0])),                    # a bit that does not slow the ring
+               lambda d: d.__setitem__(31, list(d[16])),                  # all ones as fast as bit 4 alone
+               lambda d: d.__setitem__(32, list(d[31])),                  # no such band
+               lambda d: d.__setitem__(3.0, list(d[31])),
+               lambda d: [d.__setitem__(k, []) for k in list(d)],
+               lambda d: d.__setitem__(4, "fast"))
+    for change in changes:
+        data = {k: list(v) for k, v in good.items()}
+        change(data)
+        with pytest.raises(REFUSED):
+            model.band_table(data)
+
+
+def test_ring_table_refuses_a_band_31_far_off_the_sum_of_its_bits():
+    data = measured_of(exact_period)
+    data[31] = [f / 1.2 for f in data[31]]      # 20 % slower: the bits no longer add
+    with pytest.raises(MeasureError):
+        model.band_table(data)
+
+
+def test_ring_deck_band_bits_are_the_codes_bits():
+    """benches/ring_free.sp: each band-bit source's expression gives bit K of `band` (vdd = 1)."""
+    import re
+    text = (ROOT / "benches" / "ring_free.sp").read_text()
+    found = {int(m[1]): m[2] for m in re.finditer(r"^Vb(\d)\s+bs\1\s+0\s+\{(.+)\}\s*$", text, re.M)}
+    assert sorted(found) == [0, 1, 2, 3, 4]
+    for band in range(32):
+        for k, expr in found.items():
+            got = eval(expr, {"__builtins__": {}}, {"vdd": 1.0, "band": band, "floor": math.floor})
+            assert got == (band >> k) & 1, (band, k, expr)
