@@ -5,24 +5,29 @@ specification's supply-ripple row; the architecture plan, Benches, figures and r
 At the corner it finds its own presets with the shared preset functions (benches/presets.py): vpre from the bias
 deck, the codes the logic calibrates (`mdll_model --codes` on the corner's parameter file), then for N = 16
 and N = 10 side by side the free-running ring's lock voltage and the regulator's vref for it. Then whole
-transistor runs (the loop bench's lock deck, presets.lock_run_body), two ngspice jobs at a time, one thread
-each, every one started in lock without an operating point as the loop bench starts its own: reference
-edges on the grid of the first (phase error 0), the filter at vref, vreg at the lock voltage, the
-regulator's inner nodes at their DC values with the ring's load, the logic's start (divider reset,
-injection, then the pump from the falling edge of ref that the logic's sequence gives, presets.pump_on); a
-run whose time step collapses goes again with a smaller largest step (TMAX_RETRY):
-  ripple_n16, ripple_n10   10 mV peak, 100 MHz on vdd (a SIN behind the deck's rvdd, 1 mohm), SETTLE + MEASURED
-                           reference cycles;
+transistor runs of the plain deck benches/ripple.sp (the loop bench's lock deck, benches/loopdeck.py, with
+every block as transistors and the regulator and bias on a supply net of their own, vddreg), two ngspice
+jobs at a time (RIPPLE_WORKERS), one thread each; the script sets the deck's parameters only (ripple_params). Every run
+starts in lock without an operating point as the loop bench starts its own: reference edges on the grid
+of the first (phase error 0), the filter at vref, vreg at the lock voltage, the regulator's inner nodes at
+their DC values with the ring's load, the logic's start (divider reset, injection, then the pump from the
+falling edge of ref that the logic's sequence gives, presets.pump_on); a run whose time step collapses
+goes again with a smaller largest step (TMAX_RETRY):
+  ripple_n16, ripple_n10   10 mV peak, 100 MHz on vdd and vddreg (SINs, each behind the deck's rvdd,
+                           1 mohm), SETTLE + MEASURED reference cycles;
   reg_n16                  the same ripple on the regulator's supply pins only (ldo, and bias, whose
                            ibldo sets the regulator's bias: the regulator bench measures its PSRR with
                            bias on the same rippling vdd), every other block on a clean vdd;
   vdd_n16                  the complement: the ripple on every vdd-domain block (refbuf, trim, pulse,
                            pfd, cp, lf, the level shifters, outbuf), the regulator and bias on a clean
                            supply. reg + vdd is the whole ripple, each on its own path;
-  quiet_n16                no ripple, SETTLE + QUIET_MEASURED cycles: the output's own pattern in lock
-                           (the injected edge's static error), which repeats every reference cycle
+  quiet_n16                no ripple, the same SETTLE + MEASURED cycles: the output's own pattern in
+                           lock (the injected edge's static error), which repeats every reference cycle
                            (quiet_n10 too with --quiet-all: the CPU budget, the architecture plan's Run
                            cost, leaves room for one).
+SETTLE = 5 cycles let the pump settle after its turn-on (the capture cycle, the pump's first cycles);
+MEASURED = 10 cycles are two whole 5-cycle patterns of 100 MHz against 250 MHz (the plan's CI budget,
+review P1: ripple runs of 5 + 10 cycles).
 
 The measurement (ckout's rising edges at vdd/2):
 - the window: from the first rising edge at or after the reference edge that ends the SETTLE cycles,
@@ -33,20 +38,22 @@ The measurement (ckout's rising edges at vdd/2):
   their index i = 0 .. MEASURED*N-1 (both t_0 and T fitted); the deviation of each edge is its time minus
   the line's;
 - dj_pp: the largest minus the smallest deviation over the window. The fitted line also takes a small
-  ramp out of the ripple's own deviation: over eight 100 MHz periods a sinusoid of amplitude A reads
-  between 2.0 A and 2.2 A, by the ripple's phase at the window's start (computed over all phases at
-  N = 16 and 10), so the figure errs high, by up to 10 %;
+  ramp out of the ripple's own deviation: over four 100 MHz periods (10 reference cycles) a sinusoid of
+  amplitude A reads between 2.0 A and 2.3 A, by the ripple's phase at the window's start (computed over
+  all phases at N = 16 and 10), so the figure errs high, by up to 15 %;
 - the threshold is the corner's vdd/2, fixed: the output's swing follows the rippling vdd, as a receiver
   on that supply with a fixed threshold would see it;
 - the part due to ripple (dj_async): 100 MHz against 250 MHz repeats every 5 reference cycles, so over a
-  whole number of those patterns (MEASURED = 20 is four) the ripple's share sums to zero at each of the N
+  whole number of those patterns (MEASURED = 10 is two) the ripple's share sums to zero at each of the N
   edge positions of a reference cycle. The deviations are fitted by least squares with one value for
   each position (the pattern locked to the reference: what a run without ripple
   shows, the sawtooth of the injected edge's static error) and, for each position, a line in the cycle
   index (that pattern drifting as the lock point settles: the injected error moved about 2.5 ps over
   the window at N = 10, tt); the deviation less that fit is the asynchronous part, whose peak-to-peak is
-  dj_async (dj_sync is the fitted pattern's at the window's middle). The per-position lines take a ramp
-  out of the ripple too: a sinusoid of amplitude A alone reads 2.16 A (computed over all phases at
+  dj_async (dj_sync is the fitted pattern's at the window's middle). The fit has 2N unknowns against
+  10 N deviations and full rank over any 3 or more cycles, so two patterns determine it. The per-position
+  lines take a ramp out of the ripple too: over 10 cycles a sinusoid of amplitude A alone reads
+  2.16-2.29 A in dj_async (up to 15 % high) and up to 0.045 A in dj_sync (computed over all phases at
   N = 16 and 10).
 
 Figures (name = number, ps): dj_pp_ps (worst of dj_pp_n16_ps and dj_pp_n10_ps: the row's figure, the
@@ -58,10 +65,12 @@ dj_async_vdd_n16_ps (the split), band_n16, band_n10, vlock_n16_mv, vlock_n10_mv,
 every ngspice deck. A run that fails leaves the others' figures printed and the bench exits non-zero.
 
 Options (by hand): --n 16 (one N only), --cycles K (measured cycles, a multiple of the pattern), --settle K,
---no-split, --no-quiet, --quiet-all, --behavioural / --transistors a,b,... as the loop bench.
+--no-split, --no-quiet, --quiet-all. Every block is transistors (mixed decks are the loop bench's).
 """
 import argparse
 import math
+import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -81,11 +90,17 @@ SETTLE = 5              # reference cycles before the window: the capture cycle,
 # met at tt, N = 10, before the detector's flip-flops were cleared at the start) goes again with the
 # next; none is a whole fraction of the reference's 25.3 ps ramps (benches/loopdeck.py)
 TMAX_RETRY = (presets.TMAX, 4.1e-12, 3.3e-12)
-MEASURED = 20           # reference cycles measured: four whole ripple patterns
-QUIET_MEASURED = 5      # cycles measured without ripple: the pattern locked to the reference repeats every cycle
+MEASURED = 10           # reference cycles measured: two whole ripple patterns
 SPLIT_N = 16            # the split runs: N = 16 only (the CPU budget: the architecture plan, Run cost)
 WHERE = ("all", "reg", "vdd", "none")
-REG_BLOCKS = ("xldo", "xbias")   # instances on the regulator's supply pins in the split runs
+
+
+def workers(env=os.environ):
+    """ngspice jobs at a time: RIPPLE_WORKERS, 2 when unset (one thread each)."""
+    text = env.get("RIPPLE_WORKERS", "2")
+    if not text.isdigit() or int(text) < 1:
+        raise SimError(f"RIPPLE_WORKERS = {text!r}: a positive whole number")
+    return int(text)
 
 
 def pattern_cycles(f_ref=F_REF, f_ripple=RIPPLE_MHZ * 1e6):
@@ -182,64 +197,44 @@ def worst(named):
     return measure.worst_max(named)
 
 
-def split_supply(body, where, ripple_mv=RIPPLE_MV, ripple_mhz=RIPPLE_MHZ):
-    """Put the regulator's supply pins (REG_BLOCKS' vdd port) on a net of their own, vddreg, behind the same
-    source resistance as vdd (and the same decoupling, where vdd has one): where = "reg" gives vddreg the ripple (the body's vdd must be clean), "vdd"
-    gives it a clean source (the body's vdd carries the ripple)."""
-    if where not in ("reg", "vdd"):
-        raise ValueError(f"split {where!r}: reg or vdd")
-    lines = body.splitlines()
-    rvdd = [ln for ln in lines if ln.startswith("Rvdd vdd_s vdd ")]
-    src = [ln for ln in lines if ln.startswith("Vvdd vdd_s vss ")]
-    cvdd = [ln for ln in lines if ln.startswith("Cvdd vdd vss ")]
-    if len(rvdd) != 1 or len(src) != 1 or len(cvdd) > 1:
-        raise SimError("the loop deck's supply lines are not the ones this bench rewrites")
-    if ("SIN(" in src[0]) != (where == "vdd"):
-        raise SimError(f"split {where}: the deck's vdd ripple is {'on' if 'SIN(' in src[0] else 'off'}")
-    if where == "reg":
-        supply = f"Vvddreg vddreg_s vss SIN({{vdd}} {ripple_mv * 1e-3} {ripple_mhz * 1e6} 0 0 0)"
-    else:
-        supply = "Vvddreg vddreg_s vss {vdd}"
-    out, moved = [], set()
-    for line in lines:
-        inst = line.split(" ", 1)[0]
-        if inst in REG_BLOCKS:
-            if not line.startswith(f"{inst} vdd "):
-                raise SimError(f"{inst}'s first port is not vdd: {line}")
-            line = line.replace(f"{inst} vdd ", f"{inst} vddreg ", 1)
-            moved.add(inst)
-        out.append(line)
-        if line == rvdd[0]:
-            out += [f"* split: the regulator's supply pins ({', '.join(REG_BLOCKS)}) on vddreg, "
-                    f"{'with' if where == 'reg' else 'without'} the ripple",
-                    supply, rvdd[0].replace("Rvdd vdd_s vdd ", "Rvddreg vddreg_s vddreg ")]
-            # the same decoupling as vdd's, where the deck has one
-            out += [c.replace("Cvdd vdd vss ", "Cvddreg vddreg vss ") for c in cvdd]
-    if moved != set(REG_BLOCKS):
-        raise SimError(f"the deck has no instance {', '.join(sorted(set(REG_BLOCKS) - moved))}")
-    return "\n".join(out) + "\n"
+DECK = "ripple"          # the plain deck benches/ripple.sp
+LDO_PARAM = re.compile(r"\bldo_(\w+)=")
 
 
-def ripple_body(n, p, cycles, transistors, capture, where, tmax=presets.TMAX):
-    """A run started in lock from presets p (presets.presets) by the loop bench's lock deck (presets.lock_run_body:
-    the codes, vref on the filter, vreg at the lock voltage, the regulator's nodes at their DC values, the
-    logic's start, the pump on from presets.pump_on) with phase error 0; the ripple where says (WHERE); the
-    transient's largest step tmax."""
+def deck_ldo_nodes(text):
+    """The regulator's inner nodes that the plain deck starts from its ldo_* parameters."""
+    params = "\n".join(ln for ln in text.splitlines() if ln.lower().startswith(".param"))
+    return set(LDO_PARAM.findall(params))
+
+
+def ripple_params(n, p, cycles, capture, where, tmax=presets.TMAX, deck_text=None):
+    """The plain deck's parameters for a run started in lock from presets p (presets.presets: the codes,
+    vref on the filter, vreg at the lock voltage, the regulator's inner nodes at their DC values) with
+    the logic's start (presets.REF_FIRST, DIV_RST_UNTIL, the pump on from presets.pump_on), cycles
+    reference cycles after the first, the ripple where says (WHERE) and the largest step tmax.
+    The regulator's nodes in p["ldo"] must be those the deck starts (deck_text: benches/ripple.sp's).
+    Returns (params, the transient's stop time in s)."""
     if where not in WHERE:
         raise ValueError(f"ripple {where!r}: one of {', '.join(WHERE)}")
-    on_vdd = RIPPLE_MV if where in ("all", "vdd") else 0.0
-    body, stop = presets.lock_run_body(n, p, cycles, transistors, capture, phase_ps=0.0, ripple_mv=on_vdd,
-                                    ripple_mhz=RIPPLE_MHZ)
-    if tmax != presets.TMAX:
-        tran = [ln for ln in body.splitlines() if ln.startswith(".tran ")]
-        words = tran[0].split() if len(tran) == 1 else []
-        if len(words) < 5 or float(words[1]) != presets.TMAX or float(words[4]) != presets.TMAX:
-            raise SimError(f"the lock deck's .tran line is not the one this bench rewrites: {tran}")
-        words[1] = words[4] = f"{tmax:.3e}"
-        body = body.replace(tran[0], " ".join(words))
-    if where in ("reg", "vdd"):
-        body = split_supply(body, where)
-    return body, stop
+    if not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise SimError(f"cycles = {cycles!r}: a positive integer")
+    if deck_text is None:
+        deck_text = (presets.ROOT / "benches" / f"{DECK}.sp").read_text()
+    nodes = deck_ldo_nodes(deck_text)
+    if set(p.get("ldo") or {}) != nodes:
+        raise SimError(f"the regulator's nodes {sorted(p.get('ldo') or {})} are not those the deck starts "
+                       f"({sorted(nodes)})")
+    amp = RIPPLE_MV * 1e-3
+    params = {"n": int(n), "band": int(p["band"]), "trimcode": int(p["trim"]), "ltrimcode": int(p["ltrim"]),
+              "vref": float(p["vref"]), "vlock": float(p["vlock"])}
+    params.update({f"ldo_{k}": float(v) for k, v in sorted(p["ldo"].items())})
+    params.update({"rip_vdd": amp if where in ("all", "vdd") else 0.0,
+                   "rip_reg": amp if where in ("all", "reg") else 0.0,
+                   "frip": RIPPLE_MHZ * 1e6, "tper": T_REF, "tfirst": presets.REF_FIRST,
+                   "divrst": presets.DIV_RST_UNTIL, "injon": presets.REF_FIRST - 0.5 * T_REF,
+                   "cpon": presets.pump_on(capture), "cycles": int(cycles), "tmax": float(tmax)})
+    stop = presets.REF_FIRST + cycles * T_REF + 0.75 * T_REF
+    return params, stop
 
 
 def judge(b, path, n, vdd, settle, measured, per_pattern):
@@ -264,8 +259,6 @@ def judge(b, path, n, vdd, settle, measured, per_pattern):
 
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--behavioural", action="store_true")
-    ap.add_argument("--transistors", default=None)
     ap.add_argument("--cycles", type=int, default=MEASURED)
     ap.add_argument("--settle", type=int, default=SETTLE)
     ap.add_argument("--n", type=int, action="append")
@@ -278,13 +271,13 @@ def main(argv):
         raise SimError(f"--cycles {args.cycles}: a whole number of {per_pattern}-cycle ripple patterns")
     if args.settle < 3:
         raise SimError("--settle: at least 3 cycles (the capture cycle and the pump's turn-on)")
-    transistors = presets.transistor_blocks(args)
+    transistors = loopdeck.BLOCKS
     ns = args.n or [16, 10]
-    b = Bench("ripple" if transistors == loopdeck.BLOCKS else "ripple-mixed")
+    b = Bench("ripple")
     b.nice = 10  # beside the loop bench's lock runs, CI's longest chain (spicerun.Bench)
     vdd = b.params["vdd"]
-    b.note(f"corner {b.corner}; transistors: {', '.join(transistors) or 'none'}; ripple {RIPPLE_MV} mV peak "
-           f"{RIPPLE_MHZ} MHz; settle {args.settle} cycles, measured {args.cycles}")
+    b.note(f"corner {b.corner}; ripple {RIPPLE_MV} mV peak {RIPPLE_MHZ} MHz; settle {args.settle} cycles, "
+           f"measured {args.cycles}; the plain deck benches/{DECK}.sp")
     cpu = {}
 
     capture = presets.capture_cycles()
@@ -298,7 +291,8 @@ def main(argv):
         b.note(f"N={n}: the logic calibrates band {codes[n]['band']}, trim {codes[n]['trim']}, "
                f"ltrim {codes[n]['ltrim']} (mdll_model --codes on {presets.params_file(b.corner).name})")
 
-    with ThreadPoolExecutor(len(ns)) as pool:
+    jobs = workers()
+    with ThreadPoolExecutor(min(jobs, len(ns))) as pool:
         futures = {n: pool.submit(presets.presets, b, n, vpre, codes[n], transistors, cpu) for n in ns}
     pre = {n: f.result() for n, f in futures.items()}
 
@@ -307,15 +301,16 @@ def main(argv):
     if not args.no_split and SPLIT_N in ns:
         runs += [(f"reg_n{SPLIT_N}", SPLIT_N, "reg", args.cycles), (f"vdd_n{SPLIT_N}", SPLIT_N, "vdd", args.cycles)]
     if not args.no_quiet:
-        runs += [(f"quiet_n{n}", n, "none", QUIET_MEASURED) for n in ns if args.quiet_all or n == SPLIT_N]
+        runs += [(f"quiet_n{n}", n, "none", args.cycles) for n in ns if args.quiet_all or n == SPLIT_N]
     decks = {}
 
     def run(name, n, where, measured):
         """One run; on a collapsed time step, again with the next smaller largest step (TMAX_RETRY). Its CPU
         time is the attempt that ran through (a failed attempt's stands in bench.log)."""
         for k, tmax in enumerate(TMAX_RETRY):
-            body, stop = ripple_body(n, pre[n], args.settle + measured, transistors, capture, where, tmax)
-            decks[name] = b.deck(name if k == 0 else f"{name}_t{k}", body)
+            params, stop = ripple_params(n, pre[n], args.settle + measured, capture, where, tmax)
+            decks[name] = b.plain(DECK, name if k == 0 else f"{name}_t{k}", params,
+                                  title=f"{name} (ripple bench, corner {b.corner})")
             try:
                 return b.run(decks[name], (), stop)[2]
             except SimError as err:
@@ -324,9 +319,9 @@ def main(argv):
                 b.note(f"{name}: {err}; again with a largest step of {TMAX_RETRY[k + 1] * 1e12:.1f} ps")
         raise AssertionError("unreachable")
 
-    # two jobs at a time; a run that fails does not stop the others, whose figures are printed before the
-    # bench exits non-zero
-    with ThreadPoolExecutor(2) as pool:
+    # RIPPLE_WORKERS jobs at a time; a run that fails does not stop the others, whose figures are printed
+    # before the bench exits non-zero
+    with ThreadPoolExecutor(jobs) as pool:
         futures = {r[0]: pool.submit(run, *r) for r in runs}
     got, failed = {}, {}
     for name, n, where, measured in runs:
