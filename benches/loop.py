@@ -303,7 +303,8 @@ def main(argv):
     todo = jobs(args, ns, capture)
     decks = {}
     for job, (n, cycles, kw) in todo.items():
-        body, stop = presets.lock_run_body(n, found[n], cycles, transistors, capture, **kw)
+        body, stop = presets.lock_run_body(n, found[n], cycles, transistors, capture,
+                                           tmax=presets.TMAX_FIRST.get(b.corner, presets.TMAX), **kw)
         decks[job] = (b.deck(job, body), stop)
     with ThreadPoolExecutor(len(decks) + 1) as pool:
         # the mismatch bench (benches/mismatch.py) beside the lock runs, MISMATCH_WORKERS decks at a time

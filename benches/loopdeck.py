@@ -158,10 +158,11 @@ def deck_body(n=16, band=16, trim=16, ltrim=16, vc0=0.40, phase_ps=30.0, cycles=
         lines.append(f"Vvdd vdd_s vss SIN({{vdd}} {ripple_mv * 1e-3} {ripple_mhz * 1e6} 0 0 0)")
     else:
         lines.append("Vvdd vdd_s vss {vdd}")
-    # rvdd 1 mohm by default: behind 1 or 0.1 ohm (with or without 20 pF on vdd) the ff lock runs stopped
-    # with "Timestep too small" at node vdd while dn was high (its node ringing from point to point);
-    # behind 1 mohm they ran. Whether that is trap's ringing or a block unstable through the supply is
-    # not known yet (pending: ff-supply-impedance)
+    # rvdd 1 mohm by default: at ff the 5 ps step rings the detector's 1-1.5 ps nodes from one time point to
+    # the next (trap) and Newton fails; behind 1 or 0.1 ohm the supply node follows the chip's current
+    # between iterations and is the node named. Numerical, not a loop through the supply: the regulator
+    # damps a package network, and at a 1 ps step nothing rings (benches/supply.sp). ff decks start at a
+    # smaller step (presets.TMAX_FIRST)
     lines.append(f"Rvdd vdd_s vdd {rvdd}")
     if cvdd:
         lines.append(f"Cvdd vdd vss {cvdd}")

@@ -24,6 +24,10 @@ SECANT_TOL = 0.02e-3  # V
 RING_DECK_NS = 6.0    # ring run length; frequency from the rising edges after the first 2 ns
 TMAX = 5e-12          # largest time step: 50 steps a period at 4 GHz (a frequency and timing run, not a
                       # jitter run); against 1 ps it moved a 353 ps period by 0.2 ps and ran 4x faster
+# the lock decks' first largest step at a corner where the 5 ps step is known to stop: at ff, -40 C, trap
+# rings the detector's 1-1.5 ps nodes from one time point to the next and Newton fails (benches/supply.sp);
+# the runs that stopped there ran at 3.5 ps
+TMAX_FIRST = {"ff": 3.5e-12}
 SECANT_CYCLES = 5     # reference cycles of a secant run; the charge is averaged over the last 3
 
 
@@ -300,14 +304,15 @@ def pump_on(capture, ref_first=REF_FIRST, f_ref=F_REF):
     return ref_first - 0.5 / f_ref + capture / f_ref
 
 
-def lock_run_body(n, p, cycles, transistors, capture, phase_ps=30.0, step_ps=0.0, step_cycle=None, **extra):
+def lock_run_body(n, p, cycles, transistors, capture, phase_ps=30.0, step_ps=0.0, step_cycle=None, tmax=TMAX,
+                  **extra):
     """The lock run's deck from presets p (presets()): the codes, vref on the filter, vreg at the lock
     voltage, started without an operating point (uic), a phase error of phase_ps, and optionally the
     reference step_ps late from edge step_cycle on; the regulator's nodes from p["ldo"] where given;
     extra goes to loopdeck.deck_body (ripple_mv ...)."""
     body, stop = loopdeck.deck_body(
         n=n, band=p["band"], trim=p["trim"], ltrim=p["ltrim"], vc0=p["vref"], vreg0=p["vlock"], uic=True,
-        phase_ps=phase_ps, cycles=cycles, transistors=transistors, tmax=TMAX, ref_first=REF_FIRST,
+        phase_ps=phase_ps, cycles=cycles, transistors=transistors, tmax=tmax, ref_first=REF_FIRST,
         cp_on=pump_on(capture), step_ps=step_ps, step_cycle=step_cycle, div_rst_until=DIV_RST_UNTIL,
         inj_on=REF_FIRST - 0.5 / F_REF, **extra)
     ic = []
