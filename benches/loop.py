@@ -44,7 +44,8 @@ phase-domain block fitted at the corner, every other block transistors, from the
 phase error until settled) runs beside them at each N; loop.locked is 1 only if at every N the settling
 run locks by measure.locked's rule and the transistor cycles hold N periods and correct with the right sign.
 
-Figures (name = number): locked; locked_settle_nN, ten_count_ok_nN, ten_sign_ok_nN, ten_correction_nN_mv,
+Figures (name = number): locked; locked_settle_nN, settle_err_mean_nN_ps (the settling run's last LAST
+cycles), settle_cpu_min_per_cycle_nN (review P1 asks for 0.05), ten_count_ok_nN, ten_sign_ok_nN, ten_correction_nN_mv,
 ten_drift_nN_mv, ten_static_fit_nN_ps; locked_twin_n16; power_mw, spur_dbc (= spur_n16_dbc); the settled
 error e0: static_err_nom_n16_ps (the twin's fit), static_err_mean_n16_ps (its last LAST cycles' mean),
 static_err_nom_n10_ps (the ten cycles' fit), static_err_nom_ps (worst |.|); tau_first_n16_ps,
@@ -77,6 +78,7 @@ import measure
 import mismatch
 import model
 import presets
+import settle
 from spicerun import END_MARK, REFUSED, Bench, SimError, figure
 
 LAST = 20             # cycles the lock rule reads
@@ -301,18 +303,23 @@ def main(argv):
         found = dict(zip(ns, pool.map(lambda n: presets.presets(b, n, vpre, codes[n], transistors, cpu,
                                                                 args.charge_secant), ns)))
     todo = jobs(args, ns, capture)
+    tmax = presets.TMAX_FIRST.get(b.corner, presets.TMAX)
     decks = {}
     for job, (n, cycles, kw) in todo.items():
-        body, stop = presets.lock_run_body(n, found[n], cycles, transistors, capture,
-                                           tmax=presets.TMAX_FIRST.get(b.corner, presets.TMAX), **kw)
+        body, stop = presets.lock_run_body(n, found[n], cycles, transistors, capture, tmax=tmax, **kw)
         decks[job] = (b.deck(job, body), stop)
-    with ThreadPoolExecutor(len(decks) + 1) as pool:
+    with ThreadPoolExecutor(len(decks) + len(ns) + 1) as pool:
         # the mismatch bench (benches/mismatch.py) beside the lock runs, MISMATCH_WORKERS decks at a time
         mm = (pool.submit(mismatch.run, b, b.corner, int(os.environ.get("MISMATCH_WORKERS", "2")))
               if not args.full and 16 in ns and transistors == loopdeck.BLOCKS else None)
         futures = {job: pool.submit(presets.run_retrying, b, path, stop) for job, (path, stop) in decks.items()}
+        # the two-run form's settling runs (benches/settle.py: the phase-domain oscillator) beside them
+        settling = {} if args.full else {
+            n: pool.submit(settle.run, b, n, found[n], capture, settle.SETTLE_CYCLES, transistors, cpu, tmax)
+            for n in ns}
         for job, f in futures.items():
             cpu[job] = f.result()[2]
+        settled_runs = {n: f.result() for n, f in settling.items()}
         try:
             mm_result = mm.result() if mm else None
         except REFUSED as why:
@@ -329,7 +336,7 @@ def main(argv):
     if args.full:
         full_figures(b, runs, ns, vdd, capture, stepped=args.cycles is None)
     else:
-        ci_figures(b, runs, ns, vdd, capture, rho, mm_result)
+        ci_figures(b, runs, settled_runs, ns, vdd, capture, rho, mm_result)
     for job, c in cpu.items():
         figure(f"cpu_min_{job}", c / 60, 3)
     b.note("cpu minutes: " + ", ".join(f"{k} {v / 60:.2f}" for k, v in cpu.items()))
@@ -344,11 +351,16 @@ def settled_out(n, f):
     figure(f"halfper_dev_n{n}_ps", f["halfper"] * 1e12)
 
 
-def ci_figures(b, runs, ns, vdd, capture, rho, mm_result):
-    """The figures of the CI's form: lock by the two-run form at each N, the settled figures from the N = 16
+def ci_figures(b, runs, settled_runs, ns, vdd, capture, rho, mm_result):
+    """The figures of the CI's form: lock by the two-run form at each N (the settling run locked by
+    measure.locked's rule, and the transistor cycles' count and sign), the settled figures from the N = 16
     twin, the step from the step run against its twin, the static error with the mismatch bench's seeds."""
     e0, locked = {}, []
     for n in ns:
+        s = settled_runs[n]
+        figure(f"locked_settle_n{n}", s["locked"])
+        figure(f"settle_err_mean_n{n}_ps", s["mean"] * 1e12)
+        figure(f"settle_cpu_min_per_cycle_n{n}", s["cpu"] / 60 / s["cycles"], 3)
         ten = two_run_cycles(b, runs[f"ten_n{n}"], n, capture, capture + TEN_ERROR_AT, rho)
         figure(f"ten_count_ok_n{n}", ten["count_ok"])
         figure(f"ten_sign_ok_n{n}", ten["sign_ok"])
@@ -357,7 +369,7 @@ def ci_figures(b, runs, ns, vdd, capture, rho, mm_result):
         # the settled error of a short run, fitted with the model's ratio (design review P3)
         figure(f"ten_static_fit_n{n}_ps", ten["static_fit"] * 1e12)
         e0[n] = ten["static_fit"]
-        locked.append(ten["count_ok"] * ten["sign_ok"])
+        locked.append(s["locked"] * ten["count_ok"] * ten["sign_ok"])
     if 16 in ns:
         twin = settled(b, runs["twin_n16"], 16, vdd, capture + 1)
         settled_out(16, twin)
