@@ -231,4 +231,6 @@ def main(argv):
 
 if __name__ == "__main__":
     import sys
+    from spicerun import help_asked
+    help_asked(__doc__)
     main(sys.argv[1:])

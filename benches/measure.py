@@ -415,3 +415,10 @@ def step_against_drift(samples, k, before=2):
     steps = np.diff(s)
     drift = float(steps[k - before - 1:k - 1].mean())
     return float(steps[k - 1] - drift), drift
+
+
+if __name__ == "__main__":
+    import sys
+    from spicerun import help_asked
+    help_asked(__doc__)
+    sys.exit(f"{sys.argv[0]}: a module of the benches; -h for its description")

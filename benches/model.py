@@ -88,7 +88,7 @@ import ring  # noqa: E402
 import skew  # noqa: E402
 import window  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spicerun import END_MARK, REFUSED, ROOT, Bench, SimError, figure  # noqa: E402
+from spicerun import END_MARK, REFUSED, ROOT, Bench, SimError, figure, help_asked  # noqa: E402
 
 F_REF = 250e6
 RING_VREGS = (0.30, 0.35, 0.40, 0.45, 0.50)
@@ -1073,6 +1073,7 @@ def codes_figures(b, params):
 
 
 def main(argv):
+    help_asked(__doc__, argv)
     t_start = time.time()
     out_path = None
     if argv:

@@ -142,6 +142,9 @@ def coldstart(trace_csv, out, run):
 
 
 def main(argv):
+    if argv in (["-h"], ["--help"]):
+        print(__doc__.strip())
+        return
     if argv[:1] == ["tuning"] and len(argv) == 3:
         tuning(argv[1], argv[2])
     elif argv[:1] == ["lock"] and len(argv) == 4:

@@ -420,3 +420,10 @@ def transistor_blocks(args):
     if args.transistors is not None:
         return tuple(x for x in args.transistors.split(",") if x)
     return loopdeck.BLOCKS
+
+
+if __name__ == "__main__":
+    import sys
+    from spicerun import help_asked
+    help_asked(__doc__)
+    sys.exit(f"{sys.argv[0]}: a module of the benches; -h for its description")

@@ -285,6 +285,7 @@ def entry(name, main, selftest=None):
 def main(argv):
     """python3 benches/spicerun.py header CORNER | spiceinit: files for hand runs (spiceinit: ngspice's
     start-up file, whose folder it prints, and build/deck/ for the plain decks of benches/)."""
+    help_asked(main.__doc__, argv)
     if argv[:1] == ["header"] and len(argv) == 2:
         sys.stdout.write(header_text(argv[1]))
     elif argv == ["spiceinit"]:
