@@ -225,3 +225,101 @@ built with the fixes below.
      - minor
      - The counts restated (rtl/README.md): 2142 cycles (8.57 us) to lock, 9.22 us with the top recount, 9.35 us with the bottom one, before the loop's own settling.
      - Model bench (CI run of db74ab7): model.coldstart_us 8.58 us at tt, ss and ff, worst of 192 starts a corner.
+
+Review of the corners landing (M1-M8)
+-------------------------------------
+
+Three readers who had no part in the design each took one question (the static error's chain, the step
+response, cases the logic and the model were never run on), and the tt lock runs' waveforms were read;
+every figure came from the landed netlists, the CI run's logs or short decks run for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The skip test nulls e' + D, so trim leaves e = -D N/(N-1); at ss D in lock is 3.9 ps (4.3 ps in the loop at N = 10): e about -4.8 ps before the trim's half step, over 5 ps once D > 3.3 ps. seli's fall empties the ring's m3 node into x1.
+     - blocking
+     - Nothing of the mux's inner nodes reaches x1 when seli falls (the free-running pull-up pair swapped), refd's loads follow the band, R2 gated at the lock point at bands 0, 16, 31 at every corner.
+     - Not built (pending: r2-window, r2-loop-gate). The loop bench prints halfper_dev_n16_ps from the step-free twin's last 20 cycles (0.34 ps at tt, hand run of the CI form on 8d309db).
+   * - M2
+     - The model's D and reference-path skew come from decks outside the lock state and are held constant; at the model's codes the N = 16 transistor loop errs -7.5/-9.5/-8.1 ps where the model says -2.1/-5.9/-2.1.
+     - serious
+     - Skew, mux delay and D measured in the lock state at the loop's band and vreg, as tables over band and the wait; a project row for |e(transistors) - e(model)|.
+     - Not built (pending: static_error rows, model-lock-state).
+   * - M3
+     - The transistor skip test would pick codes 23-26 at N = 16, leaving 5-6 codes of reach against a replica-skew sigma of about 9 ps: about one part in six saturates (seed 7 needs code 39).
+     - blocking
+     - The replica skew's sigma <= 3 ps and the replica centred on the lock state (nominal code within 16 +- 4).
+     - The mismatch bench (benches/mismatch.py, run by the loop bench at every corner) prints the seeds the logic cannot calibrate; the replicas' redesign is not built (pending: static_error).
+   * - M4
+     - refbuf's copy of the window's x3 inverter (8 SLVT fins, about 86 fins of load) moves the skew 0.25-0.28 ps/mV; its twin in the window, the pulse and the mux's refd devices were not drawn, so sigma is understated; at ff seed 8's sign deck found no operating point.
+     - serious
+     - A small fb-only x3 inverter in the window, copied in refbuf; the mismatch bench draws the real path's devices too; sign decks start without an operating point.
+     - The mismatch bench (see its docstring for the devices drawn); the inverter split is not built (pending: static_error).
+   * - M5
+     - The step comparison was not like with like: the N = 16 run was not settled at the step (its error drifted -1.3 to -6.1 ps), its baseline sat inside the tail, and step_tail's fit sat at its floor (rho 0.5, 5.32 cycles at every corner).
+     - serious
+     - The step response as the step run less a step-free twin from the same state; the settling fitted from cycle 3 on both sides; the model given the wait's mux delay and D.
+     - Loop bench (CI form): step_n16 less twin_n16 cycle by cycle (tests/test_loop_bench.py, a twin still drifting 0.1 ps a cycle); at tt (hand run on 8d309db) the fitted rho is 0.9495 (not at its floor), settling 58.8 cycles against the model's 44.0 (33.6 %). The fit from cycle 3 and the model's wait tables are not built (pending: step_settle_agreement, l4_first_correction).
+   * - M6
+     - A whole CI run took 130 minutes against the landing's 120 and the specification's aim of 30.
+     - serious
+     - The CI budget of the plan's Run cost: the two-run form, one step run started in lock, block-level mismatch, faults on short benches.
+     - .ci/run prints its wall time; the README's CPU table of the CI run.
+   * - M7
+     - With the reference stopped, status reads ref_lost = 0 until the reference returns (the register block runs on ref); the model cannot express a reference that returns nor a supply step.
+     - minor
+     - status shows the watchdog's flag whatever ref does; the model takes a reference stop and return and a supply step.
+     - Not built (pending: ref-lost-status).
+   * - M8
+     - In a fresh clone `make test` failed 2 of 414: the loop bench's tests need the model's executable, which a later test builds.
+     - minor
+     - `make test` builds what its tests need.
+     - Makefile (test depends on the model's and the logic bench's executables); `make test` in a fresh clone.
+
+Review of the revised plan for CI and accuracy (P1-P5)
+------------------------------------------------------
+
+One fresh reviewer read the specification, the plan with M1-M8 and the plans drawn from it, and worked each
+case in numbers from the landed logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The plans implied about 309 CPU minutes for the spec check and 48 for faults; ff's 68-cycle N = 16 job alone 41 minutes on one thread; a settling run built from the ring-rate behavioural blocks costs about 1 CPU minute a cycle, more than the transistor loop.
+     - blocking
+     - The settling run's oscillator, divider and window as one phase-domain block stepped by the reference, checked at <= 0.05 CPU minutes a cycle before adoption; N = 16 split into side-by-side runs of <= 45 cycles; ff at the 5 ps step; about 360 CPU minutes and 50 minutes of wall on 8 cores.
+     - The settling run (benches/settle.py, benches/behav/pdosc_b.sp), run by the loop bench at every corner: at 0.13-0.17 CPU minutes a reference cycle (hand runs at tt and ff, 80 cycles: 11.8/11.7 CPU min at tt, N = 16/10; 10.7/14.0 at ff) it misses the 0.05 gate; the transistor blocks alone take about 0.09-0.11 at the 5 ps step that every time point keeps (pending: p1-settle-cost). It is adopted because the full transistor runs are over 30 minutes a corner; it locked at tt and ff at both N by measure.locked's rule, its settled error at tt, N = 16, -7.09 ps against the transistor loop's -7.5. The N = 16 transistor work runs as a twin and a step run of 45 cycles each; ff's decks start at 3.5 ps (at 5 ps trap rings the detector's nodes there: benches/supply.sp).
+   * - P2
+     - The lock rule allows 0.1 mV of vctrl drift in 10 cycles, so a run judged locked can sit 2.8 ps from its settled value; a leftover of 0.02-0.1 ps at the step moves the fitted settling 9-51 %.
+     - serious
+     - The step response as the difference of the step run and a step-free twin; settled figures from a fitted exponential, printed beside the window mean.
+     - Loop bench (CI form): step_n16 less twin_n16; static_err_nom_n16_ps (measure.settled_fit over the twin) beside static_err_mean_n16_ps (tests/test_measure.py, tests/test_loop_bench.py). At tt (hand run on 8d309db) the twin drifted from -2.8 to -7.3 ps over 45 cycles: the free fit gives -10.7 ps from the pump's second cycle and -8.3 ps from cycle 20, the last 20 cycles' mean -6.7 ps: 45 cycles from presets 5 ps off cover about one time constant, so the fit is ill-conditioned until the presets start the loop nearer its settled state (M2).
+   * - P3
+     - Ten cycles from the model's presets read back the model; from good presets a loop of the right sign moves 0.48 ps in ten cycles, one of the wrong sign 0.84 ps the other way, a dead pump not at all.
+     - serious
+     - A 30 ps phase error at cycle 3 and the correction's sign from vcp's step across it against the drift before; the settled error of a short run from a fit with the model's ratio.
+     - Loop bench (CI form): ten_n16 and ten_n10 (measure.step_against_drift, tests with both signs, a step too small for its drift and a wrong count); at tt (hand run on 8d309db) vcp stepped -0.203 mV against a drift of +0.029 mV a cycle at N = 16 and -0.223 against +0.062 at N = 10, every cycle after capture held N periods.
+   * - P4
+     - After the step the tt run reads -3.18, +1.84, -0.16 ps against -7.5: cycle 2 is a one-cycle effect too; half a ps of disagreement there uses 11 % of the 20 % row.
+     - serious
+     - Fit from cycle 3 on both sides; e(1) and e(2) compared as points of their own; a unit test of the fit on a (-3.2, +1.8) ps lead.
+     - Not built (pending: step_settle_agreement).
+   * - P5
+     - One skip reading at the model's code cannot tell c from c + 1 when it reads early; a code is 1.35-1.64 ps, a large share of the 5 ps row.
+     - serious
+     - The skip comparison measured in ps from the edge times less the flop's zero; both codes judged where the margin is within the flop's repeatability plus twice the leftover.
+     - Not built (pending: static_error).

@@ -13,7 +13,7 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Loop bench's ring decks at ff: the operating point failed (Timestep too small at xring.selb); with uic alone, a time step still collapsed at xring.selb (at 11 ps and, in other decks, 0.1-5 ns). Cause: the 40-fin !seli inverter starting from 0 V, and steep edges at -40 C. Fix: uic with !seli at vreg (seli is held low in a free run) and, as the ring bench does, one more run with the largest step cut to 0.7x on 'Timestep too small'.
 - Lock decks from uic at ss: the capture cycles held 9, 7, 9, 2 periods and the first injected cycle erred 3.8 ns at N = 16; the pump, on from cycle 2, moved vctrl 13 mV and the error took the whole 72 cycles to fall from 105 to 3.6 ps. Cause: the divider started from an illegal state (every node at 0 V) and no clock edge reset it. Fix: the divider held in reset for the first 1 ns while the ring runs free, injection on at 4 ns, the first reference edge at 6 ns: the released divider arms its window about 4.5 ns later, before that edge, and the capture takes one cycle (hand run at ss, N = 10: 9, 10, 10, ... periods).
 - Lock decks from uic at ss, N = 10, after that fix: in cycle 5 the ring held 2 periods and waited a whole reference cycle. Cause: the regulator's lag network (Rg Cg, 66 ns) started from 0 V and held vreg about 5 mV under the lock voltage for about 100 ns, the ring ran slow, and seli rose only 48 ps before refd, too late for the window to close after the injection (it closed 106 ps after refd in the good cycles, with seli rising 58-111 ps ahead). Fix: the regulator's internal nodes start at their DC values for vref and the ring's load (a short operating-point deck of the regulator alone). The window's need for about 50 ps between seli and refd stays open (pending: window-miss).
-- Lock decks at ff: "Timestep too small" at node vdd while dn was high (17 ns at N = 10, 17 and 25 ns at N = 16), the dn node ringing from one time point to the next. Tried: 20 pF on vdd (moved the stop from 17 to 25 ns), the default abstol, gear (stopped at 0.4 ns), trap damping xmu = 0.45 (stopped at 66 ps), vdd behind 0.1 ohm (stopped at 17 ns); behind 1 mohm the deck ran past the stop. Fix for now: the decks' supply behind 1 mohm; whether the cause is trap's ringing or a block unstable through the supply impedance is open (pending: ff-supply-impedance).
+- Lock decks at ff: "Timestep too small" at node vdd while dn was high (17 ns at N = 10, 17 and 25 ns at N = 16), the dn node ringing from one time point to the next. Tried: 20 pF on vdd (moved the stop from 17 to 25 ns), the default abstol, gear (stopped at 0.4 ns), trap damping xmu = 0.45 (stopped at 66 ps), vdd behind 0.1 ohm (stopped at 17 ns); behind 1 mohm the deck ran past the stop. Fix for now: the decks' supply behind 1 mohm; the cause was found later to be numerical (trap ringing the detector's nodes at the 5 ps step; the note on the ff step below).
 
 - The step's tail fitted against the settling extrapolated from the 20 cycles before the step (c + a rho^k): "the tail peaks too late" at tt and ss, so the loop bench stopped. Cause: the run was still drifting before the step (about 0.13 ps a cycle at tt, vctrl falling at a constant rate), and the step's charge ended the drift at once, so the extrapolation ran 5 ps past the run's end. Fix: the peak against the cycle before the step and the tail against the run's settled error (its last 20 cycles); a fit the rule refuses gives no step figure instead of stopping the bench.
 - The step's own cycle was read one cycle late (the fitted peak -26.6 ps). Cause: the injected-edge errors start at reference cycle 1, not 0. Fix: the step's error is errors[STEP_CYCLE - 1] (a test with a known tail).
@@ -28,6 +28,20 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - The behavioural detector lost its reset at a 5 ps step when up and dn rose within 0.1 ps (up high for 1.96 ns, lock lost). Cause: pfd_b's 3 ps latches under a 5 ps step. Fix: behavioural decks at 1 ps.
 - vlnggen named the logic's library ".so" (after a .v argument; there is none). Fix: build in a work folder and move the file.
 
+- The twin run of the loop bench's CI form (N = 16, 45 cycles started in lock at the model's settled error, tt, hand run on 8d309db) drifted from -2.8 to -7.3 ps and its free exponential fit gave a settled error of -10.7 ps from the pump's second cycle but -8.3 ps from cycle 20. Cause: the presets put the loop about 5 ps from its transistor settled state (the model's settled error, review M2), and 45 cycles cover about one time constant of that drift, so the fit is ill-conditioned. Fix: open; the fit is printed beside the last cycles' mean, and the presets need the model in the lock state.
+- The settling run (the phase-domain oscillator with every other block transistors) costs 0.13-0.17 CPU minutes a reference cycle against review P1's 0.05 (hand runs at tt and ff). Cause: every time point stays at the 5 ps largest step, 813 points a reference period, 2.4 Newton iterations each at 4.4 ms: the transistor blocks alone take about 0.09-0.11 CPU min a cycle; the step control sees no transistor node (the 0.15 fF wire loads hold charges under its tolerance), and a larger largest step (7-100 ps, with or without a tighter chgtol or a pacing node) stopped on 'Timestep too small' at fb or reference edges. Fix: open; the run is adopted at its cost (80 cycles about 12 CPU minutes an N) because the full transistor runs are over 30 minutes a corner.
+- The settling run's block, first cut: its edges fell on the 5 ps time grid (gates narrower than a step, outputs through 5 ps RCs) and put e 0.3 ps off on a known case. Fix: the gates that start a timed integral are smooth steps over several time steps and e is read from the integrators' crossings (within 0.012 ps on the known case).
+- The settling run's block made fb a 40 ps pulse (its pull window at 80-180 ps): the detector lost dn, up stayed high 2 ns and vctrl rose 15 mV in four cycles. Fix: the window at 110-175 ps, gated on refd above 0.15 vreg.
+- The settling run's block has no DC solution (its integrators ran to 1.4e5 V at an operating point). Fix: the deck starts without an operating point (uic), as the lock decks do.
+- A deck parameter named trim (or ltrim) is undefined in ngspice's expressions once the deck holds a subcircuit of that name with parameters ("Undefined parameter [trim]"). Fix: the plain decks call the codes trim_code / trimcode.
+- The ring injected every reference cycle runs 0.213 ps a period faster than the same ring free-running at the same vreg (band 5, tt): 3.4 ps over 16 periods. The lock voltage comes from the free-running ring, so the lock runs start off balance by about that (part of their early drift). Fix: the settling run's block takes its frequency from injected cycles; the presets are open (with review M2).
+- Lock and ripple decks at ff stop on "Timestep too small" at node vdd at the 5 ps step: trap rings dn and the detector's latches (time constants about 1-1.5 ps at ff, -40 C) from one time point to the next and Newton fails in the reset loop; behind 1 or 0.1 ohm the supply node follows the chip's current between iterations and is the node named. Numerical, not a block unstable through the supply: the regulator's input conductance damps a 1 ohm + 1 nH + 100 pF package network (10.49 ohm at 502 MHz alone, 10.22 with it; the worst impedance x negative conductance about 0.004), and at a 1 ps step nothing rings (benches/supply.sp, hand runs at ff). No supply impedance, gear, trtol, abstol or xmu setting ran the whole loop at 5 ps, and behind the package network it stopped even at 3.5 ps. Fix: the loop bench's decks start at 3.5 ps at ff (presets.TMAX_FIRST), the ripple bench retries at 4.1 ps; the supply stays behind 1 mohm.
+- Bench scripts started their decks on -h or --help (ring, ldo, noise, pfd, skew, window, xbuf, behaviour, logic), model.py exited 1 and loopdeck.py crashed. Cause: no argument reading before main. Fix: spicerun.help_asked in every script, and a test that runs each with --help.
+- The model bench stopped at its codes step after the presets moved to benches/presets.py: it still called loop.model_codes, and no test called codes_figures. Fix: presets.model_codes, and a test of codes_figures.
+- Mismatch bench understated the replica skew (review M4): only the replicas were drawn. Fix: pulse, the window and the fb path's level shifter drawn too and the fb path in the skew deck (385 devices); at tt seed 10 (skew shift -25.6 ps) now saturates the injection trim beside seed 7 (-17.3 ps); the fb path's delay spreads sigma 2.1 ps, the skew shift sigma 10.3 ps over 20 seeds (make mismatch CORNER=tt on a6544e8).
+- Mismatch bench, one deck walking a grid of offsets cycle by cycle: with a PULSE grid and a pulse count the charge jumped +-0.07 fC from cycle to cycle (cause not found); a PWL grid held it. The walk cost about 14 CPU s a 4 ns cycle and needs more readings than a search that halves its bracket, so the searches stayed; 1 or 2 ns cycles moved the lock point (1 ps) and the sign flop's decision point.
+- Mismatch bench at ff: many seeds' sign and charge decks missed their operating point ("Transient op failed, timestep too small"), where the detector bench's own deck found it for seed 2; DC supplies, the default abstol and no .ic on the filter each changed nothing (cause not found). Fix: such a deck runs again from stated initial values (uic); the sign flop's first cycle after power-up read 0 at 0 ps, so the uic sign deck starts with a cycle at -20 ps and a clearing refp pulse at 1.5 ns.
+
 ## Ring and band bank
 - First cut, a 4-fin ring drawing 26 uA: estimated thermal jitter about 1.3 ps a cycle (hand estimate, not simulated). Fix: scaled 16x to about 0.4 mA.
 - refd next to x1 in its pull-down branch: while refd was high, its internal node joined x1 and the free-running ring ran 2.5 % slow. Fix: the select device next to x1, the data device next to vss.
@@ -38,6 +52,7 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Ring bench, ff only: 3 of 102 decks stopped on "Timestep too small" inside div, which any other step size passed. Fix: one retry with 0.7x the largest step, written to the bench log.
 - Ring bench: the stop time was written with 4 digits but checked against the unrounded value. Fix: write and check the same rounded value.
 - Ring bench: meas ... from= to= prints trailing text that the driver's parser does not read. Fix: echo the value on its own line.
+
 
 ## Regulator (ldo) and bias
 - Five-transistor amplifier driving the pass gate directly: its output could not fall below vref - 0.1 V, so at ss with vref 0.50 V the loop had no gain (-21 dB at DC). Fix: a current buffer (NMOS plus a PMOS diode mirroring 1:40 into the pass device), so the amplifier's output sits near one Vgs.
