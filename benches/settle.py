@@ -235,18 +235,26 @@ def fit(b, n, p, cpu, transistors=loopdeck.BLOCKS, tmax=TMAX):
     b.note(f"N={n}: ring period in the injected cycles {edges['period'] * 1e12:.4f} ps against the free-running "
            f"ring's 1/f {1e12 / ring['f0']:.4f} ps at vlock (N times the difference: "
            f"{n * (edges['period'] - 1 / ring['f0']) * 1e12:+.3f} ps); the block takes the first")
-    cpath, cstop, crossings = check_deck(b, f"check_n{n}", n, fitted, vlock, vdd, tmax)
-    _, _, cpu[f"check_n{n}"] = b.run(cpath, stop=cstop)
-    chk = check_edges(read(cpath, "check.raw"), n, fitted, vlock, vdd, crossings, edges["dfbv"])
+    # the check at the run's largest step; where the block misses CHECK_TOL there (met at ss, N = 10, and
+    # at ff, N = 16, at 5 ps), once more at 0.7x: the settling run then takes the step the check passed at
+    for attempt, step in enumerate((tmax, 0.7 * tmax)):
+        cpath, cstop, crossings = check_deck(b, f"check_n{n}" + ("" if attempt == 0 else "_small"), n, fitted,
+                                             vlock, vdd, step)
+        _, _, cpu[cpath.stem] = b.run(cpath, stop=cstop)
+        chk = check_edges(read(cpath, "check.raw"), n, fitted, vlock, vdd, crossings, edges["dfbv"])
+        b.note(f"N={n}: check deck at {step:.3g} s: e known {chk['known'] * 1e12:.4f} ps, errors "
+               f"{np.round(chk['err'] * 1e12, 4).tolist()} ps; dout {chk['dout'] * 1e12:.4f} ps "
+               f"(spread {chk['dout_spread'] * 1e12:.3g})")
+        if np.max(np.abs(chk["err"])) <= CHECK_TOL:
+            break
+    else:
+        raise SimError(f"N={n}: the block's e on the known case is off by up to "
+                       f"{np.max(np.abs(chk['err'])) * 1e12:.3f} ps (limit {CHECK_TOL * 1e12:.2f}) at "
+                       f"{tmax:.3g} and {0.7 * tmax:.3g} s")
     fitted["dout"] = chk["dout"]
-    b.note(f"N={n}: check deck: e known {chk['known'] * 1e12:.4f} ps, errors "
-           f"{np.round(chk['err'] * 1e12, 4).tolist()} ps; dout {chk['dout'] * 1e12:.4f} ps "
-           f"(spread {chk['dout_spread'] * 1e12:.3g})")
+    fitted["tmax"] = step
     for k, v in fitted.items():
         b.note(f"N={n}: fitted {k} = {v:.9g}")
-    if np.max(np.abs(chk["err"])) > CHECK_TOL:
-        raise SimError(f"N={n}: the block's e on the known case is off by up to "
-                       f"{np.max(np.abs(chk['err'])) * 1e12:.3f} ps (limit {CHECK_TOL * 1e12:.2f})")
     fitted["check"] = {"err_max": float(np.max(np.abs(chk["err"]))), "e_fit": edges["e"],
                        "period": edges["period"], "dfbv": edges["dfbv"], "f_free": ring["f0"],
                        "gate": edges["gate"]}
@@ -355,7 +363,7 @@ def run(b, n, p, capture, cycles, transistors, cpu, tmax=TMAX):
     """The fit and the settling run of N from presets p: {p, fitted, locked (measure.locked over the last
     LAST cycles; None for a run shorter than that), mean, tail (settled), cpu, cycles, res (judge)}."""
     fitted = fit(b, n, p, cpu, transistors, tmax)
-    params = deck_params(n, p, fitted, presets.pump_on(capture), cycles, tmax=tmax)
+    params = deck_params(n, p, fitted, presets.pump_on(capture), cycles, tmax=fitted["tmax"])
     path, stop = settle_deck(b, f"settle_n{n}", params)
     path, c = run_plain(b, "settle", f"settle_n{n}", params, stop)
     cpu[f"settle_n{n}"] = c
