@@ -24,7 +24,7 @@ ref that the logic's sequence gives (`mdll_model --sequence`: two cycles after i
 edges lie on the grid of the first (the loop starts in lock):
   ten_n16, ten_n10   the specification's two-run form, its transistor part: TEN cycles with the pump on, the
                      reference TEN_ERROR_PS late from the pump's TEN_ERROR_AT-th cycle on. Each cycle after
-                     capture must hold N output periods, and vcp's step across the error's cycle, less its
+                     capture must hold N output periods (between injected edges), and vcp's step across the error's cycle, less its
                      drift over the two cycles before (measure.step_against_drift, review P3), must fall
                      (a late reference: the ring looks fast, dn outlasts up) by more than twice that drift.
                      The settled error at N = 10 comes from these cycles, from the third after the error on,
@@ -115,9 +115,18 @@ def halfperiod_deviation(rise, fall, ref, last):
     return float(max(np.max(np.abs(highs - highs.mean())), np.max(np.abs(lows - lows.mean()))))
 
 
+def periods(x1r, x1f, ref):
+    """The output periods (rising edges of x1) between each injected edge and the next, one count a
+    reference cycle: the ring's periods per reference cycle, whatever the reference edge's place against
+    x1's edges (counted between reference edges, a reference 30 ps late moved a rising edge of x1 from one
+    cycle to the one before: 11 and 9 at ff, N = 10)."""
+    inj, _ = measure.injected_edges(x1f, ref)
+    return measure.cycles(inj, x1r)
+
+
 def waveform(path, vdd):
     """A lock run's edges and per-cycle samples: reference edges, x1's edges, the output periods in each
-    reference cycle (counts), the injected-edge errors (errors[j] is reference cycle j + 1's), and vctrl
+    reference cycle (counts, between injected edges: periods()), the injected-edge errors (errors[j] is reference cycle j + 1's), and vctrl
     and vcp at mid-cycle (samples[j] half a period after reference edge j)."""
     w = measure.read_raw(path.parent / "loop.raw")
     t = w["time"]
@@ -127,7 +136,7 @@ def waveform(path, vdd):
     x1r = measure.edge_times(t, w["x1"], vreg_mid / 2, rising=True)
     mid = ref + presets.T_REF / 2
     mid = mid[mid <= t[-1]]
-    return {"w": w, "t": t, "ref": ref, "x1f": x1f, "x1r": x1r, "counts": measure.cycles(ref, x1r),
+    return {"w": w, "t": t, "ref": ref, "x1f": x1f, "x1r": x1r, "counts": periods(x1r, x1f, ref),
             "errors": measure.injected_error(x1f, ref), "vctrl": np.interp(mid, t, w["vctrl"]),
             "vcp": np.interp(mid, t, w["vcp"])}
 

@@ -394,3 +394,36 @@ def test_jobs_of_the_ci_form_and_of_the_full_runs():
     assert max(c for _, c, _ in ci.values()) <= 45
     full = loop.jobs(argparse.Namespace(full=True, cycles=None), [16, 10], 2)
     assert full["lock_n16"][2]["step_cycle"] == loop.STEP_CYCLE and "step_ps" not in full["lock_n10"][2]
+
+
+def _ring(n, t_inj, period, high):
+    """x1 of a ring injected at t_inj (its falling edges), n periods a cycle, each rise `high` after the
+    fall before it. Returns (rises, falls)."""
+    fall = np.concatenate([ti + period * np.arange(n) for ti in t_inj])
+    return fall + high, fall
+
+
+def test_periods_count_between_injected_edges_not_reference_edges():
+    n, t_ref, delay = 10, 4e-9, 60e-12
+    period = t_ref / n
+    ref = 6e-9 + t_ref * np.arange(8)
+    # each cycle's last rise of x1 lands 10 ps after the next reference edge's place on the grid
+    high = t_ref + 10e-12 - (n - 1) * period - delay
+    grid_rise, grid_fall = _ring(n, ref + delay, period, high)
+    assert measure.cycles(ref, grid_rise).tolist()[1:] == [n] * 6
+    late = ref.copy()
+    late[4:] += 30e-12                              # the reference 30 ps late from edge 4 on
+    rise, fall = _ring(n, late + delay, period, high)
+    # between reference edges the rise 10 ps after edge 4's old place falls into cycle 3: n + 1, then n - 1
+    assert measure.cycles(late, rise).tolist()[3:5] == [n + 1, n - 1]
+    assert loop.periods(rise, fall, late).tolist() == [n] * 7
+
+
+def test_periods_sees_a_missing_period():
+    n, period = 16, 250e-12
+    ref = 6e-9 + 4e-9 * np.arange(6)
+    x1r, x1f = _ring(n, ref + 60e-12, period, period / 2)
+    keep = np.ones(x1r.size, bool)
+    keep[3 * n + 5] = False                         # cycle 3 loses a period
+    got = loop.periods(x1r[keep], x1f[keep], ref)
+    assert got.tolist() == [n, n, n, n - 1, n]
