@@ -306,17 +306,20 @@ def main(argv):
 
     def run(name, n, where, measured):
         """One run; on a collapsed time step, again with the next smaller largest step (TMAX_RETRY). Its CPU
-        time is the attempt that ran through (a failed attempt's stands in bench.log)."""
-        for k, tmax in enumerate(TMAX_RETRY):
+        time is the attempt that ran through (a failed attempt's stands in bench.log). Where the 5 ps step
+        is known to stop (presets.TMAX_FIRST: ff) the runs start at the next step, so that every run of the
+        bench, the split ones too, runs at one step."""
+        steps = TMAX_RETRY[1:] if b.corner in presets.TMAX_FIRST else TMAX_RETRY
+        for k, tmax in enumerate(steps):
             params, stop = ripple_params(n, pre[n], args.settle + measured, capture, where, tmax)
             decks[name] = b.plain(DECK, name if k == 0 else f"{name}_t{k}", params,
                                   title=f"{name} (ripple bench, corner {b.corner})")
             try:
                 return b.run(decks[name], (), stop)[2]
             except SimError as err:
-                if "Timestep too small" not in str(err) or k == len(TMAX_RETRY) - 1:
+                if "Timestep too small" not in str(err) or k == len(steps) - 1:
                     raise
-                b.note(f"{name}: {err}; again with a largest step of {TMAX_RETRY[k + 1] * 1e12:.1f} ps")
+                b.note(f"{name}: {err}; again with a largest step of {steps[k + 1] * 1e12:.1f} ps")
         raise AssertionError("unreachable")
 
     # RIPPLE_WORKERS jobs at a time; a run that fails does not stop the others, whose figures are printed

@@ -56,8 +56,10 @@ CHECK_CYCLES = 4      # reference cycles of the check deck: cycles 1-3 measured
 CHECK_RISE = 40e-12   # the check deck's refd ramps
 CHECK_TOL = 0.05e-12  # s: the block's e on the known case
 PHASE_PS = 30.0       # the specification's phase error at the start
-SETTLE_CYCLES = 80    # the phase error moves one cycle; from the presets the error drifts for about 50
-                      # cycles, then decays at about 0.94 a cycle; the last 20 judged, the last 40 fitted
+SETTLE_CYCLES = 60    # the phase error moves one cycle; from the presets the error drifts for about 50
+                      # cycles, then decays at about 0.94 a cycle; the last 20 judged by the lock rule, which
+                      # 80-cycle runs at tt, ss and ff, N = 16 and 10, met over cycles 41-60 as well; the
+                      # last 40 fitted
 LAST = 20             # cycles the lock rule reads
 TMAX = presets.TMAX   # the lock runs' largest step
 LDO_NODES = ("a", "b", "c", "g", "gr", "pcx", "pg", "po", "tail", "vpc", "x")  # settle.sp's .ic of xldo
