@@ -54,7 +54,7 @@ Plain decks (benches/, each runs alone at tt from there; the script sets their p
   mismatch_charge_uic.sp (the pump's dump node and the filter start at the preset level, the clearing pulse
   at 0.5 ns (at 1.5 ns the charge moved 0.004 fC), the preset lasts 4.5 ns; seed 0, tt, -1.04 ps: its charge
   0.0015 fC, 0.06 ps, from the operating point's). A deck that still fails is a failure of the bench. One
-  that stops on 'timestep too small' runs once more with a largest step of TMAX_RETRY (ff, seeds 0 and 8:
+  that stops on 'timestep too small' runs again with each largest step of TMAX_RETRY in turn (ff, seeds 0 and 8:
   two of four skew decks, both then ran). The detector decks set abstol = 1e-10 A, for fewer Newton
   iterations a time point (seed 0, tt: the charges of five cycles within 0.00002 fC of the default's).
 Tried and not kept: one deck per seed walking a grid of offsets cycle by cycle. The pump's charge per
@@ -167,7 +167,9 @@ SHAPE_A = 0.020                 # fC/ps and fC: the charge's shape for the lock 
 SHAPE_B = 0.015
 SIGN_WARM_PS = 0.0              # a sign deck's first cycle: fb at this offset (sign 1), as the model bench
 SIGN_WARM_UIC_PS = -20.0        # ...and without an operating point (its first cycle reads 0 at 0 ps at tt)
-TMAX_RETRY = 3.5e-12            # a deck's largest step on its second try after 'timestep too small'
+TMAX_RETRY = (3.5e-12, 1e-12)   # a deck's largest steps on its tries after 'timestep too small': at ff
+                                # the detector's 1-1.5 ps nodes ring at larger steps (benches/supply.sp);
+                                # seed 2's sign deck, started without an operating point, stopped at 3.5 ps
 
 
 # ================================================================ the netlist copies
@@ -554,11 +556,11 @@ def reached(values, name):
 
 def plain_read(b, template, name, params, want, uic=None):
     """Run the plain deck benches/<template>.sp with params as NAME in the seed's folder; returns its values.
-    One second try on each of two failures, noted in bench.log, the failed deck kept: 'Timestep too
+    Further tries on each of two failures, noted in bench.log, the failed deck kept: 'Timestep too
     small' (met at tt in one of about 160 detector decks, at the pump's ibias node): the largest step tmax
-    cut to TMAX_RETRY; an operating point not found (ff, seed 8, a sign deck): uic = (template, {param:
-    value}), the deck that starts without one. Anything else, or a second failure of the same kind, raises."""
-    tries = {"step": False, "uic": False}
+    cut to each of TMAX_RETRY in turn; an operating point not found (ff, seed 8, a sign deck): uic = (template, {param:
+    value}), the deck that starts without one. Anything else, or a failure past the last try, raises."""
+    tries = {"step": 0, "uic": False}
     params = dict(params)
     while True:
         path = b.plain(template, name, params)
@@ -579,10 +581,10 @@ def plain_read(b, template, name, params, want, uic=None):
                 b.note(f"{name}: no operating point ({err}); again from stated initial values ({template}.sp, "
                        + ", ".join(f"{k} = {v:.4g}" for k, v in uic[1].items()) + ")")
                 name += "_uic"
-            elif "timestep too small" in str(err).lower() and not tries["step"]:
-                tries["step"] = True
-                params["tmax"] = TMAX_RETRY
-                b.note(f"{name}: {err}; again with a largest step of {TMAX_RETRY:.3g} s")
+            elif "timestep too small" in str(err).lower() and tries["step"] < len(TMAX_RETRY):
+                params["tmax"] = TMAX_RETRY[tries["step"]]
+                tries["step"] += 1
+                b.note(f"{name}: {err}; again with a largest step of {params['tmax']:.3g} s")
                 name += "_step"
             else:
                 raise

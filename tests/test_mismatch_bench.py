@@ -427,12 +427,19 @@ class _Plain:
         self.notes.append(text)
 
 
-def test_plain_read_retries_a_small_step_once(tmp_path):
+def test_plain_read_retries_smaller_steps_in_turn(tmp_path):
     b = _Plain(tmp_path, [("d.sp: ngspice exit 1; doAnalyses: TRAN:  Timestep too small", ""), {"q": 1.0}])
     v = mm.plain_read(b, "mismatch_charge", "lock_1", {"tau": 1e-12}, ["q"])
     assert v["q"] == 1.0 and len(b.decks) == 2 and b.notes
-    assert b.decks[1] == ("mismatch_charge", "lock_1_step", {"tau": 1e-12, "tmax": mm.TMAX_RETRY})
-    b = _Plain(tmp_path, [("Timestep too small", ""), ("Timestep too small", "")])
+    assert b.decks[1] == ("mismatch_charge", "lock_1_step", {"tau": 1e-12, "tmax": mm.TMAX_RETRY[0]})
+    # a second stop: the next, smaller step (ff: 3.5 ps stopped, 1 ps ran)
+    stop = ("Timestep too small", "")
+    b = _Plain(tmp_path, [stop, stop, {"q": 2.0}])
+    assert mm.plain_read(b, "mismatch_charge", "lock_3", {"tau": 1e-12}, ["q"])["q"] == 2.0
+    assert [d[2].get("tmax") for d in b.decks] == [None, mm.TMAX_RETRY[0], mm.TMAX_RETRY[1]]
+    assert mm.TMAX_RETRY[0] > mm.TMAX_RETRY[1]
+    # past the last step the deck fails the bench
+    b = _Plain(tmp_path, [stop] * (len(mm.TMAX_RETRY) + 1))
     with pytest.raises(SimError):
         mm.plain_read(b, "mismatch_charge", "lock_2", {"tau": 1e-12}, ["q"])
 
