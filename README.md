@@ -35,67 +35,158 @@ ngspice's d_cosim (tb/cosim), which the lock runs do not use yet (signoff/pendin
 
 ## Results
 
-"CI run" is `signoff run signoff/mdll.toml` in the CI run of commit c5c8e14 on 2026-12-21 (a fresh clone
-with an empty HOME, `bash .ci/run`; its table at build/signoff/mdll/spec/table.md). Its spec check was OPEN:
-19 of its 28 items passed and every failing item is on the pending list (5537 s). Its fault check (the logic
-fault and the two circuit faults, each circuit fault rerunning its bench at every corner), read from its
-logs while its last part ran: the logic fault's cold-start cases failed 3 of 3, the regulator fault
-(tests/faults/ldo_lag_resistor_tenth.patch) took r11_ldo_bandwidth to 20.0 MHz at ss, and the refbuf fault
-took the model's cold start to 20 us at tt and ss; it passed, 3 of 3 faults caught (2159 s). The verdict:
-SIGNOFF OPEN (not signed off), every miss on the pending list; the whole CI run took 130 minutes.
-"Transistors" figures come from ngspice on the schematic netlists with estimated wire loads; "model"
-figures from the event-driven model with the parameters its bench measured at that corner; random jitter
-is an estimate from simulated sensitivities and device noise (BSIM-CMG's default noise parameters: the
-kit's cards set none).
+"CI run" is `signoff run signoff/mdll.toml` in the CI run of commit ba49b56 on 2026-12-21 (a fresh clone
+with ../shared beside it and an empty HOME, `bash .ci/run`; 107 minutes of wall time, its spec check 83 of them). Its verdict was SIGNOFF FAIL: at ff
+signoff voided the whole loop bench run (lock, spur and the step rows "gave no value"), because the
+mismatch bench that runs inside it had stopped on a deck (seed 2's sign deck, 'Timestep too small' at
+node ibias at 5 and 3.5 ps) and the run showed ngspice's error; every lock run at ff had run, and its
+printed figures stand below marked (voided). Commit b175251 runs such a deck again at 1 ps (the deck
+ran at 1 ps by hand; `make mismatch CORNER=ff` on b175251 ran through all 21 seeds, two of its decks at
+1 ps: r_0 = -2.26 ps, seed 10 gets no codes, r_s - r_0 from -1.04 to +1.42 ps over the others; 54.7 CPU
+minutes, 18.6 of wall on four workers). Every other miss of the spec check is on the
+pending list. Its fault check passed, 3 of 3 faults caught (1354 s): the logic fault's cold-start cases
+failed, the regulator fault failed r11_ldo_bandwidth, the refbuf fault failed the model's cold start.
+"Transistors" figures come
+from ngspice on the schematic netlists with estimated wire loads; "model" figures from the event-driven
+model with the parameters its bench measured at that corner; random jitter is an estimate from simulated
+sensitivities and device noise (BSIM-CMG's default noise parameters: the kit's cards set none).
 
 | Row (specification) | Limit | tt | ss | ff | Source, run | State |
 |---|---|---|---|---|---|---|
 | Output range, low end (ring.fmin_ghz) | <= 2.5 GHz | 1.33 | 1.31 | 1.34 | transistors, ring bench, CI run | met |
 | Output range, high end (ring.fmax_ghz) | >= 4.0 GHz | 6.39 | 5.33 | 7.51 | transistors, ring bench, CI run | met |
 | Band overlap (ring.overlap_pct) | >= 5 % | 98.6 | 78.0 | 117 | transistors, ring bench, CI run | met |
-| Lock at every corner (loop.locked) | 1 | 1 | 1 | 1 | transistors, loop bench, CI run (N = 16 and 10 both lock) | met |
-| Static phase error (loop.static_err_ps) | <= 5 ps | no figure: seed 7 of the mismatch bench gets no codes (trim saturated); settled error at the logic's codes -7.5 (N = 16), -0.1 (N = 10) | no figure; -9.5, -7.1 | no figure (the mismatch bench stopped: seed 8's sign deck had no operating point); -8.1, -0.4 | transistors, loop bench with the mismatch bench, CI run | pending |
-| Reference spur at 4 GHz (loop.spur_dbc, N = 16) | <= -32 dBc | -30.0 | -28.3 | -28.2 | transistors, loop bench, CI run | pending |
-| Supply deterministic jitter (ripple.dj_pp_ps) | <= 12 ps | 5.81 | 10.57 | 5.08 | transistors, ripple bench, CI run | met |
+| Lock at every corner (loop.locked) | 1 | 1 | 1 | 1 (voided) | the two-run form at N = 16 and 10: settling run (phase-domain oscillator, the rest transistors) and ten transistor cycles; loop bench, CI run | met |
+| Static phase error (loop.static_err_ps) | <= 5 ps | no figure: seeds 7 and 10 of the mismatch bench get no codes (trim saturated); settled error at the logic's codes -10.7 fitted (-6.7 last 20 cycles) at N = 16, -1.3 at N = 10 | no figure (seeds 7, 10); -50 fitted (-8.7) at N = 16, -5.3 at N = 10 | no figure (the mismatch bench stopped: seed 2's sign deck at node ibias); -10.4 fitted (-7.2), +1.1 | transistors, loop bench with the mismatch bench, CI run | pending |
+| Reference spur at 4 GHz (loop.spur_dbc, N = 16) | <= -32 dBc | -31.0 | -29.5 | -29.1 (voided) | transistors, loop bench (the step-free twin's last 20 cycles), CI run | pending |
+| Supply deterministic jitter (ripple.dj_pp_ps) | <= 12 ps | 4.67 | 10.13 | 4.47 | transistors, ripple bench (5 + 10 cycles), CI run | met |
 | Random jitter, 10 kHz-100 MHz at 4 GHz (model.rj_ps) | <= 4 ps (stretch 3) | 1.14 | 1.23 | 1.37 | model (estimate), model bench, CI run | met, stretch met |
 | Lock from preset codes (model.lock_us) | <= 2 us | 1.06 | 1.06 | 1.06 | model, model bench, CI run | met |
 | Cold start (model.coldstart_us) | <= 10 us | 8.58 | 8.58 | 8.58 | model, model bench, CI run | met |
-| Power at 4 GHz (loop.power_mw) | <= 7 mW | 0.685 | - | - | transistors, loop bench, CI run (N = 16) | met |
-| Model agreement, step peak (loop.peak_diff_pct) | <= 20 % | 10.0 | 11.5 | 11.7 | model and transistors, loop bench, CI run | met |
-| Model agreement, step settling (loop.settle_diff_pct) | <= 20 % | 87.9 | 90.2 | 80.1 | model and transistors, loop bench, CI run | pending |
+| Power at 4 GHz (loop.power_mw) | <= 7 mW | 0.685 | - | - | transistors, loop bench (twin, N = 16), CI run | met |
+| Model agreement, step peak (loop.peak_diff_pct) | <= 20 % | 9.0 | 10.9 | 10.0 (voided) | model and transistors (step run less its twin), loop bench, CI run | met |
+| Model agreement, step settling (loop.settle_diff_pct) | <= 20 % | 33.6 | 90.2 | 58.4 (voided) | model and transistors, loop bench, CI run | pending |
 | Logic bench (logic.failures) | 0 | 4 of 22 cases (listed misses) | | | Verilator with the model, logic bench, CI run | pending |
 | Logic reset test (logic.unknown_outputs) | 0 | 0 | | | Icarus, logic bench, CI run | met |
 | Flow (route, setup, hold) | 0 violations, slack >= 0 | not built | | | | pending |
 
-Lock runs (transistors, CI run; hand runs on the decks of fd470ab gave the same figures): N = 16 holds 72 reference cycles with the reference 20 ps late from
-edge 30 on, N = 10 holds 40; both start from the codes the logic calibrates in the model (band 5/3/6, trim
-20/18/19, lock-point trim 20 at N = 16, tt/ss/ff), and both lock at every corner by the lock rule over
-their last 20 cycles. At N = 16 the settled error (-7.5/-9.5/-8.1 ps) is far from the model's at the same
-codes (-2.1/-5.9/-2.1 ps) and sets the spur; at N = 10 it is -0.1/-7.1/-0.4 ps (at ss the half-period
-lengthening D = 6.5 ps of review L2 stands in it). After the 20 ps step the transistor error peaks at
-22.0/22.3/22.3 ps (the model 20.0) and is back within a few cycles, its first correction -3.2/-5.2/-3.8 ps
-against the model's -0.44/-0.23/-0.99 ps (review L4's row l4_first_correction, pending): the transistor
-loop answers a phase step otherwise than the model's small-signal loop (doc/failures.md). The mismatch
-bench (run by the loop bench): 20 seeds of 15 mV on every device of refbuf, the trims, the detector and the
-pump; r_0 = -2.22/-5.97 ps at tt/ss (CI run); at tt (hand run `make mismatch CORNER=tt`) r_s - r_0 lies from
--0.34 to -2.33 ps over 19 seeds, and seed 7 gets no codes (its replica skew of -20.4 ps saturates the
-injection trim), so the static-error row has no figure. In the CI run seed 7 got no codes at tt and ss,
-and at ff the bench stopped where seed 8's sign deck found no operating point (pending).
+The project's own rows (design review cases):
 
-Supply ripple (transistors, ripple bench, CI run): 10 mV peak at 100 MHz on vdd ahead of the regulator
-moves the output's edges 5.81/10.57/5.08 ps peak to peak from their ideal grid at N = 16
-(2.41/8.47/1.98 at N = 10); much of it is the reference-locked sawtooth of the settled error
-(2.87/7.28/5.42 ps without ripple). Through the regulator alone the ripple's own part is
-1.09/0.88/1.83 ps (budget 4), through the vdd-domain paths alone 2.08/4.29/0.99 ps (budget
-3: over it at ss, pending).
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| L1: preset against the bands (ring.preset_spare_pct) | >= 0 % | 10.4 | 10.7 | 8.4 | ring bench, CI run |
+| L4: first correction after the step (loop.e1_diff_pct) | <= 20 % | 710 | 2412 | 338 (voided) | loop bench, CI run |
+| Supply-jitter budget, regulator path (ripple.dj_async_reg_n16_ps) | <= 4 ps | 0.91 | 0.84 | 1.41 | ripple bench, CI run |
+| Supply-jitter budget, vdd-domain paths (ripple.dj_async_vdd_n16_ps) | <= 3 ps | 2.11 | 4.03 | 1.01 | ripple bench, CI run |
+| The loop's codes are today's (model.codes_changed) | 0 | 0 | 0 | 0 | model bench, CI run |
+| R6: ring df/dvdd at fixed vreg (ring.dfdvdd_pct_per_10mv) | within +-0.03 % per 10 mV | 0.0012 | 0.0012 | 0.0009 | ring bench, CI run |
+| R11: regulator bandwidth (ldo.ldo_bw_mhz) | >= 40 MHz | 104 | 46.7 | 204 | regulator bench, CI run |
+| R11: regulator phase margin (ldo.ldo_pm_deg) | >= 45 deg | 63.1 | 72.2 | 52.4 | regulator bench, CI run |
+| Regulator PSRR at 100 MHz (ldo.psrr_db_100m) | >= 36 dB | 47.3 | 39.3 | 49.7 | regulator bench, CI run |
+
+## Commands
+
+The project needs `signoff` (the sign-off tool installed on this machine; `signoff help`), ngspice 45
+with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys with read_slang and g++. Only
+a verdict of **SIGNOFF PASS** is signed off; OPEN means every miss is on the pending list.
+
+- Main job, on its default (the loop bench at tt: presets, the two-run form at N = 16 and 10, the N = 16
+  step-free twin and step run, the mismatch bench; about 30 minutes on 8 cores): `make loop CORNER=tt`
+- Tests (what `.ci/run` calls): `make test`
+
+Both first install the Python packages of `requirements.txt` (`make deps`, once a machine) and build the
+loop model's executable (`make model-bin`; `make test` builds the logic bench's too). The figures go to
+standard output, one progress line a deck to standard error, and the decks, logs and waveforms to
+`build/run/loop-tt/`.
+
+Other commands:
+- One bench at one corner: `make BENCH CORNER=tt|ss|ff` (benches: ring, loop, ripple, mismatch, model,
+  settle, noise, window, ldo, skew, pfd, xbuf, behaviour, cosim; logic has no corner); run folder
+  `build/run/BENCH-CORNER/`. `python3 benches/BENCH.py --help` says what a bench runs and prints.
+- The full transistor lock runs (N = 16 for 72 cycles with the 20 ps step at cycle 30, N = 10 for 40, from
+  a 30 ps phase error; longer than the specification's 30 minutes a corner, so not in CI):
+  `make lock-full CORNER=tt` (run folder `build/run/loop-full-tt/`).
+- A deck again by hand: `make spiceinit` writes ngspice's start-up file (one thread, the kit's BSIM-CMG
+  through OSDI) to `build/spiceinit/` and the tt header and the cells to `build/deck/`. A deck a bench
+  wrote runs again in its folder: `cd build/run/loop-tt/twin_n16 && SPICE_USERINIT_DIR=$(pwd)/../../../spiceinit ngspice -b twin_n16.sp`.
+  The plain decks of `benches/` (ring_free, ripple, settle, settle_fit, mismatch_*, supply) run alone at
+  tt from there: `cd benches && SPICE_USERINIT_DIR=../build/spiceinit ngspice -b ring_free.sp`.
+- The plots (`benches/plots.py --help`): `python3 benches/plots.py tuning build/run/ring-tt OUT.png`, `lock
+  build/run/loop-full-tt 16 OUT.png`, `noise build/run/model-tt OUT.png`, `coldstart CSV OUT.png RUN`.
+- The logic alone: `make rtl-lint`, `make rtl-synth`, `make reset-test`, `make logic-bin`, `make logic`;
+  the model: `make model-bin`, `make model-test`.
+- Sign-off as CI runs it: `bash .ci/run` (installs what it uses, builds, `make test`, `signoff run` on
+  every configuration in `signoff/`, prints `signoff/pending` and its own wall time); `make signoff` runs
+  only the sign-off.
+
+## How CI judges the loop
+
+A whole transistor lock run from a phase error takes 37-53 CPU minutes a corner (the full runs, `make
+lock-full`), over the specification's 30, so lock at every corner is judged by the specification's
+two-run form, and the N = 16 work is split into runs of at most 45 cycles (the loop bench,
+benches/loop.py; its `--help` says what each run does):
+- The settling run (benches/settle.py): the ring, divider and window as one phase-domain block
+  (benches/behav/pdosc_b.sp) fitted at the corner to the ring's frequency and current around the lock
+  voltage and to a short transistor deck of ring, window, divider and pulse (the injected-edge delay, the
+  half-period lengthening D, fb's delay, its edge and the mux's load on refd), checked on a known case to
+  0.05 ps; every other block transistors; from the logic's codes and the presets with a 30 ps phase error
+  for 60 reference cycles (80 in the CI run of ba49b56), judged by the lock rule over the last 20.
+- Ten transistor cycles (ten_n16, ten_n10): every block transistors, started in lock from the presets, the
+  reference 30 ps late from the pump's third cycle on; every cycle after capture holds N output periods
+  between injected edges, and vcp's step across the error's cycle, less its drift over the two cycles
+  before, falls by more than twice that drift (a late reference: the ring looks fast).
+- loop.locked is 1 only where both hold at N = 16 and 10.
+- The N = 16 step-free twin and step run (45 cycles each, side by side from the same presets): the twin
+  gives the spur, the power and the settled error (an exponential fitted to its cycles, printed beside the
+  mean of its last 20); the step response is the step run less the twin, cycle by cycle, fitted by the
+  model's rule and compared with the model's 20 ps step.
+- The mismatch bench (benches/mismatch.py, plain block decks, 21 seeds) runs beside them; the static
+  error is the worst over N and seeds of |e0 + (r_s - r_0)|.
+
+## Figures in detail
+
+The two-run form (loop bench, CI run; tt/ss/ff). The settling runs (80 cycles in the CI run of ba49b56; 60
+from 109f5cf on, whose lock rule the 80-cycle runs also met over cycles 41-60) locked at every corner at
+both N, settling at -7.08/-8.92/-6.70 ps at N = 16 and -1.00/-4.54/+3.05 ps at N = 10 (their last 20
+cycles) at 0.13/0.13/0.18 CPU minutes a cycle (N = 16; review P1 asks for 0.05: pending). In the ten
+transistor cycles every cycle after capture held N periods, and the 30 ps late reference moved vcp by
+-0.203/-0.223/-0.198 mV at N = 16 against a drift of +0.029/+0.055/+0.009 mV a cycle (N = 10:
+-0.223/-0.250/-0.228 against +0.062/+0.099/+0.056). The N = 16 step-free twin (45 cycles from presets that
+assume the model's settled error) drifts for its whole length: its free exponential fit is ill-conditioned
+(-10.7/-50.4/-10.4 ps against -6.7/-8.7/-7.2 over its last 20 cycles) until the presets start the loop
+near its settled state (pending: model-lock-state). The step run less its twin: peak 21.8/22.2/22.0 ps
+against the model's 20.0, first correction -3.58/-5.83/-4.32 ps against -0.44/-0.23/-0.99, settling
+58.8/5.3/42.3 cycles against 44.0/54.4/26.7 (at ss the fit sits at its floor, rho 0.5: review P4's fit
+from cycle 3 is not built).
+
+The full transistor lock runs (`make lock-full`; the CI run of c5c8e14, when they were CI's form): N = 16
+holds 72 reference cycles from a 30 ps phase error with the reference 20 ps late from edge 30 on, N = 10
+holds 40; both lock at every corner by the lock rule over their last 20 cycles, settling at
+-7.5/-9.5/-8.1 ps (N = 16) and -0.1/-7.1/-0.4 ps (N = 10); 30.5/29.7/40.6 and 16.2/15.5/22.0 CPU minutes.
+
+The mismatch bench (run by the loop bench; 20 seeds of 15 mV on every device of refbuf, the trims, the
+detector and the pump, and now the pulse, the window and the fb path's level shifter, review M4): r_0 =
+-2.22/-5.97 ps at tt/ss; seeds 7 and 10 get no codes at tt and ss (their replica skew shifts, -17.3 and
+-25.6 ps at tt, saturate the injection trim), so the static-error row has no figure; at tt r_s - r_0 lies
+from -0.78 to -2.17 ps over the other 18 seeds (hand run on a6544e8). At ff the bench stopped where seed 2's
+sign deck, started without an operating point at a smaller step, stopped at node ibias (pending).
+
+Supply ripple (transistors, ripple bench, 5 cycles to settle and 10 measured, CI run): 10 mV peak at 100 MHz
+on vdd ahead of the regulator moves the output's edges 4.67/10.13/4.47 ps peak to peak from their ideal grid
+at N = 16 (2.11/8.35/1.62 at N = 10); much of it is the reference-locked pattern of the settled error
+(3.66/7.01/3.16 ps without ripple). Through the regulator alone the ripple's own part is 0.91/0.84/1.41 ps
+(budget 4), through the vdd-domain paths alone 2.11/4.03/1.01 ps (budget 3: over it at ss, pending).
 
 The model's lock and cold-start times are the worst over N = 10, 13, 16, 16 start phases and band
-residuals of 0, 1/3, 2/3 and 1 of the largest band step (192 starts a corner, each a cold start and then
-a lock from the codes it calibrated; every one locked, no calibration flag). They are the same at every
+residuals of 0, 1/3, 2/3 and 1 of the largest band step (192 starts a corner, each a cold start and then a
+lock from the codes it calibrated; every one locked, no calibration flag). They are the same at every
 corner because the logic's counts set them. Random jitter by source at tt (model, CI run): regulator 0.97
-ps, ring thermal 0.41, filter 0.36, reference path 0.25, pump 0.12, ring flicker 0.02; the sum of squares
-1.144 against 1.140 with all sources at once. The regulator's noise is over its share of the architecture
-plan's budget (0.8 ps a cycle), though the row is met (see doc/failures.md).
+ps, ring thermal 0.41, and (model bench, hand run at tt on 1e94140) filter 0.36, reference path 0.25, pump
+0.12, ring flicker 0.02; the sum of squares 1.143 against 1.138 with all sources at once. The model bench
+measures bands 0, 1, 2, 4, 8, 16 and 31 of the ring at each vreg point and interpolates the others (a
+period per bit, the all-ones band correcting the sum): against every band of the ring bench's run at tt
+(`make ring CORNER=tt`, hand run) the worst error is -0.24 % (band 15, 0.30 V); 0.19 % at ss and 0.26 % at
+ff against the committed tables; no code changed at any corner.
 
 The logic bench's listed misses (a case that fails stays in; CI run): r5_trim_settle_gmin (review R5's
 bound |e| <= 0.75 ps: a search on the sign alone ends anywhere within one 1.5 ps trim step below its
@@ -104,122 +195,61 @@ same quantisation), f2_ss_largest_residual (the error at the lock flag, -5.9 ps 
 error set by the half-period lengthening D = 6.5 ps there, review R2, not the calibration switch), and
 r5_trim_decisions_gmin (1 of 61 sweep points ends 0.0004 ps past the 0.2 ps the settle rule allows).
 
-The project's own rows (design review cases):
-
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| L1: preset against the bands (ring.preset_spare_pct) | >= 0 % | 10.4 | 10.7 | 8.4 | ring bench, CI run |
-| L4: first correction after the step (loop.e1_diff_pct) | <= 20 % | 617 | 2140 | 289 | loop bench, CI run |
-| Supply-jitter budget, regulator path (ripple.dj_async_reg_n16_ps) | <= 4 ps | 1.09 | 0.88 | 1.83 | ripple bench, CI run |
-| Supply-jitter budget, vdd-domain paths (ripple.dj_async_vdd_n16_ps) | <= 3 ps | 2.08 | 4.29 | 0.99 | ripple bench, CI run |
-| The loop's codes are today's (model.codes_changed) | 0 | 0 | 0 | 0 | model bench, CI run |
-| R6: ring df/dvdd at fixed vreg (ring.dfdvdd_pct_per_10mv) | within +-0.03 % per 10 mV | 0.0012 | 0.0012 | 0.0009 | ring bench, CI run |
-| R11: regulator bandwidth (ldo.ldo_bw_mhz) | >= 40 MHz | 104 | 46.7 | 204 | regulator bench, CI run |
-| R11: regulator phase margin (ldo.ldo_pm_deg) | >= 45 deg | 63.1 | 72.2 | 52.4 | regulator bench, CI run |
-| Regulator PSRR at 100 MHz (ldo.psrr_db_100m) | >= 36 dB | 47.3 | 39.3 | 49.7 | regulator bench, CI run |
-
-Other figures (loop bench, CI run): the worst half-period of x1 but the injected one lies
-0.33/1.29 ps (tt, N = 16/10), 0.41/2.82 (ss) and 1.70/0.24 (ff) from its mean (review R2 asks for 1 ps);
-the error in the first cycles after the phase error (tau_first_ps) is 6.8/14.9/5.3 ps (review R10 asks
-for 0.5 ps: the lock voltage comes from the free-running ring at the model's settled error). The model's
-20 ps step (CI run of db74ab7) settles in 44.0 cycles at tt, and 11.3 % slower and 9.1 % faster for the
-loop gain 10 % lower and higher (review R9); fitted over 10 cycles of tail the settling spreads 29 % for
-0.1 ps of scatter, over 40 cycles 5.4 % (review L4).
-
 Bench figures not gated yet (hand runs, transistors): window bench `make window`, the worst half-period
 but the injected one at the lock point 1.6/3.9/2.8 ps at tt/ss/ff (review R2 asks for 1 ps); skew bench
 `make skew CORNER=tt`, e at trim codes 0/16/31 = -24.5/-2.3/+19.5 ps (bracket 13.3 steps); detector
 `make pfd`: wide and sign correct for fb at +-20/50/140 ps, lock point +0.46 ps at lock-point code 16
 (tt); noise decks `make noise`: the ring's thermal jitter 0.214/0.276/0.168 ps a cycle at tt/ss/ff
-(1.39-1.49 times its kT/P floor).
+(1.39-1.49 times its kT/P floor). The supply deck (benches/supply.sp, hand runs at ff): at the 5 ps step
+the detector's 1-1.5 ps nodes ring from one time point to the next (trap) and the run stops; the
+regulator damps a 1 ohm + 1 nH + 100 pF package network; ff's lock decks run at 3.5 ps.
 
 Plots: ring tuning curves at tt (doc/plots/ring_tuning_tt.png, ring bench, CI run of b99b782); lock
 transients at tt, N = 16 with the 20 ps step and N = 10 (doc/plots/lock_tt_n16.png, lock_tt_n10.png:
-transistors, loop bench, hand run `make loop CORNER=tt` on the decks of fd470ab, whose figures the CI run
-repeated); phase noise by source at
-tt (doc/plots/phase_noise_tt.png: model, model bench, CI run of db74ab7); a cold start at tt, N = 16
-(doc/plots/coldstart_tt_n16.png: model, `mdll_model --params tests/cases/params_tt.txt --trace --n 16
---residual 0.021`, the parameters the model bench generated).
-
-The model runs 48 us of loop time a CPU second (model bench, tt, CI run of db74ab7: 5.29 ms of simulated
-starts and jitter records in 110 CPU s); the transistor lock run of N = 16 (hand run at tt) took 29.9 CPU
-minutes for 296 ns: about 0.165 ns a CPU second. The model is about 2.9 x 10^5 times faster on the same
-simulated time.
-
-CPU time of each signoff bench at each corner in the CI run of c5c8e14 (the sum over its ngspice decks
-and the model, one thread each, from the bench's log; wall time from its run folder). Signoff starts the
-benches of every corner at once (about 24 ngspice runs on 8 cores); the spec check took 92 minutes of wall
-time (5537 s), the loop bench at ff the longest, and the fault check 36 minutes more (2159 s): 130 minutes in
-all, about three times the architecture plan's 45 (pending: ci-budget).
-
-| Bench | tt CPU / wall (min) | ss CPU / wall (min) | ff CPU / wall (min) |
-|---|---|---|---|
-| ring (about 110 decks) | 7.1 / 5.9 | 6.9 / 5.6 | 8.2 / 7.0 |
-| loop (presets, the two lock runs, the mismatch bench) | 99.5 / 71.4 | 100.7 / 74.0 | 107.2 / 88.8 |
-| of which the lock runs, N = 16 / N = 10 | 30.5 / 16.2 | 29.7 / 15.5 | 40.6 / 22.0 at a 3.5 ps step, after 5 ps runs that stopped |
-| of which the mismatch bench (21 seeds) | 48.6 | 51.8 | stopped at seed 8 |
-| ripple (presets and five runs) | 56.9 / 78.3 | 51.8 / 76.4 | 75.4 / 86.7 |
-| model (192 decks, 3 at a time, and the model) | 49.3 / 54.6 | 51.0 / 54.8 | 49.4 / 27.9 |
-| ldo | 1.0 / 1.0 | 0.9 / 0.9 | 1.0 / 1.0 |
-| logic (no corner: lint, synthesis, 22 cases, reset test) | - / 1.3 | | |
-
-The lock runs at tt and ss fit the specification's 30 minutes of CPU a run; at ff the N = 16 run does not
-(its 5 ps run stopped at 46 ns on 'Timestep too small' and ran again at 3.5 ps). The commit after the CI
-run makes the benches beside the lock runs (ripple, the mismatch seeds, model) run their decks at a lower
-priority, which changes no figure.
+transistors, the full lock runs, hand run `make loop CORNER=tt` on the decks of fd470ab, now `make
+lock-full`); phase noise by source at tt (doc/plots/phase_noise_tt.png: model, model bench, CI run of
+db74ab7); a cold start at tt, N = 16 (doc/plots/coldstart_tt_n16.png: model, `mdll_model --params
+tests/cases/params_tt.txt --trace --n 16 --residual 0.021`, the parameters the model bench generated).
 
 ![ring tuning](doc/plots/ring_tuning_tt.png) ![lock N=16](doc/plots/lock_tt_n16.png)
 ![phase noise](doc/plots/phase_noise_tt.png) ![cold start](doc/plots/coldstart_tt_n16.png)
 
-## Commands
+## CPU
 
-The project needs `signoff` (the sign-off tool installed on this machine; `signoff help`), ngspice 45
-with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys with read_slang and g++. Only
-a verdict of **SIGNOFF PASS** is signed off; OPEN means every miss is on the pending list.
+CPU and wall time of each signoff bench at each corner in the CI run of ba49b56 (the sum over its ngspice
+decks, one thread each, and the model, from the bench's log; wall time from its run folder). Signoff runs up
+to eight benches at once, each with its decks side by side; the spec check took 83 minutes of wall time
+(5000 s) for about 620 CPU minutes and the fault check 23 more (1354 s): 107 minutes in all, against the architecture plan's budget of about 360 CPU minutes and 50
+minutes of wall for the whole of .ci/run (pending: ci-budget).
 
-- Main job, on its default (the whole transistor loop at tt, N = 16 with the step and N = 10, and the
-  mismatch bench; about 35 minutes on four cores): `make loop CORNER=tt`
-- Tests (what `.ci/run` calls): `make test`
+| Bench | tt CPU / wall (min) | ss CPU / wall (min) | ff CPU / wall (min) |
+|---|---|---|---|
+| ring (about 110 decks) | 6.9 / 4.8 | 6.5 / 4.4 | 7.6 / 5.4 |
+| loop (presets, two-run form, twin and step, mismatch) | 120.2 / 79.3 | 121.6 / 79.2 | 134.9 / 72.4 |
+| of which the ten transistor cycles, N = 16 / N = 10 | 5.3 / 4.9 | 5.0 / 4.8 | 6.9 / 6.5 |
+| of which the settling runs (80 cycles), N = 16 / N = 10 | 10.4 / 10.1 | 10.5 / 14.6 | 14.6 / 14.5 |
+| of which the step-free twin / the step run, N = 16 | 16.7 / 17.0 | 15.9 / 15.9 | 23.1 / 23.3 (3.5 ps step) |
+| of which the mismatch bench (21 seeds) | 47.4 | 46.9 | stopped at seed 2 |
+| ripple (presets and five runs of 5 + 10 cycles) | 37.6 / 76.0 | 35.0 / 75.3 | 48.7 / 78.9 |
+| model (block decks, 35 of them the ring table, and the model) | 33.0 / 45.2 | 34.7 / 45.3 | 31.7 / 14.9 |
+| ldo | 0.8 / 0.8 | 0.8 / 0.8 | 0.7 / 0.8 |
+| logic (no corner: lint, synthesis, 22 cases, reset test) | - / 1.2 | | |
 
-Both first install the Python packages of `requirements.txt` (`make deps`, once a machine); the main job
-also builds the loop model's executable (`make model-bin`), whose copy of the logic gives the pump's
-start. The figures go to standard output and the decks, logs and waveforms to `build/run/loop-tt/`.
-
-The loop bench (benches/loop.py) takes the codes the logic calibrates in the model on the corner's
-parameter file (`mdll_model --codes`; the model bench's row loop_codes_current says whether the committed
-file still gives today's codes), measures its presets at the corner (vpre from the bias block; the ring's
-vreg where its free-running error equals the model's settled one, by a secant search; the regulator's vref
-for that vreg and its inner nodes at DC), then runs the whole loop on transistors from those presets, N = 16
-and N = 10 side by side (one ngspice thread each), with the mismatch bench beside them. A lock deck starts
-without an operating point (at ss the whole loop's fails) from the logic's start: the divider reset while
-the ring runs free, injection on at the falling edge of ref before the first reference edge, the pump two
-reference cycles later (the logic's sequence, `mdll_model --sequence`), the reference's edges 30 ps late
-after the first injection. N = 16 holds 72 reference cycles with the reference 20 ps late from edge 30 on
-(review L4), N = 10 holds 40; the last 20 are judged by the lock rule. The decks use a current tolerance
-(abstol) of 1e-10 A in place of ngspice's 1 pA, a 5 ps largest step, and run again at 0.7x the step on
-'Timestep too small' (met at ff).
-
-The model bench (benches/model.py, `make model CORNER=tt|ss|ff`) measures every block at the corner by
-short decks (the ring's table over 32 bands and 5 vreg points, the skews and the trim step, the window's
-half-period and timeout, the detector's reset, lock point, sign zero and wide threshold, the pump and the
-filter, the regulator's loop, the bias presets, and the noise decks of benches/noise.py), writes
-model.params in its run folder and runs the model (model/README.md). The logic bench (benches/logic.py,
-`make logic`) lints and synthesises rtl/, runs the cases of tests/cases around the model with the
-parameter files that `python3 benches/model.py --params-only` generated at each corner, and runs the
-Icarus reset test. `make rtl-lint`, `make rtl-synth`, `make reset-test`, `make model-bin`, `make
-logic-bin` and `make model-test` run the parts alone.
-
-Every bench has a make target for each corner, `make BENCH CORNER=tt|ss|ff` (benches: ring, loop, ripple,
-mismatch, model, noise, window, ldo, skew, pfd, xbuf, behaviour, cosim; logic has no corner); its decks stay runnable by hand in
-`build/run/BENCH-CORNER/`. `.ci/run` installs what it uses, builds the logic's checks and the model, runs
-`make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+The ripple bench's wall time is mostly waiting: it runs its decks at a lower priority beside the loop bench's
+(nice), as the model bench's and the mismatch bench's are. The commits after the CI run shorten the
+settling runs to 60 cycles, start ff's ripple decks at 4.1 ps (its quiet run stopped at 5 ps and ran again
+alone at the end of the spec check), run four mismatch seeds and three ripple runs at a time, and let a
+mismatch deck that stops at 3.5 ps run at 1 ps.
 
 ## Layout
 
-`spice/` blocks; `benches/` bench scripts (`spicerun.py` runs decks, `measure.py` measures edge times and
-fits the step response, `loopdeck.py` writes the whole-loop deck, `behav/` the behavioural blocks,
-`model.py` and `noise.py` the model bench, `logic.py` the logic bench); `rtl/` the logic (its register map
-and sequence in rtl/README.md); `model/` the C++ loop model; `tb/` the logic bench's C++ and the Icarus
-reset test; `signoff/` configuration, locked limits and the pending list; `tests/` the measurement code's
-tests, `tests/cases/` the logic bench's cases and the model's generated parameter files, `tests/faults/`
-the deliberate test bugs; `doc/` design review, failure notes and plots.
+`spice/` blocks; `benches/` bench scripts and plain decks (`spicerun.py` runs decks and writes the plain
+decks into run folders, `measure.py` measures edge times, fits the step response and the settled error,
+`presets.py` the loop's presets and lock deck, `loopdeck.py` writes the whole-loop deck, `settle.py` and
+`settle.sp` the two-run form's settling run, `behav/` the behavioural blocks with the phase-domain
+oscillator `pdosc_b.sp`, `model.py` and `noise.py` the model bench, `logic.py` the logic bench, `*.sp` the
+plain decks); `rtl/` the logic (its register map and sequence in rtl/README.md); `model/` the C++ loop
+model; `tb/` the logic bench's C++ and the Icarus reset test; `signoff/` configuration, locked limits and
+the pending list; `tests/` the measurement code's tests, `tests/cases/` the logic bench's cases and the
+model's generated parameter files, `tests/faults/` the deliberate test bugs; `doc/` design review, failure
+notes and plots.

@@ -42,6 +42,8 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Mismatch bench, one deck walking a grid of offsets cycle by cycle: with a PULSE grid and a pulse count the charge jumped +-0.07 fC from cycle to cycle (cause not found); a PWL grid held it. The walk cost about 14 CPU s a 4 ns cycle and needs more readings than a search that halves its bracket, so the searches stayed; 1 or 2 ns cycles moved the lock point (1 ps) and the sign flop's decision point.
 - Mismatch bench at ff: many seeds' sign and charge decks missed their operating point ("Transient op failed, timestep too small"), where the detector bench's own deck found it for seed 2; DC supplies, the default abstol and no .ic on the filter each changed nothing (cause not found). Fix: such a deck runs again from stated initial values (uic); the sign flop's first cycle after power-up read 0 at 0 ps, so the uic sign deck starts with a cycle at -20 ps and a clearing refp pulse at 1.5 ns.
 
+- CI run of ba49b56: the spec check voided the loop bench's whole ff run (lock, spur, the step rows: "gave no value"), though every lock run there had run, because its mismatch bench had stopped on a deck and the loop bench printed ngspice's error line in its message: signoff voids a run that shows an ngspice error. Cause: seed 2's sign deck at ff, started without an operating point, stopped at node ibias at 5 and 3.5 ps (the detector's nodes ringing at ff). Fix: a mismatch deck that stops runs again at 3.5 and then 1 ps (the deck ran at 1 ps by hand); a mismatch deck that still fails fails the loop bench's run, as it should.
+
 ## Ring and band bank
 - First cut, a 4-fin ring drawing 26 uA: estimated thermal jitter about 1.3 ps a cycle (hand estimate, not simulated). Fix: scaled 16x to about 0.4 mA.
 - refd next to x1 in its pull-down branch: while refd was high, its internal node joined x1 and the free-running ring ran 2.5 % slow. Fix: the select device next to x1, the data device next to vss.
