@@ -38,7 +38,8 @@ edges lie on the grid of the first (the loop starts in lock):
                      measure.step_tail over TAIL cycles and compared with the model's 20 ps step on the
                      corner's parameter file (its baseline the 16 settled cycles before its step).
   the mismatch bench (benches/mismatch.py) beside them: the static error, worst over N and seeds of
-                     |e0_N + (r_s - r_0)| (review L3), e0_N the settled errors above.
+                     |e0_N + (r_s - r_0)| (review L3), e0_N the settled errors above; where one of
+                     its decks fails, the other figures are printed and the bench exits 1.
 The settling run of the two-run form (benches/settle.py: the oscillator, divider and window as one
 phase-domain block fitted at the corner, every other block transistors, from the presets with a 30 ps
 phase error until settled) runs beside them at each N; loop.locked is 1 only if at every N the settling
@@ -329,12 +330,13 @@ def main(argv):
         for job, f in futures.items():
             cpu[job] = f.result()[2]
         settled_runs = {n: f.result() for n, f in settling.items()}
+        mm_failed = None
         try:
             mm_result = mm.result() if mm else None
         except REFUSED as why:
             b.note(f"mismatch: no result: {why}")
             print(f"loop: the mismatch bench failed: {why}", file=sys.stderr)
-            mm_result = None
+            mm_result, mm_failed = None, why
     runs = {job: waveform(path, vdd) for job, (path, _) in decks.items()}
     for n in ns:
         figure(f"band_n{n}", found[n]["band"])
@@ -349,6 +351,9 @@ def main(argv):
     for job, c in cpu.items():
         figure(f"cpu_min_{job}", c / 60, 3)
     b.note("cpu minutes: " + ", ".join(f"{k} {v / 60:.2f}" for k, v in cpu.items()))
+    if mm_failed is not None:
+        # the other figures are printed; a simulation that failed fails the bench's run
+        raise SimError(f"the mismatch bench failed: {mm_failed}")
 
 
 def settled_out(n, f):
