@@ -281,15 +281,9 @@ def deck_params(n, p, fitted, cpon, cycles, phase_ps=PHASE_PS, tmax=TMAX):
     return out
 
 
-def settle_deck(b, name, params):
-    """settle.sp with its parameters, its block's include pointed at benches/behav/. Returns (path, stop)."""
-    path = b.plain("settle", name, params)
-    text = path.read_text()
-    if text.count(BLOCK_INCLUDE) != 1:
-        raise SimError(f"settle.sp holds {text.count(BLOCK_INCLUDE)} lines '{BLOCK_INCLUDE}', not one")
-    path.write_text(text.replace(BLOCK_INCLUDE, f'.include "{BLOCK}"'))
-    stop = 6e-9 + params["cycles"] * T_REF + params["phase"] + 0.75 * T_REF
-    return path, stop
+def settle_stop(params):
+    """The settling deck's stop time (s) for its parameters."""
+    return 6e-9 + params["cycles"] * T_REF + params["phase"] + 0.75 * T_REF
 
 
 def run_plain(b, template, name, params, stop, tries=3):
@@ -299,9 +293,6 @@ def run_plain(b, template, name, params, stop, tries=3):
     params = dict(params)
     for attempt in range(tries):
         path = b.plain(template, name, params)
-        text = path.read_text()
-        if BLOCK_INCLUDE in text:
-            path.write_text(text.replace(BLOCK_INCLUDE, f'.include "{BLOCK}"'))
         try:
             _, _, cpu = b.run(path, stop=stop)
             return path, cpu
@@ -366,8 +357,7 @@ def run(b, n, p, capture, cycles, transistors, cpu, tmax=TMAX):
     LAST cycles; None for a run shorter than that), mean, tail (settled), cpu, cycles, res (judge)}."""
     fitted = fit(b, n, p, cpu, transistors, tmax)
     params = deck_params(n, p, fitted, presets.pump_on(capture), cycles, tmax=fitted["tmax"])
-    path, stop = settle_deck(b, f"settle_n{n}", params)
-    path, c = run_plain(b, "settle", f"settle_n{n}", params, stop)
+    path, c = run_plain(b, "settle", f"settle_n{n}", params, settle_stop(params))
     cpu[f"settle_n{n}"] = c
     w = read(path, "settle.raw")
     res = judge(w, n, b.params["vdd"], fitted["dinj"])

@@ -190,9 +190,10 @@ _PARAM = re.compile(r"^\.param\s", re.I)
 
 
 def plain_text(template, header, cells, params=None, title=None):
-    """The text of a plain deck of benches/ (template: its name without .sp, or a Path) with its includes pointed at
-    header and cells and params ({name: value}) after its last .param line. A deck without both include
-    lines, or without a .param line where params are given, raises SimError."""
+    """The text of a plain deck of benches/ (template: its name without .sp, or a Path) with its includes
+    pointed at header and cells, its other relative includes at the deck's own folder, and params ({name:
+    value}) after its last .param line. A deck without both include lines, or without a .param line where
+    params are given, raises SimError."""
     path = template if isinstance(template, Path) else ROOT / "benches" / f"{template}.sp"
     if not path.exists():
         raise SimError(f"no plain deck {path}")
@@ -202,6 +203,11 @@ def plain_text(template, header, cells, params=None, title=None):
         if len(found) != 1:
             raise SimError(f"{path.name}: {len(found)} lines '{want}', not one")
         lines[found[0]] = f'.include "{target}"'
+    for i, line in enumerate(lines):
+        # a deck's own relative includes (a behavioural block beside it) point where the deck lies
+        m = re.match(r'^\.include\s+"([^"/][^"]*)"\s*$', line.strip())
+        if m and not m[1].startswith("../build/deck/"):
+            lines[i] = f'.include "{(path.parent / m[1]).resolve()}"'
     if title:
         lines[0] = title
     if params:

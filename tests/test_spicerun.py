@@ -69,3 +69,11 @@ def test_plain_text_refuses_garbled_decks_and_names(tmp_path):
         plain_text(write(tmp_path, DECK.replace(".param a=1\n.param b={2*a}\n", "")), "h", "c", {"a": 1})
     with pytest.raises(SimError):   # a value where a name belongs
         plain_text(write(tmp_path), "h", "c", {"a=1 b": 2})
+
+
+def test_plain_text_points_a_relative_include_at_the_decks_folder(tmp_path):
+    (tmp_path / "behav").mkdir()
+    deck = DECK.replace(".param a=1", '.include "behav/block.sp"\n.param a=1')
+    text = plain_text(write(tmp_path, deck), "/h/head.spice", "/c/cells.spice")
+    assert f'.include "{(tmp_path / "behav" / "block.sp").resolve()}"' in text.splitlines()
+    assert '.include "behav/block.sp"' not in text
