@@ -109,8 +109,10 @@ Other commands:
 - A deck again by hand: `make spiceinit` writes ngspice's start-up file (one thread, the kit's BSIM-CMG
   through OSDI) to `build/spiceinit/` and the tt header and the cells to `build/deck/`. A deck a bench
   wrote runs again in its folder: `cd build/run/loop-tt/twin_n16 && SPICE_USERINIT_DIR=$(pwd)/../../../spiceinit ngspice -b twin_n16.sp`.
-  The plain decks of `benches/` (ring_free, ripple, settle, settle_fit, mismatch_*, supply) run alone at
-  tt from there: `cd benches && SPICE_USERINIT_DIR=../build/spiceinit ngspice -b ring_free.sp`.
+  The plain decks of `benches/` run from there at tt with their defaults: `cd benches &&
+  SPICE_USERINIT_DIR=../build/spiceinit ngspice -b ring_free.sp` (ring_free and the mismatch decks were run
+  so); settle.sp at its defaults stopped at 17 ps on 'Timestep too small' at vdd, and supply.sp prints its
+  figures but exits 1 on a stray AC error line (both pending: plain-decks).
 - The plots (`benches/plots.py --help`): `python3 benches/plots.py tuning build/run/ring-tt OUT.png`, `lock
   build/run/loop-full-tt 16 OUT.png`, `noise build/run/model-tt OUT.png`, `coldstart CSV OUT.png RUN`.
 - The logic alone: `make rtl-lint`, `make rtl-synth`, `make reset-test`, `make logic-bin`, `make logic`;
