@@ -14,7 +14,7 @@ import numpy as np
 
 import loopdeck
 import measure
-from spicerun import END_MARK, SimError
+from spicerun import END_MARK, SimError, run_smaller_steps
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 250e6
@@ -85,28 +85,13 @@ def ring_deck(vreg, band, n, transistors, tmax=TMAX):
     return "\n".join(lines), RING_DECK_NS * 1e-9
 
 
-TRAN = re.compile(r"^\.tran (\S+) (\S+) 0 (\S+)(.*)$", re.M)
-
-
 def run_retrying(b, path, stop, want=(), tries=3):
-    """b.run, with the ring bench's rule: on 'Timestep too small' the deck's step and largest step are cut
-    to 0.7x and it runs again, up to `tries` runs in all (met at ff: the ring decks at xring.selb, the lock
-    decks at node vdd with the detector's dn ringing from one time point to the next; the N = 10 lock deck
-    that stopped at 1.9 ns with a 5 ps step ran past it with 3.5 ps). The last run's CPU time is returned;
-    the earlier ones go to the log."""
-    for attempt in range(tries):
-        try:
-            return b.run(path, want, stop)
-        except SimError as err:
-            if "timestep too small" not in str(err).lower() or attempt == tries - 1:
-                raise
-            text = path.read_text()
-            m = TRAN.search(text)
-            if not m:
-                raise
-            step = float(m[3]) * 0.7
-            path.write_text(text[:m.start()] + f".tran {step:.3e} {m[2]} 0 {step:.3e}{m[4]}" + text[m.end():])
-            b.note(f"{path.name}: {err}; again with a largest step of {step:.3e} s")
+    """b.run with the benches' rule for a collapsed time step (spicerun.run_smaller_steps): on 'Timestep
+    too small' the deck's step and largest step are cut to 0.7x and it runs again, up to `tries` runs in
+    all (met at ff: the ring decks at xring.selb, the lock decks at node vdd with the detector's dn ringing
+    from one time point to the next; the N = 10 lock deck that stopped at 1.9 ns with a 5 ps step ran past
+    it with 3.5 ps). Returns the (values, text, cpu) of the run that went through."""
+    return run_smaller_steps(b, path, want, stop, tries)
 
 
 def ring_freq(b, name, vreg, band, n, transistors, current=False):

@@ -48,12 +48,11 @@ decks run side by side.
 import csv
 import math
 import os
-import re
 import sys
 import tomllib
 
 import measure
-from spicerun import END_MARK, LIMITS, Bench, SimError, figure, help_asked
+from spicerun import END_MARK, LIMITS, Bench, SimError, figure, help_asked, run_smaller_steps
 
 VREGS = (0.30, 0.40, 0.50)
 BANDS = 32
@@ -370,19 +369,7 @@ class RingBench(Bench):
     step is cut to 0.7x and the deck, so rewritten, runs again. Every retry goes to bench.log."""
 
     def run(self, path, want=(), stop=None):
-        try:
-            return super().run(path, want, stop)
-        except SimError as err:
-            if "timestep too small" not in str(err).lower():
-                raise
-            text = path.read_text()
-            tran = re.search(r"^\.tran (\S+) (\S+)", text, re.M)
-            if not tran:
-                raise
-            step = float(f"{float(tran[1]) * 0.7:.3g}")
-            path.write_text(text[:tran.start()] + f".tran {step} {tran[2]}" + text[tran.end():])
-            self.note(f"{path.name}: {err}; again with a largest step of {step} s")
-            return super().run(path, want, stop)
+        return run_smaller_steps(super(), path, want, stop, tries=2)
 
 
 def edge_freq(values, tag, count=COUNT):

@@ -79,7 +79,7 @@ import numpy as np
 import loopdeck
 import measure
 import presets
-from spicerun import Bench, SimError, figure
+from spicerun import Bench, SimError, figure, on_smaller_steps
 
 F_REF = presets.F_REF
 T_REF = presets.T_REF
@@ -310,17 +310,14 @@ def main(argv):
         is known to stop (presets.TMAX_FIRST: ff) the runs start at the next step, so that every run of the
         bench, the split ones too, runs at one step."""
         steps = TMAX_RETRY[1:] if b.corner in presets.TMAX_FIRST else TMAX_RETRY
-        for k, tmax in enumerate(steps):
+
+        def attempt(k, tmax):
             params, stop = ripple_params(n, pre[n], args.settle + measured, capture, where, tmax)
             decks[name] = b.plain(DECK, name if k == 0 else f"{name}_t{k}", params,
                                   title=f"{name} (ripple bench, corner {b.corner})")
-            try:
-                return b.run(decks[name], (), stop)[2]
-            except SimError as err:
-                if "Timestep too small" not in str(err) or k == len(steps) - 1:
-                    raise
-                b.note(f"{name}: {err}; again with a largest step of {steps[k + 1] * 1e12:.1f} ps")
-        raise AssertionError("unreachable")
+            return b.run(decks[name], (), stop)[2]
+
+        return on_smaller_steps(steps, attempt, lambda text: b.note(f"{name}: {text}"))
 
     # RIPPLE_WORKERS jobs at a time; a run that fails does not stop the others, whose figures are printed
     # before the bench exits non-zero

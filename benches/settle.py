@@ -43,7 +43,7 @@ import loopdeck  # noqa: E402
 import measure  # noqa: E402
 import presets  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spicerun import END_MARK, Bench, SimError, entry, figure  # noqa: E402
+from spicerun import END_MARK, Bench, SimError, entry, figure, on_smaller_steps  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "benches" / "behav" / "pdosc_b.sp"
@@ -290,17 +290,12 @@ def run_plain(b, template, name, params, stop, tries=3):
     """A plain deck of benches/ with its parameters; on 'Timestep too small' again with its largest step
     (its tmax parameter) cut to 0.7x, presets' rule, up to `tries` runs. Returns (path, cpu s of the last
     run)."""
-    params = dict(params)
-    for attempt in range(tries):
-        path = b.plain(template, name, params)
-        try:
-            _, _, cpu = b.run(path, stop=stop)
-            return path, cpu
-        except SimError as err:
-            if "timestep too small" not in str(err).lower() or attempt == tries - 1:
-                raise
-            params["tmax"] = params["tmax"] * 0.7
-            b.note(f"{name}: {err}; again with tmax {params['tmax']:.3e} s")
+    def attempt(k, tmax):
+        path = b.plain(template, name, dict(params, tmax=tmax))
+        return path, b.run(path, stop=stop)[2]
+
+    return on_smaller_steps([params["tmax"] * 0.7 ** k for k in range(tries)], attempt,
+                            lambda text: b.note(f"{name}: {text}"))
 
 
 def judge(w, n, vdd, dinj, ref=None):

@@ -184,6 +184,72 @@ class Bench:
         return [f.result() for f in futures]
 
 
+def step_collapsed(err):
+    """Whether a failed run stopped because ngspice's time step collapsed ('Timestep too small')."""
+    return "timestep too small" in str(err).lower()
+
+
+def on_smaller_steps(steps, attempt, note):
+    """The benches' one rule for a collapsed time step: attempt(k, step) with each largest step of steps
+    in turn, the next only where the run before stopped on 'Timestep too small'; returns what the first
+    attempt that ran through returns. Any other failure, or a collapse at the last step, raises. note(text)
+    logs each retry (the failed run's folder and log stay as they are)."""
+    steps = list(steps)
+    if not steps:
+        raise SimError("no largest time step to run at")
+    for k, step in enumerate(steps):
+        try:
+            return attempt(k, step)
+        except SimError as err:
+            if not step_collapsed(err) or k == len(steps) - 1:
+                raise
+            note(f"{err}; again with a largest step of {steps[k + 1]:.3e} s")
+    raise AssertionError("unreachable")
+
+
+_TRAN = re.compile(r"^\.tran[ \t]+(\S+)[ \t]+(\S+)(.*)$", re.M | re.I)
+
+
+def tran_step(text):
+    """The first .tran line's step (s) of a deck's text; SimError where there is none or it is no number."""
+    m = _TRAN.search(text)
+    if not m:
+        raise SimError("the deck has no .tran line")
+    try:
+        return float(m[1])
+    except ValueError:
+        raise SimError(f"the .tran step {m[1]!r} is not a number") from None
+
+
+def with_tran_step(text, step):
+    """text with its first .tran line's step, and its largest step where the line gives one (.tran tstep
+    tstop tstart tmax ...), set to step."""
+    m = _TRAN.search(text)
+    if not m:
+        raise SimError("the deck has no .tran line")
+    rest = m[3].split()
+    if len(rest) >= 2 and rest[0].lower() != "uic" and rest[1].lower() != "uic":
+        rest[1] = f"{step:.3e}"
+    line = " ".join([".tran", f"{step:.3e}", m[2]] + rest)
+    return text[:m.start()] + line + text[m.end():]
+
+
+def run_smaller_steps(b, path, want=(), stop=None, tries=3, factor=0.7):
+    """b.run(path), and on a collapsed time step again with the deck's .tran step (and largest step)
+    cut by factor, up to tries runs in all (on_smaller_steps). Returns b.run's (values, text, cpu) of the
+    run that went through."""
+    path = Path(path)
+    first = tran_step(path.read_text())
+
+    def attempt(k, step):
+        if k:
+            path.write_text(with_tran_step(path.read_text(), step))
+        return b.run(path, want, stop)
+
+    return on_smaller_steps([first * factor ** k for k in range(tries)], attempt,
+                            lambda text: b.note(f"{path.name}: {text}"))
+
+
 PLAIN_HEADER = '.include "../build/deck/header.spice"'
 PLAIN_CELLS = '.include "../build/deck/cells.spice"'
 _PARAM = re.compile(r"^\.param\s", re.I)

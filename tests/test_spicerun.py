@@ -77,3 +77,51 @@ def test_plain_text_points_a_relative_include_at_the_decks_folder(tmp_path):
     text = plain_text(write(tmp_path, deck), "/h/head.spice", "/c/cells.spice")
     assert f'.include "{(tmp_path / "behav" / "block.sp").resolve()}"' in text.splitlines()
     assert '.include "behav/block.sp"' not in text
+
+
+# ---- the one rule for a collapsed time step ----
+
+def test_with_tran_step_sets_the_step_and_the_largest_step():
+    text = "t\n.tran 5.000e-12 2.9605e-07 0 5.000e-12 uic\n.end\n"
+    assert spicerun.tran_step(text) == 5e-12
+    out = spicerun.with_tran_step(text, 3.5e-12)
+    assert ".tran 3.500e-12 2.9605e-07 0 3.500e-12 uic\n" in out
+    # a line without a largest step keeps its uic and gets no fourth field
+    out = spicerun.with_tran_step("t\n.tran 5p 6n uic\n", 2e-12)
+    assert ".tran 2.000e-12 6n uic\n" in out
+
+
+def test_tran_step_refuses_a_deck_without_one_or_a_garbled_one():
+    with pytest.raises(SimError):
+        spicerun.tran_step("t\n.op\n.end\n")
+    with pytest.raises(SimError):
+        spicerun.tran_step("t\n.tran {tmax} 6n\n")
+    with pytest.raises(SimError):
+        spicerun.with_tran_step("t\n.op\n", 1e-12)
+
+
+def test_on_smaller_steps_goes_on_only_past_a_collapse():
+    seen, notes = [], []
+
+    def collapse_twice(k, step):
+        seen.append(step)
+        if k < 2:
+            raise SimError("doAnalyses: TRAN:  Timestep too small; time = 1.9e-09")
+        return "ran", step
+
+    assert spicerun.on_smaller_steps([5e-12, 4.1e-12, 3.3e-12], collapse_twice, notes.append) == ("ran", 3.3e-12)
+    assert seen == [5e-12, 4.1e-12, 3.3e-12] and len(notes) == 2 and "4.100e-12" in notes[0]
+    # a collapse at the last step, and any other failure at once, raise
+    with pytest.raises(SimError, match="too small"):
+        spicerun.on_smaller_steps([5e-12, 4e-12], lambda k, s: collapse_twice(0, s), notes.append)
+    calls = []
+
+    def other(k, step):
+        calls.append(k)
+        raise SimError("ngspice exit 1; Error: unknown subckt")
+
+    with pytest.raises(SimError, match="unknown subckt"):
+        spicerun.on_smaller_steps([5e-12, 4e-12], other, notes.append)
+    assert calls == [0]
+    with pytest.raises(SimError):
+        spicerun.on_smaller_steps([], collapse_twice, notes.append)

@@ -29,7 +29,7 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - vlnggen named the logic's library ".so" (after a .v argument; there is none). Fix: build in a work folder and move the file.
 
 - The twin run of the loop bench's CI form (N = 16, 45 cycles started in lock at the model's settled error, tt, hand run on 8d309db) drifted from -2.8 to -7.3 ps and its free exponential fit gave a settled error of -10.7 ps from the pump's second cycle but -8.3 ps from cycle 20. Cause: the presets put the loop about 5 ps from its transistor settled state (the model's settled error, review M2), and 45 cycles cover about one time constant of that drift, so the fit is ill-conditioned. Fix: open; the fit is printed beside the last cycles' mean, and the presets need the model in the lock state.
-- The settling run (the phase-domain oscillator with every other block transistors) costs 0.13-0.17 CPU minutes a reference cycle against review P1's 0.05 (hand runs at tt and ff). Cause: every time point stays at the 5 ps largest step, 813 points a reference period, 2.4 Newton iterations each at 4.4 ms: the transistor blocks alone take about 0.09-0.11 CPU min a cycle; the step control sees no transistor node (the 0.15 fF wire loads hold charges under its tolerance), and a larger largest step (7-100 ps, with or without a tighter chgtol or a pacing node) stopped on 'Timestep too small' at fb or reference edges. Fix: open; the run is adopted at its cost (80 cycles about 12 CPU minutes an N) because the full transistor runs are over 30 minutes a corner.
+- The settling run (the phase-domain oscillator with every other block transistors) costs 0.13-0.17 CPU minutes a reference cycle against review P1's 0.05 (hand runs at tt and ff). Cause: every time point stays at the 5 ps largest step, 813 points a reference period, 2.4 Newton iterations each at 4.4 ms: the transistor blocks alone take about 0.09-0.11 CPU min a cycle; the step control sees no transistor node (the 0.15 fF wire loads hold charges under its tolerance), and a larger largest step (7-100 ps, with or without a tighter chgtol or a pacing node) stopped on 'Timestep too small' at fb or reference edges. Fix: open; the run is adopted at its cost (80 cycles about 12 CPU minutes an N) because the full transistor runs are over 30 minutes a corner. Tried again on 172dc2d (tt, N = 16): at 10 ps the block missed its known case by 0.14 ps; at 7 ps the check passed (0.044 ps) and the settling run stopped at 18 ns at node vdd; gear (10 and 20 ps) stopped at vdd at 35 ps. With about half of the 8 cores busy a 12-cycle run at 5 ps took 46 CPU s (0.064 CPU min a cycle with its start), against 0.13 in the CI run, where every core was busy.
 - The settling run's block, first cut: its edges fell on the 5 ps time grid (gates narrower than a step, outputs through 5 ps RCs) and put e 0.3 ps off on a known case. Fix: the gates that start a timed integral are smooth steps over several time steps and e is read from the integrators' crossings (within 0.012 ps on the known case).
 - The settling run's block made fb a 40 ps pulse (its pull window at 80-180 ps): the detector lost dn, up stayed high 2 ns and vctrl rose 15 mV in four cycles. Fix: the window at 110-175 ps, gated on refd above 0.15 vreg.
 - The settling run's block has no DC solution (its integrators ran to 1.4e5 V at an operating point). Fix: the deck starts without an operating point (uic), as the lock decks do.
