@@ -30,11 +30,12 @@ Plain decks (benches/, each runs alone at tt from there; the script sets their p
                       then one at the offset tau; sign read 0.5 ns after that edge. The decision point
                       depends on the cycle before (at seed 0, tt, 4.375 and 4.625 ps read 1 after a
                       cycle that read 1, and 0 after one that read 0 or as a first cycle). 1 ps time
-                      points from 30 ps before the judged edges for 130 ps, 5 ps largest step.
+                      points from 12 ps before the judged edges for 82 ps.
   mismatch_charge.sp  the same circuit, one cycle at one offset: the pump's net charge over it (the
                       detector bench's window), the first cycle after the operating point; 1 ps time
-                      points for 260 ps (the charge needs them all: seed 1, tt, a grid cut to 130 ps
-                      moved a charge near zero by 0.012 fC, 0.6 ps)
+                      points from 30 ps before the edges for 170 ps (the charge needs them to about
+                      120 ps after the later edge: seed 0, tt, a grid of 130 ps moved charges by up to
+                      0.002 fC, one of 160 ps left those of one of 260 ps within 1e-6 fC)
   mismatch_skew.sp    ref -> refbuf -> refi -> trim -> pulse -> refd (into the mux's refd gates) against
                       refbuf -> refp at the detector, and the fb path x3 -> win (window opened by x1,
                       arm and inj_en high, as in an injecting cycle) -> fb -> lvl -> the detector's fb;
@@ -42,7 +43,25 @@ Plain decks (benches/, each runs alone at tt from there; the script sets their p
                       vreg 0.40 V), ref at 1 ns a cycle, one edge per trim code (the first a warm-up):
                       s(code) = [t(refd) - t(refp)] + [t(fbv) - t(x3)], each at its half swing (the
                       injected edge's lead on refp less the natural edge's, but for the mux's two
-                      branches). No operating point: the supplies ramp up from zero (uic).
+                      branches). No operating point: the supplies ramp up from zero (uic), the warm-up
+                      edge at 0.5 ns (seed 0, tt: s as at 1.5 ns to 0.001 ps); nedge = 2 to 4 edges, one
+                      more than the codes missing (a settling round's deck for one code runs 2 edges).
+                      5 ps largest step (LTE between; seed 0, tt: s -10.96 ps at code 20, -10.28 at a
+                      2.5 ps and -10.22 at a 1 ps step, so s carries about -0.7 ps of step error, the
+                      same at every seed to the extent that the shifts from seed 0 cancel it; not changed).
+  Time steps of the detector decks: between the judged grids a 50 ps largest step (tmax), and a breakpoint
+  every 10 ps (steps of 1 to 4 ps) for 100 to 420 ps from every other edge: the preset's release, the first
+  cycle's edges, fb's falls; every 5 ps at the sign deck's first refp fall, whose state sets the judged
+  cycle's decision (at 10 ps there seed 0's decision point moved 0.025 ps from a run at 1 ps steps
+  throughout, at 5 ps 0.003 ps). Without those points a 10 to 50 ps step steps over the detector's
+  response to an edge (up and dn never rose in the first cycle) and the run stops ('timestep too small'
+  at ibias). Checked at seed 0, tt, against the decks at 5 ps throughout: the charges at fb 4, 6.42 and
+  9 ps within 0.00002 fC (a run at 1 ps steps throughout gives the same); the sign flop's decision point
+  4.867-4.875 ps against 4.832 at 5 ps and 4.877 at 1 ps steps throughout (seed 4: 5.941 against 5.910): the
+  5 ps step at the first cycle's refp fall put it 0.03 to 0.045 ps early. Seed 0's decision point lies
+  within 0.003 ps of the search's point 4.875 ps: this deck reads 0 there, as the 5 ps deck did, while
+  a form with its 1 ps grid from 30 ps before for 130 ps read 1 (and 0 at 4.8745 ps), which moved every
+  seed's sign zero key by -0.25 ps and the codes of six of eighteen seeds (tt run of that form).
   Without an operating point (the last CI run's ff seed 8 sign deck; at ff these decks miss it for many
   seeds, seed 8 not among them: seed 2's sign deck missed it with DC supplies, with abstol at its default
   and without the filter's .ic, while the detector bench's own form of the deck found it; cause not found):
@@ -54,24 +73,38 @@ Plain decks (benches/, each runs alone at tt from there; the script sets their p
   mismatch_charge_uic.sp (the pump's dump node and the filter start at the preset level, the clearing pulse
   at 0.5 ns (at 1.5 ns the charge moved 0.004 fC), the preset lasts 4.5 ns; seed 0, tt, -1.04 ps: its charge
   0.0015 fC, 0.06 ps, from the operating point's). A deck that still fails is a failure of the bench. One
-  that stops on 'timestep too small' runs again with each largest step of TMAX_RETRY in turn (ff, seeds 0 and 8:
-  two of four skew decks, both then ran). The detector decks set abstol = 1e-10 A, for fewer Newton
-  iterations a time point (seed 0, tt: the charges of five cycles within 0.00002 fC of the default's).
+  that stops on 'timestep too small' runs again with each largest step of TMAX_RETRY smaller than its own
+  in turn (5 ps, then 3.5 and 1 ps; ff, seeds 0 and 8: two of four skew decks, both then ran); a deck
+  started without an operating point runs at TMAX_UIC = 5 ps (its supplies' ramp and the clearing pulse
+  have no breakpoint grid). The detector decks set abstol = 1e-10 A, for fewer Newton
+  iterations a time point (seed 0, tt: the charges of five cycles within 0.00002 fC of the default's);
+  vntol 1e-5 or 1e-4 and reltol 2e-3 changed neither deck's iterations by 2 %.
 Tried and not kept: one deck per seed walking a grid of offsets cycle by cycle. The pump's charge per
 cycle needs the 4 ns reference period (at 1 ns cycles the lock point moved 1 ps) and 1 ps time points for
-260 ps of each cycle, so a walked reading costs what a deck does (about 14 CPU seconds a 4 ns cycle);
-the sign flop's decision point moved with a 2 ns period (seed 0 read 1 at 4.875 ps instead of 0) and
-with the 1 ps points left out (2 ps). A walk at the resolutions below needs many more readings than the
-searches, which halve their bracket with each deck.
+about 150 ps of each cycle, so a walked reading costs what a deck does; the sign flop's decision point
+moved with a 2 ns period (seed 0 read 1 at 4.875 ps instead of 0) and with the 1 ps points left out
+(2 ps). A walk at the resolutions below needs many more readings than the searches, which halve their
+bracket with each deck. Also tried and not kept (seed 0, tt): the judged grids at a breakpoint every 2 or
+2.5 ps (steps to 0.8 or 1 ps; charges moved up to 0.001 fC, 0.02 to 0.04 ps), or 1 ps to 50-90 ps after the
+edge and 2 or 2.5 ps to 140 ps (up to 0.0014 fC); the other edges at a breakpoint every 20 ps (the run
+stopped at fb's fall); a larger largest step without those points (stopped); a 0.8 ns skew cycle (s moved
+0.09 ps); no warm-up edge in the skew deck (its first edge's fb path 0.6 ps off the others'); Gear
+integration in the skew deck (s moved 0.8 ps).
+The cost of a deck is its Newton iterations (the device evaluations, 85 % of a sign deck's CPU): about 4.5
+time points a ps in a 1 ps breakpoint grid (ngspice starts each interval at a tenth of it) against 0.2 at
+a 5 ps step, so after the cuts above the judged grids take 35 % (sign) and 70 % (charge) of a deck's points.
 
 Per seed, the offsets (ps, the detector bench's frame):
   sign zero    sign_search: from the file's pfd_sign_zero_s, a step of 0.5 ps past the last reading on
                the side of the change (doubling while it stays on one side), then halving the bracket
                to 0.25 ps: the bracket's middle (+-0.125 ps)
   lock point   lock_search at the nominal ltrim code, from the file's pfd_tau0_s + pfd_lt_lsb_s (ltrim -
-               16): a first step on the charge's expected shape, then secant steps, until a bracket of
-               0.5 ps (its line's zero) or a reading within 0.05 ps of zero (at half the expected slope;
-               the zero then along the measured slope)
+               16): a first step on the charge's expected shape (at most MAX_STEP_PS = 12 ps: at 4 ps
+               the first step of seven of twenty seeds at tt was cut), then secant steps
+               to the line's zero (SECANT_OVER = 1, once 1.1 times it, to make a bracket), until a
+               bracket of 0.5 ps (its line's zero) or a reading within 0.05 ps of zero (at half the
+               expected slope; the zero then along the measured slope). At tt the searches of seed 0 and
+               the 20 seeds took 68 decks with a 4 ps step and 1.1, 59 with these
   s(trim)      the skew deck at the nominal trim code and its neighbours; the trim's step is the local
                one, (s(g + 1) - s(g - 1)) / 2
 The model's keys for the seed are the file's values moved by the seed's shifts from seed 0 (so seed 0
@@ -103,11 +136,28 @@ seed (the file's is used for the search's start only: the lock point is read at 
 trims' steps away from the codes read (the model's search passes them on its way, with the linear trim
 through the anchor); the fb path's delay with the ring's own x3 edge (the deck's x3 is a bench edge:
 its shift from seed 0 is win's and lvl's).
-Cost (make mismatch CORNER=tt, MISMATCH_WORKERS=2, on a machine shared with other benches): 47.4 CPU
-minutes for seed 0 and 20 seeds, 24.4 minutes wall; 49 skew decks (13.6 CPU minutes, 17 s each), 81 sign
-decks (14.8, 11 s), 94 charge decks (19.0, 12 s); a seed 0.9-3.9 CPU minutes: a skew deck, 3-5 sign
-decks, 1-4 charge decks, and one more charge and skew deck for each code the settling moves. Alone on
-the machine a sign or charge deck took 7-8 CPU seconds and a skew deck 10.
+Cost (make mismatch CORNER=c, MISMATCH_WORKERS=3, seed 0 and 20 seeds; CPU with the runs that failed and
+ran again; before: the decks at 5 ps throughout, the 1 ps grids of 130 and 260 ps, 4 skew edges a deck,
+the lock search's 4 ps step and 1.1, run from a copy of the tree before on the same machine):
+  tt  before 19.6 CPU minutes, 7.1 wall, 224 decks (81 sign 4.7 s, 94 charge 5.2 s, 49 skew 6.1 s),
+      1.18 M Newton iterations; now 11.5, 4.1 wall, 214 decks (79 sign 2.7 s, 85 charge 2.8 s, 50 skew
+      4.7 s), 0.70 M iterations; every seed's sign zero and codes as before but seed 9's (sign zero 4.25
+      to 4.5 ps: its decision point moved up with the accuracy above; codes 22, 22 to 24, 23; r_s - r_0
+      -1.71 to -0.18 ps), the others' r_s - r_0 within 0.011 ps, r_0 -2.215 ps as before
+  ss  before 18.4, 222 decks; now 12.2, 216 decks; every seed's sign zero and codes as before, r_s - r_0
+      within 0.009 ps
+  ff  before 30.3, 345 deck runs (125 of them stopped and ran again, 50 without an operating point); now
+      21.7, 312 runs (98 again, 42 without an operating point); as before but seeds 3, 7 and 11 (trim
+      codes 23, 29, 24 to 22, 28, 22; r_s - r_0 -1.25, -1.63, -1.12 ps: seed 3's lock point 13.21 to
+      13.18 ps, both within the search's 0.05 ps, and seed 7's points 0.014 ps apart turned the model's
+      pick; seed 11's sign zero 4.5 to 4.75 ps) and the sign zeros of seeds 1 and 13 (-0.25, +0.25 ps);
+      2 seeds unsettled (4 before); r_0 -2.255 ps as before
+A seed takes 5 to 15 decks (a skew deck, 3 to 5 sign decks, 1 to 4 charge decks, and one more charge
+and skew deck for each code the settling moves). The judged 1 ps grids are now 35 % (sign) and 70 %
+(charge) of a detector deck's time points, and most of a skew deck's points are at its 5 ps step; at ff
+the runs that stop and run again at a smaller step, most of them started without an operating point,
+take a third of the CPU. On a machine shared with other benches a deck took 2 to 3 times its CPU alone (the
+bench's 47.4 CPU minutes at tt before, MISMATCH_WORKERS=2).
 
 Static error (design review L3): loop.static_err_ps = max over seeds of |e_0 + (r_s - r_0)|, e_0 the loop
 run's injected-edge error at the nominal codes: combine(e0, {seed: r_s}, r_0), which the loop bench calls.
@@ -159,7 +209,9 @@ SIGN_MAX_DECKS = 12
 CHARGE_BRACKET_PS = 0.5         # the lock search ends on a bracket this wide...
 ZERO_NEAR_PS = 0.05             # ...or a reading this near zero along the bracket's slope,
 ZERO_NEAR_SLOPE_PS = 0.2        # ...or, along a slope measured at this seed's lock point, this near
-MAX_STEP_PS = 4.0               # its longest step without a bracket
+MAX_STEP_PS = 12.0              # its longest step without a bracket (tt: seeds' lock points 1.5-13.8 ps,
+                                # the file's 6.4 ps; at 4 ps the first step of seven of twenty was cut)
+SECANT_OVER = 1.0               # a secant step's length over the step to the line's zero
 CHARGE_MAX_DECKS = 5
 SLOPE_GUESS = 0.045             # fC/ps: the charge's slope near the lock point before one is measured
                                 # (the detector bench's tt runs: 0.048 fC/ps within 0.06 ps of zero)
@@ -167,7 +219,11 @@ SHAPE_A = 0.020                 # fC/ps and fC: the charge's shape for the lock 
 SHAPE_B = 0.015
 SIGN_WARM_PS = 0.0              # a sign deck's first cycle: fb at this offset (sign 1), as the model bench
 SIGN_WARM_UIC_PS = -20.0        # ...and without an operating point (its first cycle reads 0 at 0 ps at tt)
-TMAX_RETRY = (3.5e-12, 1e-12)   # a deck's largest steps on its tries after 'timestep too small': at ff
+TMAX_UIC = 5e-12                # the largest step of a deck started without an operating point (the
+                                # supplies' ramp and the clearing pulse have no breakpoint grid)
+DECK_TMAX = {"mismatch_sign": 50e-12, "mismatch_charge": 50e-12,     # each deck's largest step, set by
+             "mismatch_charge_uic": TMAX_UIC, "mismatch_skew": 5e-12}   # the bench (the decks' defaults)
+TMAX_RETRY = (5e-12, 3.5e-12, 1e-12)   # a deck's largest steps on its tries after 'timestep too small': at ff
                                 # the detector's 1-1.5 ps nodes ring at larger steps (benches/supply.sp);
                                 # seed 2's sign deck, started without an operating point, stopped at 3.5 ps
 
@@ -297,6 +353,9 @@ def seed_netlist(cells, seed, sigma=SIGMA_V):
     return "\n".join(rest + text) + "\n", table
 
 
+_RUN_NOTE = re.compile(r"^\S+\.sp: exit -?\d+, cpu ([0-9.]+) s, wall ")   # Bench.run's line for each deck
+
+
 class SeedBench(Bench):
     """A seed's run folder inside the bench's, whose decks include the seed's cells. Its decks run at a
     lower priority (spicerun.Bench.nice), beside the loop bench's lock runs."""
@@ -313,18 +372,57 @@ class SeedBench(Bench):
         self.cells = self.folder / f"cells_seed{seed:02d}.spice"
         self.cells.write_text(netlist)
         self.cpu = 0.0
+        self.decks = []             # (deck, cpu s, deck_effort) in the order run
 
     def note(self, text):
         self.parent.note(f"seed {self.seed}: {text}")
+        m = _RUN_NOTE.match(text)
+        if m:
+            self.last_cpu = float(m[1])
 
     def run(self, path, want=(), stop=None):
-        """Bench.run, its CPU time counted for the seed."""
-        out = Bench.run(self, path, want, stop)
+        """Bench.run, its CPU time counted for the seed (a run that fails too: Bench.run notes its CPU time
+        before it raises) and its effort (deck_effort) noted."""
+        self.last_cpu = 0.0
+        try:
+            out = Bench.run(self, path, want, stop)
+        except SimError:
+            self.cpu += self.last_cpu
+            raise
         self.cpu += out[2]
+        eff = deck_effort(out[1])
+        self.decks.append((Path(path).stem, out[2], eff))
+        self.note(f"{Path(path).name}: {eff['points']} time points ({eff['rejected']} rejected), "
+                  f"{eff['tran_iters']} transient and {eff['op_iters']} operating-point iterations, "
+                  f"{eff['tran_iters'] / max(1, eff['points']):.2f} a point; transient {eff['tran_s']:.2f} s "
+                  f"of {out[2]:.2f} cpu s")
         return out
 
 
 # ================================================================ measuring functions (pure)
+
+_EFFORT = {"iters": "Total iterations", "tran_iters": "Transient iterations", "points": "Transient timepoints",
+           "rejected": "Rejected timepoints", "tran_s": "Transient analysis time"}
+
+
+def deck_effort(log_text):
+    """A deck's effort from the lines its `rusage totiter traniter tranpoints rejected trantime` printed:
+    {iters, tran_iters, op_iters (the operating point's: iters - tran_iters), points, rejected, tran_s}.
+    A line missing, twice or not a number raises."""
+    out = {}
+    for key, label in _EFFORT.items():
+        found = re.findall(rf"^\s*{label}\s*=\s*(\S+)\s*$", log_text, re.M)
+        if len(found) != 1:
+            raise SimError(f"deck effort: {len(found)} lines '{label} = ...', not one")
+        try:
+            out[key] = float(found[0]) if key == "tran_s" else int(found[0])
+        except ValueError:
+            raise SimError(f"deck effort: {label} = {found[0]!r} is not a number") from None
+    out["op_iters"] = out["iters"] - out["tran_iters"]
+    if out["op_iters"] < 0 or min(out.values()) < 0:
+        raise SimError(f"deck effort: inconsistent counts {out}")
+    return out
+
 
 def charge_zero(taus, charges):
     """The offset (ps) where the pump's net charge crosses zero: the line through the neighbouring readings
@@ -396,10 +494,11 @@ def sign_search(read, centre, span=None, step=None, most=None):
 
 def lock_search(read_q, start, slope, measured=False, most=None):
     """The lock point (ps) at one lt code, the zero of the pump's net charge; read_q(tau) -> fC. The first
-    reading at start, then: with a bracket (a reading of each sign), its line's zero; without, 1.1 times
-    the step to zero along the line through the two readings nearest zero (rising), or from one reading
-    the step on the charge's expected shape (shape_step), at most MAX_STEP_PS. Done when the bracket is no wider than CHARGE_BRACKET_PS (its line's
-    zero), or a reading lies within ZERO_NEAR_PS of zero at half SLOPE_GUESS (the zero along the
+    reading at start, then: with a bracket (a reading of each sign), its line's zero; without, SECANT_OVER
+    times the step to zero along the line through the two readings nearest zero (rising), or from one
+    reading the step on the charge's expected shape (shape_step), at most MAX_STEP_PS. Done when the
+    bracket is no wider than CHARGE_BRACKET_PS (its line's zero), or a reading lies within ZERO_NEAR_PS
+    of zero at half SLOPE_GUESS (the zero along the
     bracket's or those two readings' slope), or, with measured (slope is this seed's own at a lock
     point), within ZERO_NEAR_SLOPE_PS along slope. Returns (zero, slope there, [(tau, q)]); more than
     `most` readings raises."""
@@ -432,7 +531,7 @@ def lock_search(read_q, start, slope, measured=False, most=None):
         if width is not None:
             t = charge_zero(taus, qs)
             continue
-        step = -1.1 * near_q / local if local else shape_step(near_q)
+        step = -SECANT_OVER * near_q / local if local else shape_step(near_q)
         t = near_t + max(-MAX_STEP_PS, min(MAX_STEP_PS, step))
     raise SimError(f"lock search: no zero after {most} readings: {pts}")
 
@@ -562,6 +661,8 @@ def plain_read(b, template, name, params, want, uic=None):
     value}), the deck that starts without one. Anything else, or a failure past the last try, raises."""
     tries = {"step": 0, "uic": False}
     params = dict(params)
+    if "tmax" not in params and template in DECK_TMAX:
+        params["tmax"] = DECK_TMAX[template]
     while True:
         path = b.plain(template, name, params)
         try:
@@ -578,10 +679,13 @@ def plain_read(b, template, name, params, want, uic=None):
                 tries["uic"] = True
                 template = uic[0]
                 params.update(uic[1])
+                params["tmax"] = min(params.get("tmax", TMAX_UIC), TMAX_UIC)
                 b.note(f"{name}: no operating point ({err}); again from stated initial values ({template}.sp, "
                        + ", ".join(f"{k} = {v:.4g}" for k, v in uic[1].items()) + ")")
                 name += "_uic"
             elif "timestep too small" in str(err).lower() and tries["step"] < len(TMAX_RETRY):
+                while tries["step"] < len(TMAX_RETRY) - 1 and TMAX_RETRY[tries["step"]] >= params.get("tmax", 1.0):
+                    tries["step"] += 1          # a step no smaller than the one that stopped is skipped
                 params["tmax"] = TMAX_RETRY[tries["step"]]
                 tries["step"] += 1
                 b.note(f"{name}: {err}; again with a largest step of {params['tmax']:.3g} s")
@@ -615,7 +719,7 @@ def detector_read(b, name, tau_ps, lt, charge=True, warm=None):
     return sign, q
 
 
-SKEW_EDGES = 4           # mismatch_skew.sp's reference edges: a warm-up, then one per code
+SKEW_EDGES = 4           # mismatch_skew.sp's reference edges at most: a warm-up, then one per code
 FB_SPREAD_PS = 0.05      # the fb path's delay must agree over the edges to this
 
 
@@ -623,9 +727,9 @@ def skew_values(v, codes):
     """{code: s in ps} from mismatch_skew.sp's printed values v (s2.., d2.., seconds) for codes[1:] (edge K
     at codes[K - 1]; a code twice: the mean): s = t(refd) - t(refp) + the fb path's delay t(fbv) - t(x3),
     their mean over the edges, which must agree to FB_SPREAD_PS. Returns (that dict, the fb delay in ps)."""
-    if len(codes) != SKEW_EDGES:
-        raise SimError(f"skew: {len(codes)} codes, not {SKEW_EDGES}")
-    ks = range(2, SKEW_EDGES + 1)
+    if not 2 <= len(codes) <= SKEW_EDGES:
+        raise SimError(f"skew: {len(codes)} codes, not 2 to {SKEW_EDGES}")
+    ks = range(2, len(codes) + 1)
     for k in ks:
         for n in (f"s{k}", f"d{k}"):
             if n not in v:
@@ -646,13 +750,14 @@ def skew_values(v, codes):
 def skew_read(b, name, codes):
     """{code: s in ps} for codes[1:] (codes[0] is the warm-up edge) from mismatch_skew.sp: refbuf, the
     injection trim and pulse into refd's loads against refp at the detector, plus the fb path (win's x3
-    inverter and fb gate, lvl). Fewer than SKEW_EDGES codes: the last repeated."""
+    inverter and fb gate, lvl). One edge a code (nedge = len(codes), 2 to SKEW_EDGES): a deck for one
+    missing code runs 2 edges, not 4."""
     codes = list(codes)
     if not 2 <= len(codes) <= SKEW_EDGES or any(not 0 <= c <= 31 for c in codes):
         raise SimError(f"skew: codes {codes}: 2 to {SKEW_EDGES} codes within 0..31")
-    codes += [codes[-1]] * (SKEW_EDGES - len(codes))
-    want = [f"{x}{k}" for k in range(2, SKEW_EDGES + 1) for x in ("s", "d")]
-    v = plain_read(b, "mismatch_skew", name, {f"c{k + 1}": c for k, c in enumerate(codes)} | {"vreg": VREG}, want)
+    want = [f"{x}{k}" for k in range(2, len(codes) + 1) for x in ("s", "d")]
+    params = {f"c{k + 1}": c for k, c in enumerate(codes)} | {"nedge": len(codes), "vreg": VREG}
+    v = plain_read(b, "mismatch_skew", name, params, want)
     out, fb = skew_values(v, codes)
     b.note(f"{name}: fb path {fb:.4f} ps; t(refd) - t(refp) + fb path: "
            + ", ".join(f"trim {c}: {x:.4f} ps" for c, x in out.items()))

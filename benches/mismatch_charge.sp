@@ -8,7 +8,7 @@ mismatch_charge: the pump's net charge over one reference cycle at one offset of
 * The first cycle after the operating point.
 .param lt=16 tau=0
 .param tfirst=3n tper=4n tpre=1.5n tramp=50p edge=20p rsrc=200 vpre=0.40 ibias=20u fbfall=250p fbmin=150p
-.param tmax=5p
+.param tmax=50p
 .param tstop={tfirst+tper-0.9n} qfrom={tfirst-1n} qto={tfirst+tper-1n}
 * supplies, bias, controls
 Vdd vdd 0 pwl(0 {vdd} {tramp} {vdd})
@@ -43,8 +43,10 @@ Nlsn sl sign 0 0 nmos_lvt l=20n nfin=1
 Nlwp wl wide vdd vdd pmos_lvt l=20n nfin=1
 Nlwn wl wide 0 0 nmos_lvt l=20n nfin=1
 Clv vctrl 0 0.5f
-* time points: 1 ps from 30 ps before the earlier of refp and fb for 260 ps (the charge needs them; tmax
-* at most elsewhere); the source drives only its own load
+* time points: 1 ps from 30 ps before the earlier of refp and fb for 170 ps (the charge needs them to
+* about 120 ps after the later edge: seed 0, tt, fb 4 to 9 ps late, a grid of 160 ps gave the charges of
+* one of 260 ps within 1e-6 fC, one of 130 ps moved them up to 0.002 fC); each grid source drives only
+* its own load
 Vgrid grid 0 pwl(0p 0m 1p 1m 2p 0m 3p 1m 4p 0m 5p 1m 6p 0m 7p 1m 8p 0m 9p 1m 10p 0m 11p 1m
 + 12p 0m 13p 1m 14p 0m 15p 1m 16p 0m 17p 1m 18p 0m 19p 1m 20p 0m 21p 1m 22p 0m 23p 1m
 + 24p 0m 25p 1m 26p 0m 27p 1m 28p 0m 29p 1m 30p 0m 31p 1m 32p 0m 33p 1m 34p 0m 35p 1m
@@ -59,15 +61,21 @@ Vgrid grid 0 pwl(0p 0m 1p 1m 2p 0m 3p 1m 4p 0m 5p 1m 6p 0m 7p 1m 8p 0m 9p 1m 10p
 + 132p 0m 133p 1m 134p 0m 135p 1m 136p 0m 137p 1m 138p 0m 139p 1m 140p 0m 141p 1m 142p 0m 143p 1m
 + 144p 0m 145p 1m 146p 0m 147p 1m 148p 0m 149p 1m 150p 0m 151p 1m 152p 0m 153p 1m 154p 0m 155p 1m
 + 156p 0m 157p 1m 158p 0m 159p 1m 160p 0m 161p 1m 162p 0m 163p 1m 164p 0m 165p 1m 166p 0m 167p 1m
-+ 168p 0m 169p 1m 170p 0m 171p 1m 172p 0m 173p 1m 174p 0m 175p 1m 176p 0m 177p 1m 178p 0m 179p 1m
-+ 180p 0m 181p 1m 182p 0m 183p 1m 184p 0m 185p 1m 186p 0m 187p 1m 188p 0m 189p 1m 190p 0m 191p 1m
-+ 192p 0m 193p 1m 194p 0m 195p 1m 196p 0m 197p 1m 198p 0m 199p 1m 200p 0m 201p 1m 202p 0m 203p 1m
-+ 204p 0m 205p 1m 206p 0m 207p 1m 208p 0m 209p 1m 210p 0m 211p 1m 212p 0m 213p 1m 214p 0m 215p 1m
-+ 216p 0m 217p 1m 218p 0m 219p 1m 220p 0m 221p 1m 222p 0m 223p 1m 224p 0m 225p 1m 226p 0m 227p 1m
-+ 228p 0m 229p 1m 230p 0m 231p 1m 232p 0m 233p 1m 234p 0m 235p 1m 236p 0m 237p 1m 238p 0m 239p 1m
-+ 240p 0m 241p 1m 242p 0m 243p 1m 244p 0m 245p 1m 246p 0m 247p 1m 248p 0m 249p 1m 250p 0m 251p 1m
-+ 252p 0m 253p 1m 254p 0m 255p 1m 256p 0m 257p 1m 258p 0m 259p 1m 260p 0m) td={tfirst+min(0,tau)-30p}
++ 168p 0m 169p 1m 170p 0m) td={tfirst+min(0,tau)-30p}
 Rgrid grid 0 1g
+* time points at the other edges: a breakpoint every 10 ps (steps of 1-4 ps) for 200 ps after the grid
+* (fb falls in it) and 100-150 ps from the preset's release and refp's fall; tmax (50 ps) between them,
+* where nothing switches (seed 0, tt: the charges of three offsets within 0.00002 fC of a run at 1 ps
+* steps throughout). Without them a 10-50 ps step steps over the detector's response to an edge and the
+* run stops ('timestep too small' at ibias)
+Vgtail gtail 0 pwl(0p 0m 10p 1m 20p 0m 30p 1m 40p 0m 50p 1m 60p 0m 70p 1m 80p 0m 90p 1m 100p 0m 110p 1m
++ 120p 0m 130p 1m 140p 0m 150p 1m 160p 0m 170p 1m 180p 0m 190p 1m 200p 0m) td={tfirst+min(0,tau)-30p+170p}
+Rgtail gtail 0 1g
+Vgpre gpre 0 pwl(0p 0m 10p 1m 20p 0m 30p 1m 40p 0m 50p 1m 60p 0m 70p 1m 80p 0m 90p 1m 100p 0m) td={tpre-edge-10p}
+Rgpre gpre 0 1g
+Vgrf grf 0 pwl(0p 0m 10p 1m 20p 0m 30p 1m 40p 0m 50p 1m 60p 0m 70p 1m 80p 0m 90p 1m 100p 0m 110p 1m
++ 120p 0m 130p 1m 140p 0m 150p 1m) td={tfirst+tper/2-edge/2-10p}
+Rgrf grf 0 1g
 * the detector's flip-flops start clear: held so for the operating point, which is otherwise the reset
 * loop's unstable mid-rail balance (initial values with uic); the filter at the preset level
 .ic v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd} v(xpfd.wsr)=0 v(vcp)={vpre} v(vctrl)={vpre}
@@ -82,6 +90,8 @@ Rgrid grid 0 1g
 tran 0.1p $&tstop 0 $&tmax
 meas tran q integ i(Vam) from=$&qfrom to=$&qto
 echo "q = $&q"
+* the run's effort (iterations, time points, seconds), logged by the bench
+rusage totiter traniter tranpoints rejected trantime
 let sim_end = time[length(time)-1]
 echo "sim_end = $&sim_end"
 echo "tstop = $&tstop"

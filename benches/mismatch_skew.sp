@@ -5,12 +5,14 @@ mismatch_skew: the replica comparison's two paths, refbuf to refd and refp, and 
 * ring's mux loads it (the gates of its refd pair). Replica: refbuf -> refp -> the detector (its load).
 * fb path: x3 (a vreg-level edge standing in for the ring's) -> win (window opened by x1 with arm and
 * inj_en high, as in an injecting cycle) -> fb -> lvl -> fbv, the detector's fb input.
-* One reference edge a cycle (tper), the first a warm-up; the trim code changes tsw before each edge.
+* One reference edge a cycle (tper), nedge of them (2 to 4), the first a warm-up; the trim code changes tsw
+* before each edge.
 * Printed for each edge K after the first: sK = t(refd) - t(refp) and dK = t(fbv) - t(x3), the fb path's
 * delay later in that cycle, each at its half swing.
-* No operating point: the supplies ramp up from zero over tramp (uic).
-.param c1=16 c2=15 c3=16 c4=17 vreg=0.40
-.param tfirst=1.5n tper=1n tramp=50p tsw=0.25n edge=20p xedge=40p rsrc=200 cseli=20f tmax=5p
+* No operating point: the supplies ramp up from zero over tramp (uic); the warm-up edge 0.45 ns later (seed
+* 0, tt: s at 1.5 ns as at 0.5 ns to 0.001 ps).
+.param c1=16 c2=15 c3=16 c4=17 vreg=0.40 nedge=4
+.param tfirst=0.5n tper=1n tramp=50p tsw=0.25n edge=20p xedge=40p rsrc=200 cseli=20f tmax=5p
 * supplies
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vreg vreg 0 pwl(0 0 {tramp} {vreg})
@@ -80,8 +82,9 @@ Cwide wide 0 0.5f
 .param ta2={tfirst+1*tper-100p} tb2={tfirst+1*tper+0.3n}
 .param ta3={tfirst+2*tper-100p} tb3={tfirst+2*tper+0.3n}
 .param ta4={tfirst+3*tper-100p} tb4={tfirst+3*tper+0.3n}
-.param tstop={tfirst+3*tper+0.6*tper}
+.param tstop={tfirst+(nedge-1)*tper+0.6*tper}
 .csparam tstop={tstop}
+.csparam nedge={nedge}
 .csparam tmax={tmax}
 .csparam half={half}
 .csparam halfr={halfr}
@@ -107,22 +110,28 @@ let s2 = rd2 - rp2
 let d2 = fv2 - x32
 echo "s2 = $&s2"
 echo "d2 = $&d2"
-meas tran rp3 when v(refp)=$&half rise=1 td=$&ta3
-meas tran rd3 when v(refd)=$&halfr rise=1 td=$&ta3
-meas tran x33 when v(x3)=$&halfr rise=1 td=$&tb3
-meas tran fv3 when v(fbv)=$&half rise=1 td=$&tb3
-let s3 = rd3 - rp3
-let d3 = fv3 - x33
-echo "s3 = $&s3"
-echo "d3 = $&d3"
-meas tran rp4 when v(refp)=$&half rise=1 td=$&ta4
-meas tran rd4 when v(refd)=$&halfr rise=1 td=$&ta4
-meas tran x34 when v(x3)=$&halfr rise=1 td=$&tb4
-meas tran fv4 when v(fbv)=$&half rise=1 td=$&tb4
-let s4 = rd4 - rp4
-let d4 = fv4 - x34
-echo "s4 = $&s4"
-echo "d4 = $&d4"
+if nedge > 2
+  meas tran rp3 when v(refp)=$&half rise=1 td=$&ta3
+  meas tran rd3 when v(refd)=$&halfr rise=1 td=$&ta3
+  meas tran x33 when v(x3)=$&halfr rise=1 td=$&tb3
+  meas tran fv3 when v(fbv)=$&half rise=1 td=$&tb3
+  let s3 = rd3 - rp3
+  let d3 = fv3 - x33
+  echo "s3 = $&s3"
+  echo "d3 = $&d3"
+end
+if nedge > 3
+  meas tran rp4 when v(refp)=$&half rise=1 td=$&ta4
+  meas tran rd4 when v(refd)=$&halfr rise=1 td=$&ta4
+  meas tran x34 when v(x3)=$&halfr rise=1 td=$&tb4
+  meas tran fv4 when v(fbv)=$&half rise=1 td=$&tb4
+  let s4 = rd4 - rp4
+  let d4 = fv4 - x34
+  echo "s4 = $&s4"
+  echo "d4 = $&d4"
+end
+* the run's effort (iterations, time points, seconds), logged by the bench
+rusage totiter traniter tranpoints rejected trantime
 let sim_end = time[length(time)-1]
 echo "sim_end = $&sim_end"
 echo "tstop = $&tstop"

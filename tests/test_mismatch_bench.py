@@ -275,6 +275,18 @@ def test_lock_search_known_zeros():
     assert len(pts) == 1 and abs(found - 5.0) < 0.01
 
 
+def test_lock_search_far_zero_on_a_line():
+    # a seed's lock point 9.5 ps from the file's (tt: 1.5 to 13.8 ps over the seeds), its charge near the
+    # pump's 24 uA: the first step on the shape reaches it (at most MAX_STEP_PS), a secant lands on it
+    for zero in (15.9, -3.1):
+        found, slope, pts = mm.lock_search(lambda t, z=zero: 0.024 * (t - z), 6.418, mm.SLOPE_GUESS)
+        assert abs(found - zero) < 0.01 and len(pts) <= 3, (zero, pts)
+        assert slope == pytest.approx(0.024, rel=1e-6)
+    # beyond the longest step: more readings, still found within the limit
+    found, _, pts = mm.lock_search(lambda t: 0.024 * (t - 30.0), 6.418, mm.SLOPE_GUESS)
+    assert abs(found - 30.0) < 0.01 and len(pts) <= mm.CHARGE_MAX_DECKS
+
+
 def test_lock_search_refuses():
     bad = [lambda: mm.lock_search(lambda t: -0.048 * (t - 5.3), 6.4, 0.045),  # falls with tau
            lambda: mm.lock_search(lambda t: 1.0, 0.0, 0.045),                # never crosses
@@ -378,6 +390,26 @@ def test_reached():
             mm.reached(bad, "d")
 
 
+RUSAGE = ("Total iterations = 5228\n\nTransient iterations = 5014\n\nTransient timepoints = 2123\n\n"
+          "Rejected timepoints = 3\n\nTransient analysis time = 4.13\n")
+
+
+def test_deck_effort_known_answer():
+    e = mm.deck_effort("Note: ...\n" + RUSAGE + "Note: Simulation executed from .control section\n")
+    assert e == {"iters": 5228, "tran_iters": 5014, "op_iters": 214, "points": 2123, "rejected": 3,
+                 "tran_s": pytest.approx(4.13)}
+
+
+def test_deck_effort_refuses_garbled():
+    bad = ["", RUSAGE.replace("Transient timepoints = 2123\n", ""),             # a line missing
+           RUSAGE + "Transient iterations = 5014\n",                           # twice
+           RUSAGE.replace("= 5014", "= 50x4"),                                  # not a number
+           RUSAGE.replace("= 5228", "= 4014")]                                  # fewer in all than in the transient
+    for text in bad:
+        with pytest.raises(REFUSED):
+            mm.deck_effort(text)
+
+
 def test_skew_values_known_answer():
     # three edges at codes 19, 20, 21 (the first, 20, a warm-up): s + fb, fb the edges' mean
     v = {"s2": -163.0e-12, "s3": -161.5e-12, "s4": -160.0e-12, "d2": 43.10e-12, "d3": 43.14e-12, "d4": 43.12e-12}
@@ -398,8 +430,27 @@ def test_skew_values_refuses_garbled():
     for values in bad:
         with pytest.raises(REFUSED):
             mm.skew_values(values, [20, 19, 20, 21])
+    # one code (no edge after the warm-up) or more codes than the deck has edges
+    for codes in ([20], [20, 19, 20, 21, 22]):
+        with pytest.raises(REFUSED):
+            mm.skew_values(v, codes)
+    # three codes read s2, s3: a missing s3 refuses, s4 is not asked for
     with pytest.raises(REFUSED):
-        mm.skew_values(v, [20, 19, 20])
+        mm.skew_values({k: x for k, x in v.items() if k != "s3"}, [20, 19, 20])
+
+
+def test_skew_values_fewer_edges_known_answer():
+    # two edges (the warm-up and code 23), and three (the warm-up, 22, 24): the same sums as four
+    v = {"s2": -158.5e-12, "d2": 43.0e-12}
+    got, fb = mm.skew_values(v, [23, 23])
+    assert fb == pytest.approx(43.0, abs=1e-9) and got == pytest.approx({23: -115.5}, abs=1e-9)
+    v = {"s2": -160.0e-12, "s3": -157.0e-12, "d2": 43.0e-12, "d3": 43.04e-12}
+    got, fb = mm.skew_values(v, [22, 22, 24])
+    assert fb == pytest.approx(43.02, abs=1e-9)
+    assert got == pytest.approx({22: -116.98, 24: -113.98}, abs=1e-9)
+    # an edge's codes in order: swapped codes give swapped values
+    got, _ = mm.skew_values(v, [24, 24, 22])
+    assert got == pytest.approx({24: -116.98, 22: -113.98}, abs=1e-9)
 
 
 class _Plain:
@@ -436,8 +487,14 @@ def test_plain_read_retries_smaller_steps_in_turn(tmp_path):
     stop = ("Timestep too small", "")
     b = _Plain(tmp_path, [stop, stop, {"q": 2.0}])
     assert mm.plain_read(b, "mismatch_charge", "lock_3", {"tau": 1e-12}, ["q"])["q"] == 2.0
-    assert [d[2].get("tmax") for d in b.decks] == [None, mm.TMAX_RETRY[0], mm.TMAX_RETRY[1]]
-    assert mm.TMAX_RETRY[0] > mm.TMAX_RETRY[1]
+    assert [d[2].get("tmax") for d in b.decks] == [mm.DECK_TMAX["mismatch_charge"], mm.TMAX_RETRY[0],
+                                                   mm.TMAX_RETRY[1]]
+    assert mm.DECK_TMAX["mismatch_charge"] > mm.TMAX_RETRY[0] > mm.TMAX_RETRY[1]
+    # a deck that runs at 5 ps already (the skew deck) goes to the next smaller step, not 5 ps again
+    b = _Plain(tmp_path, [stop, {"s2": 1e-12}])
+    mm.plain_read(b, "mismatch_skew", "skew", {"c1": 20}, ["s2"])
+    assert [d[2]["tmax"] for d in b.decks] == [mm.DECK_TMAX["mismatch_skew"], mm.TMAX_RETRY[1]]
+    assert mm.DECK_TMAX["mismatch_skew"] == mm.TMAX_RETRY[0]
     # past the last step the deck fails the bench
     b = _Plain(tmp_path, [stop] * (len(mm.TMAX_RETRY) + 1))
     with pytest.raises(SimError):
@@ -449,7 +506,8 @@ def test_plain_read_starts_without_an_operating_point_where_it_fails(tmp_path):
     b = _Plain(tmp_path, [fail, {"sign": 0.7, "signw": 0.7}])
     mm.plain_read(b, "mismatch_sign", "sign_1", {"tau": 4e-12, "tauw": 0.0}, ["sign"],
                   uic=("mismatch_sign", {"uic": 1, "tauw": -20e-12}))
-    assert b.decks[1] == ("mismatch_sign", "sign_1_uic", {"tau": 4e-12, "tauw": -20e-12, "uic": 1})
+    assert b.decks[1] == ("mismatch_sign", "sign_1_uic", {"tau": 4e-12, "tauw": -20e-12, "uic": 1,
+                                                          "tmax": mm.TMAX_UIC})
     b = _Plain(tmp_path, [fail, {"q": 1e-17}])
     mm.plain_read(b, "mismatch_charge", "lock_1", {"tau": 4e-12}, ["q"], uic=("mismatch_charge_uic", {}))
     assert b.decks[1][0] == "mismatch_charge_uic"
@@ -465,7 +523,13 @@ def test_plain_read_starts_without_an_operating_point_where_it_fails(tmp_path):
           "Warning: source stepping failed\nError: Transient op failed, timestep too small\n")
     b = _Plain(tmp_path, [ff, {"sign": 0.7, "signw": 0.7}])
     mm.plain_read(b, "mismatch_sign", "sign_4", {"tau": 4e-12}, ["sign"], uic=("mismatch_sign", {"uic": 1}))
-    assert [d[1] for d in b.decks] == ["sign_4", "sign_4_uic"] and "tmax" not in b.decks[1][2]
+    assert [d[1] for d in b.decks] == ["sign_4", "sign_4_uic"] and b.decks[1][2]["tmax"] == mm.TMAX_UIC
+    # a deck started without an operating point that stops: its next try is a smaller step than its own
+    stop = ("Timestep too small", "")
+    b = _Plain(tmp_path, [ff, stop, {"sign": 0.7, "signw": 0.7}])
+    mm.plain_read(b, "mismatch_sign", "sign_5", {"tau": 4e-12}, ["sign"], uic=("mismatch_sign", {"uic": 1}))
+    assert [d[2]["tmax"] for d in b.decks[1:]] == [mm.TMAX_UIC, mm.TMAX_RETRY[1]]
+    assert mm.TMAX_RETRY[1] < mm.TMAX_UIC == mm.TMAX_RETRY[0]
     # any other failure raises at once
     b = _Plain(tmp_path, [("d.sp: no value for q", "")])
     with pytest.raises(SimError):
@@ -476,7 +540,8 @@ def test_plain_read_starts_without_an_operating_point_where_it_fails(tmp_path):
 def test_detector_read_sign_needs_a_first_cycle_that_read_1(tmp_path):
     b = _Plain(tmp_path, [{"sign": 0.0, "signw": 0.7}])
     assert mm.detector_read(b, "sign_1", 5.0, 20, charge=False) == (0, None)
-    assert b.decks[0] == ("mismatch_sign", "sign_1", {"lt": 20, "tau": 5e-12, "tauw": 0.0})
+    assert b.decks[0] == ("mismatch_sign", "sign_1", {"lt": 20, "tau": 5e-12, "tauw": 0.0,
+                                                      "tmax": mm.DECK_TMAX["mismatch_sign"]})
     b = _Plain(tmp_path, [{"sign": 0.0, "signw": 0.0}])
     with pytest.raises(SimError):
         mm.detector_read(b, "sign_2", 5.0, 20, charge=False)
@@ -488,18 +553,23 @@ def test_detector_read_sign_needs_a_first_cycle_that_read_1(tmp_path):
 def test_detector_read_charge_in_fc(tmp_path):
     b = _Plain(tmp_path, [{"q": -3.6865e-17, "sign": 0.7}])
     assert mm.detector_read(b, "lock_1", -1.04, 16) == (1, pytest.approx(-0.036865, abs=1e-12))
-    assert b.decks[0] == ("mismatch_charge", "lock_1", {"lt": 16, "tau": -1.04e-12})
+    assert b.decks[0] == ("mismatch_charge", "lock_1", {"lt": 16, "tau": -1.04e-12,
+                                                        "tmax": mm.DECK_TMAX["mismatch_charge"]})
     b = _Plain(tmp_path, [{"q": float("nan"), "sign": 0.7}])
     with pytest.raises(REFUSED):
         mm.detector_read(b, "lock_2", -1.04, 16)
 
 
-def test_skew_read_pads_codes_and_sets_them(tmp_path):
-    v = {"s2": -163.0e-12, "s3": -161.5e-12, "s4": -161.5e-12, "d2": 43.1e-12, "d3": 43.1e-12, "d4": 43.1e-12}
+def test_skew_read_sets_codes_and_edges(tmp_path):
+    v = {"s2": -163.0e-12, "s3": -161.5e-12, "d2": 43.1e-12, "d3": 43.1e-12}
     b = _Plain(tmp_path, [v])
     got = mm.skew_read(b, "skew_t20", [19, 19, 20])
-    assert b.decks[0][2] == {"c1": 19, "c2": 19, "c3": 20, "c4": 20, "vreg": mm.VREG}
+    assert b.decks[0][2] == {"c1": 19, "c2": 19, "c3": 20, "nedge": 3, "vreg": mm.VREG,
+                             "tmax": mm.DECK_TMAX["mismatch_skew"]}
     assert got == pytest.approx({19: -119.9, 20: -118.4}, abs=1e-9)
+    b = _Plain(tmp_path, [{"s2": -160.0e-12, "d2": 43.1e-12}])
+    assert mm.skew_read(b, "skew_t23", [23, 23]) == pytest.approx({23: -116.9}, abs=1e-9)
+    assert b.decks[0][2]["nedge"] == 2
     for bad in ([20], [20, 32], [1, 2, 3, 4, 5]):
         with pytest.raises(REFUSED):
             mm.skew_read(_Plain(tmp_path, [v]), "skew", bad)
@@ -508,7 +578,7 @@ def test_skew_read_pads_codes_and_sets_them(tmp_path):
 def test_plain_decks_exist_with_their_parameters():
     # the bench sets these parameters: each deck must define them (ngspice takes the last definition)
     want = {"mismatch_sign": ("lt", "tau", "tauw", "uic", "tmax"), "mismatch_charge": ("lt", "tau", "tmax"),
-            "mismatch_charge_uic": ("lt", "tau", "tmax"), "mismatch_skew": ("c1", "c2", "c3", "c4", "vreg", "tmax")}
+            "mismatch_charge_uic": ("lt", "tau", "tmax"), "mismatch_skew": ("c1", "c2", "c3", "c4", "vreg", "tmax", "nedge")}
     for name, params in want.items():
         text = (ROOT / "benches" / f"{name}.sp").read_text()
         for p in params:
@@ -641,3 +711,33 @@ def test_anchored_sets_seed0_at_nominal_codes_is_the_file():
     assert e23 == pytest.approx(FILE["skew_e16_s"] + FILE["trim_lsb_s"] * 4 + 4.5e-12, abs=1e-18)
     lock18 = keys["pfd_tau0_s"] + FILE["pfd_lt_lsb_s"] * 2
     assert lock18 == pytest.approx(FILE["pfd_tau0_s"] + FILE["pfd_lt_lsb_s"] * 4 - 3.12e-12, abs=1e-18)
+
+
+def test_seed_bench_counts_the_cpu_of_a_failed_run(monkeypatch, tmp_path):
+    # a deck that stops still cost its CPU time: Bench.run notes it, then raises
+    sb = mm.SeedBench(_Parent(tmp_path), 3, CELLS)
+
+    def failing(self, path, want=(), stop=None):
+        self.note(f"{Path(path).name}: exit 0, cpu 2.5 s, wall 2.6 s")
+        raise SimError(f"{path}: ngspice exit 0; doAnalyses: TRAN:  Timestep too small")
+
+    def running(self, path, want=(), stop=None):
+        self.note(f"{Path(path).name}: exit 0, cpu 1.2 s, wall 1.3 s")
+        return {"q": 1.0}, "Note: no rusage lines\n" + RUSAGE, 1.25
+
+    monkeypatch.setattr(mm.Bench, "run", failing)
+    with pytest.raises(SimError):
+        sb.run(tmp_path / "a.sp")
+    assert sb.cpu == pytest.approx(2.5)
+    monkeypatch.setattr(mm.Bench, "run", running)
+    sb.run(tmp_path / "b.sp")
+    assert sb.cpu == pytest.approx(3.75) and sb.decks[-1][0] == "b" and sb.decks[-1][2]["points"] == 2123
+
+
+def test_decks_default_to_the_bench_s_largest_steps():
+    # a deck run by hand from benches/ runs at the largest step the bench gives it
+    import re
+    for name, tmax in mm.DECK_TMAX.items():
+        text = (ROOT / "benches" / f"{name}.sp").read_text()
+        found = re.findall(r"^\.param\b.*\btmax=([0-9.]+)p\b", text, re.M)
+        assert len(found) == 1 and float(found[0]) * 1e-12 == pytest.approx(tmax), (name, found)
