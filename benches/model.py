@@ -7,40 +7,53 @@ At the corner of $SIGNOFF_HEADER (by hand: CORNER) it runs its own short decks, 
 thread each ($MODEL_WORKERS at a time, default 2). No deck is shared with another bench and nothing is
 cached: the decks are written by this bench into its run folder, the ring's from the plain deck
 benches/ring_free.sp, most others by the deck functions of the block benches (skew, window, pfd, ldo), so
-that they are those benches' decks.
+that they are those benches' decks, with the time steps and lengths that each deck's line names (the cost
+table below gives what each setting did to the keys).
   ring_vVVV_bBB   ring_free.sp: band BB free-running at vreg VVV/100 V (0.30, 0.35, 0.40, 0.45, 0.50)
                   with its real loads (div, win, outbuf), started by uic, its length and largest step from
                   the ring bench's tuning model, retried once with 0.7 x the step on 'Timestep too small'
-                  (the ring bench's rule); bands RING_BANDS only: band 0, each bit alone (1, 2, 4, 8, 16)
-                  and all ones (31). The other bands by band_table: a period a bit, T = T0 + sum dT_k, plus
-                  c dT_i dT_j for each pair of the band's bits, c set by band 31
+                  (the ring bench's rule); bands RING_BANDS only: band 0 and band 16 at every vreg point,
+                  each other bit alone (1, 2, 4, 8) and all ones (31) at 0.30 and 0.50 V, and between
+                  those their added period T - T0 as a share of band 16's, linear in vreg (share_fill).
+                  The other bands by band_table: a period a bit, T = T0 + sum dT_k, plus c dT_i dT_j for
+                  each pair of the band's bits, c set by band 31
                   -> ring_vreg_v, ring_f_hz_bBB (each interpolated band's comment says so)
-  nat400, inj400  skew bench at vreg 0.40 V: injected-edge error at trim codes 0, 16, 31
+  nat400, inj400  skew bench at vreg 0.40 V: injected-edge error at trim codes 0, 16, 31, a largest step of
+                  SKEW_TMAX (2 ps; the skew bench's 1 ps), the natural deck's length from the ring bench's
+                  tuning model (the skew bench's guess covers vreg 0.30 V)
                   -> trim_lsb_s = (e(31) - e(0)) / 31, skew_e16_s = e(16); refd_width_s: refd's width at
                   vreg/2, the mean over the three injections
-  free_b16, inj_n16_b16  window bench at band 16, vreg 0.40 V: the free ring and the injected deck at
-                  N = 16 (reference edges -30, 0, +30 ps from the natural edge by the free run, each
-                  offset measured back from the waveforms, then the reference stopped)
+  free_b16, inj_n10_b16  window bench at band 16, vreg 0.40 V, a step of WIN_STEP (4 ps; the window bench's
+                  2 ps): the free ring and the injected deck at N = WIN_N (10; before, 16: the half-period
+                  after the injected edge does not depend on N) (reference edges -30, 0, +30 ps from the
+                  natural edge by the free run, each offset measured back from the waveforms, then the
+                  reference stopped)
                   -> halfper_d_s: x1's low half-period after each injected edge less the free one,
                   interpolated to offset 0 between the two measured offsets around it;
                   win_timeout_s: how long the window stays open once the reference stops
-  tau_ltCC_N      detector + pump + filter (the detector bench's deck, three cycles at one offset) with
-                  the up and dn edges of the judged cycle added: at lt 16 the detector bench's secant on
+  tau_ltCC_N      detector + pump + filter (the detector bench's deck, three cycles at one offset, its time
+                  points as tau_grid: every 1 ps around the judged cycle's rising edges, 2 ps around the
+                  warm-up cycles', none at refp's fall) with the up and dn edges of the judged cycle
+                  added: at lt 16 the detector bench's secant on
                   the net charge (to 0.05 ps) -> pfd_tau0_s, and the up/dn overlap of its last run ->
                   pfd_trst_s; at lt 0 and 31 one run at the lt 16 point -/+ 1.5 ps a code, the zero along
                   the charge's slope of lt 16's first two runs (a second run, and the line through the
                   two, where that step exceeds 1 ps)
                   -> pfd_lt_lsb_s
-  sign_1..3       the detector bench's sign decks: a 4 ps grid over -8..+8 ps, then 1 and 0.25 ps grids
-                  inside the step where sign changed -> pfd_sign_zero_s (the middle of the last step, 0.125
-                  ps either way)
-  wide_1..3       the detector bench's deck (as its sign decks, wide read 100 ps before refp falls): fb
+  sign_1..3       the detector bench's sign decks (time points as READ_GRID: every 2 ps around each cycle's
+                  edges, to 100 ps past them): a 4 ps grid over -8..+8 ps, then 1 and 0.25 ps grids inside
+                  the step where sign changed -> pfd_sign_zero_s (the middle of the last step, 0.125 ps
+                  either way)
+  wide_1..3       the detector bench's deck (as its sign decks, wide read 100 ps before refp falls; time
+                  points as WIDE_GRID: every 2 ps around each cycle's rising edges, to 200 ps past them): fb
                   late and early by 10..58 ps in 12 ps steps, then 4 and 2 ps steps inside each side's step
                   -> pfd_wide_s = the least |offset| at which wide reads 1 (the lesser side) + pfd_trst_s
   pump            the detector bench's pump deck cut to vcp 0.40 V: one pump on the bias block's ibcp (the
                   IP's bias; its currents are the keys) and one on the detector bench's ideal 20 uA
-                  (logged) -> icp_up_a, icp_dn_a from the charge of 200 ps pulses of up and of dn alone
-  filter          the detector bench's filter deck: total C with cal low and high; with C2 from the
+                  (logged) -> icp_up_a, icp_dn_a from the charge of 200 ps pulses of up and of dn alone;
+                  largest step PUMP_TMAX (2 ps; 0.5 ps before)
+  filter          the detector bench's filter deck, largest step FILTER_TMAX (10 ps; the detector bench's
+                  2 ps): total C with cal low and high; with C2 from the
                   netlist, lf_c1_f = C(cal low) - C2, lf_c1b_f = C(cal low) - C(cal high)
   lf_rsw          lf alone, cal and preset low, +-1 uA into C1b's bottom plate: lf_rsw_ohm = dV/dI
   (netlist)       lf_r_ohm, lf_c2_f: spice/lf.sp's R1 and the capacitors vctrl-vss (C2 and the wire
@@ -54,13 +67,40 @@ that they are those benches' decks.
                   -3 dB bandwidth, the phase margin by the loop break, PSRR at 100 MHz, vreg - vref at DC
   noise_*         from measure_noise(bench, corner) of benches/noise.py; without it the file is written
                   without them and the bench exits 1 ('noise measurements missing')
+A detector deck (tau, sign, wide) that stops on 'Timestep too small' runs once more with the detector
+bench's own time points (1 ps at both of refp's edges in every cycle: detector_run).
 The file model.params goes to the run folder; each value carries a comment naming its decks. Then the
 model runs in the run folder: build/model/mdll_model --params model.params --bench; its figure lines
 (name = number; a leading 'model.' is dropped, signoff adds the bench's name) are passed through.
 
 Figures: the model's, the step figures, codes_changed (codes_figures), then cpu_min_<deck> for every deck
-(a deck retried by the ring bench's rule counts its second run), cpu_min_total and wall_min (the whole
-bench).
+(a deck retried by the ring bench's or the detector rule counts its second run; model: the model's bench
+run, model_step_codes: its step and codes runs), cpu_min_total and wall_min (the whole bench).
+
+Cost (make model CORNER=..., MODEL_WORKERS=3, on a machine shared with two other benches, whose load moves
+a deck's CPU by about 10 % from run to run): CPU minutes at tt before these settings -> now, and the keys'
+changes against the run before them (at tt unless named; at ss and ff against the same bench before them):
+  ring decks        0.79 -> 0.43  20 decks in place of 35 (bits 1-8 and band 31 at 0.30 and 0.50 V only):
+                                  against a table of every band measured, worst error -0.24 / -0.18 /
+                                  -0.24 % at tt / ss / ff (-0.24 / -0.19 / -0.26 % before); bits 1-8 and
+                                  band 31 at 0.35-0.45 V moved by 0.04 % at most, the interpolated bands by
+                                  0.07 % (ff: 0.09 %)
+  nat400, inj400    2.47 -> 1.17  2 ps step, natural deck length: skew_e16_s -0.013 ps, trim_lsb_s -0.07 %
+                                  (ss, ff: -0.008, -0.003 ps); at 3 ps -0.03 ps at tt but +0.10 ps at ff,
+                                  at 4 ps -0.24 ps at tt
+  free_b16, inj     1.44 -> 0.65  N = 10, 4 ps step: halfper_d_s +0.014 ps (ss, ff: +0.03 ps; at 3 ps
+                                  +0.005 ps at tt), win_timeout_s +0.0002 ns
+  tau decks         1.84 -> 0.89  tau_grid: pfd_tau0_s -0.005 ps (ss, ff: +0.001, +0.006), pfd_lt_lsb_s
+                                  0.02 % at most, pfd_trst_s the same
+  sign, wide        2.79 -> 1.37  READ_GRID, WIDE_GRID: pfd_sign_zero_s and pfd_wide_s the same at all three
+  pump, filter      0.37 -> 0.09  icp_up_a -0.04 % (ff: -0.14 %), lf_c1_f and lf_c1b_f -0.03 %
+  noise decks       3.17 -> 0.79  benches/noise.py (10 kicks a node, a 3.5 ps step): noise_ring_sigma_c_s
+                                  -0.10 / -0.34 / -0.08 %, noise_ring_hm1 -0.48 / -0.68 / -1.09 % at tt /
+                                  ss / ff, the other noise keys the same
+  model             0.65 -> 0.62  C++: about 0.15 min of it the 192 starts, the rest the eight 420 us
+                                  jitter runs; its step and codes runs 0.01 min
+  total             13.5 -> 6.0   (ss 13.5 -> 6.1, ff 14.2 -> 6.6; wall 5.9 -> 2.7 min): the codes the logic
+                                  picks the same at every corner (codes_changed 0)
 Exit 1 (with the reason) on any failed deck or measurement, a missing key, missing noise measurements,
 a missing model executable, or a model that fails or prints no figure.
 
@@ -70,6 +110,7 @@ model run).
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -88,13 +129,15 @@ import ring  # noqa: E402
 import skew  # noqa: E402
 import window  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spicerun import END_MARK, REFUSED, ROOT, Bench, SimError, figure, help_asked  # noqa: E402
+from spicerun import END_MARK, REFUSED, ROOT, Bench, SimError, figure, help_asked, step_collapsed  # noqa: E402
 
 F_REF = 250e6
 RING_VREGS = (0.30, 0.35, 0.40, 0.45, 0.50)
 BANDS = 32
 BAND_BITS = 5
 RING_BANDS = (0, 1, 2, 4, 8, 16, 31)   # measured: band 0, each bit alone, all ones (band_table: the rest)
+RING_FULL = (0, 16)        # measured at every vreg point; the other bands of RING_BANDS at RING_ENDS only,
+RING_ENDS = (0.30, 0.50)   # and between them from their share of band 16's added period (share_fill)
 VREG_MID = 0.40
 LDO_LOAD = 0.5e-3          # A: a round figure for the ring with its loads near 4 GHz (not measured here)
 CP_DIODE = ldo.CP_DIODE    # the pump's bias diode, as the regulator bench loads ibcp
@@ -106,9 +149,18 @@ END_STEP_PS = 1.0          # end codes: the longest step taken on one run's char
 SIGN_RANGE_PS = (-8.0, 8.0)        # fb - refp searched for the sign flop's zero
 SIGN_STEPS_PS = (4.0, 1.0, 0.25)   # its grids: 4 ps over the range, then 1 and 0.25 ps inside the step
 WIN_OFFSETS_PS = (-30, 0, 30)      # window deck: reference edges from the natural edge (measured back)
+WIN_N = 10                 # window deck's divide ratio (the half-period after the injected edge and the
+                           # timeout do not depend on N: at tt N = 16 gave them within 0.006 ps and 0 ps)
+WIN_STEP = "4p"            # window decks' step (the window bench's 2 ps: D within 0.014 ps at tt)
+SKEW_TMAX = "2p"           # skew decks' largest step (the skew bench's 1 ps: e within 0.013 ps at tt)
+PUMP_TMAX = "2p"           # pump deck's largest step (0.5 ps before: the currents within 0.04 % at tt)
+FILTER_TMAX = "10p"        # filter deck's (the detector bench's 2 ps: its capacitances within 0.03 % at tt)
 WIDE_RANGE_PS = (10.0, 58.0)       # |fb - refp| searched for wide's threshold (60 ps less the reset pulse)
 WIDE_STEPS_PS = (12.0, 4.0, 2.0)   # its grids: 12 ps over the range, then 4 and 2 ps inside the step
 RSW_CURRENTS = (-1e-6, 0.0, 1e-6)   # the dc sweep of the lf_rsw deck
+EDGE_AFTER = 100e-12       # detector decks: time points from 30 ps before the edges of the sign decks' cycles
+                           # and the charge decks' warm-ups to this past them (tau_grid, READ_GRID, WIDE_GRID);
+                           # the detector bench's grid on a retry
 EXE = ROOT / "build" / "model" / "mdll_model"
 
 NOISE_KEYS = ("noise_ring_sigma_c_s", "noise_ring_hm1", "noise_ldo_white_v2_hz", "noise_ldo_hm1_v2",
@@ -316,6 +368,55 @@ def band_table(measured):
     return table, sorted(rows)
 
 
+def share_fill(measured, vregs=RING_VREGS):
+    """The vreg points where a band of the ring was not measured, from its added period's share of band
+    16's: s(v) = (T(v) - T0(v)) / (T16(v) - T0(v)), linear in vreg between the two measured points around
+    v, gives T(v) = T0(v) + s(v) (T16(v) - T0(v)) (at tt, ss and ff against every band measured at every
+    point, bits 1, 2, 4, 8 and band 31 so from 0.30 and 0.50 V moved those bands by 0.05 % at most, and the
+    interpolated bands' worst error not at all). measured: {band: [f or None at each vreg point]}, bands
+    0 and 16 at every point. Returns ({band: [f at every point]}, {band: [indices filled]}). A band 0 or
+    16 point missing, a band with fewer than two points or a point to fill outside the measured ones, a
+    frequency that is not positive and finite, or a share outside (0, 2) raises."""
+    vregs = list(measure.finite(list(vregs), "ring vreg points"))
+    rows, filled = {}, {}
+    for band, f in measured.items():
+        band_bits(band)
+        if len(f) != len(vregs):
+            raise MeasureError(f"ring band {band}: {len(f)} values for {len(vregs)} vreg points")
+        got = [i for i, x in enumerate(f) if x is not None]
+        if any(not _finite_number(f[i]) or f[i] <= 0 for i in got):
+            raise MeasureError(f"ring band {band}: a frequency that is not positive and finite in {f}")
+        rows[band] = (list(f), got)
+    for band in (0, 16):
+        if band not in rows or len(rows[band][1]) != len(vregs):
+            raise MeasureError(f"ring table: band {band} is not measured at every vreg point")
+    t0 = [1.0 / x for x in rows[0][0]]
+    d16 = [1.0 / x - a for x, a in zip(rows[16][0], t0)]
+    if min(d16) <= 0:
+        raise MeasureError("ring table: band 16 is not slower than band 0")
+    out = {}
+    for band, (f, got) in rows.items():
+        if len(got) == len(vregs):
+            out[band] = f
+            continue
+        if len(got) < 2:
+            raise MeasureError(f"ring band {band}: measured at {len(got)} vreg point(s), two at least")
+        share = {i: (1.0 / f[i] - t0[i]) / d16[i] for i in got}
+        if not all(0 < x < 2 for x in share.values()):
+            raise MeasureError(f"ring band {band}: added period {share} of band 16's, not within (0, 2)")
+        new = list(f)
+        for i in (i for i in range(len(vregs)) if f[i] is None):
+            lo = max((j for j in got if j < i), default=None)
+            hi = min((j for j in got if j > i), default=None)
+            if lo is None or hi is None:
+                raise MeasureError(f"ring band {band}: vreg {vregs[i]} V lies outside its measured points")
+            x = (vregs[i] - vregs[lo]) / (vregs[hi] - vregs[lo])
+            new[i] = 1.0 / (t0[i] + (share[lo] + x * (share[hi] - share[lo])) * d16[i])
+            filled.setdefault(band, []).append(i)
+        out[band] = new
+    return out, filled
+
+
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
            "f": 1e-15}
 
@@ -438,19 +539,38 @@ def model_figures(stdout):
 
 # ================================================================ the bench
 
+_RUN_NOTE = re.compile(r"^(\S+\.sp): exit -?\d+, cpu ([0-9.]+) s, wall ")   # Bench.run's line for each deck
+
+
 class ModelBench(Bench):
-    """The run folder; records each deck's CPU and wall seconds."""
+    """The run folder; records each deck's CPU and wall seconds, a run that fails too (Bench.run notes its
+    CPU before it raises; decks run side by side have different names)."""
 
     def __init__(self, name):
         super().__init__(name)
         self.cpu, self.wall = {}, {}
         self._lock = threading.Lock()
+        self._noted = {}
+
+    def note(self, text):
+        m = _RUN_NOTE.match(text)
+        if m:
+            with self._lock:
+                self._noted[m[1]] = float(m[2])
+        Bench.note(self, text)
 
     def run(self, path, want=(), stop=None):
         t0 = time.time()
-        out = Bench.run(self, path, want, stop)
+        stem = Path(path).stem
+        try:
+            out = Bench.run(self, path, want, stop)
+        except SimError:
+            with self._lock:
+                self.cpu[stem] = self.cpu.get(stem, 0.0) + self._noted.pop(Path(path).name, 0.0)
+                self.wall[stem] = self.wall.get(stem, 0.0) + time.time() - t0
+            raise
         with self._lock:
-            stem = Path(path).stem
+            self._noted.pop(Path(path).name, None)
             self.cpu[stem] = self.cpu.get(stem, 0.0) + out[2]
             self.wall[stem] = self.wall.get(stem, 0.0) + time.time() - t0
         return out
@@ -486,9 +606,13 @@ def ring_job(b, vreg, band):
 
 
 def skew_job(b):
+    """The skew bench's pair of decks at vreg 0.40 V, with a largest step of SKEW_TMAX and the natural
+    deck's length from the ring bench's tuning model (1 / (SLOW f), in place of the skew bench's guess that
+    covers vreg 0.30 V)."""
     vdd = b.params["vdd"]
-    d_mux, t_nat, t_open = skew.natural(b, VREG_MID, vdd)
-    e, widths = skew.injected(b, VREG_MID, vdd, d_mux, t_nat, t_open)
+    guess = 1.0 / (ring.SLOW * ring.model_f(b.corner, skew.BAND, VREG_MID))
+    d_mux, t_nat, t_open = skew.natural(b, VREG_MID, vdd, guess, SKEW_TMAX)
+    e, widths = skew.injected(b, VREG_MID, vdd, d_mux, t_nat, t_open, SKEW_TMAX)
     lsb = skew.trim_lsb(e[0], e[31])
     width = sum(measure.finite(widths, "refd widths")) / len(widths)
     b.note(f"skew at vreg 0.40 V: e(0) {e[0] * 1e12:+.3f} ps, e(16) {e[16] * 1e12:+.3f} ps, "
@@ -500,10 +624,10 @@ def skew_job(b):
 
 
 def window_job(b):
-    band, ndiv = 16, 16
-    free = window.run_free(b, band)
+    band, ndiv = 16, WIN_N
+    free = window.run_free(b, band, WIN_STEP)
     name = f"inj_n{ndiv}_b{band}"
-    res = window.run_inj(b, band, ndiv, free, WIN_OFFSETS_PS, 0.0, True, name)
+    res = window.run_inj(b, band, ndiv, free, WIN_OFFSETS_PS, 0.0, True, name, WIN_STEP)
     e = window.edges_of(window.read_waves(b.folder / name / f"{name}.txt"), window.VREG / 2)
     if not res["captured"]:
         raise SimError(f"{name}: a reference edge made no x1 edge (not every edge was injected)")
@@ -518,16 +642,54 @@ def window_job(b):
     timeout = res["timeout"]
     if timeout is None or not math.isfinite(timeout) or timeout <= 0 or not res["restart_ok"]:
         raise SimError(f"{name}: the window did not time out and let the ring run on (timeout {timeout})")
-    return {"halfper_d_s": (d0, f"window decks free_b16, {name} (band 16, N = 16, vreg 0.40 V; "
+    return {"halfper_d_s": (d0, f"window decks free_b16, {name} (band 16, N = {ndiv}, vreg 0.40 V; "
                                  "interpolated to offset 0)"),
-            "win_timeout_s": (timeout, f"window deck {name} (reference stopped, band 16, N = 16)")}
+            "win_timeout_s": (timeout, f"window deck {name} (reference stopped, band 16, N = {ndiv})")}
 
 
 # ---- detector decks
 
-def tau_deck(b, code, tau_ps, n):
+def tau_grid(judged):
+    """pfd.loop_body's grid for a charge deck: points every 1 ps around the judged cycle's rising edges to
+    200 ps past the later one, as the detector bench's, and every 2 ps around the warm-up cycles' to
+    EDGE_AFTER past them (without any there, a run stopped on 'Timestep too small' at node ibias); none at
+    refp's fall (the detector bench's: 1 ps, 200 ps, at both of refp's edges of every cycle). At tt the
+    lock point moved by -0.004 ps; at ss, points to 100 ps past the judged edges moved the charge by up to
+    0.04 fC (1.5 ps), to 200 ps by 0.00001 fC."""
+    return {"judged": [judged], "fall": False, "after": pfd.GRID_AFTER, "spacing": 1e-12, "warm": 2e-12,
+            "warm_after": EDGE_AFTER}
+
+
+READ_GRID = {"fall": True, "after": EDGE_AFTER, "spacing": 2e-12}
+"""pfd.loop_body's grid for the sign decks (a logic level read, not a charge): points every 2 ps around each
+cycle's rising edges and refp's fall, to EDGE_AFTER past them. At tt the sign flop's zero stayed in
+4.80..4.85 ps (readings every 0.05 ps with the detector bench's grid and this one). Without the points at
+refp's fall (whose clear pulse sets the flop's state for the next cycle), 4.25 ps read 0 at ff where the
+detector bench's grid read 1, whether the points around the rising edges ended 100 or 200 ps past them."""
+
+WIDE_GRID = {"fall": False, "after": pfd.GRID_AFTER, "spacing": 2e-12}
+"""The wide decks' grid: points every 2 ps around each cycle's rising edges to 200 ps past the later one, none
+at refp's fall (to 100 ps, an ss wide deck stopped on 'Timestep too small' at ibias 119 ps past an edge);
+wide's thresholds at tt, ss and ff as with the detector bench's grid."""
+
+
+def detector_run(b, deck, grid):
+    """Run a detector deck written by deck(grid); one that stops on 'Timestep too small' runs again with the
+    detector bench's own grid (None). Returns Bench.run's (values, log, cpu)."""
+    path, want, stop = deck(grid)
+    try:
+        return b.run(path, want, stop)
+    except SimError as err:
+        if not step_collapsed(err):
+            raise
+        b.note(f"{path.name}: {err}; again with the detector bench's time points")
+    path, want, stop = deck(None)
+    return b.run(path, want, stop)
+
+
+def tau_deck(b, code, tau_ps, n, grid=None):
     """The detector bench's charge deck (three cycles at one offset, the third judged), with the up and
-    dn edges of the judged cycle measured too."""
+    dn edges of the judged cycle measured too; grid: pfd.loop_body's."""
     vdd = b.params["vdd"]
     taus = [tau_ps * 1e-12] * pfd.TAU_CYCLES
     k = pfd.TAU_CYCLES - 1
@@ -538,15 +700,14 @@ def tau_deck(b, code, tau_ps, n):
         meas += [f"meas tran {node}r when v({node})={vdd / 2:.5f} rise=1 td={t - 1e-9:.6g}",
                  f"meas tran {node}f when v({node})={vdd / 2:.5f} fall=1 td={t - 1e-9:.6g}"]
         want += [f"{node}r", f"{node}f"]
-    body = (pfd.loop_body(vdd, taus, code) + f".tran 0.1p {stop:.6g} 0 {pfd.MAXSTEP}\n.control\nrun\n"
-            + "\n".join(meas) + "\n" + pfd.prints(want) + END_MARK + "\n.endc\n")
+    body = (pfd.loop_body(vdd, taus, code, grid) + f".tran 0.1p {stop:.6g} 0 {pfd.MAXSTEP}\n"
+            ".control\nrun\n" + "\n".join(meas) + "\n" + pfd.prints(want) + END_MARK + "\n.endc\n")
     title = f"pfd: pump charge per cycle at fb - refp = {tau_ps:+.3f} ps, lt {code}"
     return b.deck(f"tau_lt{code:02d}_{n}", body, title), want, stop
 
 
 def tau_run(b, code, tau_ps, n):
-    path, want, stop = tau_deck(b, code, tau_ps, n)
-    v, _, cpu = b.run(path, want, stop)
+    v, _, cpu = detector_run(b, lambda grid: tau_deck(b, code, tau_ps, n, grid), tau_grid(pfd.TAU_CYCLES - 1))
     b.note(f"lt {code}: tau {tau_ps:+.3f} ps -> charge {v['q_net'] * 1e15:+.5f} fC ({cpu:.0f} s cpu)")
     return v
 
@@ -590,10 +751,9 @@ def lock_job(b):
                                           "along lt 16's charge slope)")}
 
 
-def sign_readings(b, grid, name):
-    path, want, stop = pfd.sign_deck(b, grid, name)
-    v, _, _ = b.run(path, want, stop)
-    return [pfd.logic_level(v[f"sign_{k}"], b.params["vdd"]) for k in range(1, len(grid) + 1)]
+def sign_readings(b, taus, name):
+    v, _, _ = detector_run(b, lambda grid: pfd.sign_deck(b, taus, name, grid), READ_GRID)
+    return [pfd.logic_level(v[f"sign_{k}"], b.params["vdd"]) for k in range(1, len(taus) + 1)]
 
 
 def sign_search(reader, note):
@@ -619,9 +779,9 @@ def sign_job(b):
     return {"pfd_sign_zero_s": (zero * 1e-12, "detector decks sign_1..3 (lt 16)")}
 
 
-def wide_deck(b, taus_ps, name):
+def wide_deck(b, taus_ps, name, grid=None):
     """The detector bench's deck: one warm-up cycle at 0, then one cycle at each offset; wide read 100 ps
-    before refp falls (where sign is read too)."""
+    before refp falls (where sign is read too); grid: pfd.loop_body's."""
     vdd = b.params["vdd"]
     taus = [0.0] + list(taus_ps)
     meas, want = [], []
@@ -629,15 +789,15 @@ def wide_deck(b, taus_ps, name):
         meas.append(f"meas tran wide_{k} find v(wide) at={pfd.cycle_t(k) + pfd.T_REF / 2 - pfd.READ_BEFORE:.6g}")
         want.append(f"wide_{k}")
     stop = pfd.cycle_t(len(taus) - 1) + pfd.T_REF / 2
-    body = (pfd.loop_body(vdd, [t * 1e-12 for t in taus], LT_MID) + f".tran 0.1p {stop:.6g} 0 {pfd.MAXSTEP}\n"
-            ".control\nrun\n" + "\n".join(meas) + "\n" + pfd.prints(want) + END_MARK + "\n.endc\n")
+    body = (pfd.loop_body(vdd, [t * 1e-12 for t in taus], LT_MID, grid)
+            + f".tran 0.1p {stop:.6g} 0 {pfd.MAXSTEP}\n.control\nrun\n" + "\n".join(meas) + "\n"
+            + pfd.prints(want) + END_MARK + "\n.endc\n")
     title = f"pfd: wide at fb - refp = {', '.join(f'{t:+.0f}' for t in taus_ps)} ps"
     return b.deck(name, body, title), want, stop
 
 
 def wide_readings(b, taus, name):
-    path, want, stop = wide_deck(b, taus, name)
-    v, _, _ = b.run(path, want, stop)
+    v, _, _ = detector_run(b, lambda grid: wide_deck(b, taus, name, grid), WIDE_GRID)
     return [pfd.logic_level(v[f"wide_{k}"], b.params["vdd"]) for k in range(1, len(taus) + 1)]
 
 
@@ -712,7 +872,7 @@ def pump_deck(b, bias_ports):
         for q, t0 in (("qu", t_up), ("qd", t_dn)):
             meas.append(f"meas tran {q}_{tag} integ i(Vcp_{tag}) from={t0 - 0.5e-9:.6g} to={t0 + 4.5e-9:.6g}")
             want.append(f"{q}_{tag}")
-    body = ("\n".join(lines) + f"\n.tran 0.1p {stop:.6g} 0 0.5p\n.control\nrun\n" + "\n".join(meas)
+    body = ("\n".join(lines) + f"\n.tran 0.1p {stop:.6g} 0 {PUMP_TMAX}\n.control\nrun\n" + "\n".join(meas)
             + "\n" + pfd.prints(want) + END_MARK + "\n.endc\n")
     return b.deck("pump", body, "model: pump currents at vcp 0.40 V (bias block and ideal 20 uA)"), want, stop
 
@@ -733,7 +893,7 @@ def pump_job(b, bias_ports):
 
 
 def filter_job(b):
-    path, want, stop = pfd.filter_deck(b)
+    path, want, stop = pfd.filter_deck(b, FILTER_TMAX)
     v, _, _ = b.run(path, want, stop)
     caps = {t: pfd.cap_by_charge(v[f"q_{t}"], v[f"v1_{t}"] - v[f"v0_{t}"]) for t in ("n", "c")}
     b.note(f"filter: C {caps['n'] * 1e12:.4f} pF with cal low, {caps['c'] * 1e12:.4f} pF with cal high")
@@ -866,8 +1026,8 @@ def measure_blocks(b, workers):
     jobs = [(skew_job, (b,)), (lock_job, (b,)), (sign_job, (b,)), (window_job, (b,)), (wide_job, (b,)),
             (pump_job, (b, bias_ports)), (filter_job, (b,)), (ldo_job, (b, bias_ports)), (rsw_job, (b,)),
             (bias_job, (b, bias_ports)), (netlist_job, (b,))]
-    # the ring decks, the slowest (longest) first
-    order = sorted(((v, band) for v in RING_VREGS for band in RING_BANDS),
+    # the ring decks (bands 0 and 16 at every vreg point, the others at the two ends), the slowest first
+    order = sorted(((v, band) for v in RING_VREGS for band in RING_BANDS if band in RING_FULL or v in RING_ENDS),
                    key=lambda vb: ring.model_f(b.corner, vb[1], vb[0]))
     jobs += [(ring_job, (b, v, band)) for v, band in order]
     results, errors = {}, []
@@ -892,9 +1052,10 @@ def measure_blocks(b, workers):
             values[key], sources[key] = item
     # ring table: the measured bands, the rest interpolated
     f = {band: [results.get(("ring", v, band)) for v in RING_VREGS] for band in RING_BANDS}
-    if all(x is not None for band in f for x in f[band]):
+    if all(results.get(("ring", v, band)) is not None for v, band in order):
         try:
-            table, measured = band_table(f)
+            full, filled = share_fill(f)
+            table, measured = band_table(full)
         except MeasureError as err:
             errors.append(f"ring table: {err}")
         else:
@@ -903,11 +1064,15 @@ def measure_blocks(b, workers):
             names = ", ".join(f"b{band:02d}" for band in measured)
             for band in range(BANDS):
                 values[f"ring_f_hz_b{band:02d}"] = table[band]
+                decks = ("ring_v030..v050" if band not in filled else
+                         ", ".join(f"ring_v{round(v * 100):03d}" for i, v in enumerate(RING_VREGS)
+                                   if i not in filled[band]))
                 sources[f"ring_f_hz_b{band:02d}"] = (
-                    f"ring decks ring_v030..v050_b{band:02d} (ring_free.sp: free-running, div, win, outbuf loads)"
+                    f"ring decks {decks}_b{band:02d} (ring_free.sp: free-running, div, win, outbuf loads)"
+                    + ("" if band not in filled else ", between them its share of band 16's added period")
                     if band in measured else
-                    f"interpolated from ring decks ring_v030..v050_{names} (a period per bit, the all-ones "
-                    "band correcting the sum)")
+                    f"interpolated from ring decks of {names} (a period per bit, the all-ones band correcting "
+                    "the sum)")
             for i, v in enumerate(RING_VREGS):
                 slow = [band for band in range(BANDS - 1) if table[band + 1][i] >= table[band][i]]
                 if slow:
@@ -1108,8 +1273,14 @@ def main(argv):
         elif not missing and not errors:
             try:
                 figures = run_model(b, path)
+                # the step and codes runs wait for their own children: their CPU is this process's
+                # children's since the model's run (no deck runs now)
+                before = resource.getrusage(resource.RUSAGE_CHILDREN)
                 figures += step_figures(b, path)
                 figures += codes_figures(b, path)
+                after = resource.getrusage(resource.RUSAGE_CHILDREN)
+                b.cpu["model_step_codes"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+                b.note(f"model step and codes runs: cpu {b.cpu['model_step_codes']:.2f} s")
             except REFUSED as err:
                 errors.append(str(err))
     for name, value in figures:

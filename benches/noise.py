@@ -22,8 +22,9 @@ Parameter file):
    x3) at the instant tau of the cycle (s/C; positive = the edges come later). One reference transient
    without kicks; one transient per node with K_KICKS kicks (triangular current pulses of KICK_W, charge
    KICK_Q) spread over one period (kick j at phase j T / K_KICKS, KICK_SPACING periods after kick j-1);
-   one transient with kicks of 2 KICK_Q on x1 at every other phase, the linearity check (h at q and at 2q
-   must agree within LIN_TOL of the largest |h|). A kick's shift is the mean difference of the kicked and
+   one transient with kicks of 2 KICK_Q on x1 at every other phase, one every KICK_SPACING periods from
+   the same start (kick_times), the linearity check (h at q and at 2q must agree within LIN_TOL of the
+   largest |h|). Largest step RING_TMAX. A kick's shift is the mean difference of the kicked and
    the reference run's crossings of x1, x2, x3 (both edges, vreg/2) from SETTLE periods after it up to
    the next kick, less the same mean before it.
    Device noise: the ring without its loads (their inputs are gates, which carry no channel noise into the
@@ -71,6 +72,14 @@ Parameter file):
 Checked here: ngspice's noise PSD is one-sided (a 10 kohm resistor's current noise came out 4kT/R); the
 kick response is linear (1.1 % at tt, 1.3 % at ss between q and 2q) and does not move with SETTLE
 (0.8, 1.0, 1.3 periods: within 0.2 % of max |h| at tt).
+Kicks and step (at tt, model bench): the runs above were made with 20 kicks a node, the linearity kicks
+at the q kicks' times, and a largest step of 1.5 ps. The integrals over 10 of those 20 phases moved
+sigma_c by 0.03 % and hm1 by 0.4-0.5 % (each half, from the same runs); 10 kicks then gave sigma_c
+-0.16 % and hm1 -0.67 %, and with a largest step of 2.5 / 3 / 3.5 ps -0.08 / -0.09 / -0.10 % and
+-0.83 / -0.68 / -0.48 % against the 20-kick, 1.5 ps figures (linearity 1.12 / 1.79 % at 2.5 / 3.5 ps),
+for 1.0 / 0.95 / 0.8 CPU minutes in place of 3.2: 10 kicks at 3.5 ps are kept. At ss and ff they gave
+sigma_c -0.34 / -0.08 % and hm1 -0.68 / -1.09 % against the model bench's runs before (linearity 1.31 /
+2.11 %).
 
 Runs of this module by hand (make noise CORNER=..., the figures as printed; schematic, transistors):
   key                    tt          ss          ff
@@ -83,6 +92,7 @@ Runs of this module by hand (make noise CORNER=..., the figures as printed; sche
   noise_ref_sigma_s      2.971e-13   4.256e-13   2.153e-13
   CPU (ngspice, min)     7.0         7.1         6.2         (last runs; 7.8 / 8.7 / 6.7 in earlier ones
                                                               on a busier machine; Kv decks +0.2)
+  (these runs predate 10 kicks a node and the 3.5 ps step: the model bench's figures above and below)
 At ss the regulator's PSD already falls within the band (3.15e-16 at 10 MHz, 1.56e-16 at 100 MHz), so
 its white figure, the band's mean, lies 16 % under the in-band level.
 
@@ -91,7 +101,9 @@ correlation of one device's noise between two held nodes; the 1/f noise of the r
 
 Runs (one ngspice thread each, at most two side by side), decks in the bench's folder, named noise_*:
   noise_ring_ref, noise_ring_x1, noise_ring_x2, noise_ring_x3, noise_ring_lin (transients),
-  noise_ring_frz (3 x K_KICKS .noise), noise_ldo, noise_cp, noise_ref_tran, noise_ref_frz.
+  noise_ring_frz (3 x K_KICKS .noise), noise_ldo, noise_cp, noise_ref_tran, noise_ref_frz. CPU at tt
+  (model bench, three decks side by side): ring transients 0.14-0.17 min each (ref, x1-x3; lin 0.09),
+  frz 0.04, ref_tran 0.07, the rest under 0.02: about 0.8 min (3.2 before).
 
 Command line (make noise CORNER=tt): prints the six keys as 'name = number', then as comments the ring's
 part split by node and by device type, the kT/P floor, and a budget view: the ring's d ln f / dvreg at
@@ -115,7 +127,7 @@ from spicerun import END_MARK, Bench, SimError, entry, must_raise  # noqa: E402
 K_BOLTZMANN = 1.380649e-23
 VREG = 0.40
 BAND = 16
-K_KICKS = 20            # kicks per node, spread over one period
+K_KICKS = 10            # kicks per node, spread over one period (20 before: see the docstring)
 KICK_Q = 0.5e-15        # C: ~1 % of a ring node's charge swing (about 115 fF x 0.40 V at tt)
 KICK_W = 4e-12          # s: base of the triangular current pulse
 KICK_SPACING = 2        # periods between kicks (plus the phase step T / K_KICKS)
@@ -124,7 +136,7 @@ SETTLE = 0.8            # periods after a kick before its shift is read
 TAIL = 2.2              # periods a kicked run goes on after its last kick
 LIN_TOL = 0.05          # linearity: |h(2q) - h(q)| <= LIN_TOL x max |h(q)|
 FLOOR_LEAST = 0.7       # sigma_c >= FLOOR_LEAST x the kT/P floor
-RING_TMAX = 1.5e-12     # largest transient step: ~230 a period (200 a cycle for jitter)
+RING_TMAX = 3.5e-12     # largest transient step: ~100 a period (1.5 ps before: see the docstring)
 WHITE_BAND = (10e6, 100e6)      # regulator and pump: white from the mean over this band
 FLICKER_BAND = (10e3, 100e3)    # ... and 1/f from f x (S - white) over this band
 DEV_WHITE_BAND = (10e6, 1e9)    # per device: white from (total - 1/f part) over this band
@@ -189,6 +201,25 @@ def kick_shifts(ref_edges, kicked_edges, kicks, settle, guard=0.0, least=3):
             raise MeasureError(f"kick {j}: {window.sum()} settled edges before the next kick, fewer than {least}")
         levels.append(d[window].mean())
     return np.diff(np.array(levels))
+
+
+def kick_times(rises, period, slots, warmup=WARMUP, spacing=KICK_SPACING, k=K_KICKS, width=KICK_W):
+    """(kick times, their base edges) of a kicked run, s: kick m lands at phase slots[m] T / k after the
+    reference run's rise number warmup + spacing m (and width later, so that the triangle has begun after
+    the edge). rises: the reference run's x1 rising edges, increasing; slots: phase indices 0..k-1. Too few
+    rises, or a slot outside 0..k-1, raises."""
+    rises = _arr(rises, "reference rises", 2)
+    slots = [int(j) for j in slots]
+    measure.finite([period, width], "kick times")
+    if not slots or any(not 0 <= j < k for j in slots):
+        raise MeasureError(f"kick slots {slots} are not phase indices 0..{k - 1}")
+    if period <= 0 or np.any(np.diff(rises) <= 0):
+        raise MeasureError("kick times: the period must be positive and the rises increasing")
+    last = warmup + spacing * (len(slots) - 1)
+    if last >= rises.size:
+        raise MeasureError(f"kick times: {len(slots)} kicks need rise {last}, the run has {rises.size}")
+    base = np.array([rises[warmup + spacing * m] for m in range(len(slots))])
+    return base + np.array(slots) * period / k + width, base
 
 
 def periodic_weights(phases, period):
@@ -622,10 +653,12 @@ def measure_all(b, corner):
     power = abs(i_ring) * VREG
 
     # kick times: kick j at phase j T/K, KICK_SPACING periods after kick j-1, on the reference run's edges
-    base = [rise[WARMUP + KICK_SPACING * j] for j in range(K_KICKS)]
-    kicks = np.array([base[j] + j * period / K_KICKS + KICK_W for j in range(K_KICKS)])
-    phases = (kicks - np.array(base)) % period
+    kicks, base = kick_times(rise, period, range(K_KICKS))
+    phases = (kicks - base) % period
+    # the linearity run: 2q into x1 at every other phase, one kick every KICK_SPACING periods from the same
+    # start (the reference run's edges hold for it too)
     lin_idx = list(range(0, K_KICKS, 2))
+    lin_kicks, _ = kick_times(rise, period, lin_idx)
     if kicks[-1] + TAIL * period > rise[-1]:
         raise SimError("the reference ring run is too short for the last kick's tail")
     jobs, names = [], []
@@ -633,7 +666,7 @@ def measure_all(b, corner):
         p, s = ring_tran(b, f"noise_ring_{n}", kicks, KICK_Q, n, tstop=kicks[-1] + TAIL * period)
         jobs.append((p, (), s))
         names.append(n)
-    p, s = ring_tran(b, "noise_ring_lin", kicks[lin_idx], 2 * KICK_Q, "x1", tstop=kicks[lin_idx[-1]] + TAIL * period)
+    p, s = ring_tran(b, "noise_ring_lin", lin_kicks, 2 * KICK_Q, "x1", tstop=lin_kicks[-1] + TAIL * period)
     jobs.append((p, (), s))
     names.append("lin")
     # the frozen states: x1-x3 of the reference run at the kick phases, in the period after WARMUP
@@ -679,7 +712,7 @@ def measure_all(b, corner):
     kd = read_raw(jobs[names.index("lin")][0].parent / "noise_ring_lin.raw")
     ke = ring_edges(kd)
     m = [min(len(a), len(c)) for a, c in zip(ref_e, ke)]
-    h2 = kick_shifts([a[:k] for a, k in zip(ref_e, m)], [c[:k] for c, k in zip(ke, m)], kicks[lin_idx],
+    h2 = kick_shifts([a[:k] for a, k in zip(ref_e, m)], [c[:k] for c, k in zip(ke, m)], lin_kicks,
                      SETTLE * period, KICK_W) / (2 * KICK_Q)
     big = max(float(np.max(np.abs(h[n]))) for n in NODES)
     for n in NODES:

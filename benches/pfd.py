@@ -206,18 +206,36 @@ def fb_points(vdd, taus):
     return pts
 
 
-def grid_lines(taus):
-    """A dummy source whose corners force a time point every GRID where the detector switches: the
-    pump's charge per cycle needs ~1 ps steps on the edges (a uniform 2 ps step is 1 ps of lock point
-    off), and 5 ps is enough in between. It drives only its own 1 GOhm load."""
-    pts = [(0.0, 0.0)]
+def grid_windows(taus, judged=None, fall=True, after=GRID_AFTER, spacing=GRID, warm=None, warm_after=None):
+    """[(start, end, spacing)] of the spans that get a time point every `spacing`: in each cycle k from
+    GRID_BEFORE before the earlier of refp's and fb's rise to `after` past the later one, and, with fall,
+    the same around refp's fall. judged: the cycles read (None: every cycle); the others get points every
+    `warm` (None: none) to warm_after past the edges (None: after)."""
+    out = []
     for k, tau in enumerate(taus):
+        read = judged is None or k in judged
+        step, end = (spacing, after) if read else (warm, after if warm_after is None else warm_after)
+        if step is None:
+            continue
         t = cycle_t(k)
         tau = tau or 0.0
-        for a, e in ((t + min(0.0, tau) - GRID_BEFORE, t + max(0.0, tau) + GRID_AFTER),
-                     (t + T_REF / 2 - GRID_BEFORE, t + T_REF / 2 + GRID_AFTER)):
-            n = int(round((e - a) / GRID))
-            pts += [(a + i * GRID, 1e-3 * (i % 2)) for i in range(n + 1)]
+        out.append((t + min(0.0, tau) - GRID_BEFORE, t + max(0.0, tau) + end, step))
+        if fall:
+            out.append((t + T_REF / 2 - GRID_BEFORE, t + T_REF / 2 + end, step))
+    return out
+
+
+def grid_lines(taus, judged=None, fall=True, after=GRID_AFTER, spacing=GRID, warm=None, warm_after=None):
+    """A dummy source whose corners force a time point every GRID where the detector switches: the
+    pump's charge per cycle needs ~1 ps steps on the edges (a uniform 2 ps step is 1 ps of lock point
+    off), and 5 ps is enough in between. It drives only its own 1 GOhm load. Each corner is a breakpoint,
+    after which ngspice starts again at a tenth of the spacing: the points in a span come ~a quarter of
+    the spacing apart. The spans: grid_windows (by default both edges of every cycle, to GRID_AFTER past
+    them, every GRID)."""
+    pts = [(0.0, 0.0)]
+    for a, e, step in grid_windows(taus, judged, fall, after, spacing, warm, warm_after):
+        n = int(round((e - a) / step))
+        pts += [(a + i * step, 1e-3 * (i % 2)) for i in range(n + 1)]
     return f"Vgrid grid 0 {pwl(pts)}\nRgrid grid 0 1g\n"
 
 
@@ -227,8 +245,9 @@ def code_lines(code):
     return "\n".join(f"Vlt{i} lt{i} 0 {{vdd*{(code >> i) & 1}}}" for i in range(5))
 
 
-def loop_body(vdd, taus, code):
-    """Detector + pump + filter with refp over len(taus) cycles and fb at the given offsets (s)."""
+def loop_body(vdd, taus, code, grid=None):
+    """Detector + pump + filter with refp over len(taus) cycles and fb at the given offsets (s); grid:
+    grid_lines' keywords (None: its defaults)."""
     n = len(taus)
     return f"""* supplies, bias, controls
 Vdd vdd 0 {{vdd}}
@@ -256,8 +275,8 @@ Nlwp wl wide vdd vdd pmos_lvt l=20n nfin=1
 Nlwn wl wide 0 0 nmos_lvt l=20n nfin=1
 Clv vctrl 0 0.5f
 * time points
-{grid_lines(taus)}* the detector's flip-flops start clear: held so for the operating point, which is otherwise the
-* reset loop's unstable mid-rail balance (an .ic without uic holds the nodes only for the op)
+{grid_lines(taus, **(grid or {}))}* the detector's flip-flops start clear: held so for the operating point, which is
+* otherwise the reset loop's unstable mid-rail balance (an .ic without uic holds the nodes only for the op)
 .ic v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd} v(xpfd.wsr)=0
 """
 
@@ -313,8 +332,9 @@ def tau_deck(b, code, tau_ps, n):
     return b.deck(f"tau_lt{code:02d}_{n}", body, title), ["q_net"], stop
 
 
-def sign_deck(b, taus_ps, name):
-    """One warm-up cycle at tau = 0, then one cycle at each offset; sign read 100 ps before refp falls."""
+def sign_deck(b, taus_ps, name, grid=None):
+    """One warm-up cycle at tau = 0, then one cycle at each offset; sign read 100 ps before refp falls.
+    grid: loop_body's (None: time points on every edge)."""
     vdd = b.params["vdd"]
     taus = [0.0] + list(taus_ps)
     meas, want = [], []
@@ -322,7 +342,7 @@ def sign_deck(b, taus_ps, name):
         meas.append(f"meas tran sign_{k} find v(sign) at={cycle_t(k) + T_REF / 2 - READ_BEFORE:.6g}")
         want.append(f"sign_{k}")
     stop = cycle_t(len(taus) - 1) + T_REF / 2
-    body = (loop_body(vdd, [t * 1e-12 for t in taus], LT_MID) + f".tran 0.1p {stop:.6g} 0 {MAXSTEP}\n"
+    body = (loop_body(vdd, [t * 1e-12 for t in taus], LT_MID, grid) + f".tran 0.1p {stop:.6g} 0 {MAXSTEP}\n"
             f".control\nrun\n" + "\n".join(meas) + "\n" + prints(want) + END_MARK + "\n.endc\n")
     title = f"pfd: sign at fb - refp = {taus_ps[0]:+.2f} to {taus_ps[-1]:+.2f} ps"
     return b.deck(name, body, title), want, stop
@@ -381,8 +401,9 @@ def pump_deck(b):
     return b.deck("pump", body, "pfd: pump currents at vcp 0.30/0.40/0.50 V and with en low"), want, stop, PUMP_W
 
 
-def filter_deck(b):
-    """Pump + filter: one 2 ns up pulse after the preset, cal low and cal high side by side."""
+def filter_deck(b, tmax="2p"):
+    """Pump + filter: one 2 ns up pulse after the preset, cal low and cal high side by side; tmax: the
+    largest time step."""
     vdd = b.params["vdd"]
     t0 = 5e-9
     lines = ["Vdd vdd 0 {vdd}", f"Vpre vpres 0 {VPRE}",
@@ -405,7 +426,7 @@ def filter_deck(b):
                  f"meas tran q_{tag} integ i(Vam_{tag}) from={t0 - 0.5e-9:.6g} to={t0 + FILTER_SETTLE:.6g}"]
         want += [f"v0_{tag}", f"v1_{tag}", f"q_{tag}"]
     stop = t0 + FILTER_SETTLE
-    body = ("\n".join(lines) + f"\n.tran 0.1p {stop:.6g} 0 2p\n.control\nrun\n" + "\n".join(meas)
+    body = ("\n".join(lines) + f"\n.tran 0.1p {stop:.6g} 0 {tmax}\n.control\nrun\n" + "\n".join(meas)
             + "\n" + prints(want) + END_MARK + "\n.endc\n")
     return b.deck("filter", body, "pfd: filter capacitance, cal low and high"), want, stop
 

@@ -209,9 +209,10 @@ def steps(initial, changes, high):
     return pts
 
 
-def deck_body(vr, vdd, inj, ref_rises, t_ref, codes, stop):
+def deck_body(vr, vdd, inj, ref_rises, t_ref, codes, stop, tmax=TMAX):
     """The common circuit; inj = 0/1; ref_rises: reference rising edges (empty: ref held low);
-    codes: the trim code for each reference edge (switched at the falling edge before it)."""
+    codes: the trim code for each reference edge (switched at the falling edge before it); tmax: the
+    largest time step (TMAX unless a caller sets another)."""
     lines = [f"* vreg {vr:.2f} V, band {BAND}, N = {N_DIV}, inj_en = {inj}",
              f"Vdd vdd 0 pwl(0 0 {RAMP:.3e} {vdd})", f"Vreg vreg 0 pwl(0 0 {RAMP:.3e} {vr})"]
     if ref_rises:
@@ -252,20 +253,21 @@ def deck_body(vr, vdd, inj, ref_rises, t_ref, codes, stop):
     # converge): the supplies ramp up from zero and the latches settle during the div reset
     lines.append(".ic v(x1)=0")
     lines += [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {TSTEP} {stop:.6e} 0 {TMAX} uic",
+              f"tran {TSTEP} {stop:.6e} 0 {tmax} uic",
               "wrdata edges.txt v(x1) v(x3) v(refd) v(win) v(fb) v(refp) v(ref)",
               END_MARK, ".endc"]
     return "\n".join(lines)
 
 
-def natural(b, vr, vdd):
+def natural(b, vr, vdd, guess=T_GUESS, tmax=TMAX):
     """Deck 1: injection off. Returns d_mux_nat, T_nat and when the first window after reset opens (s).
 
     The deck runs until two windows after the reset have closed; its length comes from a guess of the
-    ring period, lengthened (at most twice) when the ring turns out slower."""
-    for t_guess in (T_GUESS, 1.6 * T_GUESS, 2.6 * T_GUESS):
+    ring period (T_GUESS, which covers vreg 0.30 V, unless the caller gives one), lengthened (at most
+    twice) when the ring turns out slower. tmax: the largest time step (deck_body)."""
+    for t_guess in (guess, 1.6 * guess, 2.6 * guess):
         stop = _ps10(T_RST + (N_DIV + 2) * t_guess + 0.6e-9)
-        path = b.deck(f"nat{round(vr * 1000)}", deck_body(vr, vdd, 0, [], 4e-9, (16,), stop),
+        path = b.deck(f"nat{round(vr * 1000)}", deck_body(vr, vdd, 0, [], 4e-9, (16,), stop, tmax),
                       f"skew: natural windows, vreg {vr:.2f} V")
         b.run(path, stop=stop)
         w = read_wrdata(path.parent / "edges.txt")
@@ -297,12 +299,13 @@ def natural(b, vr, vdd):
     return sum(d_mux) / len(d_mux), t_nat, winr[0]
 
 
-def injected(b, vr, vdd, d_mux, t_nat, t_open):
-    """Deck 2: injection on, one reference edge a window. Returns {code: e}, [pulse widths] (s)."""
+def injected(b, vr, vdd, d_mux, t_nat, t_open, tmax=TMAX):
+    """Deck 2: injection on, one reference edge a window. Returns {code: e}, [pulse widths] (s). tmax: the
+    largest time step (deck_body)."""
     t_ref = _ps10(N_DIV * t_nat + SLACK)
     rises = [_ps10(t_open + WAIT) + k * t_ref for k in range(len(CODES))]
     stop = _ps10(rises[-1] + 0.8e-9)
-    path = b.deck(f"inj{round(vr * 1000)}", deck_body(vr, vdd, 1, rises, t_ref, CODES, stop),
+    path = b.deck(f"inj{round(vr * 1000)}", deck_body(vr, vdd, 1, rises, t_ref, CODES, stop, tmax),
                   f"skew: injected windows, vreg {vr:.2f} V")
     b.run(path, stop=stop)
     w = read_wrdata(path.parent / "edges.txt")

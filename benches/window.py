@@ -60,6 +60,7 @@ LOCK_N = 10                           # its divide ratio (the half-period after 
 LOCK_TOL = 5e-12                      # its injected edges must land within this of the natural edge (the
                                       # specification's static-error limit: the loop never locks further out)
 SIGNALS = ("x1", "x3", "refd", "seli", "win", "fb")
+STEP = "2p"                           # the ring decks' transient step, also their largest
 
 
 # ---- measurement: small pure functions -----------------------------------------------------------------
@@ -168,9 +169,10 @@ def logic_source(name, node, level):
     return f"V{name} {node}_s 0 {{{level}*vdd}}\nR{name} {node}_s {node} 200"
 
 
-def ring_deck(band, ndiv, inj_en, ref_edges, stop, wave, t_rel=T_REL):
+def ring_deck(band, ndiv, inj_en, ref_edges, stop, wave, t_rel=T_REL, step=STEP):
     """ring + div + win + pulse + loads. div_rst falls at t_rel (the ring runs free before it, so the reset
-    is clocked in), and inj_en, if wanted, rises with it; ref_edges: rises of the vdd-level reference."""
+    is clocked in), and inj_en, if wanted, rises with it; ref_edges: rises of the vdd-level reference;
+    step: the transient's step, which is also its largest."""
     lines = [f".param vreg_v={VREG}",
              "Vvreg vreg 0 {vreg_v}  ; ideal regulator output: the bench measures the window",
              "Vvdd vdd 0 {vdd}"]
@@ -202,7 +204,7 @@ def ring_deck(band, ndiv, inj_en, ref_edges, stop, wave, t_rel=T_REL):
               ".ic v(x1)=0 v(xwin.wb)={vreg_v} v(xwin.sb)={vreg_v}  ; ring from x1 low, window closed",
               "* the operating point goes straight to gmin stepping: at ff the direct Newton start fails",
               ".option noopiter",
-              f".tran 2p {stop:.5e}",
+              f".tran {step} {stop:.5e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {wave} " + " ".join(f"v({s})" for s in SIGNALS),
               END_MARK, ".endc"]
@@ -374,12 +376,12 @@ def bands_wanted():
     return found
 
 
-def run_free(b, band):
+def run_free(b, band, step=STEP):
     name = f"free_b{band}"
     guess = 250e-12 + 10e-12 * band   # a little above the tt period at 0.40 V; doubled if it was short
     for _ in range(3):
         stop = float(f"{T_REL + 22 * guess:.5e}")
-        deck = b.deck(name, ring_deck(band, 10, False, [], stop, f"{name}.txt"),
+        deck = b.deck(name, ring_deck(band, 10, False, [], stop, f"{name}.txt", step=step),
                       title=f"window bench: free-running ring, band {band}, inj_en low")
         b.run(deck, stop=stop)
         e = edges_of(read_waves(deck.parent / f"{name}.txt"), VREG / 2)
@@ -408,11 +410,11 @@ def ref_edges(free, ndiv, offsets, correction):
     return t_rel, edges
 
 
-def run_inj(b, band, ndiv, free, offsets, correction, stopped, name):
+def run_inj(b, band, ndiv, free, offsets, correction, stopped, name, step=STEP):
     per = free["period"]
     t_rel, edges = ref_edges(free, ndiv, offsets, correction)
     stop = float(f"{edges[-1] + (ndiv + 4) * per + (TIMEOUT_SPAN if stopped else 0):.5e}")
-    deck = b.deck(name, ring_deck(band, ndiv, True, edges, stop, f"{name}.txt", t_rel),
+    deck = b.deck(name, ring_deck(band, ndiv, True, edges, stop, f"{name}.txt", t_rel, step),
                   title=f"window bench: injection, band {band}, N = {ndiv}")
     b.run(deck, stop=stop)
     e = edges_of(read_waves(deck.parent / f"{name}.txt"), VREG / 2)

@@ -128,6 +128,79 @@ def test_lock_point_from_two_charges_both_signs():
             model.linear_zero(*args)
 
 
+class Runs:
+    """A bench whose runs fail with the given errors in turn, then succeed."""
+
+    def __init__(self, *errors):
+        self.errors, self.ran, self.notes = list(errors), [], []
+
+    def note(self, text):
+        self.notes.append(text)
+
+    def run(self, path, want, stop):
+        self.ran.append(path)
+        if self.errors:
+            raise model.SimError(self.errors.pop(0))
+        return {"q_net": 1.0}, "", 2.0
+
+
+def test_detector_run_falls_back_to_the_detector_benchs_grid():
+    grids = []
+
+    def deck(grid):
+        grids.append(grid)
+        return Path(f"tau_{len(grids)}.sp"), ["q_net"], 1e-8
+
+    b = Runs()
+    assert model.detector_run(b, deck, model.READ_GRID)[0] == {"q_net": 1.0}
+    assert grids == [model.READ_GRID] and not b.notes
+    grids.clear()
+    b = Runs("tau.sp: ngspice exit 1; doAnalyses: TRAN:  Timestep too small; time = 3.02e-09")
+    assert model.detector_run(b, deck, model.tau_grid(2))[0] == {"q_net": 1.0}
+    assert grids == [model.tau_grid(2), None] and len(b.ran) == 2 and "again" in b.notes[0]
+    # any other failure, or a second stop, is the deck's failure
+    for errors in (["tau.sp: ngspice exit 1; Error: unknown subckt"],
+                   ["Timestep too small at 3 ns", "Timestep too small at 5 ns"]):
+        grids.clear()
+        with pytest.raises(model.SimError):
+            model.detector_run(Runs(*errors), deck, model.READ_GRID)
+    # the sign decks' points: both of refp's edges, EDGE_AFTER past them; the wide decks': the rising edges
+    # only, 200 ps past; the charge deck's judged cycle every 1 ps, its warm-ups every 2 ps to EDGE_AFTER
+    spans = model.pfd.grid_windows([0.0, 10e-12], **model.READ_GRID)
+    assert len(spans) == 4 and spans[2][1] == pytest.approx(model.pfd.cycle_t(1) + 10e-12 + model.EDGE_AFTER)
+    assert spans[3][0] == pytest.approx(model.pfd.cycle_t(1) + model.pfd.T_REF / 2 - model.pfd.GRID_BEFORE)
+    spans = model.pfd.grid_windows([0.0, -10e-12], **model.WIDE_GRID)
+    assert len(spans) == 2 and spans[1][:2] == pytest.approx(
+        (model.pfd.cycle_t(1) - 10e-12 - model.pfd.GRID_BEFORE, model.pfd.cycle_t(1) + model.pfd.GRID_AFTER))
+    spans = model.pfd.grid_windows([1e-12] * 3, **model.tau_grid(2))
+    assert [w[2] for w in spans] == [2e-12, 2e-12, 1e-12]
+    assert spans[0][1] == pytest.approx(model.pfd.cycle_t(0) + 1e-12 + model.EDGE_AFTER)
+    assert spans[2][1] == pytest.approx(model.pfd.cycle_t(2) + 1e-12 + model.pfd.GRID_AFTER)
+
+
+def test_bench_counts_the_cpu_of_a_failed_run_too(monkeypatch):
+    import threading
+    b = model.ModelBench.__new__(model.ModelBench)       # no run folder: only the bookkeeping
+    b.cpu, b.wall, b._lock, b._noted = {}, {}, threading.Lock(), {}
+    b.log = open("/dev/null", "w")
+    runs = iter([(True, 3.5), (False, 7.25), (True, 1.0)])
+
+    def bench_run(self, path, want=(), stop=None):
+        fails, cpu = next(runs)
+        self.note(f"{Path(path).name}: exit {1 if fails else 0}, cpu {cpu:.1f} s, wall {cpu + 0.1:.1f} s")
+        if fails:
+            raise model.SimError(f"{path}: ngspice exit 1; Timestep too small")
+        return {}, "", cpu
+    monkeypatch.setattr(model.Bench, "run", bench_run)
+    with pytest.raises(model.SimError):
+        b.run("wide_1/wide_1.sp")
+    b.run("wide_1/wide_1.sp")                               # its second run
+    with pytest.raises(model.SimError):
+        b.run("tau_lt16_0/tau_lt16_0.sp")
+    assert b.cpu == {"wide_1": pytest.approx(3.5 + 7.25), "tau_lt16_0": pytest.approx(1.0)}
+    assert not b._noted
+
+
 def test_wide_threshold():
     assert model.wide_threshold([12.0, 18.0, 24.0, 30.0], [0, 0, 1, 1]) == (18.0, 24.0)
     assert model.wide_threshold([30.0, 31.0, 32.0], [0, 1, 1]) == (30.0, 31.0)
@@ -461,6 +534,56 @@ def test_ring_table_refuses_a_band_31_far_off_the_sum_of_its_bits():
     data[31] = [f / 1.2 for f in data[31]]      # 20 % slower: the bits no longer add
     with pytest.raises(MeasureError):
         model.band_table(data)
+
+
+def bank_with_linear_shares():
+    """Periods (s) of bands 0, 16 and the bits at the five vreg points: T0 and band 16's added period bend
+    with vreg, each bit's share of it is linear in vreg."""
+    v = [0.30, 0.35, 0.40, 0.45, 0.50]
+    t0 = [400e-12 - 300e-12 * (x - 0.3) + 500e-12 * (x - 0.3) ** 2 for x in v]
+    d16 = [200e-12 - 150e-12 * (x - 0.3) + 300e-12 * (x - 0.3) ** 2 for x in v]
+    share = {1: (0.060, 0.066), 2: (0.125, 0.120), 4: (0.25, 0.26), 8: (0.51, 0.49), 31: (1.82, 1.95)}
+    periods = {0: t0, 16: [a + d for a, d in zip(t0, d16)]}
+    for band, (s0, s1) in share.items():
+        periods[band] = [a + (s0 + (s1 - s0) * (x - 0.3) / 0.2) * d for x, a, d in zip(v, t0, d16)]
+    return v, periods
+
+
+def test_share_fill_rebuilds_a_bank_with_linear_shares():
+    v, periods = bank_with_linear_shares()
+    exact = {band: [1 / t for t in ts] for band, ts in periods.items()}
+    ends = {band: ([f[0], None, None, None, f[4]] if band not in (0, 16) else list(f)) for band, f in exact.items()}
+    full, filled = model.share_fill(ends, v)
+    assert sorted(filled) == [1, 2, 4, 8, 31] and filled[8] == [1, 2, 3]
+    for band in exact:
+        assert full[band] == pytest.approx(exact[band], rel=1e-12)
+    # the middle point measured too: kept as measured, the others from the two points around them
+    ends[4][2] = exact[4][2] * 1.01
+    full, filled = model.share_fill(ends, v)
+    assert filled[4] == [1, 3] and full[4][2] == exact[4][2] * 1.01
+    assert full[4][1] != pytest.approx(exact[4][1], rel=1e-6)
+
+
+def test_share_fill_refuses_what_it_cannot_interpolate():
+    v, periods = bank_with_linear_shares()
+    exact = {band: [1 / t for t in ts] for band, ts in periods.items()}
+
+    def ends():
+        return {band: ([f[0], None, None, None, f[4]] if band not in (0, 16) else list(f)) for band, f in exact.items()}
+    for change in (lambda m: m[16].__setitem__(2, None),                 # band 16 not at every point
+                   lambda m: m.__delitem__(0),
+                   lambda m: m[2].__setitem__(4, None),                  # one point only
+                   lambda m: m.__setitem__(2, [exact[2][0], exact[2][1], None, None, None]),   # 0.40-0.50 outside
+                   lambda m: m[8].__setitem__(0, float("nan")),
+                   lambda m: m[8].__setitem__(0, -1e9),
+                   lambda m: m[1].__setitem__(0, exact[0][0] * 1.01),    # faster than band 0: a share below 0
+                   lambda m: m[4].__setitem__(4, exact[16][4] / 2.5),    # 2.5 x band 16's added period
+                   lambda m: m[4].pop(),                                 # a value short
+                   lambda m: m.__setitem__(32, exact[4])):               # not a band code
+        m = ends()
+        change(m)
+        with pytest.raises(MeasureError):
+            model.share_fill(m, v)
 
 
 def test_ring_deck_band_bits_are_the_codes_bits():

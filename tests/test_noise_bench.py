@@ -257,6 +257,27 @@ def test_kick_pulses_carry_their_charge():
     assert np.trapezoid(i, t) == pytest.approx(2 * 0.5e-15, rel=1e-9)
 
 
+def test_kick_times_step_the_phase_on_the_reference_edges():
+    rises = 5e-12 + np.arange(30) * T               # a reference run's x1 rises
+    kicks, base = noise.kick_times(rises, T, range(4), warmup=3, spacing=2, k=4, width=4e-12)
+    assert base == pytest.approx(rises[[3, 5, 7, 9]], abs=1e-21)
+    assert kicks - base == pytest.approx(np.arange(4) * T / 4 + 4e-12, abs=1e-21)
+    # every other phase, one kick every two periods from the same start (the linearity run)
+    lin, lbase = noise.kick_times(rises, T, [0, 2], warmup=3, spacing=2, k=4, width=4e-12)
+    assert lbase == pytest.approx(rises[[3, 5]], abs=1e-21)
+    assert lin - lbase == pytest.approx([4e-12, T / 2 + 4e-12], abs=1e-21)
+    assert lin[1] < kicks[2]                         # the linearity run is the shorter one
+    for bad in (lambda: noise.kick_times(rises[:8], T, range(4), warmup=3, spacing=2, k=4),   # too short
+                lambda: noise.kick_times(rises, T, [0, 4], k=4),                               # no phase 4
+                lambda: noise.kick_times(rises, T, [-1], k=4),
+                lambda: noise.kick_times(rises, T, [], k=4),
+                lambda: noise.kick_times(rises[::-1], T, [0], k=4),                            # not increasing
+                lambda: noise.kick_times(rises, -T, [0], k=4),
+                lambda: noise.kick_times(rises, float("nan"), [0], k=4)):
+        with pytest.raises(MeasureError):
+            bad()
+
+
 def test_selftest():
     noise.selftest()
 

@@ -146,3 +146,19 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Step fit (review R9) over cycles 1-40 as one exponential with a free end value: rho 0.990 and a settling of 310 cycles for a tail that falls 0.93 a cycle. Cause: the tail rises for about 3 cycles first (the filter's R-C2 pole and the regulator delay the correction), and a free end value absorbed it. Fix: the end value is the error before the step (a phase step leaves the static error where it was) and the fit starts at the tail's largest value: 44 cycles at tt, +11/-9 % for G -/+10 %.
 - The model's build: Verilator's generated makefile compiled the model's sources with -Os after the Makefile's -O2. Fix: OPT_FAST, OPT_SLOW and OPT_GLOBAL set to -O2 through verilator's -MAKEFLAGS.
 - Lock-point trim and injection trim both end one step on the same side of their zero when each search keeps the last code that reads one way: the injected-edge error could sit up to two steps (3 ps) below -D. Fix: the lock-point trim ends one code past its search, which centres the injection trim's threshold: the error then lies within one step either side of -D (found by reasoning on the model's first cold starts; the logic bench's r5 cases cover it).
+- Model bench CPU, tried and not kept (make model CORNER=tt, measured against the run before each change): abstol = 1e-10 A on every transient deck saved nothing (13.3 against 13.5 CPU minutes; these decks take about 2.3 Newton iterations a time point at the default, so their time goes with their time points). The detector decks at a largest step of 10 or 20 ps, trap or gear, stopped on 'Timestep too small' at ibias about 280 ps after refp rose, where fb falls without time points; gear at 5 ps moved the pump's charge by 0.002 fC (0.09 ps of lock point). Fix: 5 ps kept, and the 1 ps points cut where they were not needed (refp's fall, the warm-up cycles at 2 ps; benches/model.py tau_grid, READ_GRID).
+- Model bench: a charge deck with no time points in its warm-up cycles stopped on 'Timestep too small' at ibias just after the first refp edge (one of about 25 such decks at tt), and a wide deck whose points ended 70 ps past the edges stopped 140 ps after one. Fix: points every 2 ps around the warm-up cycles' rising edges, to 100 ps past them, and a detector deck that stops so runs once more with the detector bench's points.
+- Model bench: time points to 100 ps (not the detector bench's 200) past the judged edges of a charge deck moved its charge by 0.00005 fC at tt but by up to 0.04 fC (1.5 ps of lock point) at ss, and an ss wide deck with them stopped on 'Timestep too small' at ibias 119 ps past an edge; to 70 ps and from 20 ps (not 30) before the edges, lt 16's lock point moved by -0.14 ps at tt; points every 2 ps in the judged cycle moved the charge by 0.001 fC (0.04 ps), two cycles a charge deck in place of three by 0.0009 fC. Fix: the judged cycles of the charge and wide decks keep 200 ps (100 ps in the sign decks and the charge decks' warm-ups, 2 ps apart there).
+- Model bench: sign decks without time points at refp's fall moved the sign flop's zero at ff by one step of its search, 4.375 to 4.125 ps (4.25 ps read 0 after the warm-up cycle, 1 with the detector bench's points, whether the points at the rising edges ended 100 or 200 ps past them; at tt the zero stayed in 4.80-4.85 ps). Cause: refp's fall makes the clear pulse, which leaves the flop's state for the next cycle's decision. Fix: the sign decks keep points at refp's fall (2 ps apart, to 100 ps past).
+- Model bench: the sign and wide searches in one deck a level (the sign cycles first, to keep their history) moved wide's early threshold from 34 to 32 ps: the wide reading at 32 ps then followed a sign cycle at +4.75 ps in place of the warm-up at 0. Fix: separate decks kept (the shared decks saved 0.15 CPU minutes).
+- Model bench: the skew decks at a 4 ps largest step moved e(16) by -0.24 ps at tt; at 3 ps by -0.03 ps at tt but +0.10 ps at ff (a shorter period there). Fix: 2 ps (-0.013 ps at tt, -0.003 ps at ff).
+- Model bench: the window deck with reference offsets of -5 and +5 ps measured them back at -10.8 and +0.6 ps (N = 10, tt): the ring's natural edge comes about D later than the free run predicts, so the pair would not bracket offset 0 where D is larger (6.5 ps at ss). Fix: -30, 0, +30 ps kept.
+- Model bench: ring decks averaging two cycles in place of three moved every band at 0.30 V by -0.03 to -0.04 % (the start-up from uic still in the second cycle). Fix: three kept. vreg 0.35 and 0.45 V from a quadratic in ln f through 0.30, 0.40 and 0.50 V: -1.3 % at tt, -2.3 % at ff. Fix: not kept; the bits' share of band 16's added period, linear in vreg, is (benches/model.py share_fill).
+
+## Mismatch bench: its cost (tt, ss, ff runs of `make mismatch`)
+- A larger largest step in the detector decks (10 to 50 ps against 5) stopped every deck on 'Timestep too small' at ibias, 30 to 300 ps after an edge: the step passed over the detector's response (up and dn never rose in the first cycle) and no step then converged. Gear, xmu 0.49, 1 fF on ibias, rshunt, trtol, itl4, gmin and reltol each changed nothing. Fix: a breakpoint every 10 ps (5 ps at the sign deck's first refp fall) for 100 to 420 ps from every edge outside the judged grids, 50 ps between.
+- Those breakpoint windows first ended 150 ps after the sign deck's first edges and at the end of its judged grid: at tt 21 of 79 sign decks stopped between the grid and fb's fall (7.11-7.14 ns), at ss 47 of 79 after the first edges' window (3.13-3.17 ns: the detector's response outlasts 150 ps there); each ran again at 5 ps. Fix: one window of 420 ps over the first cycle's edges and fb's fall, and one of 250 ps after the judged grid.
+- Seed 0's sign zero turns on 0.003 ps: with 1 ps steps everywhere its decision point is 4.877 ps, 0.002 ps above the search's point 4.875 ps (the 5 ps decks put it at 4.832). A deck form with its judged grid from 30 ps before for 130 ps read 1 at 4.875 ps (and 0 at 4.8745), so seed 0's zero became 5.0 ps, every seed's sign key moved -0.25 ps and six of eighteen seeds changed codes (r_s - r_0 up to 2.0 ps, tt). Cause: the point lies within the decks' numerical spread of the grid point. Fix: the kept form (grid from 12 ps before for 82 ps, 0.003 ps from the 1 ps run) reads 0 there, as before; open: the static error's seeds move with one reading of seed 0 at one point.
+- Coarser judged grids to save their time points (4.5 a ps at a 1 ps breakpoint spacing): a breakpoint every 2 or 2.5 ps, or 1 ps for 50-90 ps and 2 or 2.5 ps to 140 ps, moved seed 0's charges by up to 0.0014 fC (0.03 ps), against 0.00002 fC for the kept decks. Kept: 1 ps (the charge deck's grid 170 ps, not 260: one of 160 ps gave the same charges to 1e-6 fC).
+- Skew deck: a 10 ps largest step stopped at x1; a 0.8 ns cycle moved s 0.09 ps; a first edge without the warm-up read the fb path 0.6 ps off the later edges; Gear moved s 0.8 ps. Kept: 5 ps and the warm-up edge, 0.5 ns after the supplies' ramp (s as at 1.5 ns to 0.001 ps), and as many edges as codes are missing. Open: s at the 5 ps step is -0.7 ps off a 1 ps run (seed 0, tt: -10.96 against -10.22 ps at code 20); the shifts from seed 0 cancel most of it.
+- The bench's CPU total left out a deck that failed (it counted a run's CPU only when the run returned). Fix: a failed run's CPU, which Bench.run notes before it raises, is counted.
