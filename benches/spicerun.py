@@ -239,14 +239,20 @@ def run_smaller_steps(b, path, want=(), stop=None, tries=3, factor=0.7):
     cut by factor, up to tries runs in all (on_smaller_steps). Returns b.run's (values, text, cpu) of the
     run that went through."""
     path = Path(path)
-    first = tran_step(path.read_text())
+    try:
+        return b.run(path, want, stop)
+    except SimError as err:
+        if tries < 2 or not step_collapsed(err):
+            raise
+        # only a deck whose transient stopped is read for its step (a deck without .tran never gets here)
+        first = tran_step(path.read_text())
+        b.note(f"{path.name}: {err}; again with a largest step of {first * factor:.3e} s")
 
     def attempt(k, step):
-        if k:
-            path.write_text(with_tran_step(path.read_text(), step))
+        path.write_text(with_tran_step(path.read_text(), step))
         return b.run(path, want, stop)
 
-    return on_smaller_steps([first * factor ** k for k in range(tries)], attempt,
+    return on_smaller_steps([first * factor ** k for k in range(1, tries)], attempt,
                             lambda text: b.note(f"{path.name}: {text}"))
 
 

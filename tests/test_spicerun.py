@@ -125,3 +125,41 @@ def test_on_smaller_steps_goes_on_only_past_a_collapse():
     assert calls == [0]
     with pytest.raises(SimError):
         spicerun.on_smaller_steps([], collapse_twice, notes.append)
+
+
+class _Runs:
+    """A bench whose runs fail as listed (None: the run goes through)."""
+    def __init__(self, *errors):
+        self.errors, self.calls, self.notes = list(errors), 0, []
+
+    def run(self, path, want=(), stop=None):
+        self.calls += 1
+        err = self.errors.pop(0) if self.errors else None
+        if err:
+            raise SimError(err)
+        return {}, "", 1.0
+
+    def note(self, text):
+        self.notes.append(text)
+
+
+def test_run_smaller_steps_runs_a_deck_without_tran_as_it_is(tmp_path):
+    deck = tmp_path / "op.sp"
+    deck.write_text("t\n.op\n.end\n")
+    b = _Runs(None)
+    assert spicerun.run_smaller_steps(b, deck) == ({}, "", 1.0) and b.calls == 1
+    # an operating point that fails otherwise raises as it was, not for the missing .tran
+    with pytest.raises(SimError, match="singular"):
+        spicerun.run_smaller_steps(_Runs("Error: singular matrix"), deck)
+
+
+def test_run_smaller_steps_cuts_the_step_after_a_collapse(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text("t\n.tran 5.000e-12 2.9605e-07 0 5.000e-12 uic\n.end\n")
+    b = _Runs("Timestep too small", "Timestep too small", None)
+    assert spicerun.run_smaller_steps(b, deck, tries=3)[2] == 1.0 and b.calls == 3
+    assert ".tran 2.450e-12 2.9605e-07 0 2.450e-12 uic" in deck.read_text()
+    deck.write_text("t\n.tran 5.000e-12 2.9605e-07 0 5.000e-12 uic\n.end\n")
+    with pytest.raises(SimError, match="too small"):
+        spicerun.run_smaller_steps(_Runs("Timestep too small", "Timestep too small"), deck, tries=2)
+    assert ".tran 3.500e-12 2.9605e-07 0 3.500e-12 uic" in deck.read_text()

@@ -185,10 +185,11 @@ lock from the codes it calibrated; every one locked, no calibration flag). They 
 corner because the logic's counts set them. Random jitter by source at tt (model, CI run): regulator 0.97
 ps, ring thermal 0.41, and (model bench, hand run at tt on 1e94140) filter 0.36, reference path 0.25, pump
 0.12, ring flicker 0.02; the sum of squares 1.143 against 1.138 with all sources at once. The model bench
-measures bands 0, 1, 2, 4, 8, 16 and 31 of the ring at each vreg point and interpolates the others (a
-period per bit, the all-ones band correcting the sum): against every band of the ring bench's run at tt
-(`make ring CORNER=tt`, hand run) the worst error is -0.24 % (band 15, 0.30 V); 0.19 % at ss and 0.26 % at
-ff against the committed tables; no code changed at any corner.
+measures the ring in 20 decks (bands 0 and 16 at all five vreg points, bands 1, 2, 4, 8 and 31 at 0.30
+and 0.50 V; each bit's added period between them a share of band 16's, linear in vreg) and interpolates
+the other bands (a period per bit, the all-ones band correcting the sum): against a table with every band
+measured the worst error is -0.24/-0.18/-0.24 % at tt/ss/ff (hand runs of `make model` on the code of
+7c22a46; -0.24/-0.19/-0.26 % for the 35-deck table before it), and no code changed at any corner.
 
 The logic bench's listed misses (a case that fails stays in; CI run): r5_trim_settle_gmin (review R5's
 bound |e| <= 0.75 ps: a search on the sign alone ends anywhere within one 1.5 ps trim step below its
