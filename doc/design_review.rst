@@ -271,7 +271,7 @@ every figure came from the landed netlists, the CI run's logs or short decks run
      - A whole CI run took 130 minutes against the landing's 120 and the specification's aim of 30.
      - serious
      - The CI budget of the plan's Run cost: the two-run form, one step run started in lock, block-level mismatch, faults on short benches.
-     - .ci/run prints its wall time; the README's CPU table of the CI run.
+     - .ci/run prints its wall time; the README's CPU table of the CI run. The CI run of 01f009f (a fresh clone, empty HOME): 38 minutes of wall time, about 270 CPU minutes (the spec check 33 minutes, the faults 6 on the short regulator and model benches), against the 120 of the landing and the plan's 50.
    * - M7
      - With the reference stopped, status reads ref_lost = 0 until the reference returns (the register block runs on ref); the model cannot express a reference that returns nor a supply step.
      - minor
@@ -302,7 +302,7 @@ case in numbers from the landed logs.
      - The plans implied about 309 CPU minutes for the spec check and 48 for faults; ff's 68-cycle N = 16 job alone 41 minutes on one thread; a settling run built from the ring-rate behavioural blocks costs about 1 CPU minute a cycle, more than the transistor loop.
      - blocking
      - The settling run's oscillator, divider and window as one phase-domain block stepped by the reference, checked at <= 0.05 CPU minutes a cycle before adoption; N = 16 split into side-by-side runs of <= 45 cycles; ff at the 5 ps step; about 360 CPU minutes and 50 minutes of wall on 8 cores.
-     - The settling run (benches/settle.py, benches/behav/pdosc_b.sp), run by the loop bench at every corner: at 0.13-0.17 CPU minutes a reference cycle (hand runs at tt and ff, 80 cycles: 11.8/11.7 CPU min at tt, N = 16/10; 10.7/14.0 at ff) it misses the 0.05 gate; the transistor blocks alone take about 0.09-0.11 at the 5 ps step that every time point keeps (pending: p1-settle-cost). It is adopted because the full transistor runs are over 30 minutes a corner; it locked at tt and ff at both N by measure.locked's rule, its settled error at tt, N = 16, -7.09 ps against the transistor loop's -7.5. The N = 16 transistor work runs as a twin and a step run of 45 cycles each; ff's decks start at 3.5 ps (at 5 ps trap rings the detector's nodes there: benches/supply.sp).
+     - The settling run (benches/settle.py, benches/behav/pdosc_b.sp), run by the loop bench at every corner: at 0.063-0.088 CPU minutes a reference cycle in the CI run of 01f009f (60 cycles; 0.13-0.18 in the busier CI run of ba49b56) it misses the 0.05 gate; the transistor blocks alone take about 0.09-0.11 at the 5 ps step that every time point keeps (pending: p1-settle-cost). It is adopted because the full transistor runs are over 30 minutes a corner; it locked at tt and ff at both N by measure.locked's rule, its settled error at tt, N = 16, -7.09 ps against the transistor loop's -7.5. The N = 16 transistor work runs as a twin and a step run of 45 cycles each; ff's decks start at 3.5 ps (at 5 ps trap rings the detector's nodes there: benches/supply.sp).
    * - P2
      - The lock rule allows 0.1 mV of vctrl drift in 10 cycles, so a run judged locked can sit 2.8 ps from its settled value; a leftover of 0.02-0.1 ps at the step moves the fitted settling 9-51 %.
      - serious

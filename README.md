@@ -35,17 +35,15 @@ ngspice's d_cosim (tb/cosim), which the lock runs do not use yet (signoff/pendin
 
 ## Results
 
-"CI run" is `signoff run signoff/mdll.toml` in the CI run of commit ba49b56 on 2026-12-21 (a fresh clone
-with ../shared beside it and an empty HOME, `bash .ci/run`; 107 minutes of wall time, its spec check 83 of them). Its verdict was SIGNOFF FAIL: at ff
-signoff voided the whole loop bench run (lock, spur and the step rows "gave no value"), because the
-mismatch bench that runs inside it had stopped on a deck (seed 2's sign deck, 'Timestep too small' at
-node ibias at 5 and 3.5 ps) and the run showed ngspice's error; every lock run at ff had run, and its
-printed figures stand below marked (voided). Commit b175251 runs such a deck again at 1 ps (the deck
-ran at 1 ps by hand; `make mismatch CORNER=ff` on b175251 ran through all 21 seeds, two of its decks at
-1 ps: r_0 = -2.26 ps, seed 10 gets no codes, r_s - r_0 from -1.04 to +1.42 ps over the others; 54.7 CPU
-minutes, 18.6 of wall on four workers). Every other miss of the spec check is on the
-pending list. Its fault check passed, 3 of 3 faults caught (1354 s): the logic fault's cold-start cases
-failed, the regulator fault failed r11_ldo_bandwidth, the refbuf fault failed the model's cold start.
+"CI run" is `signoff run signoff/mdll.toml` in the CI run of commit 01f009f on 2026-12-22 (a fresh clone
+with ../shared beside it and an empty HOME, `bash .ci/run`; 38 minutes of wall time, its spec check 33 of
+them, about 270 CPU minutes in all: the CPU section). Its verdict was SIGNOFF OPEN: every miss of the spec
+check is on the pending list. Its fault check passed, 3 of 3 faults caught (336 s): the logic fault's
+cold-start cases failed, the regulator fault failed r11_ldo_bandwidth, the refbuf fault failed the model's
+cold start (20 us at every corner). Against the CI run of ba49b56 (107 minutes, SIGNOFF FAIL: ff's loop
+run voided by its mismatch bench's stop), the decks of the lock runs and of the ripple, ring and regulator
+benches are unchanged and their figures came out the same; the settling runs are 60 cycles (80 there), and the
+mismatch and model benches were cut in cost (below).
 "Transistors" figures come
 from ngspice on the schematic netlists with estimated wire loads; "model" figures from the event-driven
 model with the parameters its bench measured at that corner; random jitter is an estimate from simulated
@@ -56,16 +54,16 @@ sensitivities and device noise (BSIM-CMG's default noise parameters: the kit's c
 | Output range, low end (ring.fmin_ghz) | <= 2.5 GHz | 1.33 | 1.31 | 1.34 | transistors, ring bench, CI run | met |
 | Output range, high end (ring.fmax_ghz) | >= 4.0 GHz | 6.39 | 5.33 | 7.51 | transistors, ring bench, CI run | met |
 | Band overlap (ring.overlap_pct) | >= 5 % | 98.6 | 78.0 | 117 | transistors, ring bench, CI run | met |
-| Lock at every corner (loop.locked) | 1 | 1 | 1 | 1 (voided) | the two-run form at N = 16 and 10: settling run (phase-domain oscillator, the rest transistors) and ten transistor cycles; loop bench, CI run | met |
-| Static phase error (loop.static_err_ps) | <= 5 ps | no figure: seeds 7 and 10 of the mismatch bench get no codes (trim saturated); settled error at the logic's codes -10.7 fitted (-6.7 last 20 cycles) at N = 16, -1.3 at N = 10 | no figure (seeds 7, 10); -50 fitted (-8.7) at N = 16, -5.3 at N = 10 | no figure (the mismatch bench stopped: seed 2's sign deck at node ibias); -10.4 fitted (-7.2), +1.1 | transistors, loop bench with the mismatch bench, CI run | pending |
-| Reference spur at 4 GHz (loop.spur_dbc, N = 16) | <= -32 dBc | -31.0 | -29.5 | -29.1 (voided) | transistors, loop bench (the step-free twin's last 20 cycles), CI run | pending |
+| Lock at every corner (loop.locked) | 1 | 1 | 1 | 1 | the two-run form at N = 16 and 10: settling run (phase-domain oscillator, the rest transistors) and ten transistor cycles; loop bench, CI run | met |
+| Static phase error (loop.static_err_ps) | <= 5 ps | no figure: seeds 7 and 10 of the mismatch bench get no codes (trim saturated); settled error at the logic's codes -10.7 fitted (-6.7 last 20 cycles) at N = 16, -1.3 at N = 10 | no figure (seeds 7, 10); -50 fitted (-8.7) at N = 16, -5.3 at N = 10 | no figure (seed 10); -10.4 fitted (-7.2), +1.1 | transistors, loop bench with the mismatch bench, CI run | pending |
+| Reference spur at 4 GHz (loop.spur_dbc, N = 16) | <= -32 dBc | -31.0 | -29.5 | -29.1 | transistors, loop bench (the step-free twin's last 20 cycles), CI run | pending |
 | Supply deterministic jitter (ripple.dj_pp_ps) | <= 12 ps | 4.67 | 10.13 | 4.47 | transistors, ripple bench (5 + 10 cycles), CI run | met |
 | Random jitter, 10 kHz-100 MHz at 4 GHz (model.rj_ps) | <= 4 ps (stretch 3) | 1.14 | 1.23 | 1.37 | model (estimate), model bench, CI run | met, stretch met |
 | Lock from preset codes (model.lock_us) | <= 2 us | 1.06 | 1.06 | 1.06 | model, model bench, CI run | met |
 | Cold start (model.coldstart_us) | <= 10 us | 8.58 | 8.58 | 8.58 | model, model bench, CI run | met |
 | Power at 4 GHz (loop.power_mw) | <= 7 mW | 0.685 | - | - | transistors, loop bench (twin, N = 16), CI run | met |
-| Model agreement, step peak (loop.peak_diff_pct) | <= 20 % | 9.0 | 10.9 | 10.0 (voided) | model and transistors (step run less its twin), loop bench, CI run | met |
-| Model agreement, step settling (loop.settle_diff_pct) | <= 20 % | 33.6 | 90.2 | 58.4 (voided) | model and transistors, loop bench, CI run | pending |
+| Model agreement, step peak (loop.peak_diff_pct) | <= 20 % | 9.0 | 10.9 | 10.0 | model and transistors (step run less its twin), loop bench, CI run | met |
+| Model agreement, step settling (loop.settle_diff_pct) | <= 20 % | 33.6 | 90.2 | 58.4 | model and transistors, loop bench, CI run | pending |
 | Logic bench (logic.failures) | 0 | 4 of 22 cases (listed misses) | | | Verilator with the model, logic bench, CI run | pending |
 | Logic reset test (logic.unknown_outputs) | 0 | 0 | | | Icarus, logic bench, CI run | met |
 | Flow (route, setup, hold) | 0 violations, slack >= 0 | not built | | | | pending |
@@ -75,7 +73,7 @@ The project's own rows (design review cases):
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | L1: preset against the bands (ring.preset_spare_pct) | >= 0 % | 10.4 | 10.7 | 8.4 | ring bench, CI run |
-| L4: first correction after the step (loop.e1_diff_pct) | <= 20 % | 710 | 2412 | 338 (voided) | loop bench, CI run |
+| L4: first correction after the step (loop.e1_diff_pct) | <= 20 % | 710 | 2412 | 338 | loop bench, CI run |
 | Supply-jitter budget, regulator path (ripple.dj_async_reg_n16_ps) | <= 4 ps | 0.91 | 0.84 | 1.41 | ripple bench, CI run |
 | Supply-jitter budget, vdd-domain paths (ripple.dj_async_vdd_n16_ps) | <= 3 ps | 2.11 | 4.03 | 1.01 | ripple bench, CI run |
 | The loop's codes are today's (model.codes_changed) | 0 | 0 | 0 | 0 | model bench, CI run |
@@ -132,7 +130,7 @@ benches/loop.py; its `--help` says what each run does):
   voltage and to a short transistor deck of ring, window, divider and pulse (the injected-edge delay, the
   half-period lengthening D, fb's delay, its edge and the mux's load on refd), checked on a known case to
   0.05 ps; every other block transistors; from the logic's codes and the presets with a 30 ps phase error
-  for 60 reference cycles (80 in the CI run of ba49b56), judged by the lock rule over the last 20.
+  for 60 reference cycles, judged by the lock rule over the last 20.
 - Ten transistor cycles (ten_n16, ten_n10): every block transistors, started in lock from the presets, the
   reference 30 ps late from the pump's third cycle on; every cycle after capture holds N output periods
   between injected edges, and vcp's step across the error's cycle, less its drift over the two cycles
@@ -147,10 +145,11 @@ benches/loop.py; its `--help` says what each run does):
 
 ## Figures in detail
 
-The two-run form (loop bench, CI run; tt/ss/ff). The settling runs (80 cycles in the CI run of ba49b56; 60
-from 109f5cf on, whose lock rule the 80-cycle runs also met over cycles 41-60) locked at every corner at
-both N, settling at -7.08/-8.92/-6.70 ps at N = 16 and -1.00/-4.54/+3.05 ps at N = 10 (their last 20
-cycles) at 0.13/0.13/0.18 CPU minutes a cycle (N = 16; review P1 asks for 0.05: pending). In the ten
+The two-run form (loop bench, CI run; tt/ss/ff). The settling runs (60 cycles; the 80-cycle runs of the
+CI run of ba49b56 met the lock rule over cycles 41-60 too) locked at every corner at both N, settling at
+-6.13/-8.65/-6.54 ps at N = 16 and -0.99/-4.64/+3.06 ps at N = 10 (their last 20 cycles) at
+0.064/0.063/0.084 CPU minutes a cycle at N = 16 and 0.063/0.088/0.085 at N = 10 (review P1 asks for 0.05:
+pending; 0.13-0.18 in the CI run of ba49b56, whose cores were busier). In the ten
 transistor cycles every cycle after capture held N periods, and the 30 ps late reference moved vcp by
 -0.203/-0.223/-0.198 mV at N = 16 against a drift of +0.029/+0.055/+0.009 mV a cycle (N = 10:
 -0.223/-0.250/-0.228 against +0.062/+0.099/+0.056). The N = 16 step-free twin (45 cycles from presets that
@@ -167,11 +166,14 @@ holds 40; both lock at every corner by the lock rule over their last 20 cycles, 
 -7.5/-9.5/-8.1 ps (N = 16) and -0.1/-7.1/-0.4 ps (N = 10); 30.5/29.7/40.6 and 16.2/15.5/22.0 CPU minutes.
 
 The mismatch bench (run by the loop bench; 20 seeds of 15 mV on every device of refbuf, the trims, the
-detector and the pump, and now the pulse, the window and the fb path's level shifter, review M4): r_0 =
--2.22/-5.97 ps at tt/ss; seeds 7 and 10 get no codes at tt and ss (their replica skew shifts, -17.3 and
--25.6 ps at tt, saturate the injection trim), so the static-error row has no figure; at tt r_s - r_0 lies
-from -0.78 to -2.17 ps over the other 18 seeds (hand run on a6544e8). At ff the bench stopped where seed 2's
-sign deck, started without an operating point at a smaller step, stopped at node ibias (pending).
+detector and the pump, and the pulse, the window and the fb path's level shifter, review M4; CI run):
+r_0 = -2.22/-5.97/-2.25 ps at tt/ss/ff; seeds 7 and 10 get no codes at tt and ss and seed 10 at ff (their
+replica skew shifts, -17.3 and -25.6 ps at tt, saturate the injection trim), so the static-error row has
+no figure; r_s - r_0 lies from -2.17 to -0.18 ps over the other 18 seeds at tt, from -1.93 to +0.87 at ss
+and from -1.62 to +1.14 over 19 at ff. Its detector decks take a 50 ps largest step with time points every
+10 ps around the edges outside their judged 1 ps grids (benches/mismatch.py says how each deck is cut and
+what the cut moved: at tt seed 9's sign zero moved 0.25 ps to the reading of a 1 ps run, every other
+reading by at most 0.014 ps).
 
 Supply ripple (transistors, ripple bench, 5 cycles to settle and 10 measured, CI run): 10 mV peak at 100 MHz
 on vdd ahead of the regulator moves the output's edges 4.67/10.13/4.47 ps peak to peak from their ideal grid
@@ -219,30 +221,33 @@ tests/cases/params_tt.txt --trace --n 16 --residual 0.021`, the parameters the m
 
 ## CPU
 
-CPU and wall time of each signoff bench at each corner in the CI run of ba49b56 (the sum over its ngspice
-decks, one thread each, and the model, from the bench's log; wall time from its run folder). Signoff runs up
-to eight benches at once, each with its decks side by side; the spec check took 83 minutes of wall time
-(5000 s) for about 620 CPU minutes and the fault check 23 more (1354 s): 107 minutes in all, against the architecture plan's budget of about 360 CPU minutes and 50
-minutes of wall for the whole of .ci/run (pending: ci-budget).
+CPU and wall time of each signoff bench at each corner in the CI run of 01f009f (CPU: the sum over its
+ngspice decks, one thread each, and the model, from the progress lines of the bench's log; wall: from its
+run folder's first file to the log's end). Signoff runs up to eight benches at once, each with its decks
+side by side. The spec check took 33 minutes of wall time (1957 s) for about 248 CPU minutes, the fault
+check 6 more (336 s; the refbuf fault's model bench 6.0/6.2/7.0 CPU minutes at tt/ss/ff, the regulator
+fault's bench 0.4 each), the install, build and tests about 2: 38 minutes and about 270 CPU minutes in
+all, within the architecture plan's budget of about 360 CPU minutes and 50 minutes of wall on 8 cores.
 
 | Bench | tt CPU / wall (min) | ss CPU / wall (min) | ff CPU / wall (min) |
 |---|---|---|---|
-| ring (about 110 decks) | 6.9 / 4.8 | 6.5 / 4.4 | 7.6 / 5.4 |
-| loop (presets, two-run form, twin and step, mismatch) | 120.2 / 79.3 | 121.6 / 79.2 | 134.9 / 72.4 |
-| of which the ten transistor cycles, N = 16 / N = 10 | 5.3 / 4.9 | 5.0 / 4.8 | 6.9 / 6.5 |
-| of which the settling runs (80 cycles), N = 16 / N = 10 | 10.4 / 10.1 | 10.5 / 14.6 | 14.6 / 14.5 |
-| of which the step-free twin / the step run, N = 16 | 16.7 / 17.0 | 15.9 / 15.9 | 23.1 / 23.3 (3.5 ps step) |
-| of which the mismatch bench (21 seeds) | 47.4 | 46.9 | stopped at seed 2 |
-| ripple (presets and five runs of 5 + 10 cycles) | 37.6 / 76.0 | 35.0 / 75.3 | 48.7 / 78.9 |
-| model (block decks, 35 of them the ring table, and the model) | 33.0 / 45.2 | 34.7 / 45.3 | 31.7 / 14.9 |
-| ldo | 0.8 / 0.8 | 0.8 / 0.8 | 0.7 / 0.8 |
-| logic (no corner: lint, synthesis, 22 cases, reset test) | - / 1.2 | | |
+| ring (about 110 decks) | 2.9 / 2.0 | 2.7 / 1.9 | 3.2 / 2.3 |
+| loop (presets, two-run form, twin and step, mismatch) | 46.0 / 26.5 | 46.2 / 26.8 | 67.5 / 30.8 |
+| of which the ten transistor cycles, N = 16 / N = 10 | 2.6 / 2.3 | 2.5 / 2.2 | 3.5 / 3.4 (3.5 ps step) |
+| of which the settling runs (60 cycles), N = 16 / N = 10 | 3.8 / 3.8 | 3.8 / 5.2 | 5.1 / 5.1 |
+| of which the step-free twin / the step run, N = 16 | 8.2 / 8.3 | 7.9 / 7.8 | 10.6 / 10.8 (3.5 ps step) |
+| of which the mismatch bench (21 seeds) | 13.3 | 13.3 | 24.0 |
+| ripple (presets and five runs of 5 + 10 cycles) | 18.2 / 30.6 | 16.6 / 30.6 | 21.3 / 30.7 |
+| model (block decks, 20 of them the ring table, and the model) | 7.1 / 16.0 | 7.3 / 15.7 | 6.9 / 4.7 |
+| ldo | 0.4 / 0.4 | 0.4 / 0.4 | 0.4 / 0.4 |
+| logic (no corner: lint, synthesis, 22 cases, reset test) | - / 0.6 | | |
 
-The ripple bench's wall time is mostly waiting: it runs its decks at a lower priority beside the loop bench's
-(nice), as the model bench's and the mismatch bench's are. The commits after the CI run shorten the
-settling runs to 60 cycles, start ff's ripple decks at 4.1 ps (its quiet run stopped at 5 ps and ran again
-alone at the end of the spec check), run four mismatch seeds and three ripple runs at a time, and let a
-mismatch deck that stops at 3.5 ps run at 1 ps.
+The ripple bench's and the model bench's wall time is mostly waiting: they run their decks at a lower
+priority beside the loop bench's (nice), as the mismatch bench does. In the CI run of ba49b56 (the mismatch and
+model benches before their cuts, 80-cycle settling runs) every core was busier and the decks that are
+unchanged took about twice the CPU (the twin at tt 16.7 CPU minutes against 8.2, the ripple bench 37.6
+against 18.2, the ring bench 6.9 against 2.9); there the loop bench took 120/122/135 CPU minutes at
+tt/ss/ff, the model bench 33/35/32, the mismatch bench 47/47 at tt/ss: 107 minutes in all.
 
 ## Layout
 

@@ -44,6 +44,8 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 
 - CI run of ba49b56: the spec check voided the loop bench's whole ff run (lock, spur, the step rows: "gave no value"), though every lock run there had run, because its mismatch bench had stopped on a deck and the loop bench printed ngspice's error line in its message: signoff voids a run that shows an ngspice error. Cause: seed 2's sign deck at ff, started without an operating point, stopped at node ibias at 5 and 3.5 ps (the detector's nodes ringing at ff). Fix: a mismatch deck that stops runs again at 3.5 and then 1 ps (the deck ran at 1 ps by hand); a mismatch deck that still fails fails the loop bench's run, as it should.
 
+- The benches' one retry rule for a collapsed time step (spicerun.run_smaller_steps), first form: it read the deck's .tran step before the first run, so the ring bench's bias deck (an operating point, no .tran) failed on 'the deck has no .tran line' at the start of a CI run (stopped at once). Cause: the old retry read the step only after a failure, and no test ran the rule on a deck without .tran. Fix: the step is read only once a transient has stopped; tests of both cases.
+
 ## Ring and band bank
 - First cut, a 4-fin ring drawing 26 uA: estimated thermal jitter about 1.3 ps a cycle (hand estimate, not simulated). Fix: scaled 16x to about 0.4 mA.
 - refd next to x1 in its pull-down branch: while refd was high, its internal node joined x1 and the free-running ring ran 2.5 % slow. Fix: the select device next to x1, the data device next to vss.
