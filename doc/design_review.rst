@@ -176,7 +176,7 @@ logs and the plans for the logic, the model and the corners, and worked each cas
      - About 280 transistor cycles a corner and block measurements repeated in each bench: about 570 CPU minutes, over 70 minutes of wall time.
      - serious
      - The N = 16 lock run carries the step, N = 10 locks in 40 cycles, the ripple bench runs 20 cycles a N; blocks and presets in parallel jobs.
-     - The CPU table of the CI run of c5c8e14 (README): the N = 16 lock run carries the step (30.5/29.7/40.6 CPU min at tt/ss/ff), N = 10 runs 40 cycles (16.2/15.5/22.0), the ripple bench 52-75 CPU min a corner; the mismatch bench adds about 50 CPU min a corner, and the spec check took 92 minutes of wall time on 8 cores, twice the plan's 45 (pending: ci-budget).
+     - The CPU table of the CI run of c5c8e14 (README): the N = 16 lock run carries the step (30.5/29.7/40.6 CPU min at tt/ss/ff), N = 10 runs 40 cycles (16.2/15.5/22.0), the ripple bench 52-75 CPU min a corner; the mismatch bench adds about 50 CPU min a corner, and the spec check took 92 minutes of wall time on 8 cores, twice the plan's 45. Since then (review M6, P1) the CI run of 01f009f: the two-run form, the N = 16 twin and step run of 45 cycles, the cut mismatch and model benches; the spec check 33 minutes on 8 cores, the loop bench 46/46/68 CPU minutes at tt/ss/ff, the whole of .ci/run 38 minutes.
 
 Review of the band search and the calibration sequence
 ------------------------------------------------------

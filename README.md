@@ -89,7 +89,8 @@ with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys wit
 a verdict of **SIGNOFF PASS** is signed off; OPEN means every miss is on the pending list.
 
 - Main job, on its default (the loop bench at tt: presets, the two-run form at N = 16 and 10, the N = 16
-  step-free twin and step run, the mismatch bench; about 30 minutes on 8 cores): `make loop CORNER=tt`
+  step-free twin and step run, the mismatch bench; in a fresh clone of 01f009f with an empty HOME it took
+  11 minutes of wall time and 54 CPU minutes on 8 cores, after `make test`): `make loop CORNER=tt`
 - Tests (what `.ci/run` calls): `make test`
 
 Both first install the Python packages of `requirements.txt` (`make deps`, once a machine) and build the
