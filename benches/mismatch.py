@@ -193,7 +193,7 @@ import model  # noqa: E402
 import pfd  # noqa: E402
 import presets  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spicerun import Bench, SimError, entry, figure, must_raise  # noqa: E402
+from spicerun import Bench, SimError, entry, figure, must_raise, step_collapsed  # noqa: E402
 
 SEEDS = tuple(range(1, 21))     # mismatch seeds; seed 0 is the netlist without mismatch
 SIGMA_V = 0.015                 # delvtrand sigma, V, every device
@@ -683,7 +683,7 @@ def plain_read(b, template, name, params, want, uic=None):
                 b.note(f"{name}: no operating point ({err}); again from stated initial values ({template}.sp, "
                        + ", ".join(f"{k} = {v:.4g}" for k, v in uic[1].items()) + ")")
                 name += "_uic"
-            elif "timestep too small" in str(err).lower() and tries["step"] < len(TMAX_RETRY):
+            elif step_collapsed(err) and tries["step"] < len(TMAX_RETRY):
                 while tries["step"] < len(TMAX_RETRY) - 1 and TMAX_RETRY[tries["step"]] >= params.get("tmax", 1.0):
                     tries["step"] += 1          # a step no smaller than the one that stopped is skipped
                 params["tmax"] = TMAX_RETRY[tries["step"]]

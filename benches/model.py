@@ -129,7 +129,7 @@ import ring  # noqa: E402
 import skew  # noqa: E402
 import window  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spicerun import END_MARK, REFUSED, ROOT, Bench, SimError, figure, help_asked, step_collapsed  # noqa: E402
+from spicerun import END_MARK, REFUSED, ROOT, Bench, SimError, figure, help_asked, on_smaller_steps, step_collapsed  # noqa: E402
 
 F_REF = 250e6
 RING_VREGS = (0.30, 0.35, 0.40, 0.45, 0.50)
@@ -592,14 +592,9 @@ def ring_job(b, vreg, band):
         params = {"band": band, "vreg": float(vreg), "tstop": float(tstop), "tmax": float(step)}
         return b.plain("ring_free", name, params, title)
 
-    try:
-        values, _, _ = b.run(deck(tmax), ["ta", "tb", "cycles"], tstop)
-    except SimError as err:
-        if "timestep too small" not in str(err).lower():
-            raise
-        step = float(f"{tmax * 0.7:.3g}")
-        b.note(f"{name}: {err}; again with a largest step of {step} s")
-        values, _, _ = b.run(deck(step), ["ta", "tb", "cycles"], tstop)
+    values, _, _ = on_smaller_steps([tmax, float(f"{tmax * 0.7:.3g}")],
+                                    lambda k, step: b.run(deck(step), ["ta", "tb", "cycles"], tstop),
+                                    lambda text: b.note(f"{name}: {text}"))
     if values["cycles"] != ring.COUNT:
         raise SimError(f"{name}: the deck counts {values['cycles']:g} cycles, the tuning model {ring.COUNT}")
     return {("ring", vreg, band): ring.frequency(values["ta"], values["tb"], ring.COUNT)}

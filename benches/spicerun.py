@@ -244,8 +244,12 @@ def run_smaller_steps(b, path, want=(), stop=None, tries=3, factor=0.7):
     except SimError as err:
         if tries < 2 or not step_collapsed(err):
             raise
-        # only a deck whose transient stopped is read for its step (a deck without .tran never gets here)
-        first = tran_step(path.read_text())
+        # only a deck whose transient stopped is read for its step (a deck without .tran never gets here);
+        # a step that is no number (a plain deck's {tmax}) leaves the run's own failure standing
+        try:
+            first = tran_step(path.read_text())
+        except SimError:
+            raise err from None
         b.note(f"{path.name}: {err}; again with a largest step of {first * factor:.3e} s")
 
     def attempt(k, step):

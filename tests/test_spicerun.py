@@ -163,3 +163,12 @@ def test_run_smaller_steps_cuts_the_step_after_a_collapse(tmp_path):
     with pytest.raises(SimError, match="too small"):
         spicerun.run_smaller_steps(_Runs("Timestep too small", "Timestep too small"), deck, tries=2)
     assert ".tran 3.500e-12 2.9605e-07 0 3.500e-12 uic" in deck.read_text()
+
+
+def test_run_smaller_steps_keeps_the_failure_of_a_deck_whose_step_it_cannot_read(tmp_path):
+    deck = tmp_path / "p.sp"
+    deck.write_text("t\n.tran {tmax} 6n uic\n.end\n")
+    b = _Runs("doAnalyses: TRAN:  Timestep too small; time = 1e-10")
+    with pytest.raises(SimError, match="Timestep too small"):
+        spicerun.run_smaller_steps(b, deck)
+    assert b.calls == 1 and deck.read_text() == "t\n.tran {tmax} 6n uic\n.end\n"
