@@ -64,7 +64,8 @@ table below gives what each setting did to the keys).
                   the block lacks leaves its key unmeasured and the bench fails)
   ldo_ac          the regulator bench's three copies at vref 0.40 V and one load, 0.5 mA on a resistor (a
                   round figure for the ring with its loads near 4 GHz, not measured here): closed-loop
-                  -3 dB bandwidth, the phase margin by the loop break, PSRR at 100 MHz, vreg - vref at DC
+                  -3 dB bandwidth, the phase margin by the loop break, PSRR at 100 MHz and at 1 MHz
+                  (LDO_F_LF: the low-frequency rejection a supply step meets), vreg - vref at DC
   noise_*         from measure_noise(bench, corner) of benches/noise.py; without it the file is written
                   without them and the bench exits 1 ('noise measurements missing')
 A detector deck (tau, sign, wide) that stops on 'Timestep too small' runs once more with the detector
@@ -140,6 +141,7 @@ RING_FULL = (0, 16)        # measured at every vreg point; the other bands of RI
 RING_ENDS = (0.30, 0.50)   # and between them from their share of band 16's added period (share_fill)
 VREG_MID = 0.40
 LDO_LOAD = 0.5e-3          # A: a round figure for the ring with its loads near 4 GHz (not measured here)
+LDO_F_LF = 1e6             # Hz: the regulator's low-frequency rejection (a supply step's settled share)
 CP_DIODE = ldo.CP_DIODE    # the pump's bias diode, as the regulator bench loads ibcp
 LDO_DIODE = "nmos_slvt l=80n nfin=8"   # the regulator's reference diode (its Nmb), the load on ibldo
 LT_MID, LT_ENDS = 16, (0, 31)
@@ -170,7 +172,7 @@ KEYS = (("corner", "vdd_v", "temp_c", "f_ref_hz", "ring_vreg_v")
         + ("trim_lsb_s", "skew_e16_s", "refd_width_s", "halfper_d_s", "win_timeout_s", "pfd_trst_s", "pfd_tau0_s",
            "pfd_lt_lsb_s", "pfd_sign_zero_s", "pfd_wide_s", "icp_up_a", "icp_dn_a", "lf_c1_f", "lf_c1b_f",
            "lf_r_ohm", "lf_c2_f", "lf_rsw_ohm", "vpre_v", "vtop_v", "vbot_v", "ldo_bw_hz", "ldo_pm_deg",
-           "ldo_psrr_db_100m", "ldo_offset_v")
+           "ldo_psrr_db_100m", "ldo_psrr_db_lf", "ldo_offset_v")
         + NOISE_KEYS)
 CORNER_NAMES = ("tt", "ss", "ff")
 
@@ -983,14 +985,16 @@ def ldo_job(b, bias_ports):
         bw = ldo.bandwidth_hz(f, t["re_a"] + 1j * t["im_a"])
         fc, pm = ldo.phase_margin(f, -(t["re_c"] + 1j * t["im_c"]) / (t["rf_c"] + 1j * t["if_c"]))
         ps = ldo.psrr_db(f, t["re_b"] + 1j * t["im_b"])
+        ps_lf = ldo.psrr_db(f, t["re_b"] + 1j * t["im_b"], LDO_F_LF)
     except ValueError as err:
         raise MeasureError(f"ldo_ac: {err}") from None
     b.note(f"ldo at vref 0.40 V, {LDO_LOAD * 1e3:.2f} mA: bw {bw / 1e6:.2f} MHz, crossover {fc / 1e6:.2f} MHz, "
-           f"pm {pm:.2f} deg, psrr {ps:.2f} dB, offset {v['offset'] * 1e3:+.3f} mV")
+           f"pm {pm:.2f} deg, psrr {ps:.2f} dB (1 MHz: {ps_lf:.2f} dB), offset {v['offset'] * 1e3:+.3f} mV")
     src = f"deck ldo_ac (vref 0.40 V, {LDO_LOAD * 1e3:.1f} mA load"
     return {"ldo_bw_hz": (bw, src + ", vref -> vreg closed loop, -3 dB)"),
             "ldo_pm_deg": (pm, src + ", loop break)"),
             "ldo_psrr_db_100m": (ps, src + ", vdd -> vreg at 100 MHz)"),
+            "ldo_psrr_db_lf": (ps_lf, src + ", vdd -> vreg at 1 MHz)"),
             "ldo_offset_v": (v["offset"], src + ", operating point)")}
 
 

@@ -14,6 +14,8 @@ Loop::Loop(const Params& p, const LoopConfig& c)
       reg_(p),
       noise_(p, c.seed, c.noise) {
   if (c_.n < 1 || c_.n > 31) throw std::runtime_error("N out of range");
+  if (c_.ref_return_s < kNever && !(c_.ref_return_s > c_.ref_stop_s))
+    throw std::runtime_error("the reference returns only after it stops");
   ring_.scale = c_.ring_scale;
   pump_.scale(c_.pump_up_scale, c_.pump_dn_scale);
   reg_.ripple_mv = c_.ripple_mv;
@@ -205,6 +207,8 @@ LoopResult Loop::run() {
     reg_.settle(c_.vc_release_v);
   }
   for (const auto& w : c_.late_writes) schedule(w.t_s, Ev::Write);
+  if (c_.supply_step_at_s < kNever) schedule(c_.supply_step_at_s, Ev::Supply);
+  for (double t : c_.status_at_s) schedule(t, Ev::Read);
   schedule(ref_time(0), Ev::RefRise);
   schedule(1e-9, Ev::Tick);
   double t_end = c_.t_stop_s;
@@ -228,8 +232,11 @@ LoopResult Loop::run() {
         logic_.ref_rise();
         apply_logic();
         schedule(now_ + half_s_, Ev::RefFall);
-        const double t_next = ref_time(++k_ref_);
-        if (t_next <= c_.ref_stop_s) schedule(t_next, Ev::RefRise);
+        // stopped after ref_stop_s; back (if ever) at the first edge of its grid from ref_return_s
+        double t_next = ref_time(++k_ref_);
+        if (t_next > c_.ref_stop_s && c_.ref_return_s < kNever)
+          while (t_next < c_.ref_return_s) t_next = ref_time(++k_ref_);
+        if (t_next <= c_.ref_stop_s || t_next >= c_.ref_return_s) schedule(t_next, Ev::RefRise);
         break;
       }
       case Ev::RefFall: {
@@ -303,6 +310,12 @@ LoopResult Loop::run() {
       case Ev::Write:
         for (const auto& w : c_.late_writes)
           if (w.t_s == now_) logic_.write(w.addr, w.data);
+        break;
+      case Ev::Supply:  // vdd steps; the regulator takes it from here on (regulator.h)
+        reg_.supply_dv = c_.supply_step_mv * 1e-3;
+        break;
+      case Ev::Read:    // a host's read of status: combinational, no reference edge needed
+        res_.status_reads.push_back({now_, logic_.read(5)});
         break;
     }
   }

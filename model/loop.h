@@ -41,7 +41,11 @@ struct LoopConfig {
   double t_stop_s = 12e-6;
   bool stop_at_lock = true;          // end the run hold_after_lock_s after the lock flag
   double hold_after_lock_s = 0.0;
-  double ref_stop_s = kNever;        // the reference stops after this time (watchdog case)
+  double ref_stop_s = kNever;        // the reference stops after this time (watchdog case) ...
+  double ref_return_s = kNever;      // ... and returns: its first edge at or after this time, on its grid
+  double supply_step_mv = 0.0;       // vdd steps by this (mV, ahead of the regulator) ...
+  double supply_step_at_s = kNever;  // ... at this time
+  std::vector<double> status_at_s;   // times at which a host reads status (register 5)
   double ref_step_s = 0.0;           // a phase step of the reference (+: late) ...
   double ref_step_at_s = kNever;     // ... from the first edge after this time
   double pump_up_scale = 1.0, pump_dn_scale = 1.0;
@@ -74,6 +78,7 @@ struct LoopResult {
   double t_end_s = 0;
   std::vector<CycleRecord> cycles;
   std::vector<double> edges_s;  // output edges (x1 falling), from record_from_s
+  std::vector<std::pair<double, int>> status_reads;  // (time, status) at each of status_at_s
   LogicOut final_logic;
   int status = 0, count = 0;    // registers 5 and 7 at the end
   long events = 0;
@@ -87,7 +92,8 @@ class Loop {
 
  private:
   enum class Win { Held, Armed, OpenNatural, OpenWaiting, Done };
-  enum class Ev { RefRise, Refp, RefFall, RefdRise, RefdFall, WinOpen, Fb, Timeout, DivoFall, Tick, Write };
+  enum class Ev { RefRise, Refp, RefFall, RefdRise, RefdFall, WinOpen, Fb, Timeout, DivoFall, Tick, Write,
+                  Supply, Read };
   struct Event {
     double t;
     long seq;

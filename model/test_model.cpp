@@ -41,7 +41,7 @@ static std::string params_text(double f16_040 = 4.0e9) {
        "pfd_sign_zero_s = 4e-12\npfd_wide_s = 60e-12\nicp_up_a = 20e-6\nicp_dn_a = 20e-6\n"
        "lf_c1_f = 3.2e-12\nlf_c1b_f = 2e-12\nlf_r_ohm = 7e3\nlf_c2_f = 0.8e-12\nlf_rsw_ohm = 400\n"
        "vpre_v = 0.43\nvtop_v = 0.49\nvbot_v = 0.33\nldo_bw_hz = 100e6\nldo_pm_deg = 65\nldo_psrr_db_100m = 40\n"
-       "ldo_offset_v = 0\nnoise_ring_sigma_c_s = 50e-15\nnoise_ring_hm1 = 1e-14\n"
+       "ldo_psrr_db_lf = 34\nldo_offset_v = 0\nnoise_ring_sigma_c_s = 50e-15\nnoise_ring_hm1 = 1e-14\n"
        "noise_ldo_white_v2_hz = 1e-16\nnoise_ldo_hm1_v2 = 1e-12\nnoise_cp_white_a2_hz = 1e-23\n"
        "noise_ref_sigma_s = 50e-15\n";
   return s.str();
@@ -63,6 +63,9 @@ static void test_params() {
   CHECK(p.corner() == "tt");
   CHECK(refuses(good + "unknown_key = 1\n"));                                      // unknown key
   CHECK(refuses(good.substr(0, good.find("noise_ref_sigma_s"))));                  // missing key
+  std::string no_lf = good;
+  no_lf.erase(no_lf.find("ldo_psrr_db_lf = 34\n"), 20);
+  CHECK(no_lf.find("ldo_psrr_db_lf") == std::string::npos && refuses(no_lf));      // the supply step's key
   std::string nan = good;
   nan.replace(nan.find("icp_dn_a = 20e-6"), 16, "icp_dn_a = nan");
   CHECK(refuses(nan));                                                             // not finite
@@ -150,6 +153,20 @@ static void test_expm_and_regulator() {
   q.settle(0.40);
   q.advance(3.2e-9, 0.41);  // wn t = 2 at 100 MHz, zeta 0.7: 0.72 of the step (wn t = 1 or 4: 0.30, 1.04)
   CHECK(q.vreg() > 0.4068 && q.vreg() < 0.4076);
+  // a supply step reaches vreg through the 1 MHz rejection (34 dB: 0.01995 of it), not the 100 MHz
+  // one (40 dB: 0.01), with its sign, once the loop has settled; vctrl held
+  for (double dv : {0.1, -0.1}) {
+    Regulator s(p);
+    s.settle(0.40);
+    s.supply_dv = dv;
+    s.advance(50e-9, 0.40);
+    CHECK(near(s.vreg(), 0.40 + dv * std::pow(10.0, -34.0 / 20), 1e-6));
+  }
+  Regulator s(p);
+  s.settle(0.40);
+  s.supply_dv = 0.1;
+  s.advance(3.2e-9, 0.40);  // through H: 0.72 of its share at wn t = 2, as a vctrl step
+  CHECK(s.vreg() > 0.40 + 0.68 * 0.1 * 0.01995 && s.vreg() < 0.40 + 0.76 * 0.1 * 0.01995);
 }
 
 static void test_jitter_measure() {

@@ -87,7 +87,7 @@ module mdll_ctrl (
     .rdata_o         (reg_rdata_o),
     .lock_i          (lock_o),
     .lol_i           (lol),
-    .ref_lost_i      (ref_lost_ref),
+    .ref_lost_i      (ref_lost),         // the divo-domain flop itself (status.ref_lost, read below)
     .cal_fail_low_i  (fail_low),
     .cal_fail_high_i (fail_high),
     .trim_sat_i      (trim_sat),

@@ -2,6 +2,16 @@
 // reads are combinational from reg_addr_i. A write to 0-4 or 6 restarts the sequence (restart_o, a
 // one-cycle pulse from a flop). ndiv takes N = 10-16 only: any other 16-bit value is refused, N keeps its
 // old value and error_o is set until a valid write to ndiv. lol is sticky until a restarting write.
+// status.ref_lost is the watchdog's flag as it stands (design review M7): ref_lost_i comes straight from
+// the watchdog's divo-domain flop, not a reference-domain copy, so a host polling status sees a stopped
+// reference while it is stopped (a copy clocked by the reference would freeze at 0 until its return).
+// The crossing: the bit is one flop's output through the read mux alone (no logic joins it to another
+// signal), so it changes once a divo edge and cannot glitch while reg_addr_i holds; it is the only bit
+// of any register from the divo domain, so no word mixes two samples of one bus. A reader clocked by the
+// reference takes it as an asynchronous level (it may read the old or the new value within a setup time
+// of its change) and passes it through its own two-flop synchroniser. The flag lasts as long as the
+// outage and clears at the second divo edge after the returned reference's toggle changes: an outage of
+// a few cycles can show for a single divo cycle, and lol (sticky) records one that dropped lock.
 module mdll_regs (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -12,7 +22,7 @@ module mdll_regs (
   // status and values in use
   input  logic        lock_i,
   input  logic        lol_i,          // one-cycle pulse
-  input  logic        ref_lost_i,
+  input  logic        ref_lost_i,     // divo domain: the watchdog's flop, read as it stands
   input  logic        cal_fail_low_i,
   input  logic        cal_fail_high_i,
   input  logic        trim_sat_i,

@@ -22,7 +22,10 @@
 //   gain_cal    scales both pump currents so that the per-cycle gain in calibration is this value
 //   pump_up, pump_dn   scale the pump's currents
 //   vc_release_below_vpre   start the filter this many volts under vpre, the preset released
-//   ref_stop_us the reference stops;  write_at_us, write_addr, write_data  a register write at a time
+//   ref_stop_us the reference stops;  ref_return_us  it returns (its first edge at or after this time)
+//   supply_step_mv, supply_step_at_us   vdd steps by this many mV at this time (through the regulator's
+//               1 MHz rejection, ldo_psrr_db_lf)
+//   write_at_us, write_addr, write_data  a register write at a time
 //   writes      register writes from the start, "addr:data" a word
 //   t_stop_us   the run's length (default 20 cold, 6 preset)
 // Expectations (checked on every run):
@@ -33,6 +36,14 @@
 //   after the write, lock again), expect_trim_decision (1: the injection trim ended on the code an ideal
 //   search picks: thr - trim_lsb < e <= thr (+-0.2 ps, what the settle rule leaves), thr = tau0(final
 //   ltrim) - sign zero - D, the skip test's threshold)
+//   Around a disturbance (the reference's stop to its return, or the supply step's time):
+//   expect_status_ref_lost (0/1: status.ref_lost in a host's reads of status every 100 ns from 100 ns
+//   after the stop to the return or the run's end, no reference edge needed), expect_lock_within_us (the
+//   lock flag high in the last cycle before the disturbance and in every cycle from this long after its
+//   end to the run's end: 0 = it stays locked), expect_e_shift_max_ps (|mean e of the last 32 injected
+//   cycles - that of the 32 before the disturbance|), expect_vctrl_follows_supply (1: vctrl's move from
+//   the 32 cycles before the step to the last 32 is -step 10^(-ldo_psrr_db_lf/20) within 25 %: the
+//   loop has taken back the share of the step that reached vreg)
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -58,12 +69,23 @@ struct Case {
     if (it == kv.end()) throw std::runtime_error(name + ": no key " + k);
     return it->second;
   }
-  double num(const std::string& k) const { return std::stod(str(k)); }
+  double number(const std::string& k, const std::string& w) const {  // the whole word, or the case is refused
+    size_t used = 0;
+    double v = NAN;
+    try {
+      v = std::stod(w, &used);
+    } catch (const std::exception&) {
+      used = 0;
+    }
+    if (used == 0 || used != w.size()) throw std::runtime_error(name + ": " + k + " = '" + w + "' is not a number");
+    return v;
+  }
+  double num(const std::string& k) const { return number(k, str(k)); }
   std::vector<double> nums(const std::string& k) const {
     std::vector<double> v;
     std::istringstream in(str(k));
     std::string w;
-    while (in >> w) v.push_back(std::stod(w));
+    while (in >> w) v.push_back(number(k, w));
     if (v.empty()) throw std::runtime_error(name + ": " + k + " is empty");
     return v;
   }
@@ -76,7 +98,8 @@ const std::set<std::string> kKeys = {
     "t_stop_us", "expect_lock", "expect_lock_by_us", "expect_band", "expect_ndiv", "expect_inj_en",
     "expect_cp_en", "expect_div_running", "expect_cal_fail_low", "expect_cal_fail_high", "expect_trim_sat",
     "expect_error", "expect_ref_lost", "expect_e_min_ps", "expect_e_max_ps", "expect_abs_e_at_lock_max_ps",
-    "expect_relock", "expect_trim_decision"};
+    "expect_relock", "expect_trim_decision", "ref_return_us", "supply_step_mv", "supply_step_at_us",
+    "expect_status_ref_lost", "expect_lock_within_us", "expect_e_shift_max_ps", "expect_vctrl_follows_supply"};
 
 Case read_case(const std::string& path) {
   Case c;
@@ -143,13 +166,37 @@ double mean_last_e(const LoopResult& res) {
   return k == 32 ? sum / k : NAN;
 }
 
+// The mean injected-edge error over the 32 injected cycles before t; NaN if there are fewer.
+double mean_e_before(const LoopResult& res, double t) {
+  double sum = 0;
+  int k = 0;
+  for (auto it = res.cycles.rbegin(); it != res.cycles.rend() && k < 32; ++it)
+    if (it->t_s < t && !std::isnan(it->e_s)) {
+      sum += it->e_s;
+      ++k;
+    }
+  return k == 32 ? sum / k : NAN;
+}
+
+// The mean vctrl over the 32 cycles before t (t = infinity: the run's last 32); NaN if there are fewer.
+double mean_vctrl_before(const LoopResult& res, double t) {
+  double sum = 0;
+  int k = 0;
+  for (auto it = res.cycles.rbegin(); it != res.cycles.rend() && k < 32; ++it)
+    if (it->t_s < t) {
+      sum += it->vctrl_v;
+      ++k;
+    }
+  return k == 32 ? sum / k : NAN;
+}
+
 Run run_one(const Case& cs, Params p, int n, double phase, double residual, bool abs_residual, double sweep) {
   char label[160];
   std::snprintf(label, sizeof label, "N=%d phase=%.4f residual=%.4f%s", n, phase, residual,
                 abs_residual ? " (of the target)" : " (of the largest step)");
   Run run{label, {}};
   for (const auto& kv : cs.kv)
-    if (kv.first.rfind("set_", 0) == 0) p.set(kv.first.substr(4), std::stod(kv.second));
+    if (kv.first.rfind("set_", 0) == 0) p.set(kv.first.substr(4), cs.number(kv.first, kv.second));
   if (cs.has("sweep_key")) {
     p.set(cs.str("sweep_key"), sweep);
     char v[48];
@@ -183,6 +230,34 @@ Run run_one(const Case& cs, Params p, int n, double phase, double residual, bool
   if (cs.has("pump_dn")) c.pump_dn_scale *= cs.num("pump_dn");
   if (cs.has("vc_release_below_vpre")) c.vc_release_v = p.get("vpre_v") - cs.num("vc_release_below_vpre");
   if (cs.has("ref_stop_us")) c.ref_stop_s = cs.num("ref_stop_us") * 1e-6;
+  if (cs.has("ref_return_us")) {
+    if (!cs.has("ref_stop_us")) throw std::runtime_error(cs.name + ": ref_return_us needs ref_stop_us");
+    c.ref_return_s = cs.num("ref_return_us") * 1e-6;
+  }
+  if (cs.has("supply_step_mv") != cs.has("supply_step_at_us"))
+    throw std::runtime_error(cs.name + ": supply_step_mv and supply_step_at_us go together");
+  if (cs.has("supply_step_mv")) {
+    c.supply_step_mv = cs.num("supply_step_mv");
+    c.supply_step_at_s = cs.num("supply_step_at_us") * 1e-6;
+  }
+  // the disturbance the expectations around it refer to: from dist_start to dist_end
+  if (cs.has("ref_stop_us") && cs.has("supply_step_mv"))
+    throw std::runtime_error(cs.name + ": one disturbance a case (a reference stop or a supply step)");
+  const double dist_start = cs.has("ref_stop_us") ? c.ref_stop_s : c.supply_step_at_s;
+  const double dist_end = cs.has("ref_stop_us") ? c.ref_return_s : c.supply_step_at_s;
+  if (cs.has("expect_status_ref_lost")) {
+    if (!cs.has("ref_stop_us")) throw std::runtime_error(cs.name + ": expect_status_ref_lost needs ref_stop_us");
+    // from 100 ns after the stop: the watchdog needs 4-5 divo cycles, each stretched by the window's
+    // timeout while no refd comes (the flag about 53 ns after the last reference edge at tt)
+    const double t_end = std::min(c.ref_return_s, c.t_stop_s) - 1e-12;
+    for (int i = 1; c.ref_stop_s + i * 100e-9 < t_end; ++i) c.status_at_s.push_back(c.ref_stop_s + i * 100e-9);
+    if (c.status_at_s.empty()) throw std::runtime_error(cs.name + ": no time for a status read in the outage");
+  }
+  for (const char* k : {"expect_lock_within_us", "expect_e_shift_max_ps"})
+    if (cs.has(k) && !(dist_end < c.t_stop_s))
+      throw std::runtime_error(cs.name + ": " + k + " needs a disturbance that ends within the run");
+  if (cs.has("expect_vctrl_follows_supply") && !(cs.has("supply_step_mv") && cs.num("supply_step_mv") != 0))
+    throw std::runtime_error(cs.name + ": expect_vctrl_follows_supply needs a supply step");
   if (cs.has("write_at_us"))
     c.late_writes.push_back({cs.num("write_at_us") * 1e-6, int(cs.num("write_addr")), int(cs.num("write_data"))});
   if (cs.has("writes")) {
@@ -206,12 +281,16 @@ Run run_one(const Case& cs, Params p, int n, double phase, double residual, bool
       LoopConfig cc = c;
       cc.preset_codes = false;
       cc.late_writes.clear();
-      cc.ref_stop_s = kNever;
+      cc.ref_stop_s = cc.ref_return_s = cc.supply_step_at_s = kNever;
+      cc.supply_step_mv = 0.0;
+      cc.status_at_s.clear();
       cc.pump_up_scale = cc.pump_dn_scale = 1.0;
       cc.vc_release_v = NAN;
       cc.stop_at_lock = true;
+      cc.t_stop_s = 20e-6;   // the cold start's own length: the case's t_stop_us ended it mid-calibration
       cc.ring_scale = scale_for_residual(p, n, 0.5 * step);
       const LoopResult a = Loop(p, cc).run();
+      if (std::isnan(a.t_lock_s)) run.fails.push_back("the cold start that gives the preset codes did not lock");
       c.band = a.final_logic.band;
       c.trim = a.final_logic.trim;
       c.ltrim = a.final_logic.ltrim;
@@ -266,6 +345,49 @@ Run run_one(const Case& cs, Params p, int n, double phase, double residual, bool
     const bool ok = !std::isnan(e) && e > thr - p.get("trim_lsb_s") - tol && e <= thr + tol;
     if (ok != bool(cs.num("expect_trim_decision")))
       fail("expect_trim_decision (e " + std::to_string(e * 1e12) + " ps, threshold " + std::to_string(thr * 1e12) + " ps)");
+  }
+  if (cs.has("expect_status_ref_lost")) {
+    int shown = 0;
+    for (const auto& r : res.status_reads) shown += (r.second >> 2) & 1;
+    const bool want = bool(cs.num("expect_status_ref_lost"));
+    if (res.status_reads.size() != c.status_at_s.size() || shown != (want ? int(res.status_reads.size()) : 0))
+      fail("expect_status_ref_lost (" + std::to_string(shown) + " of " + std::to_string(res.status_reads.size()) +
+           " reads in the outage show ref_lost)");
+  }
+  if (cs.has("expect_lock_within_us")) {
+    const double t_from = dist_end + cs.num("expect_lock_within_us") * 1e-6;
+    bool before = false, held = true;
+    int after = 0;
+    double t_unlocked = NAN;  // the last cycle from the disturbance's start with lock low
+    for (const auto& x : res.cycles) {
+      if (x.t_s < dist_start) before = x.logic.lock;
+      else if (!x.logic.lock) t_unlocked = x.t_s;
+      if (x.t_s >= t_from) {
+        ++after;
+        held = held && x.logic.lock;
+      }
+    }
+    if (!(before && after > 0 && held)) {
+      char m[200];
+      std::snprintf(m, sizeof m, "expect_lock_within_us (locked before %d, %d cycles after, %s; last unlocked "
+                    "%.3f us after the end)", int(before), after, held ? "held" : "not held",
+                    (t_unlocked - dist_end) * 1e6);
+      fail(m);
+    }
+  }
+  if (cs.has("expect_e_shift_max_ps")) {
+    const double e0 = mean_e_before(res, dist_start), e1 = mean_last_e(res);
+    if (std::isnan(e0) || std::isnan(e1) || std::fabs(e1 - e0) * 1e12 > cs.num("expect_e_shift_max_ps"))
+      fail("expect_e_shift_max_ps (e " + std::to_string(e0 * 1e12) + " ps before, " + std::to_string(e1 * 1e12) +
+           " ps at the end)");
+  }
+  if (cs.has("expect_vctrl_follows_supply")) {
+    const double want = -c.supply_step_mv * 1e-3 * std::pow(10.0, -p.get("ldo_psrr_db_lf") / 20);
+    const double got = mean_vctrl_before(res, kNever) - mean_vctrl_before(res, dist_start);
+    const bool ok = std::fabs(got - want) <= 0.25 * std::fabs(want);
+    if (ok != bool(cs.num("expect_vctrl_follows_supply")))
+      fail("expect_vctrl_follows_supply (vctrl moved " + std::to_string(got * 1e6) + " uV, the step's share " +
+           std::to_string(want * 1e6) + " uV)");
   }
   if (cs.has("expect_relock")) {
     const double tw = cs.num("write_at_us") * 1e-6;

@@ -156,6 +156,7 @@ module ctrl_tb;
       $display("ctrl_tb: stopped_cp_en = %0d", cp_en);
       $display("ctrl_tb: stopped_vc_preset = %0d", vc_preset);
       $display("ctrl_tb: stopped_lock = %0d", lock);
+      show(3'd5, "stopped_status");   // a host's read during the outage, with no reference edge
       rises = 0;
       run_clk = 1'b1;
       // The hold's release: the first change of inj_en, cp_en or vc_preset (with auto_restart the
@@ -316,6 +317,7 @@ CTRL_KEYS = ("band", "trim", "ltrim", "status", "count", "ndiv_o", "inj_at", "pr
              "skips", "skip_len_bad", "skip_cp_bad", "cp_low", "inj_en", "cp_en", "vc_preset", "div_rst")
 STOP_KEYS = ("lost_after_ps", "lost_inj_en", "lost_cp_en", "lost_vc_preset", "lost_lock",
              "stopped_ref_lost", "stopped_inj_en", "stopped_cp_en", "stopped_vc_preset", "stopped_lock",
+             "stopped_status",
              "released_rises", "released_on_fall", "released_div_rst", "status_after", "ref_lost_after",
              "inj_en_after", "cp_en_after")
 
@@ -501,6 +503,8 @@ def test_sequence_stopped_reference(ctrl_vvp):
     # 100 ns later: still held.
     assert (f["stopped_ref_lost"], f["stopped_inj_en"], f["stopped_cp_en"], f["stopped_vc_preset"],
             f["stopped_lock"]) == (1, 0, 0, 1, 0)
+    # status read during the outage (design review M7): ref_lost set, lock clear, still in Run (8).
+    assert f["stopped_status"] & 0x5 == 0x4 and (f["stopped_status"] >> 8) == 8
     # Once it runs again: lol is set and auto_restart has restarted the sequence (Idle or DivWait).
     assert f["released_div_rst"] == 1
     assert f["status_after"] & 0x2 and (f["status_after"] >> 8) in (0, 1)
@@ -517,6 +521,24 @@ def test_sequence_stopped_reference_release(ctrl_vvp):
     assert 3 <= f["released_rises"] <= 8
     assert (f["inj_en_after"], f["cp_en_after"], f["ref_lost_after"]) == (1, 1, 0)
     assert f["status_after"] == 0x0802                  # Run, lol, lock counting again
+
+
+def test_stopped_status_check_not_blind():
+    # A copy of the RTL whose status takes the reference domain's copy of ref_lost (the register block
+    # runs on the reference): during the outage the status bench must read ref_lost = 0.
+    src = (ROOT / "rtl" / "mdll_ctrl.sv").read_text()
+    live = re.compile(r"\.ref_lost_i(\s+)\(ref_lost\),")
+    assert len(live.findall(src)) == 1
+    with tempfile.TemporaryDirectory(prefix="rtl_status_", dir="/tmp") as tmp:
+        files = []
+        for p in RTL:
+            text = p.read_text()
+            if p.stem == "mdll_ctrl":
+                text = live.sub(r".ref_lost_i\1(ref_lost_ref),", text)
+            (Path(tmp) / p.name).write_text(text)
+            files.append(Path(tmp) / p.name)
+        f = run_ctrl(compile_ctrl(tmp, files), "+stopref=1", keys=CTRL_KEYS + STOP_KEYS)
+        assert f["stopped_ref_lost"] == 1 and f["stopped_status"] & 0x4 == 0
 
 
 def test_ctrl_parser_rejects_garbage():

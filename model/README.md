@@ -11,7 +11,7 @@ analog state moves exactly between events. One class a block, its equations in c
 | detector.h | Detector | the PFD: reset pulse, lock point and its trim, sign flop, wide |
 | pump.h | Pump | up and dn currents, charge noise |
 | loopfilter.h | LoopFilter | C1a, C1b behind its calibration switch, R, C2 (matrix exponential), R's noise |
-| regulator.h | Regulator | second-order closed loop from bandwidth and phase margin, PSRR, offset |
+| regulator.h | Regulator | second-order closed loop from bandwidth and phase margin, PSRR (100 MHz for ripple, 1 MHz for a supply step), offset |
 | noise.h | Noise, Flicker, Rng | every noise source, seeded (white draws and sums of Lorentzians for 1/f) |
 | logic.h | Logic | the Verilated rtl/ (mdll_ctrl): clock, divo, sign, wide, register writes |
 | loop.h, loop.cpp | Loop | ring, divider and window as events; the detector's pairing; one start of the IP |
@@ -24,7 +24,11 @@ by source, with phase_noise.csv), `--params FILE --trace [--n N --phase P --resi
 ...]` (one run, a line a reference cycle: injected-edge error, tau, vctrl, vreg, codes, the logic's
 flags), `--params FILE --step [--pump-scale X]` (the 20 ps reference step), `--sequence` (the logic's
 cycles from inj_en to cp_en, for the transistor lock decks). The logic bench (tb/logic_bench.cpp,
-build/model/mdll_logic_bench) runs the cases of tests/cases around the same classes. `make model-test`
+build/model/mdll_logic_bench) runs the cases of tests/cases around the same classes. A run (LoopConfig) may
+stop the reference (ref_stop_s) and bring it back (ref_return_s: its first edge at or after that time, on
+its own grid; the watchdog then clears and the logic restarts as the RTL does), step vdd (supply_step_mv at
+supply_step_at_s, reaching vreg through ldo_psrr_db_lf) and read status at set times (status_at_s: a
+host's reads, which need no reference edge). `make model-test`
 runs the blocks' and the jitter measurement's own tests (model/test_model.cpp).
 
 ## Parameter file (written by the model bench, benches/model.py, in its run folder)
@@ -60,6 +64,7 @@ corner of the file (never typed in); the comment after the value names the deck 
 | ldo_bw_hz | Hz | regulator closed-loop bandwidth at vref 0.40 V | ldo ac |
 | ldo_pm_deg | deg | regulator loop phase margin at vref 0.40 V | ldo ac |
 | ldo_psrr_db_100m | dB | vdd -> vreg rejection at 100 MHz (positive) | ldo ac |
+| ldo_psrr_db_lf | dB | vdd -> vreg rejection at 1 MHz (positive): the share of a supply step that reaches vreg once the regulator's loop has settled | ldo ac |
 | ldo_offset_v | V | vreg - vref at 0.40 V | ldo op |
 | noise_ring_sigma_c_s | s | thermal (white) jitter of one ring period at vreg 0.40 V, band 16, rms | ISF kicks + .noise |
 | noise_ring_hm1 | 1 | flicker of the ring's fractional frequency: S_y(f) = noise_ring_hm1 / f, one-sided | ISF kicks + .noise |

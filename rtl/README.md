@@ -17,7 +17,7 @@ with the divo-clocked reference watchdog, and the register block.
 | reg_we_i | in | 1 | ref | register write strobe |
 | reg_addr_i | in | 3 | ref | register address (map below) |
 | reg_wdata_i | in | 16 | ref | write data |
-| reg_rdata_o | out | 16 | ref | read data (combinational from reg_addr_i) |
+| reg_rdata_o | out | 16 | ref (status[2]: divo) | read data (combinational from reg_addr_i); status.ref_lost is the watchdog's divo-domain flop |
 | band_o | out | 5 | ref, falling edge | capacitor band, 0 fastest, 31 slowest |
 | trim_o | out | 5 | ref, falling edge | injection trim: delay grows with the code |
 | ltrim_o | out | 5 | ref, falling edge | lock-point trim: the lock point tau0 grows with the code |
@@ -54,7 +54,7 @@ the sequence; 5 and 7 are read only (a write there does nothing). Reads are comb
 | 4 | ltrim | [4:0] | 16 | write: the manual value; read: the value in use (ltrim_o) |
 | 5 | status | [0] lock | | lock_o |
 | | (read only) | [1] lol | | a loss of lock happened; sticky until a restarting write (an automatic restart keeps it) |
-| | | [2] ref_lost | | the watchdog's flag, seen in the reference domain |
+| | | [2] ref_lost | | the watchdog's flag as it stands (ref_lost_o, divo domain): set while the reference is stopped |
 | | | [3] cal_fail_low | | band 0 still slow at the top of the control window |
 | | | [4] cal_fail_high | | band 31 still fast (count >= 130) at the bottom of the control window |
 | | | [5] trim_sat | | a trim search never changed its decision (ended at 0 or 31) |
@@ -152,7 +152,10 @@ bench, plus the loop's own settling in a real loop.
   synchroniser into divo; 3 divo cycles without a change set ref_lost_o, the next change clears it. A
   lost reference leaves the detector's dn high, which drives vctrl out of the control window in 10-20
   ns: the flag rises at the 4th or 5th divo edge after the last reference edge (16-20 ns; 16.4-17.4 ns
-  in the sequence bench). The toggle runs at f_ref / 4 so that a divo edge locked onto its transition,
+  in the sequence bench, whose ideal divo runs on at f_ref). In the loop each divo cycle after the stop
+  also waits the window's timeout for a refd that never comes, so the flag comes later: 53 / 65 / 45 ns
+  after the last reference edge at tt / ss / ff (N = 10 and 16 within 0.4 ns) in the loop model around
+  this logic, with the corners' committed parameter files. The toggle runs at f_ref / 4 so that a divo edge locked onto its transition,
   whose samples resolve either way, still sees a change at least every third edge (a toggle at f_ref / 2
   sampled there would read at random, and 3 equal samples would come every few cycles). It is armed (a
   second synchroniser) only while injection is on, when divo runs at f_ref; during the band search divo
@@ -161,10 +164,18 @@ bench, plus the loop's own settling in a real loop.
   falling-edge flops), and lock_o is gated, since a stopped reference brings no edge to do it. The hold
   is set asynchronously by ref_lost_o and released through a two-flop chain on ref's rising edge, two
   edges after ref_lost_o falls, once the reference is back: the held flops leave it half a cycle before
-  their falling clock edge. The reference domain's synchronised copy of ref_lost (status.ref_lost, lock
-  detection, the automatic restart) sees the flag of a stopped reference, which lasts until after the
-  first rising edge of its return (the toggle changes at that edge or the next, and divo needs two more
-  edges to see it).
+  their falling clock edge. The reference domain's synchronised copy of ref_lost (lock detection, the
+  automatic restart) sees the flag of a stopped reference, which lasts until after the first rising edge
+  of its return (the toggle changes at that edge or the next, and divo needs two more edges to see it).
+- status.ref_lost, divo -> the read port (design review M7): the watchdog's flop itself through the read
+  mux, with no reference-domain copy, so a host polling status sees the outage while the reference is
+  stopped (a copy clocked by the reference froze at 0 until the reference came back). It is safe as a
+  single bit from one flop, joined to no other signal, so it cannot glitch while reg_addr_i holds, and
+  the only divo-domain bit of any register, so no word mixes two samples of a bus. A reader clocked by the
+  reference takes it as an asynchronous level through its own two-flop synchroniser (within a setup time
+  of a change either value may be read). It clears at the second divo edge after the returned reference's
+  toggle changes, so a few missing cycles can show for one divo cycle only; lol, sticky, records an outage
+  that dropped lock.
 
 ## Files
 
@@ -191,6 +202,8 @@ mdll_watchdog.sv, mdll_regs.sv (register block), mdll_sync.sv (two-flop synchron
   slow), the cold-start, recount and preset cycle counts above, band 0 kept at vtop, band 31 kept after a
   recount at vbot, band 31 still fast at vbot (cal_fail_high), band 31 at 134 kept with no recount,
   cal_fail_low, a dead ring, trim_sat both ways, and a stopped reference (ref_lost within 20.5 ns, with
-  inj_en and cp_en low, the preset on and lock low at that moment; then lol and a restart, or without
+  inj_en and cp_en low, the preset on and lock low at that moment; status read 100 ns into the outage
+  shows ref_lost, and a copy of the RTL whose status takes the reference-domain copy must read 0 there;
+  then lol and a restart, or without
   auto_restart the hold released at a falling edge and the loop running again). The loop itself (capture, settling,
   the codes against a real detector) is the logic bench's, around the model.
