@@ -34,9 +34,10 @@ edges lie on the grid of the first (the loop starts in lock):
                      its settled error fitted freely over every cycle from the pump's second on (review P2:
                      printed beside the last cycles' mean); the step's baseline.
   step_n16           the same deck with the reference STEP_PS late from edge STEP_EDGE on: the step
-                     response is this run less its twin, cycle by cycle (review P2), fitted by
-                     measure.step_tail over TAIL cycles and compared with the model's 20 ps step on the
-                     corner's parameter file (its baseline the 16 settled cycles before its step).
+                     response is this run less its twin, cycle by cycle (review P2), read by
+                     measure.step_tail over TAIL cycles (peak, e(1) and e(2) as points, the settling fitted
+                     from cycle 3 on: review P4) and compared with the model's 20 ps step on the corner's
+                     parameter file (its step run less its step-free twin, cycle by cycle, the same way).
   the mismatch bench (benches/mismatch.py) beside them: the static error, worst over N and seeds of
                      |e0_N + (r_s - r_0)| (review L3), e0_N the settled errors above; where one of
                      its decks fails, the other figures are printed and the bench exits 1.
@@ -53,7 +54,9 @@ static_err_nom_n10_ps (the ten cycles' fit), static_err_nom_ps (worst |.|); tau_
 tau_first_ps (worst |injected-edge error| in cycles 2-4 of the twin, review R10), halfper_dev_n16_ps,
 halfper_dev_ps (review R2); band_nN, trim_nN, ltrim_nN, vlock_nN_mv, model_rho; peak_diff_pct,
 settle_diff_pct, e1_diff_pct (|transistors / model - 1| of the step's peak, settling and first
-correction, in %), step_peak_ps, step_e1_ps, step_rho, step_settle_cycles and the model's model_step_*;
+correction, in %), e2_diff_ps (|transistors - model| of the second, in ps: step_compare says why),
+step_peak_ps, step_e1_ps, step_e2_ps, step_rho, step_settle_cycles, step_fit_rms_ps and the model's
+model_step_*;
 static_err_ps and the mismatch bench's figures; cpu_min_<job> for every ngspice job.
 
 Options (by hand): --full runs the full lock runs instead (`make lock-full`: N = 16 for CYCLES[16] cycles
@@ -189,14 +192,23 @@ def two_run_cycles(b, run, n, capture, error_edge, rho):
 
 
 def step_compare(b, tr_errors, corner, step_cycle=STEP_CYCLE, twin=None):
-    """Design review R9 and L4: the N = 16 run's 20 ps reference step (from reference edge step_cycle on)
-    against the model's, both fitted by measure.step_tail over TAIL cycles. The transistor baseline is the
-    step-free twin's errors, cycle by cycle (design review P2: the step response is the difference of two
-    runs from one state, so the drift of a run not yet settled cancels); without a twin (the full lock run
-    of `--full`) the step's own cycle is taken against the cycle before it and the tail against the run's
-    last LAST cycles. The model runs the same step on the corner's parameter file (mdll_model --step), its
-    baseline the mean of the 16 cycles before the step. Returns the figures, or {} with a note when either
-    side gives none (the model's loop not locked, or a tail the fit refuses)."""
+    """Design review R9, L4, M5, P2 and P4: the N = 16 run's 20 ps reference step (from reference edge
+    step_cycle on) against the model's, both by measure.step_tail over TAIL cycles: the peak, e(1) and e(2)
+    as points of their own, the settling from the tail fitted from cycle 3 on. The transistor baseline is
+    the step-free twin's errors, cycle by cycle (P2: the step response is the difference of two runs from
+    one state, so the drift of a run not yet settled cancels); without a twin (the full lock run of
+    `--full`) the step's own cycle is taken against the cycle before it and the tail against the run's last
+    LAST cycles. The model's step is its own step run less its twin, cycle by cycle (mdll_model --step on
+    the corner's parameter file). Returns the figures, or {} with a note when either side gives none (the
+    model's loop not locked, or a tail the fit refuses).
+
+    peak_diff_pct, settle_diff_pct and e1_diff_pct are |transistors / model - 1| in %; e(2) is compared as
+    e2_diff_ps = |transistors - model| in ps, not in %: cycle 2 sits where the one-cycle effects of the
+    wait end and the tail begins, so e(2) can be near zero or of either sign (at tt, a hand run on the
+    netlists of 10c6a44: +0.05 ps on transistors, the step run less its twin, against the model's -0.98 ps),
+    and a ratio to it would swing without bound; in ps it reads against review P4's budget (half a ps at
+    cycle 2 moved a fit from cycle 2 by 11 %). A model value of zero where a ratio needs it leaves that
+    figure out (its row then has no value) with a note."""
     e = np.asarray(tr_errors)
     k0 = step_cycle - 1   # errors[j] is reference cycle j + 1's (measure.injected_error): the step's own
     if e.size < k0 + TAIL + 1:
@@ -219,12 +231,19 @@ def step_compare(b, tr_errors, corner, step_cycle=STEP_CYCLE, twin=None):
         return {}
     b.note("step (transistors): " + ", ".join(f"{k} {v:.4g}" for k, v in tr.items()))
     b.note("step (model): " + ", ".join(f"{k} {v:.4g}" for k, v in mo.items()))
-    diff = lambda key: abs(tr[key] / mo[key] - 1) * 100
-    return {"peak_diff_pct": diff("peak"), "settle_diff_pct": diff("settle_cycles"), "e1_diff_pct": diff("e1"),
-            "step_peak_ps": tr["peak"] * 1e12, "step_e1_ps": tr["e1"] * 1e12, "step_rho": tr["rho"],
-            "step_settle_cycles": tr["settle_cycles"], "model_step_peak_ps": mo["peak"] * 1e12,
-            "model_step_e1_ps": mo["e1"] * 1e12, "model_step_settle_cycles": mo["settle_cycles"],
-            "model_step_rho": mo["rho"]}
+    out = {"e2_diff_ps": abs(tr["e2"] - mo["e2"]) * 1e12,
+           "step_peak_ps": tr["peak"] * 1e12, "step_e1_ps": tr["e1"] * 1e12, "step_e2_ps": tr["e2"] * 1e12,
+           "step_rho": tr["rho"], "step_settle_cycles": tr["settle_cycles"], "step_fit_rms_ps": tr["rms"] * 1e12,
+           "model_step_peak_ps": mo["peak"] * 1e12, "model_step_e1_ps": mo["e1"] * 1e12,
+           "model_step_e2_ps": mo["e2"] * 1e12, "model_step_settle_cycles": mo["settle_cycles"],
+           "model_step_rho": mo["rho"]}
+    for name, key in (("peak_diff_pct", "peak"), ("settle_diff_pct", "settle_cycles"), ("e1_diff_pct", "e1")):
+        if mo[key] == 0:
+            b.note(f"step: no {name}: the model's {key} is zero")
+            print(f"loop: no {name}: the model's {key} is zero", file=sys.stderr)
+            continue
+        out[name] = abs(tr[key] / mo[key] - 1) * 100
+    return out
 
 
 def model_rho(b, corner):

@@ -337,43 +337,59 @@ def power_mw(t, i, vdd, t0, t1, f_ref=None):
     return vdd * charge / (t1 - t0) * 1e3
 
 
-def step_tail(errors, baseline, tail=40):
-    """Design review R9 and L4: the injected-edge error's response to a phase step of the reference.
-    errors[0] is the cycle that takes the step (its peak), errors[1:] the cycles after it; baseline is the
-    error before the step (a phase step leaves the static error where it was): a number, or one value a
-    cycle from the step's on. The tail d_k = e_k - baseline,
-    k = 1..tail, rises for a few cycles (the filter's R-C2 pole and the regulator delay the correction),
-    then falls as A rho^(k - kp) from its largest value at cycle kp: A and rho are fitted by least squares
-    from kp on (rho on a 1e-4 grid, A linear). Returns {peak (e_0 - baseline), e1 (d_1, the first
-    correction), kp, a (the fitted value at kp), rho, settle_cycles (kp + ln 0.05 / ln rho: from the step
-    until the fitted tail is 5 % of its largest value)}. The same fit serves the model and the transistor
-    runs. A tail that does not decay raises."""
-    e = _array(errors, "errors", tail + 1)
-    if tail < 8:
-        raise MeasureError("a tail of fewer than 8 cycles cannot be fitted")
+STEP_FIRST = 3   # the first cycle of the step's tail that the settling fit reads (design review P4)
+
+
+def step_tail(errors, baseline, tail=40, first=STEP_FIRST):
+    """Design review R9, M5, P2 and P4: the injected-edge error's response to a phase step of the reference.
+
+    errors[0] is the cycle that takes the step, errors[1:] the cycles after it; baseline is what the error
+    would have been without the step: the step-free twin's errors cycle by cycle from the step's cycle on
+    (review P2), or one number (a run settled before the step). The response d_k = e_k - baseline_k,
+    k = 0..tail. d_0 is the peak; d_1 and d_2 are points of their own (review P4: the first corrections
+    carry one-cycle effects of the wait on the mux delay and D that no tail describes); from cycle `first`
+    (3) on the tail is fitted as A rho^(k - first) by least squares (rho on a 1e-4 grid over 0.01-0.999,
+    refined to 1e-6 around the best; A linear), the same code for the model and the transistor runs.
+    settle_cycles = first + ln 0.05 / ln rho: from the step until the fitted tail falls to 5 % of its
+    value at cycle `first`. Returns {peak (d_0), e1 (d_1), e2 (d_2), first, a (the fitted value at
+    cycle first), rho, settle_cycles, rms (the fit's residual)}, seconds where not cycles.
+    A tail shorter than 8 cycles, one that is zero, one that does not decay (rho at the grid's top) or
+    falls faster than the grid reaches (rho at its floor), or a non-finite input raises."""
+    if not isinstance(first, (int, np.integer)) or isinstance(first, bool) or first < 1:
+        raise MeasureError(f"the fit's first cycle {first!r} is not a positive integer")
+    if not isinstance(tail, (int, np.integer)) or isinstance(tail, bool) or tail < 8 or tail - first < 5:
+        raise MeasureError(f"a tail of {tail!r} cycles from cycle {first} cannot be fitted (8 at least, "
+                           f"6 points fitted)")
+    e = _array(errors, "errors", tail + 1)[:tail + 1]
     if np.ndim(baseline) == 0:
-        if baseline is None or not math.isfinite(baseline):
-            raise MeasureError("the baseline is not a finite number")
+        if not (_number(baseline) or (isinstance(baseline, np.floating) and math.isfinite(baseline))):
+            raise MeasureError(f"the baseline {baseline!r} is not a finite number")
         base = np.full(tail + 1, float(baseline))
     else:
         base = _array(baseline, "baseline", tail + 1)[:tail + 1]
-    d = e[1:tail + 1] - base[1:]
-    kp = int(np.argmax(np.abs(d)))
-    y = d[kp:]
-    if y.size < 5 or abs(y[0]) < 1e-18:
-        raise MeasureError("the tail peaks too late, or not at all, to be fitted")
+    d = e - base
+    y = d[first:]
+    if np.max(np.abs(y)) < 1e-18:
+        raise MeasureError(f"the tail from cycle {first} on is zero: nothing to fit")
     k = np.arange(y.size, dtype=float)
-    rhos = np.arange(0.5, 0.9995, 1e-4)
-    basis = rhos[:, None] ** k[None, :]
-    amp = basis @ y / np.sum(basis * basis, axis=1)
-    sse = np.sum((amp[:, None] * basis - y[None, :]) ** 2, axis=1)
-    j = int(np.argmin(sse))
-    rho = float(rhos[j])
-    if rho >= 0.999:
-        raise MeasureError(f"the tail does not decay (rho {rho:.4f})")
-    return {"peak": float(e[0] - base[0]), "e1": float(d[0]), "kp": kp + 1, "a": float(amp[j]), "rho": rho,
-            "settle_cycles": float(kp + 1 + math.log(0.05) / math.log(rho))}
 
+    def best(rhos):
+        basis = rhos[:, None] ** k[None, :]
+        amp = basis @ y / np.sum(basis * basis, axis=1)
+        sse = np.sum((amp[:, None] * basis - y[None, :]) ** 2, axis=1)
+        j = int(np.argmin(sse))
+        return j, float(rhos[j]), float(amp[j]), float(sse[j])
+
+    coarse = np.arange(0.01, 0.99905, 1e-4)
+    j, rho, _, _ = best(coarse)
+    if j == coarse.size - 1:
+        raise MeasureError(f"the tail does not decay (rho {rho:.4f}, the grid's top)")
+    if j == 0:
+        raise MeasureError(f"the tail falls faster than the fit resolves (rho {rho:.4f}, the grid's floor)")
+    _, rho, amp, sse = best(np.linspace(rho - 1e-4, rho + 1e-4, 201))
+    return {"peak": float(d[0]), "e1": float(d[1]), "e2": float(d[2]), "first": int(first), "a": amp,
+            "rho": rho, "settle_cycles": float(first + math.log(0.05) / math.log(rho)),
+            "rms": math.sqrt(sse / y.size)}
 
 
 def settled_fit(errors, rho=None):

@@ -1155,7 +1155,9 @@ class NotLocked(Exception):
 
 def step_errors(b, params, pump=1.0):
     """The model's 20 ps reference step (mdll_model --step): (baseline, errors from the step's cycle on),
-    seconds; the baseline is the mean error over the 16 cycles before the step."""
+    seconds. The executable prints the step run less its step-free twin cycle by cycle (design review P2)
+    in its second column, so the errors are the step response and the baseline, the mean over the 16
+    cycles before the step, is zero (the two runs are the same up to the step)."""
     proc = subprocess.run([str(EXE), "--params", params.name, "--step", "--pump-scale", f"{pump:g}"],
                           cwd=params.parent, capture_output=True, text=True)
     if proc.returncode == 3:

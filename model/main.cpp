@@ -1,7 +1,8 @@
 // mdll_model: the loop model's command line.
 //   mdll_model --params FILE --bench          the model bench's figures (name = number)
 //   mdll_model --params FILE --trace [opts]   one run, a line a reference cycle (csv)
-//   mdll_model --params FILE --step [--n N --pump-scale X --step-ps S]   a reference phase step (csv);
+//   mdll_model --params FILE --step [--n N --pump-scale X --step-ps S]   a reference phase step less its
+//                                             step-free twin, cycle by cycle (csv);
 //                                             exit 3 when the loop does not lock (no step to show)
 //   mdll_model --params FILE --codes [--n N]...  the codes a cold start calibrates (band, trim, ltrim), a
 //                                             line each: codes_nN: band = B trim = T ltrim = L
@@ -232,10 +233,13 @@ int trace(const Params& p, int argc, char** argv) {
   return 0;
 }
 
-// The 20 ps reference step (design review R9, L4): lock from preset codes (those a cold start calibrates),
-// the reference's edges 20 ps late from about 30 cycles after the lock flag, and the injected-edge error
-// of the step's cycle (k = 0, the peak), the 16 before it and the 60 after it, one line each: "k,e_ps".
-// pump scales both pump currents (the per-cycle gain G with them).
+// The 20 ps reference step (design review R9, L4, P2): lock from preset codes (those a cold start
+// calibrates), then the same start run twice with the same seed, the step run with the reference's edges
+// 20 ps late from about 30 cycles after the lock flag and its twin without the step; the step response is
+// their difference, cycle by cycle, so whatever the loop still does of itself cancels. One line a cycle,
+// the step's cycle k = 0 (the peak), the 16 before it (zero: the runs are the same up to the step, which is
+// checked) and the 60 after it: "k,d_ps,step_ps,twin_ps" (d = step - twin, then each run's injected-edge
+// error). pump scales both pump currents (the per-cycle gain G with them).
 int step(const Params& p, int n, double pump, double step_ps) {
   Ring ring(p);
   const Start s{n, 0.0, largest_step(ring, p.get("vpre_v")) / 2};
@@ -253,16 +257,30 @@ int step(const Params& p, int n, double pump, double step_ps) {
   const LoopResult locked = Loop(p, c).run();
   if (std::isnan(locked.t_lock_s)) throw NotLocked("the step run did not lock from preset codes");
   const double t_ref = 1 / p.get("f_ref_hz");
-  c.ref_step_s = step_ps * 1e-12;
-  c.ref_step_at_s = locked.t_lock_s + 30 * t_ref;
+  c.ref_step_at_s = locked.t_lock_s + 30 * t_ref;  // settled by then: the lock flag needs 64 quiet cycles
   c.t_stop_s = c.ref_step_at_s + 64 * t_ref;
   c.stop_at_lock = false;
+  LoopConfig twin_c = c;   // the same start, seed and stop: only the step differs
+  c.ref_step_s = step_ps * 1e-12;
+  twin_c.ref_step_s = 0.0;
   const LoopResult r = Loop(p, c).run();
+  const LoopResult tw = Loop(p, twin_c).run();
   size_t k0 = 0;
   while (k0 < r.cycles.size() && r.cycles[k0].t_s - RefPath::kCommonDelayS < c.ref_step_at_s) ++k0;
-  if (k0 < 16 || k0 + 61 > r.cycles.size()) throw std::runtime_error("the step run is too short around its step");
-  std::printf("k,e_ps\n");
-  for (int k = -16; k <= 60; ++k) std::printf("%d,%.6f\n", k, r.cycles[k0 + k].e_s * 1e12);
+  if (k0 < 16 || k0 + 61 > r.cycles.size() || k0 + 61 > tw.cycles.size())
+    throw std::runtime_error("the step run or its twin is too short around the step");
+  for (size_t k = 0; k < k0; ++k) {
+    const double d = r.cycles[k].e_s - tw.cycles[k].e_s;
+    if (!(std::fabs(d) < 1e-18) && !(std::isnan(r.cycles[k].e_s) && std::isnan(tw.cycles[k].e_s)))
+      throw std::runtime_error("the step run and its twin differ before the step (cycle " + std::to_string(k) + ")");
+  }
+  std::printf("k,d_ps,step_ps,twin_ps\n");
+  for (int k = -16; k <= 60; ++k) {
+    const double e = r.cycles[k0 + k].e_s, e_twin = tw.cycles[k0 + k].e_s;
+    if (!std::isfinite(e) || !std::isfinite(e_twin))
+      throw std::runtime_error("no injected edge in cycle " + std::to_string(k) + " of the step run or its twin");
+    std::printf("%d,%.6f,%.6f,%.6f\n", k, (e - e_twin) * 1e12, e * 1e12, e_twin * 1e12);
+  }
   return 0;
 }
 

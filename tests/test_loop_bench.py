@@ -280,15 +280,57 @@ def test_step_compare_against_the_model_known_tails(monkeypatch):
     same = _run_errors(-7e-12, -7e-12, [-g * 20e-12 * rho ** k for k in range(60)])
     got = loop.step_compare(_NoteBench(), same, "tt")
     assert got["peak_diff_pct"] == pytest.approx(0, abs=1e-6)
-    assert got["settle_diff_pct"] == pytest.approx(0, abs=1.0)    # rho on a 1e-4 grid, the end 0.01 ps off
+    assert got["settle_diff_pct"] == pytest.approx(0, abs=1.0)    # the baseline, the run's end, 0.01 ps off
     assert got["e1_diff_pct"] == pytest.approx(0, abs=1.0)
+    assert got["e2_diff_ps"] == pytest.approx(0, abs=0.02)
     # a transistor tail twice the model's first correction, decaying twice as fast in log terms
     fast = _run_errors(-7e-12, -7e-12, [-2 * g * 20e-12 * rho ** (2 * k) for k in range(60)])
     got = loop.step_compare(_NoteBench(), fast, "tt")
     assert got["e1_diff_pct"] == pytest.approx(100, rel=1e-3)
-    slow, quick = 1 + math.log(0.05) / math.log(rho), 1 + math.log(0.05) / math.log(rho ** 2)
+    slow, quick = 3 + math.log(0.05) / math.log(rho), 3 + math.log(0.05) / math.log(rho ** 2)
     assert got["settle_diff_pct"] == pytest.approx((1 - quick / slow) * 100, abs=0.1)
+    assert got["step_settle_cycles"] == pytest.approx(quick, rel=1e-3)
+    assert got["model_step_settle_cycles"] == pytest.approx(slow, rel=1e-4)
     assert got["step_peak_ps"] == pytest.approx(20, rel=1e-9)
+    e2_tr, e2_mo = -2 * g * 20 * rho ** 2, -g * 20 * rho
+    assert (got["step_e2_ps"], got["model_step_e2_ps"]) == pytest.approx((e2_tr, e2_mo), abs=0.01)
+    assert got["e2_diff_ps"] == pytest.approx(abs(e2_tr - e2_mo), abs=0.01)
+
+
+def _lead_tail(lead, a=-1.4e-12, g=0.072, cycles=60):
+    """A step response: the 20 ps peak, e(1) and e(2) = lead, then from cycle 3 the tail a (1 - g)^(k - 3)."""
+    return np.array([20e-12, *lead] + [a * (1 - g) ** k for k in range(cycles - 2)])
+
+
+@pytest.mark.parametrize("tr_lead, mo_lead", [((-3.2e-12, 1.8e-12), (-0.44e-12, -0.98e-12)),
+                                              ((-0.44e-12, -0.98e-12), (-3.2e-12, 1.8e-12))])
+def test_step_compare_reads_the_lead_as_points_and_the_tail_from_cycle_3(monkeypatch, tr_lead, mo_lead):
+    """Design review P4: the same tail behind unlike leads (the transistors' -3.2, +1.8 ps, the model's
+    -0.44, -0.98 ps), each way round: the settling agrees, e(1) and e(2) show the lead."""
+    monkeypatch.setattr(loop.model, "step_errors", lambda b, path: (0.0, _lead_tail(mo_lead)))
+    twin = -3e-12 - 0.1e-12 * np.arange(45)        # a twin still drifting 0.1 ps a cycle
+    step = twin.copy()
+    step[3:] += _lead_tail(tr_lead)[:42]
+    b = _NoteBench()
+    got = loop.step_compare(b, step, "tt", step_cycle=4, twin=twin)
+    assert got["settle_diff_pct"] == pytest.approx(0, abs=0.01)
+    assert got["step_settle_cycles"] == pytest.approx(3 + math.log(0.05) / math.log(0.928), rel=1e-4)
+    assert got["e1_diff_pct"] == pytest.approx(abs(tr_lead[0] / mo_lead[0] - 1) * 100, rel=1e-6)
+    assert got["e2_diff_ps"] == pytest.approx(2.78, abs=1e-6)
+    assert (got["step_e1_ps"], got["step_e2_ps"]) == pytest.approx((tr_lead[0] * 1e12, tr_lead[1] * 1e12), abs=1e-6)
+    assert any(n.startswith("step (transistors):") for n in b.notes)
+
+
+def test_step_compare_leaves_out_a_ratio_to_a_model_zero(monkeypatch):
+    monkeypatch.setattr(loop.model, "step_errors", lambda b, path: (0.0, _lead_tail((0.0, -0.9e-12))))
+    twin = np.full(45, -3e-12)
+    step = twin.copy()
+    step[3:] += _lead_tail((-3.2e-12, 1.8e-12))[:42]
+    b = _NoteBench()
+    got = loop.step_compare(b, step, "tt", step_cycle=4, twin=twin)
+    assert "e1_diff_pct" not in got and any("no e1_diff_pct" in n for n in b.notes)
+    assert got["peak_diff_pct"] == pytest.approx(0, abs=1e-6)
+    assert got["e2_diff_ps"] == pytest.approx(2.7, abs=1e-6)
 
 
 def test_step_compare_without_a_fit_gives_no_figures(monkeypatch):

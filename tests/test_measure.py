@@ -535,40 +535,77 @@ def test_deck_refuses_unknown_blocks_and_codes():
         loopdeck.deck_body(n=17)
 
 
-def _step_errors(g, a, sign, base, rise=(0.2, 0.6, 0.9)):
-    """A step response: the peak, a tail that rises over len(rise) cycles to sign*a, then falls by 1 - g."""
-    d = [sign * a * r for r in rise] + [sign * a * (1 - g) ** k for k in range(60)]
+def _step_errors(g, a, sign, base, lead=(0.3, 0.7), cycles=60):
+    """A step response on a settled error base: the 20 ps peak, the lead (cycles 1 and 2, shares of a),
+    then from cycle 3 a known tail sign*a*(1 - g)^(k - 3): its settling from the step to 5 % of its value at
+    cycle 3 is 3 + ln 0.05 / ln(1 - g) cycles."""
+    d = [sign * a * r for r in lead] + [sign * a * (1 - g) ** k for k in range(cycles)]
     return np.array([base + sign * 20e-12] + [base + x for x in d])
 
 
-def test_step_tail_fits_a_known_decay_both_signs():
+def _settling(g):
+    return 3 + math.log(0.05) / math.log(1 - g)
+
+
+def test_step_tail_fits_a_known_tail_from_cycle_3_both_signs():
     for g, a, sign, base in ((0.05, 1.3e-12, -1, -3.4e-12), (0.10, 2.0e-12, 1, 0.5e-12)):
         got = m.step_tail(_step_errors(g, a, sign, base), base, tail=40)
         assert got["peak"] == pytest.approx(sign * 20e-12, abs=1e-18)
-        assert got["e1"] == pytest.approx(sign * a * 0.2, abs=1e-18)
-        assert got["kp"] == 4
-        assert got["a"] == pytest.approx(sign * a, rel=1e-3)
-        assert got["rho"] == pytest.approx(1 - g, abs=2e-4)
-        assert got["settle_cycles"] == pytest.approx(4 + math.log(0.05) / math.log(1 - g), rel=5e-3)
-    # G twice as large settles in about half the cycles: a factor of 2 is seen
-    slow = m.step_tail(_step_errors(0.05, 1e-12, 1, 0.0, rise=()), 0.0)
-    fast = m.step_tail(_step_errors(0.10, 2e-12, 1, 0.0, rise=()), 0.0)
-    assert 1.8 < slow["settle_cycles"] / fast["settle_cycles"] < 2.2
+        assert got["e1"] == pytest.approx(sign * a * 0.3, abs=1e-18)
+        assert got["e2"] == pytest.approx(sign * a * 0.7, abs=1e-18)
+        assert got["first"] == 3
+        assert got["a"] == pytest.approx(sign * a, rel=1e-5)
+        assert got["rho"] == pytest.approx(1 - g, abs=2e-6)
+        assert got["settle_cycles"] == pytest.approx(_settling(g), rel=1e-4)
+        assert got["rms"] < 1e-16
+    # G twice as large: the settling of the formula, about half (a factor of 2 is seen)
+    slow = m.step_tail(_step_errors(0.05, 1e-12, 1, 0.0), 0.0)["settle_cycles"]
+    fast = m.step_tail(_step_errors(0.10, 1e-12, 1, 0.0), 0.0)["settle_cycles"]
+    assert slow == pytest.approx(_settling(0.05), rel=1e-4) and fast == pytest.approx(_settling(0.10), rel=1e-4)
+    assert 1.9 < slow / fast < 2.0
+
+
+def test_step_tail_lead_moves_no_fit_from_cycle_3_but_one_from_cycle_1():
+    """Design review P4: a (-3.2, +1.8) ps lead (the tt transistor run's e(1) and e(2)) ahead of a known
+    tail of G = 0.072 from -1.4 ps at cycle 3: 43.09 cycles from the step to 5 %."""
+    g, a, want = 0.072, 1.4e-12, _settling(0.072)
+    assert want == pytest.approx(43.09, abs=0.01)
+    for lead in ((-3.2e-12, 1.8e-12), (1.8e-12, -3.2e-12), (0.0, 0.0), (-0.44e-12, -0.98e-12)):
+        e = _step_errors(g, a, -1, -7.5e-12, lead=(lead[0] / -a, lead[1] / -a))
+        got = m.step_tail(e, -7.5e-12, tail=40)
+        assert got["settle_cycles"] == pytest.approx(want, rel=1e-4), lead
+        assert (got["e1"], got["e2"]) == pytest.approx(lead, abs=1e-18)
+    p4 = _step_errors(g, a, -1, 0.0, lead=(-3.2e-12 / -a, 1.8e-12 / -a))
+    from1 = m.step_tail(p4, 0.0, tail=40, first=1)["settle_cycles"]
+    assert from1 / want - 1 > 0.10          # the same run fitted from cycle 1: over 10 % off
+    # from cycle 2, e(2) = +1.34 or +1.84 ps moves the settling; from cycle 3 it does not
+    e134 = _step_errors(g, a, -1, 0.0, lead=(-3.2e-12 / -a, 1.34e-12 / -a))
+    assert (m.step_tail(p4, 0.0, first=2)["settle_cycles"] - m.step_tail(e134, 0.0, first=2)["settle_cycles"]
+            > 1.0)
+    assert m.step_tail(e134, 0.0)["settle_cycles"] == pytest.approx(want, rel=1e-4)
 
 
 def test_step_tail_refuses_short_flat_or_garbled():
-    with pytest.raises(m.MeasureError):
-        m.step_tail(np.ones(10) * 1e-12, 0.0, tail=40)                      # too short
-    with pytest.raises(m.MeasureError):
-        m.step_tail(np.concatenate([[20e-12], np.zeros(40)]), 0.0)          # nothing moves
-    with pytest.raises(m.MeasureError):
-        m.step_tail(np.concatenate([[20e-12], np.ones(40) * 1e-12]), 0.0)  # never decays
-    with pytest.raises(m.MeasureError):
-        m.step_tail([20e-12] + [float("nan")] * 40, 0.0)
-    with pytest.raises(m.MeasureError):
-        m.step_tail(None, 0.0)
-    with pytest.raises(m.MeasureError):
-        m.step_tail(np.concatenate([[20e-12], 1e-12 * 0.9 ** np.arange(40)]), float("nan"))
+    good = _step_errors(0.072, 1.4e-12, -1, 0.0)
+    for errors, base, kw in (
+            (np.ones(10) * 1e-12, 0.0, {}),                                          # too short
+            (np.concatenate([[20e-12, -3e-12, 1e-12], np.zeros(40)]), 0.0, {}),      # no tail after the lead
+            (np.concatenate([[20e-12], np.ones(42) * 1e-12]), 0.0, {}),              # never decays
+            (np.concatenate([[20e-12, 0, 0, 1e-12], np.zeros(40)]), 0.0, {}),         # gone after one cycle
+            ([20e-12] + [float("nan")] * 42, 0.0, {}),
+            (None, 0.0, {}),
+            ("twenty", 0.0, {}),
+            (good, float("nan"), {}),
+            (good, None, {}),
+            (good, "0", {}),
+            (good, np.zeros(10), {}),                                                 # a baseline too short
+            (good, 0.0, {"first": 0}),
+            (good, 0.0, {"first": 3.0}),
+            (good, 0.0, {"tail": 7}),
+            (good, 0.0, {"tail": 40, "first": 36})):
+        with pytest.raises(m.MeasureError):
+            m.step_tail(errors, base, **kw)
+    assert m.step_tail(good, np.float64(0.0))["settle_cycles"] == pytest.approx(_settling(0.072), rel=1e-4)
 
 
 def test_step_reference_moves_edges_from_its_cycle_on():
@@ -582,18 +619,24 @@ def test_step_reference_moves_edges_from_its_cycle_on():
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_step_tail_with_a_baseline_for_each_cycle(sign):
-    """A 20 ps step on a loop still settling: with the drift as the baseline (one value a cycle) the fit
-    finds the step's own tail."""
+    """A 20 ps step on a loop still settling: with the step-free twin as the baseline (one value a cycle) the
+    fit finds the step's own tail; against one number the drift moves it."""
     g, a = 0.065, 1.3e-12
     k = np.arange(41)
     drift = -5e-12 + 3e-12 * 0.95 ** (k + 20)
     step = _step_errors(g, a, sign, 0.0)[:41]
     got = m.step_tail(step + drift, drift, tail=40)
     want = m.step_tail(step, 0.0, tail=40)
-    for key in ("peak", "e1", "rho", "settle_cycles"):
+    for key in ("peak", "e1", "e2", "rho", "settle_cycles"):
         assert got[key] == pytest.approx(want[key], rel=1e-6), key
+    assert want["settle_cycles"] == pytest.approx(_settling(g), rel=1e-4)
     with pytest.raises(m.MeasureError):
         m.step_tail(step + drift, drift[:10], tail=40)   # a baseline shorter than the tail
+    try:
+        moved = m.step_tail(step + drift, float(drift[0]), tail=40)["settle_cycles"]
+    except m.MeasureError:
+        moved = math.inf
+    assert abs(moved / want["settle_cycles"] - 1) > 0.05
 
 
 # ---- settled_fit and step_against_drift (design review P2, P3) ----

@@ -22,7 +22,8 @@ Command line (build/model/mdll_model): `--params FILE --bench` (the model bench'
 codes and cold start at N = 10, 13, 16 over 16 start phases and 4 band residuals, random jitter at 4 GHz
 by source, with phase_noise.csv), `--params FILE --trace [--n N --phase P --residual R --preset --noise
 ...]` (one run, a line a reference cycle: injected-edge error, tau, vctrl, vreg, codes, the logic's
-flags), `--params FILE --step [--pump-scale X]` (the 20 ps reference step), `--sequence` (the logic's
+flags), `--params FILE --step [--pump-scale X]` (the 20 ps reference step from a settled start, and the same
+start without it, same seed: k,d_ps,step_ps,twin_ps with d the step run less its twin), `--sequence` (the logic's
 cycles from inj_en to cp_en, for the transistor lock decks). The logic bench (tb/logic_bench.cpp,
 build/model/mdll_logic_bench) runs the cases of tests/cases around the same classes. A run (LoopConfig) may
 stop the reference (ref_stop_s) and bring it back (ref_return_s: its first edge at or after that time, on
