@@ -29,15 +29,26 @@ edges lie on the grid of the first (the loop starts in lock):
                      (a late reference: the ring looks fast, dn outlasts up) by more than twice that drift.
                      The settled error at N = 10 comes from these cycles, from the third after the error on,
                      fitted with the model's rho (measure.settled_fit, review P3).
-  twin_n16           RUN_CYCLES cycles without a disturbance: the lock rule, the spur (the specification's
-                     4 GHz), the power from the core supply and the half-periods over its last LAST cycles;
-                     its settled error fitted freely over every cycle from the pump's second on (review P2:
-                     printed beside the last cycles' mean); the step's baseline.
+  twin_n16           RUN_CYCLES cycles without a disturbance but one skip test at reference edge SKIP_EDGE
+                     (the logic's, loopdeck.skip_times): the lock rule, the spur (the specification's 4 GHz),
+                     the power from the core supply and the half-periods over the LAST cycles before the
+                     skip; its settled error fitted freely over every cycle from the pump's second on to the
+                     last before the skip (review P2: printed beside those cycles' mean); the step's
+                     baseline over the same cycles. The skip cycle and the two after it are in no window
+                     (review P5). The skip test (skip_test, review P5): the skip comparison tau_skip = t(fbv)
+                     - t(refp) of comparison SKIP_EDGE + 1 at the detector's inputs, its margin over the sign
+                     flop's zero (pfd_sign_zero_s of the corner's parameter file), and from it and the trim
+                     step (trim_lsb_s) the code c* the logic's search would end on from the run's code; the
+                     static error at c* is the fitted settled error + (c* - c0) x step, judged at both codes
+                     and the worse taken where the margin lies within SIGN_REPEAT_S + twice the leftover (the
+                     last error before the skip less the fit) of a decision boundary; the sign flop's own bit
+                     at the falling edge of ref after edge SKIP_EDGE + 1 is printed as a cross-check.
   step_n16           the same deck with the reference STEP_PS late from edge STEP_EDGE on: the step
                      response is this run less its twin, cycle by cycle (review P2), read by
-                     measure.step_tail over TAIL cycles (peak, e(1) and e(2) as points, the settling fitted
-                     from cycle 3 on: review P4) and compared with the model's 20 ps step on the corner's
-                     parameter file (its step run less its step-free twin, cycle by cycle, the same way).
+                     measure.step_tail over the cycles before the twin's skip (step_window; TAIL in a run
+                     without a skip) (peak, e(1) and e(2) as points, the settling fitted from cycle 3 on:
+                     review P4) and compared with the model's 20 ps step on the corner's parameter file (its
+                     step run less its step-free twin, cycle by cycle, the same way, over as many cycles).
   the mismatch bench (benches/mismatch.py) beside them: the static error, worst over N and seeds of
                      |e0_N + (r_s - r_0)| (review L3), e0_N the settled errors above; where one of
                      its decks fails, the other figures are printed and the bench exits 1.
@@ -49,8 +60,12 @@ run locks by measure.locked's rule and the transistor cycles hold N periods and 
 Figures (name = number): locked; locked_settle_nN, settle_err_mean_nN_ps (the settling run's last LAST
 cycles), settle_cpu_min_per_cycle_nN (review P1 asks for 0.05), ten_count_ok_nN, ten_sign_ok_nN, ten_correction_nN_mv,
 ten_drift_nN_mv, ten_static_fit_nN_ps; locked_twin_n16; power_mw, spur_dbc (= spur_n16_dbc); the settled
-error e0: static_err_nom_n16_ps (the twin's fit), static_err_mean_n16_ps (its last LAST cycles' mean),
-static_err_nom_n10_ps (the ten cycles' fit), static_err_nom_ps (worst |.|); tau_first_n16_ps,
+error e0: static_err_nom_n16_ps (the twin's fit, at the run's code), static_err_mean_n16_ps (the mean of its
+last LAST cycles before the skip), static_err_nom_n10_ps (the ten cycles' fit); the skip test at N = 16:
+skip_tau_n16_ps, skip_margin_n16_ps, skip_code_n16 (c*), skip_sign_bit_n16, skip_codes_judged_n16 (1; 2
+near a boundary; more where the tolerance spans more boundaries), static_err_skip_n16_ps (e at c*, the worse of
+the codes judged), which stands for N = 16 in static_err_nom_ps (worst |.|) and in the static error with
+the mismatch seeds; tau_first_n16_ps,
 tau_first_ps (worst |injected-edge error| in cycles 2-4 of the twin, review R10), halfper_dev_n16_ps,
 halfper_dev_ps (review R2); band_nN, trim_nN, ltrim_nN, vlock_nN_mv, model_rho; peak_diff_pct,
 settle_diff_pct, e1_diff_pct (|transistors / model - 1| of the step's peak, settling and first
@@ -91,6 +106,11 @@ STEP_PS = 20.0
 TAIL = 40             # cycles of the step's tail fitted (review L4: 40 cycles spread the fit about 6 %)
 CYCLES = {16: STEP_CYCLE + TAIL + 2, 10: 40}  # --full: N = 16 lock, step and tail, the last 20 judged; N = 10
 RUN_CYCLES = 45       # the N = 16 twin and step runs (the architecture plan's CI budget: 45 cycles at most)
+SKIP_EDGE = RUN_CYCLES - 3  # the twin's skip test: injection skipped at this reference edge, read at the next
+                      # comparison; it and the two cycles after it stay out of every window (design review P5)
+SIGN_REPEAT_S = 0.5e-12  # the sign flop's repeatability: the architecture plan's budget figure (Budgets, static
+                      # error); no bench measures it (the decks have no noise; its history moved its decision
+                      # point about 0.5 ps in the mismatch bench's decks)
 STEP_EDGE = 4         # the step run's reference edge from which the reference is STEP_PS late
 TEN = 10              # the two-run form's transistor runs: cycles with the pump on
 TEN_ERROR_PS = 30.0   # ... the reference this much late from the pump's TEN_ERROR_AT-th cycle on
@@ -145,14 +165,20 @@ def waveform(path, vdd):
             "vcp": np.interp(mid, t, w["vcp"])}
 
 
-def settled(b, run, n, vdd, first):
+def settled(b, run, n, vdd, first, until=None):
     """The lock rule and the settled figures over a run's last LAST cycles: the mean injected-edge error,
     the same from an exponential fitted to every cycle from the pump's third on (design review P2: printed
     beside the window mean), the spur and the power from the output's edges and the core supply, and the
     half-periods of x1 (review R2); tau_first, the worst |error| in cycles 2-4 (review R10). first: the
-    index of the first error fitted."""
-    ref, counts, errors = run["ref"], run["counts"], run["errors"]
-    ok, why = measure.locked(n, counts[1:], errors, run["vctrl"][1:], last=LAST)
+    index of the first error fitted. until: a skip test's reference edge k; the run then ends, for every
+    window, at reference edge k - 1 (the skip cycle and those after it are in none: review P5)."""
+    ref, counts, errors, vctrl = run["ref"], run["counts"], run["errors"], run["vctrl"]
+    if until is not None:
+        if not isinstance(until, int) or not first + 6 < until <= ref.size:
+            raise measure.MeasureError(f"a skip at edge {until!r} leaves too few cycles before it")
+        # errors[j] and counts[j] are cycle j + 1's (ending on edge j + 1), vctrl[j] is sampled after edge j
+        ref, counts, errors, vctrl = ref[:until], counts[:until - 1], errors[:until - 1], vctrl[:until]
+    ok, why = measure.locked(n, counts[1:], errors, vctrl[1:], last=LAST)
     b.note(f"N={n}: locked {ok}: {why}")
     b.note(f"N={n}: counts {counts.tolist()}")
     b.note(f"N={n}: injected errors ps {np.round(errors * 1e12, 2).tolist()}")
@@ -160,8 +186,11 @@ def settled(b, run, n, vdd, first):
     b.note(f"N={n}: settled error {fit['e_inf'] * 1e12:+.3f} ps fitted (ratio {fit['rho']:.4f}, residual "
            f"{fit['rms'] * 1e12:.3f} ps rms), {measure.static_error(errors, LAST) * 1e12:+.3f} ps over the last {LAST}")
     out = {"locked": ok, "static": measure.static_error(errors, LAST), "static_fit": fit["e_inf"], "errors": errors,
+           "leftover": float(errors[-1] - fit["e_inf"]),
            "tau_first": float(np.max(np.abs(errors[1:4]))),
            "halfper": halfperiod_deviation(run["x1r"], run["x1f"], ref, LAST)}
+    if until is not None:
+        b.note(f"N={n}: windows end at reference edge {until - 1}, before the skip at edge {until}")
     w, t = run["w"], run["t"]
     rise = measure.edge_times(t, w["ckout"], vdd / 2, rising=True)
     fall = measure.edge_times(t, w["ckout"], vdd / 2, rising=False)
@@ -191,9 +220,19 @@ def two_run_cycles(b, run, n, capture, error_edge, rho):
             "static_fit": fit["e_inf"]}
 
 
-def step_compare(b, tr_errors, corner, step_cycle=STEP_CYCLE, twin=None):
+def step_window(skip_edge, step_edge):
+    """The step comparison's tail (cycles after the step's own) when the twin skips an injection at
+    skip_edge: the cycles up to the last before the skip (review P5), on both sides."""
+    tail = skip_edge - step_edge - 1
+    if tail < 8:
+        raise measure.MeasureError(f"a skip at edge {skip_edge} leaves {tail} cycles of the step's tail")
+    return tail
+
+
+def step_compare(b, tr_errors, corner, step_cycle=STEP_CYCLE, twin=None, tail=TAIL):
     """Design review R9, L4, M5, P2 and P4: the N = 16 run's 20 ps reference step (from reference edge
-    step_cycle on) against the model's, both by measure.step_tail over TAIL cycles: the peak, e(1) and e(2)
+    step_cycle on) against the model's, both by measure.step_tail over `tail` cycles (TAIL, or fewer where
+    the twin's skip cuts the window: step_window, the same window on both sides): the peak, e(1) and e(2)
     as points of their own, the settling from the tail fitted from cycle 3 on. The transistor baseline is
     the step-free twin's errors, cycle by cycle (P2: the step response is the difference of two runs from
     one state, so the drift of a run not yet settled cancels); without a twin (the full lock run of
@@ -211,20 +250,20 @@ def step_compare(b, tr_errors, corner, step_cycle=STEP_CYCLE, twin=None):
     figure out (its row then has no value) with a note."""
     e = np.asarray(tr_errors)
     k0 = step_cycle - 1   # errors[j] is reference cycle j + 1's (measure.injected_error): the step's own
-    if e.size < k0 + TAIL + 1:
+    if e.size < k0 + tail + 1:
         raise measure.MeasureError(f"the N = 16 run gave {e.size} injected edges, fewer than its step and tail")
     if twin is None:
-        base = np.full(TAIL + 1, float(np.mean(e[-LAST:])))
+        base = np.full(tail + 1, float(np.mean(e[-LAST:])))
         base[0] = e[k0 - 1]
     else:
         twin = np.asarray(twin)
-        if twin.size < k0 + TAIL + 1:
+        if twin.size < k0 + tail + 1:
             raise measure.MeasureError(f"the step-free twin gave {twin.size} injected edges, fewer than the step run's")
-        base = twin[k0:k0 + TAIL + 1]
+        base = twin[k0:k0 + tail + 1]
     try:
-        tr = measure.step_tail(e[k0:k0 + TAIL + 1], base, tail=TAIL)
+        tr = measure.step_tail(e[k0:k0 + tail + 1], base, tail=tail)
         base_m, e_m = model.step_errors(b, presets.params_file(corner))
-        mo = measure.step_tail(e_m, base_m, tail=TAIL)
+        mo = measure.step_tail(e_m, base_m, tail=tail)
     except (measure.MeasureError, model.NotLocked) as why:
         b.note(f"step: no comparison: {why}")
         print(f"loop: no step figures: {why}", file=sys.stderr)
@@ -254,8 +293,9 @@ def model_rho(b, corner):
 
 def static_error_figures(b, res, e0):
     """Design review L3: the static error, worst over N and over the mismatch bench's seeds of
-    |e0_N + (r_s - r_0)| (mismatch.combine), e0_N the lock run's settled error at N. A seed the logic
-    calibrated no codes for leaves no figure (the row has no value, so it fails) and is named in the log.
+    |e0_N + (r_s - r_0)| (mismatch.combine), e0_N the lock run's settled error at N (at N = 16 the error
+    at the code the skip test picks on transistors, the worse of two near a boundary: review P5). A seed the
+    logic calibrated no codes for leaves no figure (the row has no value, so it fails) and is named in the log.
     Returns the figures (ps), the mismatch bench's own among them."""
     out = {"mismatch_unlocked_seeds": len(res["unlocked"]), "mismatch_r0_ps": res["r0"] * 1e12,
            "cpu_min_mismatch": sum(res["cpu"].values()) / 60}
@@ -275,11 +315,95 @@ def static_error_figures(b, res, e0):
     return out
 
 
+def skip_params(path):
+    """The sign flop's zero and the injection trim's step (s) from a corner's parameter file: its
+    pfd_sign_zero_s and trim_lsb_s. A file missing, a key missing or a value that is no number (the step
+    not positive) raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"no parameter file {path}")
+    keys = model.read_params(path.read_text())
+    out = []
+    for key in ("pfd_sign_zero_s", "trim_lsb_s"):
+        try:
+            value = float(keys[key])
+        except KeyError:
+            raise measure.MeasureError(f"{path.name} has no {key}") from None
+        except ValueError:
+            raise measure.MeasureError(f"{path.name}: {key} = {keys[key]!r} is not a number") from None
+        out.append(value)
+    zero, lsb = measure.finite(out, f"{path.name}: the sign flop's zero and the trim step")
+    if lsb <= 0:
+        raise measure.MeasureError(f"{path.name}: trim_lsb_s = {lsb!r} is not a positive step")
+    return zero, lsb
+
+
+def skip_test(run, vdd, k, c0, e_fit, leftover, zero, lsb, repeat=SIGN_REPEAT_S):
+    """Design review P5: the skip test at reference edge k of a run, read as the logic's trim search would
+    read it. The skip comparison is comparison k + 1 (its fb comes from the ring's free edge of cycle k):
+    tau_skip = t(fbv) - t(refp) at the detector's inputs (vdd/2, measure.comparison_tau), its margin m =
+    tau_skip - zero, the code c* the search ends on from the run's code c0 (measure.skip_code: the
+    comparison falls one step a code up), and the static error at c*, e_fit + (c* - c0) lsb; where m lies
+    within repeat + 2 |leftover| of a decision boundary every code across it is judged and the worst |e|
+    taken (measure.skip_codes_judged, measure.error_at_codes). The sign flop's own bit at the falling edge
+    of ref after edge k + 1 (the logic's reading) is read beside it, with whether it agrees with c*.
+    Returns {tau, margin, distance (to the nearest boundary), tol, code (c*), codes, errors ({code: e}),
+    worst_code, e, bit, agrees, taus (comparisons k - 1 .. k + 2)}, seconds where not codes."""
+    ref = np.asarray(run["ref"])
+    if not isinstance(k, int) or isinstance(k, bool) or k < 1 or ref.size < k + 3:
+        raise measure.MeasureError(f"a skip at edge {k!r}: the run has {ref.size} reference edges")
+    w, t = run["w"], run["t"]
+    for net in ("ref", "refp", "fbv", "sign"):
+        if net not in w:
+            raise measure.MeasureError(f"the run saved no {net}")
+    refp = measure.edge_times(t, w["refp"], vdd / 2, rising=True)
+    fb = measure.edge_times(t, w["fbv"], vdd / 2, rising=True)
+    taus = [measure.comparison_tau(refp, fb, ref[j], presets.T_REF) for j in range(k - 1, k + 3)]
+    tau = taus[2]
+    margin = tau - zero
+    tol = repeat + 2 * abs(leftover)
+    code = measure.skip_code(margin, lsb, c0)
+    codes = measure.skip_codes_judged(margin, lsb, c0, tol)
+    worst_code, e, errors = measure.error_at_codes(e_fit, c0, lsb, codes)
+    falls = measure.edge_times(t, w["ref"], vdd / 2, rising=False)
+    t_read = measure.first_after(falls, ref[k + 1], presets.T_REF)
+    bit = measure.logic_bit(t, w["sign"], t_read, vdd)
+    return {"tau": tau, "margin": margin, "distance": measure.boundary_distance(margin, lsb), "tol": tol,
+            "code": code, "codes": codes, "errors": errors, "worst_code": worst_code, "e": e, "bit": bit,
+            "agrees": measure.sign_agrees(bit, code, c0), "taus": taus}
+
+
+def skip_figures(b, run, corner, c0, twin):
+    """The skip test's figures at N = 16 (skip_test on the twin at SKIP_EDGE, its settled fit and leftover
+    from settled()), with notes. Returns (figures, e at c*)."""
+    zero, lsb = skip_params(presets.params_file(corner))
+    got = skip_test(run, b.params["vdd"], SKIP_EDGE, c0, twin["static_fit"], twin["leftover"], zero, lsb)
+    b.note(f"skip test at edge {SKIP_EDGE}: comparisons {SKIP_EDGE - 1}..{SKIP_EDGE + 2} at "
+           + ", ".join(f"{x * 1e12:+.3f}" for x in got["taus"]) + " ps; tau_skip "
+           f"{got['tau'] * 1e12:+.3f} ps, sign zero {zero * 1e12:.3f} ps, margin {got['margin'] * 1e12:+.3f} ps "
+           f"({got['distance'] * 1e12:.3f} ps from a boundary, tolerance {got['tol'] * 1e12:.3f} ps: the sign "
+           f"flop's {SIGN_REPEAT_S * 1e12:.2f} ps + twice the leftover {twin['leftover'] * 1e12:+.3f} ps); trim "
+           f"step {lsb * 1e12:.4f} ps: from code {c0} the search ends at {got['code']}")
+    at = ", ".join(f"{v * 1e12:+.3f} ps at code {c}" for c, v in got["errors"].items())
+    b.note(f"skip test: static error {at} (fit {twin['static_fit'] * 1e12:+.3f} ps at code {c0}); judged at "
+           f"{got['worst_code']}")
+    b.note(f"skip test: the sign flop read {got['bit']} after edge {SKIP_EDGE + 1} (code {c0}: the search "
+           f"ends {'at or above' if got['bit'] == 0 else 'below'} {c0}); "
+           + ("agrees with" if got["agrees"] else "DISAGREES with") + f" c* = {got['code']}")
+    if not got["agrees"]:
+        print(f"loop: the sign flop's bit {got['bit']} at code {c0} disagrees with c* = {got['code']}",
+              file=sys.stderr)
+    return ({"skip_tau_n16_ps": got["tau"] * 1e12, "skip_margin_n16_ps": got["margin"] * 1e12,
+             "skip_code_n16": got["code"], "skip_sign_bit_n16": got["bit"],
+             "skip_codes_judged_n16": len(got["codes"]), "static_err_skip_n16_ps": got["e"] * 1e12}, got["e"])
+
+
 def jobs(args, ns, capture):
     """The transistor lock runs: {name: (n, cycles, lock_run_body's phase and step)}. By default the CI's
     form (the architecture plan's CI budget): for each N ten cycles with the pump on and the reference
     TEN_ERROR_PS late from the pump's third cycle on (the specification's two-run form, its transistor
-    part); at N = 16 the step-free twin and the step run, RUN_CYCLES each. With --full the full lock runs
+    part); at N = 16 the step-free twin (with the skip test at SKIP_EDGE) and the step run, RUN_CYCLES
+    each. With --full the full lock runs
     from a 30 ps phase error: N = 16 with the step at STEP_CYCLE, N = 10 (`make lock-full`)."""
     if args.full:
         out = {}
@@ -290,7 +414,7 @@ def jobs(args, ns, capture):
     out = {f"ten_n{n}": (n, capture + TEN, dict(phase_ps=0.0, step_ps=TEN_ERROR_PS,
                                                step_cycle=capture + TEN_ERROR_AT)) for n in ns}
     if 16 in ns:
-        out["twin_n16"] = (16, RUN_CYCLES, dict(phase_ps=0.0))
+        out["twin_n16"] = (16, RUN_CYCLES, dict(phase_ps=0.0, skip_edge=SKIP_EDGE))
         out["step_n16"] = (16, RUN_CYCLES, dict(phase_ps=0.0, step_ps=STEP_PS, step_cycle=STEP_EDGE))
     return out
 
@@ -366,10 +490,13 @@ def main(argv):
     if args.full:
         full_figures(b, runs, ns, vdd, capture, stepped=args.cycles is None)
     else:
-        ci_figures(b, runs, settled_runs, ns, vdd, capture, rho, mm_result)
+        skip_failed = ci_figures(b, runs, settled_runs, ns, vdd, capture, rho, mm_result,
+                                 {n: found[n]["trim"] for n in ns})
     for job, c in cpu.items():
         figure(f"cpu_min_{job}", c / 60, 3)
     b.note("cpu minutes: " + ", ".join(f"{k} {v / 60:.2f}" for k, v in cpu.items()))
+    if not args.full and skip_failed is not None:
+        raise measure.MeasureError(f"the skip test could not be read: {skip_failed}")
     if mm_failed is not None:
         # the other figures are printed; a simulation that failed fails the bench's run
         raise SimError(f"the mismatch bench failed: {mm_failed}")
@@ -384,11 +511,14 @@ def settled_out(n, f):
     figure(f"halfper_dev_n{n}_ps", f["halfper"] * 1e12)
 
 
-def ci_figures(b, runs, settled_runs, ns, vdd, capture, rho, mm_result):
+def ci_figures(b, runs, settled_runs, ns, vdd, capture, rho, mm_result, trims):
     """The figures of the CI's form: lock by the two-run form at each N (the settling run locked by
     measure.locked's rule, and the transistor cycles' count and sign), the settled figures from the N = 16
-    twin, the step from the step run against its twin, the static error with the mismatch bench's seeds."""
-    e0, locked = {}, []
+    twin before its skip, the skip test (e at the code it picks stands for N = 16), the step from the step
+    run against its twin over the cycles before the skip, the static error with the mismatch bench's seeds.
+    trims: the runs' injection trim codes by N. Returns None, or why the skip test could not be read (its
+    figures and the static error's are then left out, so their rows fail)."""
+    e0, locked, skip_failed = {}, [], None
     for n in ns:
         s = settled_runs[n]
         figure(f"locked_settle_n{n}", s["locked"])
@@ -404,25 +534,36 @@ def ci_figures(b, runs, settled_runs, ns, vdd, capture, rho, mm_result):
         e0[n] = ten["static_fit"]
         locked.append(s["locked"] * ten["count_ok"] * ten["sign_ok"])
     if 16 in ns:
-        twin = settled(b, runs["twin_n16"], 16, vdd, capture + 1)
+        twin = settled(b, runs["twin_n16"], 16, vdd, capture + 1, until=SKIP_EDGE)
         settled_out(16, twin)
         figure("locked_twin_n16", twin["locked"])
         figure("power_mw", twin["power"])
         figure("spur_dbc", twin["spur"])
         figure("tau_first_ps", twin["tau_first"] * 1e12)
         figure("halfper_dev_ps", twin["halfper"] * 1e12)
-        e0[16] = twin["static_fit"]   # the long run's free fit stands for N = 16 (P2)
+        try:
+            # the long run's free fit (P2), moved to the code the skip test picks on transistors (P5)
+            figs, e0[16] = skip_figures(b, runs["twin_n16"], b.corner, trims[16], twin)
+            for key, value in figs.items():
+                figure(key, value)
+        except measure.MeasureError as why:
+            skip_failed = str(why)
+            b.note(f"skip test: no figures: {why}")
+            print(f"loop: no skip test figures: {why}", file=sys.stderr)
         for key, value in step_compare(b, runs["step_n16"]["errors"], b.corner, STEP_EDGE,
-                                       twin=twin["errors"]).items():
+                                       twin=twin["errors"], tail=step_window(SKIP_EDGE, STEP_EDGE)).items():
             figure(key, value)
     for n, e in e0.items():
         if n != 16:
             figure(f"static_err_nom_n{n}_ps", e * 1e12)
-    figure("static_err_nom_ps", max(abs(e) for e in e0.values()) * 1e12)
     figure("locked", min(locked))
+    if skip_failed is None:
+        figure("static_err_nom_ps", max(abs(e) for e in e0.values()) * 1e12)
     if mm_result is not None:
         for key, value in static_error_figures(b, mm_result, e0).items():
-            figure(key, value)
+            if skip_failed is None or not key.startswith("static_err"):
+                figure(key, value)   # without the skip test's code at N = 16 no static error figure
+    return skip_failed
 
 
 def full_figures(b, runs, ns, vdd, capture, stepped):

@@ -433,6 +433,107 @@ def step_against_drift(samples, k, before=2):
     return float(steps[k - 1] - drift), drift
 
 
+
+# ---- the skip test (design review P5): the skip comparison in ps, and the code the logic's search ends on
+
+def first_after(edges, t, within):
+    """The one edge in [t, t + within): none or more than one raises."""
+    e = _increasing(_array(edges, "edges", 1), "edges")
+    if not (_number(t) or isinstance(t, np.floating)) or not (_number(within) and within > 0):
+        raise MeasureError(f"no edge search from {t!r} over {within!r} s")
+    inside = e[(e >= t) & (e < t + within)]
+    if inside.size != 1:
+        raise MeasureError(f"{inside.size} edges in [{t:.6e}, {t + within:.6e}) s, not one")
+    return float(inside[0])
+
+
+def comparison_tau(refp_rise, fb_rise, t_ref_edge, t_ref):
+    """The detector's comparison on the reference edge at t_ref_edge: tau = t(fb) - t(refp) (+: fb late),
+    refp's rising edge the one within half a reference period after the reference edge, fb's the one within
+    a quarter period either side of it (the detector pairs refp with the fb of its own half period)."""
+    if not (_number(t_ref) and t_ref > 0):
+        raise MeasureError(f"the reference period {t_ref!r} is not a positive number")
+    refp = first_after(refp_rise, t_ref_edge, t_ref / 2)
+    fb = first_after(fb_rise, refp - t_ref / 4, t_ref / 2)
+    return fb - refp
+
+
+def _code(c, what):
+    if not isinstance(c, (int, np.integer)) or isinstance(c, bool):
+        raise MeasureError(f"{what} {c!r} is not an integer code")
+    return int(c)
+
+
+def skip_code(margin, lsb, c0, lo=0, hi=31):
+    """The code the injection trim's search ends on, from one skip comparison at code c0: margin =
+    tau_skip - z (z the sign flop's zero). A code reads sign = 0 (kept) while its comparison is at or above
+    z, and the comparison falls by lsb a code up, so code c reads 0 while margin - (c - c0) lsb >= 0: the
+    search ends at the largest such code, c0 + floor(margin / lsb), within lo..hi (where every code reads 1
+    it ends at lo)."""
+    finite([margin, lsb], "skip code")
+    c0, lo, hi = _code(c0, "c0"), _code(lo, "lo"), _code(hi, "hi")
+    if lsb <= 0 or not lo <= c0 <= hi:
+        raise MeasureError(f"a trim step of {lsb!r} s or code {c0} outside {lo}..{hi}")
+    return int(min(hi, max(lo, c0 + math.floor(margin / lsb))))
+
+
+def boundary_distance(margin, lsb):
+    """How far the margin lies from the nearest decision boundary (a whole number of trim steps), s."""
+    finite([margin, lsb], "boundary distance")
+    if lsb <= 0:
+        raise MeasureError(f"a trim step of {lsb!r} s")
+    return abs(margin - lsb * round(margin / lsb))
+
+
+def skip_codes_judged(margin, lsb, c0, tol, lo=0, hi=31):
+    """Design review P5: the codes the search could end on when the margin is known to +-tol (the sign
+    flop's repeatability plus twice the leftover): every code from skip_code(margin - tol) to
+    skip_code(margin + tol), one where no boundary lies within tol, two across the nearest one, more where
+    tol spans more boundaries (over half a step). Returns the codes, lowest first."""
+    finite([tol], "skip codes tolerance")
+    if tol < 0:
+        raise MeasureError(f"a negative tolerance {tol!r}")
+    return list(range(skip_code(margin - tol, lsb, c0, lo, hi), skip_code(margin + tol, lsb, c0, lo, hi) + 1))
+
+
+def error_at_codes(e_fit, c0, lsb, codes):
+    """The static error e(c) = e_fit + (c - c0) lsb at each code (e grows with the code: the injected edge
+    later), and the worst: (code, e(code), {code: e(code)}), the worst the largest |e|."""
+    finite([e_fit, lsb], "error at codes")
+    c0 = _code(c0, "c0")
+    if not codes:
+        raise MeasureError("no codes to judge")
+    at = {_code(c, "code"): e_fit + (_code(c, "code") - c0) * lsb for c in codes}
+    code, e = worst_abs(at)
+    return code, e, at
+
+
+def logic_bit(t, v, t_read, vdd):
+    """The logic level of a node at t_read (linear between time points): 1 above 80 % of vdd, 0 below
+    20 %; in between, or t_read outside the waveform, raises."""
+    t = _increasing(_array(t, "t", 2), "t")
+    v = _array(v, "v", 2)
+    if t.size != v.size:
+        raise MeasureError(f"t has {t.size} points and v {v.size}")
+    finite([t_read, vdd], "logic bit")
+    if not t[0] <= t_read <= t[-1]:
+        raise MeasureError(f"{t_read:.6e} s is outside the waveform")
+    x = float(np.interp(t_read, t, v))
+    if x > 0.8 * vdd:
+        return 1
+    if x < 0.2 * vdd:
+        return 0
+    raise MeasureError(f"the node reads {x:.3f} V at {t_read:.6e} s, between the rails")
+
+
+def sign_agrees(bit, c_star, c0):
+    """The sign flop's bit at code c0 against the code the margin gives: 0 (fb at or past the zero: the
+    injected edge early) keeps c0, so the search ends at c0 or above; 1 ends below c0."""
+    if bit not in (0, 1) or isinstance(bit, bool):
+        raise MeasureError(f"the sign bit {bit!r} is not 0 or 1")
+    c_star, c0 = _code(c_star, "c*"), _code(c0, "c0")
+    return (c_star >= c0) if bit == 0 else (c_star < c0)
+
 if __name__ == "__main__":
     import sys
     from spicerun import help_asked

@@ -6,13 +6,13 @@ Mismatch. The kit has no mismatch models, so every transistor of the blocks that
 offsets gets BSIM-CMG's instance parameter delvtrand, drawn independently per device from a normal
 distribution of sigma 15 mV (SIGMA_V, the same for every device whatever its size) by numpy's
 default_rng(seed), seeds 1..20 (SEEDS); seed 0 is the same netlist with every delvtrand at 0. The blocks:
-pfd (with its two lock-point trims), cp, the injection trim, refbuf (with its replica trim at code 16,
-its capacitor bank and its up-shifter), and the real path's blocks that the replica stands for (design
-review M4): pulse (with its capacitor bank), win and the fb path's lvl: 385 devices, drawn in that order
-(the first 298 values are those the bench drew before pulse, win and lvl were added). Each instance
+pfd (with its two lock-point trims), cp, the injection trim (on the fb path), refbuf (its receiver
+and its tap of refd: the copy of the fb path's inverter and NOR, its up-shifter, hold and trim at code 16),
+and the real path's blocks that the tap stands for (design review M4): pulse, win, the fb path's lvl and
+hold, drawn in that order. Each instance
 gets its own copy of its subcircuit, written into the seed's run folder with delvtrand=<value> on each
 device line and included in place of the cells' own: the decks instantiate the usual names (pfd, cp,
-trim, refbuf, pulse, win, lvl); the children inside pfd, refbuf and pulse are renamed copies
+trim, refbuf, pulse, win, lvl, hold); the children inside pfd and refbuf are renamed copies
 (trim_pfd_xlt, ...); every other block is the cells' own. In the kit's BSIM-CMG (OSDI) a positive
 delvtrand lowers |Vth|: checked at tt on one 2-fin LVT device each way, +15 mV raised an NMOS's current
 13 % (0.4 V on the gate), -15 mV lowered it 13 %, +15 mV raised a PMOS's 15 % (0.3 V). The draw is
@@ -36,9 +36,10 @@ Plain decks (benches/, each runs alone at tt from there; the script sets their p
                       points from 30 ps before the edges for 170 ps (the charge needs them to about
                       120 ps after the later edge: seed 0, tt, a grid of 130 ps moved charges by up to
                       0.002 fC, one of 160 ps left those of one of 260 ps within 1e-6 fC)
-  mismatch_skew.sp    ref -> refbuf -> refi -> trim -> pulse -> refd (into the mux's refd gates) against
-                      refbuf -> refp at the detector, and the fb path x3 -> win (window opened by x1,
-                      arm and inj_en high, as in an injecting cycle) -> fb -> lvl -> the detector's fb;
+  mismatch_skew.sp    ref -> refbuf -> refi -> pulse -> refd (into the mux's refd gates and band bank)
+                      and refbuf's tap of refd -> refp at the detector, against the fb path x3 -> win
+                      (window opened by x1, arm and inj_en high, as in an injecting cycle) -> fb -> lvl
+                      -> hold -> the injection trim -> the detector's fb;
                       x1 and x3 vreg-level edges through 200 ohm, vreg 0.40 V (the model's skew is at
                       vreg 0.40 V), ref at 1 ns a cycle, one edge per trim code (the first a warm-up):
                       s(code) = [t(refd) - t(refp)] + [t(fbv) - t(x3)], each at its half swing (the
@@ -199,8 +200,8 @@ SEEDS = tuple(range(1, 21))     # mismatch seeds; seed 0 is the netlist without 
 SIGMA_V = 0.015                 # delvtrand sigma, V, every device
 N_CODES = 16                    # the N whose codes the logic calibrates (--codes --n 16)
 CODE_ROUNDS = 3                 # the model's picks re-anchored at most this often
-TOP = ("pfd", "cp", "trim", "refbuf", "pulse", "win", "lvl")    # replaced by the seed's copies (same names)
-CHILDREN = {"pfd": ("trim",), "refbuf": ("trim", "capbank", "lvl"), "pulse": ("capbank",)}   # copied too
+TOP = ("pfd", "cp", "trim", "refbuf", "pulse", "win", "lvl", "hold")    # replaced by the seed's copies
+CHILDREN = {"pfd": ("trim",), "refbuf": ("trim", "capbank", "lvl", "hold"), "pulse": ("capbank",)}   # copied where present
 VREG = 0.40                     # refbuf's vreg domain (the model's skew is at vreg 0.40 V)
 MID = 16                        # the trims' centre code
 SIGN_SPAN_PS = 0.5              # the sign search's first step from its centre

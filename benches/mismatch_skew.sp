@@ -1,14 +1,15 @@
 mismatch_skew: the replica comparison's two paths, refbuf to refd and refp, and the fb path (mismatch bench)
 .include "../build/deck/header.spice"
 .include "../build/deck/cells.spice"
-* Injected path: ref -> refbuf -> refi -> trim (code cK at edge K) -> rt -> pulse -> refd, refd loaded as the
-* ring's mux loads it (the gates of its refd pair). Replica: refbuf -> refp -> the detector (its load).
-* fb path: x3 (a vreg-level edge standing in for the ring's) -> win (window opened by x1 with arm and
-* inj_en high, as in an injecting cycle) -> fb -> lvl -> fbv, the detector's fb input.
+* Injected path: ref -> refbuf -> refi -> pulse -> refd, refd loaded as the ring loads it (the gates of its
+* mux's refd pair, its band bank at band 16); refp is refbuf's tap of refd (the fb path's copy, a hold and a
+* trim at code 16). fb path: x3 (a vreg-level edge standing in for the ring's) -> win (window opened by x1
+* with arm and inj_en high, as in an injecting cycle) -> fb -> lvl -> hold -> the injection trim (code cK)
+* -> fbv, the detector's fb input.
 * One reference edge a cycle (tper), nedge of them (2 to 4), the first a warm-up; the trim code changes tsw
 * before each edge.
-* Printed for each edge K after the first: sK = t(refd) - t(refp) and dK = t(fbv) - t(x3), the fb path's
-* delay later in that cycle, each at its half swing.
+* Printed for each edge K after the first: sK = t(refd) - t(refp) (the tap's delay, negative) and
+* dK = t(fbv) - t(x3), the fb path's delay with the trim later in that cycle, each at its half swing.
 * No operating point: the supplies ramp up from zero over tramp (uic); the warm-up edge 0.45 ns later (seed
 * 0, tt: s at 1.5 ns as at 0.5 ns to 0.001 ps).
 .param c1=16 c2=15 c3=16 c4=17 vreg=0.40 nedge=4
@@ -61,15 +62,17 @@ Vx3s x3s 0 pwl(0 0
 + {tfirst+2*tper+0.4n-xedge/2} 0 {tfirst+2*tper+0.4n+xedge/2} {vreg} {tfirst+2*tper+0.7n-xedge/2} {vreg} {tfirst+2*tper+0.7n+xedge/2} 0
 + {tfirst+3*tper+0.4n-xedge/2} 0 {tfirst+3*tper+0.4n+xedge/2} {vreg} {tfirst+3*tper+0.7n-xedge/2} {vreg} {tfirst+3*tper+0.7n+xedge/2} 0)
 Rx3 x3s x3 {rsrc}
-* the blocks: refbuf, the injection trim, pulse into refd's loads; win and lvl on the fb path; the detector
-Xrefbuf vdd vreg 0 ref refp refi refbuf
-Xtrim vdd 0 refi rt t4 t3 t2 t1 t0 trim
-Xpulse vdd vreg 0 rt refd pulse
+* the blocks: refbuf, pulse into refd's loads; win, lvl, hold and the injection trim on the fb path; the detector
+Xrefbuf vdd vreg 0 ref refd refp refi refbuf
+Xpulse vdd vreg 0 refi refd pulse
+Xcbd refd 0 vreg 0 0 0 0 capbank             ; the ring's bank on refd at band 16 (its gate g4 on)
 Nmd1 0 refd 0 0 nmos_slvt l=40n nfin=128      ; the ring's mux refd NMOS gate (Nmn3)
 Nmd2 vreg refd vreg vreg pmos_slvt l=40n nfin=192 ; the ring's mux refd PMOS gate (Nmp3)
 Xwin vreg 0 arm x1 x3 inj_en win seli fb win
 Cseli seli 0 {cseli}                          ; the ring's seli input
-Xlv vdd vreg 0 fb fbv lvl
+Xlv vdd vreg 0 fb fbl lvl
+Xho vdd 0 fbl ref fbh hold
+Xtrim vdd 0 fbh fbv t4 t3 t2 t1 t0 trim
 Xpfd vdd 0 refp fbv lt lt lt lt lt up upb dn dnb sign wide pfd
 Cup up 0 0.5f
 Cupb upb 0 0.5f

@@ -146,7 +146,7 @@ VCP = 0.40
 R_SRC = 200
 REF_EDGE = 25e-12
 REF_T0 = 1.0e-9
-REF_PATH = ("xrefbuf.r1", "xrefbuf.r2", "xrefbuf.i1", "refi", "xtrim.n1", "rt",
+REF_PATH = ("xrefbuf.r1", "xrefbuf.r2", "xrefbuf.i1", "refi",
             "xpulse.pn", "xpulse.a", "xpulse.b", "refd")
 NODES = ("x1", "x2", "x3")
 F_REF = 250e6           # the specification's reference
@@ -383,11 +383,11 @@ def linearity(h_q, h_2q):
 
 
 def held_node(name):
-    """True for a node voltage of the reference path's blocks (top-level nets or refbuf, trim, pulse
+    """True for a node voltage of the reference path's blocks (top-level nets or refbuf, pulse
     inside), the nodes its frozen deck holds; device-internal nodes (#) and currents are not."""
     if name == "time" or name.startswith(("v(", "i(")) or "#" in name:
         return False
-    return name.split(".")[0] in ("xrefbuf", "xtrim", "xpulse") or name in ("ref", "refi", "rt", "refd", "refp")
+    return name.split(".")[0] in ("xrefbuf", "xpulse") or name in ("ref", "refi", "refd", "refp")
 
 
 def device_kind(models, path):
@@ -556,11 +556,11 @@ def ref_lines(vdd, ports):
     return [f"Vdd vdd 0 {vdd}", f"Vreg vreg 0 {VREG}",
             f"Vrefs refs 0 pwl(0 0 {REF_T0:.4g} 0 {REF_T0 + REF_EDGE:.4g} {vdd})", f"Rref refs ref {R_SRC} noisy=0",
             instance("Xrefbuf", "refbuf", ports, {"vdd": "vdd", "vreg": "vreg", "vss": "0", "ref": "ref",
-                                                  "refp": "refp", "refi": "refi"}),
+                                                  "refd": "refd", "refp": "refp", "refi": "refi"}),
             "Crefp refp 0 1f  ; the detector's refp input",
-            instance("Xtrim", "trim", ports, {"vdd": "vdd", "vss": "0", "in": "refi", "out": "rt", "t4": "vdd",
-                                              "t3": "0", "t2": "0", "t1": "0", "t0": "0"}) + "  ; code 16",
-            instance("Xpulse", "pulse", ports, {"vdd": "vdd", "vreg": "vreg", "vss": "0", "in": "rt", "out": "refd"}),
+            instance("Xpulse", "pulse", ports, {"vdd": "vdd", "vreg": "vreg", "vss": "0", "in": "refi", "out": "refd"}),
+            instance("Xcbd", "capbank", ports, {"n": "refd", "vss": "0", "bb4": "vreg", "bb3": "0", "bb2": "0",
+                                                "bb1": "0", "bb0": "0"}) + "  ; the ring's bank on refd, band 16",
             "Nmd1 0 refd 0 0 nmos_slvt l=40n nfin=128  ; the ring's mux refd NMOS gate (Nmn3)",
             "Nmd2 vreg refd vreg vreg pmos_slvt l=40n nfin=192  ; the ring's mux refd PMOS gate (Nmp3)",
             "Cw_refd refd 0 {0.15f*wire}"]

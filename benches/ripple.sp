@@ -85,13 +85,14 @@ Rvc_top vc_top_s vc_top {rlogic}
 Rvc_bot vc_bot_s vc_bot {rlogic}
 
 * ---- the blocks ----
-xrefbuf vdd vreg vss ref refp refi refbuf
-xtrim vdd vss refi reft t4 t3 t2 t1 t0 trim
-xpulse vdd vreg vss reft refd pulse
+xrefbuf vdd vreg vss ref refd refp refi refbuf
+xpulse vdd vreg vss refi refd pulse
 xring vreg vss refd seli bb4 bb3 bb2 bb1 bb0 x1 x2 x3 ring
 xwin vreg vss arm x1 x3 inj_en win seli fb win
 xdiv vreg vss x1 n3 n2 n1 n0 div_rst arm divo div
-xlvlfb vdd vreg vss fb fbv lvl
+xlvlfb vdd vreg vss fb fbl lvl
+xholdfb vdd vss fbl ref fbh hold
+xtrim vdd vss fbh fbv t4 t3 t2 t1 t0 trim
 xlvldivo vdd vreg vss divo divov lvl
 xpfd vdd vss refp fbv lt4 lt3 lt2 lt1 lt0 up upb dn dnb sign wide pfd
 xcp vdd vss up upb dn dnb cp_en ibcp vcp cp

@@ -69,12 +69,13 @@ Rvc_top vc_top_s vc_top {rlogic}
 Rvc_bot vc_bot_s vc_bot {rlogic}
 
 * ---- the blocks ----
-xrefbuf vdd vreg vss ref refp refi refbuf
-xtrim vdd vss refi reft t4 t3 t2 t1 t0 trim
-xpulse vdd vreg vss reft refd pulse
+xrefbuf vdd vreg vss ref refd refp refi refbuf
+xpulse vdd vreg vss refi refd pulse
 xosc vreg vss refd fb pdosc_b ndiv={n} f0={f0} v0={vlock} kv={kv} kv2={kv2} i0={i0} gi={gi}
 + dinj={dinj} dd={dd} dfb={dfb} dout={dout} trise={trise} cin={cin} tout={1.5*tper}
-xlvlfb vdd vreg vss fb fbv lvl
+xlvlfb vdd vreg vss fb fbl lvl
+xholdfb vdd vss fbl ref fbh hold
+xtrim vdd vss fbh fbv t4 t3 t2 t1 t0 trim
 xpfd vdd vss refp fbv lt4 lt3 lt2 lt1 lt0 up upb dn dnb sign wide pfd
 xcp vdd vss up upb dn dnb cp_en ibcp vcp cp
 xlf vdd vss vcp vctrl vc_preset vpre cp_cal lf
@@ -97,7 +98,7 @@ Cwide wide vss 1f
 * its integrators, whatever the step
 .options method=trap rshunt=1e12 abstol=1e-10
 .tran {tmax} {tfirst+cycles*tper+phase+0.75*tper} 0 {tmax} uic
-.save v(ref) v(refp) v(reft) v(refd) v(fb) v(fbv) v(up) v(dn) v(vcp) v(vctrl) v(vreg) v(xosc.p) v(xosc.tau)
+.save v(ref) v(refp) v(refi) v(refd) v(fb) v(fbv) v(up) v(dn) v(vcp) v(vctrl) v(vreg) v(xosc.p) v(xosc.tau)
 .control
 set filetype=binary
 run

@@ -38,7 +38,8 @@ to the logic) carry 0.5 fF each, stated, in place of the pump's and the logic's 
 is not in the deck (it does not load fb or refp).
 
 By hand, `SKEW_BAND=B make skew CORNER=tt` runs the ring at band B (run folder build/run/skew-bB-tt/),
-with refd's and the replica's loads still at band 16: how e at a code moves with the band the loop picks.
+refd's bank (in the ring) and the replica's (in refbuf) switched by the same band: how e at a code moves
+with the band the loop picks.
 
 Figures (worst over vreg, each vreg's values in bench.log):
   e_ps_code0    e at code 0, the largest over vreg (nearest to zero from below is the worst)
@@ -60,8 +61,8 @@ import measure  # noqa: E402
 from spicerun import END_MARK, Bench, SimError, figure, entry, must_raise  # noqa: E402
 
 VREGS = (0.30, 0.40, 0.50)
-BAND = 16             # ring band (reset code); refd's and the replica's loads copy x3 at this band;
-                      # SKEW_BAND=B runs the ring at band B by hand (the replicas stay at band 16)
+BAND = 16             # ring band (reset code); refd's and the replica's banks follow it, as x3's does;
+                      # SKEW_BAND=B runs the ring at band B by hand
 N_DIV = 10            # divide ratio: the shortest run
 CODES = (0, 16, 31)   # trim code of each injection, one injection a window
 T_RST = 1.0e-9        # div reset released and inj_en raised here (no window is open then: checked)
@@ -236,13 +237,14 @@ def deck_body(vr, vdd, inj, ref_rises, t_ref, codes, stop, tmax=TMAX):
     lines.append(pwl_source("inj", "inj_en", steps(0, [(T_RST, inj)], vdd)).strip())
     lines.append(pwl_source("rst", "rst", steps(1, [(T_RST, 0)], vdd)).strip())
     lines += [
-        "Xrefbuf vdd vreg 0 ref refp refi refbuf",
-        "Xtrim vdd 0 refi rt t4 t3 t2 t1 t0 trim",
-        "Xpulse vdd vreg 0 rt refd pulse",
+        "Xrefbuf vdd vreg 0 ref refd refp refi refbuf",
+        "Xpulse vdd vreg 0 refi refd pulse",
         "Xring vreg 0 refd seli bb4 bb3 bb2 bb1 bb0 x1 x2 x3 ring",
         "Xdiv vreg 0 x1 n3 n2 n1 n0 rst arm divo div",
-        "Xwin vreg 0 arm x1 x3 inj_en win seli fbv win",
-        "Xlvfb vdd vreg 0 fbv fb lvl",
+        "Xwin vreg 0 arm x1 x3 inj_en win seli fbw win",
+        "Xlvfb vdd vreg 0 fbw fbl lvl",
+        "Xhofb vdd 0 fbl ref fbh hold",
+        "Xtrim vdd 0 fbh fb t4 t3 t2 t1 t0 trim",
         "Xlvdv vdd vreg 0 divo divov lvl",
         "Xpfd vdd 0 refp fb lt4 lt3 lt2 lt1 lt0 up upb dn dnb sign wide pfd",
         "Xout vdd 0 x2 ckout outbuf",

@@ -40,9 +40,13 @@ Figures (worst over bands, N and the sweep):
   cin_x1_div_ff, cin_x1_win_ff, cin_x3_win_ff   effective input capacitance per edge
   div_vmin_v       lowest vreg at which div counts right at 4 GHz (N = 10 and 16)
 Bands: $WINDOW_BANDS (default "0 16 31", "all" for 0-31). Usage: make window CORNER=tt.
+With --lock-point (the signoff bench, design review R2 and M1 at every corner) only the free and lock-point
+runs of each band, three bands side by side: halfper_dev_ps (the lock-point runs and the free runs),
+runt_count and agree_margin_ps; a lock point whose counts or fb fail stops the bench.
 """
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -201,7 +205,8 @@ def ring_deck(band, ndiv, inj_en, ref_edges, stop, wave, t_rel=T_REL, step=STEP)
               "Xlfb vdd vreg 0 fb fbv lvl", "Cfbv fbv 0 1f",
               "Xldv vdd vreg 0 divo divov lvl", "Cdivov divov 0 1f",
               "Cwin win 0 0.5f",
-              ".ic v(x1)=0 v(xwin.wb)={vreg_v} v(xwin.sb)={vreg_v}  ; ring from x1 low, window closed",
+              ".ic v(x1)=0 v(xwin.wb)={vreg_v} v(xwin.sb)={vreg_v} v(xring.selb)={vreg_v} v(xring.seld)=0"
+              "  ; ring from x1 low, window closed (seli low: the mux's select pair at its free-running state)",
               "* the operating point goes straight to gmin stepping: at ff the direct Newton start fails",
               ".option noopiter",
               f".tran {step} {stop:.5e}",
@@ -545,7 +550,48 @@ def div_vmin(b):
 NDIVS = (16, 10)
 
 
+def lock_point_band(b, band):
+    """One band's lock-point run (free run, the offset correction, one injected edge on the natural one):
+    (its half-period deviations, runts, agree margins)."""
+    free = run_free(b, band)
+    correction, cal = run_cal(b, band, free)
+    d_inj = [x for x in cal["inj_delay"][1:] if x is not None]
+    if not d_inj:
+        raise SimError(f"cal_b{band}: no refd -> x1 delay at nominal 0")
+    run = f"lock_n{LOCK_N}_b{band}"
+    res = run_inj(b, band, LOCK_N, free, [-d_inj[-1] * 1e12], correction, False, run)
+    devs = lock_point_devs(res, LOCK_TOL)
+    b.note(f"{run}: injected edges at [{', '.join(f'{o*1e12:.1f}' for o in res['x1_offsets'][1:] if o is not None)}]"
+           f" ps from the natural edge; half-periods after them: {worst_note(devs)} worst")
+    if not (res["count_ok"] and res["fb_ok"]):
+        raise SimError(f"{run}: count_ok {res['count_ok']}, fb_ok {res['fb_ok']}: the lock point did not hold")
+    return named(f"free_b{band}", free["devs"]) | named(run, devs), free["runts"] + res["runts"], res["margins"]
+
+
+def main_lock_point():
+    """--lock-point (the signoff bench): the lock-point runs only, bands side by side."""
+    b = Bench("window")
+    bands = bands_wanted()
+    b.note(f"window bench (lock points), corner {b.corner}, vreg {VREG} V, bands {bands}")
+    with ThreadPoolExecutor(min(3, len(bands))) as pool:
+        results = list(pool.map(lambda band: lock_point_band(b, band), bands))
+    devs, runts, margins = {}, 0, []
+    for d, r, m in results:
+        devs.update(d)
+        runts += r
+        margins += m
+    key, dev = measure.worst_abs(devs)          # no half-period measured: that raises
+    b.note(f"halfper_dev_ps: worst at {key}")
+    figure("halfper_dev_ps", dev * 1e12)
+    figure("runt_count", runts)
+    figure("agree_margin_ps", min(margins) * 1e12 if margins else float("nan"))
+
+
 def main():
+    if sys.argv[1:] == ["--lock-point"]:
+        return main_lock_point()
+    if sys.argv[1:]:
+        raise SimError(f"unknown arguments {' '.join(sys.argv[1:])} (the only option is --lock-point)")
     b = Bench("window")
     b.note(f"window bench, corner {b.corner}, vreg {VREG} V")
     bands = bands_wanted()

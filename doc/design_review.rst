@@ -323,3 +323,113 @@ case in numbers from the landed logs.
      - serious
      - The skip comparison measured in ps from the edge times less the flop's zero; both codes judged where the margin is within the flop's repeatability plus twice the leftover.
      - Not built (pending: static_error).
+
+Review of the plan for injected-edge accuracy (A1-A8)
+-----------------------------------------------------
+
+One fresh reviewer read the specification, the architecture plan and the plan for the mux, the window's
+inverter, the replicas, the model in the lock state, the skip test, the step and the logic's status (no
+other file, nothing run), and worked each case in numbers from the figures the plan gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - Swapping the pull-up pair removes one of three ways seli's fall reaches x1; the gate kicks of the select devices and a seli fall late against x3's fall stay, and the close path races x1 -> x2 -> x3 with a delay that moves with N and band.
+     - blocking
+     - A non-overlapping select (!seli before seli at the mux), a stated margin between seli's fall and x3's fall, the gate at the (N, band) lock points.
+     - Built as a make-before-break select (seld, one inverter after selb, drives the seli-gated devices) with the original pull-up order and refd's band bank in the ring; the swap itself was tried and rejected (doc/failures.md, ring mux). Window bench lock points (the project row r2_halfperiod_lock_point, bands 0, 16, 31, N = 10, at every corner in CI): -0.50/-0.60/-0.41 ps at tt/ss/ff in hand runs; the least agree margin 33.2/40.7/9.3 ps.
+   * - A2
+     - The 1 ps agreement row judged against a value fitted with the model's own ratio tests the fit, not the model.
+     - serious
+     - The transistor error without extrapolation, or the ratio fitted freely and printed beside the model's.
+     - Not built: the row |e(transistors) - e(model)| waits for the model in the lock state (pending: model-lock-state).
+   * - A3
+     - Wait tables over -6 to +40 ps miss the waits the loop visits (the settled errors lie below -6 ps; the trim search spans about +-23 ps), and negative waits are the least linear region.
+     - serious
+     - Tables over -25 to +40 ps, 2 ps apart over -10 to +10; the zero of the wait from a no-injection twin.
+     - Not built (pending: model-lock-state).
+   * - A4
+     - One re-centring cannot hold 16 +- 4 codes over N and corners (refd's fixed edge against x3's band-dependent one), and the mismatch bench leaves the pulse and the mux out.
+     - serious
+     - The nominal code at the lock (band, vreg) of N = 10, 13, 16 at each corner; the pulse and the mux drawn; spare reach against sigma.
+     - refd's bank and refp's tap now follow the band (review T4 below); the pulse is drawn and, with refp tapped from refd, common to both edges; the mux is not drawn (the mismatch bench's docstring). The nominal code at each corner comes from the skip test on transistors at N = 16 (skip_code_n16) and the model's codes; the table over N and band is not built (pending: static_error).
+   * - A5
+     - A band-switched bank on refd breaks the band-16 replica's tracking (about 17 codes from N = 16 to 10), and a vdd-side copy tracks only a third of it.
+     - serious
+     - Take the detector's reference from refd itself through the fb path's crossing cell, the trim on the other lane.
+     - Built (review T1-T7 below): refp is refbuf's tap of refd, the injection trim on the fb path.
+   * - A6
+     - The step comparison is not like with like: the model's difference must be cut to the transistor run's cycles and fitted by the same code; the model's regulator has no load term; both twins must start from the same state.
+     - serious
+     - The same window on both sides; a load term; twins from one state.
+     - The model's step is its own step run less its twin (mdll_model --step); the transistor and model tails are fitted over the same cycles (3 to the cycle before the twin's skip) by measure.step_tail (tests/test_loop_bench.py). The load term is not built (pending: step_settle_agreement).
+   * - A7
+     - With the reference stopped the detector's fb flop is never cleared and the pump runs vctrl to its rail; the ring nearly stops, with it the watchdog's clock; the model holds vctrl and passes falsely.
+     - serious
+     - The timeout or watchdog clears the detector and gates the pump asynchronously; a transistor run with ref stuck high and low for 200 ns.
+     - Not built (pending: ref-stop-transistors). The status bit (M7) is built; the model's case m7_ref_stop_return passes in the model only.
+   * - A8
+     - The skip test inferred from one average step hides the trim's DNL near the code the search ends on; a sign search ends one side of the crossing; a second run for the other code serialises CI.
+     - serious
+     - A per-code trim table for the search; the sign zero taken with fb's crossing cell driving it; no second run.
+     - The skip test on transistors (loop bench, review P5) uses the trim's measured mean step and judges every code within the flop's repeatability plus twice the leftover from the one twin run, with no second run; the per-code table is not built (pending: static_error).
+
+Review of the reference tap (T1-T7)
+-----------------------------------
+
+One fresh reviewer read the specification, the architecture plan and the plan to take the detector's
+reference from refd (no other file, nothing run). The plan: refp tapped from refd through a copy of the fb
+path (the window's fb inverter and NOR, the up-shifter), a hold to the reference's fall and a trim at code
+16; the injection trim on the fb path after its up-shifter and an equal hold; the pulse fed from refi.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Sigma <= 3 ps is out of reach with what stays uncorrelated: the fb path's copy about 2.8 ps, the trims 3.3, the window and up-shifter 1-1.5, the latch about 1, and the mux's two branches (not drawn) about 4.7: expect 5-6 ps.
+     - blocking
+     - A fixed gate in place of the trim replica; lanes swapped every cycle; a target set from the reach (>= 4 sigma).
+     - The mismatch bench at every corner (loop bench); by hand at tt on the tap's skew deck (20 seeds, the mux not drawn): sigma 9.3 ps before the tap, 4.34 ps with it, 4.49 with a faster NOR and inverter, 3.64 and 4.31 ps (two draws of the final netlist's device list) with the NOR's window device at the rail and the delayed reset; the trims' first stage and the two inverters that take x3's and refd's slow edges carry most of what is left (per-device attribution, doc/failures.md). The limit is not eased (pending: static_error).
+   * - T2
+     - refp now high for less than half a reference period (it rises about 0.3 ns after ref and fell at ref's fall): a ring slow by 2.2-2.35 ns finds a stable false lock.
+     - serious
+     - Reset the hold from ref's fall delayed about 1 ns.
+     - Built: the hold's reset is ref | (ref delayed 1.45 ns by an RC): refp high 2.54 ns a cycle (hand run at tt, 4 ns reference, vreg 0.40 V: rises 0.21 ns after ref, falls 0.85 ns after ref's fall). The pfd + cp bench with fb on every other refp is not built (pending: false-lock-sweep).
+   * - T3
+     - The up-shifters drive unequal loads (the trim against a latch); fb is a 0.1 ns pulse that a trim at code 31 could make a runt; the latch has no twin on fb.
+     - serious
+     - Mirror the lanes: fb -> up-shifter -> a copy of the latch -> trim(code); tap -> up-shifter -> latch -> trim(16).
+     - Built as mirrored lanes: both up-shifters drive a hold (spice/hold.sp), both holds a trim; fb's hold stretches fb to the reference's fall, so no runt reaches the trim. The LSB and width checks at codes 0/16/31 and vreg 0.30/0.50 are in the skew bench (e at codes 0, 16, 31 at each vreg, make skew).
+   * - T4
+     - The nominal code moves with band: x3's edge follows the band load, refd's was fixed; the fb NOR's window input switches 80-130 ps before x3, the tap's is tied, and the series node's history differs.
+     - serious
+     - The window's device at the rail end of the stack, the tap's tied device there too; bands 0/16/31 at vreg 0.30/0.50.
+     - Built: refd carries the band's bank (in the ring) as x3 does; the NOR's window device sits next to vreg in the window and in the tap. The sweep over bands is not built (pending: static_error).
+   * - T5
+     - The model's equations change: the trim moves from the injected edge to fb, and refp must share the reference path's noise draw with the injected edge.
+     - minor
+     - t_refp with the injected edge's draw and the tap's own; a model case with only the reference path's noise.
+     - The model's timing equations keep their form (a relative offset of the two edges); the shared noise draw is not built (pending: model-ref-noise).
+   * - T6
+     - The hold's set and reset overlap for a reference high time under about 1 ns; with vreg at 0 at power-up the tap is undefined; the clear comes nearer ref's fall.
+     - minor
+     - A stated duty range; ref toggled with vreg at 0 in the reset test; sign and wide checked at ss and ff with the later clear.
+     - The delayed reset moves the clear about 0.85 ns after ref's fall (T2); the duty range and the power-up case are not built (pending: datasheet).
+   * - T7
+     - Calibration signs and settling: checked, no fault (a larger code delays fb, the error grows with the code, the skip cycle still reads tau0 - e - D + 2r).
+     - minor
+     - None.
+     - The logic's searches are unchanged; the logic bench's cases run on the model.

@@ -4,8 +4,9 @@
 * Form: a vdd delay line makes d5 = !in about 270 ps late; a NAND on vreg, driven straight from the
 * vdd-level in and d5 (the vdd -> vreg crossing), gives pn = !(in & d5); two vreg inverters make b, whose
 * falling edge is built like x2's; the output inverter is a copy of the ring's x2 -> x3 inverter and
-* carries x3's loads (band-16 capacitor bank, fixed capacitor, a dummy of the window's x3 inverter), so
-* the mux sees refd with vreg levels and x3's edge. The injected edge is out rising:
+* carries x3's loads (the fixed capacitor, dummies of the window's two x3 inverters here; the band bank,
+* switched by the band as x3's, and the mux's gates in the ring), so the mux sees refd with vreg levels
+* and x3's edge at every band. The injected edge is out rising:
 * in -> pn -> a -> b -> out. refbuf carries a replica of that path, same devices and loads, so its delay
 * cancels in e; pulse and refbuf copy the ring's stage sizes and follow them when the ring changes.
 * Sized for pulse_width_ps >= 200 (half a period at 2.5 GHz) at ff, the shortest case: 216 ps at ff,
@@ -39,16 +40,16 @@ Na1p a pn vreg vreg pmos_slvt l=20n nfin=2   ; small: its only load is Nb1's gat
 Na1n a pn vss vss nmos_slvt l=20n nfin=1
 Nb1p b a vreg vreg pmos_slvt l=40n nfin=9    ; 6/9 fins into the output inverter's 160 gate fins: b falls
 Nb1n b a vss vss nmos_slvt l=40n nfin=6      ; in 30-54 ps at vreg 0.50-0.30 V (x2: 44-64 ps, tt, band 16)
-* output inverter on vreg: the ring's x2 -> x3 inverter, driving x3's loads (the mux's refd gates outside)
+* output inverter on vreg: the ring's x2 -> x3 inverter, driving x3's loads (the bank and mux gates in the ring)
 Nop out b vreg vreg pmos_slvt l=40n nfin=96  ; as the ring's Nip3: refd rises in 46-76 ps (x3: 44-68 ps)
 Non out b vss vss nmos_slvt l=40n nfin=64    ; as the ring's Nin3
-Xcb out vss vreg vss vss vss vss capbank     ; the ring's capacitor bank at band 16 (bb4 on), as on x3
-Ncf vreg out vreg vreg pmos_slvt l=120n nfin=316 ; as the ring's fixed capacitor on x3 (PMOS to vreg)
-* a dummy of the window's x3 inverter with its gate loads (refbuf's replica drives the real copy)
-Nxp xd out vreg vreg pmos_slvt l=20n nfin=10 ; as the window's Nx3p
+Ncf vreg out vreg vreg pmos_slvt l=120n nfin=316 ; as the ring's fixed capacitor on x3 (PMOS to vreg); refd's
+*                                                  band bank is in the ring, switched by the band as x3's
+* a dummy of the window's latch inverter (x3b) with its gate loads; refbuf's tap puts the copy of x3f on refd
+Nxp xd out vreg vreg pmos_slvt l=20n nfin=10 ; as the window's Nx3p (x3b, the latches' inverter)
 Nxn xd out vss vss nmos_slvt l=20n nfin=8    ; as the window's Nx3n
-Nxd1 vss xd vss vss nmos_slvt l=20n nfin=42  ; x3b's NMOS gates in the window: Nbx3 32, Nax3 8, Nfbn2 2
-Nxd2 vreg xd vreg vreg pmos_slvt l=20n nfin=44 ; x3b's PMOS gates: Nbrx3 32, Narx3 8, Nfbp1 4
+Nxd1 vss xd vss vss nmos_slvt l=20n nfin=40  ; x3b's NMOS gates in the window: Nbx3 32, Nax3 8
+Nxd2 vreg xd vreg vreg pmos_slvt l=20n nfin=40 ; x3b's PMOS gates: Nbrx3 32, Narx3 8
 Cw_xd xd vss {0.15f*wire}
 Cw_d1 d1 vss {0.15f*wire}
 Cw_d2 d2 vss {0.15f*wire}

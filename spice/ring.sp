@@ -1,7 +1,7 @@
 * ring: three-stage ring oscillator of the MDLL, vreg domain: AOI22 select mux and two inverters, each
 * node loaded by a 5-bit band bank (capbank) and a fixed MOS capacitor.
 * Ports: vreg  regulated ring supply (= vctrl, 0.30-0.50 V)      vss  ground
-*        refd  injected reference pulse (vreg level)             seli select: high passes refd (vreg level)
+*        refd  injected reference pulse (vreg level; a band bank here)   seli select: high passes refd (vreg)
 *        bb4..bb0  band code, vdd or vreg levels (31 slowest, 0 fastest, 16 reset)
 *        x1 = !(x3 & !seli | refd & seli) (mux out: div, win)   x2 (outbuf)   x3 (win, mux input)
 * Sized by the ring bench (benches/ring.py): at vreg 0.40 V band 0 runs 4.8 GHz and band 31 2.1 GHz (tt),
@@ -15,6 +15,16 @@
 * !seli, made here on vreg
 Nsbn selb seli vss vss nmos_slvt l=20n nfin=40    ; Lmin: selb must fall before x3 rises once seli has risen
 Nsbp selb seli vreg vreg pmos_slvt l=20n nfin=40  ; drives the gates of Nmn2 and Nmp2
+* seld = !selb, seli one more inverter late, drives the seli-gated devices (Nmn4, Nmp4): the mux switches
+* make-before-break. When seli falls after the injected edge (x1 low, x3 high, refd high), selb turns the
+* x3 branch's pull-down on before seld turns the refd branch's off, so x1 is held low by both while the
+* select devices' gates move and m3 (left at vreg while seli is high) empties into x1: the half-period
+* after the injected edge stays within 0.63 ps of the free one at bands 0, 16, 31, tt/ss/ff (window bench
+* lock-point runs, with refd's bank below; with seli itself on Nmn4 and Nmp4 and refd's bank at band 16,
+* 1.6/3.9/2.8 ps, design review M1; the tries are in the failure notes). When seli rises
+* (x1 high, refd low) the pull-up holds x1 through both pairs for that inverter's delay.
+Nsdn seld selb vss vss nmos_slvt l=20n nfin=40   ; as Nsbn: seld follows selb by one such delay
+Nsdp seld selb vreg vreg pmos_slvt l=20n nfin=40
 
 * AOI22 mux, x1 = !(x3 & selb | refd & seli)
 * pull-down: two NAND-style branches, stacks of two, so twice the inverter's fins. In each branch the
@@ -23,7 +33,7 @@ Nsbp selb seli vreg vreg pmos_slvt l=20n nfin=40  ; drives the gates of Nmn2 and
 * slower while refd was high).
 Nmn2 x1 selb m1 vss nmos_slvt l=40n nfin=128  ; on while seli is low
 Nmn1 m1 x3 vss vss nmos_slvt l=40n nfin=128    ; free-running edge
-Nmn4 x1 seli m2 vss nmos_slvt l=40n nfin=128  ; on while seli is high
+Nmn4 x1 seld m2 vss nmos_slvt l=40n nfin=128  ; on while seli is high (seld)
 Nmn3 m2 refd vss vss nmos_slvt l=40n nfin=128  ; injected edge, as strong as the free-running one
 * pull-up: two series pairs, x3-and-seli low or refd-and-selb low. With selb = !seli this conducts in
 * exactly the states the textbook pull-up ((x3 | selb) in series with (refd | seli)) conducts in, but a
@@ -31,7 +41,8 @@ Nmn3 m2 refd vss vss nmos_slvt l=40n nfin=128  ; injected edge, as strong as the
 * while the window waits for refd is as strong as the free-running one, so it finishes a rising edge of
 * x1 that the window opened in its middle (a weak textbook hold left x1 at 0.73 vreg in band 31 at ss,
 * 0.30 V).
-Nmp4 x1 seli m3 vreg pmos_slvt l=40n nfin=192  ; on while seli is low; select next to x1, as in the pull-down
+Nmp4 x1 seld m3 vreg pmos_slvt l=40n nfin=192  ; on while seli is low (seld); select next to x1, as in the
+*   pull-down: x3's device there (tried) couples x3's rise into x1 during the injected edge, +3.5 ps at band 16
 Nmp1 m3 x3 vreg vreg pmos_slvt l=40n nfin=192  ; free-running edge, 1.5x the NMOS fins (weaker PMOS)
 Nmp2 x1 selb m4 vreg pmos_slvt l=40n nfin=192  ; on while seli is high
 Nmp3 m4 refd vreg vreg pmos_slvt l=40n nfin=192  ; holds x1 high until refd rises; refd then loads the
@@ -77,6 +88,10 @@ Nb4p2 g4 bn4 vreg vreg pmos_slvt l=20n nfin=4
 Xk1 x1 vss g4 g3 g2 g1 g0 capbank
 Xk2 x2 vss g4 g3 g2 g1 g0 capbank
 Xk3 x3 vss g4 g3 g2 g1 g0 capbank
+* refd's bank: the pulse drives refd into the mux with x3's loads at every band (the same bank as x3's,
+* switched by the same gates), so the injected edge has the free edge's shape at every band (a bank held
+* at band 16, in pulse, gave the injected edge a slower fall than x3's at band 0 and a faster one at 31)
+Xk4 refd vss g4 g3 g2 g1 g0 capbank
 
 * wire loads on every local net
 Cw_x1 x1 vss {0.15f*wire}
@@ -87,6 +102,7 @@ Cw_m2 m2 vss {0.15f*wire}
 Cw_m3 m3 vss {0.15f*wire}
 Cw_m4 m4 vss {0.15f*wire}
 Cw_selb selb vss {0.15f*wire}
+Cw_seld seld vss {0.15f*wire}
 Cw_bn0 bn0 vss {0.15f*wire}
 Cw_bn1 bn1 vss {0.15f*wire}
 Cw_bn2 bn2 vss {0.15f*wire}

@@ -22,9 +22,17 @@
 * SLVT for speed near threshold; RVT for the keepers and the timer's discharge (leakage).
 .subckt win vreg vss arm x1 x3 inj_en win seli fb
 
-* ---- x3b = !x3: the only load win puts on x3 ------------------------------------------------------------
+* ---- x3's two inverters, the only load win puts on x3 ---------------------------------------------------
+* x3f = !x3 drives only the fb NOR, so the compared path x3 -> fb (against refbuf's replica of it) holds one
+* small, lightly loaded stage: with one inverter for the NOR and the latches (86 fins of load, a slow x3b
+* edge), 15 mV on its devices moved fb 0.25-0.28 ps/mV and made most of the replica skew's spread
+* (design review M4). refbuf copies x3f and the NOR; pulse carries dummies of both inverters on refd.
+Nx3fp x3f x3 vreg vreg pmos_slvt l=20n nfin=4  ; 6 gate fins of load (Nfbp1, Nfbn2): fan-out ~1
+Nx3fn x3f x3 vss vss nmos_slvt l=20n nfin=4    ; timed edge: x3f falls as x3 rises, and fb rises
+Cw_x3f x3f vss {0.15f*wire}
+* x3b = !x3 for the latches' set and reset stacks
 Nx3p x3b x3 vreg vreg pmos_slvt l=20n nfin=10  ; x3b must rise within the mux delay (~27 ps at band 0) after
-Nx3n x3b x3 vss vss nmos_slvt l=20n nfin=8     ; x3 falls, set ready before x1 rises: ~90 gate fins of load
+Nx3n x3b x3 vss vss nmos_slvt l=20n nfin=8     ; x3 falls, set ready before x1 rises: 80 gate fins of load
 Cw_x3b x3b vss {0.15f*wire}
 
 * ---- select latch sb (low = open): drives the seli inverter, so its stacks are wide (the ring's x1 node is
@@ -78,11 +86,12 @@ Nwp win wb vreg vreg pmos_slvt l=20n nfin=2
 Nwn win wb vss vss nmos_slvt l=20n nfin=2
 Cw_win win vss {0.15f*wire}
 
-* ---- fb = win & x3 = NOR2(wb, x3b): rises with x3 inside the window, falls when it closes ----------------
-Nfbp1 pfb x3b vreg vreg pmos_slvt l=20n nfin=4  ; drives one lvl input (~10 fins)
-Nfbp2 fb wb pfb vreg pmos_slvt l=20n nfin=4
+* ---- fb = win & x3 = NOR2(wb, x3f): rises with x3 inside the window, falls when it closes ----------------
+Nfbp2 pfb wb vreg vreg pmos_slvt l=20n nfin=4  ; the window's device next to vreg: pfb is at vreg when x3
+*                                                 rises, as in refbuf's tap (its copy tied on)
+Nfbp1 fb x3f pfb vreg pmos_slvt l=20n nfin=4    ; the timed edge; drives one lvl input (~10 fins)
 Nfbn1 fb wb vss vss nmos_slvt l=20n nfin=2
-Nfbn2 fb x3b vss vss nmos_slvt l=20n nfin=2
+Nfbn2 fb x3f vss vss nmos_slvt l=20n nfin=2
 Nfbip fbb fb vreg vreg pmos_slvt l=20n nfin=1  ; fbb = !fb for the window's reset
 Nfbin fbb fb vss vss nmos_slvt l=20n nfin=1
 Cw_pfb pfb vss {0.15f*wire}

@@ -469,3 +469,261 @@ def test_periods_sees_a_missing_period():
     keep[3 * n + 5] = False                         # cycle 3 loses a period
     got = loop.periods(x1r[keep], x1f[keep], ref)
     assert got.tolist() == [n, n, n, n - 1, n]
+
+
+# ---- the skip test (design review P5): the deck's switching, the windows before it, its reading ----
+
+def _pwl_of(line):
+    """(times, levels) of a logic source's PWL line, {vdd} read as 1."""
+    pts = [float(x) for x in line.split("PWL(")[1].split(")")[0].replace("{vdd}", "1").split()]
+    return pts[0::2], pts[1::2]
+
+
+def _changes(times, levels):
+    """[(t, new level)] where a PWL's level changes (the start of each ramp)."""
+    return [(times[i], levels[i + 1]) for i in range(len(times) - 1) if levels[i + 1] != levels[i]]
+
+
+@pytest.mark.parametrize("step_ps, step_cycle, shift", [(0.0, None, (0.0, 0.0, 0.0)),
+                                                        (20.0, 5, (0.0, 20e-12, 20e-12)),
+                                                        (20.0, 3, (20e-12, 20e-12, 20e-12))])
+def test_skip_switches_inj_en_and_cp_en_at_the_deck_s_falling_edges(step_ps, step_cycle, shift):
+    """Skip at edge 5 of a deck with its first edge at 6 ns, 30 ps of phase: inj_en falls at the falling edge
+    after edge 4 (6 + 4 x 4 + 0.03 + 2 = 24.03 ns) and rises at the one after edge 5 (28.03 ns); cp_en falls
+    with it and rises after edge 6 (32.03 ns). A step from edge 5 moves the last two, one from edge 3 all."""
+    body, _ = loopdeck.deck_body(n=16, cycles=10, ref_first=6e-9, phase_ps=30.0, cp_on=12e-9, inj_on=4e-9,
+                                 skip_edge=5, step_ps=step_ps, step_cycle=step_cycle, transistors=loopdeck.BLOCKS)
+    inj = next(ln for ln in body.splitlines() if ln.startswith("Vinj_en "))
+    cp = next(ln for ln in body.splitlines() if ln.startswith("Vcp_en "))
+    off, on, back = 24.03e-9 + shift[0], 28.03e-9 + shift[1], 32.03e-9 + shift[2]
+    got = _changes(*_pwl_of(inj))
+    assert [lv for _, lv in got] == [1, 0, 1]
+    assert [t for t, _ in got] == pytest.approx([4e-9, off, on], abs=1e-16, rel=0)
+    got = _changes(*_pwl_of(cp))
+    assert [lv for _, lv in got] == [1, 0, 1]
+    assert [t for t, _ in got] == pytest.approx([12e-9, off, back], abs=1e-16, rel=0)
+    assert "injection skipped at edge 5" in body.splitlines()[0]
+    assert "v(sign) v(inj_en) v(cp_en)" in next(ln for ln in body.splitlines() if ln.startswith(".save"))
+    times = loopdeck.skip_times(5, 6e-9, 250e6, 30e-12, step_ps * 1e-12, step_cycle)
+    assert times["read"] == pytest.approx(back, abs=1e-16, rel=0)
+
+
+def test_skip_with_static_injection_and_the_refusals():
+    body, _ = loopdeck.deck_body(n=16, cycles=10, ref_first=6e-9, phase_ps=0.0, skip_edge=4)
+    inj = next(ln for ln in body.splitlines() if ln.startswith("Vinj_en "))
+    got = _changes(*_pwl_of(inj))
+    assert got == [(pytest.approx(20e-9, abs=1e-16, rel=0), 0), (pytest.approx(24e-9, abs=1e-16, rel=0), 1)]
+    no_skip, _ = loopdeck.deck_body(n=16, cycles=10, ref_first=6e-9, phase_ps=0.0)
+    assert "Vinj_en inj_en_s vss {vdd}" in no_skip and "v(sign)" not in no_skip
+    for kw in (dict(skip_edge=10), dict(skip_edge=0), dict(skip_edge=1), dict(skip_edge=4, inj_en=0),
+               dict(skip_edge=4.0), dict(skip_edge=3, cp_on=19e-9)):
+        with pytest.raises(ValueError):
+            loopdeck.deck_body(n=16, cycles=10, ref_first=6e-9, phase_ps=0.0, **kw)
+
+
+def _edge_pts(rises, falls, vdd, ramp=4e-12):
+    pts = [(0.0, 0.0)]
+    for r, f in zip(rises, falls):
+        pts += [(r - ramp / 2, 0.0), (r + ramp / 2, vdd), (f - ramp / 2, vdd), (f + ramp / 2, 0.0)]
+    return np.array(pts)
+
+
+def _skip_run(taus, bits, vdd=0.7, n_edges=8):
+    """ref, refp (150 ps after ref), fbv (tau_j after refp) and sign (bits[j] from 30 ps after refp's edge
+    j) on one time grid, as waveform() gives them."""
+    ref = 6e-9 + 4e-9 * np.arange(n_edges)
+    refp = ref + 150e-12
+    fb = refp + np.asarray(taus)
+    t = np.unique(np.r_[np.linspace(0, ref[-1] + 3e-9, 20001), ref - 2e-12, ref + 2e-12, refp - 2e-12,
+                        refp + 2e-12, fb - 2e-12, fb + 2e-12])
+    wave = lambda r, f: np.interp(t, *_edge_pts(r, f, vdd).T)
+    sign_pts = [(0.0, 0.0)]
+    for j, bit in enumerate(bits):
+        sign_pts += [(refp[j] + 28e-12, sign_pts[-1][1]), (refp[j] + 32e-12, bit * vdd)]
+    w = {"ref": wave(ref, ref + 2e-9), "refp": wave(refp, refp + 2e-9), "fbv": wave(fb, fb + 250e-12),
+         "sign": np.interp(t, *np.array(sign_pts).T)}
+    return {"w": w, "t": t, "ref": measure.edge_times(t, w["ref"], vdd / 2, rising=True)}
+
+
+def test_skip_test_reads_the_comparison_after_the_skip_known_answer():
+    """Skip at edge 4: comparison 5 at +7.1 ps against a zero of 4.875 ps: margin 2.225 ps, 1.514 steps of
+    1.47 ps, so from code 20 the search ends at 21, 0.715 ps under the boundary of 22; with a leftover of
+    0.1 ps (tolerance 0.7 ps) one code, e = -2 + 1.47 = -0.53 ps; with 0.11 ps (0.72 ps) 21 and 22 judged,
+    the worse +0.94 ps at 22; with 0.2 ps (0.9 ps, over half a step) the boundary of 21 too, and the worst is
+    -2 ps at 20. The sign flop reads 0 there (fb late: the injected edge early)."""
+    taus = np.array([0.6, 0.6, 0.6, 0.6, 0.6, 7.1, 0.6, 0.6]) * 1e-12
+    run = _skip_run(taus, [int(x < 4.875e-12) for x in taus])
+    got = loop.skip_test(run, 0.7, 4, 20, -2e-12, 0.1e-12, 4.875e-12, 1.47e-12)
+    assert got["tau"] == pytest.approx(7.1e-12, abs=0.01e-12)
+    assert got["margin"] == pytest.approx(2.225e-12, abs=0.01e-12)
+    assert got["taus"] == pytest.approx([0.6e-12, 0.6e-12, 7.1e-12, 0.6e-12], abs=0.01e-12)
+    assert (got["code"], got["codes"], got["worst_code"]) == (21, [21], 21)
+    assert got["e"] == pytest.approx(-0.53e-12, abs=0.01e-12)
+    assert got["bit"] == 0 and got["agrees"]
+    wide = loop.skip_test(run, 0.7, 4, 20, -2e-12, -0.11e-12, 4.875e-12, 1.47e-12)
+    assert (wide["code"], wide["codes"], wide["worst_code"]) == (21, [21, 22], 22)
+    assert wide["e"] == pytest.approx(0.94e-12, abs=0.01e-12)
+    wider = loop.skip_test(run, 0.7, 4, 20, -2e-12, 0.2e-12, 4.875e-12, 1.47e-12)
+    assert (wider["codes"], wider["worst_code"]) == ([20, 21, 22], 20)
+    assert wider["e"] == pytest.approx(-2e-12, abs=0.01e-12)
+
+
+def test_skip_test_fb_early_goes_down_and_a_disagreeing_bit_is_reported():
+    taus = np.array([0.6, 0.6, 0.6, 0.6, 0.6, 2.675, 0.6, 0.6]) * 1e-12   # margin -2.2 ps: c0 - 2
+    bits = [int(x < 4.875e-12) for x in taus]
+    got = loop.skip_test(_skip_run(taus, bits), 0.7, 4, 20, -2e-12, 0.0, 4.875e-12, 1.47e-12)
+    assert got["tau"] == pytest.approx(2.675e-12, abs=0.01e-12)
+    assert (got["code"], got["codes"]) == (18, [18]) and got["e"] == pytest.approx(-4.94e-12, abs=0.01e-12)
+    assert got["bit"] == 1 and got["agrees"]
+    bits[5] = 0                                                          # the flop reads 0 after edge 5
+    assert not loop.skip_test(_skip_run(taus, bits), 0.7, 4, 20, -2e-12, 0.0, 4.875e-12, 1.47e-12)["agrees"]
+
+
+def test_skip_test_refuses_a_missing_net_a_short_run_or_a_sign_between_the_rails():
+    taus = np.full(8, 0.6e-12)
+    run = _skip_run(taus, [1] * 8)
+    args = (0.7, 4, 20, -2e-12, 0.0, 4.875e-12, 1.47e-12)
+    del run["w"]["sign"]
+    with pytest.raises(measure.MeasureError):
+        loop.skip_test(run, *args)
+    with pytest.raises(measure.MeasureError):
+        loop.skip_test(_skip_run(taus[:6], [1] * 6, n_edges=6), *args)   # no comparison 6 after the skip
+    half = _skip_run(taus, [1] * 8)
+    half["w"]["sign"] = np.full(half["t"].size, 0.35)
+    with pytest.raises(measure.MeasureError):
+        loop.skip_test(half, *args)
+
+
+def test_skip_params_reads_the_zero_and_the_step_and_refuses_a_bad_file(tmp_path):
+    good = tmp_path / "params_tt.txt"
+    good.write_text("pfd_sign_zero_s = 4.875e-12  # detector decks\ntrim_lsb_s = 1.47e-12  # skew decks\n")
+    assert loop.skip_params(good) == (pytest.approx(4.875e-12, abs=0), pytest.approx(1.47e-12, abs=0))
+    for text in ("pfd_sign_zero_s = 4.875e-12\n", "pfd_sign_zero_s = x\ntrim_lsb_s = 1.47e-12\n",
+                 "pfd_sign_zero_s = 4.875e-12\ntrim_lsb_s = 0\n", "pfd_sign_zero_s = nan\ntrim_lsb_s = 1e-12\n"):
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            loop.skip_params(bad)
+    with pytest.raises(measure.MeasureError):
+        loop.skip_params(tmp_path / "none.txt")
+
+
+def test_skip_figures_name_the_figures_and_give_e_at_the_code(tmp_path, monkeypatch):
+    (tmp_path / "params_tt.txt").write_text("pfd_sign_zero_s = 4.875e-12\ntrim_lsb_s = 1.47e-12\n")
+    monkeypatch.setattr(loop.presets, "params_file", lambda corner: tmp_path / f"params_{corner}.txt")
+    monkeypatch.setattr(loop, "SKIP_EDGE", 4)
+    taus = np.array([0.6, 0.6, 0.6, 0.6, 0.6, 7.1, 0.6, 0.6]) * 1e-12
+    b = _NoteBench()
+    b.params = {"vdd": 0.7}
+    figs, e = loop.skip_figures(b, _skip_run(taus, [int(x < 4.875e-12) for x in taus]), "tt", 20,
+                                {"static_fit": -2e-12, "leftover": 0.11e-12})
+    assert e == pytest.approx(0.94e-12, abs=0.01e-12)
+    assert figs["static_err_skip_n16_ps"] == pytest.approx(0.94, abs=0.01)
+    assert (figs["skip_code_n16"], figs["skip_codes_judged_n16"], figs["skip_sign_bit_n16"]) == (21, 2, 0)
+    assert figs["skip_tau_n16_ps"] == pytest.approx(7.1, abs=0.01)
+    assert figs["skip_margin_n16_ps"] == pytest.approx(2.225, abs=0.01)
+    assert any("agrees with c* = 21" in n for n in b.notes)
+
+
+def _lock_run(n_ref=40, skip=36, vdd=0.7):
+    """A run's dict as waveform() gives it: x1 (injected_wave) as ckout, errors -2 + 3 x 0.95^j ps, vctrl
+    flat, 1 mA from the supply; the skip cycle at edge `skip` and the two after it garbled (errors, counts,
+    vctrl and the supply current from just after edge skip - 1 on)."""
+    rise, fall, ref = injected_wave(n_ref=n_ref)
+    t = np.unique(np.r_[rise - 1e-12, rise + 1e-12, fall - 1e-12, fall + 1e-12])
+    ck = np.interp(t, *_edge_pts(rise, fall, vdd, ramp=2e-12).T)
+    i = np.where(t > ref[skip - 1] + 1e-9, -2e-3, -1e-3)
+    errors = -2e-12 + 3e-12 * 0.95 ** np.arange(n_ref - 1)
+    counts = loop.periods(rise, fall, ref)
+    vctrl = np.full(n_ref, 0.4)
+    errors[skip - 1:skip + 2] += 30e-12
+    counts[skip - 1:skip + 1] += np.array([1, -1])
+    vctrl[skip:] += 5e-3
+    return {"w": {"ckout": ck, "i(vvdd)": i}, "t": t, "ref": ref, "x1r": rise, "x1f": fall, "counts": counts,
+            "errors": errors, "vctrl": vctrl}
+
+
+def test_settled_windows_end_before_the_skip():
+    run = _lock_run()
+    got = loop.settled(_NoteBench(), run, 16, 0.7, 3, until=36)
+    assert got["locked"] == 1
+    assert got["static_fit"] == pytest.approx(-2e-12, abs=1e-16)
+    assert got["leftover"] == pytest.approx(3e-12 * 0.95 ** 34, abs=1e-16)      # cycle 35's, the last before
+    assert got["static"] == pytest.approx(np.mean(-2e-12 + 3e-12 * 0.95 ** np.arange(15, 35)), abs=1e-18)
+    assert got["power"] == pytest.approx(0.7, rel=1e-9)
+    assert got["halfper"] == pytest.approx(0.0, abs=1e-15)
+    # the same run judged to its end reads the skip's cycles
+    assert loop.settled(_NoteBench(), run, 16, 0.7, 3)["locked"] == 0
+    with pytest.raises(measure.MeasureError):
+        loop.settled(_NoteBench(), run, 16, 0.7, 3, until=8)
+
+
+def test_step_window_and_the_step_compare_window_on_both_sides(monkeypatch):
+    assert loop.step_window(loop.SKIP_EDGE, loop.STEP_EDGE) == 37
+    with pytest.raises(measure.MeasureError):
+        loop.step_window(12, 4)
+    rho, g = 0.8, 0.065
+    model_e = np.array([20e-12] + [-g * 20e-12 * rho ** k for k in range(60)])
+    garbled_model = model_e.copy()
+    garbled_model[38:] += 3e-12          # past the window: must not be read
+    monkeypatch.setattr(loop.model, "step_errors", lambda b, path: (0.0, garbled_model))
+    twin = -3e-12 - 0.1e-12 * np.arange(45)
+    step = twin.copy()
+    step[3:] += model_e[:42]
+    twin_skip = twin.copy()
+    twin_skip[41:44] += 30e-12           # the twin's skip cycles (edge 42 and the two after it)
+    got = loop.step_compare(_NoteBench(), step, "tt", step_cycle=4, twin=twin_skip, tail=37)
+    assert got["peak_diff_pct"] == pytest.approx(0, abs=1e-6)
+    assert got["settle_diff_pct"] == pytest.approx(0, abs=0.01)
+    assert got["step_rho"] == pytest.approx(rho, abs=1e-5) and got["model_step_rho"] == pytest.approx(rho, abs=1e-5)
+    # the full window reads the skip's cycles and the model's garbled ones
+    assert loop.step_compare(_NoteBench(), step, "tt", step_cycle=4, twin=twin_skip).get("settle_diff_pct", 100) > 1
+
+
+def _ci_figures(monkeypatch, capsys, skip):
+    """ci_figures at N = 16 alone with its measurements replaced by known values: the twin's fit -5.5 ps,
+    the skip test's e at c* (skip: a number, or a MeasureError to raise). Returns (printed figures, result)."""
+    monkeypatch.setattr(loop, "two_run_cycles", lambda *a: {"count_ok": 1, "sign_ok": 1, "correction_mv": -0.2,
+                                                            "drift_mv": 0.01, "static_fit": -1e-12})
+    twin = {"locked": 1, "static": -3.6e-12, "static_fit": -5.5e-12, "leftover": 1.3e-12, "errors": np.zeros(41),
+            "tau_first": 1e-12, "halfper": 0.6e-12, "spur": -35.0, "power": 0.68}
+    seen = {}
+    monkeypatch.setattr(loop, "settled", lambda b, run, n, vdd, first, until=None: seen.setdefault("until", until)
+                        and twin)
+
+    def skip_figures(b, run, corner, c0, tw):
+        seen["c0"] = c0
+        if isinstance(skip, Exception):
+            raise skip
+        return {"static_err_skip_n16_ps": skip * 1e12}, skip
+    monkeypatch.setattr(loop, "skip_figures", skip_figures)
+    monkeypatch.setattr(loop, "step_compare", lambda b, e, corner, edge, twin, tail: seen.setdefault("tail", tail)
+                        and {})
+    b = _NoteBench()
+    b.corner = "tt"
+    settled_runs = {16: {"locked": 1, "mean": -3e-12, "cpu": 60.0, "cycles": 100}}
+    runs = {"ten_n16": {}, "twin_n16": {}, "step_n16": {"errors": np.zeros(45)}}
+    got = loop.ci_figures(b, runs, settled_runs, [16], 0.7, 2, 0.95, _mismatch_result({1: -2.2e-12 - 2.5e-12}),
+                          {16: 20})
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    assert seen["until"] == loop.SKIP_EDGE and seen["c0"] == 20
+    assert seen["tail"] == loop.step_window(loop.SKIP_EDGE, loop.STEP_EDGE)
+    return {k: float(v) for k, v in out.items()}, got
+
+
+def test_ci_figures_judge_n16_at_the_code_the_skip_test_picks(monkeypatch, capsys):
+    # e at c* +4.8 ps against the fit's -5.5 at the run's code: the static error takes +4.8, and with the
+    # seed 2.5 ps below r0 |4.8 - 2.5| = 2.3 ps (the fit would have given 8.0)
+    out, failed = _ci_figures(monkeypatch, capsys, 4.8e-12)
+    assert failed is None
+    assert out["static_err_nom_n16_ps"] == pytest.approx(-5.5, abs=1e-3)
+    assert out["static_err_nom_ps"] == pytest.approx(4.8, abs=1e-3)
+    assert out["static_err_ps"] == pytest.approx(2.3, abs=1e-3)
+
+
+def test_ci_figures_without_a_skip_reading_leave_the_static_error_out(monkeypatch, capsys):
+    out, failed = _ci_figures(monkeypatch, capsys, measure.MeasureError("the run saved no sign"))
+    assert "no sign" in failed
+    # the twin's own settled figures stay; nothing judged at a code
+    assert {k for k in out if k.startswith("static_err")} == {"static_err_nom_n16_ps", "static_err_mean_n16_ps"}
+    assert out["mismatch_r0_ps"] == pytest.approx(-2.2, abs=1e-6) and out["locked"] == 1

@@ -688,3 +688,95 @@ def test_step_against_drift_takes_the_drift_out_both_signs():
 def test_step_against_drift_refuses_garbled_input(samples, k, before):
     with pytest.raises(MeasureError):
         m.step_against_drift(samples, k, before)
+
+
+# ---------------------------------------------------------------- the skip test (design review P5)
+
+def test_comparison_tau_pairs_refp_with_its_own_fb_both_signs():
+    ref = 6e-9 + T_REF * np.arange(5)
+    refp = ref + 150 * PS
+    fb = refp + np.array([1, 2, -3.4, 7, 0.5]) * PS
+    assert m.comparison_tau(refp, fb, ref[2], T_REF) == pytest.approx(-3.4 * PS, abs=1e-18)
+    assert m.comparison_tau(refp, fb, ref[3], T_REF) == pytest.approx(7 * PS, abs=1e-18)
+    # the inputs swapped: the sign turns
+    assert m.comparison_tau(fb, refp, ref[3] + 7 * PS, T_REF) == pytest.approx(-7 * PS, abs=1e-18)
+
+
+@pytest.mark.parametrize("refp, fb, at", [
+    ([6.15e-9, 10.15e-9], [6.151e-9], 10e-9),                       # no fb in the comparison
+    ([6.15e-9, 10.15e-9], [10.151e-9, 10.2e-9], 10e-9),             # two fb edges in it
+    ([6.15e-9], [6.151e-9], 10e-9),                                 # no refp after the reference edge
+    ([6.15e-9, np.nan], [6.151e-9], 6e-9),                          # garbled
+    (None, [6.151e-9], 6e-9),                                       # missing
+])
+def test_comparison_tau_refuses_a_missing_or_doubled_edge(refp, fb, at):
+    with pytest.raises(MeasureError):
+        m.comparison_tau(refp, fb, at, T_REF)
+
+
+def test_skip_code_ends_at_the_largest_code_that_reads_early():
+    lsb = 1.47 * PS
+    # 2.2 ps above the zero: code c0 + 1 still reads 0 (0.73 ps above), c0 + 2 reads 1
+    assert m.skip_code(2.2 * PS, lsb, 20) == 21
+    assert m.skip_code(2.2 * PS, 2 * lsb, 20) == 20                 # a step twice as large
+    assert m.skip_code(2.2 * PS, lsb / 2, 20) == 22
+    # below the zero: c0 reads 1, and the search goes down until the comparison is at or above it
+    assert m.skip_code(-2.2 * PS, lsb, 20) == 18
+    assert m.skip_code(-0.1 * PS, lsb, 20) == 19
+    assert m.skip_code(0.0, lsb, 20) == 20                          # at the zero: sign = [tau < z] = 0
+    assert m.skip_code(100 * PS, lsb, 20) == 31 and m.skip_code(-100 * PS, lsb, 20) == 0
+
+
+@pytest.mark.parametrize("args", [(np.nan, 1.47e-12, 20), (1e-12, 0.0, 20), (1e-12, -1.47e-12, 20),
+                                  (1e-12, 1.47e-12, 32), (1e-12, 1.47e-12, 20.0), (None, 1.47e-12, 20)])
+def test_skip_code_refuses_garbled_input(args):
+    with pytest.raises(MeasureError):
+        m.skip_code(*args)
+
+
+def test_skip_codes_judged_across_the_nearest_boundary():
+    lsb = 1.5 * PS
+    assert m.skip_codes_judged(0.75 * PS, lsb, 20, 0.5 * PS) == [20]          # 0.75 ps from both boundaries
+    assert m.skip_codes_judged(1.3 * PS, lsb, 20, 0.5 * PS) == [20, 21]       # 0.2 ps below c0 + 1's
+    assert m.skip_codes_judged(0.3 * PS, lsb, 20, 0.5 * PS) == [19, 20]       # 0.3 ps above c0's
+    assert m.skip_codes_judged(-0.3 * PS, lsb, 20, 0.5 * PS) == [19, 20]
+    assert m.skip_codes_judged(0.75 * PS, lsb, 20, 0.8 * PS) == [19, 20, 21]  # wider than half a step
+    assert m.skip_codes_judged(100 * PS, lsb, 20, 0.5 * PS) == [31]
+    assert m.boundary_distance(1.3 * PS, lsb) == pytest.approx(0.2 * PS, abs=1e-18)
+    assert m.boundary_distance(-0.3 * PS, lsb) == pytest.approx(0.3 * PS, abs=1e-18)
+    with pytest.raises(MeasureError):
+        m.skip_codes_judged(0.3 * PS, lsb, 20, -0.1 * PS)
+
+
+def test_error_at_codes_moves_one_step_a_code_and_takes_the_worse_both_orders():
+    lsb = 1.5 * PS
+    for codes in ([20, 21], [21, 20]):
+        code, e, at = m.error_at_codes(-1.0 * PS, 20, lsb, codes)
+        assert at == {20: pytest.approx(-1.0 * PS, abs=1e-18), 21: pytest.approx(0.5 * PS, abs=1e-18)}
+        assert (code, e) == (20, pytest.approx(-1.0 * PS, abs=1e-18))
+    for codes in ([18, 19], [19, 18]):                                          # below c0: e falls
+        code, e, _ = m.error_at_codes(0.2 * PS, 20, lsb, codes)
+        assert (code, e) == (18, pytest.approx(-2.8 * PS, abs=1e-18))
+    with pytest.raises(MeasureError):
+        m.error_at_codes(0.2 * PS, 20, lsb, [])
+    with pytest.raises(MeasureError):
+        m.error_at_codes(np.nan, 20, lsb, [20])
+
+
+def test_logic_bit_reads_the_level_and_refuses_a_middle_or_outside():
+    t = np.array([0.0, 1e-9, 1.02e-9, 2e-9])
+    v = np.array([0.0, 0.0, 0.7, 0.7])
+    assert m.logic_bit(t, v, 0.5e-9, 0.7) == 0 and m.logic_bit(t, v, 1.5e-9, 0.7) == 1
+    for at in (1.01e-9, 3e-9, np.nan):
+        with pytest.raises(MeasureError):
+            m.logic_bit(t, v, at, 0.7)
+    with pytest.raises(MeasureError):
+        m.logic_bit(t, v[:3], 0.5e-9, 0.7)
+
+
+def test_sign_agrees_with_the_code_both_ways():
+    assert m.sign_agrees(0, 21, 20) and m.sign_agrees(0, 20, 20) and not m.sign_agrees(0, 19, 20)
+    assert m.sign_agrees(1, 19, 20) and not m.sign_agrees(1, 20, 20)
+    for bit in (None, 2, True, 0.5):
+        with pytest.raises(MeasureError):
+            m.sign_agrees(bit, 20, 20)

@@ -116,12 +116,16 @@ Nb dn cd vss vss nmos_lvt l=20n nfin=1
 .subckt cp vdd vss up dn vcp
 Nsk vcp dn vss vss nmos_lvt l=40n nfin=2
 .ends cp
-.subckt refbuf vdd vreg vss ref refp refi
+.subckt refbuf vdd vreg vss ref refd refp refi
 Nr1 r1 ref vss vss nmos_lvt l=20n nfin=2
 Xtr vdd vss r1 p3 vdd vss vss vss vss trim
 Xcb p3 vss vreg vss vss vss vss capbank
-Xlv vdd vreg vss p3 refp lvl
+Xlv vdd vreg vss p3 p4 lvl
+Xho vdd vss p4 r1 refp hold
 .ends refbuf
+.subckt hold vdd vss in rst out
+Nsn s in vss vss nmos_lvt l=20n nfin=2
+.ends hold
 .subckt ring vreg vss x1
 Xk1 x1 vss vss vss vss vss vss capbank
 Nr x1 x1 vss vss nmos_lvt l=20n nfin=1
@@ -148,22 +152,24 @@ def test_seed_netlist_copies_and_draws():
     text, table = mm.seed_netlist(CELLS, 3)
     subs = _subckts(text)
     # the same names for the top blocks, renamed copies of the children, the rest untouched
-    for name in ("pfd", "cp", "trim", "refbuf", "pulse", "win", "lvl", "trim_pfd_xlt", "trim_pfd_xlr",
-                 "trim_refbuf_xtr", "capbank_refbuf_xcb", "lvl_refbuf_xlv", "capbank_pulse_xcb", "capbank", "ring"):
+    for name in ("pfd", "cp", "trim", "refbuf", "pulse", "win", "lvl", "hold", "trim_pfd_xlt", "trim_pfd_xlr",
+                 "trim_refbuf_xtr", "capbank_refbuf_xcb", "lvl_refbuf_xlv", "hold_refbuf_xho", "capbank_pulse_xcb",
+                 "capbank", "ring"):
         assert name in subs, name
     assert "trim_pfd_xlt" in " ".join(subs["pfd"]) and "capbank_refbuf_xcb" in " ".join(subs["refbuf"])
     assert "capbank_pulse_xcb" in " ".join(subs["pulse"])
     assert not any("delvtrand" in ln for ln in subs["ring"] + subs["capbank"])
     # the real path's blocks (design review M4) are drawn too: pulse with its bank, win's fb path, lvl
     copies = ("pfd", "trim_pfd_xlt", "trim_pfd_xlr", "cp", "trim", "refbuf", "trim_refbuf_xtr",
-              "capbank_refbuf_xcb", "lvl_refbuf_xlv", "pulse", "capbank_pulse_xcb", "win", "lvl")
+              "capbank_refbuf_xcb", "lvl_refbuf_xlv", "hold_refbuf_xho", "pulse", "capbank_pulse_xcb", "win",
+              "lvl", "hold")
     assert set(table) == set(copies)
     n = 0
     for name in copies:
         devs = [ln for ln in subs[name][1:] if mm.is_device(ln)]
         assert devs and all("delvtrand=" in ln.split(";")[0] for ln in devs)
         n += len(devs)
-    assert n == sum(len(v) for v in table.values()) == 15 + 2 + 1 + 3 + 2
+    assert n == sum(len(v) for v in table.values()) == 15 + 2 + 1 + 3 + 2 + 2
     # fb's lvl and refbuf's replica lvl are drawn apart
     assert table["lvl"] != table["lvl_refbuf_xlv"]
     # a comment stays after the value; the value printed is the table's

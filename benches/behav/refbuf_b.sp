@@ -1,42 +1,36 @@
-* refbuf_b: behavioural reference receiver, vdd domain.
-* Ports as the transistor refbuf: vdd vreg vss ref refp refi
-*   refi: ref buffered (td), drives trim -> pulse -> refd (the injection path).
-*   refp: ref buffered (td), then replicas of the cells on the other two paths, so that the detector
-*   sees the injection path's delay at trim code 16 and the fb path's delay after x3:
-*   trim at code 16 (tdo + 16*lsb, as trim_b), pulse front (tdp, vreg, as pulse_b),
-*   the window's fb gate (tdfb, vreg, as win_b) and the up-shifter (tdl, as lvl_b).
-*   In lock fb meets refp at the detector, so x3 rises with refd and e = lsb*(code - 16).
-*   tfit = 8.5 ps more on refp: the behavioural mux passes refd's sharp edge 5.6 ps slower than x3's
-*   ring-slope edge, and win_b's fb latch adds 2.9 ps over its one-gate replica; fitted in the
-*   behavioural loop at N = 16, band 2 (e = +8.5 ps at trim 16 without it).
+* refbuf_b: behavioural reference receiver and the detector's reference tap, vdd domain.
+* Ports as the transistor refbuf: vdd vreg vss ref refd refp refi
+*   refi: ref buffered (td), drives pulse -> refd (the injection path).
+*   refp: refd's tap, through replicas of the cells that fb passes after x3: the window's fb gate (tdfb,
+*   vreg, as win_b), the up-shifter (tdl, as lvl_b), the hold (tdh, as hold_b: high from the tap's rise
+*   until ref falls) and a trim at code 16 (tdo + 16*lsb, as trim_b). In lock fb meets refp at the
+*   detector, so x3 rises with refd and e = lsb*(code - 16) + the two mux branches' difference.
+*   tfit = 0: the former fit (8.5 ps, the behavioural mux's slower refd edge against a replica of the
+*   pulse) has no counterpart with refp taken from refd itself; not refitted.
 * Each stage: a tanh threshold at half its input's swing, then an RC of its delay (ln2*R*C to mid-swing).
-*   The replica stages load their RCs as the cells they copy do (co on outputs, cg inside).
-* vss is the deck's ground.
-* Thresholds: kt = 30 /V: each transition spans a few 1 ps time steps, so edge times fall between
-*   steps and are not snapped to them.
-.subckt refbuf_b vdd vreg vss ref refp refi td=15p tdo=10p lsb=1.5p tdp=10p tdfb=10p tdl=15p
-+ tfit=8.5p cg=1f co=10f kt=30 cin=0.5f
+* vss is the deck's ground. kt = 30 /V: each transition spans a few 1 ps time steps.
+.subckt refbuf_b vdd vreg vss ref refd refp refi td=15p tdo=10p lsb=1.5p tdfb=10p tdl=15p tdh=8p
++ tfit=0 cg=1f co=10f kt=30 cin=0.5f
 * receiver
 Bt0 t0 vss V = v(vdd)*0.5*(1 + tanh(kt*(v(ref) - 0.5*v(vdd))))
 Ri t0 refi {td/0.6931/co}
 Ci refi vss {co}
-Rb t0 rb {td/0.6931/co}
-Cb rb vss {co}
-* trim replica at code 16
-Bt1 t1 vss V = v(vdd)*0.5*(1 + tanh(kt*(v(rb) - 0.5*v(vdd))))
-R1 t1 r1 {(tdo + 16*lsb)/0.6931/co}
-C1 r1 vss {co}
-* pulse-front replica on vreg
-Bt2 t2 vss V = v(vreg)*0.5*(1 + tanh(kt*(v(r1) - 0.5*v(vdd))))
-R2 t2 r2 {tdp/0.6931/co}
-C2 r2 vss {co}
-* fb gate replica on vreg
-Bt3 t3 vss V = v(vreg)*0.5*(1 + tanh(kt*(v(r2) - 0.5*v(vreg))))
+* the tap: fb gate replica on vreg, from refd
+Bt3 t3 vss V = v(vreg)*0.5*(1 + tanh(kt*(v(refd) - 0.5*v(vreg))))
 R3 t3 r3 {tdfb/0.6931/co}
 C3 r3 vss {co}
-* up-shifter replica to vdd, with tfit
+* up-shifter replica to vdd
 Bt4 t4 vss V = v(vdd)*0.5*(1 + tanh(kt*(v(r3) - 0.5*v(vreg))))
-Rp t4 refp {(tdl + tfit)/0.6931/co}
+R4 t4 r4 {tdl/0.6931/co}
+C4 r4 vss {co}
+* hold: high from r4's rise until ref is low with r4 low
+Bh th vss V = v(vdd)*0.5*(1 + tanh(kt*(max(v(r4), min(v(rh), v(ref))) - 0.5*v(vdd))))
+Rh th rh {tdh/0.6931/co}
+Ch rh vss {co}
+* trim replica at code 16
+Bt5 t5 vss V = v(vdd)*0.5*(1 + tanh(kt*(v(rh) - 0.5*v(vdd))))
+Rp t5 refp {(tdo + 16*lsb + tfit)/0.6931/co}
 Cp refp vss {co}
 Cin ref vss {cin}  ; receiver input gate
+Crd refd vss {cg}  ; the tap's inverter on refd
 .ends refbuf_b

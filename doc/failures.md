@@ -115,6 +115,8 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - win: a 4 or 8 fF capacitor from seli to x1 brought band 16 to +2.8/+1.2 ps but ran the ring 1.4/2.7 % slow and did nothing at band 0; a low-threshold x1 detector or 64 RVT fins put seli at +57-59 ps at band 0 (-3.3 to -3.9 ps). Rejected.
 - win, with the 48 LVT fins: at ff the window bench's sweep shows 2 runts at band 0 with the reference 48 ps early, and the least agree margin is 2.6 ps (tt 15.9, ss 34.4). Open (pending: r2-window).
 - Window bench: refd rose on the natural x1 edge, so the injected edge came 27-133 ps late and the ring had always waited, which moved x3's fall (+3 to +6 ps at band 31) whatever the window did; the loop never runs that way. Fix: a lock-point run for each band (one reference edge placed so the injected edge lands within 5 ps of the natural one) judges halfper_dev_ps; the old sweep's worst stays as halfper_dev_sweep_ps (6.3/10.4/8.3 ps at tt/ss/ff).
+- ring mux, design review M1 (lock-point runs of the window bench, scratch copies of the tree, tt unless named): with the free-running pull-up pair swapped (x3's device next to x1, seli's next to vreg) the half-period after the injected edge was -0.5/+3.5/+3.6 ps at bands 0/16/31 (6.3 ps at ss, band 16). Cause: x3 rises while refd pulls x1 down in lock, and x3's device next to x1 couples that rise into x1 (slopes of x1's fall 54 against 50 ps, x2's rise 56 against 50). A balancing seli-gated PMOS on x1 (96 and 192 fins) brought band 16 to 2.7 and 1.7 ps; a make-before-break select (seld) alone to 1.8 ps at band 16 and 3.3 ps at band 0; refd's bank following the band alone gave -2.1/+3.5/+4.6 ps; both with the swap 1.9/1.8/1.8 ps. Rejected. Fix: the original pull-up order, the seli-gated devices driven one inverter after selb (make-before-break: x1 held low by both pull-down branches while m3 empties into it) and refd's band bank in the ring: -0.54/-0.43/-0.44 ps at tt, -0.63/-0.42/-0.60 at ss, -0.19/-0.27 ps at ff (bands 0, 16).
+- Window bench at ff after that change: the operating point of a sweep deck failed ('Transient op failed', the new seld node). Fix: .ic of the mux's select pair at its free-running state (selb at vreg, seld at 0) beside the window latches'.
 - Benches started in the same second stopped with "Unknown model type bsimcmg_va": spicerun rewrote build/spiceinit/.spiceinit in place at every start. Fix: the file is written under another name and renamed.
 
 ## Reference path (trim, pulse, refbuf) and skew bench
