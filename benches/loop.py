@@ -165,13 +165,17 @@ def waveform(path, vdd):
             "vcp": np.interp(mid, t, w["vcp"])}
 
 
-def settled(b, run, n, vdd, first, until=None):
+def settled(b, run, n, vdd, first, until=None, rho=None):
     """The lock rule and the settled figures over a run's last LAST cycles: the mean injected-edge error,
     the same from an exponential fitted to every cycle from the pump's third on (design review P2: printed
     beside the window mean), the spur and the power from the output's edges and the core supply, and the
     half-periods of x1 (review R2); tau_first, the worst |error| in cycles 2-4 (review R10). first: the
     index of the first error fitted. until: a skip test's reference edge k; the run then ends, for every
-    window, at reference edge k - 1 (the skip cycle and those after it are in none: review P5)."""
+    window, at reference edge k - 1 (the skip cycle and those after it are in none: review P5). rho: the
+    model's decay ratio at the corner: the settled value is then the exponential with that ratio (the
+    run is short against the loop's settling: design review P3), the free fit printed beside it as a
+    check (at tt the N = 16 twin drifted 0.14 ps a cycle at a constant rate, and the free fit put its
+    ratio at 0.9994 and its settled value at -227 ps)."""
     ref, counts, errors, vctrl = run["ref"], run["counts"], run["errors"], run["vctrl"]
     if until is not None:
         if not isinstance(until, int) or not first + 6 < until <= ref.size:
@@ -182,10 +186,14 @@ def settled(b, run, n, vdd, first, until=None):
     b.note(f"N={n}: locked {ok}: {why}")
     b.note(f"N={n}: counts {counts.tolist()}")
     b.note(f"N={n}: injected errors ps {np.round(errors * 1e12, 2).tolist()}")
-    fit = measure.settled_fit(errors[first:])
-    b.note(f"N={n}: settled error {fit['e_inf'] * 1e12:+.3f} ps fitted (ratio {fit['rho']:.4f}, residual "
-           f"{fit['rms'] * 1e12:.3f} ps rms), {measure.static_error(errors, LAST) * 1e12:+.3f} ps over the last {LAST}")
+    free = measure.settled_fit(errors[first:])
+    fit = free if rho is None else measure.settled_fit(errors[first:], rho=rho)
+    b.note(f"N={n}: settled error {fit['e_inf'] * 1e12:+.3f} ps fitted (ratio {fit['rho']:.4f}"
+           f"{' (the model' + chr(39) + 's)' if rho is not None else ''}, residual {fit['rms'] * 1e12:.3f} ps rms), "
+           f"{measure.static_error(errors, LAST) * 1e12:+.3f} ps over the last {LAST}; the free fit "
+           f"{free['e_inf'] * 1e12:+.3f} ps (ratio {free['rho']:.4f}, {free['rms'] * 1e12:.3f} ps rms)")
     out = {"locked": ok, "static": measure.static_error(errors, LAST), "static_fit": fit["e_inf"], "errors": errors,
+           "static_free": free["e_inf"], "fit_rms": fit["rms"],
            "leftover": float(errors[-1] - fit["e_inf"]),
            "tau_first": float(np.max(np.abs(errors[1:4]))),
            "halfper": halfperiod_deviation(run["x1r"], run["x1f"], ref, LAST)}
@@ -491,7 +499,7 @@ def main(argv):
         full_figures(b, runs, ns, vdd, capture, stepped=args.cycles is None)
     else:
         skip_failed = ci_figures(b, runs, settled_runs, ns, vdd, capture, rho, mm_result,
-                                 {n: found[n]["trim"] for n in ns})
+                                 {n: found[n]["trim"] for n in ns}, {n: codes[n]["e_bench"] for n in ns})
     for job, c in cpu.items():
         figure(f"cpu_min_{job}", c / 60, 3)
     b.note("cpu minutes: " + ", ".join(f"{k} {v / 60:.2f}" for k, v in cpu.items()))
@@ -511,7 +519,27 @@ def settled_out(n, f):
     figure(f"halfper_dev_n{n}_ps", f["halfper"] * 1e12)
 
 
-def ci_figures(b, runs, settled_runs, ns, vdd, capture, rho, mm_result, trims):
+def model_agreement(b, e_tr, e_model):
+    """Design review M2: the settled injected-edge error on transistors against the model's at the same
+    codes, both as the loop bench measures it (the period ending on the injected edge less the mean of the
+    others), by N: e_tr from the runs' fits with the model's ratio, e_model from mdll_model --codes
+    (e_bench_ps). Returns {model_e_nN_ps, model_e_diff_nN_ps (transistors less model), model_e_diff_ps (the
+    largest in magnitude, signed)}; an N on one side only raises."""
+    if not e_tr or set(e_tr) != set(e_model):
+        raise measure.MeasureError(f"the settled errors by N do not pair: transistors {sorted(e_tr)}, "
+                                   f"model {sorted(e_model)}")
+    out, diffs = {}, {}
+    for n in sorted(e_tr):
+        t, m = measure.finite([e_tr[n], e_model[n]], f"settled errors at N = {n}")
+        diffs[n] = t - m
+        out[f"model_e_n{n}_ps"] = m * 1e12
+        out[f"model_e_diff_n{n}_ps"] = diffs[n] * 1e12
+        b.note(f"model agreement at N = {n}: transistors {t * 1e12:+.3f} ps, model {m * 1e12:+.3f} ps")
+    out["model_e_diff_ps"] = measure.worst_abs(diffs)[1] * 1e12
+    return out
+
+
+def ci_figures(b, runs, settled_runs, ns, vdd, capture, rho, mm_result, trims, e_model=None):
     """The figures of the CI's form: lock by the two-run form at each N (the settling run locked by
     measure.locked's rule, and the transistor cycles' count and sign), the settled figures from the N = 16
     twin before its skip, the skip test (e at the code it picks stands for N = 16), the step from the step
@@ -534,15 +562,17 @@ def ci_figures(b, runs, settled_runs, ns, vdd, capture, rho, mm_result, trims):
         e0[n] = ten["static_fit"]
         locked.append(s["locked"] * ten["count_ok"] * ten["sign_ok"])
     if 16 in ns:
-        twin = settled(b, runs["twin_n16"], 16, vdd, capture + 1, until=SKIP_EDGE)
+        twin = settled(b, runs["twin_n16"], 16, vdd, capture + 1, until=SKIP_EDGE, rho=rho)
         settled_out(16, twin)
+        figure("static_err_free_n16_ps", twin["static_free"] * 1e12)
+        figure("static_fit_rms_n16_ps", twin["fit_rms"] * 1e12)
         figure("locked_twin_n16", twin["locked"])
         figure("power_mw", twin["power"])
         figure("spur_dbc", twin["spur"])
         figure("tau_first_ps", twin["tau_first"] * 1e12)
         figure("halfper_dev_ps", twin["halfper"] * 1e12)
         try:
-            # the long run's free fit (P2), moved to the code the skip test picks on transistors (P5)
+            # the twin's fit with the model's ratio (P3), moved to the code the skip test picks (P5)
             figs, e0[16] = skip_figures(b, runs["twin_n16"], b.corner, trims[16], twin)
             for key, value in figs.items():
                 figure(key, value)
@@ -556,6 +586,11 @@ def ci_figures(b, runs, settled_runs, ns, vdd, capture, rho, mm_result, trims):
     for n, e in e0.items():
         if n != 16:
             figure(f"static_err_nom_n{n}_ps", e * 1e12)
+    if e_model is not None:
+        # the runs at the model's codes: N = 16's twin, N = 10's ten cycles, each fitted with the model's ratio
+        e_tr = {n: (twin["static_fit"] if n == 16 else e0[n]) for n in ns}
+        for key, value in model_agreement(b, e_tr, e_model).items():
+            figure(key, value)
     figure("locked", min(locked))
     if skip_failed is None:
         figure("static_err_nom_ps", max(abs(e) for e in e0.values()) * 1e12)

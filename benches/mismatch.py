@@ -721,13 +721,18 @@ def detector_read(b, name, tau_ps, lt, charge=True, warm=None):
 
 
 SKEW_EDGES = 4           # mismatch_skew.sp's reference edges at most: a warm-up, then one per code
-FB_SPREAD_PS = 0.05      # the fb path's delay must agree over the edges to this
+TAP_SPREAD_PS = 0.5      # refbuf's tap (t(refd) - t(refp)) must agree over the edges to this (a deck fault
+                         # moves it by far more; the hold's reset from a start without an operating point
+                         # moved it 0.07 ps between edges at one seed, tt: each edge's sum is taken as it is)
 
 
 def skew_values(v, codes):
     """{code: s in ps} from mismatch_skew.sp's printed values v (s2.., d2.., seconds) for codes[1:] (edge K
-    at codes[K - 1]; a code twice: the mean): s = t(refd) - t(refp) + the fb path's delay t(fbv) - t(x3),
-    their mean over the edges, which must agree to FB_SPREAD_PS. Returns (that dict, the fb delay in ps)."""
+    at codes[K - 1]; a code twice: the mean): s = t(refd) - t(refp) + t(fbv) - t(x3), the first part
+    refbuf's tap of refd (the same at every edge: it must agree to TAP_SPREAD_PS, and refp comes after
+    refd), the second the fb path's delay through the injection trim at that edge's code. Returns (that
+    dict, the tap's delay t(refp) - t(refd) in ps, the edges' mean). Each edge's value is its own tap
+    delay plus its own fb path: the sum of one edge."""
     if not 2 <= len(codes) <= SKEW_EDGES:
         raise SimError(f"skew: {len(codes)} codes, not 2 to {SKEW_EDGES}")
     ks = range(2, len(codes) + 1)
@@ -737,21 +742,22 @@ def skew_values(v, codes):
                 raise SimError(f"skew: no {n} printed")
     s = measure.finite([v[f"s{k}"] * 1e12 for k in ks], "skew s")
     d = measure.finite([v[f"d{k}"] * 1e12 for k in ks], "skew fb delay")
-    if max(d) - min(d) > FB_SPREAD_PS:
-        raise SimError(f"skew: the fb path's delay {d} ps differs between edges by more than {FB_SPREAD_PS} ps")
+    if max(s) - min(s) > TAP_SPREAD_PS:
+        raise SimError(f"skew: the tap's delay {s} ps differs between edges by more than {TAP_SPREAD_PS} ps")
+    if max(s) >= 0:
+        raise SimError(f"skew: refp rises before refd ({s} ps): no tap delay")
     if min(d) <= 0:
         raise SimError(f"skew: fbv rises before x3 ({d} ps)")
-    fb = sum(d) / len(d)
     got = {}
-    for k, x in zip(ks, s):
-        got.setdefault(codes[k - 1], []).append(x + fb)
-    return {c: sum(x) / len(x) for c, x in got.items()}, fb
+    for k, x, y in zip(ks, s, d):
+        got.setdefault(codes[k - 1], []).append(x + y)
+    return {c: sum(x) / len(x) for c, x in got.items()}, -sum(s) / len(s)
 
 
 def skew_read(b, name, codes):
-    """{code: s in ps} for codes[1:] (codes[0] is the warm-up edge) from mismatch_skew.sp: refbuf, the
-    injection trim and pulse into refd's loads against refp at the detector, plus the fb path (win's x3
-    inverter and fb gate, lvl). One edge a code (nedge = len(codes), 2 to SKEW_EDGES): a deck for one
+    """{code: s in ps} for codes[1:] (codes[0] is the warm-up edge) from mismatch_skew.sp: pulse into
+    refd's loads against refbuf's tap of it (refp at the detector), plus the fb path (win's fb inverter and
+    NOR, lvl, hold, the injection trim), edge by edge. One edge a code (nedge = len(codes), 2 to SKEW_EDGES): a deck for one
     missing code runs 2 edges, not 4."""
     codes = list(codes)
     if not 2 <= len(codes) <= SKEW_EDGES or any(not 0 <= c <= 31 for c in codes):
@@ -759,8 +765,8 @@ def skew_read(b, name, codes):
     want = [f"{x}{k}" for k in range(2, len(codes) + 1) for x in ("s", "d")]
     params = {f"c{k + 1}": c for k, c in enumerate(codes)} | {"nedge": len(codes), "vreg": VREG}
     v = plain_read(b, "mismatch_skew", name, params, want)
-    out, fb = skew_values(v, codes)
-    b.note(f"{name}: fb path {fb:.4f} ps; t(refd) - t(refp) + fb path: "
+    out, tap = skew_values(v, codes)
+    b.note(f"{name}: refbuf's tap {tap:.4f} ps; t(refd) - t(refp) + fb path: "
            + ", ".join(f"trim {c}: {x:.4f} ps" for c, x in out.items()))
     return out
 
@@ -773,8 +779,8 @@ def near_codes(code):
 
 
 def seed_offsets(sb, nom):
-    """The seed's offsets (ps): the injected path's lead s(trim) = t(rt) - t(refp) at the nominal trim code
-    and its neighbours, the sign flop's zero, the lock point at the nominal ltrim code (and the charge's
+    """The seed's offsets (ps): the skew s(trim) = t(refd) - t(refp) + the fb path through the trim, at
+    the nominal trim code and its neighbours, the sign flop's zero, the lock point at the nominal ltrim code (and the charge's
     slope there). nom: the nominal codes and the searches' starting points (nominal())."""
     g_trim, g_lt = nom["trim"], nom["ltrim"]
     s = skew_read(sb, "skew", [g_trim] + near_codes(g_trim))

@@ -18,19 +18,22 @@ table below gives what each setting did to the keys).
                   The other bands by band_table: a period a bit, T = T0 + sum dT_k, plus c dT_i dT_j for
                   each pair of the band's bits, c set by band 31
                   -> ring_vreg_v, ring_f_hz_bBB (each interpolated band's comment says so)
-  nat400, inj400  skew bench at vreg 0.40 V: injected-edge error at trim codes 0, 16, 31, a largest step of
-                  SKEW_TMAX (2 ps; the skew bench's 1 ps), the natural deck's length from the ring bench's
-                  tuning model (the skew bench's guess covers vreg 0.30 V)
-                  -> trim_lsb_s = (e(31) - e(0)) / 31, skew_e16_s = e(16); refd_width_s: refd's width at
-                  vreg/2, the mean over the three injections
-  free_b16, inj_n10_b16  window bench at band 16, vreg 0.40 V, a step of WIN_STEP (4 ps; the window bench's
-                  2 ps): the free ring and the injected deck at N = WIN_N (10; before, 16: the half-period
-                  after the injected edge does not depend on N) (reference edges -30, 0, +30 ps from the
-                  natural edge by the free run, each offset measured back from the waveforms, then the
-                  reference stopped)
-                  -> halfper_d_s: x1's low half-period after each injected edge less the free one,
-                  interpolated to offset 0 between the two measured offsets around it;
-                  win_timeout_s: how long the window stays open once the reference stops
+  lock_bBB        benches/model_lock.sp, the ring in the lock state (design review M2, M5): reference path
+                  (refbuf, pulse), ring, div, win, the fb path (lvl, hold, trim) and the detector as the IP
+                  connects them, vreg stiff at the band's lock state (the vreg where it runs N f_ref, N the
+                  one the band search keeps it at: lock_state), the divider at N; a capture, four injecting
+                  cycles whose reference edges are placed for waits of about 44, 14, 0 and -14 ps (inj_plan;
+                  each wait read back), one skip cycle (inj_en low). Bands: those the band search keeps at
+                  N = 16 and 10 at vpre (kept_band, from the ring table), and the fastest and slowest bands
+                  with a lock state (0 and 31 where they have one); the band kept at N =
+                  16 has trim codes 0 and 31 in two of its cycles and runs on past the skip cycle until its
+                  window times out. Time points: a 60 GHz sine over each cycle's edges and the
+                  start (steps of about 2.2 ps), 6 ps elsewhere (ff: 3 ps); on 'Timestep too small' once
+                  more at 0.7 x; where the waits read miss -3 .. 35 ps, once more with the edges moved
+                  -> inj_band, and per band by wait: inj_wait_s_bBB, inj_mux_s_bBB (refd -> x1), inj_d_s_bBB
+                  (D), inj_skew_s_bBB (e + tau at trim 16), inj_shift_s_bBB (fb's shift against the skip
+                  cycle); skew_e16_s, halfper_d_s, fb_shift16_s (the tables at band 16, wait 0); trim_lsb_s, trim_path_fb
+                  (the edge the codes move), refd_width_s, win_timeout_s (the reference band's deck)
   tau_ltCC_N      detector + pump + filter (the detector bench's deck, three cycles at one offset, its time
                   points as tau_grid: every 1 ps around the judged cycle's rising edges, 2 ps around the
                   warm-up cycles', none at refp's fall) with the up and dn edges of the judged cycle
@@ -86,11 +89,16 @@ changes against the run before them (at tt unless named; at ss and ff against th
                                   -0.24 % at tt / ss / ff (-0.24 / -0.19 / -0.26 % before); bits 1-8 and
                                   band 31 at 0.35-0.45 V moved by 0.04 % at most, the interpolated bands by
                                   0.07 % (ff: 0.09 %)
-  nat400, inj400    2.47 -> 1.17  2 ps step, natural deck length: skew_e16_s -0.013 ps, trim_lsb_s -0.07 %
-                                  (ss, ff: -0.008, -0.003 ps); at 3 ps -0.03 ps at tt but +0.10 ps at ff,
-                                  at 4 ps -0.24 ps at tt
-  free_b16, inj     1.44 -> 0.65  N = 10, 4 ps step: halfper_d_s +0.014 ps (ss, ff: +0.03 ps; at 3 ps
-                                  +0.005 ps at tt), win_timeout_s +0.0002 ns
+  lock decks        1.82 -> 3.86  (ss 3.68, ff 7.23: a 3 ps step, and band 0 run twice, its waits read 28 ps
+                                  past those set) four lock decks (96 000 Newton iterations at tt; band 31's
+                                  22 000, against 66 000 at a 1 ps step throughout) in place of the skew decks
+                                  nat400, inj400 (1.17) and the window decks free_b16, inj_n10_b16 (0.65),
+                                  whose keys they now measure in lock. Against one deck at a 1 ps step (band
+                                  31, tt): mux within 0.01 ps, D 0.01, e + tau 0.09, fb's shift 0.05 ps; with
+                                  the sine at 45 GHz (steps of 2.9 ps) e + tau was 0.23 ps off; largest steps
+                                  of 8 and 10 ps stopped on 'Timestep too small' (refbuf's and pulse's nodes);
+                                  a divider at 10 in place of N holds refp high across cycles (refbuf's hold:
+                                  2.7 ns a cycle)
   tau decks         1.84 -> 0.89  tau_grid: pfd_tau0_s -0.005 ps (ss, ff: +0.001, +0.006), pfd_lt_lsb_s
                                   0.02 % at most, pfd_trst_s the same
   sign, wide        2.79 -> 1.37  READ_GRID, WIDE_GRID: pfd_sign_zero_s and pfd_wide_s the same at all three
@@ -101,7 +109,8 @@ changes against the run before them (at tt unless named; at ss and ff against th
   model             0.65 -> 0.62  C++: about 0.15 min of it the 192 starts, the rest the eight 420 us
                                   jitter runs; its step and codes runs 0.01 min
   total             13.5 -> 6.0   (ss 13.5 -> 6.1, ff 14.2 -> 6.6; wall 5.9 -> 2.7 min): the codes the logic
-                                  picks the same at every corner (codes_changed 0)
+                                  picks the same at every corner (codes_changed 0); with the lock decks 8.4
+                                  (ss 8.5, ff 12.2; wall 3.9, 4.2, 5.0 min)
 Exit 1 (with the reason) on any failed deck or measurement, a missing key, missing noise measurements,
 a missing model executable, or a model that fails or prints no figure.
 
@@ -150,11 +159,6 @@ END_SPAN_PS = 4.0          # lt 16: the secant starts at -/+ this
 END_STEP_PS = 1.0          # end codes: the longest step taken on one run's charge
 SIGN_RANGE_PS = (-8.0, 8.0)        # fb - refp searched for the sign flop's zero
 SIGN_STEPS_PS = (4.0, 1.0, 0.25)   # its grids: 4 ps over the range, then 1 and 0.25 ps inside the step
-WIN_OFFSETS_PS = (-30, 0, 30)      # window deck: reference edges from the natural edge (measured back)
-WIN_N = 10                 # window deck's divide ratio (the half-period after the injected edge and the
-                           # timeout do not depend on N: at tt N = 16 gave them within 0.006 ps and 0 ps)
-WIN_STEP = "4p"            # window decks' step (the window bench's 2 ps: D within 0.014 ps at tt)
-SKEW_TMAX = "2p"           # skew decks' largest step (the skew bench's 1 ps: e within 0.013 ps at tt)
 PUMP_TMAX = "2p"           # pump deck's largest step (0.5 ps before: the currents within 0.04 % at tt)
 FILTER_TMAX = "10p"        # filter deck's (the detector bench's 2 ps: its capacitances within 0.03 % at tt)
 WIDE_RANGE_PS = (10.0, 58.0)       # |fb - refp| searched for wide's threshold (60 ps less the reset pulse)
@@ -169,7 +173,9 @@ NOISE_KEYS = ("noise_ring_sigma_c_s", "noise_ring_hm1", "noise_ldo_white_v2_hz",
               "noise_cp_white_a2_hz", "noise_ref_sigma_s")
 KEYS = (("corner", "vdd_v", "temp_c", "f_ref_hz", "ring_vreg_v")
         + tuple(f"ring_f_hz_b{b:02d}" for b in range(BANDS))
-        + ("trim_lsb_s", "skew_e16_s", "refd_width_s", "halfper_d_s", "win_timeout_s", "pfd_trst_s", "pfd_tau0_s",
+        + ("trim_lsb_s", "trim_path_fb", "skew_e16_s", "refd_width_s", "halfper_d_s", "fb_shift16_s", "win_timeout_s",
+           "inj_band",
+           "pfd_trst_s", "pfd_tau0_s",
            "pfd_lt_lsb_s", "pfd_sign_zero_s", "pfd_wide_s", "icp_up_a", "icp_dn_a", "lf_c1_f", "lf_c1b_f",
            "lf_r_ohm", "lf_c2_f", "lf_rsw_ohm", "vpre_v", "vtop_v", "vbot_v", "ldo_bw_hz", "ldo_pm_deg",
            "ldo_psrr_db_100m", "ldo_psrr_db_lf", "ldo_offset_v")
@@ -183,8 +189,14 @@ def _finite_number(v):
     return isinstance(v, (int, float, np.floating)) and not isinstance(v, bool) and math.isfinite(v)
 
 
+def is_list_key(key):
+    """Whether a key of the file holds a list: the ring table (ring_*) and the lock-state tables (inj_*)."""
+    return key.startswith(("ring_", "inj_"))
+
+
 def format_value(key, value):
-    """The text of one value: the corner's name, a list of numbers (ring_*), or one number."""
+    """The text of one value: the corner's name, a list of numbers (ring_* at least 5; inj_band: band
+    codes, rising; inj_*_bBB at least 2), or one number."""
     if key == "corner":
         if value not in CORNER_NAMES:
             raise MeasureError(f"corner {value!r} is not one of {', '.join(CORNER_NAMES)}")
@@ -196,20 +208,44 @@ def format_value(key, value):
         if len(values) < 5 or not all(_finite_number(v) for v in values):
             raise MeasureError(f"{key}: {values!r} is not a list of at least 5 finite numbers")
         return " ".join(f"{float(v):.10g}" for v in values)
+    if key.startswith("inj_"):
+        if isinstance(value, (str, bytes)) or not hasattr(value, "__len__"):
+            raise MeasureError(f"{key}: {value!r} is not a list of numbers")
+        values = list(value)
+        if len(values) < 2 or not all(_finite_number(v) for v in values):
+            raise MeasureError(f"{key}: {values!r} is not a list of at least 2 finite numbers")
+        if key == "inj_band":
+            if any(int(v) != v or not 0 <= v < BANDS for v in values) or any(b <= a for a, b in zip(values, values[1:])):
+                raise MeasureError(f"inj_band: {values!r} is not a rising list of band codes")
+            return " ".join(str(int(v)) for v in values)
+        return " ".join(f"{float(v):.10g}" for v in values)
     if not _finite_number(value):
         raise MeasureError(f"{key} = {value!r} is not a finite number")
     return f"{float(value):.10g}"
 
 
+def file_keys(values):
+    """The file's keys in order: KEYS, with each table band's lock-state lists after inj_band (the bands
+    that values["inj_band"] names; none where it is missing)."""
+    keys = list(KEYS)
+    bands = values.get("inj_band")
+    if bands is not None:
+        format_value("inj_band", bands)
+        i = keys.index("inj_band") + 1
+        keys[i:i] = inj_keys([int(band) for band in bands])[1:]
+    return keys
+
+
 def params_text(values, sources, missing_ok=()):
-    """The parameter file: every key of KEYS in order, 'key = value  # source'. values: {key: value};
+    """The parameter file: every key of file_keys in order, 'key = value  # source'. values: {key: value};
     sources: {key: the decks that measured it}. A key that is missing (unless listed in missing_ok), has
     no source, is not a finite number, or is not a key of the file raises MeasureError."""
-    unknown = sorted(set(values) - set(KEYS))
+    keys = file_keys(values)
+    unknown = sorted(set(values) - set(keys))
     if unknown:
         raise MeasureError(f"keys the model does not know: {', '.join(unknown)}")
     lines, absent = [], []
-    for key in KEYS:
+    for key in keys:
         if key not in values:
             if key in missing_ok:
                 absent.append(key)
@@ -280,38 +316,6 @@ def wide_threshold(offsets, readings):
     if readings[0] != 0 or len(flips) != 1:
         raise MeasureError(f"wide threshold: wide {readings} over {offsets} ps does not go once from 0 to 1")
     return offsets[flips[0]], offsets[flips[0] + 1]
-
-
-def half_periods_after(x1_rises, x1_falls, refd_rises, period, free_low):
-    """For each refd rise: the injected edge (the first x1 fall within half a period after it), then x1's
-    low half-period that starts there less the free one. None where refd made no x1 edge."""
-    measure.finite([period, free_low], "half period")
-    falls = sorted(measure.finite(x1_falls, "x1 falls"))
-    rises = sorted(measure.finite(x1_rises, "x1 rises"))
-    out = []
-    for r in measure.finite(refd_rises, "refd rises"):
-        f = next((x for x in falls if x > r), None)
-        if f is None or f - r > period / 2:
-            out.append(None)
-            continue
-        nr = next((x for x in rises if x > f), None)
-        if nr is None:
-            raise MeasureError(f"no x1 rise after the injected edge at {f * 1e9:.4f} ns")
-        out.append(nr - f - free_low)
-    return out
-
-
-def value_at_zero(xs, ys):
-    """y at x = 0, linearly interpolated between the two offsets nearest 0 on either side."""
-    xs, ys = measure.finite(xs, "offsets"), measure.finite(ys, "values")
-    if len(xs) != len(ys) or len(xs) < 2:
-        raise MeasureError("value at zero: one value an offset, at least two")
-    below = [(x, y) for x, y in zip(xs, ys) if x <= 0]
-    above = [(x, y) for x, y in zip(xs, ys) if x > 0]
-    if not below or not above:
-        raise MeasureError(f"value at zero: the offsets {xs} do not lie on both sides of 0")
-    (x0, y0), (x1, y1) = max(below), min(above)
-    return y0 + (y1 - y0) * (0 - x0) / (x1 - x0)
 
 
 def band_bits(band):
@@ -602,46 +606,415 @@ def ring_job(b, vreg, band):
     return {("ring", vreg, band): ring.frequency(values["ta"], values["tb"], ring.COUNT)}
 
 
-def skew_job(b):
-    """The skew bench's pair of decks at vreg 0.40 V, with a largest step of SKEW_TMAX and the natural
-    deck's length from the ring bench's tuning model (1 / (SLOW f), in place of the skew bench's guess that
-    covers vreg 0.30 V)."""
-    vdd = b.params["vdd"]
-    guess = 1.0 / (ring.SLOW * ring.model_f(b.corner, skew.BAND, VREG_MID))
-    d_mux, t_nat, t_open = skew.natural(b, VREG_MID, vdd, guess, SKEW_TMAX)
-    e, widths = skew.injected(b, VREG_MID, vdd, d_mux, t_nat, t_open, SKEW_TMAX)
-    lsb = skew.trim_lsb(e[0], e[31])
-    width = sum(measure.finite(widths, "refd widths")) / len(widths)
-    b.note(f"skew at vreg 0.40 V: e(0) {e[0] * 1e12:+.3f} ps, e(16) {e[16] * 1e12:+.3f} ps, "
-           f"e(31) {e[31] * 1e12:+.3f} ps, LSB {lsb * 1e12:.4f} ps, refd width "
-           + ", ".join(f"{w * 1e12:.2f}" for w in widths) + " ps")
-    src = "skew decks nat400, inj400 (vreg 0.40 V, band 16, N = 10"
-    return {"trim_lsb_s": (lsb, src + ", trim codes 0 and 31)"), "skew_e16_s": (e[16], src + ", trim code 16)"),
-            "refd_width_s": (width, "skew deck inj400 (refd high at vreg/2, mean of its three injections)")}
+# ---- the lock state: the injected edge, D and fb as the loop in lock sees them (design review M2, M5)
+
+INJ_WAITS_PS = (44, 14, 0, -14)   # nominal waits of cycles 1-4 (the injected edge less the ring's natural
+                                  # edge), the largest first: cycle 1 follows the capture, whose edge the
+                                  # placement knows least well; the waits read back land within about 8 ps
+                                  # of these (the ring's period in the deck against N f_ref)
+INJ_COVER_PS = (3, 35)            # the waits read must reach below -3 ps and above 35 ps (else once more)
+INJ_SKIP = 5                      # cycle 5 is the skip cycle (inj_en low: seli low, the ring's own edge)
+INJ_TRIMS = {2: 0, 4: 31}         # the reference band's deck: trim codes of cycles 2 and 4 (trim_lsb_s,
+                                  # trim_path_fb); 16 elsewhere
+INJ_NS = (16, 10)                 # the tables' bands: those the band search keeps at these N, and the
+                                  # fastest and slowest bands that have a lock state (0 and 31 where they do)
+INJ_REF_N = 16                    # the band kept at this N carries the trim codes and the timeout
+INJ_TREL = 0.3e-9                 # the divider's reset released and inj_en raised
+INJ_CAPTURE = 0.05e-9             # r0 = trel + 2 T + this: the first window waits for it (the capture)
+INJ_D_EST, INJ_MUX_SLOPE = 2e-12, 0.07   # placement only: D, and the mux delay's change per ps of wait
+INJ_REFD = (0.25, 80e-12, 30e-12)  # spans only: ref -> refd ~ 0.25 T(band 16) + 80 ps, +- 30 ps
+INJ_MUX = (40e-12, 80e-12)        # spans only: refd -> x1, least and most
+INJ_GF = 60e9                     # the deck's sine over each cycle's edges: steps of about 0.13 / gf = 2.2 ps
+INJ_GST = 60e9                    # and over the start
+INJ_TMAX = {"tt": (6e-12, 4.2e-12), "ss": (6e-12, 4.2e-12), "ff": (3e-12, 2.1e-12)}
+                                  # the largest step elsewhere, and once more on 'Timestep too small': at ff
+                                  # 6 ps stopped so at ref's and refp's falls (refbuf's receiver and hold),
+                                  # 4.2 ps at bands 0 and 6 at the refp edge of cycle 2; 3 ps ran
+INJ_TIMEOUT_SPAN = 10e-9          # the reference band's deck runs this long past the window after the skip
+INJ_WAIT_FIELDS = ("wait", "mux", "d", "skew", "shift")   # the tables a band's deck gives, by wait
+INJ_KEY = {"wait": "inj_wait_s", "mux": "inj_mux_s", "d": "inj_d_s", "skew": "inj_skew_s", "shift": "inj_shift_s"}
 
 
-def window_job(b):
-    band, ndiv = 16, WIN_N
-    free = window.run_free(b, band, WIN_STEP)
-    name = f"inj_n{ndiv}_b{band}"
-    res = window.run_inj(b, band, ndiv, free, WIN_OFFSETS_PS, 0.0, True, name, WIN_STEP)
-    e = window.edges_of(window.read_waves(b.folder / name / f"{name}.txt"), window.VREG / 2)
-    if not res["captured"]:
-        raise SimError(f"{name}: a reference edge made no x1 edge (not every edge was injected)")
-    ds = half_periods_after(e["x1"][0], e["x1"][1], e["refd"][0], free["period"], free["low"])
-    pairs = [(o, d) for o, d in list(zip(res["offsets"], ds))[1:] if o is not None and d is not None]
-    if len(pairs) != len(WIN_OFFSETS_PS):
-        raise SimError(f"{name}: {len(pairs)} of {len(WIN_OFFSETS_PS)} reference edges were injected")
-    d0 = value_at_zero([o for o, _ in pairs], [d for _, d in pairs])
-    b.note(f"{name}: free low half-period {free['low'] * 1e12:.3f} ps; after the injected edge, at offsets "
-           + ", ".join(f"{o * 1e12:+.1f} ps: D {d * 1e12:+.3f} ps" for o, d in pairs)
-           + f"; at offset 0: {d0 * 1e12:+.3f} ps; timeout {res['timeout']}")
-    timeout = res["timeout"]
-    if timeout is None or not math.isfinite(timeout) or timeout <= 0 or not res["restart_ok"]:
-        raise SimError(f"{name}: the window did not time out and let the ring run on (timeout {timeout})")
-    return {"halfper_d_s": (d0, f"window decks free_b16, {name} (band 16, N = {ndiv}, vreg 0.40 V; "
-                                 "interpolated to offset 0)"),
-            "win_timeout_s": (timeout, f"window deck {name} (reference stopped, band 16, N = {ndiv})")}
+def inj_keys(bands):
+    """The parameter file's table keys for the tables' bands: inj_band, then per band its five lists."""
+    return ("inj_band",) + tuple(f"{INJ_KEY[f]}_b{band:02d}" for band in bands for f in INJ_WAIT_FIELDS)
+
+
+def kept_band(table, vpre, n, f_ref=F_REF, vregs=RING_VREGS):
+    """The band the band search keeps at N: the slowest band that still runs N f_ref at vpre (ring table,
+    ln f linear in vreg as the model reads it); 0 when none runs that fast."""
+    fast = [band for band in range(BANDS)
+            if math.exp(float(np.interp(vpre, vregs, np.log(measure.finite(table[band], "ring row"))))) >= n * f_ref]
+    return max(fast) if fast else 0
+
+
+def inj_bands(table, vpre):
+    """The tables' bands: those the band search keeps at INJ_NS, and the fastest and the slowest band that
+    have a lock state (lock_state: 0 and 31 where they run some N f_ref within the ring table); and the
+    reference band (kept at INJ_REF_N)."""
+    def has_lock(band):
+        try:
+            lock_state(list(RING_VREGS), table[band], vpre)
+        except MeasureError:
+            return False
+        return True
+
+    kept = {n: kept_band(table, vpre, n) for n in INJ_NS}
+    ends = [next((b for b in order if has_lock(b)), None) for order in (range(BANDS), range(BANDS - 1, -1, -1))]
+    if None in ends:
+        raise MeasureError("lock decks: no band has a lock state within the ring table")
+    return sorted(set(ends) | set(kept.values())), kept[INJ_REF_N]
+
+
+def lock_vreg(vregs, freqs, f_target):
+    """The vreg at which a band runs f_target: ln f as a cubic in vreg fitted to the ring table's points,
+    solved by bisection within the table. None where the band does not reach f_target there."""
+    v = np.asarray(measure.finite(vregs, "ring vregs"), float)
+    f = np.asarray(measure.finite(freqs, "ring frequencies"), float)
+    if v.size != f.size or v.size < 4 or np.any(np.diff(v) <= 0) or np.any(f <= 0):
+        raise MeasureError("lock vreg: at least 4 rising vreg points, one positive frequency each")
+    if not (_finite_number(f_target) and f_target > 0):
+        raise MeasureError(f"lock vreg: target {f_target!r} is not a positive frequency")
+    c = np.polyfit(v, np.log(f), 3)
+
+    def g(x):
+        return float(np.polyval(c, x)) - math.log(f_target)
+
+    lo, hi = float(v[0]), float(v[-1])
+    if g(lo) > 0 and g(hi) > 0 or g(lo) < 0 and g(hi) < 0:
+        return None
+    if g(lo) > g(hi):
+        raise MeasureError("lock vreg: the band's frequency falls with vreg")
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if g(mid) < 0 else (lo, mid)
+    return 0.5 * (lo + hi)
+
+
+def lock_state(vregs, freqs, vpre, f_ref=F_REF):
+    """(N, vreg): a band's lock state, the N at which the band search would keep it (the largest N f_ref it
+    runs at vpre, within 10-16) and the vreg at which it runs N f_ref; where that vreg lies outside the ring
+    table, the nearest N whose vreg lies inside."""
+    f_pre = math.exp(float(np.interp(vpre, vregs, np.log(measure.finite(freqs, "ring row")))))
+    n0 = min(16, max(10, int(math.floor(f_pre / f_ref + 1e-9))))
+    for n in sorted(range(10, 17), key=lambda n: (abs(n - n0), n)):
+        v = lock_vreg(vregs, freqs, n * f_ref)
+        if v is not None:
+            return n, v
+    raise MeasureError(f"lock state: the band runs N f_ref (N = 10-16) nowhere in {vregs[0]}-{vregs[-1]} V")
+
+
+def inj_plan(n, t16, trims=None, timeout=False, waits_ps=INJ_WAITS_PS, f_ref=F_REF):
+    """The lock deck's parameters (benches/model_lock.sp) for a band whose lock state is N (the ring's
+    period T = 1 / (N f_ref), the divider at N): the reference edges r0 (capture) ... r5 (skip cycle), each
+    placed from the one before so that cycle k's injected edge lands about waits_ps[k - 1] after the ring's
+    natural edge,
+        r_k - r_(k-1) = N T + w_k + D + mux slope (w_(k-1) - w_k);
+    the trim codes (trims: {cycle: 0 or 31}, 16 elsewhere: switched at ref's fall before the cycle and
+    after it); the fine spans gK, from the earlier of 20 ps before the reference edge and 30 ps before
+    the window can open, to 40 ps past the latest the half-period after the injected edge can end (ref ->
+    refd estimated from t16, band 16's ring period at the deck's vreg); the start's span up to g0; the stop
+    (timeout: INJ_TIMEOUT_SPAN past the window after the skip cycle). Returns (params, codes by cycle)."""
+    trims = dict(trims or {})
+    if not 10 <= n <= 16:
+        raise MeasureError(f"inj plan: N = {n} is outside 10-16")
+    if len(waits_ps) != INJ_SKIP - 1:
+        raise MeasureError(f"inj plan: {len(waits_ps)} waits for {INJ_SKIP - 1} injecting cycles")
+    if any(k not in range(1, INJ_SKIP) or c not in (0, 31) for k, c in trims.items()) or \
+            len(set(trims.values())) != len(trims):
+        raise MeasureError(f"inj plan: trims {trims}: cycles 1-{INJ_SKIP - 1}, codes 0 and 31 once each")
+    if not (_finite_number(t16) and 0 < t16 < 1e-9):
+        raise MeasureError(f"inj plan: band 16's period {t16!r} is not a ring period")
+    per, t_ref = 1.0 / (n * f_ref), 1.0 / f_ref
+    code = [trims.get(k, 16) for k in range(INJ_SKIP + 1)]
+    w = [0.0] + [x * 1e-12 for x in waits_ps] + [0.0]   # the skip cycle's refd as at wait 0
+    r = [INJ_TREL + 2 * per + INJ_CAPTURE]
+    for k in range(1, INJ_SKIP + 1):
+        r.append(r[-1] + n * per + w[k] + INJ_D_EST + (INJ_MUX_SLOPE * (w[k - 1] - w[k]) if k > 1 else 0.0))
+    d_est = INJ_REFD[0] * t16 + INJ_REFD[1]
+    starts, ends = [], []
+    for k in range(INJ_SKIP + 1):
+        inj_lo, inj_hi = r[k] + d_est - INJ_REFD[2] + INJ_MUX[0], r[k] + d_est + INJ_REFD[2] + INJ_MUX[1]
+        starts.append(min(r[k] - 20e-12, inj_lo - max(w[k], 0.0) - 0.55 * per - 30e-12))
+        ends.append(inj_hi + 0.55 * per + 40e-12)
+    half = 0.5 / INJ_GF
+    gst = math.floor((starts[0] - 5e-12) * 2 * INJ_GST) / (2 * INJ_GST)
+    if gst <= INJ_TREL:
+        raise MeasureError("inj plan: the capture's span starts before the divider's release")
+    stop = ends[-1] + (n * per + INJ_TIMEOUT_SPAN if timeout else 0.0)
+    params = {f"r{k}": r[k] for k in range(INJ_SKIP + 1)}
+    params.update({f"g{k}": starts[k] for k in range(INJ_SKIP + 1)})
+    params.update({f"gw{k}": math.ceil((ends[k] - starts[k]) / half) * half for k in range(INJ_SKIP + 1)})
+    params.update({"gst": gst, "gf": INJ_GF, "gfst": INJ_GST, "tstop": round(stop * 1e12) * 1e-12,
+                   "trel": INJ_TREL, "ndiv": n})
+    far = stop + 1e-9
+    for tag, want in (("z", 0), ("o", 31)):
+        ks = [k for k, c in trims.items() if c == want]
+        a, b = (r[ks[0] - 1] + t_ref / 2, r[ks[0]] + t_ref / 2) if ks else (far, far + 1e-9)
+        params[f"t{tag}0"], params[f"t{tag}1"] = a, b
+    return params, code
+
+
+def after(times, t0, within=None):
+    """The first of times after t0 (within `within` of it, if given), or None."""
+    later = [t for t in times if t > t0]
+    return later[0] if later and (within is None or later[0] - t0 <= within) else None
+
+
+def before(times, t0):
+    """The last of times before t0, or None."""
+    earlier = [t for t in times if t < t0]
+    return earlier[-1] if earlier else None
+
+
+def inj_cycles(e, r, codes, ndiv, per):
+    """The cycles of a lock deck from its edges (e: {signal: (rises, falls)}: x1 refd seli win fb at vreg/2,
+    refp fbv at vdd/2), its reference edges r and trim codes: per injecting cycle 1..INJ_SKIP-1 the times of
+    refd, the injected x1 edge, the window's opening x1 rise, refp, fb (the window's) and fbv (at the
+    detector), the low half-period after the injected edge and refd's width; and the skip cycle's window
+    opening, edge, fb, fbv and low half-period. Raises MeasureError where a cycle is not what the deck
+    means: a reference edge that made no refd, or no x1 edge within half a period of refd (not injected), a
+    window that did not open, seli not rising in an injecting window or rising in the skip cycle, other than
+    ndiv ring periods between the edges, a missing refp, fb or x1 rise."""
+    x1r, x1f = e["x1"]
+    rdr, rdf = e["refd"]
+    sr, wr = e["seli"][0], e["win"][0]
+    rpr, fbr, fvr = e["refp"][0], e["fb"][0], e["fbv"][0]
+    if len(r) != INJ_SKIP + 1 or len(codes) != INJ_SKIP + 1:
+        raise MeasureError(f"lock deck: {len(r)} reference edges and {len(codes)} codes, not {INJ_SKIP + 1}")
+    inj, cycles = [], []
+    for k in range(INJ_SKIP):
+        t_rd = after(rdr, r[k], 1e-9)
+        if t_rd is None:
+            raise MeasureError(f"lock deck, cycle {k}: refd did not rise within 1 ns of the reference edge")
+        t_inj = after(x1f, t_rd, per / 2)
+        if t_inj is None:
+            raise MeasureError(f"lock deck, cycle {k}: no x1 edge within half a period of refd (not injected)")
+        inj.append(t_inj)
+        if k == 0:
+            continue
+        t_open = before(x1r, t_inj)
+        if t_open is None or t_open <= inj[k - 1]:
+            raise MeasureError(f"lock deck, cycle {k}: no x1 rise between the injected edges")
+        if not any(t_open < t < t_inj for t in wr):
+            raise MeasureError(f"lock deck, cycle {k}: the window did not open before the injected edge")
+        if not any(t_open < t < t_inj for t in sr):
+            raise MeasureError(f"lock deck, cycle {k}: seli did not rise in the injecting window")
+        count = sum(1 for t in x1f if inj[k - 1] < t <= t_inj)
+        if count != ndiv:
+            raise MeasureError(f"lock deck, cycle {k}: {count} ring periods between injected edges, not {ndiv}")
+        got = {"refp": after(rpr, r[k], 1e-9), "fb": after(fbr, t_open, per), "up": after(x1r, t_inj, per),
+               "refd_fall": after(rdf, t_rd, 1e-9)}
+        got["fbv"] = None if got["fb"] is None else after(fvr, got["fb"], per)
+        if None in got.values():
+            raise MeasureError(f"lock deck, cycle {k}: no " + ", ".join(n for n, t in got.items() if t is None))
+        cycles.append({"k": k, "code": codes[k], "r": r[k], "refd": t_rd, "inj": t_inj, "open": t_open,
+                       "refp": got["refp"], "fb": got["fb"], "fbv": got["fbv"], "low": got["up"] - t_inj,
+                       "width": got["refd_fall"] - t_rd})
+    w_skip = after(wr, inj[-1] + per)
+    t_open = None if w_skip is None else before(x1r, w_skip)
+    t_fall = None if t_open is None else after(x1f, t_open, per)
+    if t_fall is None:
+        raise MeasureError("lock deck, skip cycle: no window, or no x1 edge in it")
+    if any(t_open < t < t_fall + per / 2 for t in sr):
+        raise MeasureError("lock deck, skip cycle: seli rose (injection was not off)")
+    count = sum(1 for t in x1f if inj[-1] < t <= t_fall)
+    if count != ndiv:
+        raise MeasureError(f"lock deck, skip cycle: {count} ring periods after the last injected edge, not {ndiv}")
+    t_fb, t_up = after(fbr, t_open, per), after(x1r, t_fall, per)
+    t_fbv = None if t_fb is None else after(fvr, t_fb, per)
+    if None in (t_fb, t_fbv, t_up):
+        raise MeasureError("lock deck, skip cycle: no fb, or no x1 rise after its edge")
+    return cycles, {"open": t_open, "fall": t_fall, "fb": t_fb, "fbv": t_fbv, "low": t_up - t_fall}
+
+
+def inj_figures(cycles, skip):
+    """One band's lock-state tables from its deck's cycles (inj_cycles). The natural edge of an injecting
+    cycle is its window's opening x1 rise plus the skip cycle's high half-period (the ring's own edge, the
+    window open, seli low). By cycle, at the wait it read:
+        wait  = t_inj - (t_open + high_skip)              (the model's e: +, the ring waited)
+        mux   = t_inj - t_refd                            (refd -> x1)
+        d     = low half-period after t_inj - the one after the skip cycle's edge   (D)
+        shift = (t_fb - t_open) - (t_fb - t_open)_skip    (fb later in an injecting cycle than in a skip one)
+        skew  = wait + t_fbv - t_refp - dr - df           (the injected edge against fb and refp as the
+              detector sees them at trim 16: e + tau; dr, df: how much refd (ref -> refd) and fbv (fb -> fbv)
+              were later in this cycle than in the trim-16 cycles, the trim code's part)
+    by ascending wait. The trim: the trim codes 0 and 31 move either refd (trim_path_fb 0) or fbv
+    (trim_path_fb 1) by 31 steps and the other by less than a step: lsb = that change / 31 (None without
+    both codes). Also refd's mean width (trim-16 cycles) and the skip cycle's figures."""
+    if not cycles:
+        raise MeasureError("lock deck: no injecting cycle")
+    high = skip["fall"] - skip["open"]
+    fbd = skip["fb"] - skip["open"]
+    c16 = [c for c in cycles if c["code"] == 16]
+    if not c16:
+        raise MeasureError("lock deck: no cycle at trim code 16")
+    dr16 = sum(c["refd"] - c["r"] for c in c16) / len(c16)
+    df16 = (sum(c["fbv"] - c["fb"] for c in c16) + skip["fbv"] - skip["fb"]) / (len(c16) + 1)
+    rows = []
+    for c in cycles:
+        wait = c["inj"] - (c["open"] + high)
+        dr, df = c["refd"] - c["r"] - dr16, c["fbv"] - c["fb"] - df16
+        rows.append({"code": c["code"], "wait": wait, "mux": c["inj"] - c["refd"], "d": c["low"] - skip["low"],
+                     "shift": (c["fb"] - c["open"]) - fbd, "skew": wait + c["fbv"] - c["refp"] - dr - df,
+                     "dr": dr, "df": df, "p": c["refd"] - c["refp"], "width": c["width"]})
+    lsb, path = None, None
+    codes = {x["code"]: x for x in rows}
+    if 0 in codes and 31 in codes:
+        moved = {"refd": codes[31]["dr"] - codes[0]["dr"], "fb": codes[31]["df"] - codes[0]["df"]}
+        big = max(moved, key=lambda k: abs(moved[k]))
+        small = moved["fb" if big == "refd" else "refd"]
+        if not (0.5e-12 < moved[big] / 31 < 3e-12) or abs(small) > abs(moved[big]) / 31:
+            raise MeasureError(f"lock deck: codes 0 -> 31 moved refd {moved['refd'] * 1e12:+.2f} ps and fb "
+                               f"{moved['fb'] * 1e12:+.2f} ps: not one of them by 31 trim steps")
+        lsb, path = moved[big] / 31, int(big == "fb")
+    rows.sort(key=lambda x: x["wait"])
+    waits = [x["wait"] for x in rows]
+    if any(b - a < 1e-12 for a, b in zip(waits, waits[1:])):
+        raise MeasureError(f"lock deck: waits {[round(w * 1e12, 2) for w in waits]} ps are not 1 ps apart")
+    out = {f: [x[f] for x in rows] for f in INJ_WAIT_FIELDS}
+    out.update({"rows": rows, "lsb": lsb, "trim_path_fb": path, "high": high, "low": skip["low"],
+                "f_skip": skip["fbv"] - skip["fall"], "width": sum(c["width"] for c in c16) / len(c16)})
+    return out
+
+
+def at_wait(waits, values, w):
+    """values at wait w: linear between the two waits around it, held at the ends (the model's rule)."""
+    ws, ys = measure.finite(waits, "waits"), measure.finite(values, "values")
+    if len(ws) != len(ys) or len(ws) < 2 or any(b <= a for a, b in zip(ws, ws[1:])):
+        raise MeasureError("at wait: one value a wait, at least two waits, rising")
+    return float(np.interp(w, ws, ys))
+
+
+def at_band(tables, field, band, w):
+    """A table's value at a band and wait: at the wait in each table band (at_wait), then linear between
+    the two table bands around the band, held at the ends (the model's rule). tables: {band: figures}."""
+    bands = sorted(tables)
+    if len(bands) < 2:
+        raise MeasureError("at band: tables of two bands at least")
+    vals = [at_wait(tables[b]["wait"], tables[b][field], w) for b in bands]
+    return float(np.interp(band, bands, vals))
+
+
+def inj_timeout(e, skip, per):
+    """The window after the skip cycle, with no reference: how long it stays open (the timeout), and
+    whether the ring runs on after it (two x1 rises at least): (timeout, restart_ok)."""
+    wr, wf = e["win"]
+    w_open = after(wr, skip["fall"] + per)
+    if w_open is None:
+        raise MeasureError("lock deck: no window after the skip cycle (the timeout)")
+    close = after(wf, w_open)
+    if close is None:
+        raise MeasureError("lock deck: the window after the skip cycle never closed (no timeout)")
+    return close - w_open, sum(1 for t in e["x1"][0] if t > close) >= 2
+
+
+_ITER = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$", re.M)
+
+
+def inj_edges(path, vreg, vdd):
+    """{signal: (rises, falls)} of a lock deck's waveforms: x1 x3 refd seli win fb at vreg/2, refp fbv at vdd/2."""
+    w = skew.read_wrdata(path)
+    t = w["time"]
+    out = {s: window.crossings(t, w[s], vreg / 2) for s in ("x1", "x3", "refd", "seli", "win", "fb")}
+    out.update({s: window.crossings(t, w[s], vdd / 2) for s in ("refp", "fbv")})
+    return out
+
+
+def wait_offset(waits_read, waits_ps=INJ_WAITS_PS, cover=INJ_COVER_PS):
+    """How far (ps) the waits a deck read lie from the ones its plan set (the ring's period in the deck
+    against N f_ref moves them all alike: the mean), where they miss the span the tables must hold (the
+    least below -cover[0] ps, the most above cover[1] ps); 0.0 where they hold it. waits_read: by cycle."""
+    got = [w * 1e12 for w in measure.finite(waits_read, "waits read")]
+    if len(got) != len(waits_ps):
+        raise MeasureError(f"wait offset: {len(got)} waits read for {len(waits_ps)} set")
+    if min(got) <= -cover[0] and max(got) >= cover[1]:
+        return 0.0
+    return sum(g - w for g, w in zip(got, waits_ps)) / len(got)
+
+
+def inj_job(b, band, table, vpre, ref):
+    """One band's lock deck (benches/model_lock.sp) at its lock state; ref: the reference band's (trim
+    codes, timeout). Where the waits it read miss the span the tables must hold (wait_offset), once more
+    with every wait set that much the other way. Returns {("inj", band): figures}."""
+    vregs = list(RING_VREGS)
+    n, vreg = lock_state(vregs, table[band], vpre)
+    t16 = 1.0 / math.exp(float(np.interp(vreg, vregs, np.log(table[16]))))
+    name = f"lock_b{band:02d}"
+    title = f"model_lock: band {band} at its lock state (N = {n}, vreg {vreg:.4f} V) ({b.name} bench, corner {b.corner})"
+    if b.corner not in INJ_TMAX:
+        raise SimError(f"{name}: no largest step for corner {b.corner}")
+    per = 1.0 / (n * F_REF)
+    waits = INJ_WAITS_PS
+    for round_ in range(2):
+        params, codes = inj_plan(n, t16, trims=INJ_TRIMS if ref else None, timeout=ref, waits_ps=waits)
+        params.update({"band": band, "vreg": round(vreg, 6)})
+
+        def attempt(k, step):
+            return b.run(b.plain("model_lock", name, dict(params, tmax=step), title), stop=params["tstop"])
+
+        _, log, cpu = on_smaller_steps(list(INJ_TMAX[b.corner]), attempt, lambda text: b.note(f"{name}: {text}"))
+        iters = _ITER.findall(log)
+        e = inj_edges(b.folder / name / "lock.txt", vreg, b.params["vdd"])
+        cycles, skip = inj_cycles(e, [params[f"r{k}"] for k in range(INJ_SKIP + 1)], codes, params["ndiv"], per)
+        offset = wait_offset([c["inj"] - (c["open"] + skip["fall"] - skip["open"]) for c in cycles])
+        if not offset or round_:
+            break
+        b.note(f"{name}: the waits read lie {offset:+.1f} ps from those set and miss {-INJ_COVER_PS[0]:g} .. "
+               f"{INJ_COVER_PS[1]:g} ps: again with each set {-offset:+.1f} ps")
+        waits = tuple(round(w - offset, 2) for w in INJ_WAITS_PS)
+    fig = inj_figures(cycles, skip)
+    fig.update({"band": band, "n": n, "vreg": vreg, "deck": name})
+    if ref:
+        fig["timeout"], fig["restart_ok"] = inj_timeout(e, skip, per)
+    b.note(f"{name}: N = {n}, vreg {vreg:.4f} V, {iters[-1] if iters else '?'} Newton iterations, cpu {cpu:.1f} s; "
+           + "; ".join(f"code {x['code']} wait {x['wait'] * 1e12:+.2f} mux {x['mux'] * 1e12:.2f} D {x['d'] * 1e12:+.3f} "
+                       f"shift {x['shift'] * 1e12:+.3f} e+tau {x['skew'] * 1e12:+.3f} refd-refp {x['p'] * 1e12:+.2f} ps"
+                       for x in fig["rows"])
+           + f"; skip: high {fig['high'] * 1e12:.2f}, low {fig['low'] * 1e12:.2f}, fbv - edge "
+           f"{fig['f_skip'] * 1e12:+.2f} ps"
+           + (f"; trim step {fig['lsb'] * 1e12:.4f} ps on the {'fb' if fig['trim_path_fb'] else 'refd'} path"
+              if fig["lsb"] is not None else "")
+           + (f"; timeout {fig['timeout'] * 1e9:.4f} ns, ring runs on {fig['restart_ok']}" if ref else ""))
+    return {("inj", band): fig}
+
+
+def inj_values(tables, ref_band):
+    """The parameter file's lock-state keys from the bands' figures: the tables, skew_e16_s, halfper_d_s and
+    fb_shift16_s (the tables at band 16 and wait 0), the trim's step and path, refd's width and the timeout (the
+    reference band's deck). Returns (values, sources)."""
+    bands = sorted(tables)
+    ref = tables.get(ref_band)
+    if ref is None or ref.get("lsb") is None or "timeout" not in ref:
+        raise MeasureError(f"lock decks: the reference band {ref_band} has no trim step or timeout")
+    if not ref["restart_ok"]:
+        raise MeasureError("lock decks: the ring did not run on after the window's timeout")
+    for band in bands:
+        if not tables[band]["wait"][0] <= 0 <= tables[band]["wait"][-1]:
+            raise MeasureError(f"lock deck of band {band}: its waits do not hold the lock point (wait 0)")
+    decks = ", ".join(tables[band]["deck"] for band in bands)
+    values, sources = {"inj_band": bands}, {"inj_band": f"lock decks {decks} (the bands the band search keeps "
+                                                        f"at N = {', '.join(map(str, INJ_NS))}, and the fastest and "
+                                                        "slowest with a lock state)"}
+    for band in bands:
+        t = tables[band]
+        for f in INJ_WAIT_FIELDS:
+            key = f"{INJ_KEY[f]}_b{band:02d}"
+            values[key] = t[f]
+            sources[key] = f"lock deck {t['deck']} (N = {t['n']}, vreg {t['vreg']:.4f} V)"
+    rd = tables[ref_band]["deck"]
+    values.update({"skew_e16_s": at_band(tables, "skew", 16, 0.0), "halfper_d_s": at_band(tables, "d", 16, 0.0),
+                   "fb_shift16_s": at_band(tables, "shift", 16, 0.0),
+                   "trim_lsb_s": ref["lsb"], "trim_path_fb": ref["trim_path_fb"], "refd_width_s": ref["width"],
+                   "win_timeout_s": ref["timeout"]})
+    sources.update({"skew_e16_s": f"lock decks {decks} (e + tau at trim 16: the tables at band 16, wait 0)",
+                    "halfper_d_s": f"lock decks {decks} (D: the tables at band 16, wait 0)",
+                    "fb_shift16_s": f"lock decks {decks} (fb's shift: the tables at band 16, wait 0)",
+                    "trim_lsb_s": f"lock deck {rd} (trim codes 0 and 31: (d(31) - d(0)) / 31)",
+                    "trim_path_fb": f"lock deck {rd} (the edge that trim codes 0 and 31 moved: 1 fb, 0 refd)",
+                    "refd_width_s": f"lock deck {rd} (refd high at vreg/2, mean of its trim-16 cycles)",
+                    "win_timeout_s": f"lock deck {rd} (the window after its skip cycle, no reference)"})
+    return values, sources
 
 
 # ---- detector decks
@@ -1014,68 +1387,96 @@ def netlist_job(b):
             "lf_c2_f": (c2, f"netlist lf {' + '.join(cs)} x cscale, wire")}
 
 
+def ring_values(results, order):
+    """The ring table's keys from the ring decks' results: (values, sources, {band: [f at each vreg point]}
+    or None, errors)."""
+    values, sources, errors = {}, {}, []
+    f = {band: [results.get(("ring", v, band)) for v in RING_VREGS] for band in RING_BANDS}
+    if not all(results.get(("ring", v, band)) is not None for v, band in order):
+        return values, sources, None, errors
+    try:
+        full, filled = share_fill(f)
+        table, measured = band_table(full)
+    except MeasureError as err:
+        return values, sources, None, [f"ring table: {err}"]
+    values["ring_vreg_v"] = list(RING_VREGS)
+    sources["ring_vreg_v"] = "ring decks ring_vVVV_bBB (the vreg grid)"
+    names = ", ".join(f"b{band:02d}" for band in measured)
+    for band in range(BANDS):
+        values[f"ring_f_hz_b{band:02d}"] = table[band]
+        decks = ("ring_v030..v050" if band not in filled else
+                 ", ".join(f"ring_v{round(v * 100):03d}" for i, v in enumerate(RING_VREGS) if i not in filled[band]))
+        sources[f"ring_f_hz_b{band:02d}"] = (
+            f"ring decks {decks}_b{band:02d} (ring_free.sp: free-running, div, win, outbuf loads)"
+            + ("" if band not in filled else ", between them its share of band 16's added period")
+            if band in measured else
+            f"interpolated from ring decks of {names} (a period per bit, the all-ones band correcting the sum)")
+    return values, sources, table, errors
+
+
 def measure_blocks(b, workers):
-    """Every deck of the keys but noise, side by side. Returns (values, sources, errors)."""
+    """Every deck of the keys but noise, side by side: first the ring decks and the bias block (the lock
+    decks take their lock states from them), then the lock decks (the longest first) and the rest.
+    Returns (values, sources, errors)."""
     ring.check_blocks(b)
     bias_text = ldo.subckt_text(b.cells, "bias")
     if bias_text is None:
         raise SimError(f"no subcircuit bias in {b.cells}")
     bias_ports = ports(bias_text)
     b.note(f"corner {b.corner}: {b.params}; bias ports {' '.join(bias_ports)}; {workers} workers")
-    jobs = [(skew_job, (b,)), (lock_job, (b,)), (sign_job, (b,)), (window_job, (b,)), (wide_job, (b,)),
-            (pump_job, (b, bias_ports)), (filter_job, (b,)), (ldo_job, (b, bias_ports)), (rsw_job, (b,)),
-            (bias_job, (b, bias_ports)), (netlist_job, (b,))]
+    jobs = [(lock_job, (b,)), (sign_job, (b,)), (wide_job, (b,)), (pump_job, (b, bias_ports)), (filter_job, (b,)),
+            (ldo_job, (b, bias_ports)), (rsw_job, (b,)), (netlist_job, (b,))]
     # the ring decks (bands 0 and 16 at every vreg point, the others at the two ends), the slowest first
     order = sorted(((v, band) for v in RING_VREGS for band in RING_BANDS if band in RING_FULL or v in RING_ENDS),
                    key=lambda vb: ring.model_f(b.corner, vb[1], vb[0]))
-    jobs += [(ring_job, (b, v, band)) for v, band in order]
+    first = [(ring_job, (b, v, band)) for v, band in order] + [(bias_job, (b, bias_ports))]
     results, errors = {}, []
 
     def guarded(fn, args):
         try:
             return fn(*args)
         except REFUSED + (ValueError, KeyError) as err:
-            what = f"{fn.__name__}{'' if fn is not ring_job else f' vreg {args[1]} band {args[2]}'}"
+            what = fn.__name__ + (f" vreg {args[1]} band {args[2]}" if fn is ring_job else
+                                  f" band {args[1]}" if fn is inj_job else "")
             b.note(f"FAILED {what}: {err}")
             errors.append(f"{what}: {err}")
             return {}
 
-    with ThreadPoolExecutor(max(1, workers)) as pool:
-        for out in pool.map(lambda j: guarded(*j), jobs):
-            errors.extend(out.pop("errors", []))
-            results.update(out)
+    def run_all(js):
+        with ThreadPoolExecutor(max(1, workers)) as pool:
+            for out in pool.map(lambda j: guarded(*j), js):
+                errors.extend(out.pop("errors", []))
+                results.update(out)
 
-    values, sources = {}, {}
+    run_all(first)
+    values, sources, table, errs = ring_values(results, order)
+    errors.extend(errs)
+    if table is not None:
+        for i, v in enumerate(RING_VREGS):
+            slow = [band for band in range(BANDS - 1) if table[band + 1][i] >= table[band][i]]
+            if slow:
+                b.note(f"vreg {v:.2f} V: bands {slow} are not faster than their next band")
+    inj, ref_band = [], None
+    if table is None or "vpre_v" not in results:
+        errors.append("lock decks not run: no ring table or no vpre")
+    else:
+        vpre = results["vpre_v"][0]
+        bands, ref_band = inj_bands(table, vpre)
+        b.note(f"lock decks: bands {bands} (kept at N = {', '.join(map(str, INJ_NS))}: "
+               f"{[kept_band(table, vpre, n) for n in INJ_NS]}), reference band {ref_band}")
+        inj = [(inj_job, (b, band, table, vpre, band == ref_band)) for band in bands]
+    run_all(inj + jobs)
     for key, item in results.items():
         if isinstance(key, str) and key in KEYS:
             values[key], sources[key] = item
-    # ring table: the measured bands, the rest interpolated
-    f = {band: [results.get(("ring", v, band)) for v in RING_VREGS] for band in RING_BANDS}
-    if all(results.get(("ring", v, band)) is not None for v, band in order):
+    tables = {key[1]: item for key, item in results.items() if isinstance(key, tuple) and key[0] == "inj"}
+    if inj and len(tables) == len(inj):
         try:
-            full, filled = share_fill(f)
-            table, measured = band_table(full)
+            got, src = inj_values(tables, ref_band)
+            values.update(got)
+            sources.update(src)
         except MeasureError as err:
-            errors.append(f"ring table: {err}")
-        else:
-            values["ring_vreg_v"] = list(RING_VREGS)
-            sources["ring_vreg_v"] = "ring decks ring_vVVV_bBB (the vreg grid)"
-            names = ", ".join(f"b{band:02d}" for band in measured)
-            for band in range(BANDS):
-                values[f"ring_f_hz_b{band:02d}"] = table[band]
-                decks = ("ring_v030..v050" if band not in filled else
-                         ", ".join(f"ring_v{round(v * 100):03d}" for i, v in enumerate(RING_VREGS)
-                                   if i not in filled[band]))
-                sources[f"ring_f_hz_b{band:02d}"] = (
-                    f"ring decks {decks}_b{band:02d} (ring_free.sp: free-running, div, win, outbuf loads)"
-                    + ("" if band not in filled else ", between them its share of band 16's added period")
-                    if band in measured else
-                    f"interpolated from ring decks of {names} (a period per bit, the all-ones band correcting "
-                    "the sum)")
-            for i, v in enumerate(RING_VREGS):
-                slow = [band for band in range(BANDS - 1) if table[band + 1][i] >= table[band][i]]
-                if slow:
-                    b.note(f"vreg {v:.2f} V: bands {slow} are not faster than their next band")
+            errors.append(f"lock decks: {err}")
     # the pieces that combine
     if "filter_c" in results and "lf_c2_f" in values:
         try:
@@ -1263,7 +1664,7 @@ def main(argv):
         except REFUSED + (ValueError, KeyError) as err:
             errors.append(f"noise: {err}")
     measured = set(values)
-    missing = [k for k in KEYS if k not in measured]
+    missing = [k for k in file_keys(values) if k not in measured]
     path = out_path or b.folder / "model.params"
     path.write_text(params_text(values, sources, missing_ok=tuple(missing)))
     b.note(f"parameter file {path}" + (f" (missing: {', '.join(missing)})" if missing else ""))

@@ -320,11 +320,14 @@ def params_file(corner):
 
 
 CODES = re.compile(r"^codes_n(\d+): band = (\d+) trim = (\d+) ltrim = (\d+) lock_us = \S+ e_ps = (\S+)$", re.M)
+# the same settled error as the loop bench measures it (the period ending on the injected edge less the mean
+# of the others: e - D/(N-1)), on the line after each
+CODES_E = re.compile(r"^codes_n(\d+)_e: e_ps = \S+ e_bench_ps = (\S+)$", re.M)
 
 
 def parse_codes(stdout, ns):
-    """{n: {band, trim, ltrim, e (the model's settled injected-edge error, s)}} from `mdll_model --codes`;
-    every N asked for must be there, once."""
+    """{n: {band, trim, ltrim, e (the model's settled injected-edge error, s), e_bench (the same as the loop
+    bench measures it, s)}} from `mdll_model --codes`; every N asked for must be there, once, with both."""
     found = {}
     for m in CODES.finditer(stdout):
         n = int(m.group(1))
@@ -337,6 +340,16 @@ def parse_codes(stdout, ns):
     missing = sorted(set(ns) - set(found))
     if missing:
         raise SimError(f"mdll_model --codes printed no codes for N = {missing}: {stdout!r}")
+    for m in CODES_E.finditer(stdout):
+        n = int(m.group(1))
+        e = float(m.group(2))
+        if n in found:
+            if "e_bench" in found[n] or not math.isfinite(e):
+                raise SimError(f"mdll_model --codes printed the bench's settled error at N = {n} twice or garbled")
+            found[n]["e_bench"] = e * 1e-12
+    missing = sorted(n for n in ns if "e_bench" not in found[n])
+    if missing:
+        raise SimError(f"mdll_model --codes printed no e_bench_ps for N = {missing}")
     return {n: found[n] for n in ns}
 
 

@@ -28,7 +28,7 @@ First review of the plan
      - The mux may switch only while x3 and refd agree, one period; a ring-clocked select also spans one period: zero slack. A 15 ps offset of the tap-to-select path gives a 15 ps long half-period (-24 dBc) or fb 140 ps early.
      - blocking
      - Self-timed window in the ring's domain, armed by the divider, opening on x1 rising and closing on x1 low with x3 high; fb gated by the same window.
-     - Window bench (benches/window.py, make window CORNER=tt|ss|ff): ring + div + win + pulse at bands 0, 16, 31, N = 16 and 10, the reference swept +-50 ps, and for each band a lock-point run (the injected edge within 5 ps of the natural one). halfper_dev_ps, every half-period of x1 but the injected one at the lock point against 1 ps: 1.6/3.9/2.8 ps at tt/ss/ff (hand runs after the window's seli fall was moved off x1's edge; before, the sweep's worst was 10.7/15.8/8.7 ps, now 6.3/10.4/8.3): not met (pending: r2-window). The mechanism: seli's switching and the ring's m3 node dent x1 on the low half after the injected edge; refd's band-16 load adds +3 ps at band 0. Also open: seli rising during x1's rise lengthens the half-period that ends on the injected edge (1.4 ps at band 4, 8.3 ps at band 21 in the tt loop runs), which neither this check nor the skip test sees. In the loop bench (benches/loop.py) halfper_dev_ps: 0.34 ps at N = 16 and 1.43 ps at N = 10 at tt in the CI run of db74ab7, after the window change (3.2 and 4.5 ps before; pending: r2-loop-gate).
+     - Window bench (benches/window.py, make window CORNER=tt|ss|ff): ring + div + win + pulse at bands 0, 16, 31, N = 16 and 10, the reference swept +-50 ps, and for each band a lock-point run (the injected edge within 5 ps of the natural one); its lock points run in signoff at every corner (`--lock-point`, the row r2_halfperiod_lock_point, 1 ps). With the make-before-break select and refd's band bank (design review M1, A1): -0.50/-0.61/-0.41 ps at tt/ss/ff (hand runs of the lock points on a0080ea's netlists), the sweep's worst 3.96/4.43/-4.44 ps (it was 6.3/10.4/8.3), 2 runts left at ff, band 0, with the reference 48 ps early (pending: r2-window). In the loop bench halfper_dev_ps over the N = 16 twin: 0.37 ps at tt (hand run on a0080ea's netlists with the model's lock-state codes); N = 10 has no settled transistor run (pending: r2-loop-gate).
    * - R3
      - After band search the ring may be 4.4 % off, outside the window; with injection off, pump and ring phase form an undamped double integrator that the R-C2 pole makes grow; capture in one start in ten.
      - blocking
@@ -246,7 +246,7 @@ every figure came from the landed netlists, the CI run's logs or short decks run
      - The skip test nulls e' + D, so trim leaves e = -D N/(N-1); at ss D in lock is 3.9 ps (4.3 ps in the loop at N = 10): e about -4.8 ps before the trim's half step, over 5 ps once D > 3.3 ps. seli's fall empties the ring's m3 node into x1.
      - blocking
      - Nothing of the mux's inner nodes reaches x1 when seli falls (the free-running pull-up pair swapped), refd's loads follow the band, R2 gated at the lock point at bands 0, 16, 31 at every corner.
-     - Not built (pending: r2-window, r2-loop-gate). The loop bench prints halfper_dev_n16_ps from the step-free twin's last 20 cycles (0.34 ps at tt, hand run of the CI form on 8d309db).
+     - Window bench lock points, in signoff at every corner (row r2_halfperiod_lock_point, bands 0, 16, 31): -0.50/-0.60/-0.41 ps at tt/ss/ff in hand runs after the make-before-break select and refd's band bank (the swapped pull-up pair was tried: +3.5 ps at band 16; doc/failures.md). The loop bench's twin: halfper_dev_n16_ps 0.46 ps (hand run at tt, a0080ea's netlists). N = 10 in the loop has no settled transistor run (pending: r2-loop-gate).
    * - M2
      - The model's D and reference-path skew come from decks outside the lock state and are held constant; at the model's codes the N = 16 transistor loop errs -7.5/-9.5/-8.1 ps where the model says -2.1/-5.9/-2.1.
      - serious
@@ -256,17 +256,17 @@ every figure came from the landed netlists, the CI run's logs or short decks run
      - The transistor skip test would pick codes 23-26 at N = 16, leaving 5-6 codes of reach against a replica-skew sigma of about 9 ps: about one part in six saturates (seed 7 needs code 39).
      - blocking
      - The replica skew's sigma <= 3 ps and the replica centred on the lock state (nominal code within 16 +- 4).
-     - The mismatch bench (benches/mismatch.py, run by the loop bench at every corner) prints the seeds the logic cannot calibrate; the replicas' redesign is not built (pending: static_error).
+     - refp tapped from refd (review T1-T7): the replica skew's sigma 9.3 -> 4.3 ps at tt (tap's skew deck, 20 seeds); the mismatch bench (run by the loop bench at every corner) prints the seeds the logic cannot calibrate. The skip test on transistors at tt picks code 26 where the model's logic picks 21 (hand run of the loop bench on a0080ea's netlists): 5 codes of reach left upward (pending: static_error).
    * - M4
      - refbuf's copy of the window's x3 inverter (8 SLVT fins, about 86 fins of load) moves the skew 0.25-0.28 ps/mV; its twin in the window, the pulse and the mux's refd devices were not drawn, so sigma is understated; at ff seed 8's sign deck found no operating point.
      - serious
      - A small fb-only x3 inverter in the window, copied in refbuf; the mismatch bench draws the real path's devices too; sign decks start without an operating point.
-     - The mismatch bench (see its docstring for the devices drawn); the inverter split is not built (pending: static_error).
+     - The window's x3 inverter split (x3f drives only the fb NOR; refbuf's tap copies it): the window and fb's up-shifter moved the skew by under 2 ps on the worst seeds; the rest came from the pulse and its copy, now common (T1). The mismatch bench draws refbuf, the trims, pulse, the window, the up-shifters and the holds (its docstring); sign decks start without an operating point.
    * - M5
      - The step comparison was not like with like: the N = 16 run was not settled at the step (its error drifted -1.3 to -6.1 ps), its baseline sat inside the tail, and step_tail's fit sat at its floor (rho 0.5, 5.32 cycles at every corner).
      - serious
      - The step response as the step run less a step-free twin from the same state; the settling fitted from cycle 3 on both sides; the model given the wait's mux delay and D.
-     - Loop bench (CI form): step_n16 less twin_n16 cycle by cycle (tests/test_loop_bench.py, a twin still drifting 0.1 ps a cycle); at tt (hand run on 8d309db) the fitted rho is 0.9495 (not at its floor), settling 58.8 cycles against the model's 44.0 (33.6 %). The fit from cycle 3 and the model's wait tables are not built (pending: step_settle_agreement, l4_first_correction).
+     - Loop bench (CI form): step_n16 less twin_n16 cycle by cycle, and the model's step less its own twin (mdll_model --step), both fitted from cycle 3 over the same cycles by measure.step_tail (tests/test_measure.py: a known tail behind a (-3.2, +1.8) ps lead). At tt on 10c6a44's netlists the fit from cycle 3 read 78.1 transistor cycles against the model's 44.7 (74.6 %; 33.6 % with the old fit from cycle 1, which the -3.58 ps first point pulled fast); the twin drifted -0.9 to -7.3 ps. The model's wait tables are not built (pending: step_settle_agreement, l4_first_correction, model-lock-state).
    * - M6
      - A whole CI run took 130 minutes against the landing's 120 and the specification's aim of 30.
      - serious
@@ -276,7 +276,7 @@ every figure came from the landed netlists, the CI run's logs or short decks run
      - With the reference stopped, status reads ref_lost = 0 until the reference returns (the register block runs on ref); the model cannot express a reference that returns nor a supply step.
      - minor
      - status shows the watchdog's flag whatever ref does; the model takes a reference stop and return and a supply step.
-     - Not built (pending: ref-lost-status).
+     - rtl/: status takes the watchdog's divo-domain flag (tests/test_rtl.py: 0x804 read 100 ns into an outage; a copy with the old wiring reads ref_lost 0). Model: a reference that stops and returns and a vdd step through ldo_psrr_db_lf; logic bench cases m7_ref_stop_return (9 of 9 status reads show ref_lost, lock again 1.04 us after the return) and m7_supply_step (lock held, vctrl moves the step's share). The transistor side of a stopped reference is review A7 (pending: ref-stop-transistors).
    * - M8
      - In a fresh clone `make test` failed 2 of 414: the loop bench's tests need the model's executable, which a later test builds.
      - minor
@@ -317,12 +317,12 @@ case in numbers from the landed logs.
      - After the step the tt run reads -3.18, +1.84, -0.16 ps against -7.5: cycle 2 is a one-cycle effect too; half a ps of disagreement there uses 11 % of the 20 % row.
      - serious
      - Fit from cycle 3 on both sides; e(1) and e(2) compared as points of their own; a unit test of the fit on a (-3.2, +1.8) ps lead.
-     - Not built (pending: step_settle_agreement).
+     - measure.step_tail fits from cycle 3; e(1) and e(2) are points of their own (rows l4_first_correction and p4_second_point); tests/test_measure.py: the (-3.2, +1.8) ps lead ahead of a G = 0.072 tail gives 43.09 cycles in both orders, 49.35 when fitted from cycle 1. At tt on 10c6a44's netlists e(2) read +0.05 ps on transistors against -0.98 ps in the model (1.04 ps; pending: p4_second_point).
    * - P5
      - One skip reading at the model's code cannot tell c from c + 1 when it reads early; a code is 1.35-1.64 ps, a large share of the 5 ps row.
      - serious
      - The skip comparison measured in ps from the edge times less the flop's zero; both codes judged where the margin is within the flop's repeatability plus twice the leftover.
-     - Not built (pending: static_error).
+     - Loop bench: the twin drops injection at reference edge 42 with the pump off for it and the next; the skip comparison in ps (fbv against refp at comparison 43) less the sign flop's zero gives the code the logic's search would end on, and every code within the flop's 0.5 ps (the budget's figure; no bench measures it) plus twice the fitted leftover is judged (tests/test_measure.py, tests/test_loop_bench.py). Hand run at tt on a0080ea's netlists: margin +8.21 ps, code 26 against the model's 21, the sign bit 0 (agrees), five codes judged (leftover 1.4 ps: the twin still drifts), static error at them up to 6.49 ps before mismatch (pending: static_error).
 
 Review of the plan for injected-edge accuracy (A1-A8)
 -----------------------------------------------------

@@ -21,7 +21,6 @@ Loop::Loop(const Params& p, const LoopConfig& c)
   reg_.ripple_mv = c_.ripple_mv;
   t_ref_s_ = 1.0 / p.get("f_ref_hz");
   half_s_ = t_ref_s_ / 2;
-  d_s_ = p.get("halfper_d_s");
   timeout_s_ = p.get("win_timeout_s");
   vpre_v_ = p.get("vpre_v");
   vtop_v_ = p.get("vtop_v");
@@ -51,7 +50,7 @@ void Loop::schedule(double t, Ev type, long gen) {
 //   filter x(t1) = exp(A dt) x(now) + R's noise charge; regulator on the new vctrl;
 //   f = f(band, vreg + ripple) at both ends, phi += dt (f(now) + f(t1)) / 2, plus the noise's phase:
 //   f (d ln f / dvreg * integral of the regulator's noise + integral of the ring's flicker y);
-//   the ring's edges that phi passes are recorded.
+//   the ring's edges that phi passes are recorded (the last one and their count for e_bench).
 void Loop::advance(double t1) {
   const double dt = t1 - now_;
   if (dt <= 0) return;
@@ -65,19 +64,27 @@ void Loop::advance(double t1) {
   const double kv = ring_.dlnf_dv(lo_.band, vreg_eff_);
   const double phi_old = phi_;
   phi_ += f_avg * (dt + kv * noise_.ldo_v_int(dt) + noise_.ring_y_int(dt));
-  if (c_.record_edges && win_ != Win::Held && now_ >= c_.record_from_s) {
+  if (win_ != Win::Held) {
     const double rate = (phi_ - phi_old) / dt;
     for (int m = static_cast<int>(std::floor(phi_old)) + 1; m <= phi_ && m < n_cur_; ++m)
-      if (m >= 1) res_.edges_s.push_back(now_ + (m - phi_old) / rate + jit_[m - 1]);
+      if (m >= 1) {
+        const double t = now_ + (m - phi_old) / rate + jit_[m - 1];
+        nat_last_ = t;
+        ++nat_count_;
+        if (c_.record_edges && now_ >= c_.record_from_s) res_.edges_s.push_back(t);
+      }
   }
   f_now_ = f_new;
   now_ = t1;
 }
 
-// A new divider interval from a window edge at now_: N periods, each with its thermal draw.
-void Loop::new_interval(bool injected) {
+// A new divider interval from a window edge at now_: N periods, each with its thermal draw; after an
+// injected edge the first half-period is longer by d.
+void Loop::new_interval(bool injected, double d) {
   n_cur_ = lo_.ndiv + 1;
-  phi_ = injected ? -d_s_ * f_now_ : 0.0;
+  phi_ = injected ? -d * f_now_ : 0.0;
+  win_inj_ = false;
+  inj_w_ = inj_t_ = NAN;
   jit_.assign(n_cur_, 0.0);
   double sum = 0;
   for (int i = 0; i < n_cur_; ++i) jit_[i] = (sum += noise_.ring_period_jitter());
@@ -97,19 +104,56 @@ void Loop::predict() {
     t_open_ = std::max(now_, t_nat_ - 0.5 / f_now_);
     schedule(t_open_, Ev::WinOpen, gen_);
   }
-  schedule(std::max(now_, t_nat_), Ev::Fb, gen_);
+  fb_t_ = std::max(now_, t_nat_ + fb_offset());
+  schedule(fb_t_, Ev::Fb, gen_);
+  if (win_ == Win::OpenNatural) schedule(std::max(now_, t_nat_), Ev::NatEdge, gen_);
+}
+
+// fb after the natural edge: fb's shift where the window opened injecting (at this window's wait, or the
+// table's longest before refd has come), and the trim's delay where the trim sits on the fb path
+double Loop::fb_offset() const {
+  const double shift = win_inj_ ? ref_.shift_s(lo_.band, std::isnan(inj_w_) ? INFINITY : inj_w_) : 0.0;
+  return shift + ref_.fb_trim_s(lo_.trim);
+}
+
+// fb's event again after its offset changed (the window opened injecting, or refd gave the wait)
+void Loop::reschedule_fb() {
+  if (win_ == Win::Held || win_ == Win::Done || fb_done_) return;
+  fb_t_ = std::max(now_, t_nat_ + fb_offset());
+  schedule(fb_t_, Ev::Fb, gen_);
+}
+
+// The injected edge that refd, risen at t_refd, makes in the open window: t_inj = t_refd + g(band, w),
+// w = t_inj - t_nat (the lock-state tables), not before now (a window that opened after refd rose).
+void Loop::inject_from(double t_refd) {
+  inj_t_ = std::max(now_, ref_.inject_s(lo_.band, t_refd, t_nat_));
+  inj_w_ = inj_t_ - t_nat_;
+  schedule(inj_t_, Ev::Inject);
+  reschedule_fb();
 }
 
 void Loop::window_edge(double t, bool injected) {
+  double d = 0.0;
   if (injected) {
     e_last_ = t - t_nat_;
+    d = ref_.d_s(lo_.band, e_last_);
+    // as the transistor bench: the period ending here less the mean of the others since the last injected edge
+    e_bench_last_ = (nat_count_ > 0 && !std::isnan(inj_last_) && !std::isnan(nat_last_))
+                        ? (t - nat_last_) - (nat_last_ - inj_last_) / nat_count_
+                        : NAN;
+    inj_last_ = t;
+    nat_last_ = NAN;
+    nat_count_ = 0;
+  } else {
+    nat_last_ = t;
+    ++nat_count_;
   }
-  if (!fb_done_) fb_orphan_ = t_nat_;  // the edge came before x3 rose: fb still comes at t_nat
+  if (!fb_done_) fb_orphan_ = fb_t_;  // the edge came before x3 rose: fb still comes at its time
   if (c_.record_edges && t >= c_.record_from_s) res_.edges_s.push_back(t);
   logic_.divo(true);
   schedule(t + 0.5 * n_cur_ / f_now_, Ev::DivoFall);
   win_ = Win::Done;
-  new_interval(injected);
+  new_interval(injected, d);
   if (!std::isnan(fb_orphan_)) schedule(fb_orphan_, Ev::Fb, -1);
   apply_logic();  // the divo-clocked watchdog may have changed inj_en and lock
 }
@@ -228,7 +272,8 @@ LoopResult Loop::run() {
         // refp and refd leave the reference edge through refbuf's common delay (it cancels: fb is
         // timed against refp), refd with the reference path's offset and jitter
         schedule(now_ + RefPath::kCommonDelayS, Ev::Refp);
-        schedule(now_ + RefPath::kCommonDelayS + ref_.inj_offset_s(lo_.trim) + noise_.ref_jitter(), Ev::RefdRise);
+        schedule(now_ + RefPath::kCommonDelayS + ref_.refd_offset_s(lo_.band, lo_.trim) + noise_.ref_jitter(),
+                 Ev::RefdRise);
         logic_.ref_rise();
         apply_logic();
         schedule(now_ + half_s_, Ev::RefFall);
@@ -244,6 +289,7 @@ LoopResult Loop::run() {
         CycleRecord r;
         r.t_s = now_ - half_s_ + RefPath::kCommonDelayS;
         r.e_s = e_last_;
+        r.e_bench_s = e_bench_last_;
         r.tau_s = tau_last_;
         r.vctrl_v = lf_.vctrl();
         r.vreg_v = reg_.vreg();
@@ -255,7 +301,7 @@ LoopResult Loop::run() {
         r.count = logic_.read(7);
         res_.cycles.push_back(r);
         det_out_ = DetectorOut{};
-        e_last_ = tau_last_ = NAN;
+        e_last_ = tau_last_ = e_bench_last_ = NAN;
         if (c_.stop_at_lock && !std::isnan(res_.t_lock_s) && t_end == c_.t_stop_s)
           t_end = std::min(c_.t_stop_s, res_.t_lock_s + c_.hold_after_lock_s);
         break;
@@ -264,7 +310,10 @@ LoopResult Loop::run() {
         refd_rise_ = now_;
         refd_fall_ = now_ + ref_.width_s();
         schedule(refd_fall_, Ev::RefdFall);
-        if (win_ == Win::OpenWaiting) window_edge(now_, true);
+        if (win_ == Win::OpenWaiting && std::isnan(inj_t_)) inject_from(now_);
+        break;
+      case Ev::Inject:
+        if (win_ == Win::OpenWaiting && std::fabs(now_ - inj_t_) < 1e-15) window_edge(now_, true);
         break;
       case Ev::RefdFall:
         break;
@@ -275,11 +324,13 @@ LoopResult Loop::run() {
         if (ev.gen != gen_ || win_ != Win::Armed) break;
         if (!lo_.inj_en) {
           win_ = Win::OpenNatural;
-        } else if (now_ >= refd_rise_ && now_ < refd_fall_) {
-          window_edge(now_, true);  // refd already high: the ring was slow
+          schedule(std::max(now_, t_nat_), Ev::NatEdge, gen_);  // the ring's own edge (fb may come later)
         } else {
           win_ = Win::OpenWaiting;
-          schedule(now_ + timeout_s_, Ev::Timeout, gen_);
+          win_inj_ = true;
+          if (now_ >= refd_rise_ && now_ < refd_fall_) inject_from(refd_rise_);  // refd already high: a slow ring
+          else schedule(now_ + timeout_s_, Ev::Timeout, gen_);
+          reschedule_fb();
         }
         break;
       case Ev::Fb:
@@ -290,15 +341,18 @@ LoopResult Loop::run() {
           }
           break;
         }
-        if (ev.gen != gen_ || fb_done_ || win_ == Win::Held) break;
+        if (ev.gen != gen_ || fb_done_ || win_ == Win::Held || std::fabs(now_ - fb_t_) > 1e-15) break;
         if (win_ == Win::Armed) {  // the window has not opened yet (it opens at t_nat - T/2)
           win_ = lo_.inj_en ? Win::OpenWaiting : Win::OpenNatural;
           if (win_ == Win::OpenWaiting) schedule(now_ + timeout_s_, Ev::Timeout, gen_);
+          else schedule(std::max(now_, t_nat_), Ev::NatEdge, gen_);
         }
         fb_done_ = true;
         fb_orphan_ = NAN;
         detector_fb(now_);
-        if (win_ == Win::OpenNatural) window_edge(now_, false);
+        break;
+      case Ev::NatEdge:  // the ring's own edge in a window that does not inject
+        if (ev.gen == gen_ && win_ == Win::OpenNatural) window_edge(now_, false);
         break;
       case Ev::Timeout:
         if (ev.gen == gen_ && win_ == Win::OpenWaiting) window_edge(now_, false);

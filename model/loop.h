@@ -6,13 +6,18 @@
 // injection replaces); the ring's phase phi (periods) grows at f(band, vreg) (1 + y_flicker), and the
 // natural edge of the window is where phi reaches N, plus the sum of the N periods' thermal draws:
 //   t_nat = t(phi = N) + sum_i j_i,  j_i ~ N(0, sigma_c)
-// After an injected edge the first half-period is longer by D: phi starts at -D f.
+// After an injected edge the first half-period is longer by D(band, w): phi starts at -D f.
 // The window opens half a period before t_nat (x1 rises). With inj_en low the edge is natural (t_nat).
-// With inj_en high the mux holds the ring until refd: the edge is at max(t_open, t_inj) while refd is
-// high (t_inj = t_ref + the reference path's offset), or at the timeout when refd never comes.
-// fb is the natural edge time (x3 rises at its own time, injected or not; its fixed delay cancels
-// against refbuf's replica), so the detector sees tau = t_nat - t_refp.
-// The injected-edge error: e = t_inj - t_nat (+: the injected edge late, the period ending on it long).
+// With inj_en high the mux holds the ring until refd: the edge comes at the later of the window's opening
+// and t_inj = t_refd + g(band, w), w = t_inj - t_nat (the wait: the lock-state tables, model/refpath.h),
+// while refd is high, or at the timeout when refd never comes.
+// fb rises at the natural edge time (x3 rises at its own time, injected or not; its fixed delay cancels
+// against refbuf's tap) in a skip cycle, later by shift(band, w) where the window opened injecting (w of
+// this cycle's refd; where refd has not come yet, the table's longest wait), and by the trim's delay
+// where the trim sits on the fb path; the detector sees tau = t_fb - t_refp.
+// The injected-edge error: e = t_inj - t_nat (+: the injected edge late, the period ending on it long);
+// e_bench, as the transistor loop bench reads it (benches/measure.py injected_error): the x1 period that
+// ends on the injected edge less the mean of the other periods since the previous injected edge.
 #pragma once
 #include <cmath>
 #include <cstdint>
@@ -66,6 +71,7 @@ struct LoopConfig {
 struct CycleRecord {        // one a reference cycle, taken at ref's falling edge
   double t_s = 0;           // the reference edge
   double e_s = NAN;         // injected-edge error of the window edge in this cycle (NaN: none injected)
+  double e_bench_s = NAN;   // the same edge's error as the transistor bench reads it from the x1 periods
   double tau_s = NAN;       // t_fb - t_refp of the detector's pair (NaN: none)
   double vctrl_v = 0, vreg_v = 0;
   LogicOut logic;
@@ -93,7 +99,7 @@ class Loop {
  private:
   enum class Win { Held, Armed, OpenNatural, OpenWaiting, Done };
   enum class Ev { RefRise, Refp, RefFall, RefdRise, RefdFall, WinOpen, Fb, Timeout, DivoFall, Tick, Write,
-                  Supply, Read };
+                  Supply, Read, Inject, NatEdge };
   struct Event {
     double t;
     long seq;
@@ -106,8 +112,11 @@ class Loop {
   void advance(double t1);
   void apply_logic();
   double preset_v() const;
-  void new_interval(bool injected);
+  void new_interval(bool injected, double d = 0.0);
   void predict();
+  double fb_offset() const;
+  void reschedule_fb();
+  void inject_from(double t_refd);
   void window_edge(double t, bool injected);
   void detector_fb(double t);
   void detector_refp(double t);
@@ -128,7 +137,7 @@ class Loop {
   Logic logic_;
   LogicOut lo_;
 
-  double t_ref_s_, half_s_, d_s_, timeout_s_, vpre_v_, vtop_v_, vbot_v_;
+  double t_ref_s_, half_s_, timeout_s_, vpre_v_, vtop_v_, vbot_v_;
   double now_ = 0, f_now_ = 0, vreg_eff_ = 0;
   // ring, divider and window
   Win win_ = Win::Held;
@@ -139,6 +148,13 @@ class Loop {
   long gen_ = 0;
   bool fb_done_ = false;
   double fb_orphan_ = NAN;       // an fb still to come after an early window edge
+  double fb_t_ = NAN;            // the time the current window's fb event is valid for
+  bool win_inj_ = false;         // the window opened injecting (seli rose): fb shifted
+  double inj_w_ = NAN;           // this window's wait, once refd has come (NaN before)
+  double inj_t_ = NAN;           // the injected edge this window's refd makes
+  // the x1 edges for e_bench: the last natural edge, how many since the last injected edge, that edge
+  double nat_last_ = NAN, inj_last_ = NAN;
+  int nat_count_ = 0;
   // reference and refd
   long k_ref_ = 0;
   double refd_rise_ = -1, refd_fall_ = -1;
@@ -146,7 +162,7 @@ class Loop {
   double refp_pending_ = NAN, fb_pending_ = NAN;
   bool paired_ = false;
   DetectorOut det_out_{};
-  double tau_last_ = NAN, e_last_ = NAN;
+  double tau_last_ = NAN, e_last_ = NAN, e_bench_last_ = NAN;
   // queue
   std::vector<Event> heap_;
   long seq_ = 0;

@@ -1,13 +1,17 @@
 // mdll_model: the loop model's command line.
 //   mdll_model --params FILE --bench          the model bench's figures (name = number)
-//   mdll_model --params FILE --trace [opts]   one run, a line a reference cycle (csv)
+//   mdll_model --params FILE --trace [opts]   one run, a line a reference cycle (csv; e_ps the model's
+//                                             injected-edge error, e_bench_ps as the transistor bench
+//                                             reads it)
 //   mdll_model --params FILE --step [--n N --pump-scale X --step-ps S]   a reference phase step less its
 //                                             step-free twin, cycle by cycle (csv);
 //                                             exit 3 when the loop does not lock (no step to show)
 //   mdll_model --params FILE --codes [--n N]...  the codes a cold start calibrates (band, trim, ltrim), a
 //                                             line each: codes_nN: band = B trim = T ltrim = L
-//                                             lock_us = X e_ps = E (settled error); exit 3
-//                                             when the cold start does not lock
+//                                             lock_us = X e_ps = E (settled error), then
+//                                             codes_nN_e: e_ps = E e_bench_ps = B (the same cycles'
+//                                             error as the transistor loop bench reads it from the x1
+//                                             periods); exit 3 when the cold start does not lock
 //   mdll_model --sequence                     the logic's sequence counts (no parameter file)
 // Before the mode, --set KEY=VALUE (repeatable) overrides a scalar key of the file (a mismatch seed's
 // offsets, a case's change).
@@ -222,11 +226,11 @@ int trace(const Params& p, int argc, char** argv) {
     c.ltrim = a.final_logic.ltrim;
   }
   const LoopResult r = Loop(p, c).run();
-  std::printf("cycle,t_us,e_ps,tau_ps,vctrl_mv,vreg_mv,band,trim,ltrim,inj_en,cp_en,cal,vc_preset,div_rst,sign,wide,lock,ref_lost,count\n");
+  std::printf("cycle,t_us,e_ps,e_bench_ps,tau_ps,vctrl_mv,vreg_mv,band,trim,ltrim,inj_en,cp_en,cal,vc_preset,div_rst,sign,wide,lock,ref_lost,count\n");
   int k = 0;
   for (const auto& x : r.cycles)
-    std::printf("%d,%.6f,%.4f,%.4f,%.4f,%.4f,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d\n", k++, x.t_s * 1e6, x.e_s * 1e12,
-                x.tau_s * 1e12, x.vctrl_v * 1e3, x.vreg_v * 1e3, x.logic.band, x.logic.trim, x.logic.ltrim,
+    std::printf("%d,%.6f,%.4f,%.4f,%.4f,%.4f,%.4f,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d,%d\n", k++, x.t_s * 1e6,
+                x.e_s * 1e12, x.e_bench_s * 1e12, x.tau_s * 1e12, x.vctrl_v * 1e3, x.vreg_v * 1e3, x.logic.band, x.logic.trim, x.logic.ltrim,
                 x.logic.inj_en, x.logic.cp_en, x.logic.cal, x.logic.vc_preset, x.logic.div_rst, x.sign, x.wide,
                 x.logic.lock, x.logic.ref_lost, x.count);
   std::printf("# lock at %.4f us; status 0x%x; count %d\n", r.t_lock_s * 1e6, r.status, r.count);
@@ -294,10 +298,16 @@ int codes(const Params& p, const std::vector<int>& ns) {
     if (std::isnan(a.t_lock_s)) throw NotLocked("the cold start at N = " + std::to_string(n) + " did not lock");
     // the settled injected-edge error: the mean over the last 16 cycles (the run holds 0.2 us past lock)
     if (a.cycles.size() < 16) throw std::runtime_error("the cold start ended with fewer than 16 cycles");
-    double e = 0;
-    for (size_t k = a.cycles.size() - 16; k < a.cycles.size(); ++k) e += a.cycles[k].e_s / 16;
+    double e = 0, e_bench = 0;
+    for (size_t k = a.cycles.size() - 16; k < a.cycles.size(); ++k) {
+      e += a.cycles[k].e_s / 16;
+      e_bench += a.cycles[k].e_bench_s / 16;
+    }
     std::printf("codes_n%d: band = %d trim = %d ltrim = %d lock_us = %.4f e_ps = %.4f\n", n, a.final_logic.band,
                 a.final_logic.trim, a.final_logic.ltrim, a.t_lock_s * 1e6, e * 1e12);
+    // beside it, on a line of its own (the line above is read by its form): the same 16 cycles' error as
+    // the transistor loop bench reads it (NaN where a cycle had no injected edge before it)
+    std::printf("codes_n%d_e: e_ps = %.4f e_bench_ps = %.4f\n", n, e * 1e12, e_bench * 1e12);
   }
   return 0;
 }

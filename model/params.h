@@ -20,6 +20,8 @@ class Params {
 
   static const std::vector<std::string>& scalar_keys();
   static std::string band_key(int band);                     // ring_f_hz_bBB
+  static std::string band_suffix(int band);                  // _bBB
+  static const std::vector<std::string>& inj_fields();       // the lock-state tables, inj_wait_s first
 
  private:
   std::string corner_;

@@ -14,6 +14,7 @@
 #include "noise.h"
 #include "params.h"
 #include "pump.h"
+#include "refpath.h"
 #include "regulator.h"
 #include "ring.h"
 
@@ -27,6 +28,22 @@ static int failed = 0;
   } while (0)
 static bool near(double a, double b, double tol) { return std::fabs(a - b) <= tol; }
 
+// The lock-state tables of the test file (ps in the comments): bands 4, 16, 28; at band 16 the waits -10,
+// 0, 20 and mux 40 + 0.05 w, D 1 + 0.04 w (so 1 ps at wait 0: halfper_d_s), skew -1 + 0.02 w (skew_e16_s
+// at wait 0), shift 0.5 - 0.01 w; band 4 holds mux 30, D -0.5 (two waits, -5 and 5), band 28 mux 50 + 0.1 w,
+// D 3 (waits -20, 0, 30); skew and shift as band 16's at band 4, twice them at band 28.
+static std::string inj_text() {
+  return "inj_band = 4 16 28\n"
+         "inj_wait_s_b04 = -5e-12 5e-12\ninj_mux_s_b04 = 30e-12 30e-12\ninj_d_s_b04 = -0.5e-12 -0.5e-12\n"
+         "inj_skew_s_b04 = -1.1e-12 -0.9e-12\ninj_shift_s_b04 = 0.55e-12 0.45e-12\n"
+         "inj_wait_s_b16 = -10e-12 0 20e-12\ninj_mux_s_b16 = 39.5e-12 40e-12 41e-12\n"
+         "inj_d_s_b16 = 0.6e-12 1e-12 1.8e-12\ninj_skew_s_b16 = -1.2e-12 -1e-12 -0.6e-12\n"
+         "inj_shift_s_b16 = 0.6e-12 0.5e-12 0.3e-12\n"
+         "inj_wait_s_b28 = -20e-12 0 30e-12\ninj_mux_s_b28 = 48e-12 50e-12 53e-12\n"
+         "inj_d_s_b28 = 3e-12 3e-12 3e-12\ninj_skew_s_b28 = -2.8e-12 -2e-12 -0.8e-12\n"
+         "inj_shift_s_b28 = 1.4e-12 1e-12 0.4e-12\n";
+}
+
 static std::string params_text(double f16_040 = 4.0e9) {
   std::ostringstream s;
   s.precision(17);
@@ -36,7 +53,8 @@ static std::string params_text(double f16_040 = 4.0e9) {
     s << "ring_f_hz_b" << (b < 10 ? "0" : "") << b << " = " << f * std::exp(-0.3) << " " << f << " "
       << f * std::exp(0.3) << "\n";
   }
-  s << "trim_lsb_s = 1.5e-12\nskew_e16_s = -1e-12\nrefd_width_s = 250e-12\nhalfper_d_s = 1e-12\n"
+  s << "trim_lsb_s = 1.5e-12\ntrim_path_fb = 1\nskew_e16_s = -1e-12\nrefd_width_s = 250e-12\nhalfper_d_s = 1e-12\n"
+       "fb_shift16_s = 0.5e-12\n"
        "win_timeout_s = 6e-9\npfd_trst_s = 25e-12\npfd_tau0_s = 2e-12\npfd_lt_lsb_s = 1.5e-12\n"
        "pfd_sign_zero_s = 4e-12\npfd_wide_s = 60e-12\nicp_up_a = 20e-6\nicp_dn_a = 20e-6\n"
        "lf_c1_f = 3.2e-12\nlf_c1b_f = 2e-12\nlf_r_ohm = 7e3\nlf_c2_f = 0.8e-12\nlf_rsw_ohm = 400\n"
@@ -44,6 +62,7 @@ static std::string params_text(double f16_040 = 4.0e9) {
        "ldo_psrr_db_lf = 34\nldo_offset_v = 0\nnoise_ring_sigma_c_s = 50e-15\nnoise_ring_hm1 = 1e-14\n"
        "noise_ldo_white_v2_hz = 1e-16\nnoise_ldo_hm1_v2 = 1e-12\nnoise_cp_white_a2_hz = 1e-23\n"
        "noise_ref_sigma_s = 50e-15\n";
+  s << inj_text();
   return s.str();
 }
 
@@ -76,6 +95,81 @@ static void test_params() {
   shortlist.replace(shortlist.find("ring_vreg_v = 0.30 0.40 0.50"), 28, "ring_vreg_v = 0.30 0.40 0.50 0.6");
   CHECK(refuses(shortlist));                                                       // table length
   CHECK(refuses(good + "icp_up_a = 1\n"));                                         // given twice
+  // the lock-state tables
+  auto with = [&](const std::string& from, const std::string& to) {
+    std::string t = good;
+    t.replace(t.find(from), from.size(), to);
+    return t;
+  };
+  CHECK(refuses(good + "inj_mux_s_b05 = 1e-12 2e-12\n"));                        // a band not in inj_band
+  CHECK(refuses(with("inj_d_s_b16 = 0.6e-12 1e-12 1.8e-12\n", "")));               // a band's table missing
+  CHECK(refuses(with("inj_wait_s_b16 = -10e-12 0 20e-12", "inj_wait_s_b16 = -10e-12 20e-12 0")));   // not rising
+  CHECK(refuses(with("inj_wait_s_b04 = -5e-12 5e-12", "inj_wait_s_b04 = 1e-12 5e-12")));   // no wait 0
+  CHECK(refuses(with("inj_mux_s_b16 = 39.5e-12 40e-12 41e-12", "inj_mux_s_b16 = 39.5e-12 40e-12")));  // length
+  CHECK(refuses(with("inj_mux_s_b16 = 39.5e-12 40e-12 41e-12", "inj_mux_s_b16 = 39.5e-12 40e-12 50e-12")));  // slope
+  CHECK(refuses(with("inj_band = 4 16 28", "inj_band = 4 28 16")));                // bands not rising
+  CHECK(refuses(with("inj_band = 4 16 28", "inj_band = 20 28")));                   // band 16 outside
+  CHECK(refuses(with("trim_path_fb = 1", "trim_path_fb = 2")));                    // a path is 0 or 1
+  CHECK(refuses(with("inj_skew_s_b28 = -2.8e-12 -2e-12 -0.8e-12", "inj_skew_s_b28 = -2.8e-12 x -0.8e-12")));
+}
+
+// The tables' interpolation: linear in the wait within a band, held past its first and last wait; linear
+// in band between table bands, held past the ends.
+static void test_inj_table() {
+  const Params p = Params::parse(params_text(), "test");
+  const InjTable t(p);
+  using F = InjTable;
+  CHECK(near(t.at(F::kMux, 16, 0.0), 40e-12, 1e-18));                        // a point of the table
+  CHECK(near(t.at(F::kMux, 16, 10e-12), 40.5e-12, 1e-18));                   // between two waits
+  CHECK(near(t.at(F::kMux, 16, -5e-12), 39.75e-12, 1e-18));                  // the other side of 0
+  CHECK(near(t.at(F::kMux, 16, 100e-12), 41e-12, 1e-18));                    // held past the last wait
+  CHECK(near(t.at(F::kMux, 16, -1e-9), 39.5e-12, 1e-18));                    // and before the first
+  CHECK(near(t.at(F::kD, 10, 0.0), 0.25e-12, 1e-18));                        // midway between bands 4 and 16
+  CHECK(near(t.at(F::kD, 22, 10e-12), 0.5 * (1.4e-12 + 3e-12), 1e-18));      // between 16 and 28, at a wait
+  CHECK(near(t.at(F::kMux, 1, 0.0), 30e-12, 1e-18));                         // held below the first band
+  CHECK(near(t.at(F::kMux, 31, 30e-12), 53e-12, 1e-18));                     // and above the last
+  CHECK(near(t.at(F::kShift, 28, 15e-12), 0.7e-12, 1e-18));                  // falling with the wait: sign kept
+  CHECK(near(t.at(F::kSkew, 16, 20e-12), -0.6e-12, 1e-18));
+}
+
+// The wait -> injected edge and D path: refd, then t_inj = t_refd + g(w), w = t_inj - t_nat, with
+// g(w) = mux(0) + [skew - shift](w) - [skew - shift](0). At band 16, for w in 0..20 ps: skew - shift =
+// -1.5 + 0.03 w (ps), so g = 40 + 0.03 w and w = (t_refd + 40 ps - t_nat) / 0.97; D(w) = 1 + 0.04 w.
+static void test_wait_to_d() {
+  const Params p = Params::parse(params_text(), "test");
+  const RefPath r(p);
+  // refd after refp: skew(0) - shift(0) - mux(0) = -1 - 0.5 - 40 ps (the trim on the fb path: no code term)
+  CHECK(near(r.refd_offset_s(16, 16), -41.5e-12, 1e-18));
+  CHECK(near(r.refd_offset_s(16, 20), -41.5e-12, 1e-18));
+  CHECK(near(r.fb_trim_s(20), 6e-12, 1e-18));                                // 4 codes of 1.5 ps, on fb
+  CHECK(near(r.fb_trim_s(12), -6e-12, 1e-18));
+  const double t_nat = 1e-9, t_refd = t_nat - 30e-12;                        // refd 30 ps before the natural edge
+  double w = NAN;
+  const double t_inj = r.inject_s(16, t_refd, t_nat, &w);
+  const double w_known = 10e-12 / 0.97;                                      // (-30 + 40) ps / 0.97
+  CHECK(near(w, w_known, 1e-17));
+  CHECK(near(t_inj, t_nat + w_known, 1e-17));
+  CHECK(near(r.d_s(16, w), 1e-12 + 0.04 * w_known, 1e-18));                 // D at that wait
+  CHECK(r.d_s(16, w) > r.d_s(16, 0.0));                                      // longer wait, longer D (sign)
+  // refd later than the natural edge by more than the mux delay: a wait past the table's last (20 ps)
+  const double t_late = r.inject_s(16, t_nat + 5e-12, t_nat, &w);
+  CHECK(near(w, 5e-12 + 40e-12 + 0.03 * 20e-12, 1e-17) && near(t_late, t_nat + w, 1e-17));
+  CHECK(near(r.d_s(16, w), 1.8e-12, 1e-18));                                 // D held at the last wait
+  CHECK(near(r.shift_s(28, 0.0), 1e-12, 1e-18));
+  // a case's skew_e16_s and halfper_d_s move every band and wait by their change from the tables' own
+  Params q = Params::parse(params_text(), "test");
+  q.set("halfper_d_s", 3e-12);
+  q.set("skew_e16_s", 1e-12);
+  q.set("fb_shift16_s", 0.0);
+  const RefPath rq(q);
+  CHECK(near(rq.shift_s(28, 0.0), 0.5e-12, 1e-18) && near(rq.shift_s(16, 20e-12), -0.2e-12, 1e-18));
+  CHECK(near(rq.d_s(28, 0.0), 5e-12, 1e-18) && near(rq.d_s(4, 0.0), 1.5e-12, 1e-18));
+  CHECK(near(rq.skew(16, 20e-12), 1.4e-12, 1e-18));
+  CHECK(near(rq.refd_offset_s(16, 16), -39.5e-12 + 0.5e-12, 1e-18));   // skew - shift - mux at 0: 2 + 0 - 40
+  // the trim on the refd path: refd moves by its step a code, fb not at all
+  q.set("trim_path_fb", 0);
+  const RefPath rr(q);
+  CHECK(near(rr.refd_offset_s(16, 20), -39e-12 + 6e-12, 1e-18) && rr.fb_trim_s(20) == 0.0);
 }
 
 static void test_ring() {
@@ -216,6 +310,8 @@ static void test_flicker() {
 
 int main() {
   test_params();
+  test_inj_table();
+  test_wait_to_d();
   test_ring();
   test_detector_and_pump();
   test_filter();

@@ -15,7 +15,7 @@
 N1p n1 in vdd vdd pmos_lvt l=20n nfin=2      ; resets n1 on the falling input; not on the timed edge
 N1n n1 in vss vss nmos_lvt l=20n nfin=2      ; timed edge: n1 falls through this pull-down; 2 fins: 1.5 ps per unit
 * output inverter: restores the slow n1 edge; small input load keeps the code-0 delay low
-N2p out n1 vdd vdd pmos_lvt l=20n nfin=2     ; timed edge: out rises; drives pulse's (or the detector's) input
+N2p out n1 vdd vdd pmos_lvt l=20n nfin=2     ; timed edge: out rises; drives the detector's fb or refp input
 N2n out n1 vss vss nmos_lvt l=20n nfin=2     ; matched to N2p
 * capacitors: NMOS gate on n1, channel on sK; l=80n (4xLmin) raises the on/off ratio of the gate
 * capacitance (inversion over overlap): 16 ps at code 0 against 21 ps at l=40n for the same LSB;

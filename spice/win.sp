@@ -23,10 +23,10 @@
 .subckt win vreg vss arm x1 x3 inj_en win seli fb
 
 * ---- x3's two inverters, the only load win puts on x3 ---------------------------------------------------
-* x3f = !x3 drives only the fb NOR, so the compared path x3 -> fb (against refbuf's replica of it) holds one
+* x3f = !x3 drives only the fb NOR, so the compared path x3 -> fb (against refbuf's tap of refd) holds one
 * small, lightly loaded stage: with one inverter for the NOR and the latches (86 fins of load, a slow x3b
 * edge), 15 mV on its devices moved fb 0.25-0.28 ps/mV and made most of the replica skew's spread
-* (design review M4). refbuf copies x3f and the NOR; pulse carries dummies of both inverters on refd.
+* (design review M4). refbuf's tap copies x3f and the NOR on refd; pulse carries a dummy of x3b there.
 Nx3fp x3f x3 vreg vreg pmos_slvt l=20n nfin=4  ; 6 gate fins of load (Nfbp1, Nfbn2): fan-out ~1
 Nx3fn x3f x3 vss vss nmos_slvt l=20n nfin=4    ; timed edge: x3f falls as x3 rises, and fb rises
 Cw_x3f x3f vss {0.15f*wire}

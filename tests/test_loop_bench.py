@@ -18,10 +18,14 @@ import measure  # noqa: E402
 
 def test_parse_codes_reads_each_n_and_the_settled_error():
     out = ("codes_n16: band = 5 trim = 20 ltrim = 19 lock_us = 8.5680 e_ps = -2.1437\n"
-           "codes_n10: band = 22 trim = 18 ltrim = 21 lock_us = 8.5760 e_ps = 0.5000\n")
+           "codes_n16_e: e_ps = -2.1437 e_bench_ps = -2.0000\n"
+           "codes_n10: band = 22 trim = 18 ltrim = 21 lock_us = 8.5760 e_ps = 0.5000\n"
+           "codes_n10_e: e_ps = 0.5000 e_bench_ps = 0.4000\n")
     got = presets.parse_codes(out, [16, 10])
-    assert got[16] == {"band": 5, "trim": 20, "ltrim": 19, "e": pytest.approx(-2.1437e-12, rel=1e-9)}
-    assert got[10] == {"band": 22, "trim": 18, "ltrim": 21, "e": pytest.approx(0.5e-12, rel=1e-9)}
+    assert got[16] == {"band": 5, "trim": 20, "ltrim": 19, "e": pytest.approx(-2.1437e-12, rel=1e-9),
+                       "e_bench": pytest.approx(-2.0e-12, rel=1e-9)}
+    assert got[10] == {"band": 22, "trim": 18, "ltrim": 21, "e": pytest.approx(0.5e-12, rel=1e-9),
+                       "e_bench": pytest.approx(0.4e-12, rel=1e-9)}
 
 
 @pytest.mark.parametrize("out", [
@@ -33,6 +37,13 @@ def test_parse_codes_reads_each_n_and_the_settled_error():
     + "codes_n10: band = 22 trim = 18 ltrim = 21 lock_us = 8.5760 e_ps = 0.5\n",        # printed twice
     "codes_n16: band = x trim = 20 ltrim = 19 lock_us = 8.5680 e_ps = -2.1\n"
     "codes_n10: band = 22 trim = 18 ltrim = 21 lock_us = 8.5760 e_ps = 0.5\n",          # garbled
+    "codes_n16: band = 5 trim = 20 ltrim = 19 lock_us = 8.5680 e_ps = -2.1\n"
+    "codes_n10: band = 22 trim = 18 ltrim = 21 lock_us = 8.5760 e_ps = 0.5\n"
+    "codes_n10_e: e_ps = 0.5 e_bench_ps = 0.4\n",                                       # N = 16's e_bench missing
+    "codes_n16: band = 5 trim = 20 ltrim = 19 lock_us = 8.5680 e_ps = -2.1\n"
+    "codes_n16_e: e_ps = -2.1 e_bench_ps = nan\n"
+    "codes_n10: band = 22 trim = 18 ltrim = 21 lock_us = 8.5760 e_ps = 0.5\n"
+    "codes_n10_e: e_ps = 0.5 e_bench_ps = 0.4\n",                                       # e_bench not a number
 ])
 def test_parse_codes_refuses_missing_or_garbled(out):
     with pytest.raises(loop.SimError):
@@ -686,10 +697,14 @@ def _ci_figures(monkeypatch, capsys, skip):
     monkeypatch.setattr(loop, "two_run_cycles", lambda *a: {"count_ok": 1, "sign_ok": 1, "correction_mv": -0.2,
                                                             "drift_mv": 0.01, "static_fit": -1e-12})
     twin = {"locked": 1, "static": -3.6e-12, "static_fit": -5.5e-12, "leftover": 1.3e-12, "errors": np.zeros(41),
-            "tau_first": 1e-12, "halfper": 0.6e-12, "spur": -35.0, "power": 0.68}
+            "tau_first": 1e-12, "halfper": 0.6e-12, "spur": -35.0, "power": 0.68, "static_free": -7e-12,
+            "fit_rms": 0.1e-12}
     seen = {}
-    monkeypatch.setattr(loop, "settled", lambda b, run, n, vdd, first, until=None: seen.setdefault("until", until)
-                        and twin)
+
+    def settled(b, run, n, vdd, first, until=None, rho=None):
+        seen["until"], seen["rho"] = until, rho     # the twin is fitted with the model's ratio (P3)
+        return twin
+    monkeypatch.setattr(loop, "settled", settled)
 
     def skip_figures(b, run, corner, c0, tw):
         seen["c0"] = c0
@@ -706,7 +721,7 @@ def _ci_figures(monkeypatch, capsys, skip):
     got = loop.ci_figures(b, runs, settled_runs, [16], 0.7, 2, 0.95, _mismatch_result({1: -2.2e-12 - 2.5e-12}),
                           {16: 20})
     out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
-    assert seen["until"] == loop.SKIP_EDGE and seen["c0"] == 20
+    assert seen["until"] == loop.SKIP_EDGE and seen["c0"] == 20 and seen["rho"] == 0.95
     assert seen["tail"] == loop.step_window(loop.SKIP_EDGE, loop.STEP_EDGE)
     return {k: float(v) for k, v in out.items()}, got
 
@@ -725,5 +740,19 @@ def test_ci_figures_without_a_skip_reading_leave_the_static_error_out(monkeypatc
     out, failed = _ci_figures(monkeypatch, capsys, measure.MeasureError("the run saved no sign"))
     assert "no sign" in failed
     # the twin's own settled figures stay; nothing judged at a code
-    assert {k for k in out if k.startswith("static_err")} == {"static_err_nom_n16_ps", "static_err_mean_n16_ps"}
+    assert {k for k in out if k.startswith("static_err")} == {"static_err_nom_n16_ps", "static_err_mean_n16_ps",
+                                                             "static_err_free_n16_ps"}
     assert out["mismatch_r0_ps"] == pytest.approx(-2.2, abs=1e-6) and out["locked"] == 1
+
+
+def test_model_agreement_known_answer_both_orders_and_refusals():
+    b = _NoteBench()
+    got = loop.model_agreement(b, {16: 2.5e-12, 10: -1.0e-12}, {16: 1.6e-12, 10: 0.5e-12})
+    assert got["model_e_diff_n16_ps"] == pytest.approx(0.9, abs=1e-9)
+    assert got["model_e_diff_n10_ps"] == pytest.approx(-1.5, abs=1e-9)
+    assert got["model_e_diff_ps"] == pytest.approx(-1.5, abs=1e-9)      # the larger in magnitude, signed
+    got = loop.model_agreement(b, {16: -1.0e-12, 10: 2.5e-12}, {16: 0.5e-12, 10: 1.6e-12})
+    assert got["model_e_diff_ps"] == pytest.approx(-1.5, abs=1e-9) and got["model_e_n10_ps"] == pytest.approx(1.6)
+    for e_tr, e_m in (({16: 1e-12}, {16: 1e-12, 10: 0.0}), ({}, {}), ({16: float("nan")}, {16: 0.0})):
+        with pytest.raises(measure.MeasureError):
+            loop.model_agreement(b, e_tr, e_m)

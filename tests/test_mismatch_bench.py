@@ -417,22 +417,23 @@ def test_deck_effort_refuses_garbled():
 
 
 def test_skew_values_known_answer():
-    # three edges at codes 19, 20, 21 (the first, 20, a warm-up): s + fb, fb the edges' mean
-    v = {"s2": -163.0e-12, "s3": -161.5e-12, "s4": -160.0e-12, "d2": 43.10e-12, "d3": 43.14e-12, "d4": 43.12e-12}
-    got, fb = mm.skew_values(v, [20, 19, 20, 21])
-    assert fb == pytest.approx(43.12, abs=1e-9)
-    assert got == pytest.approx({19: -119.88, 20: -118.38, 21: -116.88}, abs=1e-9)
-    assert mm.local_lsb(got, 20) == pytest.approx(1.5, abs=1e-9)
+    # three edges at codes 19, 20, 21 (the first, 20, a warm-up): the tap's mean + the fb path at each code
+    v = {"s2": -93.10e-12, "s3": -93.14e-12, "s4": -93.12e-12, "d2": 80.0e-12, "d3": 81.5e-12, "d4": 83.0e-12}
+    got, tap = mm.skew_values(v, [20, 19, 20, 21])
+    assert tap == pytest.approx(93.12, abs=1e-9)
+    assert got == pytest.approx({19: -13.10, 20: -11.64, 21: -10.12}, abs=1e-9)
+    assert mm.local_lsb(got, 20) == pytest.approx(1.49, abs=1e-9)
     # a code twice: the mean of its edges
     got, _ = mm.skew_values(v, [20, 20, 21, 21])
-    assert got == pytest.approx({20: -119.88, 21: -117.63}, abs=1e-9)
+    assert got == pytest.approx({20: -13.10, 21: -10.88}, abs=1e-9)
 
 
 def test_skew_values_refuses_garbled():
-    v = {"s2": -163.0e-12, "s3": -161.5e-12, "s4": -160.0e-12, "d2": 43.1e-12, "d3": 43.1e-12, "d4": 43.1e-12}
-    bad = [dict(v, d3=43.3e-12),                 # the fb path's delay moved between edges
-           {k: x for k, x in v.items() if k != "s4"},
-           dict(v, s2=float("nan")), dict(v, d2=-1e-12, d3=-1e-12, d4=-1e-12)]
+    v = {"s2": -93.1e-12, "s3": -93.1e-12, "s4": -93.1e-12, "d2": 80.0e-12, "d3": 81.5e-12, "d4": 83.0e-12}
+    bad = [dict(v, s3=-93.7e-12),                # the tap's delay moved between edges (0.6 ps)
+           {k: x for k, x in v.items() if k != "d4"},
+           dict(v, s2=float("nan")), dict(v, d2=-1e-12, d3=-1e-12, d4=-1e-12),
+           dict(v, s2=1e-12, s3=1e-12, s4=1e-12)]  # refp before refd
     for values in bad:
         with pytest.raises(REFUSED):
             mm.skew_values(values, [20, 19, 20, 21])
@@ -447,16 +448,16 @@ def test_skew_values_refuses_garbled():
 
 def test_skew_values_fewer_edges_known_answer():
     # two edges (the warm-up and code 23), and three (the warm-up, 22, 24): the same sums as four
-    v = {"s2": -158.5e-12, "d2": 43.0e-12}
-    got, fb = mm.skew_values(v, [23, 23])
-    assert fb == pytest.approx(43.0, abs=1e-9) and got == pytest.approx({23: -115.5}, abs=1e-9)
-    v = {"s2": -160.0e-12, "s3": -157.0e-12, "d2": 43.0e-12, "d3": 43.04e-12}
-    got, fb = mm.skew_values(v, [22, 22, 24])
-    assert fb == pytest.approx(43.02, abs=1e-9)
-    assert got == pytest.approx({22: -116.98, 24: -113.98}, abs=1e-9)
+    v = {"s2": -93.0e-12, "d2": 85.0e-12}
+    got, tap = mm.skew_values(v, [23, 23])
+    assert tap == pytest.approx(93.0, abs=1e-9) and got == pytest.approx({23: -8.0}, abs=1e-9)
+    v = {"s2": -93.0e-12, "s3": -93.04e-12, "d2": 83.5e-12, "d3": 86.5e-12}
+    got, tap = mm.skew_values(v, [22, 22, 24])
+    assert tap == pytest.approx(93.02, abs=1e-9)
+    assert got == pytest.approx({22: -9.50, 24: -6.54}, abs=1e-9)
     # an edge's codes in order: swapped codes give swapped values
     got, _ = mm.skew_values(v, [24, 24, 22])
-    assert got == pytest.approx({24: -116.98, 22: -113.98}, abs=1e-9)
+    assert got == pytest.approx({24: -9.50, 22: -6.54}, abs=1e-9)
 
 
 class _Plain:
@@ -567,14 +568,14 @@ def test_detector_read_charge_in_fc(tmp_path):
 
 
 def test_skew_read_sets_codes_and_edges(tmp_path):
-    v = {"s2": -163.0e-12, "s3": -161.5e-12, "d2": 43.1e-12, "d3": 43.1e-12}
+    v = {"s2": -93.1e-12, "s3": -93.1e-12, "d2": 80.0e-12, "d3": 81.5e-12}
     b = _Plain(tmp_path, [v])
     got = mm.skew_read(b, "skew_t20", [19, 19, 20])
     assert b.decks[0][2] == {"c1": 19, "c2": 19, "c3": 20, "nedge": 3, "vreg": mm.VREG,
                              "tmax": mm.DECK_TMAX["mismatch_skew"]}
-    assert got == pytest.approx({19: -119.9, 20: -118.4}, abs=1e-9)
-    b = _Plain(tmp_path, [{"s2": -160.0e-12, "d2": 43.1e-12}])
-    assert mm.skew_read(b, "skew_t23", [23, 23]) == pytest.approx({23: -116.9}, abs=1e-9)
+    assert got == pytest.approx({19: -13.1, 20: -11.6}, abs=1e-9)
+    b = _Plain(tmp_path, [{"s2": -93.0e-12, "d2": 85.0e-12}])
+    assert mm.skew_read(b, "skew_t23", [23, 23]) == pytest.approx({23: -8.0}, abs=1e-9)
     assert b.decks[0][2]["nedge"] == 2
     for bad in ([20], [20, 32], [1, 2, 3, 4, 5]):
         with pytest.raises(REFUSED):

@@ -23,6 +23,11 @@ def complete():
     for band in range(32):
         values[f"ring_f_hz_b{band:02d}"] = [3e9 - band * 5e7 + k * 1e8 for k in range(5)]
     values["skew_e16_s"] = -1.25e-12
+    values["inj_band"] = [0, 5, 22, 31]
+    for band in values["inj_band"]:
+        values[f"inj_wait_s_b{band:02d}"] = [-8e-12, 1e-12, 15e-12, 46e-12]
+        for f in ("mux", "d", "skew", "shift"):
+            values[f"inj_{f}_s_b{band:02d}"] = [1e-12 * (band + k) for k in range(4)]
     return values, {k: f"deck of {k}" for k in values}
 
 
@@ -32,7 +37,10 @@ def test_file_holds_every_key_once_with_its_source():
     values, sources = complete()
     text = model.params_text(values, sources)
     got = model.read_params(text)
-    assert list(got) == list(model.KEYS)
+    assert list(got) == model.file_keys(values)
+    assert got["inj_band"] == "0 5 22 31"                             # band codes, as integers
+    i = list(got).index("inj_band")                                  # each band's tables after it
+    assert list(got)[i + 1:i + 3] == ["inj_wait_s_b00", "inj_mux_s_b00"] and "inj_shift_s_b31" in got
     assert got["corner"] == "tt"
     assert float(got["skew_e16_s"]) == -1.25e-12                     # the sign is kept
     assert [float(x) for x in got["ring_vreg_v"].split()] == [0.30, 0.35, 0.40, 0.45, 0.50]
@@ -52,11 +60,15 @@ def test_file_has_every_key_of_the_readme():
             for key in row.split("|")[1].split(","):
                 named.add(key.strip())
     named.discard("ring_f_hz_bBB")
+    for f in model.INJ_WAIT_FIELDS:
+        assert f"{model.INJ_KEY[f]}_bBB" in named                     # the lock-state tables, by band
+        named.discard(f"{model.INJ_KEY[f]}_bBB")
     expect = set(model.KEYS) - {f"ring_f_hz_b{b:02d}" for b in range(32)}
     assert named == expect
 
 
-@pytest.mark.parametrize("key", ["icp_up_a", "noise_ring_hm1", "corner", "ring_f_hz_b07", "ring_vreg_v"])
+@pytest.mark.parametrize("key", ["icp_up_a", "noise_ring_hm1", "corner", "ring_f_hz_b07", "ring_vreg_v", "inj_d_s_b22",
+                                 "trim_path_fb", "inj_band"])
 def test_writer_refuses_a_missing_key(key):
     values, sources = complete()
     del values[key]
@@ -79,6 +91,10 @@ def test_writer_refuses_bad_lists_unknown_keys_corners_and_sources():
                    lambda v, s: v.__setitem__("ring_vreg_v", "0.3 0.4 0.5 0.6 0.7"),
                    lambda v, s: v.__setitem__("corner", "typ"),
                    lambda v, s: v.__setitem__("icp_a", 2e-5),
+                   lambda v, s: v.__setitem__("inj_band", [0, 5.5, 31]),            # not a band code
+                   lambda v, s: v.__setitem__("inj_band", [0, 22, 5, 31]),          # not rising
+                   lambda v, s: v.__setitem__("inj_mux_s_b05", [1e-12]),             # one value
+                   lambda v, s: v.__setitem__("inj_mux_s_b07", [1e-12, 2e-12]),      # a band not in inj_band
                    lambda v, s: s.pop("lf_r_ohm"),
                    lambda v, s: s.__setitem__("lf_r_ohm", "")):
         values, sources = complete()
@@ -269,46 +285,7 @@ def test_wide_search_refuses_readings_that_are_not_a_threshold():
             model.wide_search(bad, lambda text: None)
 
 
-# ---------------------------------------------------------------- window readings
-
-def x1_edges(period, n, inject_at, lengthen):
-    """x1 falls every period from 0, rises half a period later; the low half-period after the fall at
-    index inject_at is longer by `lengthen` (the rest of the ring shifted)."""
-    falls, rises, shift = [], [], 0.0
-    for k in range(n):
-        falls.append(k * period + shift)
-        if k == inject_at:
-            shift += lengthen
-        rises.append(k * period + period / 2 + shift)
-    return rises, falls
-
-
-@pytest.mark.parametrize("d", [0.8e-12, -0.6e-12])
-def test_half_period_after_injected_edge_both_signs(d):
-    per = 400e-12
-    rises, falls = x1_edges(per, 12, 5, d)
-    refd = [5 * per - 30e-12]                       # refd rises 30 ps before the injected fall
-    got = model.half_periods_after(rises, falls, refd, per, per / 2)
-    assert got == [pytest.approx(d, abs=1e-18)]
-    # a refd edge with no x1 fall within half a period makes no injected edge
-    far = [11 * per + per / 2 + 10e-12]
-    assert model.half_periods_after(rises, falls, far, per, per / 2) == [None]
-    with pytest.raises(MeasureError):
-        model.half_periods_after(rises, falls, [float("nan")], per, per / 2)
-    with pytest.raises(MeasureError):
-        model.half_periods_after(rises[:5], falls, refd, per, per / 2)    # no rise after the edge
-
-
-def test_value_at_zero():
-    # the two offsets around 0 decide, in any order; the far ones do not
-    xs = [50e-12, -19.6e-12, 3.1e-12, -48.8e-12, 27.3e-12]
-    ys = [9.0, 6.0, 7.0, 1.0, 9.0]
-    assert model.value_at_zero(xs, ys) == pytest.approx(6.0 + 1.0 * 19.6 / 22.7)
-    assert model.value_at_zero([-1.0, 1.0], [-0.5e-12, -1.5e-12]) == pytest.approx(-1e-12)
-    assert model.value_at_zero([0.0, 1.0], [2.0, 5.0]) == pytest.approx(2.0)
-    for bad in (([1e-12, 2e-12], [0.0, 0.1]), ([0.0], [0.0]), ([-1.0, 1.0], [0.0]), ([-1.0, 1.0], [0.0, float("nan")])):
-        with pytest.raises(MeasureError):
-            model.value_at_zero(*bad)
+# ---------------------------------------------------------------- the lock state: see the end of the file
 
 
 # ---------------------------------------------------------------- netlist and filter readings
@@ -596,3 +573,321 @@ def test_ring_deck_band_bits_are_the_codes_bits():
         for k, expr in found.items():
             got = eval(expr, {"__builtins__": {}}, {"vdd": 1.0, "band": band, "floor": math.floor})
             assert got == (band >> k) & 1, (band, k, expr)
+
+
+# ---------------------------------------------------------------- the lock state (lock decks)
+
+def ring_rows(f0=4.0e9, per_band=0.04, dlnf=2.5):
+    """A ring table: band b runs f0 / (1 + per_band b) at 0.40 V, ln f linear in vreg (dlnf per volt)."""
+    return {band: [f0 / (1 + per_band * band) * math.exp(dlnf * (v - 0.40)) for v in model.RING_VREGS]
+            for band in range(32)}
+
+
+def test_lock_vreg_solves_the_rings_curve():
+    v = list(model.RING_VREGS)
+    f = [3e9 * math.exp(2.0 * (x - 0.30)) for x in v]           # ln f linear: the cubic fits it exactly
+    assert model.lock_vreg(v, f, 3e9 * math.exp(0.25)) == pytest.approx(0.425, abs=1e-9)
+    assert model.lock_vreg(v, f, 3e9) == pytest.approx(0.30, abs=1e-9)
+    assert model.lock_vreg(v, f, 2e9) is None                   # below the table's reach
+    assert model.lock_vreg(v, f, 6e9) is None                   # above it
+    for bad in ((v, f[::-1], 3.5e9), (v[:3], f[:3], 3.5e9), (v, f, float("nan")), (v, f[:4], 3.5e9),
+                (v[::-1], f, 3.5e9), (v, [x if k != 2 else float("nan") for k, x in enumerate(f)], 3.5e9)):
+        with pytest.raises(MeasureError):
+            model.lock_vreg(*bad)
+
+
+def test_kept_band_and_lock_state():
+    t = ring_rows()                                              # band b: 4 GHz / (1 + 0.04 b) at 0.40 V
+    # at vpre 0.40 V: the slowest band still at or above N f_ref: N = 16 -> band 0 (4.0 GHz), N = 10 ->
+    # 4 / 2.5 = 1.6 -> 1 + 0.04 b <= 1.6 -> b = 15
+    assert model.kept_band(t, 0.40, 16) == 0 and model.kept_band(t, 0.40, 10) == 15
+    assert model.kept_band(t, 0.44, 16) == 2                     # 4.42 GHz at 0.44 V: 1 + 0.04 b <= 1.105
+    assert model.kept_band(t, 0.30, 16) == 0                     # none that fast: band 0
+    # the slowest band with a lock state: band b runs 4 / (1 + 0.04 b) e^0.25 GHz at 0.50 V, 2.5 GHz (N =
+    # 10) for b <= 26.3: band 26; the fastest, band 0 (4 GHz at 0.40 V)
+    assert model.inj_bands(t, 0.40) == ([0, 15, 26], 0)
+    fast = ring_rows(f0=6.0e9)                                  # band 0 at 0.30 V: 4.67 GHz, past N = 16
+    assert model.inj_bands(fast, 0.40)[0][0] == 5               # 6 e^-0.25 / (1 + 0.04 b) <= 4.0: b >= 4.2
+    with pytest.raises(MeasureError):
+        model.inj_bands(ring_rows(f0=1.0e9), 0.40)               # no band reaches 2.5 GHz
+    # band 15 at vpre 0.40 V runs 2.5 GHz: N = 10 there; band 0 runs 4 GHz: N = 16 at 0.40 V
+    n, v = model.lock_state(list(model.RING_VREGS), t[15], 0.40)
+    assert n == 10 and v == pytest.approx(0.40, abs=1e-9)
+    n, v = model.lock_state(list(model.RING_VREGS), t[0], 0.45)  # 4.53 GHz at vpre: N = 16 below vpre
+    assert n == 16 and v == pytest.approx(0.40, abs=1e-9)
+    # band 31 runs 1.78 GHz at 0.40 V: N = 10 (2.5 GHz) needs 0.40 + ln(2.5 / 1.786) / 2.5 = 0.5346 V,
+    # outside the table; no N of 10-16 inside it either: refused
+    with pytest.raises(MeasureError):
+        model.lock_state(list(model.RING_VREGS), t[31], 0.40)
+
+
+def test_inj_plan_places_each_edge_from_the_one_before():
+    n, t16 = 16, 350e-12
+    per = 1 / (n * model.F_REF)
+    p, codes = model.inj_plan(n, t16, trims={2: 0, 4: 31}, timeout=True)
+    w = [0.0] + [x * 1e-12 for x in model.INJ_WAITS_PS] + [0.0]
+    assert codes == [16, 16, 0, 16, 31, 16]
+    assert p["r0"] == pytest.approx(model.INJ_TREL + 2 * per + model.INJ_CAPTURE)
+    for k in range(1, model.INJ_SKIP + 1):
+        step = n * per + w[k] + model.INJ_D_EST + (model.INJ_MUX_SLOPE * (w[k - 1] - w[k]) if k > 1 else 0.0)
+        assert p[f"r{k}"] - p[f"r{k - 1}"] == pytest.approx(step, abs=1e-16)
+    assert p["tz0"] == pytest.approx(p["r1"] + 2e-9) and p["tz1"] == pytest.approx(p["r2"] + 2e-9)   # code 0: cycle 2
+    assert p["to0"] == pytest.approx(p["r3"] + 2e-9) and p["to1"] == pytest.approx(p["r4"] + 2e-9)   # code 31: cycle 4
+    half = 0.5 / model.INJ_GF
+    for k in range(model.INJ_SKIP + 1):
+        assert p[f"g{k}"] <= p[f"r{k}"] - 20e-12                   # the span holds the reference edge
+        assert round(p[f"gw{k}"] / half, 6) == round(p[f"gw{k}"] / half)   # a whole number of half periods
+    assert p[f"gw1"] > p[f"gw4"]                                  # a longer wait opens the window earlier
+    assert p["gst"] < p["g0"] and p["ndiv"] == n
+    q, _ = model.inj_plan(n, t16)                                 # no timeout: the stop right after the skip
+    assert p["tstop"] - q["tstop"] == pytest.approx(n * per + model.INJ_TIMEOUT_SPAN, abs=2e-12)
+    assert q["tz0"] > q["tstop"] and q["to0"] > q["tstop"]        # no trim code but 16
+    for bad in (dict(n=9, t16=t16), dict(n=17, t16=t16), dict(n=16, t16=float("nan")), dict(n=16, t16=2e-9),
+                dict(n=16, t16=t16, trims={2: 5}), dict(n=16, t16=t16, trims={5: 0}),
+                dict(n=16, t16=t16, trims={2: 0, 3: 0}), dict(n=16, t16=t16, waits_ps=(10, 0))):
+        with pytest.raises(MeasureError):
+            model.inj_plan(**bad)
+
+
+def lock_edges(n=12, per=300e-12, high=150e-12, rows=None, skip_seli=False, count_slip=None, drop=None,
+               timeout=None, dref=170e-12, dp=260e-12, fbd=170e-12, dfb=40e-12):
+    """Edges of a lock deck with known answers. rows: per injecting cycle (wait, mux, D, shift, code,
+    trim moves: refd dr, fbv df). The ring: x1 falls every period, rises `high` before each fall; after an
+    injected edge the first low half-period is longer by D (every later edge shifted); the window opens at
+    the x1 rise before each N-th edge (win 10 ps later, seli 20 ps later in injecting windows); fb rises
+    fbd + shift after it, fbv dfb (+ df) after fb; refd rises mux before the injected edge, the reference
+    edge dref (+ dr) before refd, refp dp after the reference edge. Returns (edges, r, codes)."""
+    rows = rows or [(44e-12, 52e-12, 1.1e-12, 0.30e-12, 16, 0, 0), (14e-12, 51e-12, 0.6e-12, 0.25e-12, 16, 0, 0),
+                    (0.0, 50e-12, -0.4e-12, 0.10e-12, 16, 0, 0), (-14e-12, 49e-12, -1.2e-12, -0.2e-12, 16, 0, 0)]
+    low = per - high
+    x1r, x1f, rdr, rdf, sr, wr, wf, rpr, fbr, fvr, r = [], [], [], [], [], [], [], [], [], [], []
+    codes = [16]
+    t_inj = 2e-9                                                  # the capture's injected edge
+    x1r.append(t_inj - 400e-12)
+    x1f.append(t_inj)
+    rdr.append(t_inj - 60e-12)
+    rdf.append(t_inj + 220e-12)
+    r.append(t_inj - 60e-12 - dref)
+    wr.append(t_inj - 390e-12)
+    wf.append(t_inj + 50e-12)
+    sr.append(t_inj - 380e-12)
+    d_prev = 3e-12
+    for k, row in enumerate(rows + [None], 1):
+        # the natural edges of the cycle: the first after the low half-period plus D
+        n_here = n if count_slip != k else n - 1
+        for m in range(1, n_here):
+            rise = t_inj + low + d_prev + (m - 1) * per
+            x1r.append(rise)
+            x1f.append(rise + high)
+        t_nat = t_inj + n * per + d_prev
+        t_open = t_nat - high
+        x1r.append(t_open)
+        wr.append(t_open + 10e-12)
+        if row is not None:
+            w, mux, d, shift, code, dr, df = row
+            t_new = t_nat + w
+            x1f.append(t_new)
+            wf.append(t_new + 50e-12)
+            sr.append(t_open + 20e-12)
+            rd = t_new - mux
+            rdr.append(rd)
+            rdf.append(rd + 280e-12)
+            rk = rd - dref - dr
+            r.append(rk)
+            if drop != ("refp", k):
+                rpr.append(rk + dp)
+            fb = t_open + fbd + shift
+            fbr.append(fb)
+            fvr.append(fb + dfb + df)
+            codes.append(code)
+            t_inj, d_prev = t_new, d
+        else:                                                     # the skip cycle: the ring's own edge
+            x1f.append(t_nat)
+            wf.append(t_nat + 50e-12)
+            if skip_seli:
+                sr.append(t_open + 20e-12)
+            rd = t_nat - 50e-12
+            rdr.append(rd)
+            rdf.append(rd + 280e-12)
+            r.append(rd - dref)
+            rpr.append(rd - dref + dp)
+            fbr.append(t_open + fbd)
+            fvr.append(t_open + fbd + dfb)
+            codes.append(16)
+            x1r.append(t_nat + low)                               # the low half after it, free
+            x1f.append(t_nat + per)
+            if timeout is not None:                               # the next window, no reference
+                t_o = t_nat + n * per - high
+                x1r.append(t_o)
+                wr.append(t_o + 10e-12)
+                wf.append(t_o + 10e-12 + timeout)
+                for m in range(3):
+                    x1r.append(t_o + 10e-12 + timeout + 50e-12 + m * per)
+    edges = {"x1": (sorted(x1r), sorted(x1f)), "refd": (rdr, rdf), "seli": (sorted(sr), []), "win": (sorted(wr), sorted(wf)),
+             "fb": (fbr, []), "refp": (rpr, []), "fbv": (fvr, []), "x3": ([], [])}
+    return edges, r, codes
+
+
+def test_lock_cycles_read_back_the_known_answers():
+    n, per, high = 12, 300e-12, 150e-12
+    e, r, codes = lock_edges(n, per, high)
+    cycles, skip = model.inj_cycles(e, r, codes, n, per)
+    f = model.inj_figures(cycles, skip)
+    # by ascending wait: the rows reversed
+    assert f["wait"] == pytest.approx([-14e-12, 0.0, 14e-12, 44e-12], abs=1e-18)
+    assert f["mux"] == pytest.approx([49e-12, 50e-12, 51e-12, 52e-12], abs=1e-18)
+    assert f["d"] == pytest.approx([-1.2e-12, -0.4e-12, 0.6e-12, 1.1e-12], abs=1e-18)
+    assert f["shift"] == pytest.approx([-0.2e-12, 0.10e-12, 0.25e-12, 0.30e-12], abs=1e-18)
+    # e + tau = wait + fbv - refp = -high + fbd + shift + dfb + mux + dref - dp (lock_edges' sums)
+    expect = [-150e-12 + 170e-12 + s + 40e-12 + m + 170e-12 - 260e-12
+              for s, m in zip(f["shift"], f["mux"])]
+    assert f["skew"] == pytest.approx(expect, abs=1e-18)
+    assert f["high"] == pytest.approx(high) and f["low"] == pytest.approx(per - high)
+    assert f["lsb"] is None and f["trim_path_fb"] is None
+    assert f["width"] == pytest.approx(280e-12)
+
+
+@pytest.mark.parametrize("path", ["fb", "refd"])
+@pytest.mark.parametrize("order", [(0, 31), (31, 0)])
+def test_trim_step_and_path_from_codes_0_and_31(path, order):
+    n, per, lsb = 12, 300e-12, 1.4e-12
+    base = [(44e-12, 52e-12, 1.1e-12, 0.3e-12), (14e-12, 51e-12, 0.6e-12, 0.25e-12), (0.0, 50e-12, -0.4e-12, 0.1e-12),
+            (-14e-12, 49e-12, -1.2e-12, -0.2e-12)]
+    code = {2: order[0], 4: order[1]}
+    rows = []
+    for k, (w, m, d, s) in enumerate(base, 1):
+        c = code.get(k, 16)
+        move = lsb * (c - 16)
+        rows.append((w, m, d, s, c, move if path == "refd" else 0.0, move if path == "fb" else 0.0))
+    e, r, codes = lock_edges(n, per, rows=rows)
+    f = model.inj_figures(*model.inj_cycles(e, r, codes, n, per))
+    assert f["lsb"] == pytest.approx(lsb, abs=1e-18) and f["trim_path_fb"] == int(path == "fb")
+    # e + tau at trim 16: the code's part taken out, the same as without codes
+    e0, r0, c0 = lock_edges(n, per, rows=[(w, m, d, s, 16, 0, 0) for w, m, d, s in base])
+    f0 = model.inj_figures(*model.inj_cycles(e0, r0, c0, n, per))
+    assert f["skew"] == pytest.approx(f0["skew"], abs=1e-18)
+
+
+def test_trim_codes_that_move_neither_or_both_edges_are_refused():
+    n, per = 12, 300e-12
+    base = [(44e-12, 52e-12, 1.1e-12, 0.3e-12), (14e-12, 51e-12, 0.6e-12, 0.25e-12), (0.0, 50e-12, -0.4e-12, 0.1e-12),
+            (-14e-12, 49e-12, -1.2e-12, -0.2e-12)]
+    for dr, df in ((0.0, 0.0), (1.4e-12, 1.4e-12), (-1.4e-12, 0.0), (5e-12, 0.0)):
+        rows = [(w, m, d, s, {2: 0, 4: 31}.get(k, 16), dr * ({2: 0, 4: 31}.get(k, 16) - 16),
+                 df * ({2: 0, 4: 31}.get(k, 16) - 16)) for k, (w, m, d, s) in enumerate(base, 1)]
+        e, r, codes = lock_edges(n, per, rows=rows)
+        with pytest.raises(MeasureError):
+            model.inj_figures(*model.inj_cycles(e, r, codes, n, per))
+
+
+def test_lock_cycles_refuse_a_deck_that_is_not_what_it_means():
+    n, per = 12, 300e-12
+    for kw in (dict(skip_seli=True), dict(count_slip=2), dict(drop=("refp", 3))):
+        e, r, codes = lock_edges(n, per, **kw)
+        with pytest.raises(MeasureError):
+            model.inj_cycles(e, r, codes, n, per)
+    e, r, codes = lock_edges(n, per)
+    e["seli"] = ([t for t in e["seli"][0] if not r[2] < t < r[2] + 1e-9], [])   # cycle 2 not injecting
+    with pytest.raises(MeasureError):
+        model.inj_cycles(e, r, codes, n, per)
+    e, r, codes = lock_edges(n, per)
+    e["refd"] = ([t for t in e["refd"][0] if not r[3] < t < r[3] + 1e-9], e["refd"][1])   # no refd in cycle 3
+    with pytest.raises(MeasureError):
+        model.inj_cycles(e, r, codes, n, per)
+    with pytest.raises(MeasureError):
+        model.inj_cycles(e, r[:-1], codes, n, per)                  # an edge short
+    e, r, codes = lock_edges(n, per)
+    codes = [0 if c == 16 else c for c in codes]                    # no cycle at trim 16
+    with pytest.raises(MeasureError):
+        model.inj_figures(*model.inj_cycles(e, r, codes, n, per))
+
+
+def test_timeout_after_the_skip_cycle():
+    n, per = 12, 300e-12
+    e, r, codes = lock_edges(n, per, timeout=6.8e-9)
+    _, skip = model.inj_cycles(e, r, codes, n, per)
+    t, ok = model.inj_timeout(e, skip, per)
+    assert t == pytest.approx(6.8e-9, abs=1e-15) and ok
+    e2, _, _ = lock_edges(n, per)                                   # no window after the skip cycle
+    with pytest.raises(MeasureError):
+        model.inj_timeout(e2, skip, per)
+    e["win"] = (e["win"][0], [x for x in e["win"][1] if x < skip["fall"] + per])   # the window never closes
+    with pytest.raises(MeasureError):
+        model.inj_timeout(e, skip, per)
+
+
+def test_at_wait_and_at_band_known_answers():
+    ws = [-14e-12, 0.0, 14e-12, 44e-12]
+    ys = [-1.2e-12, -0.4e-12, 0.6e-12, 1.1e-12]
+    assert model.at_wait(ws, ys, 7e-12) == pytest.approx(0.1e-12, abs=1e-20)
+    assert model.at_wait(ws, ys, 100e-12) == pytest.approx(1.1e-12) and model.at_wait(ws, ys, -1e-9) == pytest.approx(-1.2e-12)
+    tables = {4: {"wait": ws, "d": ys}, 22: {"wait": [-5e-12, 5e-12], "d": [2e-12, 3e-12]}}
+    # band 16: two thirds of the way from band 4 to band 22, at wait 0: -0.4 + (2.5 + 0.4) * 12 / 18
+    assert model.at_band(tables, "d", 16, 0.0) == pytest.approx(-0.4e-12 + 2.9e-12 * 12 / 18, abs=1e-20)
+    assert model.at_band(tables, "d", 31, 0.0) == pytest.approx(2.5e-12) and model.at_band(tables, "d", 0, 0.0) == pytest.approx(-0.4e-12)
+    for bad in ((ws[::-1], ys, 0.0), (ws, ys[:3], 0.0), (ws[:1], ys[:1], 0.0), (ws, [float("nan")] + ys[1:], 0.0)):
+        with pytest.raises(MeasureError):
+            model.at_wait(*bad)
+    with pytest.raises(MeasureError):
+        model.at_band({4: tables[4]}, "d", 16, 0.0)
+
+
+def test_inj_values_take_the_tables_at_band_16_and_refuse_what_they_lack():
+    n, per = 12, 300e-12
+    e, r, codes = lock_edges(n, per, timeout=6.8e-9)
+    cyc, skip = model.inj_cycles(e, r, codes, n, per)
+    lo = model.inj_figures(cyc, skip)
+    lo.update(band=4, n=16, vreg=0.41, deck="lock_b04", lsb=1.4e-12, trim_path_fb=1, timeout=6.8e-9, restart_ok=True)
+    hi = {k: (list(v) if isinstance(v, list) else v) for k, v in lo.items()}
+    hi.update(band=22, n=10, deck="lock_b22", d=[x + 2e-12 for x in lo["d"]], skew=[x - 1e-12 for x in lo["skew"]])
+    values, sources = model.inj_values({4: lo, 22: hi}, 4)
+    assert values["inj_band"] == [4, 22] and values["inj_d_s_b22"] == hi["d"]
+    # band 16: two thirds of the way from 4 to 22, at wait 0 (one of the table's waits)
+    assert values["halfper_d_s"] == pytest.approx(-0.4e-12 + 2e-12 * 12 / 18, abs=1e-20)
+    assert values["skew_e16_s"] == pytest.approx(model.at_wait(lo["wait"], lo["skew"], 0.0) - 12 / 18 * 1e-12, abs=1e-20)
+    assert values["trim_lsb_s"] == 1.4e-12 and values["trim_path_fb"] == 1 and values["win_timeout_s"] == 6.8e-9
+    assert values["fb_shift16_s"] == pytest.approx(0.10e-12, abs=1e-20)     # both bands' shift: 0.10 ps at wait 0
+    assert all(k in sources for k in values)
+    base_v, base_s = complete()
+    base_v = {k: v for k, v in base_v.items() if not k.startswith("inj_")}
+    text = model.params_text(dict(base_v, **values), dict(base_s, **sources))   # the file takes them
+    assert model.read_params(text)["inj_d_s_b22"] and "inj_mux_s_b00" not in text
+    base_v.update(values)
+    del base_v["inj_skew_s_b22"]                                   # a table band's list missing
+    with pytest.raises(MeasureError):
+        model.params_text(base_v, dict(base_s, **sources))
+    for change in (lambda t: t[4].update(lsb=None), lambda t: t[4].pop("timeout"), lambda t: t[4].update(restart_ok=False),
+                   lambda t: t[22].update(wait=[x + 20e-12 for x in t[22]["wait"]])):   # waits past the lock point
+        t = {4: dict(lo), 22: dict(hi)}
+        change(t)
+        with pytest.raises(MeasureError):
+            model.inj_values(t, 4)
+
+
+def test_lock_deck_codes_bits_and_edges_are_the_parameters():
+    """benches/model_lock.sp: band and N - 1 bits of their parameters, six reference edges, a span each."""
+    import re
+    text = (ROOT / "benches" / "model_lock.sp").read_text()
+    bands = {int(m[1]): m[2] for m in re.finditer(r"^Vb(\d)\s+bb\1\s+0\s+\{(.+)\}\s*$", text, re.M)}
+    ndiv = {int(m[1]): m[2] for m in re.finditer(r"^Vn(\d)\s+n\1\s+0\s+\{(.+)\}\s*$", text, re.M)}
+    assert sorted(bands) == [0, 1, 2, 3, 4] and sorted(ndiv) == [0, 1, 2, 3]
+    for band in range(32):
+        for k, expr in bands.items():
+            assert eval(expr, {"__builtins__": {}}, {"vdd": 1.0, "band": band, "floor": math.floor}) == (band >> k) & 1
+    for n in range(10, 17):
+        for k, expr in ndiv.items():
+            assert eval(expr, {"__builtins__": {}}, {"vdd": 1.0, "ndiv": n, "floor": math.floor}) == ((n - 1) >> k) & 1
+    for k in range(model.INJ_SKIP + 1):
+        assert f"{{r{k}-12.65e-12}}" in text and f"gw{k}" in text
+    assert "{r6" not in text
+
+
+def test_wait_offset_moves_a_deck_whose_waits_miss_the_span():
+    set_ = model.INJ_WAITS_PS                                    # 44, 14, 0, -14 by cycle
+    assert model.wait_offset([(w + 2.0) * 1e-12 for w in set_]) == 0.0          # -12 .. 46: held
+    assert model.wait_offset([(w + 28.0) * 1e-12 for w in set_]) == pytest.approx(28.0)   # 14 .. 72: low end missed
+    assert model.wait_offset([(w - 12.0) * 1e-12 for w in set_]) == pytest.approx(-12.0)  # -26 .. 32: high end
+    assert model.wait_offset([46e-12, 15e-12, 2e-12, -2e-12]) == pytest.approx(4.25)      # (2 + 1 + 2 + 12) / 4: -2 > -3
+    for bad in ([1e-12] * 3, [float("nan"), 0.0, 0.0, 0.0], []):
+        with pytest.raises(MeasureError):
+            model.wait_offset(bad)

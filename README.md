@@ -12,12 +12,13 @@ calibration and jitter, with parameters measured from the blocks at each corner.
 ## Block diagram
 
 ```
- ref ─refbuf─┬─ refp ─[trim replica @16]─[fb-path replica]─► pfd ─up/dn─► cp ─► lf ─vctrl─► ldo ─vreg─┐
-             └─ refi ─trim[4:0]─► pulse ─ refd (≈250 ps) ─┐   ▲ fb    sign, wide ─► logic            │
-                                                          ▼   │ (x3 while win)  ltrim[4:0] in pfd    ▼
-                    ┌─► mux ─x1─► inv ─x2─► inv ─x3─┬───────┘             ring: vreg domain, each node
-                    │   ▲ seli = win·inj_en         │                     loaded by capbank band[4:0]
-                    └───┴──────── x3 ◄──────────────┘
+ ref ─refbuf─ refi ─► pulse ─ refd (≈270 ps) ─┬─────────────► mux (ring)
+                                              └─ refbuf's tap: x3f copy, NOR, lvl, hold, trim @16 ─ refp ─┐
+ x3 (while win) ─ win: x3f, NOR ─ fb ─ lvl ─ hold ─ trim[4:0] ─ fbv ───────────────────────────► pfd ◄┘
+                                                     pfd ─up/dn─► cp ─► lf ─vctrl─► ldo ─vreg─┐  (ltrim[4:0] in pfd)
+                    ┌─► mux ─x1─► inv ─x2─► inv ─x3─┐       sign, wide ─► logic               ▼
+                    │   ▲ seli = win·inj_en         │                     ring: vreg domain, each node
+                    └───┴──────── x3 ◄──────────────┘                     (and refd) loaded by capbank band[4:0]
            x1, x3 ─► win (latch: armed by div, opens x1↑, closes x1↓·x3, timeout ≈ 1.5 T_ref)
            x1 ─► div ÷N (TSPC, mod N, clocked by the ring) ─► arm, divo ─► lvl ─► logic
            x2 ─► outbuf ─► ckout (20 fF)
@@ -27,7 +28,9 @@ calibration and jitter, with parameters measured from the blocks at each corner.
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `spice/` (one block a file, the reason for each
-size beside the device). In the transistor loop runs, the logic's outputs (band, trims, N, enables) are
+size beside the device). The detector's reference is tapped from refd itself, through copies of the cells
+that fb passes after x3, so the pulse and everything ahead of refd are common to the injected edge and to
+refp; the injection trim sits on the fb path (design reviews A5 and T1-T7, doc/design_review.rst). In the transistor loop runs, the logic's outputs (band, trims, N, enables) are
 levels from sources: the codes are those the logic calibrates in the model at that corner (`mdll_model
 --codes`), and the pump's start comes from the logic's own sequence (`mdll_model --sequence`); in the model
 the Verilated logic runs the whole start. `make cosim` runs the logic inside a transistor deck through

@@ -130,6 +130,8 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Mismatch bench: the sign flop's decision point depends on the cycle before: at seed 0, tt, fb 4.375 and 4.625 ps late read 1 after a cycle that read 1 but 0 after one that read 0. Cause: not found (holding the sign latch's slave at 1 did not change the first reading). Fix: the bench reads after a cycle that read 1, as the model bench does; about 0.5 ps of history that the budget's 0.5 ps sign repeatability must cover.
 - Mismatch bench: a seed's skew deck failed its operating point; detector decks stopped on 'Timestep too small' at ibias at 10 and 20 ps largest steps (and once in about 230 at 5 ps). Fix: the supplies ramp from zero with uic; one more run at 0.7x the step.
 
+- Mismatch bench after the window's x3 inverter was split (review M4; hand run at tt, 20 seeds): the replica skew still spread with sigma 9.3 ps and seed 7 got no codes. Cause (each block's and stage's draws set to zero in turn on seeds 20, 14, 18): the slow vreg stages of the pulse (output inverter +4.1/-5.3/-6.7 ps, its driver +3.4/-8.2/-0.4) and of refbuf's copy of them (output inverter +6.6/-7.0/+1.5), drawn independently; the window's fb path moved fb by under 2 ps. Fix: refp tapped from refd itself (refbuf's tap: copies of the window's fb inverter and NOR, the up-shifter, a hold, a trim at code 16), the injection trim on the fb path: sigma 4.34 ps on the tap's skew deck (20 seeds, tt). Tried next: the fb inverter and NOR two to three times wider in the window and the tap: 4.49 ps (no gain); the NOR's window device next to vreg and the hold's reset delayed: 3.64 and 4.31 ps on two draws of the device list. What is left (seeds 13, 14, 17, 9): the trims' first stage (N1n of each trim, up to 3.6 ps) and the two inverters that take x3's and refd's slow edges (the tap's Ngxn up to 3.9 ps): a threshold moved by 15 mV on an edge of about 8 mV/ps. Open against the 3 ps budget (pending: static_error).
+- refbuf's tap, first form: the hold reset at ref's fall left refp high about 1.7 ns a cycle, less than half a period (design review of the reference tap, T2: a stable false lock for a ring about 2.2 ns late). A reset from ref delayed 1 ns alone would have let refp follow the tap (low again 0.57 ns after ref) before the reset ended. Fix: the reset is ref | (ref delayed 1.45 ns by an RC): refp high 2.54 ns (hand run, tt).
 - Mismatch bench in the CI run of c5c8e14 at ff: seed 8's sign deck stopped on 'Transient op failed, timestep too small', so the loop bench printed no static error there. Cause: the detector deck's operating point with that seed's offsets at -40 C. Fix: open (the sign decks could start without an operating point, as the skew decks do).
 
 ## Logic (rtl/) and the loop model (model/)
@@ -158,6 +160,10 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Model bench: the skew decks at a 4 ps largest step moved e(16) by -0.24 ps at tt; at 3 ps by -0.03 ps at tt but +0.10 ps at ff (a shorter period there). Fix: 2 ps (-0.013 ps at tt, -0.003 ps at ff).
 - Model bench: the window deck with reference offsets of -5 and +5 ps measured them back at -10.8 and +0.6 ps (N = 10, tt): the ring's natural edge comes about D later than the free run predicts, so the pair would not bracket offset 0 where D is larger (6.5 ps at ss). Fix: -30, 0, +30 ps kept.
 - Model bench: ring decks averaging two cycles in place of three moved every band at 0.30 V by -0.03 to -0.04 % (the start-up from uic still in the second cycle). Fix: three kept. vreg 0.35 and 0.45 V from a quadratic in ln f through 0.30, 0.40 and 0.50 V: -1.3 % at tt, -2.3 % at ff. Fix: not kept; the bits' share of band 16's added period, linear in vreg, is (benches/model.py share_fill).
+
+- The model in the lock state, first form: a non-injecting window's edge was taken at fb's time instead of the ring's natural time, so the skip reading moved by fb's delay and the trim search ran to code 31. Fix: the natural edge's own time in every window that does not inject (tests/test_model.py: e as the loop bench reads it, e - D/(N-1), at N = 16 and 10).
+- Model bench, lock-state decks (benches/model_lock.sp) at ff: at a 6 ps largest step they stopped on 'Timestep too small' at refbuf's receiver and hold around ref's and refp's falls, and at 4.2 ps bands 0 and 6 still stopped at the refp edge. Fix: ff's decks at 3 ps (the bench's cost at ff 6.6 -> 12.2 CPU minutes; tt 6.0 -> 8.4, ss 6.1 -> 8.5).
+- Model bench, lock-state decks: a divider at N = 10 would shorten each deck, but refbuf's hold (reset about 1 ns after ref's fall) then kept refp high across the shorter cycles. Kept at the loop's N.
 
 ## Mismatch bench: its cost (tt, ss, ff runs of `make mismatch`)
 - A larger largest step in the detector decks (10 to 50 ps against 5) stopped every deck on 'Timestep too small' at ibias, 30 to 300 ps after an edge: the step passed over the detector's response (up and dn never rose in the first cycle) and no step then converged. Gear, xmu 0.49, 1 fF on ibias, rshunt, trtol, itl4, gmin and reltol each changed nothing. Fix: a breakpoint every 10 ps (5 ps at the sign deck's first refp fall) for 100 to 420 ps from every edge outside the judged grids, 50 ps between.

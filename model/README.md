@@ -7,7 +7,7 @@ analog state moves exactly between events. One class a block, its equations in c
 | File | Class | Block |
 |---|---|---|
 | ring.h | Ring | f(band, vreg) from the ring bench's table at the corner (ln f linear in vreg) |
-| refpath.h | RefPath | refbuf, trim and pulse: refd's offset from refp by the trim code, refd's width |
+| refpath.h | InjTable, RefPath | the lock-state tables over band and wait (refd -> x1, D, e + tau, fb's shift), refd's offset from refp, the injected edge as a fixed point of the wait, the trim's place (fb or refd path), refd's width |
 | detector.h | Detector | the PFD: reset pulse, lock point and its trim, sign flop, wide |
 | pump.h | Pump | up and dn currents, charge noise |
 | loopfilter.h | LoopFilter | C1a, C1b behind its calibration switch, R, C2 (matrix exponential), R's noise |
@@ -21,7 +21,7 @@ analog state moves exactly between events. One class a block, its equations in c
 Command line (build/model/mdll_model): `--params FILE --bench` (the model bench's figures: lock from preset
 codes and cold start at N = 10, 13, 16 over 16 start phases and 4 band residuals, random jitter at 4 GHz
 by source, with phase_noise.csv), `--params FILE --trace [--n N --phase P --residual R --preset --noise
-...]` (one run, a line a reference cycle: injected-edge error, tau, vctrl, vreg, codes, the logic's
+...]` (one run, a line a reference cycle: injected-edge error (e_ps, the model's; e_bench_ps as the transistor loop bench reads it: the x1 period ending on the injected edge less the mean of the others since the previous one), tau, vctrl, vreg, codes, the logic's
 flags), `--params FILE --step [--pump-scale X]` (the 20 ps reference step from a settled start, and the same
 start without it, same seed: k,d_ps,step_ps,twin_ps with d the step run less its twin), `--sequence` (the logic's
 cycles from inj_en to cp_en, for the transistor lock decks). The logic bench (tb/logic_bench.cpp,
@@ -46,11 +46,19 @@ corner of the file (never typed in); the comment after the value names the deck 
 | f_ref_hz | Hz | reference frequency (250e6) | |
 | ring_vreg_v | V | list: the vreg grid of the ring table, rising (0.30 ... 0.50, at least 5 points) | ring decks |
 | ring_f_hz_bBB | Hz | list, one per vreg point: free-running frequency of band BB (00 ... 31), with its loads | ring decks |
-| trim_lsb_s | s | injection trim: mean delay step per code ((d(31) - d(0)) / 31) | skew decks |
-| skew_e16_s | s | injected-edge error e at trim code 16, vreg 0.40 V (+: injected edge late, the period ending on it long) | skew decks |
-| refd_width_s | s | refd's pulse width (injection is possible while refd is high) | skew decks |
-| halfper_d_s | s | D: the half-period after the injected edge less the free one (+: longer) | window decks |
-| win_timeout_s | s | the window's timeout with the reference stopped | window decks |
+| trim_lsb_s | s | injection trim: mean delay step per code ((d(31) - d(0)) / 31, the edge it moves) | lock deck of the reference band |
+| trim_path_fb | 1 | where the trim sits: 1 it delays fb into the detector, 0 it delays refd (the edge codes 0 and 31 moved) | lock deck of the reference band |
+| skew_e16_s | s | e + tau at trim code 16 in lock: the lock-state tables' inj_skew_s at band 16, wait 0 (+: injected edge late, the period ending on it long); a case that sets it moves every band and wait | lock decks |
+| refd_width_s | s | refd's pulse width (injection is possible while refd is high) | lock deck of the reference band |
+| halfper_d_s | s | D in lock: the tables' inj_d_s at band 16, wait 0; a case that sets it moves every band and wait | lock decks |
+| fb_shift16_s | s | fb's shift in lock: the tables' inj_shift_s at band 16, wait 0; a case that sets it moves every band and wait | lock decks |
+| win_timeout_s | s | the window's timeout with the reference stopped | lock deck of the reference band |
+| inj_band | - | list: the lock-state tables' bands, rising (those the band search keeps at N = 16 and 10, and the fastest and slowest with a lock state: 0 and 31 where they have one); the model interpolates linearly between them and holds the ends | lock decks |
+| inj_wait_s_bBB | s | list, rising, holding 0: the waits (injected edge less the ring's natural edge: the model's e) at which band BB's deck read its tables | lock deck lock_bBB |
+| inj_mux_s_bBB | s | list, one a wait: refd -> x1 | lock deck lock_bBB |
+| inj_d_s_bBB | s | list, one a wait: D, the half-period after the injected edge less the free one (+: longer) | lock deck lock_bBB |
+| inj_skew_s_bBB | s | list, one a wait: e + tau at trim 16, the injected edge against fb and refp as the detector sees them | lock deck lock_bBB |
+| inj_shift_s_bBB | s | list, one a wait: fb's delay in an injecting cycle less in a skip cycle (+: later) | lock deck lock_bBB |
 | pfd_trst_s | s | the detector's reset pulse width (up and dn both high) | detector decks |
 | pfd_tau0_s | s | lock point at ltrim 16: t_fb - t_refp where the pump's net charge a cycle is zero | detector decks |
 | pfd_lt_lsb_s | s | lock point change per ltrim code | detector decks |
