@@ -567,9 +567,11 @@ def ref_lines(vdd, ports):
 
 
 def ref_tran_deck(b, ports):
+    # the operating point goes straight to gmin stepping: at ff, with refbuf's trim at code 31 (the refbuf
+    # fault's copy), the direct Newton start failed ('Transient op failed'); gmin stepping found it
     stop = REF_T0 + 0.6e-9
     body = "\n".join(ref_lines(b.params["vdd"], ports)) + (
-        f"\n.options method=trap\n.tran 0.2p {stop:.4g} 0 0.5p\n.control\nrun\nwrite ref_tran.raw\n"
+        f"\n.options method=trap noopiter\n.tran 0.2p {stop:.4g} 0 0.5p\n.control\nrun\nwrite ref_tran.raw\n"
         f"{END_MARK}\n.endc\n")
     return b.deck("noise_ref_tran", body, "noise: reference path, one rising edge of ref"), stop
 

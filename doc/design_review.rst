@@ -161,7 +161,7 @@ logs and the plans for the logic, the model and the corners, and worked each cas
      - The skip test reads a natural edge and cannot see D, the half-period after each injected edge lengthened: trim leaves e = -D N/(N-1) (-3.75 ps for D = 3.5 ps at N = 16).
      - serious
      - R2 is part of the static error: the half-period within 1 ps at every corner, and the budget carries D N/(N-1).
-     - Logic bench case l2_halfperiod_d35 (D = 3.5 ps calibrated by the skip test: e within -3.75 +- 0.75 ps; a listed miss in the CI run of db74ab7 at -2.9 ps, inside the full trim step either side of -D that the centred searches leave); the window bench's halfper_dev_ps at tt, ss, ff (pending: r2-window); the loop run at the logic's codes at each corner comes with the corners (pending: loop-codes).
+     - Logic bench case l2_halfperiod_d35 (D = 3.5 ps calibrated by the skip test: e within -3.75 +- 0.75 ps; a listed miss in the CI run of db74ab7 at -2.9 ps, inside the full trim step either side of -D that the centred searches leave); the window bench's lock points at tt, ss, ff (row r2_halfperiod_lock_point: -0.50/-0.61/-0.41 ps, CI run of 98dcd3b); the loop run at the logic's codes at each corner (loop bench: the skip test's codes, static error 8.08/6.43/3.82 ps; pending: static_error).
    * - L3
      - Static error as |nominal error + a seed's residual| counts the trim's quantization twice: -3.75 + 1.2 - 1.3 reads 3.85 ps where the part errs 5.05 ps.
      - serious
@@ -251,12 +251,12 @@ every figure came from the landed netlists, the CI run's logs or short decks run
      - The model's D and reference-path skew come from decks outside the lock state and are held constant; at the model's codes the N = 16 transistor loop errs -7.5/-9.5/-8.1 ps where the model says -2.1/-5.9/-2.1.
      - serious
      - Skew, mux delay and D measured in the lock state at the loop's band and vreg, as tables over band and the wait; a project row for |e(transistors) - e(model)|.
-     - Not built (pending: static_error rows, model-lock-state).
+     - The model bench's lock-state decks and tables over band and wait (A3 below); the row m2_model_agreement reads +0.97/-1.51/+0.97 ps at tt/ss/ff (CI run of 98dcd3b; pending at ss).
    * - M3
      - The transistor skip test would pick codes 23-26 at N = 16, leaving 5-6 codes of reach against a replica-skew sigma of about 9 ps: about one part in six saturates (seed 7 needs code 39).
      - blocking
      - The replica skew's sigma <= 3 ps and the replica centred on the lock state (nominal code within 16 +- 4).
-     - refp tapped from refd (review T1-T7): the replica skew's sigma 9.3 -> 4.3 ps at tt (tap's skew deck, 20 seeds); the mismatch bench (run by the loop bench at every corner) prints the seeds the logic cannot calibrate. The skip test on transistors at tt picks code 26 where the model's logic picks 21 (hand run of the loop bench on a0080ea's netlists): 5 codes of reach left upward (pending: static_error).
+     - refp tapped from refd (review T1-T7): the replica skew's sigma 9.3 -> 4.3 ps at tt (tap's skew deck, 20 seeds); the mismatch bench (run by the loop bench at every corner) prints the seeds the logic cannot calibrate. With the model in the lock state the model's logic picks codes 24/25/22 at N = 16 at tt/ss/ff, the skip test on transistors 28/29/22 (CI run of 98dcd3b): 3 and 2 codes of reach left upward at tt and ss; every mismatch seed calibrates at every corner (pending: static_error).
    * - M4
      - refbuf's copy of the window's x3 inverter (8 SLVT fins, about 86 fins of load) moves the skew 0.25-0.28 ps/mV; its twin in the window, the pulse and the mux's refd devices were not drawn, so sigma is understated; at ff seed 8's sign deck found no operating point.
      - serious
@@ -266,7 +266,7 @@ every figure came from the landed netlists, the CI run's logs or short decks run
      - The step comparison was not like with like: the N = 16 run was not settled at the step (its error drifted -1.3 to -6.1 ps), its baseline sat inside the tail, and step_tail's fit sat at its floor (rho 0.5, 5.32 cycles at every corner).
      - serious
      - The step response as the step run less a step-free twin from the same state; the settling fitted from cycle 3 on both sides; the model given the wait's mux delay and D.
-     - Loop bench (CI form): step_n16 less twin_n16 cycle by cycle, and the model's step less its own twin (mdll_model --step), both fitted from cycle 3 over the same cycles by measure.step_tail (tests/test_measure.py: a known tail behind a (-3.2, +1.8) ps lead). At tt on 10c6a44's netlists the fit from cycle 3 read 78.1 transistor cycles against the model's 44.7 (74.6 %; 33.6 % with the old fit from cycle 1, which the -3.58 ps first point pulled fast); the twin drifted -0.9 to -7.3 ps. The model's wait tables are not built (pending: step_settle_agreement, l4_first_correction, model-lock-state).
+     - Loop bench (CI form): step_n16 less twin_n16 cycle by cycle, and the model's step less its own twin (mdll_model --step), both fitted from cycle 3 over the same cycles by measure.step_tail (tests/test_measure.py: a known tail behind a (-3.2, +1.8) ps lead). At tt on 10c6a44's netlists the fit from cycle 3 read 78.1 transistor cycles against the model's 44.7 (74.6 %; 33.6 % with the old fit from cycle 1, which the -3.58 ps first point pulled fast); the twin drifted -0.9 to -7.3 ps. With the model's wait tables (CI run of 98dcd3b): peak 0.3/0.8/1.0 %, e(1) 17.2/1.2/26.1 %, e(2) within 0.17/0.06/0.09 ps, settling 507/65/89 % (the transistor tail is no single exponential before the skip; pending: step_settle_agreement, l4_first_correction at ff).
    * - M6
      - A whole CI run took 130 minutes against the landing's 120 and the specification's aim of 30.
      - serious
@@ -322,7 +322,7 @@ case in numbers from the landed logs.
      - One skip reading at the model's code cannot tell c from c + 1 when it reads early; a code is 1.35-1.64 ps, a large share of the 5 ps row.
      - serious
      - The skip comparison measured in ps from the edge times less the flop's zero; both codes judged where the margin is within the flop's repeatability plus twice the leftover.
-     - Loop bench: the twin drops injection at reference edge 42 with the pump off for it and the next; the skip comparison in ps (fbv against refp at comparison 43) less the sign flop's zero gives the code the logic's search would end on, and every code within the flop's 0.5 ps (the budget's figure; no bench measures it) plus twice the fitted leftover is judged (tests/test_measure.py, tests/test_loop_bench.py). Hand run at tt on a0080ea's netlists: margin +8.21 ps, code 26 against the model's 21, the sign bit 0 (agrees), five codes judged (leftover 1.4 ps: the twin still drifts), static error at them up to 6.49 ps before mismatch (pending: static_error).
+     - Loop bench: the twin drops injection at reference edge 42 with the pump off for it and the next; the skip comparison in ps (fbv against refp at comparison 43) less the sign flop's zero gives the code the logic's search would end on, and every code within the flop's 0.5 ps (the budget's figure; no bench measures it) plus twice the fitted leftover is judged (tests/test_measure.py, tests/test_loop_bench.py). CI run of 98dcd3b: margins +6.17/+5.59/+1.41 ps at tt/ss/ff, codes 28/29/22 against the model's 24/25/22, the sign bit 0 everywhere (agrees), 3/2/2 codes judged, static error at them up to +7.80/+5.70/+3.52 ps before mismatch (pending: static_error).
 
 Review of the plan for injected-edge accuracy (A1-A8)
 -----------------------------------------------------
@@ -344,17 +344,17 @@ other file, nothing run), and worked each case in numbers from the figures the p
      - Swapping the pull-up pair removes one of three ways seli's fall reaches x1; the gate kicks of the select devices and a seli fall late against x3's fall stay, and the close path races x1 -> x2 -> x3 with a delay that moves with N and band.
      - blocking
      - A non-overlapping select (!seli before seli at the mux), a stated margin between seli's fall and x3's fall, the gate at the (N, band) lock points.
-     - Built as a make-before-break select (seld, one inverter after selb, drives the seli-gated devices) with the original pull-up order and refd's band bank in the ring; the swap itself was tried and rejected (doc/failures.md, ring mux). Window bench lock points (the project row r2_halfperiod_lock_point, bands 0, 16, 31, N = 10, at every corner in CI): -0.50/-0.60/-0.41 ps at tt/ss/ff in hand runs; the least agree margin 33.2/40.7/9.3 ps.
+     - Built as a make-before-break select (seld, one inverter after selb, drives the seli-gated devices) with the original pull-up order and refd's band bank in the ring; the swap itself was tried and rejected (doc/failures.md, ring mux). Window bench lock points (the project row r2_halfperiod_lock_point, bands 0, 16, 31, N = 10, at every corner): -0.50/-0.61/-0.41 ps at tt/ss/ff in the CI run of 98dcd3b; the least agree margin 33.2/47.0/23.9 ps.
    * - A2
      - The 1 ps agreement row judged against a value fitted with the model's own ratio tests the fit, not the model.
      - serious
      - The transistor error without extrapolation, or the ratio fitted freely and printed beside the model's.
-     - Not built: the row |e(transistors) - e(model)| waits for the model in the lock state (pending: model-lock-state).
+     - The row m2_model_agreement: the twin and the ten cycles fitted with the model's ratio, the free fit printed beside it (static_err_free_n16_ps: -227/-65/+1.8 ps at tt/ss/ff in the CI run of 98dcd3b, where the twin drifts at a constant rate and the free fit has no decay to fit); the row reads +0.97/-1.51/+0.97 ps (pending at ss: m2_model_agreement).
    * - A3
      - Wait tables over -6 to +40 ps miss the waits the loop visits (the settled errors lie below -6 ps; the trim search spans about +-23 ps), and negative waits are the least linear region.
      - serious
      - Tables over -25 to +40 ps, 2 ps apart over -10 to +10; the zero of the wait from a no-injection twin.
-     - Not built (pending: model-lock-state).
+     - The model bench's lock-state decks (benches/model_lock.sp): four injecting cycles a band aimed at waits of about +44/+14/0/-14 ps, read back from the waveforms (about -12 to +50 ps), four bands a corner; the wait's zero is the natural edge of the skip cycle in the same deck. Not as fine as asked (four points, not 2 ps apart over -10 to +10 ps), to hold the bench's cost (tt 6.0 -> 10.1 CPU minutes in the CI run of 98dcd3b).
    * - A4
      - One re-centring cannot hold 16 +- 4 codes over N and corners (refd's fixed edge against x3's band-dependent one), and the mismatch bench leaves the pulse and the mux out.
      - serious

@@ -38,15 +38,17 @@ ngspice's d_cosim (tb/cosim), which the lock runs do not use yet (signoff/pendin
 
 ## Results
 
-"CI run" is `signoff run signoff/mdll.toml` in the CI run of commit 01f009f on 2026-12-22 (a fresh clone
-with ../shared beside it and an empty HOME, `bash .ci/run`; 38 minutes of wall time, its spec check 33 of
-them, about 270 CPU minutes in all: the CPU section). Its verdict was SIGNOFF OPEN: every miss of the spec
-check is on the pending list. Its fault check passed, 3 of 3 faults caught (336 s): the logic fault's
-cold-start cases failed, the regulator fault failed r11_ldo_bandwidth, the refbuf fault failed the model's
-cold start (20 us at every corner). Against the CI run of ba49b56 (107 minutes, SIGNOFF FAIL: ff's loop
-run voided by its mismatch bench's stop), the decks of the lock runs and of the ripple, ring and regulator
-benches are unchanged and their figures came out the same; the settling runs are 60 cycles (80 there), and the
-mismatch and model benches were cut in cost (below).
+"CI run" is `signoff run signoff/mdll.toml` in the CI run of commit 98dcd3b on 2026-12-22 (a fresh clone
+with ../shared beside it and an empty HOME, `bash .ci/run`; 45 minutes of wall time, its spec check 37 of
+them: the CPU section). Its spec check was OPEN (23 of 31 items passed, every miss on the pending list);
+its fault check caught 2 of 3 faults: the refbuf fault failed the model's cold start at tt and ss, but at
+ff the model bench stopped on an operating point of its reference-path noise deck, so the verdict was
+SIGNOFF FAIL; that deck is mended in the next commit (doc/failures.md), whose CI run is named below.
+This commit's design (against the CI run of 01f009f): the ring's mux switches make-before-break and refd
+carries the band's bank (design review M1); refp is tapped from refd and the injection trim sits on the
+fb path (reviews M4, A5, T1-T7); the model takes the wait's tables in the lock state (M2, M5); the N = 16
+twin carries a skip cycle, so the static error is judged at the code the logic's search would pick on
+transistors (P5).
 "Transistors" figures come
 from ngspice on the schematic netlists with estimated wire loads; "model" figures from the event-driven
 model with the parameters its bench measured at that corner; random jitter is an estimate from simulated
@@ -55,19 +57,19 @@ sensitivities and device noise (BSIM-CMG's default noise parameters: the kit's c
 | Row (specification) | Limit | tt | ss | ff | Source, run | State |
 |---|---|---|---|---|---|---|
 | Output range, low end (ring.fmin_ghz) | <= 2.5 GHz | 1.33 | 1.31 | 1.34 | transistors, ring bench, CI run | met |
-| Output range, high end (ring.fmax_ghz) | >= 4.0 GHz | 6.39 | 5.33 | 7.51 | transistors, ring bench, CI run | met |
-| Band overlap (ring.overlap_pct) | >= 5 % | 98.6 | 78.0 | 117 | transistors, ring bench, CI run | met |
+| Output range, high end (ring.fmax_ghz) | >= 4.0 GHz | 6.39 | 5.31 | 7.53 | transistors, ring bench, CI run | met |
+| Band overlap (ring.overlap_pct) | >= 5 % | 99.0 | 78.2 | 117 | transistors, ring bench, CI run | met |
 | Lock at every corner (loop.locked) | 1 | 1 | 1 | 1 | the two-run form at N = 16 and 10: settling run (phase-domain oscillator, the rest transistors) and ten transistor cycles; loop bench, CI run | met |
-| Static phase error (loop.static_err_ps) | <= 5 ps | no figure: seeds 7 and 10 of the mismatch bench get no codes (trim saturated); settled error at the logic's codes -10.7 fitted (-6.7 last 20 cycles) at N = 16, -1.3 at N = 10 | no figure (seeds 7, 10); -50 fitted (-8.7) at N = 16, -5.3 at N = 10 | no figure (seed 10); -10.4 fitted (-7.2), +1.1 | transistors, loop bench with the mismatch bench, CI run | pending |
-| Reference spur at 4 GHz (loop.spur_dbc, N = 16) | <= -32 dBc | -31.0 | -29.5 | -29.1 | transistors, loop bench (the step-free twin's last 20 cycles), CI run | pending |
-| Supply deterministic jitter (ripple.dj_pp_ps) | <= 12 ps | 4.67 | 10.13 | 4.47 | transistors, ripple bench (5 + 10 cycles), CI run | met |
-| Random jitter, 10 kHz-100 MHz at 4 GHz (model.rj_ps) | <= 4 ps (stretch 3) | 1.14 | 1.23 | 1.37 | model (estimate), model bench, CI run | met, stretch met |
+| Static phase error (loop.static_err_ps) | <= 5 ps | 8.08 | 6.43 | 3.82 | transistors, loop bench with the mismatch bench (20 seeds, every seed calibrated at every corner): N = 16 judged at the code the transistor skip test picks (28/29/22 against the model's 24/25/22), N = 10 at the model's codes (1.91/1.37/1.47); CI run | pending |
+| Reference spur at 4 GHz (loop.spur_dbc, N = 16) | <= -32 dBc | -44.8 | -54.0 | -38.9 | transistors, loop bench (the step-free twin's last 20 cycles before its skip), CI run | met |
+| Supply deterministic jitter (ripple.dj_pp_ps) | <= 12 ps | 5.44 | 3.67 | 4.20 | transistors, ripple bench (5 + 10 cycles), CI run | met |
+| Random jitter, 10 kHz-100 MHz at 4 GHz (model.rj_ps) | <= 4 ps (stretch 3) | 1.08 | 1.14 | 1.26 | model (estimate), model bench, CI run | met, stretch met |
 | Lock from preset codes (model.lock_us) | <= 2 us | 1.06 | 1.06 | 1.06 | model, model bench, CI run | met |
 | Cold start (model.coldstart_us) | <= 10 us | 8.58 | 8.58 | 8.58 | model, model bench, CI run | met |
-| Power at 4 GHz (loop.power_mw) | <= 7 mW | 0.685 | - | - | transistors, loop bench (twin, N = 16), CI run | met |
-| Model agreement, step peak (loop.peak_diff_pct) | <= 20 % | 9.0 | 10.9 | 10.0 | model and transistors (step run less its twin), loop bench, CI run | met |
-| Model agreement, step settling (loop.settle_diff_pct) | <= 20 % | 33.6 | 90.2 | 58.4 | model and transistors, loop bench, CI run | pending |
-| Logic bench (logic.failures) | 0 | 4 of 22 cases (listed misses) | | | Verilator with the model, logic bench, CI run | pending |
+| Power at 4 GHz (loop.power_mw) | <= 7 mW | 0.652 | 0.628 | 0.758 | transistors, loop bench (twin, N = 16), CI run | met |
+| Model agreement, step peak (loop.peak_diff_pct) | <= 20 % | 0.3 | 0.8 | 1.0 | model and transistors (each step run less its twin), loop bench, CI run | met |
+| Model agreement, step settling (loop.settle_diff_pct) | <= 20 % | 507 | 65.0 | 89.2 | model and transistors, both fitted from cycle 3, loop bench, CI run | pending |
+| Logic bench (logic.failures) | 0 | 2 of 24 cases (listed misses) | | | Verilator with the model, logic bench, CI run | pending |
 | Logic reset test (logic.unknown_outputs) | 0 | 0 | | | Icarus, logic bench, CI run | met |
 | Flow (route, setup, hold) | 0 violations, slack >= 0 | not built | | | | pending |
 
@@ -75,12 +77,15 @@ The project's own rows (design review cases):
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| L1: preset against the bands (ring.preset_spare_pct) | >= 0 % | 10.4 | 10.7 | 8.4 | ring bench, CI run |
-| L4: first correction after the step (loop.e1_diff_pct) | <= 20 % | 710 | 2412 | 338 | loop bench, CI run |
-| Supply-jitter budget, regulator path (ripple.dj_async_reg_n16_ps) | <= 4 ps | 0.91 | 0.84 | 1.41 | ripple bench, CI run |
-| Supply-jitter budget, vdd-domain paths (ripple.dj_async_vdd_n16_ps) | <= 3 ps | 2.11 | 4.03 | 1.01 | ripple bench, CI run |
+| L1: preset against the bands (ring.preset_spare_pct) | >= 0 % | 10.4 | 10.5 | 8.3 | ring bench, CI run |
+| R2, M1: half-periods at the lock point (window.halfper_dev_ps) | within +-1 ps | -0.50 | -0.61 | -0.41 | window bench (lock points, bands 0, 16, 31), CI run |
+| L4: first correction after the step (loop.e1_diff_pct) | <= 20 % | 17.2 | 1.2 | 26.1 | loop bench, CI run (pending at ff) |
+| P4: second point after the step (loop.e2_diff_ps) | <= 1 ps | 0.17 | 0.06 | 0.09 | loop bench, CI run |
+| M2: settled error, transistors less model (loop.model_e_diff_ps) | within +-1 ps | +0.97 | -1.51 | +0.97 | loop bench, CI run (pending at ss) |
+| Supply-jitter budget, regulator path (ripple.dj_async_reg_n16_ps) | <= 4 ps | 0.77 | 0.65 | 0.80 | ripple bench, CI run |
+| Supply-jitter budget, vdd-domain paths (ripple.dj_async_vdd_n16_ps) | <= 3 ps | 1.04 | 1.57 | 0.28 | ripple bench, CI run |
 | The loop's codes are today's (model.codes_changed) | 0 | 0 | 0 | 0 | model bench, CI run |
-| R6: ring df/dvdd at fixed vreg (ring.dfdvdd_pct_per_10mv) | within +-0.03 % per 10 mV | 0.0012 | 0.0012 | 0.0009 | ring bench, CI run |
+| R6: ring df/dvdd at fixed vreg (ring.dfdvdd_pct_per_10mv) | within +-0.03 % per 10 mV | 0.0011 | 0.0012 | 0.0014 | ring bench, CI run |
 | R11: regulator bandwidth (ldo.ldo_bw_mhz) | >= 40 MHz | 104 | 46.7 | 204 | regulator bench, CI run |
 | R11: regulator phase margin (ldo.ldo_pm_deg) | >= 45 deg | 63.1 | 72.2 | 52.4 | regulator bench, CI run |
 | Regulator PSRR at 100 MHz (ldo.psrr_db_100m) | >= 36 dB | 47.3 | 39.3 | 49.7 | regulator bench, CI run |
@@ -141,56 +146,58 @@ benches/loop.py; its `--help` says what each run does):
   before, falls by more than twice that drift (a late reference: the ring looks fast).
 - loop.locked is 1 only where both hold at N = 16 and 10.
 - The N = 16 step-free twin and step run (45 cycles each, side by side from the same presets): the twin
-  gives the spur, the power and the settled error (an exponential fitted to its cycles, printed beside the
-  mean of its last 20); the step response is the step run less the twin, cycle by cycle, fitted by the
-  model's rule and compared with the model's 20 ps step.
+  gives the spur, the power and the settled error over its cycles up to edge 41 (an exponential with the
+  model's ratio, printed beside the free fit and the mean of its last 20), and at edge 42 the skip test:
+  injection dropped for one cycle with the pump off for it and the next, as the logic's trim search does;
+  the skip comparison in ps less the sign flop's zero gives the code that search would end on, and the
+  static error at N = 16 is judged there (at every code within the flop's repeatability plus twice the
+  fit's leftover). The step response is the step run less the twin, cycle by cycle, fitted from cycle 3
+  over the cycles before the skip, with the model's 20 ps step less its own twin over the same cycles; e(1)
+  and e(2) are compared as points. The model's settled error at the logic's codes, as the bench measures
+  it, stands beside the twin's and the ten cycles' (row m2_model_agreement).
 - The mismatch bench (benches/mismatch.py, plain block decks, 21 seeds) runs beside them; the static
   error is the worst over N and seeds of |e0 + (r_s - r_0)|.
 
 ## Figures in detail
 
-The two-run form (loop bench, CI run; tt/ss/ff). The settling runs (60 cycles; the 80-cycle runs of the
-CI run of ba49b56 met the lock rule over cycles 41-60 too) locked at every corner at both N, settling at
--6.13/-8.65/-6.54 ps at N = 16 and -0.99/-4.64/+3.06 ps at N = 10 (their last 20 cycles) at
-0.064/0.063/0.084 CPU minutes a cycle at N = 16 and 0.063/0.088/0.085 at N = 10 (review P1 asks for 0.05:
-pending; 0.13-0.18 in the CI run of ba49b56, whose cores were busier). In the ten
-transistor cycles every cycle after capture held N periods, and the 30 ps late reference moved vcp by
--0.203/-0.223/-0.198 mV at N = 16 against a drift of +0.029/+0.055/+0.009 mV a cycle (N = 10:
--0.223/-0.250/-0.228 against +0.062/+0.099/+0.056). The N = 16 step-free twin (45 cycles from presets that
-assume the model's settled error) drifts for its whole length: its free exponential fit is ill-conditioned
-(-10.7/-50.4/-10.4 ps against -6.7/-8.7/-7.2 over its last 20 cycles) until the presets start the loop
-near its settled state (pending: model-lock-state). The step run less its twin: peak 21.8/22.2/22.0 ps
-against the model's 20.0, first correction -3.58/-5.83/-4.32 ps against -0.44/-0.23/-0.99, settling
-58.8/5.3/42.3 cycles against 44.0/54.4/26.7 (at ss the fit sits at its floor, rho 0.5: review P4's fit
-from cycle 3 is not built).
+The two-run form (loop bench, CI run of 98dcd3b; tt/ss/ff). The settling runs (60 cycles) locked at every
+corner at both N, and in the ten transistor cycles every cycle after capture held N periods with vcp's
+step of the right sign. The N = 16 step-free twin, started from presets that assume the model's settled
+error (now from its lock-state tables), drifts at a nearly constant rate (0.14 ps a cycle at tt): fitted
+with the model's ratio its settled error is +0.91/+0.24/+2.06 ps at the model's codes (the free fit
+-227/-65/+1.8 ps: no decay to fit at tt and ss; the mean of its last 20 cycles before the skip
++1.71/+0.66/+2.06). The skip test at edge 42 (injection dropped for one cycle, the pump off for it and the
+next) reads a margin of +6.17/+5.59/+1.41 ps over the sign flop's zero, so the logic's search would end
+at codes 28/29/22 where the model's logic picks 24/25/22, and the static error at N = 16 is judged there:
++7.80/+5.70/+3.52 ps before mismatch (at tt three codes are judged: the fit's leftover is 0.43 ps). The
+step run less its twin: peak 20.3/20.3/20.4 ps against the model's, e(1) -1.33/-1.37/-1.86 ps against
+-1.60/-1.39/-2.51, e(2) -1.02/-0.44/-1.62 against -0.86/-0.50/-1.54; the tails fitted from cycle 3 settle
+in 288/105/57 cycles against the model's 47/64/30 (the transistor tail is no single exponential over the
+cycles before the skip). Half-periods in the twin within 0.37/0.44/0.18 ps of the free one (review R2).
 
 The full transistor lock runs (`make lock-full`; the CI run of c5c8e14, when they were CI's form): N = 16
 holds 72 reference cycles from a 30 ps phase error with the reference 20 ps late from edge 30 on, N = 10
 holds 40; both lock at every corner by the lock rule over their last 20 cycles, settling at
 -7.5/-9.5/-8.1 ps (N = 16) and -0.1/-7.1/-0.4 ps (N = 10); 30.5/29.7/40.6 and 16.2/15.5/22.0 CPU minutes.
 
-The mismatch bench (run by the loop bench; 20 seeds of 15 mV on every device of refbuf, the trims, the
-detector and the pump, and the pulse, the window and the fb path's level shifter, review M4; CI run):
-r_0 = -2.22/-5.97/-2.25 ps at tt/ss/ff; seeds 7 and 10 get no codes at tt and ss and seed 10 at ff (their
-replica skew shifts, -17.3 and -25.6 ps at tt, saturate the injection trim), so the static-error row has
-no figure; r_s - r_0 lies from -2.17 to -0.18 ps over the other 18 seeds at tt, from -1.93 to +0.87 at ss
-and from -1.62 to +1.14 over 19 at ff. Its detector decks take a 50 ps largest step with time points every
-10 ps around the edges outside their judged 1 ps grids (benches/mismatch.py says how each deck is cut and
-what the cut moved: at tt seed 9's sign zero moved 0.25 ps to the reading of a 1 ps run, every other
-reading by at most 0.014 ps).
+The mismatch bench (run by the loop bench; 20 seeds of 15 mV on every device of refbuf with its tap, the
+trims, the detector and the pump, the pulse, the window, the fb path's level shifter and hold; the ring's
+mux is not drawn; CI run): every seed calibrates at every corner (no trim_sat), r_0 = +0.85/-0.84/+0.48 ps;
+with e0 at the skip test's code the static error is 8.08/6.43/3.82 ps at N = 16 and 1.91/1.37/1.47 ps at
+N = 10. The replica skew's spread at tt (the tap's skew deck, 20 seeds, hand runs): sigma 4.3 ps (9.3 ps
+before refp was taken from refd), against the 3 ps budget.
 
 Supply ripple (transistors, ripple bench, 5 cycles to settle and 10 measured, CI run): 10 mV peak at 100 MHz
-on vdd ahead of the regulator moves the output's edges 4.67/10.13/4.47 ps peak to peak from their ideal grid
-at N = 16 (2.11/8.35/1.62 at N = 10); much of it is the reference-locked pattern of the settled error
-(3.66/7.01/3.16 ps without ripple). Through the regulator alone the ripple's own part is 0.91/0.84/1.41 ps
-(budget 4), through the vdd-domain paths alone 2.11/4.03/1.01 ps (budget 3: over it at ss, pending).
+on vdd ahead of the regulator moves the output's edges 5.44/3.67/4.20 ps peak to peak at N = 16
+(10.13 ps at ss before the trim left the injected path); through the regulator alone the ripple's own part is
+0.77/0.65/0.80 ps (budget 4), through the vdd-domain paths alone 1.04/1.57/0.28 ps (budget 3).
 
 The model's lock and cold-start times are the worst over N = 10, 13, 16, 16 start phases and band
 residuals of 0, 1/3, 2/3 and 1 of the largest band step (192 starts a corner, each a cold start and then a
 lock from the codes it calibrated; every one locked, no calibration flag). They are the same at every
-corner because the logic's counts set them. Random jitter by source at tt (model, CI run): regulator 0.97
-ps, ring thermal 0.41, and (model bench, hand run at tt on 1e94140) filter 0.36, reference path 0.25, pump
-0.12, ring flicker 0.02; the sum of squares 1.143 against 1.138 with all sources at once. The model bench
+corner because the logic's counts set them. Random jitter by source at tt (model, CI run of 98dcd3b):
+regulator 0.93 ps, ring thermal 0.40, reference path 0.22, and (model bench, hand run at tt on 98dcd3b's
+netlists) filter 0.36, pump 0.12, ring flicker 0.02. The model bench
 measures the ring in 20 decks (bands 0 and 16 at all five vreg points, bands 1, 2, 4, 8 and 31 at 0.30
 and 0.50 V; each bit's added period between them a share of band 16's, linear in vreg) and interpolates
 the other bands (a period per bit, the all-ones band correcting the sum): against a table with every band
@@ -199,14 +206,13 @@ measured the worst error is -0.24/-0.18/-0.24 % at tt/ss/ff (hand runs of `make 
 
 The logic bench's listed misses (a case that fails stays in; CI run): r5_trim_settle_gmin (review R5's
 bound |e| <= 0.75 ps: a search on the sign alone ends anywhere within one 1.5 ps trim step below its
-threshold), l2_halfperiod_d35 (D = 3.5 ps gives e = -2.9 ps, outside the case's -3.75 +- 0.75 ps, for the
-same quantisation), f2_ss_largest_residual (the error at the lock flag, -5.9 ps at ss, is the settled
-error set by the half-period lengthening D = 6.5 ps there, review R2, not the calibration switch), and
-r5_trim_decisions_gmin (1 of 61 sweep points ends 0.0004 ps past the 0.2 ps the settle rule allows).
+threshold; 34 of 61 runs) and l2_halfperiod_d35 (e -2.21 ps: its D is set at band 16, wait 0, where the
+loop's band differs by -0.54 ps); f2_ss_largest_residual and r5_trim_decisions_gmin now pass.
 
-Bench figures not gated yet (hand runs, transistors): window bench `make window`, the worst half-period
-but the injected one at the lock point 1.6/3.9/2.8 ps at tt/ss/ff (review R2 asks for 1 ps); skew bench
-`make skew CORNER=tt`, e at trim codes 0/16/31 = -24.5/-2.3/+19.5 ps (bracket 13.3 steps); detector
+Bench figures not gated yet (hand runs, transistors): window bench `make window` (its sweep), the worst
+half-period after an injection over the sweep 3.96/4.43/-4.44 ps at tt/ss/ff, 2 runts at ff, band 0, with
+the reference 48 ps early; skew bench `make skew CORNER=tt` (refp from refd, the trim on fb), e at trim
+codes 0/16/31 = -23.8/+0.2/+22.2 ps at vreg 0.30 V (bracket 15.0 steps); detector
 `make pfd`: wide and sign correct for fb at +-20/50/140 ps, lock point +0.46 ps at lock-point code 16
 (tt); noise decks `make noise`: the ring's thermal jitter 0.214/0.276/0.168 ps a cycle at tt/ss/ff
 (1.39-1.49 times its kT/P floor). The supply deck (benches/supply.sp, hand runs at ff): at the 5 ps step
@@ -235,16 +241,17 @@ all, within the architecture plan's budget of about 360 CPU minutes and 50 minut
 
 | Bench | tt CPU / wall (min) | ss CPU / wall (min) | ff CPU / wall (min) |
 |---|---|---|---|
-| ring (about 110 decks) | 2.9 / 2.0 | 2.7 / 1.9 | 3.2 / 2.3 |
-| loop (presets, two-run form, twin and step, mismatch) | 46.0 / 26.5 | 46.2 / 26.8 | 67.5 / 30.8 |
-| of which the ten transistor cycles, N = 16 / N = 10 | 2.6 / 2.3 | 2.5 / 2.2 | 3.5 / 3.4 (3.5 ps step) |
-| of which the settling runs (60 cycles), N = 16 / N = 10 | 3.8 / 3.8 | 3.8 / 5.2 | 5.1 / 5.1 |
-| of which the step-free twin / the step run, N = 16 | 8.2 / 8.3 | 7.9 / 7.8 | 10.6 / 10.8 (3.5 ps step) |
-| of which the mismatch bench (21 seeds) | 13.3 | 13.3 | 24.0 |
-| ripple (presets and five runs of 5 + 10 cycles) | 18.2 / 30.6 | 16.6 / 30.6 | 21.3 / 30.7 |
-| model (block decks, 20 of them the ring table, and the model) | 7.1 / 16.0 | 7.3 / 15.7 | 6.9 / 4.7 |
+| ring (about 110 decks) | 3.7 / 2.6 | 3.6 / 2.6 | 3.8 / 2.6 |
+| window (lock points, bands 0, 16, 31) | 3.1 / 1.4 | 3.6 / 1.5 | 3.0 / 1.3 |
+| loop (presets, two-run form, twin and step, mismatch) | 54.7 / 30.6 | 48.1 / 30.9 | 69.9 / 35.1 |
+| of which the ten transistor cycles, N = 16 / N = 10 | 3.8 / 2.9 | 3.0 / 2.7 | 3.7 / 3.5 (3.5 ps step) |
+| of which the settling runs (60 cycles), N = 16 / N = 10 | 4.0 / 4.1 | 4.0 / 4.0 | 4.8 / 5.0 |
+| of which the step-free twin / the step run, N = 16 | 10.9 / 10.9 | 8.5 / 8.6 | 10.9 / 10.8 (3.5 ps step) |
+| of which the mismatch bench (21 seeds) | 12.7 | 12.9 | 23.8 |
+| ripple (presets and five runs of 5 + 10 cycles) | 17.4 / 35.5 | 16.2 / 34.5 | 22.4 / 34.7 |
+| model (block decks, the lock-state decks, the ring table, and the model) | 10.1 / 20.0 | 9.9 / 19.9 | 12.1 / 7.3 |
 | ldo | 0.4 / 0.4 | 0.4 / 0.4 | 0.4 / 0.4 |
-| logic (no corner: lint, synthesis, 22 cases, reset test) | - / 0.6 | | |
+| logic (no corner: lint, synthesis, 24 cases, reset test) | - / 0.7 | | |
 
 The ripple bench's and the model bench's wall time is mostly waiting: they run their decks at a lower
 priority beside the loop bench's (nice), as the mismatch bench does. In the CI run of ba49b56 (the mismatch and

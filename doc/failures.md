@@ -20,6 +20,9 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - At the codes the logic calibrates in the model, the transistor loop settles at -7.5 ps (tt) and -9.5 ps (ss) at N = 16 (bands 5 and 3) but -0.1 and -7.1 ps at N = 10 (bands 22 and 21); the model settles at -2.1 and -5.9 ps at both N. Cause: not found; the model's parameter file holds the reference-path skew and the half-period lengthening D measured at band 16 and vreg 0.40 V only, while N = 16 runs near band 5. Fix: open (pending: static_error rows).
 - The transistor loop's answer to a 20 ps reference step is over in about 5 cycles with a first correction of -3.2 ps (tt), where the model's tail starts at -0.44 ps and settles in 44 cycles. Cause: not found (the pre-step drift at a constant vctrl slope suggests the transistor loop's gain near lock is not the model's small-signal G). Fix: open (pending: the step rows).
 
+- The N = 16 twin's settled error from a free exponential fit: -227 ps at tt (ratio 0.9994) and -65 ps at ss, and the skip test then judged all 32 codes (its tolerance is twice the fit's leftover). Cause: with the model in the lock state the twin starts near its settled state and drifts at a nearly constant 0.14 ps a cycle (tt), so the free fit has no decay to fit. Fix: the twin's settled value from the exponential with the model's ratio (design review P3), the free fit printed beside it (static_err_free_n16_ps); the drift itself is open (pending: step_settle_agreement, m2_model_agreement).
+- The skip test on transistors picks codes above the model's at tt and ss (28 against 24, 29 against 25; at ff 22, the model's): the skip comparison less the normal one is about 6 ps at tt where e alone is under 1 ps, that is the N periods after an injected edge run about 2 ps short against N periods after a free edge, and the skip test leaves that in e (+5.7 ps at the code it picks at ss). Cause: not found (the window bench's lock points show every half-period after the injected edge 0.05-0.18 ps short against the free run's). Open (pending: static_error).
+
 - Ripple bench: the N = 16 ripple deck failed its operating point at tt ("trouble with node vdd") where the same deck with ripple on the regulator's pins only converged. Cause: the whole loop's operating point is fragile. Fix: the loop bench's start without an operating point.
 - Ripple bench, first start without an operating point: cycles of 15 and then 2 periods, vcp 16 mV off, the window 60-130 ps from lock. Cause: the regulator's lag network (66 ns) from 0 V held vreg 4-6 mV low. Fix: the regulator's inner nodes at their DC values (as in the lock decks).
 - Ripple bench: pytest.approx's default absolute tolerance (1e-12) passed any two edge times in seconds within 1 ps of each other. Fix: the tests compare in ps.
@@ -164,6 +167,8 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - The model in the lock state, first form: a non-injecting window's edge was taken at fb's time instead of the ring's natural time, so the skip reading moved by fb's delay and the trim search ran to code 31. Fix: the natural edge's own time in every window that does not inject (tests/test_model.py: e as the loop bench reads it, e - D/(N-1), at N = 16 and 10).
 - Model bench, lock-state decks (benches/model_lock.sp) at ff: at a 6 ps largest step they stopped on 'Timestep too small' at refbuf's receiver and hold around ref's and refp's falls, and at 4.2 ps bands 0 and 6 still stopped at the refp edge. Fix: ff's decks at 3 ps (the bench's cost at ff 6.6 -> 12.2 CPU minutes; tt 6.0 -> 8.4, ss 6.1 -> 8.5).
 - Model bench, lock-state decks: a divider at N = 10 would shorten each deck, but refbuf's hold (reset about 1 ns after ref's fall) then kept refp high across the shorter cycles. Kept at the loop's N.
+
+- Fault check in the CI run of 98dcd3b: the refbuf fault (the tap's trim tied at code 31) failed the model's cold start at tt and ss, but at ff the model bench stopped: the noise bench's reference-path transient found no operating point ('Transient op failed', -40 C), so the row had no value there and the fault counted as not caught. Fix: that deck's operating point goes straight to gmin stepping (.options noopiter, as the window bench's decks do at ff); the fault's deck at ff then ran (by hand).
 
 ## Mismatch bench: its cost (tt, ss, ff runs of `make mismatch`)
 - A larger largest step in the detector decks (10 to 50 ps against 5) stopped every deck on 'Timestep too small' at ibias, 30 to 300 ps after an edge: the step passed over the detector's response (up and dn never rose in the first cycle) and no step then converged. Gear, xmu 0.49, 1 fF on ibias, rshunt, trtol, itl4, gmin and reltol each changed nothing. Fix: a breakpoint every 10 ps (5 ps at the sign deck's first refp fall) for 100 to 420 ps from every edge outside the judged grids, 50 ps between.
