@@ -38,12 +38,13 @@ ngspice's d_cosim (tb/cosim), which the lock runs do not use yet (signoff/pendin
 
 ## Results
 
-"CI run" is `signoff run signoff/mdll.toml` in the CI run of commit 98dcd3b on 2026-12-22 (a fresh clone
-with ../shared beside it and an empty HOME, `bash .ci/run`; 45 minutes of wall time, its spec check 37 of
-them: the CPU section). Its spec check was OPEN (23 of 31 items passed, every miss on the pending list);
-its fault check caught 2 of 3 faults: the refbuf fault failed the model's cold start at tt and ss, but at
-ff the model bench stopped on an operating point of its reference-path noise deck, so the verdict was
-SIGNOFF FAIL; that deck is mended in the next commit (doc/failures.md), whose CI run is named below.
+"CI run" is `signoff run signoff/mdll.toml` in the CI run of commit 9e23702 on 2026-12-22 (a fresh clone
+with ../shared beside it and an empty HOME, `bash .ci/run`; 47 minutes of wall time, its spec check 39 of
+them, about 280 CPU minutes of spec decks: the CPU section, whose table is from the CI run of 98dcd3b, the
+same decks but the noise bench's reference deck). Its verdict was SIGNOFF OPEN: every miss of the spec
+check (23 of 31 items passed) is on the pending list; its fault check passed, 3 of 3 faults caught (486 s).
+The figures below came out the same in the CI run of 98dcd3b (SIGNOFF FAIL there: the refbuf fault's model
+bench stopped at ff on its reference-path noise deck, mended in 9e23702, doc/failures.md).
 This commit's design (against the CI run of 01f009f): the ring's mux switches make-before-break and refd
 carries the band's bank (design review M1); refp is tapped from refd and the injection trim sits on the
 fb path (reviews M4, A5, T1-T7); the model takes the wait's tables in the lock state (M2, M5); the N = 16
