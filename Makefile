@@ -8,7 +8,7 @@ PYTHON ?= python3
 MODEL_BIN := build/model/mdll_model
 LOGIC_BIN := build/model/mdll_logic_bench
 BENCHES := $(basename $(notdir $(wildcard benches/[a-z]*.py)))
-BENCHES := $(filter-out spicerun measure loopdeck presets plots,$(BENCHES))
+BENCHES := $(filter-out spicerun measure loopdeck presets plots wire2,$(BENCHES))
 
 .PHONY: help test signoff spiceinit deps $(BENCHES)
 
@@ -86,6 +86,14 @@ $(LOGIC_BIN): $(MODEL_SRC) tb/logic_bench.cpp $(MODEL_HDR) $(RTL_SV)
 	cp build/model/obj_logic/mdll_logic_bench $@
 
 model loop ripple mismatch settle: $(MODEL_BIN)
+
+# every bench that gates a transistor row (model, ring, window, ldo, loop, ripple) at tt, ss and ff with every
+# local net's wire load doubled (signoff sim --at wire=2), and doc/wire_doubling.md from it: WIRE1 names a
+# sign-off run's spec/values.csv for the wire = 1 column (WIRE1_RUN says which run it was); without it the
+# same benches run at wire = 1 too. About 280 CPU minutes at wire = 2 (the spec part of CI), twice without WIRE1
+.PHONY: wire2
+wire2: $(DEPS) $(MODEL_BIN)
+	WIRE1="$(WIRE1)" WIRE1_RUN="$(WIRE1_RUN)" $(PYTHON) benches/wire2.py run
 
 # the full transistor lock runs (N = 16 with the 20 ps step, N = 10, from a 30 ps phase error): longer than
 # the specification's 30 minutes a corner, so CI judges lock by the two-run form and this target records them
