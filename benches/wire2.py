@@ -165,7 +165,9 @@ def report(wire1_path, wire1_run, out, notes=None):
         text += ["Met at wire = 1 and missed at wire = 2: " + ", ".join(f"{r} at {c}" for r, c in new_misses), ""]
     else:
         text += ["No row met at wire = 1 is missed at wire = 2.", ""]
-    if notes and Path(notes).is_file():
+    if notes is not None:
+        if not Path(notes).is_file():
+            raise ReportError(f"no notes file {notes}")
         text += [Path(notes).read_text().rstrip(), ""]
     return "\n".join(text)
 
@@ -210,11 +212,13 @@ def run(out, jobs, wire1=None):
         wire1 = out / "w1" / "spec" / "values.csv"
         label = f"`make wire2`'s own run at wire = 1, {commit()}"
     else:
-        label = os.environ.get("WIRE1_RUN", f"the sign-off run whose values are {wire1}")
+        # make passes WIRE1_RUN empty when it is not given
+        label = os.environ.get("WIRE1_RUN") or f"the sign-off run whose values are {wire1}"
     (out / "run.txt").write_text(f"{commit()}, {start} to {datetime.datetime.now():%Y-%m-%d %H:%M}, "
                                  f"signoff sim exit codes {codes}\n")
     doc = ROOT / "doc" / "wire_doubling.md"
-    doc.write_text(report(wire1, label, out, ROOT / "doc" / "wire_doubling_notes.md"))
+    notes = ROOT / "doc" / "wire_doubling_notes.md"    # hand-kept notes on the rows that moved, if any
+    doc.write_text(report(wire1, label, out, notes if notes.is_file() else None))
     print(f"wrote {doc.relative_to(ROOT)}")
     return 1 if any(codes) else 0
 

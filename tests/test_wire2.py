@@ -69,3 +69,16 @@ def test_every_gated_bench_row_is_in_the_study():
     assert {"static_error", "ref_spur", "supply_dj", "range_low", "random_jitter", "r11_ldo_bandwidth",
             "r2_halfperiod_lock_point", "m2_model_agreement"} <= names
     assert not names & {"logic_bench", "logic_reset", "flow_route"}
+
+
+def test_a_notes_file_that_is_named_but_missing_fails(tmp_path, monkeypatch):
+    header = "row,where,value,unit,netlist\n"
+    w1 = write(tmp_path / "w1.csv", header + "static_error,tt,8.0,ps,configured\n")
+    for step in ("a", "b"):
+        (tmp_path / step / "spec").mkdir(parents=True)
+        write(tmp_path / step / "spec" / "values.csv", header + "static_error,tt wire=2.0,9.0,ps,configured\n")
+    text = wire2.report(w1, "run one", tmp_path)
+    assert "| static_error | tt | at most 5 | ps | 8 | 9 | -3 | -4 | -1 |" in text
+    with pytest.raises(wire2.ReportError):
+        wire2.report(w1, "run one", tmp_path, tmp_path / "no_notes.md")
+
