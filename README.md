@@ -121,6 +121,10 @@ Other commands:
   SPICE_USERINIT_DIR=../build/spiceinit ngspice -b ring_free.sp` (ring_free and the mismatch decks were run
   so); settle.sp at its defaults stopped at 17 ps on 'Timestep too small' at vdd, and supply.sp prints its
   figures but exits 1 on a stray AC error line (both pending: plain-decks).
+- Every wire load doubled: `make wire2` runs the model, ring, window, regulator, loop and ripple benches at
+  tt, ss and ff with wire = 2 (`signoff sim --at wire=2`, about 280 CPU minutes; `WIRE1=` a sign-off run's
+  spec/values.csv for the wire = 1 column, else those benches run at wire = 1 too) and writes
+  `doc/wire_doubling.md` (its run at 5bf0d4c: the loop bench stopped at every corner, pending: wire-doubling).
 - The plots (`benches/plots.py --help`): `python3 benches/plots.py tuning build/run/ring-tt OUT.png`, `lock
   build/run/loop-full-tt 16 OUT.png`, `noise build/run/model-tt OUT.png`, `coldstart CSV OUT.png RUN`.
 - The logic alone: `make rtl-lint`, `make rtl-synth`, `make reset-test`, `make logic-bin`, `make logic`;
