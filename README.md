@@ -236,25 +236,28 @@ tests/cases/params_tt.txt --trace --n 16 --residual 0.021`, the parameters the m
 
 ## CPU
 
-CPU and wall time of each signoff bench at each corner in the CI run of 01f009f (CPU: the sum over its
-ngspice decks, one thread each, and the model, from the progress lines of the bench's log; wall: from its
-run folder's first file to the log's end). Signoff runs up to eight benches at once, each with its decks
-side by side. The spec check took 33 minutes of wall time (1957 s) for about 248 CPU minutes, the fault
-check 6 more (336 s; the refbuf fault's model bench 6.0/6.2/7.0 CPU minutes at tt/ss/ff, the regulator
-fault's bench 0.4 each), the install, build and tests about 2: 38 minutes and about 270 CPU minutes in
-all, within the architecture plan's budget of about 360 CPU minutes and 50 minutes of wall on 8 cores.
+CPU and wall time of each signoff bench at each corner in the CI run of 189003e on 2026-12-22 (a fresh
+clone with ../shared beside it and an empty HOME, `bash .ci/run`; CPU: the sum over its ngspice decks, one
+thread each, and the model, from the progress lines of the bench's log; wall: from its run folder's first
+file to the log's end). Signoff runs up to eight benches at once, each with its decks side by side. The
+spec check took 42 minutes of wall time (2531 s) for about 320 CPU minutes of decks, the fault check 8 more
+(471 s), the install, build and tests (658 passed) about 1: 51 minutes in all, SIGNOFF OPEN with every
+figure equal to the CI run of 9e23702's. That is over the architecture plan's 50 minutes of wall on 8 cores
+by one and within its about 360 CPU minutes; the same decks took about 280 CPU minutes of spec decks and 47
+minutes in the CI run of 9e23702 (the loop bench 54.7/48.1/69.9 CPU minutes there): the loop bench's decks
+took 10-20 % more CPU in this run.
 
 | Bench | tt CPU / wall (min) | ss CPU / wall (min) | ff CPU / wall (min) |
 |---|---|---|---|
-| ring (about 110 decks) | 3.7 / 2.6 | 3.6 / 2.6 | 3.8 / 2.6 |
-| window (lock points, bands 0, 16, 31) | 3.1 / 1.4 | 3.6 / 1.5 | 3.0 / 1.3 |
-| loop (presets, two-run form, twin and step, mismatch) | 54.7 / 30.6 | 48.1 / 30.9 | 69.9 / 35.1 |
-| of which the ten transistor cycles, N = 16 / N = 10 | 3.8 / 2.9 | 3.0 / 2.7 | 3.7 / 3.5 (3.5 ps step) |
-| of which the settling runs (60 cycles), N = 16 / N = 10 | 4.0 / 4.1 | 4.0 / 4.0 | 4.8 / 5.0 |
-| of which the step-free twin / the step run, N = 16 | 10.9 / 10.9 | 8.5 / 8.6 | 10.9 / 10.8 (3.5 ps step) |
-| of which the mismatch bench (21 seeds) | 12.7 | 12.9 | 23.8 |
-| ripple (presets and five runs of 5 + 10 cycles) | 17.4 / 35.5 | 16.2 / 34.5 | 22.4 / 34.7 |
-| model (block decks, the lock-state decks, the ring table, and the model) | 10.1 / 20.0 | 9.9 / 19.9 | 12.1 / 7.3 |
+| ring (about 110 decks) | 3.6 / 2.5 | 3.5 / 2.5 | 3.8 / 2.6 |
+| window (lock points, bands 0, 16, 31) | 3.5 / 1.6 | 4.1 / 1.8 | 3.5 / 1.5 |
+| loop (presets, two-run form, twin and step, mismatch) | 62.6 / 35.4 | 55.1 / 35.6 | 81.8 / 40.1 |
+| of which the ten transistor cycles, N = 16 / N = 10 | 4.1 / 2.8 | 2.9 / 2.7 | 4.5 / 4.2 (3.5 ps step) |
+| of which the settling runs (60 cycles), N = 16 / N = 10 | 4.8 / 4.9 | 4.9 / 4.7 | 6.1 / 6.2 |
+| of which the step-free twin / the step run, N = 16 | 13.1 / 12.8 | 10.3 / 10.2 | 13.6 / 13.4 (3.5 ps step) |
+| of which the mismatch bench (21 seeds) | 15.0 | 15.2 | 26.6 |
+| ripple (presets and five runs of 5 + 10 cycles) | 19.5 / 40.5 | 18.4 / 39.8 | 23.6 / 39.7 |
+| model (block decks, the lock-state decks, the ring table, and the model) | 11.1 / 23.6 | 10.9 / 23.1 | 13.5 / 8.6 |
 | ldo | 0.4 / 0.4 | 0.4 / 0.4 | 0.4 / 0.4 |
 | logic (no corner: lint, synthesis, 24 cases, reset test) | - / 0.7 | | |
 
