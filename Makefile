@@ -101,6 +101,13 @@ wire2: $(DEPS) $(MODEL_BIN)
 lock-full: $(DEPS) $(MODEL_BIN)
 	CORNER=$(CORNER) $(PYTHON) benches/loop.py --full
 
+# the ripple bench's settled form (100 + 40 cycles, ripple at N = 16 and 10, quiet at 16; figures also in
+# build/run/settled-CORNER/figures.txt for `benches/ripple.py report`): a hand run, not CI, about 45 CPU
+# minutes for each of its three transistor runs; MDLL_PARAMS_DIR, where set, passes through
+.PHONY: settled
+settled: $(DEPS) $(MODEL_BIN)
+	$(if $(MDLL_PARAMS_DIR),MDLL_PARAMS_DIR="$(MDLL_PARAMS_DIR)" )CORNER=$(CORNER) $(PYTHON) benches/ripple.py --settled
+
 # the logic inside the whole-loop deck through ngspice's d_cosim: tb/cosim/mdll_cosim.sv around rtl/,
 # built by ngspice's vlnggen (Verilator); `make cosim` runs a lock deck with it and without it side by side
 COSIM_SO := build/cosim/mdll_cosim.so

@@ -37,7 +37,8 @@ edges lie on the grid of the first (the loop starts in lock):
                      baseline over the same cycles. The skip cycle and the two after it are in no window
                      (review P5). The skip test (skip_test, review P5): the skip comparison tau_skip = t(fbv)
                      - t(refp) of comparison SKIP_EDGE + 1 at the detector's inputs, its margin over the sign
-                     flop's zero (pfd_sign_zero_s of the corner's parameter file), and from it and the trim
+                     flop's decision point after the reading before it (pfd_sign_zero_s after a 1,
+                     pfd_sign_zero_after0_s after a 0, of the corner's parameter file), and from it and the trim
                      step (trim_lsb_s) the code c* the logic's search would end on from the run's code; the
                      static error at c* is the fitted settled error + (c* - c0) x step, judged at both codes
                      and the worse taken where the margin lies within SIGN_REPEAT_S + twice the leftover (the
@@ -109,8 +110,7 @@ RUN_CYCLES = 45       # the N = 16 twin and step runs (the architecture plan's C
 SKIP_EDGE = RUN_CYCLES - 3  # the twin's skip test: injection skipped at this reference edge, read at the next
                       # comparison; it and the two cycles after it stay out of every window (design review P5)
 SIGN_REPEAT_S = 0.5e-12  # the sign flop's repeatability: the architecture plan's budget figure (Budgets, static
-                      # error); no bench measures it (the decks have no noise; its history moved its decision
-                      # point about 0.5 ps in the mismatch bench's decks)
+                      # error); the decks have no noise, and the flop's history is read from the run itself
 STEP_EDGE = 4         # the step run's reference edge from which the reference is STEP_PS late
 TEN = 10              # the two-run form's transistor runs: cycles with the pump on
 TEN_ERROR_PS = 30.0   # ... the reference this much late from the pump's TEN_ERROR_AT-th cycle on
@@ -324,15 +324,15 @@ def static_error_figures(b, res, e0):
 
 
 def skip_params(path):
-    """The sign flop's zero and the injection trim's step (s) from a corner's parameter file: its
-    pfd_sign_zero_s and trim_lsb_s. A file missing, a key missing or a value that is no number (the step
-    not positive) raises."""
+    """The sign flop's decision points and the injection trim's step (s) from a corner's parameter file:
+    ((pfd_sign_zero_s, pfd_sign_zero_after0_s), trim_lsb_s), after a reading of 1 and of 0. A file missing,
+    a key missing or a value that is no number (the step not positive) raises."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"no parameter file {path}")
     keys = model.read_params(path.read_text())
     out = []
-    for key in ("pfd_sign_zero_s", "trim_lsb_s"):
+    for key in ("pfd_sign_zero_s", "pfd_sign_zero_after0_s", "trim_lsb_s"):
         try:
             value = float(keys[key])
         except KeyError:
@@ -340,23 +340,26 @@ def skip_params(path):
         except ValueError:
             raise measure.MeasureError(f"{path.name}: {key} = {keys[key]!r} is not a number") from None
         out.append(value)
-    zero, lsb = measure.finite(out, f"{path.name}: the sign flop's zero and the trim step")
+    one, zero, lsb = measure.finite(out, f"{path.name}: the sign flop's decision points and the trim step")
     if lsb <= 0:
         raise measure.MeasureError(f"{path.name}: trim_lsb_s = {lsb!r} is not a positive step")
-    return zero, lsb
+    return (one, zero), lsb
 
 
-def skip_test(run, vdd, k, c0, e_fit, leftover, zero, lsb, repeat=SIGN_REPEAT_S):
+def skip_test(run, vdd, k, c0, e_fit, leftover, zeros, lsb, repeat=SIGN_REPEAT_S):
     """Design review P5: the skip test at reference edge k of a run, read as the logic's trim search would
     read it. The skip comparison is comparison k + 1 (its fb comes from the ring's free edge of cycle k):
     tau_skip = t(fbv) - t(refp) at the detector's inputs (vdd/2, measure.comparison_tau), its margin m =
-    tau_skip - zero, the code c* the search ends on from the run's code c0 (measure.skip_code: the
+    tau_skip - zero, zero the sign flop's decision point after the reading before it (zeros: after a 1,
+    after a 0; the flop's bit at the falling edge of ref after edge k, prev_bit), the code c* the search
+    ends on from the run's code c0 (measure.skip_code: the
     comparison falls one step a code up), and the static error at c*, e_fit + (c* - c0) lsb; where m lies
     within repeat + 2 |leftover| of a decision boundary every code across it is judged and the worst |e|
     taken (measure.skip_codes_judged, measure.error_at_codes). The sign flop's own bit at the falling edge
     of ref after edge k + 1 (the logic's reading) is read beside it, with whether it agrees with c*.
     Returns {tau, margin, distance (to the nearest boundary), tol, code (c*), codes, errors ({code: e}),
-    worst_code, e, bit, agrees, taus (comparisons k - 1 .. k + 2)}, seconds where not codes."""
+    worst_code, e, bit, prev_bit, zero, agrees, taus (comparisons k - 1 .. k + 2)}, seconds where not
+    codes."""
     ref = np.asarray(run["ref"])
     if not isinstance(k, int) or isinstance(k, bool) or k < 1 or ref.size < k + 3:
         raise measure.MeasureError(f"a skip at edge {k!r}: the run has {ref.size} reference edges")
@@ -368,27 +371,30 @@ def skip_test(run, vdd, k, c0, e_fit, leftover, zero, lsb, repeat=SIGN_REPEAT_S)
     fb = measure.edge_times(t, w["fbv"], vdd / 2, rising=True)
     taus = [measure.comparison_tau(refp, fb, ref[j], presets.T_REF) for j in range(k - 1, k + 3)]
     tau = taus[2]
+    falls = measure.edge_times(t, w["ref"], vdd / 2, rising=False)
+    prev = measure.logic_bit(t, w["sign"], measure.first_after(falls, ref[k], presets.T_REF), vdd)
+    zero = measure.finite(zeros, "the sign flop's decision points")[0 if prev else 1]
     margin = tau - zero
     tol = repeat + 2 * abs(leftover)
     code = measure.skip_code(margin, lsb, c0)
     codes = measure.skip_codes_judged(margin, lsb, c0, tol)
     worst_code, e, errors = measure.error_at_codes(e_fit, c0, lsb, codes)
-    falls = measure.edge_times(t, w["ref"], vdd / 2, rising=False)
     t_read = measure.first_after(falls, ref[k + 1], presets.T_REF)
     bit = measure.logic_bit(t, w["sign"], t_read, vdd)
     return {"tau": tau, "margin": margin, "distance": measure.boundary_distance(margin, lsb), "tol": tol,
             "code": code, "codes": codes, "errors": errors, "worst_code": worst_code, "e": e, "bit": bit,
-            "agrees": measure.sign_agrees(bit, code, c0), "taus": taus}
+            "prev_bit": prev, "zero": zero, "agrees": measure.sign_agrees(bit, code, c0), "taus": taus}
 
 
 def skip_figures(b, run, corner, c0, twin):
     """The skip test's figures at N = 16 (skip_test on the twin at SKIP_EDGE, its settled fit and leftover
     from settled()), with notes. Returns (figures, e at c*)."""
-    zero, lsb = skip_params(presets.params_file(corner))
-    got = skip_test(run, b.params["vdd"], SKIP_EDGE, c0, twin["static_fit"], twin["leftover"], zero, lsb)
+    zeros, lsb = skip_params(presets.params_file(corner))
+    got = skip_test(run, b.params["vdd"], SKIP_EDGE, c0, twin["static_fit"], twin["leftover"], zeros, lsb)
     b.note(f"skip test at edge {SKIP_EDGE}: comparisons {SKIP_EDGE - 1}..{SKIP_EDGE + 2} at "
            + ", ".join(f"{x * 1e12:+.3f}" for x in got["taus"]) + " ps; tau_skip "
-           f"{got['tau'] * 1e12:+.3f} ps, sign zero {zero * 1e12:.3f} ps, margin {got['margin'] * 1e12:+.3f} ps "
+           f"{got['tau'] * 1e12:+.3f} ps, sign decision point {got['zero'] * 1e12:.3f} ps (after the flop's "
+           f"{got['prev_bit']} before it), margin {got['margin'] * 1e12:+.3f} ps "
            f"({got['distance'] * 1e12:.3f} ps from a boundary, tolerance {got['tol'] * 1e12:.3f} ps: the sign "
            f"flop's {SIGN_REPEAT_S * 1e12:.2f} ps + twice the leftover {twin['leftover'] * 1e12:+.3f} ps); trim "
            f"step {lsb * 1e12:.4f} ps: from code {c0} the search ends at {got['code']}")

@@ -806,14 +806,17 @@ def seed_offsets(sb, nom):
 
 def model_sets(nom, off, off0):
     """The model's keys for a seed: the file's values moved by the seed's shifts from seed 0 (so that seed
-    0 gives the file's own): the sign zero, the lock point at ltrim 16 (pfd_tau0_s) by the lock point's
+    0 gives the file's own): the sign zero (both decision points, after a 1 and after a 0, by the shift
+    read after a 1), the lock point at ltrim 16 (pfd_tau0_s) by the lock point's
     shift at the nominal ltrim, the trim's step scaled by the local steps' ratio, and skew_e16_s such
     that e at the nominal trim code moves by the shift of s there. Returns {key: value in SI}."""
     g_trim, g_lt = nom["trim"], nom["ltrim"]
     f = nom["file"]
     lsb = f["trim_lsb_s"] * off["trim_lsb"] / off0["trim_lsb"]
     e_g = f["skew_e16_s"] + f["trim_lsb_s"] * (g_trim - MID) + (off["s"][g_trim] - off0["s"][g_trim]) * 1e-12
-    return {"pfd_sign_zero_s": f["pfd_sign_zero_s"] + (off["sign"] - off0["sign"]) * 1e-12,
+    sign = (off["sign"] - off0["sign"]) * 1e-12
+    return {"pfd_sign_zero_s": f["pfd_sign_zero_s"] + sign,
+            "pfd_sign_zero_after0_s": f["pfd_sign_zero_after0_s"] + sign,
             "pfd_tau0_s": f["pfd_tau0_s"] + (off["lock"][g_lt] - off0["lock"][g_lt]) * 1e-12,
             "skew_e16_s": e_g - lsb * (g_trim - MID),
             "trim_lsb_s": lsb}
@@ -900,7 +903,7 @@ def nominal(corner, run=subprocess.run):
     if not path.exists():
         raise SimError(f"{path} is missing: the model's parameter file of corner {corner}")
     text = model.read_params(path.read_text())
-    keys = ("pfd_sign_zero_s", "pfd_tau0_s", "pfd_lt_lsb_s", "skew_e16_s", "trim_lsb_s")
+    keys = ("pfd_sign_zero_s", "pfd_sign_zero_after0_s", "pfd_tau0_s", "pfd_lt_lsb_s", "skew_e16_s", "trim_lsb_s")
     f = {}
     for k in keys:
         if k not in text:

@@ -44,9 +44,13 @@ table below gives what each setting did to the keys).
                   two, where that step exceeds 1 ps)
                   -> pfd_lt_lsb_s
   sign_1..3       the detector bench's sign decks (time points as READ_GRID: every 2 ps around each cycle's
-                  edges, to 100 ps past them): a 4 ps grid over -8..+8 ps, then 1 and 0.25 ps grids inside
-                  the step where sign changed -> pfd_sign_zero_s (the middle of the last step, 0.125 ps
+                  edges, to 100 ps past them), a warm-up 20 ps early (reads 1), then the offsets rising: a
+                  4 ps grid over -8..+8 ps, then 1 and 0.25 ps grids inside the step where sign changed ->
+                  pfd_sign_zero_s, the decision point after a 1 (the middle of the last step, 0.125 ps
                   either way)
+  sign0_1..3      the same with a warm-up 20 ps late (reads 0) and the offsets falling ->
+                  pfd_sign_zero_after0_s, the decision point after a 0; figure sign_history_ps, the first
+                  less the second (the budget's sign repeatability: 0.5 ps)
   wide_1..3       the detector bench's deck (as its sign decks, wide read 100 ps before refp falls; time
                   points as WIDE_GRID: every 2 ps around each cycle's rising edges, to 200 ps past them): fb
                   late and early by 10..58 ps in 12 ps steps, then 4 and 2 ps steps inside each side's step
@@ -159,6 +163,7 @@ END_SPAN_PS = 4.0          # lt 16: the secant starts at -/+ this
 END_STEP_PS = 1.0          # end codes: the longest step taken on one run's charge
 SIGN_RANGE_PS = (-8.0, 8.0)        # fb - refp searched for the sign flop's zero
 SIGN_STEPS_PS = (4.0, 1.0, 0.25)   # its grids: 4 ps over the range, then 1 and 0.25 ps inside the step
+SIGN_WARM_PS = 20.0                # the sign decks' warm-up: this early (reads 1) or late (reads 0)
 PUMP_TMAX = "2p"           # pump deck's largest step (0.5 ps before: the currents within 0.04 % at tt)
 FILTER_TMAX = "10p"        # filter deck's (the detector bench's 2 ps: its capacitances within 0.03 % at tt)
 WIDE_RANGE_PS = (10.0, 58.0)       # |fb - refp| searched for wide's threshold (60 ps less the reset pulse)
@@ -176,7 +181,7 @@ KEYS = (("corner", "vdd_v", "temp_c", "f_ref_hz", "ring_vreg_v")
         + ("trim_lsb_s", "trim_path_fb", "skew_e16_s", "refd_width_s", "halfper_d_s", "fb_shift16_s", "win_timeout_s",
            "inj_band",
            "pfd_trst_s", "pfd_tau0_s",
-           "pfd_lt_lsb_s", "pfd_sign_zero_s", "pfd_wide_s", "icp_up_a", "icp_dn_a", "lf_c1_f", "lf_c1b_f",
+           "pfd_lt_lsb_s", "pfd_sign_zero_s", "pfd_sign_zero_after0_s", "pfd_wide_s", "icp_up_a", "icp_dn_a", "lf_c1_f", "lf_c1b_f",
            "lf_r_ohm", "lf_c2_f", "lf_rsw_ohm", "vpre_v", "vtop_v", "vbot_v", "ldo_bw_hz", "ldo_pm_deg",
            "ldo_psrr_db_100m", "ldo_psrr_db_lf", "ldo_offset_v")
         + NOISE_KEYS)
@@ -1121,15 +1126,19 @@ def lock_job(b):
                                           "along lt 16's charge slope)")}
 
 
-def sign_readings(b, taus, name):
-    v, _, _ = detector_run(b, lambda grid: pfd.sign_deck(b, taus, name, grid), READ_GRID)
+def sign_readings(b, taus, name, warm):
+    v, _, _ = detector_run(b, lambda grid: pfd.sign_deck(b, taus, name, grid, warm), READ_GRID)
     return [pfd.logic_level(v[f"sign_{k}"], b.params["vdd"]) for k in range(1, len(taus) + 1)]
 
 
-def sign_search(reader, note):
-    """The offset (ps) at which sign goes from 1 (fb early) to 0: a grid of SIGN_STEPS_PS[0] over
-    SIGN_RANGE_PS, then each finer step inside the last step where sign changed, one deck a level; every
-    reading so far must be 1s then 0s. Returns the middle of the last step. reader(taus_ps, deck name)."""
+def sign_search(reader, note, after=1):
+    """The offset (ps) at which sign goes from 1 (fb early) to 0, read after a cycle that read `after`: a
+    grid of SIGN_STEPS_PS[0] over SIGN_RANGE_PS, then each finer step inside the last step where sign
+    changed, one deck a level; every reading so far must be 1s then 0s in the order of the offsets. The
+    offsets of a deck run up (after a 1: each reading up to the change follows a 1) or down (after a 0).
+    Returns the middle of the last step. reader(taus_ps in the deck's order, deck name)."""
+    if after not in (0, 1):
+        raise ValueError(f"after = {after!r}: 0 or 1")
     lo_end, hi_end = SIGN_RANGE_PS
     seen = {}
     new = [lo_end + SIGN_STEPS_PS[0] * i for i in range(int(round((hi_end - lo_end) / SIGN_STEPS_PS[0])) + 1)]
@@ -1137,16 +1146,30 @@ def sign_search(reader, note):
         if level:
             lo, hi = pfd.sign_edge(sorted(seen), [seen[t] for t in sorted(seen)])
             new = [round(lo + step * i, 6) for i in range(1, int(round((hi - lo) / step)))]
-        seen.update(zip(new, reader(new, f"sign_{level + 1}")))
+        order = new if after else new[::-1]
+        seen.update(zip(order, reader(order, f"sign{'' if after else '0'}_{level + 1}")))
     offs = sorted(seen)
     lo, hi = pfd.sign_edge(offs, [seen[t] for t in offs])
-    note("sign: " + ", ".join(f"{t:g}:{seen[t]}" for t in offs) + f" ps: changes in {lo:+.2f}..{hi:+.2f} ps")
+    note(f"sign after a {after}: " + ", ".join(f"{t:g}:{seen[t]}" for t in offs)
+         + f" ps: changes in {lo:+.2f}..{hi:+.2f} ps")
     return 0.5 * (lo + hi)
 
 
 def sign_job(b):
-    zero = sign_search(lambda taus, name: sign_readings(b, taus, name), b.note)
-    return {"pfd_sign_zero_s": (zero * 1e-12, "detector decks sign_1..3 (lt 16)")}
+    """The sign flop's decision point after a cycle that read 1 (a warm-up SIGN_WARM_PS early, offsets
+    rising) and after one that read 0 (a warm-up SIGN_WARM_PS late, offsets falling)."""
+    one = sign_search(lambda taus, name: sign_readings(b, taus, name, -SIGN_WARM_PS), b.note, after=1)
+    zero = sign_search(lambda taus, name: sign_readings(b, taus, name, SIGN_WARM_PS), b.note, after=0)
+    return {"pfd_sign_zero_s": (one * 1e-12, "detector decks sign_1..3 (lt 16, offsets rising after a 1)"),
+            "pfd_sign_zero_after0_s": (zero * 1e-12, "detector decks sign0_1..3 (lt 16, offsets falling after a 0)")}
+
+
+def sign_history_ps(values):
+    """The sign flop's history: its decision point after a 1 less after a 0 (ps); the budget's sign
+    repeatability is 0.5 ps (the architecture plan, Budgets, static error)."""
+    one, zero = values["pfd_sign_zero_s"], values["pfd_sign_zero_after0_s"]
+    measure.finite([one, zero], "sign decision points")
+    return (one - zero) * 1e12
 
 
 def wide_deck(b, taus_ps, name, grid=None):
@@ -1669,12 +1692,14 @@ def main(argv):
     path.write_text(params_text(values, sources, missing_ok=tuple(missing)))
     b.note(f"parameter file {path}" + (f" (missing: {', '.join(missing)})" if missing else ""))
     figures = []
+    if out_path is None and {"pfd_sign_zero_s", "pfd_sign_zero_after0_s"} <= measured:
+        figures.append(("sign_history_ps", sign_history_ps(values)))
     if out_path is None:
         if not EXE.is_file():
             errors.append(f"model executable missing: {EXE.relative_to(ROOT)} (build it first)")
         elif not missing and not errors:
             try:
-                figures = run_model(b, path)
+                figures += run_model(b, path)
                 # the step and codes runs wait for their own children: their CPU is this process's
                 # children's since the model's run (no deck runs now)
                 before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -332,11 +332,11 @@ def tau_deck(b, code, tau_ps, n):
     return b.deck(f"tau_lt{code:02d}_{n}", body, title), ["q_net"], stop
 
 
-def sign_deck(b, taus_ps, name, grid=None):
-    """One warm-up cycle at tau = 0, then one cycle at each offset; sign read 100 ps before refp falls.
-    grid: loop_body's (None: time points on every edge)."""
+def sign_deck(b, taus_ps, name, grid=None, warm_ps=0.0):
+    """One warm-up cycle at tau = warm_ps, then one cycle at each offset, in the order given; sign read 100
+    ps before refp falls. grid: loop_body's (None: time points on every edge)."""
     vdd = b.params["vdd"]
-    taus = [0.0] + list(taus_ps)
+    taus = [warm_ps] + list(taus_ps)
     meas, want = [], []
     for k in range(1, len(taus)):
         meas.append(f"meas tran sign_{k} find v(sign) at={cycle_t(k) + T_REF / 2 - READ_BEFORE:.6g}")

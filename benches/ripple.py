@@ -64,8 +64,31 @@ dj_pp_quiet_n10_ps with --quiet-all), dj_pp_reg_n16_ps, dj_pp_vdd_n16_ps, dj_asy
 dj_async_vdd_n16_ps (the split), band_n16, band_n10, vlock_n16_mv, vlock_n10_mv, and cpu_min_<deck> for
 every ngspice deck. A run that fails leaves the others' figures printed and the bench exits non-zero.
 
+The settled form (--settled; `make settled CORNER=c`, a hand run, not CI: about 45 CPU minutes a run): bench
+"settled" (its own run folder, build/run/settled-<corner>/), SETTLED_SETTLE = 100 + SETTLED_MEASURED = 40
+cycles (eight whole patterns), no split; ripple_nN at each N (16 and 10) and quiet_n16. The ripple runs are
+measured as above over the 40 cycles, where a sinusoid of amplitude A reads 1.99-2.11 A in dj_pp, 2.09-2.12 A
+in dj_async and up to 0.003 A in dj_sync (computed over all phases at N = 16 and 10). quiet_n16's figures
+are over the last SPUR_CYCLES = 32 whole reference cycles before its last reference edge: measure.spur_dbc
+on ckout's rising and falling edges at vdd/2 (the window ends on the last output edge before that reference
+edge, as the loop bench's settled() takes its spur), and the injected-edge error (measure.injected_error on
+x1's falling edges at vreg/2, as judge() reads them): its mean (measure.static_error) and its drift, the
+mean of the window's last DRIFT_CYCLES = 8 less that of its first 8 (positive: still rising). With --cycles
+under 32 (a check of the path: its figures mean nothing) the window is the measured cycles, a quarter of
+them at each end. Figures: settled_dj_pp_nN_ps, settled_dj_async_nN_ps, settled_dj_sync_nN_ps,
+settled_spur_n16_dbc, settled_err_n16_ps, settled_drift_n16_ps, band_nN, trim_nN, ltrim_nN, vlock_nN_mv,
+settle_cycles, measured_cycles, cpu_min_<deck>; printed, and written to figures.txt in the run folder
+(a first line naming the corner, then the same 'name = number' lines; an earlier run's file is removed at
+the start). A run that fails leaves the others' figures and the bench exits non-zero.
+
+report: `python3 benches/ripple.py report [--out doc/settled_runs.md] --run TEXT FOLDER...` writes a markdown
+table of the settled runs' figures.txt, one row a figure, one column a corner; its first line names the
+folders, a line the run (TEXT: what ran, its commit and date). A folder without the file, a line not
+'name = number', a figure missing or two folders of one corner fail it (exit 1), the file unwritten.
+
 Options (by hand): --n 16 (one N only), --cycles K (measured cycles, a multiple of the pattern), --settle K,
---no-split, --no-quiet, --quiet-all. Every block is transistors (mixed decks are the loop bench's).
+--no-split, --no-quiet, --quiet-all, --settled (without the three before). Every block is transistors (mixed
+decks are the loop bench's).
 """
 import argparse
 import math
@@ -73,6 +96,7 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -93,6 +117,13 @@ TMAX_RETRY = (presets.TMAX, 4.1e-12, 3.3e-12)
 MEASURED = 10           # reference cycles measured: two whole ripple patterns
 SPLIT_N = 16            # the split runs: N = 16 only (the CPU budget: the architecture plan, Run cost)
 WHERE = ("all", "reg", "vdd", "none")
+# the settled form (--settled, make settled): a hand run, not CI
+SETTLED_SETTLE = 100    # reference cycles before the window: the lock point's slow drift spent
+SETTLED_MEASURED = 40   # reference cycles measured: eight whole ripple patterns
+SPUR_CYCLES = 32        # the quiet run's spur and error window: the last cycles before its last reference edge
+DRIFT_CYCLES = 8        # the drift figure: the window's last cycles less its first
+FIGURES = "figures.txt"  # the settled form's figures in its run folder, read by `report`
+FIGURES_HEAD = "# settled figures of benches/ripple.py --settled, corner "
 
 
 def workers(env=os.environ):
@@ -257,15 +288,237 @@ def judge(b, path, n, vdd, settle, measured, per_pattern):
     return {"pp": peak_to_peak(dev), "sync": sync, "async": rest}
 
 
+def settled_window(measured):
+    """(cycles, ends): the settled figures' window, SPUR_CYCLES cycles or all the measured ones where fewer
+    (a short check of the path), and the DRIFT_CYCLES at each end of it that the drift compares (a quarter
+    of a shorter window, at least one)."""
+    if not isinstance(measured, (int, np.integer)) or measured < 2:
+        raise measure.MeasureError(f"{measured!r} measured cycles: at least 2 for the settled window")
+    cycles = min(SPUR_CYCLES, int(measured))
+    return cycles, min(DRIFT_CYCLES, max(1, cycles // 4))
+
+
+def settled_spur(rise, fall, ref, cycles, f_ref=F_REF):
+    """The spur (dBc, measure.spur_dbc) of the output's rising and falling edges over the last `cycles`
+    whole reference cycles before the last reference edge: the edges of the cycles + 1 before it, the
+    window ending on the last output edge before it (as the loop bench's settled() takes its spur)."""
+    ref = measure._increasing(measure._array(ref, "reference edges", 2), "reference edges")
+    rise = measure._array(rise, "rising edges", 4)
+    fall = measure._array(fall, "falling edges", 4)
+    t1 = ref[-1]
+    if ref[0] > t1 - cycles / f_ref:
+        raise measure.MeasureError(f"the reference edges span {(t1 - ref[0]) * f_ref:.2f} cycles, "
+                                   f"fewer than the {cycles} of the window")
+    keep = lambda e: e[(e >= t1 - (cycles + 1) / f_ref) & (e <= t1)]
+    return measure.spur_dbc(keep(rise), keep(fall), f_ref, n_ref=cycles)[0]
+
+
+def settled_error(errors, cycles, ends):
+    """(mean, drift) of the injected-edge errors (one a cycle, the last ending on the last reference edge)
+    over their last `cycles`: measure.static_error, and the mean of the window's last `ends` less that of
+    its first `ends` (positive: the error still rising)."""
+    if not isinstance(ends, (int, np.integer)) or not 1 <= ends <= cycles // 2:
+        raise measure.MeasureError(f"{ends!r} cycles at each end of a {cycles}-cycle window")
+    e = measure._array(errors, "injected errors", cycles)[-cycles:]
+    return measure.static_error(e, cycles), float(e[-ends:].mean() - e[:ends].mean())
+
+
+def settled_quiet(b, path, vdd, measured):
+    """The quiet run's settled figures over settled_window(measured): {spur (dBc), err, drift (s)}, the
+    spur from ckout's edges at vdd/2, the injected-edge errors from x1's falling edges at vreg/2 (judge())."""
+    cycles, ends = settled_window(measured)
+    w = measure.read_raw(path.parent / "loop.raw")
+    t = w["time"]
+    ref = measure.edge_times(t, w["ref"], vdd / 2, rising=True)
+    rise = measure.edge_times(t, w["ckout"], vdd / 2, rising=True)
+    fall = measure.edge_times(t, w["ckout"], vdd / 2, rising=False)
+    x1f = measure.edge_times(t, w["x1"], float(np.median(w["vreg"])) / 2, rising=False)
+    errors = measure.injected_error(x1f, ref)
+    spur = settled_spur(rise, fall, ref, cycles)
+    err, drift = settled_error(errors, cycles, ends)
+    b.note(f"{path.stem}: over the last {cycles} cycles: spur {spur:.2f} dBc, injected error "
+           f"{err * 1e12:+.3f} ps, its last {ends} less its first {ends} {drift * 1e12:+.3f} ps")
+    return {"spur": spur, "err": err, "drift": drift}
+
+
+def run_list(ns, cycles, settled=False, split=True, quiet=True, quiet_all=False):
+    """The runs, (deck name, N, where, measured cycles), the longest first: ripple_nN at each N; the split
+    at SPLIT_N (split); quiet_n16 (quiet), at every N with quiet_all. The settled form: ripple_nN and
+    quiet_n16 only."""
+    if settled:
+        split, quiet, quiet_all = False, True, False
+    runs = [(f"ripple_n{n}", n, "all", cycles) for n in ns]
+    if split and SPLIT_N in ns:
+        runs += [(f"reg_n{SPLIT_N}", SPLIT_N, "reg", cycles), (f"vdd_n{SPLIT_N}", SPLIT_N, "vdd", cycles)]
+    if quiet:
+        runs += [(f"quiet_n{n}", n, "none", cycles) for n in ns if quiet_all or n == SPLIT_N]
+    return runs
+
+
+def put(lines, name, value, digits=4):
+    """figure(), and the same line kept in lines (the settled form's figures file)."""
+    figure(name, value, digits)
+    lines.append(f"{name} = {value:.{digits}g}")
+
+
+def ci_figures(b, got, pre, ns):
+    """The CI form's figures."""
+    ps = 1e12
+    for n in ns:
+        r = got.get(f"ripple_n{n}")
+        if r:
+            figure(f"dj_pp_n{n}_ps", r["pp"] * ps)
+            figure(f"dj_async_n{n}_ps", r["async"] * ps)
+            figure(f"dj_sync_n{n}_ps", r["sync"] * ps)
+        if f"quiet_n{n}" in got:
+            figure(f"dj_pp_quiet_n{n}_ps", got[f"quiet_n{n}"]["pp"] * ps)
+        figure(f"band_n{n}", pre[n]["band"])
+        figure(f"vlock_n{n}_mv", pre[n]["vlock"] * 1e3, 7)
+    for part in ("reg", "vdd"):
+        if f"{part}_n{SPLIT_N}" in got:
+            figure(f"dj_pp_{part}_n{SPLIT_N}_ps", got[f"{part}_n{SPLIT_N}"]["pp"] * ps)
+            figure(f"dj_async_{part}_n{SPLIT_N}_ps", got[f"{part}_n{SPLIT_N}"]["async"] * ps)
+    if all(f"ripple_n{n}" in got for n in ns):
+        key, value = worst({n: got[f"ripple_n{n}"]["pp"] for n in ns})
+        b.note(f"dj_pp: worst at N = {key}")
+        figure("dj_pp_ps", value * ps)
+        figure("dj_async_ps", worst({n: got[f"ripple_n{n}"]["async"] for n in ns})[1] * ps)
+
+
+def settled_figures(got, pre, ns, settle, measured, cpu):
+    """The settled form's figures, printed; returns their lines for the figures file."""
+    ps, lines = 1e12, []
+    for n in ns:
+        r = got.get(f"ripple_n{n}")
+        if r:
+            put(lines, f"settled_dj_pp_n{n}_ps", r["pp"] * ps)
+            put(lines, f"settled_dj_async_n{n}_ps", r["async"] * ps)
+            put(lines, f"settled_dj_sync_n{n}_ps", r["sync"] * ps)
+    q = got.get(f"quiet_n{SPLIT_N}")
+    if q:
+        put(lines, f"settled_spur_n{SPLIT_N}_dbc", q["spur"])
+        put(lines, f"settled_err_n{SPLIT_N}_ps", q["err"] * ps)
+        put(lines, f"settled_drift_n{SPLIT_N}_ps", q["drift"] * ps)
+    for n in ns:
+        for code in ("band", "trim", "ltrim"):
+            put(lines, f"{code}_n{n}", pre[n][code])
+        put(lines, f"vlock_n{n}_mv", pre[n]["vlock"] * 1e3, 7)
+    put(lines, "settle_cycles", settle)
+    put(lines, "measured_cycles", measured)
+    for job, c in cpu.items():
+        put(lines, f"cpu_min_{job}", c / 60, 3)
+    return lines
+
+
+# the report's rows: (figure, what it is); every one must stand in every folder's figures file
+REPORT_ROWS = (
+    [(f"settled_dj_{k}_n{n}_ps", f"{what}, N = {n} (ps)") for k, what in
+     (("pp", "ripple run: whole deviation"), ("async", "ripple run: the ripple's part"),
+      ("sync", "ripple run: the reference-locked pattern")) for n in (16, 10)]
+    + [("settled_spur_n16_dbc", "quiet run: reference spur, N = 16 (dBc)"),
+       ("settled_err_n16_ps", "quiet run: mean injected-edge error, N = 16 (ps)"),
+       ("settled_drift_n16_ps", "quiet run: that error's last cycles less its first, N = 16 (ps)")]
+    + [(f"{k}_n{n}", f"{k} code, N = {n}") for n in (16, 10) for k in ("band", "trim", "ltrim")]
+    + [(f"vlock_n{n}_mv", f"lock voltage, N = {n} (mV)") for n in (16, 10)]
+    + [("settle_cycles", "reference cycles before the window"), ("measured_cycles", "reference cycles measured")]
+    + [(f"cpu_min_{d}", f"CPU minutes, {d}") for d in ("ripple_n16", "ripple_n10", "quiet_n16")])
+_FIGURE_LINE = re.compile(r"([a-z_][a-z0-9_]*) = (\S+)")
+
+
+def read_figures(folder):
+    """(corner, {name: text}) from a run folder's figures file (FIGURES): its first line FIGURES_HEAD and
+    the corner, then one 'name = number' a line. A missing file, a line of any other form, a number that is
+    not finite or a name given twice raises SimError."""
+    path = Path(folder) / FIGURES
+    if not path.is_file():
+        raise SimError(f"{path}: no figures file (not a run folder of ripple.py --settled, or the run stopped "
+                       f"before its figures)")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith(FIGURES_HEAD) or not re.fullmatch(r"\w+", lines[0][len(FIGURES_HEAD):]):
+        raise SimError(f"{path}: the first line is not '{FIGURES_HEAD}CORNER'")
+    corner, found = lines[0][len(FIGURES_HEAD):], {}
+    for k, line in enumerate(lines[1:], 2):
+        m = _FIGURE_LINE.fullmatch(line)
+        try:
+            ok = m is not None and math.isfinite(float(m[2]))
+        except ValueError:
+            ok = False
+        if not ok:
+            raise SimError(f"{path}:{k}: not 'name = number': {line!r}")
+        if m[1] in found:
+            raise SimError(f"{path}:{k}: {m[1]} given twice")
+        found[m[1]] = m[2]
+    return corner, found
+
+
+def report_text(folders, run):
+    """The markdown of the settled runs in folders, one column a corner, every row of REPORT_ROWS and the
+    CPU minutes of every deck; run names the run (its commit and date). A missing figure raises SimError."""
+    if not folders:
+        raise SimError("no run folder to report")
+    if not run or not run.strip():
+        raise SimError("--run: the run's name (what ran, its commit and date) is empty")
+    shown = [os.path.relpath(Path(f).resolve(), presets.ROOT) if Path(f).resolve().is_relative_to(presets.ROOT)
+             else str(f) for f in folders]
+    cols = [read_figures(f) for f in folders]
+    corners = [c for c, _ in cols]
+    if len(set(corners)) != len(corners):
+        raise SimError(f"two folders of one corner ({', '.join(corners)}): one column a corner")
+    for (corner, found), folder in zip(cols, shown):
+        missing = [name for name, _ in REPORT_ROWS if name not in found]
+        if missing:
+            raise SimError(f"{folder}/{FIGURES} (corner {corner}): no {', '.join(missing)}")
+    out = [f"Generated by `benches/ripple.py report` from {', '.join(shown)}; not edited by hand.", "",
+           "# Settled ripple runs", "", f"Run: {run.strip().rstrip('.')}.", "",
+           f"The ripple bench's settled form (`make settled CORNER=c`, `benches/ripple.py --settled`): the "
+           f"whole MDLL on transistors in lock, ripple_nN with a {RIPPLE_MV:g} mV peak {RIPPLE_MHZ:g} MHz ripple "
+           f"on vdd and quiet_n16 without it; the jitter over the measured cycles after the settling ones, the "
+           f"quiet run's spur and injected-edge error over the last {SPUR_CYCLES} cycles (all the measured ones "
+           f"where fewer; the drift: the mean of their last {DRIFT_CYCLES} less that of their first "
+           f"{DRIFT_CYCLES}, a quarter of a shorter window).", "",
+           "| figure | what | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for name, what in REPORT_ROWS:
+        out.append(f"| {name} | {what} | " + " | ".join(found[name] for _, found in cols) + " |")
+    total = [sum(float(v) for k, v in found.items() if k.startswith("cpu_min_")) for _, found in cols]
+    out.append("| cpu_min_all | CPU minutes, every deck of the run | "
+               + " | ".join(f"{t:.4g}" for t in total) + " |")
+    return "\n".join(out) + "\n"
+
+
+def report(argv):
+    """python3 benches/ripple.py report [--out FILE] --run TEXT FOLDER...: the settled runs' markdown."""
+    ap = argparse.ArgumentParser(prog="ripple.py report",
+                                 description="the settled runs' figures files as one markdown table")
+    ap.add_argument("--out", default=str(presets.ROOT / "doc" / "settled_runs.md"))
+    ap.add_argument("--run", required=True, help="the run's name: what ran, its commit and date")
+    ap.add_argument("folders", nargs="+", help="run folders of ripple.py --settled (build/run/settled-CORNER)")
+    args = ap.parse_args(argv)
+    text = report_text(args.folders, args.run)
+    Path(args.out).write_text(text)
+    print(f"wrote {args.out}")
+
+
 def main(argv):
+    if argv[:1] == ["report"]:
+        return report(argv[1:])
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--cycles", type=int, default=MEASURED)
-    ap.add_argument("--settle", type=int, default=SETTLE)
+    ap.add_argument("--settled", action="store_true",
+                    help=f"the settled form: bench 'settled', {SETTLED_SETTLE} + {SETTLED_MEASURED} cycles, "
+                         "ripple_nN and quiet_n16 (a hand run, not CI)")
+    ap.add_argument("--cycles", type=int, help=f"measured cycles ({MEASURED}; {SETTLED_MEASURED} settled)")
+    ap.add_argument("--settle", type=int, help=f"cycles before them ({SETTLE}; {SETTLED_SETTLE} settled)")
     ap.add_argument("--n", type=int, action="append")
     ap.add_argument("--no-split", action="store_true")
     ap.add_argument("--no-quiet", action="store_true")
     ap.add_argument("--quiet-all", action="store_true", help="a run without ripple at every N, not N = 16 only")
     args = ap.parse_args(argv)
+    if args.settled and (args.no_split or args.no_quiet or args.quiet_all):
+        raise SimError("--settled runs no split and its own quiet run: without --no-split, --no-quiet, "
+                       "--quiet-all")
+    if args.cycles is None:
+        args.cycles = SETTLED_MEASURED if args.settled else MEASURED
+    if args.settle is None:
+        args.settle = SETTLED_SETTLE if args.settled else SETTLE
     per_pattern = pattern_cycles()
     if args.cycles < per_pattern or args.cycles % per_pattern:
         raise SimError(f"--cycles {args.cycles}: a whole number of {per_pattern}-cycle ripple patterns")
@@ -273,11 +526,15 @@ def main(argv):
         raise SimError("--settle: at least 3 cycles (the capture cycle and the pump's turn-on)")
     transistors = loopdeck.BLOCKS
     ns = args.n or [16, 10]
-    b = Bench("ripple")
+    b = Bench("settled" if args.settled else "ripple")
     b.nice = 10  # beside the loop bench's lock runs, CI's longest chain (spicerun.Bench)
+    if args.settled:
+        # figures of an earlier run never stand for this one's
+        (b.folder / FIGURES).unlink(missing_ok=True)
     vdd = b.params["vdd"]
     b.note(f"corner {b.corner}; ripple {RIPPLE_MV} mV peak {RIPPLE_MHZ} MHz; settle {args.settle} cycles, "
-           f"measured {args.cycles}; the plain deck benches/{DECK}.sp")
+           f"measured {args.cycles}; the plain deck benches/{DECK}.sp"
+           + ("; the settled form" if args.settled else ""))
     cpu = {}
 
     capture = presets.capture_cycles()
@@ -296,12 +553,7 @@ def main(argv):
         futures = {n: pool.submit(presets.presets, b, n, vpre, codes[n], transistors, cpu) for n in ns}
     pre = {n: f.result() for n, f in futures.items()}
 
-    # (deck name, N, where, measured cycles), the longest first
-    runs = [(f"ripple_n{n}", n, "all", args.cycles) for n in ns]
-    if not args.no_split and SPLIT_N in ns:
-        runs += [(f"reg_n{SPLIT_N}", SPLIT_N, "reg", args.cycles), (f"vdd_n{SPLIT_N}", SPLIT_N, "vdd", args.cycles)]
-    if not args.no_quiet:
-        runs += [(f"quiet_n{n}", n, "none", args.cycles) for n in ns if args.quiet_all or n == SPLIT_N]
+    runs = run_list(ns, args.cycles, args.settled, not args.no_split, not args.no_quiet, args.quiet_all)
     decks = {}
 
     def run(name, n, where, measured):
@@ -327,36 +579,25 @@ def main(argv):
     for name, n, where, measured in runs:
         try:
             cpu[name] = futures[name].result()
-            got[name] = judge(b, decks[name], n, vdd, args.settle, measured,
-                              per_pattern if where != "none" else 1)
+            r = judge(b, decks[name], n, vdd, args.settle, measured, per_pattern if where != "none" else 1)
+            if args.settled and where == "none":
+                r.update(settled_quiet(b, decks[name], vdd, measured))
+            got[name] = r
         except (SimError, measure.MeasureError) as err:
             failed[name] = err
             b.note(f"{name} failed: {err}")
-    ps = 1e12
-    for n in ns:
-        r = got.get(f"ripple_n{n}")
-        if r:
-            figure(f"dj_pp_n{n}_ps", r["pp"] * ps)
-            figure(f"dj_async_n{n}_ps", r["async"] * ps)
-            figure(f"dj_sync_n{n}_ps", r["sync"] * ps)
-        if f"quiet_n{n}" in got:
-            figure(f"dj_pp_quiet_n{n}_ps", got[f"quiet_n{n}"]["pp"] * ps)
-        figure(f"band_n{n}", pre[n]["band"])
-        figure(f"vlock_n{n}_mv", pre[n]["vlock"] * 1e3, 7)
-    for part in ("reg", "vdd"):
-        if f"{part}_n{SPLIT_N}" in got:
-            figure(f"dj_pp_{part}_n{SPLIT_N}_ps", got[f"{part}_n{SPLIT_N}"]["pp"] * ps)
-            figure(f"dj_async_{part}_n{SPLIT_N}_ps", got[f"{part}_n{SPLIT_N}"]["async"] * ps)
-    if all(f"ripple_n{n}" in got for n in ns):
-        key, value = worst({n: got[f"ripple_n{n}"]["pp"] for n in ns})
-        b.note(f"dj_pp: worst at N = {key}")
-        figure("dj_pp_ps", value * ps)
-        figure("dj_async_ps", worst({n: got[f"ripple_n{n}"]["async"] for n in ns})[1] * ps)
-    for job, c in cpu.items():
-        figure(f"cpu_min_{job}", c / 60, 3)
+    if args.settled:
+        lines = settled_figures(got, pre, ns, args.settle, args.cycles, cpu)
+        (b.folder / FIGURES).write_text(FIGURES_HEAD + b.corner + "\n" + "\n".join(lines) + "\n")
+        b.note(f"figures in {b.folder / FIGURES}")
+    else:
+        ci_figures(b, got, pre, ns)
+        for job, c in cpu.items():
+            figure(f"cpu_min_{job}", c / 60, 3)
     b.note("cpu minutes: " + ", ".join(f"{k} {v / 60:.2f}" for k, v in cpu.items()))
     if failed:
         raise SimError("; ".join(f"{k}: {v}" for k, v in failed.items()))
+
 
 if __name__ == "__main__":
     try:

@@ -35,7 +35,7 @@ double number(const std::string& word, const std::string& origin, int line, cons
 const std::vector<std::string>& Params::scalar_keys() {
   static const std::vector<std::string> keys = {
       "vdd_v", "temp_c", "f_ref_hz", "trim_lsb_s", "trim_path_fb", "skew_e16_s", "refd_width_s", "halfper_d_s", "fb_shift16_s", "win_timeout_s",
-      "pfd_trst_s", "pfd_tau0_s", "pfd_lt_lsb_s", "pfd_sign_zero_s", "pfd_wide_s", "icp_up_a",
+      "pfd_trst_s", "pfd_tau0_s", "pfd_lt_lsb_s", "pfd_sign_zero_s", "pfd_sign_zero_after0_s", "pfd_wide_s", "icp_up_a",
       "icp_dn_a", "lf_c1_f", "lf_c1b_f", "lf_r_ohm", "lf_c2_f", "lf_rsw_ohm", "vpre_v", "vtop_v", "vbot_v",
       "ldo_bw_hz", "ldo_pm_deg", "ldo_psrr_db_100m", "ldo_psrr_db_lf", "ldo_offset_v", "noise_ring_sigma_c_s",
       "noise_ring_hm1", "noise_ldo_white_v2_hz", "noise_ldo_hm1_v2", "noise_cp_white_a2_hz",

@@ -56,7 +56,7 @@ static std::string params_text(double f16_040 = 4.0e9) {
   s << "trim_lsb_s = 1.5e-12\ntrim_path_fb = 1\nskew_e16_s = -1e-12\nrefd_width_s = 250e-12\nhalfper_d_s = 1e-12\n"
        "fb_shift16_s = 0.5e-12\n"
        "win_timeout_s = 6e-9\npfd_trst_s = 25e-12\npfd_tau0_s = 2e-12\npfd_lt_lsb_s = 1.5e-12\n"
-       "pfd_sign_zero_s = 4e-12\npfd_wide_s = 60e-12\nicp_up_a = 20e-6\nicp_dn_a = 20e-6\n"
+       "pfd_sign_zero_s = 4e-12\npfd_sign_zero_after0_s = 4e-12\npfd_wide_s = 60e-12\nicp_up_a = 20e-6\nicp_dn_a = 20e-6\n"
        "lf_c1_f = 3.2e-12\nlf_c1b_f = 2e-12\nlf_r_ohm = 7e3\nlf_c2_f = 0.8e-12\nlf_rsw_ohm = 400\n"
        "vpre_v = 0.43\nvtop_v = 0.49\nvbot_v = 0.33\nldo_bw_hz = 100e6\nldo_pm_deg = 65\nldo_psrr_db_100m = 40\n"
        "ldo_psrr_db_lf = 34\nldo_offset_v = 0\nnoise_ring_sigma_c_s = 50e-15\nnoise_ring_hm1 = 1e-14\n"
@@ -200,6 +200,16 @@ static void test_detector_and_pump() {
   // sign: 1 for fb earlier than the sign flop's zero (4 ps), on the undelayed pair
   CHECK(d.pair(3.9e-12, 16).sign && !d.pair(4.1e-12, 16).sign);
   CHECK(d.pair(3.9e-12, 0).sign == d.pair(3.9e-12, 31).sign);
+  // the flop's history: decision point 4 ps after a 1, -2 ps after a 0; swept up it changes between 3.5 and
+  // 4.5 ps, swept down between -1.5 and -2.5 ps, and a refp without fb leaves it at 0
+  Params h = p;
+  h.set("pfd_sign_zero_after0_s", -2e-12);
+  Detector dh(h);
+  CHECK(!dh.last_sign() && near(dh.sign_zero_s(), -2e-12, 1e-18));
+  CHECK(dh.pair(-2.5e-12, 16).sign && near(dh.sign_zero_s(), 4e-12, 1e-18));
+  CHECK(dh.pair(3.5e-12, 16).sign && !dh.pair(4.5e-12, 16).sign);
+  CHECK(!dh.pair(3.5e-12, 16).sign && !dh.pair(-1.5e-12, 16).sign && dh.pair(-2.5e-12, 16).sign);
+  CHECK(dh.pair(0.0, 16).sign && !dh.refp_alone(2e-9).sign && !dh.pair(0.0, 16).sign);
   // wide: 60 ps of pulse, both signs
   CHECK(!d.pair(2e-12 + 20e-12, 16).wide && d.pair(2e-12 + 50e-12, 16).wide && d.pair(2e-12 - 50e-12, 16).wide);
 }

@@ -339,8 +339,10 @@ Run run_one(const Case& cs, Params p, int n, double phase, double residual, bool
       fail("expect_abs_e_at_lock_max_ps (e at the lock flag " + std::to_string(e_lock * 1e12) + " ps)");
   }
   if (cs.has("expect_trim_decision")) {
-    const double thr = p.get("pfd_tau0_s") + p.get("pfd_lt_lsb_s") * (f.ltrim - 16) - p.get("pfd_sign_zero_s") -
-                       p.get("halfper_d_s");
+    // the skip reading follows an ordinary cycle at the lock point, which reads 0 at the ltrim in use (one
+    // code past the search's last early reading): the flop decides at its after-0 point
+    const double thr = p.get("pfd_tau0_s") + p.get("pfd_lt_lsb_s") * (f.ltrim - 16) -
+                       p.get("pfd_sign_zero_after0_s") - p.get("halfper_d_s");
     const double e = mean_last_e(res), tol = 0.2e-12;  // the settle rule leaves 0.1 ps, read twice
     const bool ok = !std::isnan(e) && e > thr - p.get("trim_lsb_s") - tol && e <= thr + tol;
     if (ok != bool(cs.num("expect_trim_decision")))

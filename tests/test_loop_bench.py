@@ -564,36 +564,51 @@ def test_skip_test_reads_the_comparison_after_the_skip_known_answer():
     -2 ps at 20. The sign flop reads 0 there (fb late: the injected edge early)."""
     taus = np.array([0.6, 0.6, 0.6, 0.6, 0.6, 7.1, 0.6, 0.6]) * 1e-12
     run = _skip_run(taus, [int(x < 4.875e-12) for x in taus])
-    got = loop.skip_test(run, 0.7, 4, 20, -2e-12, 0.1e-12, 4.875e-12, 1.47e-12)
+    got = loop.skip_test(run, 0.7, 4, 20, -2e-12, 0.1e-12, (4.875e-12, 4.875e-12), 1.47e-12)
     assert got["tau"] == pytest.approx(7.1e-12, abs=0.01e-12)
     assert got["margin"] == pytest.approx(2.225e-12, abs=0.01e-12)
     assert got["taus"] == pytest.approx([0.6e-12, 0.6e-12, 7.1e-12, 0.6e-12], abs=0.01e-12)
     assert (got["code"], got["codes"], got["worst_code"]) == (21, [21], 21)
     assert got["e"] == pytest.approx(-0.53e-12, abs=0.01e-12)
     assert got["bit"] == 0 and got["agrees"]
-    wide = loop.skip_test(run, 0.7, 4, 20, -2e-12, -0.11e-12, 4.875e-12, 1.47e-12)
+    wide = loop.skip_test(run, 0.7, 4, 20, -2e-12, -0.11e-12, (4.875e-12, 4.875e-12), 1.47e-12)
     assert (wide["code"], wide["codes"], wide["worst_code"]) == (21, [21, 22], 22)
     assert wide["e"] == pytest.approx(0.94e-12, abs=0.01e-12)
-    wider = loop.skip_test(run, 0.7, 4, 20, -2e-12, 0.2e-12, 4.875e-12, 1.47e-12)
+    wider = loop.skip_test(run, 0.7, 4, 20, -2e-12, 0.2e-12, (4.875e-12, 4.875e-12), 1.47e-12)
     assert (wider["codes"], wider["worst_code"]) == ([20, 21, 22], 20)
     assert wider["e"] == pytest.approx(-2e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("prev, zero, code", [(1, 4.875, 21), (0, -1.9, 26)])
+def test_skip_test_takes_the_decision_point_after_the_reading_before_it(prev, zero, code):
+    """The flop decides at 4.875 ps after a 1 and -1.9 ps after a 0: comparison 5 at +7.1 ps has a margin of
+    2.225 ps after a 1 (from code 20 to 21) and 9.0 ps after a 0 (6.12 steps: to 26); the reading before it
+    (comparison 4's bit) chooses, in both orders of the two points."""
+    taus = np.array([0.6, 0.6, 0.6, 0.6, 0.6, 7.1, 0.6, 0.6]) * 1e-12
+    bits = [1, 1, 1, 1, prev, 0, 0, 0]
+    zeros = (4.875e-12, -1.9e-12)
+    got = loop.skip_test(_skip_run(taus, bits), 0.7, 4, 20, -2e-12, 0.0, zeros, 1.47e-12)
+    assert got["prev_bit"] == prev and got["zero"] == pytest.approx(zero * 1e-12, abs=1e-18)
+    assert got["margin"] == pytest.approx(7.1e-12 - zero * 1e-12, abs=0.01e-12) and got["code"] == code
+    swapped = loop.skip_test(_skip_run(taus, bits), 0.7, 4, 20, -2e-12, 0.0, zeros[::-1], 1.47e-12)
+    assert swapped["zero"] == pytest.approx(zeros[::-1][0 if prev else 1], abs=1e-18)
 
 
 def test_skip_test_fb_early_goes_down_and_a_disagreeing_bit_is_reported():
     taus = np.array([0.6, 0.6, 0.6, 0.6, 0.6, 2.675, 0.6, 0.6]) * 1e-12   # margin -2.2 ps: c0 - 2
     bits = [int(x < 4.875e-12) for x in taus]
-    got = loop.skip_test(_skip_run(taus, bits), 0.7, 4, 20, -2e-12, 0.0, 4.875e-12, 1.47e-12)
+    got = loop.skip_test(_skip_run(taus, bits), 0.7, 4, 20, -2e-12, 0.0, (4.875e-12, 4.875e-12), 1.47e-12)
     assert got["tau"] == pytest.approx(2.675e-12, abs=0.01e-12)
     assert (got["code"], got["codes"]) == (18, [18]) and got["e"] == pytest.approx(-4.94e-12, abs=0.01e-12)
     assert got["bit"] == 1 and got["agrees"]
     bits[5] = 0                                                          # the flop reads 0 after edge 5
-    assert not loop.skip_test(_skip_run(taus, bits), 0.7, 4, 20, -2e-12, 0.0, 4.875e-12, 1.47e-12)["agrees"]
+    assert not loop.skip_test(_skip_run(taus, bits), 0.7, 4, 20, -2e-12, 0.0, (4.875e-12, 4.875e-12), 1.47e-12)["agrees"]
 
 
 def test_skip_test_refuses_a_missing_net_a_short_run_or_a_sign_between_the_rails():
     taus = np.full(8, 0.6e-12)
     run = _skip_run(taus, [1] * 8)
-    args = (0.7, 4, 20, -2e-12, 0.0, 4.875e-12, 1.47e-12)
+    args = (0.7, 4, 20, -2e-12, 0.0, (4.875e-12, 4.875e-12), 1.47e-12)
     del run["w"]["sign"]
     with pytest.raises(measure.MeasureError):
         loop.skip_test(run, *args)
@@ -607,10 +622,15 @@ def test_skip_test_refuses_a_missing_net_a_short_run_or_a_sign_between_the_rails
 
 def test_skip_params_reads_the_zero_and_the_step_and_refuses_a_bad_file(tmp_path):
     good = tmp_path / "params_tt.txt"
-    good.write_text("pfd_sign_zero_s = 4.875e-12  # detector decks\ntrim_lsb_s = 1.47e-12  # skew decks\n")
-    assert loop.skip_params(good) == (pytest.approx(4.875e-12, abs=0), pytest.approx(1.47e-12, abs=0))
-    for text in ("pfd_sign_zero_s = 4.875e-12\n", "pfd_sign_zero_s = x\ntrim_lsb_s = 1.47e-12\n",
-                 "pfd_sign_zero_s = 4.875e-12\ntrim_lsb_s = 0\n", "pfd_sign_zero_s = nan\ntrim_lsb_s = 1e-12\n"):
+    good.write_text("pfd_sign_zero_s = 4.875e-12  # detector decks\npfd_sign_zero_after0_s = -1.9e-12\n"
+                    "trim_lsb_s = 1.47e-12  # skew decks\n")
+    (one, zero), lsb = loop.skip_params(good)
+    assert (one, zero, lsb) == (4.875e-12, -1.9e-12, 1.47e-12)
+    z0 = "pfd_sign_zero_after0_s = -1.9e-12\n"
+    for text in ("pfd_sign_zero_s = 4.875e-12\n" + z0, "pfd_sign_zero_s = x\ntrim_lsb_s = 1.47e-12\n" + z0,
+                 "pfd_sign_zero_s = 4.875e-12\ntrim_lsb_s = 0\n" + z0,
+                 "pfd_sign_zero_s = nan\ntrim_lsb_s = 1e-12\n" + z0,
+                 "pfd_sign_zero_s = 4.875e-12\ntrim_lsb_s = 1.47e-12\n"):
         bad = tmp_path / "bad.txt"
         bad.write_text(text)
         with pytest.raises(measure.MeasureError):
@@ -620,7 +640,8 @@ def test_skip_params_reads_the_zero_and_the_step_and_refuses_a_bad_file(tmp_path
 
 
 def test_skip_figures_name_the_figures_and_give_e_at_the_code(tmp_path, monkeypatch):
-    (tmp_path / "params_tt.txt").write_text("pfd_sign_zero_s = 4.875e-12\ntrim_lsb_s = 1.47e-12\n")
+    (tmp_path / "params_tt.txt").write_text("pfd_sign_zero_s = 4.875e-12\npfd_sign_zero_after0_s = 4.875e-12\n"
+                                            "trim_lsb_s = 1.47e-12\n")
     monkeypatch.setattr(loop.presets, "params_file", lambda corner: tmp_path / f"params_{corner}.txt")
     monkeypatch.setattr(loop, "SKIP_EDGE", 4)
     taus = np.array([0.6, 0.6, 0.6, 0.6, 0.6, 7.1, 0.6, 0.6]) * 1e-12

@@ -75,16 +75,17 @@ def test_residual_known_answer_and_sign():
 
 
 def test_model_sets_seed0_gives_the_file_and_shifts_move_it():
-    f = {"pfd_sign_zero_s": 4.875e-12, "pfd_tau0_s": 0.46e-12, "pfd_lt_lsb_s": 1.49e-12,
-         "skew_e16_s": -1.68e-12, "trim_lsb_s": 1.47e-12}
+    f = {"pfd_sign_zero_s": 4.875e-12, "pfd_sign_zero_after0_s": 4.625e-12, "pfd_tau0_s": 0.46e-12,
+         "pfd_lt_lsb_s": 1.49e-12, "skew_e16_s": -1.68e-12, "trim_lsb_s": 1.47e-12}
     nom = {"file": f, "trim": 20, "ltrim": 20}
     off0 = {"sign": 4.75, "lock": {20: 6.42}, "s": {19: -163.6, 20: -162.1, 21: -160.7}, "trim_lsb": 1.45}
     sets = mm.model_sets(nom, off0, off0)
-    for k in ("pfd_sign_zero_s", "pfd_tau0_s", "skew_e16_s", "trim_lsb_s"):
+    for k in ("pfd_sign_zero_s", "pfd_sign_zero_after0_s", "pfd_tau0_s", "skew_e16_s", "trim_lsb_s"):
         assert sets[k] == pytest.approx(f[k], rel=1e-12, abs=1e-24)
     off = {"sign": 4.25, "lock": {20: 7.42}, "s": {19: -162.6, 20: -161.1, 21: -159.7}, "trim_lsb": 1.45 * 1.1}
     sets = mm.model_sets(nom, off, off0)
     assert sets["pfd_sign_zero_s"] == pytest.approx(4.375e-12, abs=1e-18)
+    assert sets["pfd_sign_zero_after0_s"] == pytest.approx(4.125e-12, abs=1e-18)    # the same shift
     assert sets["pfd_tau0_s"] == pytest.approx(1.46e-12, abs=1e-18)
     assert sets["trim_lsb_s"] == pytest.approx(1.47e-12 * 1.1, abs=1e-18)
     # e at the nominal trim code moves by s's shift there (+1 ps), whatever the step
@@ -595,8 +596,8 @@ def test_plain_decks_exist_with_their_parameters():
 
 # ---------------------------------------------------------------- the whole flow on a known answer
 
-FILE = {"pfd_sign_zero_s": 4.875e-12, "pfd_tau0_s": 0.46e-12, "pfd_lt_lsb_s": 1.49e-12,
-        "skew_e16_s": -1.68e-12, "trim_lsb_s": 1.47e-12}
+FILE = {"pfd_sign_zero_s": 4.875e-12, "pfd_sign_zero_after0_s": 4.625e-12, "pfd_tau0_s": 0.46e-12,
+        "pfd_lt_lsb_s": 1.49e-12, "skew_e16_s": -1.68e-12, "trim_lsb_s": 1.47e-12}
 SIGN = {0: 4.75, 1: 4.30, 2: 5.60}          # each seed's sign zero, ps
 LOCK = {0: 0.0, 1: 2.3, 2: -3.1}            # each seed's lock point shift, ps
 SKEW = {0: 0.0, 1: -0.7, 2: 1.2}            # each seed's shift of s (refd against refp, plus fb's path), ps

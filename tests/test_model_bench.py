@@ -255,10 +255,63 @@ def test_sign_search_finds_the_flops_zero(zero):
     got = model.sign_search(reader, lambda text: None)
     assert abs(got - zero) <= model.SIGN_STEPS_PS[-1] / 2 + 1e-9
     assert decks == ["sign_1", "sign_2", "sign_3"]
+    decks.clear()
+    assert abs(model.sign_search(reader, lambda text: None, after=0) - zero) <= model.SIGN_STEPS_PS[-1] / 2 + 1e-9
+    assert decks == ["sign0_1", "sign0_2", "sign0_3"]
     for bad in (lambda taus, name: [int(t > zero) for t in taus],          # swapped: 0s then 1s
                 lambda taus, name: [1] * len(taus), lambda taus, name: [None] * len(taus)):
         with pytest.raises(REFUSED):
             model.sign_search(bad, lambda text: None)
+        with pytest.raises(REFUSED):
+            model.sign_search(bad, lambda text: None, after=0)
+
+
+def flop(one, zero):
+    """A sign flop whose decision point is `one` ps after a reading of 1 and `zero` ps after a 0, read in
+    the deck's order after a warm-up that reads `warm` (the deck's own history)."""
+    def reader(taus, warm):
+        last, out = warm, []
+        for t in taus:
+            last = int(t < (one if last else zero))
+            out.append(last)
+        return out
+    return reader
+
+
+@pytest.mark.parametrize("one, zero", [(4.9, -1.9), (-1.9, 4.9), (2.0, 2.0)])
+def test_sign_search_reads_the_flops_history_in_both_directions(one, zero):
+    """The flop of the hysteresis seen on transistors: offsets rising after a 1 find the after-1 point,
+    falling after a 0 the after-0 point; a flop with a point that falls after a 1 (negative history) and
+    one without history read right too."""
+    f = flop(one, zero)
+    runs = []
+
+    def reader(after):
+        def read(taus, name):
+            runs.append(list(taus))
+            return f(taus, after)
+        return read
+
+    tol = model.SIGN_STEPS_PS[-1] / 2 + 1e-9
+    if one >= zero:       # a normal hysteresis: each direction sees one point
+        assert abs(model.sign_search(reader(1), lambda text: None, after=1) - one) <= tol
+        assert all(r == sorted(r) for r in runs)
+        runs.clear()
+        assert abs(model.sign_search(reader(0), lambda text: None, after=0) - zero) <= tol
+        assert all(r == sorted(r, reverse=True) for r in runs)
+    history = model.sign_history_ps({"pfd_sign_zero_s": one * 1e-12, "pfd_sign_zero_after0_s": zero * 1e-12})
+    assert history == pytest.approx(one - zero, abs=1e-9)     # signed: after a 1 less after a 0
+
+
+def test_sign_history_refuses_a_garbled_point():
+    for bad in ({"pfd_sign_zero_s": float("nan"), "pfd_sign_zero_after0_s": 1e-12},
+                {"pfd_sign_zero_s": 1e-12, "pfd_sign_zero_after0_s": None}):
+        with pytest.raises(REFUSED):
+            model.sign_history_ps(bad)
+    with pytest.raises(KeyError):
+        model.sign_history_ps({"pfd_sign_zero_s": 1e-12})
+    with pytest.raises(ValueError):
+        model.sign_search(lambda taus, name: [1] * len(taus), lambda text: None, after=2)
 
 
 @pytest.mark.parametrize("late, early", [(36.0, 34.0), (34.0, 36.0)])

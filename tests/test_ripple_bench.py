@@ -1,8 +1,9 @@
 """Tests of the ripple bench's own measurements (benches/ripple.py): the grid fit, the peak-to-peak, the split
 into the pattern locked to the reference and the rest, the window of output edges, the worst of two N,
-and the decks' supply nets."""
+the decks' supply nets; the settled form's spur window, error and drift, its runs and its report."""
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -288,3 +289,249 @@ def test_the_deck_writes_each_code_bit_by_bit(code):
         want.update(ripple.loopdeck.bits(code, 5, name))
     want.update(ripple.loopdeck.bits(code % 16, 4, "n"))
     assert got == want
+
+
+# ---- the settled form (--settled) and its report
+
+F_OUT = 16 / T_REF
+
+
+def square(cycles=45, n=16, error=None, offset=30e-12, t0=6e-9):
+    """A 50 % square wave at n f_ref from reference edge t0 on, its rising edges moved by error(i) (s, i the
+    edge's index), the falling ones on the grid; the reference's edges. Returns (rise, fall, ref)."""
+    ref = t0 + T_REF * np.arange(cycles + 1)
+    i = np.arange(n * (cycles + 1))
+    grid = t0 + offset + i * T_REF / n
+    rise = grid + (error(i) if error else 0.0)
+    return rise, grid + T_REF / (2 * n), ref
+
+
+def ripple_of(a, n=16):
+    """Each rising edge moved by a cos(2 pi i / n): one period a reference cycle."""
+    return lambda i: a * np.cos(2 * math.pi * i / n)
+
+
+def sideband_dbc(a, f_out=F_OUT):
+    # a rising edge moved by d takes d from its high interval: the sideband at f_out +- f_ref has the
+    # amplitude a f_out / 2 against the carrier's 1 / pi
+    return 20 * math.log10(math.pi * a * f_out / 2)
+
+
+@pytest.mark.parametrize("a", [0.5e-12, 1e-12])
+def test_the_spur_of_a_known_periodic_error(a):
+    rise, fall, ref = square(error=ripple_of(a))
+    got = ripple.settled_spur(rise, fall, ref, ripple.SPUR_CYCLES)
+    assert got == pytest.approx(sideband_dbc(a), abs=0.3)
+    twice = ripple.settled_spur(*square(error=ripple_of(2 * a)), ripple.SPUR_CYCLES)
+    assert twice - got == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_the_spur_window_is_the_last_cycles_before_the_last_reference_edge():
+    cycles, a = 45, 1e-12
+    rise, fall, ref = square(cycles)
+    # the error only before the window's 33 cycles (its first edge is the last of the 33rd last cycle)
+    early = lambda i: np.where(i < 16 * (cycles - 33), a * np.cos(2 * math.pi * i / 16), 0.0)
+    assert ripple.settled_spur(square(cycles, error=early)[0], fall, ref, 32) < -150
+    # only in the window
+    late = lambda i: np.where(i >= 16 * (cycles - 32), a * np.cos(2 * math.pi * i / 16), 0.0)
+    got = ripple.settled_spur(square(cycles, error=late)[0], fall, ref, 32)
+    assert got == pytest.approx(sideband_dbc(a), abs=0.3)
+    # only in the window's first 16 cycles: half the edges carry it, 6 dB down (a window of 16 reads none)
+    first = lambda i: np.where((i >= 16 * (cycles - 32)) & (i < 16 * (cycles - 16)),
+                               a * np.cos(2 * math.pi * i / 16), 0.0)
+    half = ripple.settled_spur(square(cycles, error=first)[0], fall, ref, 32)
+    assert half == pytest.approx(sideband_dbc(a) - 20 * math.log10(2), abs=0.3)
+    # edges after the last reference edge are not read
+    more = square(cycles + 5, error=lambda i: np.where(i > 16 * (cycles + 1), 5e-12, 0.0))
+    assert ripple.settled_spur(more[0], more[1], more[2][:cycles + 1], 32) < -150
+
+
+def test_the_spur_refuses_too_few_cycles_or_garbled_edges():
+    rise, fall, ref = square(20)
+    for bad in (
+        lambda: ripple.settled_spur(rise, fall, ref, 32),          # 20 cycles of edges
+        lambda: ripple.settled_spur(rise, fall, ref[:2], 5),
+        lambda: ripple.settled_spur(rise, fall, ref[::-1], 5),
+        lambda: ripple.settled_spur(None, fall, ref, 5),
+        lambda: ripple.settled_spur(rise, np.delete(fall, 300), ref, 5),   # a falling edge missing
+    ):
+        with pytest.raises(measure.MeasureError):
+            bad()
+
+
+@pytest.mark.parametrize("slope", [0.1e-12, -0.1e-12])
+def test_the_drift_of_a_known_ramp_in_either_sign(slope):
+    # 50 cycles: a step long before the window, then a ramp of slope a cycle through the last 32
+    e = np.concatenate([np.full(18, 40e-12), 2e-12 + slope * np.arange(32)])
+    mean, drift = ripple.settled_error(e, 32, 8)
+    assert drift * PS == pytest.approx(24 * slope * PS, abs=1e-6)      # last 8 less first 8: 24 cycles apart
+    assert mean * PS == pytest.approx((2e-12 + 15.5 * slope) * PS, abs=1e-6)
+    flat = ripple.settled_error(np.concatenate([slope * np.arange(18), np.full(32, 3e-12)]), 32, 8)
+    assert flat[0] * PS == pytest.approx(3.0, abs=1e-9) and flat[1] * PS == pytest.approx(0.0, abs=1e-9)
+
+
+def test_the_settled_error_refuses_a_short_or_garbled_input():
+    for bad in (
+        lambda: ripple.settled_error(np.zeros(31), 32, 8),
+        lambda: ripple.settled_error(np.full(32, np.nan), 32, 8),
+        lambda: ripple.settled_error(None, 32, 8),
+        lambda: ripple.settled_error(np.zeros(32), 32, 17),          # the two ends overlap
+        lambda: ripple.settled_error(np.zeros(32), 32, 0),
+    ):
+        with pytest.raises(measure.MeasureError):
+            bad()
+
+
+def test_the_settled_defaults():
+    assert (ripple.SETTLED_SETTLE, ripple.SETTLED_MEASURED, ripple.SPUR_CYCLES) == (100, 40, 32)
+    assert ripple.SETTLED_MEASURED % ripple.pattern_cycles() == 0
+    assert ripple.settled_window(ripple.SETTLED_MEASURED) == (32, 8)
+    assert ripple.settled_window(5) == (5, 1)                       # a short check: its own cycles
+    with pytest.raises(measure.MeasureError):
+        ripple.settled_window(1)
+
+
+def test_the_settled_form_runs_ripple_at_each_n_and_quiet_at_16():
+    names = lambda runs: [r[0] for r in runs]
+    assert names(ripple.run_list([16, 10], 40, settled=True)) == ["ripple_n16", "ripple_n10", "quiet_n16"]
+    assert names(ripple.run_list([10], 40, settled=True)) == ["ripple_n10"]
+    assert {r[3] for r in ripple.run_list([16, 10], 40, settled=True)} == {40}
+    # the CI form as before
+    assert names(ripple.run_list([16, 10], 10)) == ["ripple_n16", "ripple_n10", "reg_n16", "vdd_n16", "quiet_n16"]
+    assert names(ripple.run_list([16, 10], 10, quiet_all=True))[-2:] == ["quiet_n16", "quiet_n10"]
+
+
+def test_the_settled_form_refuses_the_ci_form_options():
+    for extra in ("--no-split", "--no-quiet", "--quiet-all"):
+        with pytest.raises(SimError):
+            ripple.main(["--settled", extra])
+
+
+def figures_file(folder, corner, skip=(), extra=()):
+    """A settled run folder's figures file with every report row (values by row index)."""
+    folder.mkdir(parents=True)
+    lines = [ripple.FIGURES_HEAD + corner]
+    for k, (name, _) in enumerate(ripple.REPORT_ROWS):
+        if name not in skip:
+            lines.append(f"{name} = {k + (0.5 if corner == 'ss' else 0.25):.4g}")
+    lines += [f"cpu_min_bias = 0.01"] + list(extra)
+    (folder / ripple.FIGURES).write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_the_report_on_good_input(tmp_path):
+    tt = figures_file(tmp_path / "settled-tt", "tt")
+    ss = figures_file(tmp_path / "settled-ss", "ss")
+    out = tmp_path / "settled_runs.md"
+    ripple.main(["report", "--out", str(out), "--run", "hand run of make settled on 1a2b3c4, 2026-12-23",
+                 str(tt), str(ss)])
+    text = out.read_text().splitlines()
+    assert text[0].startswith("Generated by `benches/ripple.py report` from ")
+    assert str(tt) in text[0] and str(ss) in text[0]
+    assert "Run: hand run of make settled on 1a2b3c4, 2026-12-23." in text
+    head = [ln for ln in text if ln.startswith("| figure |")]
+    assert head == ["| figure | what | tt | ss |"]
+    rows = {ln.split(" | ")[0][2:]: [c.strip(" |") for c in ln.split(" | ")[2:]] for ln in text
+            if ln.startswith("| ") and not ln.startswith("| figure")}
+    for k, (name, _) in enumerate(ripple.REPORT_ROWS):
+        assert rows[name] == [f"{k + 0.25:.4g}", f"{k + 0.5:.4g}"]     # tt's column, then ss's
+    cpu = [k for k, (name, _) in enumerate(ripple.REPORT_ROWS) if name.startswith("cpu_min_")]
+    assert [float(v) for v in rows["cpu_min_all"]] == pytest.approx(
+        [sum(k + 0.25 for k in cpu) + 0.01, sum(k + 0.5 for k in cpu) + 0.01])
+
+
+def test_the_report_fails_on_a_missing_file_a_garbled_line_or_a_missing_figure(tmp_path):
+    good = figures_file(tmp_path / "settled-tt", "tt")
+    (tmp_path / "settled-ss").mkdir()
+    garbled = figures_file(tmp_path / "g", "ss", extra=["settled_err_n16_ps: 3.1"])
+    nan = figures_file(tmp_path / "nan", "ss", extra=["cpu_min_ring = nan"])
+    twice = figures_file(tmp_path / "twice", "ss", extra=["band_n16 = 9"])
+    missing = figures_file(tmp_path / "m", "ss", skip=("settled_spur_n16_dbc",))
+    headless = figures_file(tmp_path / "h", "ff")
+    (headless / ripple.FIGURES).write_text("\n".join((headless / ripple.FIGURES).read_text().splitlines()[1:]))
+    out = tmp_path / "r.md"
+    for folders, why in (([good, tmp_path / "settled-ss"], "no figures file"), ([garbled], "not 'name = number'"),
+                         ([nan], "not 'name = number'"), ([twice], "given twice"),
+                         ([good, missing], "no settled_spur_n16_dbc"), ([headless], "first line"),
+                         ([good, good], "one column a corner")):
+        with pytest.raises(SimError, match=why):
+            ripple.main(["report", "--out", str(out), "--run", "a run"] + [str(f) for f in folders])
+    assert not out.exists()
+    proc = subprocess.run([sys.executable, str(ROOT / "benches" / "ripple.py"), "report", "--out", str(out),
+                           "--run", "a run", str(tmp_path / "settled-ss")], capture_output=True, text=True)
+    assert proc.returncode != 0 and "no figures file" in proc.stderr and not out.exists()
+
+
+@pytest.mark.parametrize("n", [16, 10])
+def test_the_docstring_bounds_of_the_settled_window_hold_at_every_ripple_phase(n):
+    # over 40 cycles a sinusoid of amplitude A reads 1.99-2.11 A in dj_pp, 2.09-2.12 A in dj_async and
+    # at most 0.003 A in dj_sync
+    amp = 1e-12
+    for phase in np.linspace(0, 2 * math.pi, 24, endpoint=False):
+        dev = ripple.grid_deviation(edges(n=n, cycles=ripple.SETTLED_MEASURED, amp=amp, phase=phase))[0]
+        sync, rest = ripple.sync_split(dev, n, 5)
+        assert 1.99 <= ripple.peak_to_peak(dev) / amp <= 2.11
+        assert 2.09 <= rest / amp <= 2.12
+        assert sync / amp <= 0.003
+
+
+class _FakeBench:
+    """A run folder whose decks 'run' at once: one CPU minute each."""
+
+    def __init__(self, folder):
+        self.name, self.corner, self.folder, self.params = "settled", "tt", folder, {"vdd": 0.7}
+
+    def note(self, text):
+        pass
+
+    def deck(self, name, body, title=None):
+        return self.folder / name / f"{name}.sp"
+
+    def plain(self, template, name, params=None, title=None):
+        return self.folder / name / f"{name}.sp"
+
+    def run(self, path, want=(), stop=None):
+        return {"vpre_v": 0.41}, "", 60.0
+
+
+def fake_settled_run(monkeypatch, tmp_path, quiet):
+    folder = tmp_path / "settled-tt"
+    folder.mkdir()
+    (folder / ripple.FIGURES).write_text("stale\n")
+    monkeypatch.setattr(ripple, "Bench", lambda name: _FakeBench(folder) if name == "settled" else None)
+    monkeypatch.setattr(ripple.presets, "capture_cycles", lambda: 2)
+    monkeypatch.setattr(ripple.presets, "model_codes",
+                        lambda corner, ns: {n: {"band": n + 1, "trim": 20, "ltrim": 21, "e": 1e-12} for n in ns})
+    monkeypatch.setattr(ripple.presets, "presets",
+                        lambda b, n, vpre, codes, tr, cpu: dict(PRESET, band=codes["band"]))
+    monkeypatch.setattr(ripple, "judge", lambda b, path, n, vdd, settle, measured, per: {
+        "pp": n * 1e-12, "sync": 1e-12, "async": (settle + measured) * 1e-13})
+    if quiet:
+        monkeypatch.setattr(ripple, "settled_quiet", lambda b, path, vdd, measured: {
+            "spur": -40.0, "err": 3e-12, "drift": -1e-13})
+    return folder
+
+
+def test_the_settled_form_writes_the_figures_the_report_reads(monkeypatch, tmp_path, capsys):
+    folder = fake_settled_run(monkeypatch, tmp_path, quiet=True)
+    ripple.main(["--settled"])
+    printed = capsys.readouterr().out.splitlines()
+    text = (folder / ripple.FIGURES).read_text().splitlines()
+    assert text[0] == ripple.FIGURES_HEAD + "tt" and text[1:] == printed
+    assert "settled_dj_pp_n10_ps = 10" in printed and "settled_dj_async_n16_ps = 14" in printed
+    assert "settled_spur_n16_dbc = -40" in printed and "band_n10 = 11" in printed
+    assert "settle_cycles = 100" in printed and "measured_cycles = 40" in printed
+    ripple.main(["report", "--out", str(tmp_path / "r.md"), "--run", "a run", str(folder)])
+    assert "| settled_err_n16_ps | " in (tmp_path / "r.md").read_text()
+
+
+def test_a_failed_run_leaves_the_others_figures_and_fails(monkeypatch, tmp_path, capsys):
+    # the quiet run's waveform is missing: its measurement refuses, the ripple runs' figures stand
+    folder = fake_settled_run(monkeypatch, tmp_path, quiet=False)
+    with pytest.raises(SimError, match="quiet_n16"):
+        ripple.main(["--settled", "--settle", "5", "--cycles", "5"])
+    printed = capsys.readouterr().out
+    assert "settled_dj_pp_n16_ps = 16" in printed and "settled_spur" not in printed
+    assert (folder / ripple.FIGURES).read_text().splitlines()[1:] == printed.splitlines()
+    with pytest.raises(SimError, match="no settled_spur_n16_dbc"):
+        ripple.main(["report", "--out", str(tmp_path / "r.md"), "--run", "a run", str(folder)])
