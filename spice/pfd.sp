@@ -102,7 +102,9 @@ Nodt1p d2 vss qd vdd pmos_lvt l=20n nfin=2
 Nod3p dnb d2 vdd vdd pmos_lvt l=20n nfin=3
 Nod3n dnb d2 vss vss nmos_lvt l=20n nfin=3
 
-* ---- sign flip-flop: master-slave on refp (undelayed), data fb (undelayed)
+* ---- sign flip-flop: master-slave on refp (undelayed), data fb (undelayed). Every node of the master is
+* driven to the same state before each decision (fb low while refp is low), and the slave hangs off its own
+* inverter, so no earlier reading reaches the master as it decides
 Nckbp ckb refp vdd vdd pmos_lvt l=20n nfin=2         ; local clock pair, shared with the wide latch
 Nckbn ckb refp vss vss nmos_lvt l=20n nfin=2
 Nckp ck ckb vdd vdd pmos_lvt l=20n nfin=2
@@ -111,12 +113,14 @@ Nsm1n m1 ckb fb vss nmos_lvt l=20n nfin=1            ; master pass gate, open wh
 Nsm1p m1 ck fb vdd pmos_lvt l=20n nfin=1
 Nsm2p m2 m1 vdd vdd pmos_lvt l=20n nfin=1
 Nsm2n m2 m1 vss vss nmos_lvt l=20n nfin=1
-Nsmf1p smf1 m2 vdd vdd pmos_lvt l=20n nfin=1         ; master feedback, closed while refp is high
-Nsmf2p m1 ckb smf1 vdd pmos_lvt l=20n nfin=1
-Nsmf2n m1 ck smf2 vss nmos_lvt l=20n nfin=1
-Nsmf1n smf2 m2 vss vss nmos_lvt l=20n nfin=1
-Nss1n s1 ck m2 vss nmos_lvt l=20n nfin=1             ; slave pass gate, open while refp is high
-Nss1p s1 ckb m2 vdd pmos_lvt l=20n nfin=1
+Nsmf1p smf m2 vdd vdd pmos_lvt l=20n nfin=1          ; master feedback: a static inverter, no stacked
+Nsmf1n smf m2 vss vss nmos_lvt l=20n nfin=1          ;   node left floating with the last reading...
+Nsmf2n m1 ck smf vss nmos_lvt l=20n nfin=1           ; ...and a pass gate, closed while refp is high
+Nsmf2p m1 ckb smf vdd pmos_lvt l=20n nfin=1
+Nsmip mi m1 vdd vdd pmos_lvt l=20n nfin=1            ; the slave's own inverter: its held state kicks
+Nsmin mi m1 vss vss nmos_lvt l=20n nfin=1            ;   back into mi, not into the master's loop
+Nss1n s1 ck mi vss nmos_lvt l=20n nfin=1             ; slave pass gate, open while refp is high
+Nss1p s1 ckb mi vdd pmos_lvt l=20n nfin=1
 Nss2p s2 s1 vdd vdd pmos_lvt l=20n nfin=1
 Nss2n s2 s1 vss vss nmos_lvt l=20n nfin=1
 Nssf1p ssf1 s2 vdd vdd pmos_lvt l=20n nfin=1         ; slave feedback, closed while refp is low
@@ -226,8 +230,8 @@ Cw_ckb ckb vss {0.15f*wire}
 Cw_ck ck vss {0.15f*wire}
 Cw_m1 m1 vss {0.15f*wire}
 Cw_m2 m2 vss {0.15f*wire}
-Cw_smf1 smf1 vss {0.15f*wire}
-Cw_smf2 smf2 vss {0.15f*wire}
+Cw_smf smf vss {0.15f*wire}
+Cw_mi mi vss {0.15f*wire}
 Cw_s1 s1 vss {0.15f*wire}
 Cw_s2 s2 vss {0.15f*wire}
 Cw_ssf1 ssf1 vss {0.15f*wire}
