@@ -82,12 +82,14 @@ settle_cycles, measured_cycles, cpu_min_<deck>; printed, and written to figures.
 the start). A run that fails leaves the others' figures and the bench exits non-zero.
 
 report: `python3 benches/ripple.py report [--out doc/settled_runs.md] --run TEXT FOLDER...` writes a markdown
-table of the settled runs' figures.txt, one row a figure, one column a corner; its first line names the
-folders, a line the run (TEXT: what ran, its commit and date). A folder without the file, a line not
-'name = number', a figure missing or two folders of one corner fail it (exit 1), the file unwritten.
+table of the settled runs' figures.txt, one row a figure, one column a run (its corner and the codes of each N
+it ran; 'not run' in the rows of an N it did not run); its first line names the folders, a line the run
+(TEXT: what ran, its commit and date). A folder without the file, a line not 'name = number', a figure
+missing for an N it ran or the same corner and codes twice fail it (exit 1), the file unwritten.
 
 Options (by hand): --n 16 (one N only), --cycles K (measured cycles, a multiple of the pattern), --settle K,
---no-split, --no-quiet, --quiet-all, --settled (without the three before). Every block is transistors (mixed
+--no-split, --no-quiet, --quiet-all, --settled (without the three before), --codes N:BAND/TRIM/LTRIM (with
+--settled: N runs at those codes, the lock voltage still aimed at the model's settled error). Every block is transistors (mixed
 decks are the loop bench's).
 """
 import argparse
@@ -288,6 +290,20 @@ def judge(b, path, n, vdd, settle, measured, per_pattern):
     return {"pp": peak_to_peak(dev), "sync": sync, "async": rest}
 
 
+def given_codes(items):
+    """{N: {band, trim, ltrim}} from --codes items 'N:BAND/TRIM/LTRIM' (N 10-16, codes 0-31, one item an N)."""
+    out = {}
+    for item in items:
+        m = re.fullmatch(r"(\d+):(\d+)/(\d+)/(\d+)", item.strip())
+        if not m:
+            raise SimError(f"--codes {item!r}: N:BAND/TRIM/LTRIM, such as 16:4/24/17")
+        n, band, trim, ltrim = (int(g) for g in m.groups())
+        if not 10 <= n <= 16 or max(band, trim, ltrim) > 31 or n in out:
+            raise SimError(f"--codes {item!r}: N 10-16 once each, codes 0-31")
+        out[n] = {"band": band, "trim": trim, "ltrim": ltrim}
+    return out
+
+
 def settled_window(measured):
     """(cycles, ends): the settled figures' window, SPUR_CYCLES cycles or all the measured ones where fewer
     (a short check of the path), and the DRIFT_CYCLES at each end of it that the drift compares (a quarter
@@ -425,6 +441,12 @@ REPORT_ROWS = (
 _FIGURE_LINE = re.compile(r"([a-z_][a-z0-9_]*) = (\S+)")
 
 
+def row_n(name):
+    """The N a report row belongs to (its _nN), None for a row of the whole run."""
+    m = re.search(r"_n(\d+)(?:_|$)", name)
+    return int(m[1]) if m else None
+
+
 def read_figures(folder):
     """(corner, {name: text}) from a run folder's figures file (FIGURES): its first line FIGURES_HEAD and
     the corner, then one 'name = number' a line. A missing file, a line of any other form, a number that is
@@ -452,8 +474,10 @@ def read_figures(folder):
 
 
 def report_text(folders, run):
-    """The markdown of the settled runs in folders, one column a corner, every row of REPORT_ROWS and the
-    CPU minutes of every deck; run names the run (its commit and date). A missing figure raises SimError."""
+    """The markdown of the settled runs in folders, one column a run (its corner, and each N it ran at its
+    codes), every row of REPORT_ROWS ('not run' for an N the run did not run) and the CPU minutes of every
+    deck; run names the run (its commit and date). A missing figure of an N the run ran, or the same corner,
+    N and codes twice, raises SimError."""
     if not folders:
         raise SimError("no run folder to report")
     if not run or not run.strip():
@@ -461,13 +485,20 @@ def report_text(folders, run):
     shown = [os.path.relpath(Path(f).resolve(), presets.ROOT) if Path(f).resolve().is_relative_to(presets.ROOT)
              else str(f) for f in folders]
     cols = [read_figures(f) for f in folders]
-    corners = [c for c, _ in cols]
-    if len(set(corners)) != len(corners):
-        raise SimError(f"two folders of one corner ({', '.join(corners)}): one column a corner")
+    heads, runs = [], {}
     for (corner, found), folder in zip(cols, shown):
-        missing = [name for name, _ in REPORT_ROWS if name not in found]
+        ns = [n for n in (16, 10) if f"band_n{n}" in found]
+        if not ns:
+            raise SimError(f"{folder}/{FIGURES} (corner {corner}): no band_n16 or band_n10: no run to report")
+        missing = [name for name, _ in REPORT_ROWS if name not in found and row_n(name) in ns + [None]]
         if missing:
             raise SimError(f"{folder}/{FIGURES} (corner {corner}): no {', '.join(missing)}")
+        head = f"{corner}, " + ", ".join(
+            f"N = {n} at {found[f'band_n{n}']}/{found[f'trim_n{n}']}/{found[f'ltrim_n{n}']}" for n in ns)
+        if head in runs:
+            raise SimError(f"{folder} and {runs[head]}: the same corner, N and codes twice")
+        runs[head] = folder
+        heads.append(head)
     out = [f"Generated by `benches/ripple.py report` from {', '.join(shown)}; not edited by hand.", "",
            "# Settled ripple runs", "", f"Run: {run.strip().rstrip('.')}.", "",
            f"The ripple bench's settled form (`make settled CORNER=c`, `benches/ripple.py --settled`): the "
@@ -476,9 +507,10 @@ def report_text(folders, run):
            f"quiet run's spur and injected-edge error over the last {SPUR_CYCLES} cycles (all the measured ones "
            f"where fewer; the drift: the mean of their last {DRIFT_CYCLES} less that of their first "
            f"{DRIFT_CYCLES}, a quarter of a shorter window).", "",
-           "| figure | what | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+           "Each column is a run: its corner, and the N it ran at its codes (band/trim/ltrim).", "",
+           "| figure | what | " + " | ".join(heads) + " |", "|---|---|" + "---|" * len(heads)]
     for name, what in REPORT_ROWS:
-        out.append(f"| {name} | {what} | " + " | ".join(found[name] for _, found in cols) + " |")
+        out.append(f"| {name} | {what} | " + " | ".join(found.get(name, "not run") for _, found in cols) + " |")
     total = [sum(float(v) for k, v in found.items() if k.startswith("cpu_min_")) for _, found in cols]
     out.append("| cpu_min_all | CPU minutes, every deck of the run | "
                + " | ".join(f"{t:.4g}" for t in total) + " |")
@@ -511,7 +543,12 @@ def main(argv):
     ap.add_argument("--no-split", action="store_true")
     ap.add_argument("--no-quiet", action="store_true")
     ap.add_argument("--quiet-all", action="store_true", help="a run without ripple at every N, not N = 16 only")
+    ap.add_argument("--codes", action="append", default=[], metavar="N:BAND/TRIM/LTRIM",
+                    help="with --settled: run N at these codes in place of the model's")
     args = ap.parse_args(argv)
+    given = given_codes(args.codes)
+    if given and not args.settled:
+        raise SimError("--codes goes with --settled (the CI form runs at the logic's codes)")
     if args.settled and (args.no_split or args.no_quiet or args.quiet_all):
         raise SimError("--settled runs no split and its own quiet run: without --no-split, --no-quiet, "
                        "--quiet-all")
@@ -547,6 +584,12 @@ def main(argv):
     for n in ns:
         b.note(f"N={n}: the logic calibrates band {codes[n]['band']}, trim {codes[n]['trim']}, "
                f"ltrim {codes[n]['ltrim']} (mdll_model --codes on {presets.params_file(b.corner).name})")
+    if set(given) - set(ns):
+        raise SimError(f"--codes for N = {sorted(set(given) - set(ns))}, which this run does not run")
+    for n, c in given.items():
+        codes[n] = dict(codes[n], **c)
+        b.note(f"N={n}: run at the given codes band {c['band']}, trim {c['trim']}, ltrim {c['ltrim']} (the "
+               "lock voltage still aims at the model's settled error at its own codes)")
 
     jobs = workers()
     with ThreadPoolExecutor(min(jobs, len(ns))) as pool:

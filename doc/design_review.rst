@@ -322,7 +322,7 @@ case in numbers from the landed logs.
      - One skip reading at the model's code cannot tell c from c + 1 when it reads early; a code is 1.35-1.64 ps, a large share of the 5 ps row.
      - serious
      - The skip comparison measured in ps from the edge times less the flop's zero; both codes judged where the margin is within the flop's repeatability plus twice the leftover.
-     - Loop bench: the twin drops injection at reference edge 42 with the pump off for it and the next; the skip comparison in ps (fbv against refp at comparison 43) less the sign flop's zero gives the code the logic's search would end on, and every code within the flop's 0.5 ps (the budget's figure; no bench measures it) plus twice the fitted leftover is judged (tests/test_measure.py, tests/test_loop_bench.py). CI run of 98dcd3b: margins +6.17/+5.59/+1.41 ps at tt/ss/ff, codes 28/29/22 against the model's 24/25/22, the sign bit 0 everywhere (agrees), 3/2/2 codes judged, static error at them up to +7.80/+5.70/+3.52 ps before mismatch (pending: static_error).
+     - Loop bench: the twin drops injection at reference edge 42 with the pump off for it and the next; the skip comparison in ps (fbv against refp at comparison 43) less the sign flop's zero gives the code the logic's search would end on, and every code within the flop's 0.5 ps (the budget's figure for its repeatability; its history is the row sign_history) plus twice the fitted leftover is judged (tests/test_measure.py, tests/test_loop_bench.py). CI run of 98dcd3b: margins +6.17/+5.59/+1.41 ps at tt/ss/ff, codes 28/29/22 against the model's 24/25/22, the sign bit 0 everywhere (agrees), 3/2/2 codes judged, static error at them up to +7.80/+5.70/+3.52 ps before mismatch (pending: static_error).
 
 Review of the plan for injected-edge accuracy (A1-A8)
 -----------------------------------------------------
@@ -433,3 +433,21 @@ path (the window's fb inverter and NOR, the up-shifter), a hold to the reference
      - minor
      - None.
      - The logic's searches are unchanged; the logic bench's cases run on the model.
+
+Findings of later runs
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The sign flop decided 6-7 ps later after a 1 than after a 0; both trim searches read it near its zero.
+     - blocking
+     - Static master feedback; the slave on its own inverter.
+     - Row sign_history; make settled.

@@ -430,7 +430,11 @@ def test_the_report_on_good_input(tmp_path):
     assert str(tt) in text[0] and str(ss) in text[0]
     assert "Run: hand run of make settled on 1a2b3c4, 2026-12-23." in text
     head = [ln for ln in text if ln.startswith("| figure |")]
-    assert head == ["| figure | what | tt | ss |"]
+    b16, b10 = (ripple.REPORT_ROWS.index((f"band_n{n}", f"band code, N = {n}")) for n in (16, 10))
+    code = lambda n, c: "/".join(f"{ripple.REPORT_ROWS.index((f'{k}_n{n}', f'{k} code, N = {n}')) + c:.4g}"
+                                 for k in ("band", "trim", "ltrim"))
+    assert head == [f"| figure | what | tt, N = 16 at {code(16, 0.25)}, N = 10 at {code(10, 0.25)} | "
+                    f"ss, N = 16 at {code(16, 0.5)}, N = 10 at {code(10, 0.5)} |"]
     rows = {ln.split(" | ")[0][2:]: [c.strip(" |") for c in ln.split(" | ")[2:]] for ln in text
             if ln.startswith("| ") and not ln.startswith("| figure")}
     for k, (name, _) in enumerate(ripple.REPORT_ROWS):
@@ -453,7 +457,7 @@ def test_the_report_fails_on_a_missing_file_a_garbled_line_or_a_missing_figure(t
     for folders, why in (([good, tmp_path / "settled-ss"], "no figures file"), ([garbled], "not 'name = number'"),
                          ([nan], "not 'name = number'"), ([twice], "given twice"),
                          ([good, missing], "no settled_spur_n16_dbc"), ([headless], "first line"),
-                         ([good, good], "one column a corner")):
+                         ([good, good], "the same corner, N and codes twice")):
         with pytest.raises(SimError, match=why):
             ripple.main(["report", "--out", str(out), "--run", "a run"] + [str(f) for f in folders])
     assert not out.exists()
@@ -535,3 +539,39 @@ def test_a_failed_run_leaves_the_others_figures_and_fails(monkeypatch, tmp_path,
     assert (folder / ripple.FIGURES).read_text().splitlines()[1:] == printed.splitlines()
     with pytest.raises(SimError, match="no settled_spur_n16_dbc"):
         ripple.main(["report", "--out", str(tmp_path / "r.md"), "--run", "a run", str(folder)])
+
+
+def test_given_codes_read_n_and_three_codes_and_refuse_the_rest():
+    assert ripple.given_codes(["16:4/24/17", "10:22/21/17"]) == {
+        16: {"band": 4, "trim": 24, "ltrim": 17}, 10: {"band": 22, "trim": 21, "ltrim": 17}}
+    assert ripple.given_codes([]) == {}
+    for bad in (["16:4/24"], ["16-4/24/17"], ["9:4/24/17"], ["16:4/32/17"], ["16:4/24/17", "16:4/25/17"],
+                ["16:a/24/17"]):
+        with pytest.raises(SimError):
+            ripple.given_codes(bad)
+    with pytest.raises(SimError):
+        ripple.main(["--codes", "16:4/24/17"])                     # the CI form runs at the logic's codes
+
+
+def test_the_report_shows_a_run_of_one_n_and_its_other_n_not_run(tmp_path):
+    """A run at N = 16 only (such as one at given codes) beside a whole one of the same corner: its N = 10
+    rows read 'not run'; a figure of N = 16 missing there still fails."""
+    ten = [name for name, _ in ripple.REPORT_ROWS if ripple.row_n(name) == 10]
+    assert "settled_dj_pp_n10_ps" in ten and "cpu_min_ripple_n10" in ten and "band_n10" in ten
+    assert ripple.row_n("settled_spur_n16_dbc") == 16 and ripple.row_n("settle_cycles") is None
+    whole = figures_file(tmp_path / "a", "tt")
+    one = figures_file(tmp_path / "b", "tt", skip=ten)
+    (one / ripple.FIGURES).write_text((one / ripple.FIGURES).read_text().replace(
+        f"trim_n16 = {ripple.REPORT_ROWS.index(('trim_n16', 'trim code, N = 16')) + 0.25:.4g}", "trim_n16 = 21"))
+    out = tmp_path / "r.md"
+    ripple.main(["report", "--out", str(out), "--run", "a run", str(whole), str(one)])
+    rows = {ln.split(" | ")[0][2:]: [c.strip(" |") for c in ln.split(" | ")[2:]] for ln in out.read_text().splitlines()
+            if ln.startswith("| ") and not ln.startswith("| figure")}
+    assert all(rows[name][1] == "not run" and rows[name][0] != "not run" for name in ten)
+    assert rows["trim_n16"][1] == "21"
+    short = figures_file(tmp_path / "c", "ss", skip=ten + ["settled_dj_pp_n16_ps"])
+    with pytest.raises(SimError, match="no settled_dj_pp_n16_ps"):
+        ripple.main(["report", "--out", str(out), "--run", "a run", str(short)])
+    none = figures_file(tmp_path / "d", "ff", skip=ten + ["band_n16"])
+    with pytest.raises(SimError, match="no run to report"):
+        ripple.main(["report", "--out", str(out), "--run", "a run", str(none)])

@@ -91,6 +91,7 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - The pump's first amplifier slewed +50 % in 1 ns pulses and rang near 100 MHz; after a long pulse the lock point swung ~+-10 ps for over 10 cycles: two integrators in the loop. Fix: a diode-loaded amplifier mirrored x4 into the source, one pole; settles within a cycle.
 - Pump mismatch -7.8 % at vcp 0.50 V, ss: the 4-fin switches dropped 61 mV and left the source in triode. Fix: 8-fin PMOS and 6-fin NMOS switches and a 16-fin source: -3.4 %.
 - Detector bench: a uniform 2 ps step put the charge per cycle 0.025 fC off (~1.2 ps of lock point). Fix: a 1 ps grid where the detector switches, 5 ps elsewhere; matches a 0.25 ps run.
+- The sign flop's decision point followed its own last reading. The model bench's detector decks (offsets rising after a reading of 1, falling after a 0) put it at +4.875/+5.375/+4.375 ps after a 1 and -1.125/-1.625/-0.875 ps after a 0 at tt/ss/ff: 6.0/7.0/5.25 ps of history against the static-error budget's 0.5 ps of sign repeatability (the detector bench's deck swept 1 ps a cycle up and down read the same to its step). Both searches of the logic read the flop near its zero, so their codes followed the side each trial came from: in the model carrying that history the logic calibrated 4/19/17, 3/24/17, 6/16/17 at N = 16 (band/trim/ltrim; 4/24/20, 3/25/20, 6/22/20 with the after-1 point alone), and settled transistor runs there (`benches/ripple.py --settled --n 16`, 100 + 40 cycles, hand runs on aa4b7f3) gave a spur of -52.8/-35.1 dBc, an injected-edge error of +0.37/+4.28 ps and a supply DJ of 2.55/6.17 ps at tt/ss. Cause: the master's feedback, a clocked inverter with its clock devices next to m1, left its inner node floating at the last reading (vdd after a 1, 0 after a 0) and shared it onto m1 as the master closed; and the slave's held state kicked back into m2, which drives that feedback. Fix: the feedback as a static inverter and a pass gate, and the slave on an inverter of its own on m1: 0/-0.25/-0.25 ps (row sign_history; 0.25 ps is the search's step). Tried at tt first, on the swept deck: the slave's inverter alone left 1-3 ps, two inverters 1.5-2.5 ps, the feedback alone 3-3.5 ps, the stacked feedback with its clock devices at the rails 2.5-3 ps.
 
 ## Behavioural loop and measurement code
 - Slow B-sources: nested .func expressions cost 365 us a Newton iteration (82 s for 28 ns). Fix: one tanh level node per signal, polynomial targets and RC nodes: 110-160 us an iteration.
@@ -130,7 +131,6 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Skew bench found no operating point (ring mid-rail). Fix: supplies ramp from zero with uic.
 
 - Mismatch bench (15 mV on every device of refbuf with its replicas, the trims, the detector and the pump; hand run at tt): the reference path's skew t(rt) - t(refp) spreads from -20.4 to +12.3 ps over 20 seeds (sigma about 9 ps), and at seed 7 the injection trim saturates at code 31 and the model's cold start never locks. Cause: refbuf's branches and the trims' inverters are small devices, and the nominal code 20 leaves 11 codes (about 16 ps) of reach upward. Fix: open (larger branch devices, a wider trim, or a nominal code nearer 16).
-- Mismatch bench: the sign flop's decision point depends on the cycle before: at seed 0, tt, fb 4.375 and 4.625 ps late read 1 after a cycle that read 1 but 0 after one that read 0. Cause: not found (holding the sign latch's slave at 1 did not change the first reading). Fix: the bench reads after a cycle that read 1, as the model bench does; about 0.5 ps of history that the budget's 0.5 ps sign repeatability must cover.
 - Mismatch bench: a seed's skew deck failed its operating point; detector decks stopped on 'Timestep too small' at ibias at 10 and 20 ps largest steps (and once in about 230 at 5 ps). Fix: the supplies ramp from zero with uic; one more run at 0.7x the step.
 
 - Mismatch bench after the window's x3 inverter was split (review M4; hand run at tt, 20 seeds): the replica skew still spread with sigma 9.3 ps and seed 7 got no codes. Cause (each block's and stage's draws set to zero in turn on seeds 20, 14, 18): the slow vreg stages of the pulse (output inverter +4.1/-5.3/-6.7 ps, its driver +3.4/-8.2/-0.4) and of refbuf's copy of them (output inverter +6.6/-7.0/+1.5), drawn independently; the window's fb path moved fb by under 2 ps. Fix: refp tapped from refd itself (refbuf's tap: copies of the window's fb inverter and NOR, the up-shifter, a hold, a trim at code 16), the injection trim on the fb path: sigma 4.34 ps on the tap's skew deck (20 seeds, tt). Tried next: the fb inverter and NOR two to three times wider in the window and the tap: 4.49 ps (no gain); the NOR's window device next to vreg and the hold's reset delayed: 3.64 and 4.31 ps on two draws of the device list. What is left (seeds 13, 14, 17, 9): the trims' first stage (N1n of each trim, up to 3.6 ps) and the two inverters that take x3's and refd's slow edges (the tap's Ngxn up to 3.9 ps): a threshold moved by 15 mV on an edge of about 8 mV/ps. Open against the 3 ps budget (pending: static_error).
