@@ -26,11 +26,11 @@ dummies, undrawn.
 Plain decks (benches/, each runs alone at tt from there; the script sets their parameters):
   mismatch_sign.sp    the detector bench's circuit (benches/pfd.py: refp and fb through 200 ohm, pump on
                       an ideal 20 uA, filter preset then released), lt the ltrim code: a 4 ns cycle
-                      with fb at tauw = SIGN_WARM_PS (0 ps, as the model bench), whose sign must read 1,
-                      then one at the offset tau; sign read 0.5 ns after that edge. The decision point
-                      depends on the cycle before (at seed 0, tt, 4.375 and 4.625 ps read 1 after a
-                      cycle that read 1, and 0 after one that read 0 or as a first cycle). 1 ps time
-                      points from 12 ps before the judged edges for 82 ps.
+                      with fb at tauw = SIGN_WARM_PS (-20 ps, as the model bench's decks after a 1),
+                      whose sign must read 1, then one at the offset tau; sign read 0.5 ns after that
+                      edge (the flop's decision after a 1: the model bench's row sign_history holds it
+                      within 0.5 ps of its decision after a 0). 1 ps time points from 12 ps before the
+                      judged edges for 82 ps.
   mismatch_charge.sp  the same circuit, one cycle at one offset: the pump's net charge over it (the
                       detector bench's window), the first cycle after the operating point; 1 ps time
                       points from 30 ps before the edges for 170 ps (the charge needs them to about
@@ -218,8 +218,9 @@ SLOPE_GUESS = 0.045             # fC/ps: the charge's slope near the lock point 
                                 # (the detector bench's tt runs: 0.048 fC/ps within 0.06 ps of zero)
 SHAPE_A = 0.020                 # fC/ps and fC: the charge's shape for the lock search's first step
 SHAPE_B = 0.015
-SIGN_WARM_PS = 0.0              # a sign deck's first cycle: fb at this offset (sign 1), as the model bench
-SIGN_WARM_UIC_PS = -20.0        # ...and without an operating point (its first cycle reads 0 at 0 ps at tt)
+SIGN_WARM_PS = -20.0            # a sign deck's first cycle: fb this early (sign 1 whatever a seed's zero), as
+                                # the model bench's decks after a 1
+SIGN_WARM_UIC_PS = -20.0        # ...and without an operating point
 TMAX_UIC = 5e-12                # the largest step of a deck started without an operating point (the
                                 # supplies' ramp and the clearing pulse have no breakpoint grid)
 DECK_TMAX = {"mismatch_sign": 50e-12, "mismatch_charge": 50e-12,     # each deck's largest step, set by

@@ -3,10 +3,10 @@ mismatch_sign: the sign flop's reading at one offset of fb after a cycle that re
 .include "../build/deck/cells.spice"
 * The detector bench's circuit (benches/pfd.py: pfd, cp on an ideal bias current, lf preset then
 * released), two reference cycles: fb at tauw (s, after refp) in the first, whose sign (signw) must read 1,
-* then at tau in the second; sign is read tread after the second refp edge. The decision point depends
-* on the cycle before, hence the first. uic = 1: no operating point (a seed whose operating point fails):
+* then at tau in the second; sign is read tread after the second refp edge: the decision after a 1
+* (the first cycle 20 ps early by default). uic = 1: no operating point (a seed whose operating point fails):
 * the supplies ramp up from zero and the nodes start as stated below (the bench then runs it at tmax = 5 ps).
-.param lt=16 tau=0 tauw=0 uic=0
+.param lt=16 tau=0 tauw=-20p uic=0
 .param tfirst=3n tper=4n tpre=1.5n tramp=50p edge=20p rsrc=200 vpre=0.40 ibias=20u fbfall=250p fbmin=150p
 .param tread=0.5n tmax=50p tclr=1.5n
 .param tstop={tfirst+tper+tread+20p}

@@ -548,7 +548,7 @@ def test_plain_read_starts_without_an_operating_point_where_it_fails(tmp_path):
 def test_detector_read_sign_needs_a_first_cycle_that_read_1(tmp_path):
     b = _Plain(tmp_path, [{"sign": 0.0, "signw": 0.7}])
     assert mm.detector_read(b, "sign_1", 5.0, 20, charge=False) == (0, None)
-    assert b.decks[0] == ("mismatch_sign", "sign_1", {"lt": 20, "tau": 5e-12, "tauw": 0.0,
+    assert b.decks[0] == ("mismatch_sign", "sign_1", {"lt": 20, "tau": 5e-12, "tauw": -20e-12,
                                                       "tmax": mm.DECK_TMAX["mismatch_sign"]})
     b = _Plain(tmp_path, [{"sign": 0.0, "signw": 0.0}])
     with pytest.raises(SimError):
