@@ -426,7 +426,7 @@ def settled_figures(got, pre, ns, settle, measured, cpu):
     return lines
 
 
-# the report's rows: (figure, what it is); every one must stand in every folder's figures file
+# the report's rows: (figure, what it is); a folder's figures file holds every row of each N it ran (row_n)
 REPORT_ROWS = (
     [(f"settled_dj_{k}_n{n}_ps", f"{what}, N = {n} (ps)") for k, what in
      (("pp", "ripple run: whole deviation"), ("async", "ripple run: the ripple's part"),

@@ -177,4 +177,5 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - Coarser judged grids to save their time points (4.5 a ps at a 1 ps breakpoint spacing): a breakpoint every 2 or 2.5 ps, or 1 ps for 50-90 ps and 2 or 2.5 ps to 140 ps, moved seed 0's charges by up to 0.0014 fC (0.03 ps), against 0.00002 fC for the kept decks. Kept: 1 ps (the charge deck's grid 170 ps, not 260: one of 160 ps gave the same charges to 1e-6 fC).
 - Skew deck: a 10 ps largest step stopped at x1; a 0.8 ns cycle moved s 0.09 ps; a first edge without the warm-up read the fb path 0.6 ps off the later edges; Gear moved s 0.8 ps. Kept: 5 ps and the warm-up edge, 0.5 ns after the supplies' ramp (s as at 1.5 ns to 0.001 ps), and as many edges as codes are missing. Open: s at the 5 ps step is -0.7 ps off a 1 ps run (seed 0, tt: -10.96 against -10.22 ps at code 20); the shifts from seed 0 cancel most of it.
 - The bench's CPU total left out a deck that failed (it counted a run's CPU only when the run returned). Fix: a failed run's CPU, which Bench.run notes before it raises, is counted.
-- With every wire load doubled (`make wire2` at 5bf0d4c, a clean clone, transistors), the loop bench stopped at every corner: at tt its mismatch bench's first sign deck read the sign flop at 0 V where 1 was due ('no reading after a 1'), so the loop's rows have no figure at wire = 2; the model, ring, window, regulator and ripple benches ran. Cause: not found (not yet run alone at wire = 2; the sign deck's judged grid and breakpoints were set at wire = 1). Fix: open (pending: wire-doubling).
+- With every wire load doubled (`make wire2` at 5bf0d4c, a clean clone, transistors), the loop bench stopped at every corner: at tt its mismatch bench's first sign deck read the sign flop at 0 V where 1 was due ('no reading after a 1'), so the loop's rows have no figure at wire = 2; the model, ring, window, regulator and ripple benches ran. Cause: not found (not yet run alone at wire = 2; the sign deck's judged grid and breakpoints were set at wire = 1). Fix: open (pending: wire-doubling); the same stop met tt and ss at wire = 1 once the sign flop was mended (the next note), and its mend, the first cycle 20 ps early, has not been run at wire = 2.
+- Mismatch bench after the sign flop's mend (the loop bench in a CI run of 89e3979): a sign deck's first cycle, at 0 ps, read 0 for the seeds whose decision point now lies below 0 ps (seeds 2, 3, 5, 9, 10 and 16 at tt), so the bench stopped and the loop bench gave no static error at tt and ss (the run was ended before ff's mismatch bench finished). Cause: the first cycle at 0 ps read 1 only because the flop's decision point after a 1 sat near +4.9 ps. Fix: the first cycle 20 ps early, as the model bench's decks after a 1 (seeds 1-5 at tt, `benches/mismatch.py --seeds 5`: every seed read, shifts within 0.54 ps).
