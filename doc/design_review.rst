@@ -251,7 +251,7 @@ every figure came from the landed netlists, the CI run's logs or short decks run
      - The model's D and reference-path skew come from decks outside the lock state and are held constant; at the model's codes the N = 16 transistor loop errs -7.5/-9.5/-8.1 ps where the model says -2.1/-5.9/-2.1.
      - serious
      - Skew, mux delay and D measured in the lock state at the loop's band and vreg, as tables over band and the wait; a project row for |e(transistors) - e(model)|.
-     - The model bench's lock-state decks and tables over band and wait (A3 below); the row m2_model_agreement reads +0.97/-1.51/+0.97 ps at tt/ss/ff (CI run of 98dcd3b; pending at ss).
+     - The model bench's lock-state decks and tables over band and wait (A3 below); the row m2_model_agreement reads +1.80/-0.99/+1.72 ps at tt/ss/ff (CI run of d15b9b6; pending at tt and ff).
    * - M3
      - The transistor skip test would pick codes 23-26 at N = 16, leaving 5-6 codes of reach against a replica-skew sigma of about 9 ps: about one part in six saturates (seed 7 needs code 39).
      - blocking
@@ -322,7 +322,7 @@ case in numbers from the landed logs.
      - One skip reading at the model's code cannot tell c from c + 1 when it reads early; a code is 1.35-1.64 ps, a large share of the 5 ps row.
      - serious
      - The skip comparison measured in ps from the edge times less the flop's zero; both codes judged where the margin is within the flop's repeatability plus twice the leftover.
-     - Loop bench: the twin drops injection at reference edge 42 with the pump off for it and the next; the skip comparison in ps (fbv against refp at comparison 43) less the sign flop's zero gives the code the logic's search would end on, and every code within the flop's 0.5 ps (the budget's figure for its repeatability; its history is the row sign_history) plus twice the fitted leftover is judged (tests/test_measure.py, tests/test_loop_bench.py). CI run of 98dcd3b: margins +6.17/+5.59/+1.41 ps at tt/ss/ff, codes 28/29/22 against the model's 24/25/22, the sign bit 0 everywhere (agrees), 3/2/2 codes judged, static error at them up to +7.80/+5.70/+3.52 ps before mismatch (pending: static_error).
+     - Loop bench: the twin drops injection at reference edge 42 with the pump off for it and the next; the skip comparison in ps (fbv against refp at comparison 43) less the sign flop's zero gives the code the logic's search would end on, and every code within the flop's 0.5 ps (the budget's figure for its repeatability; its history is the row sign_history) plus twice the fitted leftover is judged (tests/test_measure.py, tests/test_loop_bench.py). CI run of d15b9b6: margins +1.78/+4.12/+0.37 ps at tt/ss/ff, trim codes 21/23/18 against the model's 20/20/18, the sign bit 0 everywhere (agrees), 2 codes judged at each corner, static error at them up to +4.14/+4.77/+1.97 ps before mismatch (pending at ss: static_error).
 
 Review of the plan for injected-edge accuracy (A1-A8)
 -----------------------------------------------------
@@ -349,7 +349,7 @@ other file, nothing run), and worked each case in numbers from the figures the p
      - The 1 ps agreement row judged against a value fitted with the model's own ratio tests the fit, not the model.
      - serious
      - The transistor error without extrapolation, or the ratio fitted freely and printed beside the model's.
-     - The row m2_model_agreement: the twin and the ten cycles fitted with the model's ratio, the free fit printed beside it (static_err_free_n16_ps: -227/-65/+1.8 ps at tt/ss/ff in the CI run of 98dcd3b, where the twin drifts at a constant rate and the free fit has no decay to fit); the row reads +0.97/-1.51/+0.97 ps (pending at ss: m2_model_agreement).
+     - The row m2_model_agreement: the twin and the ten cycles fitted with the model's ratio, the free fit printed beside it (static_err_free_n16_ps: -40/-30/-15 ps at tt/ss/ff in the CI run of d15b9b6, where the free fit has too little decay to fit); the row reads +1.80/-0.99/+1.72 ps (pending at tt and ff: m2_model_agreement).
    * - A3
      - Wait tables over -6 to +40 ps miss the waits the loop visits (the settled errors lie below -6 ps; the trim search spans about +-23 ps), and negative waits are the least linear region.
      - serious

@@ -38,18 +38,17 @@ ngspice's d_cosim (tb/cosim), which the lock runs do not use yet (signoff/pendin
 
 ## Results
 
-"CI run" is `signoff run signoff/mdll.toml` in the CI run of commit 9e23702 on 2026-12-22 (a fresh clone
-with ../shared beside it and an empty HOME, `bash .ci/run`; 47 minutes of wall time, its spec check 39 of
-them, about 280 CPU minutes of spec decks: the CPU section, whose table is from the CI run of 98dcd3b, the
-same decks but the noise bench's reference deck). Its verdict was SIGNOFF OPEN: every miss of the spec
-check (23 of 31 items passed) is on the pending list; its fault check passed, 3 of 3 faults caught (486 s).
-The figures below came out the same in the CI run of 98dcd3b (SIGNOFF FAIL there: the refbuf fault's model
-bench stopped at ff on its reference-path noise deck, mended in 9e23702, doc/failures.md).
-This commit's design (against the CI run of 01f009f): the ring's mux switches make-before-break and refd
-carries the band's bank (design review M1); refp is tapped from refd and the injection trim sits on the
-fb path (reviews M4, A5, T1-T7); the model takes the wait's tables in the lock state (M2, M5); the N = 16
-twin carries a skip cycle, so the static error is judged at the code the logic's search would pick on
-transistors (P5).
+"CI run" is `signoff run signoff/mdll.toml` in the CI run of commit d15b9b6 on 2026-12-23 (a fresh clone
+with ../shared beside it and an empty HOME, `bash .ci/run`; 63 minutes of wall time, its spec check 51 of
+them, about 364 CPU minutes of spec decks: the CPU section). Its verdict was SIGNOFF OPEN: every miss of the
+spec check (24 of 32 items passed) is on the pending list; its fault check passed, 3 of 3 faults caught
+(684 s). The detector's sign flop decides at the same point after a reading of 1 and after a 0 (row S1;
+design review S1), and the logic's codes in the model, which the transistor runs take, are at N = 16
+4/20/17, 3/20/16 and 6/18/17 (band/trim/ltrim at tt/ss/ff) and at N = 10 22/21/17, 21/21/16 and 23/18/17.
+Each transistor figure names the codes it is taken at: the model's, or the trim code that the N = 16 skip
+test on transistors picks (21/23/18), which is where the logic's trim search would end on transistors.
+"Settled runs" are hand runs of the ripple bench's settled form (`make settled`: 100 + 40 reference cycles
+of the whole loop on transistors; doc/settled_runs.md names the run, its codes and every figure).
 "Transistors" figures come
 from ngspice on the schematic netlists with estimated wire loads; "model" figures from the event-driven
 model with the parameters its bench measured at that corner; random jitter is an estimate from simulated
@@ -61,16 +60,16 @@ sensitivities and device noise (BSIM-CMG's default noise parameters: the kit's c
 | Output range, high end (ring.fmax_ghz) | >= 4.0 GHz | 6.39 | 5.31 | 7.53 | transistors, ring bench, CI run | met |
 | Band overlap (ring.overlap_pct) | >= 5 % | 99.0 | 78.2 | 117 | transistors, ring bench, CI run | met |
 | Lock at every corner (loop.locked) | 1 | 1 | 1 | 1 | the two-run form at N = 16 and 10: settling run (phase-domain oscillator, the rest transistors) and ten transistor cycles; loop bench, CI run | met |
-| Static phase error (loop.static_err_ps) | <= 5 ps | 8.08 | 6.43 | 3.82 | transistors, loop bench with the mismatch bench (20 seeds, every seed calibrated at every corner): N = 16 judged at the code the transistor skip test picks (28/29/22 against the model's 24/25/22), N = 10 at the model's codes (1.91/1.37/1.47); CI run | pending |
-| Reference spur at 4 GHz (loop.spur_dbc, N = 16) | <= -32 dBc | -44.8 | -54.0 | -38.9 | transistors, loop bench (the step-free twin's last 20 cycles before its skip), CI run | met |
-| Supply deterministic jitter (ripple.dj_pp_ps) | <= 12 ps | 5.44 | 3.67 | 4.20 | transistors, ripple bench (5 + 10 cycles), CI run | met |
+| Static phase error (loop.static_err_ps) | <= 5 ps | 4.85 | 6.17 | 2.98 | transistors, loop bench with the mismatch bench (20 seeds, every seed calibrated at every corner): N = 16 at the trim code the transistor skip test picks (21/23/18; the model's 20/20/18), N = 10 at the model's codes (2.36/1.78/1.22); CI run | met at tt and ff, pending at ss |
+| Reference spur at 4 GHz (loop.spur_dbc, N = 16) | <= -32 dBc | -39.4 | -50.5 | -39.3 | transistors, loop bench (the step-free twin at the model's codes, its last 20 cycles before its skip), CI run; settled runs over their last 32 cycles: at the model's codes -40.8/-54.2/-39.8, at the skip test's trim code -35.1/-33.9 (tt 21, ss 23; ff's is the model's) | met |
+| Supply deterministic jitter (ripple.dj_pp_ps) | <= 12 ps | 5.68 | 3.66 | 3.66 | transistors, ripple bench (5 + 10 cycles, N = 16 and 10 at the model's codes), CI run; settled runs over 40 cycles after 100: at the model's codes N = 16 3.87/2.75/3.40 and N = 10 3.85/1.54/3.46, at the skip test's trim code N = 16 5.98/6.88 (tt, ss) | met |
 | Random jitter, 10 kHz-100 MHz at 4 GHz (model.rj_ps) | <= 4 ps (stretch 3) | 1.08 | 1.14 | 1.26 | model (estimate), model bench, CI run | met, stretch met |
 | Lock from preset codes (model.lock_us) | <= 2 us | 1.06 | 1.06 | 1.06 | model, model bench, CI run | met |
 | Cold start (model.coldstart_us) | <= 10 us | 8.58 | 8.58 | 8.58 | model, model bench, CI run | met |
-| Power at 4 GHz (loop.power_mw) | <= 7 mW | 0.652 | 0.628 | 0.758 | transistors, loop bench (twin, N = 16), CI run | met |
-| Model agreement, step peak (loop.peak_diff_pct) | <= 20 % | 0.3 | 0.8 | 1.0 | model and transistors (each step run less its twin), loop bench, CI run | met |
-| Model agreement, step settling (loop.settle_diff_pct) | <= 20 % | 507 | 65.0 | 89.2 | model and transistors, both fitted from cycle 3, loop bench, CI run | pending |
-| Logic bench (logic.failures) | 0 | 2 of 24 cases (listed misses) | | | Verilator with the model, logic bench, CI run | pending |
+| Power at 4 GHz (loop.power_mw) | <= 7 mW | 0.653 | 0.628 | 0.758 | transistors, loop bench (twin, N = 16), CI run | met |
+| Model agreement, step peak (loop.peak_diff_pct) | <= 20 % | 0.4 | 0.8 | 1.1 | model and transistors (each step run less its twin), loop bench, CI run | met |
+| Model agreement, step settling (loop.settle_diff_pct) | <= 20 % | 2.4 | 35.2 | 10.5 | model and transistors, both fitted from cycle 3, loop bench, CI run | met at tt and ff, pending at ss |
+| Logic bench (logic.failures) | 0 | 3 of 24 cases (listed misses) | | | Verilator with the model, logic bench, CI run | pending |
 | Logic reset test (logic.unknown_outputs) | 0 | 0 | | | Icarus, logic bench, CI run | met |
 | Flow (route, setup, hold) | 0 violations, slack >= 0 | not built | | | | pending |
 
@@ -80,12 +79,13 @@ The project's own rows (design review cases):
 |---|---|---|---|---|---|
 | L1: preset against the bands (ring.preset_spare_pct) | >= 0 % | 10.4 | 10.5 | 8.3 | ring bench, CI run |
 | R2, M1: half-periods at the lock point (window.halfper_dev_ps) | within +-1 ps | -0.50 | -0.61 | -0.41 | window bench (lock points, bands 0, 16, 31), CI run |
-| L4: first correction after the step (loop.e1_diff_pct) | <= 20 % | 17.2 | 1.2 | 26.1 | loop bench, CI run (pending at ff) |
-| P4: second point after the step (loop.e2_diff_ps) | <= 1 ps | 0.17 | 0.06 | 0.09 | loop bench, CI run |
-| M2: settled error, transistors less model (loop.model_e_diff_ps) | within +-1 ps | +0.97 | -1.51 | +0.97 | loop bench, CI run (pending at ss) |
-| Supply-jitter budget, regulator path (ripple.dj_async_reg_n16_ps) | <= 4 ps | 0.77 | 0.65 | 0.80 | ripple bench, CI run |
+| L4: first correction after the step (loop.e1_diff_pct) | <= 20 % | 19.3 | 2.9 | 31.3 | loop bench, CI run (pending at ff) |
+| P4: second point after the step (loop.e2_diff_ps) | <= 1 ps | 0.01 | 0.03 | 0.17 | loop bench, CI run |
+| M2: settled error, transistors less model (loop.model_e_diff_ps) | within +-1 ps | +1.80 | -0.99 | +1.72 | loop bench, CI run (pending at tt and ff) |
+| Supply-jitter budget, regulator path (ripple.dj_async_reg_n16_ps) | <= 4 ps | 0.79 | 0.67 | 1.00 | ripple bench, CI run |
 | Supply-jitter budget, vdd-domain paths (ripple.dj_async_vdd_n16_ps) | <= 3 ps | 1.04 | 1.57 | 0.28 | ripple bench, CI run |
 | The loop's codes are today's (model.codes_changed) | 0 | 0 | 0 | 0 | model bench, CI run |
+| S1: the sign flop's decision point after a 1 less after a 0 (model.sign_history_ps) | within +-0.5 ps | 0 | -0.25 | -0.25 | model bench (0.25 ps search step), CI run |
 | R6: ring df/dvdd at fixed vreg (ring.dfdvdd_pct_per_10mv) | within +-0.03 % per 10 mV | 0.0011 | 0.0012 | 0.0014 | ring bench, CI run |
 | R11: regulator bandwidth (ldo.ldo_bw_mhz) | >= 40 MHz | 104 | 46.7 | 204 | regulator bench, CI run |
 | R11: regulator phase margin (ldo.ldo_pm_deg) | >= 45 deg | 63.1 | 72.2 | 52.4 | regulator bench, CI run |
@@ -98,8 +98,9 @@ with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys wit
 a verdict of **SIGNOFF PASS** is signed off; OPEN means every miss is on the pending list.
 
 - Main job, on its default (the loop bench at tt: presets, the two-run form at N = 16 and 10, the N = 16
-  step-free twin and step run, the mismatch bench; in a fresh clone of 01f009f with an empty HOME it took
-  11 minutes of wall time and 54 CPU minutes on 8 cores, after `make test`): `make loop CORNER=tt`
+  step-free twin and step run, the mismatch bench; in a fresh clone of d15b9b6 with an empty HOME it took
+  10 minutes of wall time and 45 CPU minutes on 8 cores, with hand runs at the lowest priority beside it,
+  and printed the CI run's figures): `make loop CORNER=tt`
 - Tests (what `.ci/run` calls): `make test`
 
 Both first install the Python packages of `requirements.txt` (`make deps`, once a machine) and build the
@@ -114,6 +115,12 @@ Other commands:
 - The full transistor lock runs (N = 16 for 72 cycles with the 20 ps step at cycle 30, N = 10 for 40, from
   a 30 ps phase error; longer than the specification's 30 minutes a corner, so not in CI):
   `make lock-full CORNER=tt` (run folder `build/run/loop-full-tt/`).
+- The settled loop at one corner (hand runs, not CI): `make settled CORNER=tt` runs the whole MDLL on
+  transistors for 100 + 40 reference cycles at the logic's codes in the model, with the 10 mV, 100 MHz
+  ripple at N = 16 and 10 and without it at N = 16 (about 85-110 CPU minutes, three decks side by side;
+  `python3 benches/ripple.py --settled --n 16 --codes 16:4/21/17` at other codes), run folder
+  `build/run/settled-tt/`; `python3 benches/ripple.py report --run TEXT --out doc/settled_runs.md FOLDER...` writes
+  the table of such folders.
 - A deck again by hand: `make spiceinit` writes ngspice's start-up file (one thread, the kit's BSIM-CMG
   through OSDI) to `build/spiceinit/` and the tt header and the cells to `build/deck/`. A deck a bench
   wrote runs again in its folder: `cd build/run/loop-tt/twin_n16 && SPICE_USERINIT_DIR=$(pwd)/../../../spiceinit ngspice -b twin_n16.sp`.
@@ -165,20 +172,19 @@ benches/loop.py; its `--help` says what each run does):
 
 ## Figures in detail
 
-The two-run form (loop bench, CI run of 98dcd3b; tt/ss/ff). The settling runs (60 cycles) locked at every
+The two-run form (loop bench, CI run of d15b9b6; tt/ss/ff). The settling runs (60 cycles) locked at every
 corner at both N, and in the ten transistor cycles every cycle after capture held N periods with vcp's
-step of the right sign. The N = 16 step-free twin, started from presets that assume the model's settled
-error (now from its lock-state tables), drifts at a nearly constant rate (0.14 ps a cycle at tt): fitted
-with the model's ratio its settled error is +0.91/+0.24/+2.06 ps at the model's codes (the free fit
--227/-65/+1.8 ps: no decay to fit at tt and ss; the mean of its last 20 cycles before the skip
-+1.71/+0.66/+2.06). The skip test at edge 42 (injection dropped for one cycle, the pump off for it and the
-next) reads a margin of +6.17/+5.59/+1.41 ps over the sign flop's zero, so the logic's search would end
-at codes 28/29/22 where the model's logic picks 24/25/22, and the static error at N = 16 is judged there:
-+7.80/+5.70/+3.52 ps before mismatch (at tt three codes are judged: the fit's leftover is 0.43 ps). The
-step run less its twin: peak 20.3/20.3/20.4 ps against the model's, e(1) -1.33/-1.37/-1.86 ps against
--1.60/-1.39/-2.51, e(2) -1.02/-0.44/-1.62 against -0.86/-0.50/-1.54; the tails fitted from cycle 3 settle
-in 288/105/57 cycles against the model's 47/64/30 (the transistor tail is no single exponential over the
-cycles before the skip). Half-periods in the twin within 0.37/0.44/0.18 ps of the free one (review R2).
+step of the right sign. The N = 16 step-free twin at the model's codes, started from presets that assume
+the model's settled error, fitted with the model's ratio settles at +2.77/+0.71/+1.97 ps (the mean of its
+last 20 cycles before the skip +2.89/+0.89/+1.95; the free fit -40/-30/-15 ps: too little decay left to
+fit). The skip test at edge 42 (injection dropped for one cycle, the pump off for it and the next) reads a
+margin of +1.78/+4.12/+0.37 ps over the sign flop's zero, so the logic's search would end at trim codes
+21/23/18 where the model's logic picks 20/20/18, and the static error at N = 16 is judged there:
++4.14/+4.77/+1.97 ps before mismatch (two codes judged at each corner). The step run less its twin: peak
+20.3/20.3/20.4 ps against the model's 20.4/20.2/20.6, e(1) -1.32/-1.38/-1.78 ps against -1.63/-1.43/-2.59,
+e(2) -0.81/-0.46/-1.35 against -0.82/-0.50/-1.52; the tails fitted from cycle 3 settle in 49.8/86.1/33.1
+cycles against the model's 48.7/63.7/30.0. Half-periods in the twin within 0.31/0.43/0.18 ps of the free
+one (review R2).
 
 The full transistor lock runs (`make lock-full`; the CI run of c5c8e14, when they were CI's form): N = 16
 holds 72 reference cycles from a 30 ps phase error with the reference 20 ps late from edge 30 on, N = 10
@@ -187,15 +193,30 @@ holds 40; both lock at every corner by the lock rule over their last 20 cycles, 
 
 The mismatch bench (run by the loop bench; 20 seeds of 15 mV on every device of refbuf with its tap, the
 trims, the detector and the pump, the pulse, the window, the fb path's level shifter and hold; the ring's
-mux is not drawn; CI run): every seed calibrates at every corner (no trim_sat), r_0 = +0.85/-0.84/+0.48 ps;
-with e0 at the skip test's code the static error is 8.08/6.43/3.82 ps at N = 16 and 1.91/1.37/1.47 ps at
+mux is not drawn; CI run): every seed calibrates at every corner (no trim_sat), r_0 = +0.16/-1.23/-0.33 ps;
+with e0 at the skip test's code the static error is 4.85/6.17/2.98 ps at N = 16 and 2.36/1.78/1.22 ps at
 N = 10. The replica skew's spread at tt (the tap's skew deck, 20 seeds, hand runs): sigma 4.3 ps (9.3 ps
 before refp was taken from refd), against the 3 ps budget.
 
-Supply ripple (transistors, ripple bench, 5 cycles to settle and 10 measured, CI run): 10 mV peak at 100 MHz
-on vdd ahead of the regulator moves the output's edges 5.44/3.67/4.20 ps peak to peak at N = 16
-(10.13 ps at ss before the trim left the injected path); through the regulator alone the ripple's own part is
-0.77/0.65/0.80 ps (budget 4), through the vdd-domain paths alone 1.04/1.57/0.28 ps (budget 3).
+Supply ripple (transistors, ripple bench, 5 cycles to settle and 10 measured, at the model's codes, CI run):
+10 mV peak at 100 MHz on vdd ahead of the regulator moves the output's edges 5.68/3.66/3.66 ps peak to peak
+at N = 16 and 3.47/2.39/1.92 ps at N = 10; through the regulator alone the ripple's own part is
+0.79/0.67/1.00 ps (budget 4), through the vdd-domain paths alone 1.04/1.57/0.28 ps (budget 3).
+
+Settled runs (`make settled`, and `benches/ripple.py --settled --n 16 --codes` at the skip test's code;
+hand runs on clean clones of d15b9b6 on 2026-12-23, doc/settled_runs.md; tt/ss/ff): the whole loop on
+transistors for 100 reference cycles from the lock voltage, then 40 measured. At the model's codes the
+quiet N = 16 run's injected edge settles at +2.48/+0.28/+1.51 ps (its drift over the last 32 cycles within
+0.03 ps), the reference spur is -40.8/-54.2/-39.8 dBc, and the ripple moves the edges 3.87/2.75/3.40 ps
+peak to peak at N = 16 and 3.85/1.54/3.46 ps at N = 10 (the ripple's own part 1.24/1.71/0.96 and
+0.90/1.35/0.66 ps, the rest a pattern locked to the reference). At the trim code
+of the transistor skip test (tt 21, ss 23; ff's is the model's 18) the edge settles at +4.35/+4.86 ps, the
+spur is -35.1/-33.9 dBc and the N = 16 ripple run moves the edges 5.98/6.88 ps. A deck took 27-30 CPU
+minutes at tt and ss and 35-38 at ff.
+
+The detector's sign flop (model bench, CI run): its decision point is +0.625/+0.375/+0.375 ps after a
+cycle that read 1 and +0.625/+0.625/+0.625 ps after one that read 0 at tt/ss/ff, within the 0.25 ps step
+of the search (row S1; doc/failures.md has the flop before its mend, 6-7 ps apart).
 
 The model's lock and cold-start times are the worst over N = 10, 13, 16, 16 start phases and band
 residuals of 0, 1/3, 2/3 and 1 of the largest band step (192 starts a corner, each a cold start and then a
@@ -211,15 +232,17 @@ measured the worst error is -0.24/-0.18/-0.24 % at tt/ss/ff (hand runs of `make 
 
 The logic bench's listed misses (a case that fails stays in; CI run): r5_trim_settle_gmin (review R5's
 bound |e| <= 0.75 ps: a search on the sign alone ends anywhere within one 1.5 ps trim step below its
-threshold; 34 of 61 runs) and l2_halfperiod_d35 (e -2.21 ps: its D is set at band 16, wait 0, where the
-loop's band differs by -0.54 ps); f2_ss_largest_residual and r5_trim_decisions_gmin now pass.
+threshold; 34 of 61 runs), r5_trim_decisions_gmin (1 of 61 runs: at a skew of -14 ps the search ends with
+e 1.73 ps against its threshold of 1.49 ps and a 0.2 ps tolerance; it passed on the parameter files before
+the sign flop's mend) and l2_halfperiod_d35 (e -2.21 ps: its D is set at band 16, wait 0, where the loop's
+band differs by -0.54 ps); f2_ss_largest_residual passes.
 
 Bench figures not gated yet (hand runs, transistors): window bench `make window` (its sweep), the worst
 half-period after an injection over the sweep 3.96/4.43/-4.44 ps at tt/ss/ff, 2 runts at ff, band 0, with
 the reference 48 ps early; skew bench `make skew CORNER=tt` (refp from refd, the trim on fb), e at trim
 codes 0/16/31 = -23.8/+0.2/+22.2 ps at vreg 0.30 V (bracket 15.0 steps); detector
-`make pfd`: wide and sign correct for fb at +-20/50/140 ps, lock point +0.46 ps at lock-point code 16
-(tt); noise decks `make noise`: the ring's thermal jitter 0.214/0.276/0.168 ps a cycle at tt/ss/ff
+`make pfd CORNER=tt` (a clean clone of d15b9b6): wide and sign correct for fb at +-20/50/140 ps, lock
+point +0.43 ps at lock-point code 16, the sign flop's zero +0.55 ps; noise decks `make noise`: the ring's thermal jitter 0.214/0.276/0.168 ps a cycle at tt/ss/ff
 (1.39-1.49 times its kT/P floor). The supply deck (benches/supply.sp, hand runs at ff): at the 5 ps step
 the detector's 1-1.5 ps nodes ring from one time point to the next (trap) and the run stops; the
 regulator damps a 1 ohm + 1 nH + 100 pF package network; ff's lock decks run at 3.5 ps.
@@ -236,30 +259,29 @@ tests/cases/params_tt.txt --trace --n 16 --residual 0.021`, the parameters the m
 
 ## CPU
 
-CPU and wall time of each signoff bench at each corner in the CI run of 189003e on 2026-12-22 (a fresh
+CPU and wall time of each signoff bench at each corner in the CI run of d15b9b6 on 2026-12-23 (a fresh
 clone with ../shared beside it and an empty HOME, `bash .ci/run`; CPU: the sum over its ngspice decks, one
-thread each, and the model, from the progress lines of the bench's log; wall: from its run folder's first
-file to the log's end). Signoff runs up to eight benches at once, each with its decks side by side. The
-spec check took 42 minutes of wall time (2531 s) for about 320 CPU minutes of decks, the fault check 8 more
-(471 s), the install, build and tests (658 passed) about 1: 51 minutes in all, SIGNOFF OPEN with every
-figure equal to the CI run of 9e23702's. That is over the architecture plan's 50 minutes of wall on 8 cores
-by one and within its about 360 CPU minutes; the same decks took about 280 CPU minutes of spec decks and 47
-minutes in the CI run of 9e23702 (the loop bench 54.7/48.1/69.9 CPU minutes there): the loop bench's decks
-took 10-20 % more CPU in this run.
+thread each, from the lines of the bench's log; wall: from its run folder's first file to the log's end).
+Signoff runs up to eight benches at once, each with its decks side by side. The spec check took 51 minutes
+of wall time (3060 s) for about 364 CPU minutes of decks, the fault check 11 more (684 s), the install,
+build and tests (682 passed) about 1: 63 minutes in all, SIGNOFF OPEN. That is over the architecture
+plan's 50 minutes of wall on 8 cores and at its about 360 CPU minutes (pending: ci-budget); the CI run of
+189003e took 51 minutes and about 320 CPU minutes. At ff many of the loop and ripple benches' decks stop
+on 'Timestep too small' at the ring's mux and run again with a smaller largest step.
 
 | Bench | tt CPU / wall (min) | ss CPU / wall (min) | ff CPU / wall (min) |
 |---|---|---|---|
-| ring (about 110 decks) | 3.6 / 2.5 | 3.5 / 2.5 | 3.8 / 2.6 |
-| window (lock points, bands 0, 16, 31) | 3.5 / 1.6 | 4.1 / 1.8 | 3.5 / 1.5 |
-| loop (presets, two-run form, twin and step, mismatch) | 62.6 / 35.4 | 55.1 / 35.6 | 81.8 / 40.1 |
-| of which the ten transistor cycles, N = 16 / N = 10 | 4.1 / 2.8 | 2.9 / 2.7 | 4.5 / 4.2 (3.5 ps step) |
-| of which the settling runs (60 cycles), N = 16 / N = 10 | 4.8 / 4.9 | 4.9 / 4.7 | 6.1 / 6.2 |
-| of which the step-free twin / the step run, N = 16 | 13.1 / 12.8 | 10.3 / 10.2 | 13.6 / 13.4 (3.5 ps step) |
-| of which the mismatch bench (21 seeds) | 15.0 | 15.2 | 26.6 |
-| ripple (presets and five runs of 5 + 10 cycles) | 19.5 / 40.5 | 18.4 / 39.8 | 23.6 / 39.7 |
-| model (block decks, the lock-state decks, the ring table, and the model) | 11.1 / 23.6 | 10.9 / 23.1 | 13.5 / 8.6 |
-| ldo | 0.4 / 0.4 | 0.4 / 0.4 | 0.4 / 0.4 |
-| logic (no corner: lint, synthesis, 24 cases, reset test) | - / 0.7 | | |
+| ring (about 110 decks) | 3.6 / 2.4 | 3.5 / 2.5 | 3.7 / 2.5 |
+| window (lock points, bands 0, 16, 31) | 4.6 / 2.0 | 4.3 / 1.9 | 4.4 / 1.8 |
+| loop (presets, two-run form, twin and step, mismatch) | 62.0 / 40.3 | 62.4 / 41.5 | 92.5 / 44.4 |
+| of which the ten transistor cycles, N = 16 / N = 10 | 3.6 / 3.3 | 3.5 / 3.0 | 5.2 / 4.7 (3.5 ps step) |
+| of which the settling runs (60 cycles), N = 16 / N = 10 | 5.7 / 5.6 | 5.4 / 5.6 | 9.1 / 9.0 |
+| of which the step-free twin / the step run, N = 16 | 11.5 / 12.1 | 11.2 / 11.3 | 14.6 / 15.1 (3.5 ps step) |
+| of which the mismatch bench (21 seeds) | 15.7 | 18.0 | 26.0 |
+| ripple (presets and five runs of 5 + 10 cycles) | 23.6 / 47.1 | 23.2 / 46.7 | 32.2 / 48.5 |
+| model (block decks, the lock-state decks, the ring table, and the model) | 13.9 / 27.2 | 13.1 / 26.9 | 15.9 / 10.5 |
+| ldo | 0.5 / 0.5 | 0.5 / 0.5 | 0.5 / 0.5 |
+| logic (no corner: lint, synthesis, 24 cases, reset test) | - / 0.9 | | |
 
 The ripple bench's and the model bench's wall time is mostly waiting: they run their decks at a lower
 priority beside the loop bench's (nice), as the mismatch bench does. In the CI run of ba49b56 (the mismatch and
@@ -279,4 +301,4 @@ plain decks); `rtl/` the logic (its register map and sequence in rtl/README.md);
 model; `tb/` the logic bench's C++ and the Icarus reset test; `signoff/` configuration, locked limits and
 the pending list; `tests/` the measurement code's tests, `tests/cases/` the logic bench's cases and the
 model's generated parameter files, `tests/faults/` the deliberate test bugs; `doc/` design review, failure
-notes and plots.
+notes, the settled runs' table and plots.

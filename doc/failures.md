@@ -22,6 +22,7 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 
 - The N = 16 twin's settled error from a free exponential fit: -227 ps at tt (ratio 0.9994) and -65 ps at ss, and the skip test then judged all 32 codes (its tolerance is twice the fit's leftover). Cause: with the model in the lock state the twin starts near its settled state and drifts at a nearly constant 0.14 ps a cycle (tt), so the free fit has no decay to fit. Fix: the twin's settled value from the exponential with the model's ratio (design review P3), the free fit printed beside it (static_err_free_n16_ps); the drift itself is open (pending: step_settle_agreement, m2_model_agreement).
 - The skip test on transistors picks codes above the model's at tt and ss (28 against 24, 29 against 25; at ff 22, the model's): the skip comparison less the normal one is about 6 ps at tt where e alone is under 1 ps, that is the N periods after an injected edge run about 2 ps short against N periods after a free edge, and the skip test leaves that in e (+5.7 ps at the code it picks at ss). Cause: not found (the window bench's lock points show every half-period after the injected edge 0.05-0.18 ps short against the free run's). Open (pending: static_error).
+- The row M2 (the twin's settled error less the model's at the model's codes) read +1.80/+1.72 ps at tt/ff in the CI run of d15b9b6, after the sign flop's mend moved the codes to 4/20/17 and 6/18/17 (+0.97/+0.97 ps in the CI run of 9e23702 at the codes of then). At tt, band 4 and ltrim 17, settled transistor runs put e at +2.48 ps at trim 20 and +4.35 ps at trim 21 where the model locked from those codes gives +0.92 and +2.33 ps: the gap grows 0.46 ps a trim code there. Cause: not found. Open (pending: m2_model_agreement).
 
 - Ripple bench: the N = 16 ripple deck failed its operating point at tt ("trouble with node vdd") where the same deck with ripple on the regulator's pins only converged. Cause: the whole loop's operating point is fragile. Fix: the loop bench's start without an operating point.
 - Ripple bench, first start without an operating point: cycles of 15 and then 2 periods, vcp 16 mV off, the window 60-130 ps from lock. Cause: the regulator's lag network (66 ns) from 0 V held vreg 4-6 mV low. Fix: the regulator's inner nodes at their DC values (as in the lock decks).
@@ -91,7 +92,7 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - The pump's first amplifier slewed +50 % in 1 ns pulses and rang near 100 MHz; after a long pulse the lock point swung ~+-10 ps for over 10 cycles: two integrators in the loop. Fix: a diode-loaded amplifier mirrored x4 into the source, one pole; settles within a cycle.
 - Pump mismatch -7.8 % at vcp 0.50 V, ss: the 4-fin switches dropped 61 mV and left the source in triode. Fix: 8-fin PMOS and 6-fin NMOS switches and a 16-fin source: -3.4 %.
 - Detector bench: a uniform 2 ps step put the charge per cycle 0.025 fC off (~1.2 ps of lock point). Fix: a 1 ps grid where the detector switches, 5 ps elsewhere; matches a 0.25 ps run.
-- The sign flop's decision point followed its own last reading. The model bench's detector decks (offsets rising after a reading of 1, falling after a 0) put it at +4.875/+5.375/+4.375 ps after a 1 and -1.125/-1.625/-0.875 ps after a 0 at tt/ss/ff: 6.0/7.0/5.25 ps of history against the static-error budget's 0.5 ps of sign repeatability (the detector bench's deck swept 1 ps a cycle up and down read the same to its step). Both searches of the logic read the flop near its zero, so their codes followed the side each trial came from: in the model carrying that history the logic calibrated 4/19/17, 3/24/17, 6/16/17 at N = 16 (band/trim/ltrim; 4/24/20, 3/25/20, 6/22/20 with the after-1 point alone), and settled transistor runs there (`benches/ripple.py --settled --n 16`, 100 + 40 cycles, hand runs on aa4b7f3) gave a spur of -52.8/-35.1 dBc, an injected-edge error of +0.37/+4.28 ps and a supply DJ of 2.55/6.17 ps at tt/ss. Cause: the master's feedback, a clocked inverter with its clock devices next to m1, left its inner node floating at the last reading (vdd after a 1, 0 after a 0) and shared it onto m1 as the master closed; and the slave's held state kicked back into m2, which drives that feedback. Fix: the feedback as a static inverter and a pass gate, and the slave on an inverter of its own on m1: 0/-0.25/-0.25 ps (row sign_history; 0.25 ps is the search's step). Tried at tt first, on the swept deck: the slave's inverter alone left 1-3 ps, two inverters 1.5-2.5 ps, the feedback alone 3-3.5 ps, the stacked feedback with its clock devices at the rails 2.5-3 ps.
+- The sign flop's decision point followed its own last reading. The model bench's detector decks (offsets rising after a reading of 1, falling after a 0) put it at +4.875/+5.375/+4.375 ps after a 1 and -1.125/-1.625/-0.875 ps after a 0 at tt/ss/ff: 6.0/7.0/5.25 ps of history against the static-error budget's 0.5 ps of sign repeatability (the detector bench's deck swept 1 ps a cycle up and down read the same to its step). Both searches of the logic read the flop near its zero, so their codes followed the side each trial came from: in the model carrying that history the logic calibrated 4/19/17, 3/24/17, 6/16/17 at N = 16 (band/trim/ltrim; 4/24/20, 3/25/20, 6/22/20 with the after-1 point alone), and settled transistor runs there (`benches/ripple.py --settled --n 16`, 100 + 40 cycles, hand runs on aa4b7f3) gave a spur of -52.8/-35.1 dBc, an injected-edge error of +0.37/+4.28 ps and a supply DJ of 2.55/6.17 ps at tt/ss. Cause: the master's feedback, a clocked inverter with its clock devices next to m1, left its inner node floating at the last reading (vdd after a 1, 0 after a 0) and shared it onto m1 as the master closed; and the slave's held state kicked back into m2, which drives that feedback. Fix: the feedback as a static inverter and a pass gate, and the slave on an inverter of its own on m1: 0/-0.25/-0.25 ps (row sign_history; 0.25 ps is the search's step). Tried at tt first, on the swept deck: the slave's inverter alone left 1-3 ps, two inverters 1.5-2.5 ps, the feedback alone 3-3.5 ps, the stacked feedback with its clock devices at the rails 2.5-3 ps. After the mend the logic calibrates 4/20/17, 3/20/16, 6/18/17 at N = 16, and settled runs there (hand runs on d15b9b6, doc/settled_runs.md) give a spur of -40.8/-54.2/-39.8 dBc and a supply DJ of 3.87/2.75/3.40 ps; at the transistor skip test's trim code (21 at tt, 23 at ss) -35.1/-33.9 dBc and 5.98/6.88 ps.
 
 ## Behavioural loop and measurement code
 - Slow B-sources: nested .func expressions cost 365 us a Newton iteration (82 s for 28 ns). Fix: one tanh level node per signal, polynomial targets and RC nodes: 110-160 us an iteration.
@@ -167,6 +168,8 @@ Each note: what failed, its cause, and the fix. Grouped by block; the loop's own
 - The model in the lock state, first form: a non-injecting window's edge was taken at fb's time instead of the ring's natural time, so the skip reading moved by fb's delay and the trim search ran to code 31. Fix: the natural edge's own time in every window that does not inject (tests/test_model.py: e as the loop bench reads it, e - D/(N-1), at N = 16 and 10).
 - Model bench, lock-state decks (benches/model_lock.sp) at ff: at a 6 ps largest step they stopped on 'Timestep too small' at refbuf's receiver and hold around ref's and refp's falls, and at 4.2 ps bands 0 and 6 still stopped at the refp edge. Fix: ff's decks at 3 ps (the bench's cost at ff 6.6 -> 12.2 CPU minutes; tt 6.0 -> 8.4, ss 6.1 -> 8.5).
 - Model bench, lock-state decks: a divider at N = 10 would shorten each deck, but refbuf's hold (reset about 1 ns after ref's fall) then kept refp high across the shorter cycles. Kept at the loop's N.
+
+- Logic bench case r5_trim_decisions_gmin on the parameter files of the mended sign flop (CI run of d15b9b6): 1 of 61 runs failed, at a skew of -14 ps the search ended with e 1.73 ps against its threshold of 1.49 ps and the 0.2 ps the settle rule leaves (e the same with the run 20 or 40 us long, hand runs). Cause: not found. Fix: open (a listed miss; pending: logic_bench).
 
 - Fault check in the CI run of 98dcd3b: the refbuf fault (the tap's trim tied at code 31) failed the model's cold start at tt and ss, but at ff the model bench stopped: the noise bench's reference-path transient found no operating point ('Transient op failed', -40 C), so the row had no value there and the fault counted as not caught. Fix: that deck's operating point goes straight to gmin stepping (.options noopiter, as the window bench's decks do at ff); the fault's deck at ff then ran (by hand).
 
