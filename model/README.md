@@ -63,7 +63,7 @@ corner of the file (never typed in); the comment after the value names the deck 
 | pfd_tau0_s | s | lock point at ltrim 16: t_fb - t_refp where the pump's net charge a cycle is zero | detector decks |
 | pfd_lt_lsb_s | s | lock point change per ltrim code | detector decks |
 | pfd_sign_zero_s | s | t_fb - t_refp at which sign changes after a cycle that read 1 (sign = 1 for fb earlier) | detector decks |
-| pfd_sign_zero_after0_s | s | the same after a cycle that read 0 (the flop's decision point follows its last reading) | detector decks |
+| pfd_sign_zero_after0_s | s | the same after a cycle that read 0 (the model's flop decides at the point that follows its last reading) | detector decks |
 | pfd_wide_s | s | wide threshold: the least |t_fb - t_refp| + trst for which wide is 1 | detector decks |
 | icp_up_a, icp_dn_a | A | pump currents at vcp 0.40 V | pump decks |
 | lf_c1_f | F | C1 with the calibration switch closed (normal running) | filter decks / netlist |
