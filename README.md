@@ -39,16 +39,18 @@ ngspice's d_cosim (tb/cosim), which the lock runs do not use yet (signoff/pendin
 ## Results
 
 "CI run" is `signoff run signoff/mdll.toml` in the CI run of commit d15b9b6 on 2026-12-23 (a fresh clone
-with ../shared beside it and an empty HOME, `bash .ci/run`; 63 minutes of wall time, its spec check 51 of
-them, about 364 CPU minutes of spec decks: the CPU section). Its verdict was SIGNOFF OPEN: every miss of the
-spec check (24 of 32 items passed) is on the pending list; its fault check passed, 3 of 3 faults caught
-(684 s). The detector's sign flop decides at the same point after a reading of 1 and after a 0 (row S1;
-design review S1), and the logic's codes in the model, which the transistor runs take, are at N = 16
-4/20/17, 3/20/16 and 6/18/17 (band/trim/ltrim at tt/ss/ff) and at N = 10 22/21/17, 21/21/16 and 23/18/17.
-Each transistor figure names the codes it is taken at: the model's, or the trim code that the N = 16 skip
-test on transistors picks (21/23/18), which is where the logic's trim search would end on transistors.
-"Settled runs" are hand runs of the ripple bench's settled form (`make settled`: 100 + 40 reference cycles
-of the whole loop on transistors; doc/settled_runs.md names the run, its codes and every figure).
+with ../shared beside it and an empty HOME, `bash .ci/run`). Its verdict was SIGNOFF OPEN: every miss of
+the spec check (24 of 32 items passed) is on the pending list; its fault check passed, 3 of 3 faults
+caught. The CI run of 6fb2f90 (only documents changed) gave every figure the same in 51 minutes of wall
+time and about 294 CPU minutes of spec decks (the CPU section); the run of d15b9b6 took 63 minutes with
+hand runs at the lowest priority beside it. The detector's sign flop decides at the same point after a
+reading of 1 and after a 0 (row S1; design review S1), and the logic's codes in the model, which the
+transistor runs take, are at N = 16 4/20/17, 3/20/16 and 6/18/17 (band/trim/ltrim at tt/ss/ff) and at N =
+10 22/21/17, 21/21/16 and 23/18/17. Each transistor figure names the codes it is taken at: the model's, or
+the trim code that the N = 16 skip test on transistors picks (21/23/18), which is where the logic's trim
+search would end on transistors. "Settled runs" are hand runs of the ripple bench's settled form (`make
+settled`: 100 + 40 reference cycles of the whole loop on transistors; doc/settled_runs.md names the run,
+its codes and every figure).
 "Transistors" figures come
 from ngspice on the schematic netlists with estimated wire loads; "model" figures from the event-driven
 model with the parameters its bench measured at that corner; random jitter is an estimate from simulated
@@ -259,29 +261,30 @@ tests/cases/params_tt.txt --trace --n 16 --residual 0.021`, the parameters the m
 
 ## CPU
 
-CPU and wall time of each signoff bench at each corner in the CI run of d15b9b6 on 2026-12-23 (a fresh
-clone with ../shared beside it and an empty HOME, `bash .ci/run`; CPU: the sum over its ngspice decks, one
-thread each, from the lines of the bench's log; wall: from its run folder's first file to the log's end).
-Signoff runs up to eight benches at once, each with its decks side by side. The spec check took 51 minutes
-of wall time (3060 s) for about 364 CPU minutes of decks, the fault check 11 more (684 s), the install,
-build and tests (682 passed) about 1: 63 minutes in all, SIGNOFF OPEN. That is over the architecture
-plan's 50 minutes of wall on 8 cores and at its about 360 CPU minutes (pending: ci-budget); the CI run of
-189003e took 51 minutes and about 320 CPU minutes. At ff many of the loop and ripple benches' decks stop
-on 'Timestep too small' at the ring's mux and run again with a smaller largest step.
+CPU and wall time of each signoff bench at each corner in the CI run of 6fb2f90 on 2026-12-23 (a fresh
+clone with ../shared beside it and an empty HOME, `bash .ci/run`, nothing else running; CPU: the sum over
+its ngspice decks, one thread each, from the lines of the bench's log; wall: from its run folder's first
+file to the log's end). Signoff runs up to eight benches at once, each with its decks side by side. The
+spec check took 40 minutes of wall time (2400 s) for about 294 CPU minutes of decks, the fault check 10
+more (621 s), the install, build and tests (682 passed) about 1: 51 minutes in all, SIGNOFF OPEN with every
+figure equal to the CI run of d15b9b6's. That is over the architecture plan's 50 minutes of wall on 8 cores
+by one and within its about 360 CPU minutes (pending: ci-budget). At ff many of the loop and ripple
+benches' decks stop on 'Timestep too small' at the ring's mux select and run again with a smaller largest
+step (35 decks of the loop bench and 11 of the ripple bench at ff).
 
 | Bench | tt CPU / wall (min) | ss CPU / wall (min) | ff CPU / wall (min) |
 |---|---|---|---|
-| ring (about 110 decks) | 3.6 / 2.4 | 3.5 / 2.5 | 3.7 / 2.5 |
-| window (lock points, bands 0, 16, 31) | 4.6 / 2.0 | 4.3 / 1.9 | 4.4 / 1.8 |
-| loop (presets, two-run form, twin and step, mismatch) | 62.0 / 40.3 | 62.4 / 41.5 | 92.5 / 44.4 |
-| of which the ten transistor cycles, N = 16 / N = 10 | 3.6 / 3.3 | 3.5 / 3.0 | 5.2 / 4.7 (3.5 ps step) |
-| of which the settling runs (60 cycles), N = 16 / N = 10 | 5.7 / 5.6 | 5.4 / 5.6 | 9.1 / 9.0 |
-| of which the step-free twin / the step run, N = 16 | 11.5 / 12.1 | 11.2 / 11.3 | 14.6 / 15.1 (3.5 ps step) |
-| of which the mismatch bench (21 seeds) | 15.7 | 18.0 | 26.0 |
-| ripple (presets and five runs of 5 + 10 cycles) | 23.6 / 47.1 | 23.2 / 46.7 | 32.2 / 48.5 |
-| model (block decks, the lock-state decks, the ring table, and the model) | 13.9 / 27.2 | 13.1 / 26.9 | 15.9 / 10.5 |
-| ldo | 0.5 / 0.5 | 0.5 / 0.5 | 0.5 / 0.5 |
-| logic (no corner: lint, synthesis, 24 cases, reset test) | - / 0.9 | | |
+| ring (about 110 decks) | 3.3 / 2.4 | 3.1 / 2.2 | 3.4 / 2.4 |
+| window (lock points, bands 0, 16, 31) | 3.8 / 1.8 | 4.4 / 2.0 | 3.4 / 1.4 |
+| loop (presets, two-run form, twin and step, mismatch) | 49.0 / 32.6 | 49.8 / 33.2 | 74.0 / 35.1 |
+| of which the ten transistor cycles, N = 16 / N = 10 | 2.7 / 2.6 | 2.6 / 2.5 | 3.8 / 3.6 (3.5 ps step) |
+| of which the settling runs (60 cycles), N = 16 / N = 10 | 4.2 / 4.1 | 4.2 / 4.2 | 7.2 / 7.2 |
+| of which the step-free twin / the step run, N = 16 | 8.9 / 9.2 | 8.8 / 8.8 | 11.8 / 12.3 (3.5 ps step) |
+| of which the mismatch bench (21 seeds) | 13.6 | 15.1 | 21.0 |
+| ripple (presets and five runs of 5 + 10 cycles) | 19.1 / 37.1 | 18.4 / 36.9 | 25.2 / 37.8 |
+| model (block decks, the lock-state decks, the ring table, and the model) | 11.3 / 21.2 | 10.6 / 20.7 | 14.0 / 9.0 |
+| ldo | 0.4 / 0.4 | 0.4 / 0.4 | 0.4 / 0.4 |
+| logic (no corner: lint, synthesis, 24 cases, reset test) | - / 0.7 | | |
 
 The ripple bench's and the model bench's wall time is mostly waiting: they run their decks at a lower
 priority beside the loop bench's (nice), as the mismatch bench does. In the CI run of ba49b56 (the mismatch and
